@@ -1,0 +1,40 @@
+* {{ cell.name }}: input pin capacitance at {{ corner.name }}
+* ------------------------------------------------------------------
+* capacitance.sp: charge over swing of every input edge
+* ------------------------------------------------------------------
+.lib "{{ kit.models }}" {{ corner.section }}
+.include "{{ netlist }}"
+.temp {{ corner.temp }}
+
+* supplies and bias
+{% for supply in supplies %}
+v_{{ supply.node }} {{ supply.node }} 0 {{ supply.volts }}
+{% endfor %}
+
+* inputs
+{% for pin in inputs %}
+v_{{ pin }} {{ pin }} 0 dc 0 pwl(0 0 1n 0)
+{% endfor %}
+
+* output loads
+{% for pin in outputs %}
+c_{{ pin }} {{ pin }} 0 {{ load }}
+{% endfor %}
+
+xdut {{ ports | join(" ") }} {{ cell.name }}
+
+.control
+set numdgt=10
+{% for trial in trials %}
+
+* {{ trial.pin }} {{ trial.edge }} with {{ trial.side }}
+{% for pin, before, after in trial.levels %}
+alter @v_{{ pin }}[pwl] = [ 0 {{ before }} {{ edge_start }} {{ before }} {{ edge_end }} {{ after }} ]
+{% endfor %}
+tran {{ step }} {{ stop }} 0 {{ max_step }}
+let c{{ trial.index }}_points = length(time)
+meas tran c{{ trial.index }}_charge integ i(v_{{ trial.pin }}) from={{ edge_start }} to={{ stop }}
+print c{{ trial.index }}_points c{{ trial.index }}_charge
+{% endfor %}
+.endc
+.end

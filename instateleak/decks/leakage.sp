@@ -1,0 +1,60 @@
+* {{ cell.name }}: supply current of every static state at {{ corner.name }}
+* ------------------------------------------------------------------
+* leakage.sp: one model load, every state in the control loop
+* ------------------------------------------------------------------
+.lib "{{ kit.models }}" {{ corner.section }}
+.include "{{ netlist }}"
+.temp {{ corner.temp }}
+* the default reltol leaves a settled output 1.3 mV off its rail after 20 ns (sky130 mux2_1)
+.option gmin=1e-15 reltol=1e-5
+
+* supplies and bias
+{% for supply in supplies %}
+v_{{ supply.node }} {{ supply.node }} 0 {{ supply.volts }}
+{% endfor %}
+
+* inputs
+{% for pin in inputs %}
+v_{{ pin }} {{ pin }} 0 dc 0 pwl(0 0 1n 0)
+{% endfor %}
+
+xdut {{ ports | join(" ") }} {{ cell.name }}
+
+.control
+set numdgt=10
+{% for state in states %}
+
+* state {{ state.label }} ({{ state.when }}), entered from each neighbour
+{% for entry in state.entries %}
+{% for pin, before, after in entry.edges %}
+alter @v_{{ pin }}[pwl] = [ 0 {{ before }} {{ edge_start }} {{ before }} {{ edge_end }} {{ after }} ]
+alter v_{{ pin }} dc = {{ after }}
+{% endfor %}
+tran {{ step }} {{ stop }} 0 {{ max_step }}
+let s{{ state.index }}_e{{ entry.index }}_points = length(time)
+{% for name, probe in probes %}
+let s{{ state.index }}_e{{ entry.index }}_{{ name }} = {{ probe }}[length(time) - 1]
+{% endfor %}
+print s{{ state.index }}_e{{ entry.index }}_points {% for name, probe in probes %}s{{ state.index }}_e{{ entry.index }}_{{ name }} {% endfor %}
+
+{% endfor %}
+op
+{% for name, probe in probes %}
+let s{{ state.index }}_op_{{ name }} = {{ probe }}
+{% endfor %}
+{% for source in sources %}
+let s{{ state.index }}_i_{{ source }} = i(v_{{ source }})
+{% endfor %}
+print {% for name, probe in probes %}s{{ state.index }}_op_{{ name }} {% endfor %}{% for source in sources %}s{{ state.index }}_i_{{ source }} {% endfor %}
+
+option gmin=1e-16
+op
+{% for source in sources %}
+let s{{ state.index }}_fine_{{ source }} = i(v_{{ source }})
+{% endfor %}
+print {% for source in sources %}s{{ state.index }}_fine_{{ source }} {% endfor %}
+
+option gmin=1e-15
+{% endfor %}
+.endc
+.end

@@ -1,0 +1,119 @@
+# ------------------------------------------------------------------
+# writer.py: Liberty text of the header and of each cell
+# ------------------------------------------------------------------
+from dataclasses import dataclass
+
+INDENT = "  "
+CELL_BEGIN = "/* cell: {name} */"
+CELL_END = "/* end cell: {name} */"
+
+
+@dataclass
+class LeakageState:
+    when: str
+    power: float                  # watts from every supply and bias pin
+    currents: dict                # pg pin: amperes into the cell
+
+
+@dataclass
+class CellModel:
+    name: str
+    area: float
+    supplies: list                # (pin, pg_type)
+    primary_power: str
+    primary_ground: str
+    inputs: dict                  # pin: PinCapacitance
+    outputs: dict                 # pin: function
+    states: list                  # LeakageState
+
+    @property
+    def mean_power(self):
+        return sum(state.power for state in self.states) / len(self.states)
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def library_name(kit, corner):
+    return f"instateleak_{kit.name}__{corner.name}"
+
+
+# ------------------------------------------------------------------
+# header
+# ------------------------------------------------------------------
+
+def header_text(header, kit, corner):
+    name = library_name(kit, corner)
+    load_value, load_unit = header.capacitive_load_unit
+    lines = [
+        f"/* {name}: written by instateleak from its own ngspice runs of the kit's netlists. */",
+        f"/* Units, thresholds and the form of the conditions follow the header of {header.library}. */",
+        f"library ({name}) {{",
+        f"{INDENT}delay_model : table_lookup;",
+    ]
+    lines += [f"{INDENT}{key} : \"{value}\";" for key, value in header.units.items()]
+    lines += [f"{INDENT}capacitive_load_unit ({number(load_value)}, {load_unit});"]
+    lines += [f"{INDENT}{key} : {number(value)};" for key, value in header.thresholds.items()]
+    lines += [f"{INDENT}slew_derate_from_library : {number(header.slew_derate)};"]
+    lines += [
+        f"{INDENT}nom_process : 1;",
+        f"{INDENT}nom_voltage : {number(corner.vdd)};",
+        f"{INDENT}nom_temperature : {number(corner.temp)};",
+        f"{INDENT}default_operating_conditions : {corner.name};",
+        f"{INDENT}operating_conditions ({corner.name}) {{",
+        f"{INDENT * 2}process : 1;",
+        f"{INDENT * 2}voltage : {number(corner.vdd)};",
+        f"{INDENT * 2}temperature : {number(corner.temp)};",
+    ]
+    lines += [f"{INDENT * 2}{key} : {value};" for key, value in header.condition_extras.items()]
+    lines += [f"{INDENT}}}"]
+    for supply, volts in header.voltage_map:
+        lines.append(f"{INDENT}voltage_map ({supply}, {number(corner.vdd if volts > 0 else 0.0)});")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------
+# cell
+# ------------------------------------------------------------------
+
+def cell_text(model, header):
+    power_unit = header.scale("leakage_power_unit")
+    current_unit = header.scale("current_unit")
+    farads = header.capacitance_scale
+    one, two, three = INDENT * 2, INDENT * 3, INDENT * 4
+    lines = [INDENT + CELL_BEGIN.format(name=model.name), f"{INDENT}cell ({model.name}) {{",
+             f"{one}area : {number(model.area)};",
+             f"{one}cell_leakage_power : {number(model.mean_power / power_unit)};"]
+
+    for pin, pg_type in model.supplies:
+        lines += [f"{one}pg_pin ({pin}) {{", f"{two}pg_type : {pg_type};", f"{two}voltage_name : {pin};", f"{one}}}"]
+
+    for state in model.states:
+        lines += [f"{one}leakage_power () {{", f"{two}when : \"{state.when}\";",
+                  f"{two}related_pg_pin : {model.primary_power};",
+                  f"{two}value : {number(state.power / power_unit)};", f"{one}}}"]
+    for state in model.states:
+        lines += [f"{one}leakage_current () {{", f"{two}when : \"{state.when}\";"]
+        for pin, amperes in state.currents.items():
+            lines += [f"{two}pg_current ({pin}) {{", f"{three}value : {number(amperes / current_unit)};", f"{two}}}"]
+        lines += [f"{one}}}"]
+
+    for pin, capacitance in model.inputs.items():
+        lines += [f"{one}pin ({pin}) {{", f"{two}direction : input;",
+                  f"{two}related_power_pin : {model.primary_power};",
+                  f"{two}related_ground_pin : {model.primary_ground};",
+                  f"{two}capacitance : {number(capacitance.largest / farads)};",
+                  f"{two}rise_capacitance : {number(capacitance.rise / farads)};",
+                  f"{two}fall_capacitance : {number(capacitance.fall / farads)};", f"{one}}}"]
+    for pin, function in model.outputs.items():
+        lines += [f"{one}pin ({pin}) {{", f"{two}direction : output;", f"{two}function : \"{function}\";",
+                  f"{two}related_power_pin : {model.primary_power};",
+                  f"{two}related_ground_pin : {model.primary_ground};", f"{one}}}"]
+
+    lines += [f"{INDENT}}}", INDENT + CELL_END.format(name=model.name)]
+    return "\n".join(lines) + "\n"
+
+
+def library_text(header_part, cell_parts):
+    return header_part + "".join(cell_parts) + "}\n"

@@ -1,0 +1,190 @@
+# ------------------------------------------------------------------
+# leakage.py: static supply current of every state
+# ------------------------------------------------------------------
+from dataclasses import dataclass, field
+
+from .. import spice, states as logic
+
+GMIN = 1e-15
+BALANCE_SHARE = 0.01
+GMIN_AGREEMENT = 0.01
+GMIN_FLOOR = 0.05e-12
+SETTLE_VOLTS = 1e-3
+RAIL_SHARE = 0.10
+EDGE_START = 1e-9
+EDGE_TIME = 0.1e-9
+
+
+@dataclass
+class StateResult:
+    state: logic.State
+    outputs: dict                 # pin: volts at the operating point
+    currents: dict                # pin: amperes into the cell, supplies and inputs
+    power: float                  # watts from every supply and bias pin
+    power_fine: float             # the same at gmin 1e-16
+    faults: list = field(default_factory=list)
+
+
+@dataclass
+class Leakage:
+    cell: object
+    corner: object
+    states: list
+    functions: dict               # output: Liberty function
+    bits: dict                    # output: truth table in state order
+
+    @property
+    def faults(self):
+        return [f"state {result.state.when}: {fault}" for result in self.states for fault in result.faults]
+
+    @property
+    def mean_power(self):
+        return sum(result.power for result in self.states) / len(self.states)
+
+
+# ------------------------------------------------------------------
+# settle check
+# ------------------------------------------------------------------
+
+def past(value, limit):
+    """Beyond a limit, with room for the rounding of the printed figures."""
+    return value > limit * (1 + 1e-9) + 1e-18
+
+
+def settle_faults(vdd, entries, outputs_op, nodes_op):
+    """entries: (label, outputs at the transient's end, nodes at the transient's end), one per neighbour.
+
+    Outputs must agree with the operating point after every entry. A stack node left at the far rail by one
+    neighbour recovers only through off devices (milliseconds), so the other nodes need one entry in which
+    every node ends on the operating point's side of mid-supply.
+    """
+    faults = []
+    for label, outputs_end, _ in entries:
+        for pin, end in outputs_end.items():
+            moved = abs(end - outputs_op[pin])
+            if past(moved, SETTLE_VOLTS):
+                faults.append(f"output {pin} is {moved * 1e3:.3f} mV from the transient's end (from {label}) "
+                              f"at the operating point")
+    middle = vdd / 2
+    crossings = []
+    for label, _, nodes_end in entries:
+        crossed = [name for name, end in nodes_end.items() if (end > middle) != (nodes_op[name] > middle)]
+        if not crossed:
+            return faults
+        name = crossed[0]
+        crossings.append(f"node {name} ends at {nodes_end[name]:.4f} V from {label} and sits at "
+                         f"{nodes_op[name]:.4f} V at the operating point")
+    return faults + [f"no entry settles on the operating point's side of mid-supply: {'; '.join(crossings)}"]
+
+
+def level_faults(vdd, outputs_op):
+    faults = []
+    for pin, volts in outputs_op.items():
+        if past(min(abs(volts), abs(vdd - volts)), RAIL_SHARE * vdd):
+            faults.append(f"output {pin} sits at {volts:.4f} V, more than 10 % of the supply from a rail")
+    return faults
+
+
+def balance_faults(currents, nodes, vdd, gmin=GMIN):
+    total = sum(currents.values())
+    largest = max(abs(value) for value in currents.values())
+    allowed = BALANCE_SHARE * largest + nodes * vdd * gmin
+    if past(abs(total), allowed):
+        return [f"source currents sum to {total * 1e12:.4g} pA, more than the {allowed * 1e12:.4g} pA allowed"]
+    return []
+
+
+def gmin_faults(power, power_fine):
+    allowed = max(GMIN_AGREEMENT * abs(power), GMIN_FLOOR)
+    if past(abs(power - power_fine), allowed):
+        return [f"power is {power * 1e12:.4g} pW at gmin 1e-15 and {power_fine * 1e12:.4g} pW at 1e-16"]
+    return []
+
+
+# ------------------------------------------------------------------
+# deck
+# ------------------------------------------------------------------
+
+def supply_sources(kit, cell, corner):
+    return [{"node": spice.node(supply["pin"]), "volts": kit.level(supply, corner.vdd), "pin": supply["pin"]}
+            for supply in kit.supplies]
+
+
+def probes(cell):
+    named = [(f"out{index}", f"v({spice.node(pin)})") for index, pin in enumerate(cell.outputs)]
+    named += [(f"n{index}", f"v(xdut.{spice.node(name)})") for index, name in enumerate(cell.internal)]
+    return named
+
+
+def state_rows(cell, corner, state_list):
+    """Each state entered from each neighbour that differs in one input."""
+    rows = []
+    for index, state in enumerate(state_list):
+        after = state.levels
+        entries = []
+        for number, pin in enumerate(after):
+            before = dict(after, **{pin: 1 - after[pin]})
+            edges = [(spice.node(name), before[name] * corner.vdd, after[name] * corner.vdd) for name in after]
+            entries.append({"index": number, "pin": pin, "edges": edges})
+        rows.append({"index": index, "label": state.label, "when": state.when, "entries": entries})
+    return rows
+
+
+def deck(kit, cell, corner, state_list=None, netlist=None):
+    state_list = state_list or logic.combinational(cell.inputs)
+    settle = kit.bench["settle_ns"] * 1e-9
+    sources = [spice.node(pin) for pin in kit.supply_pins + cell.inputs]
+    text = spice.render(
+        "leakage.sp", cell=cell, corner=corner, kit=kit, netlist=netlist or kit.netlist,
+        supplies=supply_sources(kit, cell, corner), inputs=[spice.node(pin) for pin in cell.inputs],
+        ports=[spice.node(port) for port in cell.ports], states=state_rows(cell, corner, state_list),
+        probes=probes(cell), sources=sources, edge_start=f"{EDGE_START:.4g}",
+        edge_end=f"{EDGE_START + EDGE_TIME:.4g}", step=f"{settle / 200:.4g}", stop=f"{EDGE_START + settle:.4g}",
+        max_step=f"{settle / 200:.4g}")
+    return spice.Deck(f"{cell.name}.leakage.{corner.name}", text, kit)
+
+
+# ------------------------------------------------------------------
+# reduction
+# ------------------------------------------------------------------
+
+def supply_power(kit, levels, currents):
+    """Power drawn from every supply and bias pin."""
+    return sum(levels[pin] * currents[pin] for pin in kit.supply_pins)
+
+
+def reduce(kit, cell, corner, results, state_list=None, enforce_levels=True):
+    state_list = state_list or logic.combinational(cell.inputs)
+    levels = {supply["pin"]: kit.level(supply, corner.vdd) for supply in kit.supplies}
+    nodes = len(cell.ports) + len(cell.internal)
+    limit = kit.bench["max_points"]
+    rows = []
+    for index, state in enumerate(state_list):
+        prefix = f"s{index}_"
+        entries = []
+        for number, pin in enumerate(cell.inputs):
+            start = f"{prefix}e{number}_"
+            points = results.need(start + "points")
+            if points > limit:
+                raise spice.DeckError(f"deck {results.deck}: state {state.when} took {points:.0f} time points, "
+                                      f"over {limit}")
+            entries.append((f"{pin} {'rise' if state.levels[pin] else 'fall'}",
+                            {pin: results.need(f"{start}out{k}") for k, pin in enumerate(cell.outputs)},
+                            {name: results.need(f"{start}n{k}") for k, name in enumerate(cell.internal)}))
+        outputs_op = {pin: results.need(f"{prefix}op_out{k}") for k, pin in enumerate(cell.outputs)}
+        nodes_op = {name: results.need(f"{prefix}op_n{k}") for k, name in enumerate(cell.internal)}
+        pins = kit.supply_pins + cell.inputs
+        currents = {pin: -results.need(f"{prefix}i_{spice.node(pin)}") for pin in pins}
+        fine = {pin: -results.need(f"{prefix}fine_{spice.node(pin)}") for pin in pins}
+        power = supply_power(kit, levels, currents)
+        power_fine = supply_power(kit, levels, fine)
+
+        faults = balance_faults(currents, nodes, corner.vdd) + gmin_faults(power, power_fine)
+        if enforce_levels:
+            faults += settle_faults(corner.vdd, entries, outputs_op, nodes_op)
+            faults += level_faults(corner.vdd, outputs_op)
+        rows.append(StateResult(state, outputs_op, currents, power, power_fine, faults))
+
+    bits = {pin: tuple(int(row.outputs[pin] > corner.vdd / 2) for row in rows) for pin in cell.outputs}
+    functions = {pin: logic.function_text(bits[pin], cell.inputs) for pin in cell.outputs}
+    return Leakage(cell, corner, rows, functions, bits)

@@ -1,0 +1,111 @@
+# ------------------------------------------------------------------
+# netlist.py: cell subcircuits, ports and internal nodes
+# ------------------------------------------------------------------
+import functools
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from .kit import InputError
+
+
+@dataclass
+class Device:
+    name: str
+    nodes: list
+    model: str
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    devices: list
+    supplies: list
+    inputs: list
+    outputs: list
+    internal: list
+
+    @property
+    def signals(self):
+        return self.inputs + self.outputs
+
+
+# ------------------------------------------------------------------
+# reading
+# ------------------------------------------------------------------
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+@functools.lru_cache(maxsize=None)
+def subcircuits(path):
+    """{name: (ports, device lines)} of every .subckt in the file."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError:
+        raise InputError(f"netlist {path} cannot be read")
+    found, current = {}, None
+    for line in logical_lines(text):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word]
+            current = (words[1], ports, [])
+        elif keyword == ".ends" and current:
+            found[current[0]] = (current[1], current[2])
+            current = None
+        elif current:
+            current[2].append(words)
+    return found
+
+
+def device(words):
+    """A MOS device as instanced by the kits: X name, drain, gate, source, bulk, model, parameters."""
+    plain = [word for word in words[1:] if "=" not in word]
+    if len(plain) < 5:
+        return Device(words[0], plain[:-1], plain[-1] if plain else "")
+    return Device(words[0], plain[:4], plain[4])
+
+
+# ------------------------------------------------------------------
+# pin roles
+# ------------------------------------------------------------------
+
+def read(kit, name):
+    table = subcircuits(str(kit.netlist))
+    if name not in table:
+        raise InputError(f"cell {name} is not in kit {kit.name}")
+    ports, lines = table[name]
+    devices = [device(words) for words in lines if words[0][0].lower() in "xm"]
+    supplies = [port for port in ports if port in kit.supply_pins]
+    missing = [pin for pin in kit.supply_pins if pin not in ports]
+    if missing:
+        raise InputError(f"cell {name} lacks the supply pins {', '.join(missing)}")
+
+    channel = {node for part in devices for node in (part.nodes[0], part.nodes[2])}
+    gates = {part.nodes[1] for part in devices}
+    inputs, outputs = [], []
+    for port in ports:
+        if port in supplies:
+            continue
+        if port in channel:
+            outputs.append(port)
+        elif port in gates:
+            inputs.append(port)
+        else:
+            raise InputError(f"cell {name}: port {port} reaches no device")
+
+    nodes = {node for part in devices for node in part.nodes}
+    internal = sorted(nodes - set(ports) - {"0"})
+    return Cell(name, ports, devices, supplies, inputs, outputs, internal)

@@ -1,0 +1,71 @@
+# ------------------------------------------------------------------
+# test_cli.py: bad input stops before any simulation
+# ------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+from instateleak import cli, kit
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def run(capsys, *words):
+    code = cli.main(list(words))
+    error = capsys.readouterr().err.strip().splitlines()
+    return code, error
+
+
+def arguments(out, kit_name="sky130_fd_sc_hd", corner="tt", cells=CASES / "a21oi_hd.txt"):
+    return ["run", "--kit", str(kit_name), "--corner", corner, "--temp", "25", "--cells", str(cells), "--out", str(out)]
+
+
+def test_unknown_kit(tmp_path, capsys):
+    code, error = run(capsys, *arguments(tmp_path / "out", kit_name="nokit"))
+    assert code == 2 and error == ["instateleak: unknown kit nokit"]
+    assert not (tmp_path / "out").exists()
+
+
+def test_unknown_cell(tmp_path, capsys):
+    cells = tmp_path / "cells.txt"
+    cells.write_text("sky130_fd_sc_hd__a21oi_1\nnokit_cell\n")
+    code, error = run(capsys, *arguments(tmp_path / "out", cells=cells))
+    assert code == 2 and len(error) == 1 and "nokit_cell" in error[0]
+    assert not (tmp_path / "out").exists()
+
+
+def test_garbled_cell_list(tmp_path, capsys):
+    cells = tmp_path / "cells.txt"
+    cells.write_text("sky130_fd_sc_hd__a21oi_1\nsky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__buf_1\n")
+    code, error = run(capsys, *arguments(tmp_path / "out", cells=cells))
+    assert code == 2 and len(error) == 1 and ":2: garbled line" in error[0]
+    assert not (tmp_path / "out").exists()
+
+
+def test_corner_the_models_lack(tmp_path, capsys):
+    code, error = run(capsys, *arguments(tmp_path / "out", corner="nocorner"))
+    assert code == 2 and len(error) == 1 and "nocorner" in error[0]
+    assert not (tmp_path / "out").exists()
+
+
+def test_missing_model_file(tmp_path, capsys):
+    text = (kit.KITS / "sky130_fd_sc_hd.toml").read_text()
+    text = text.replace("libs.tech/combined/sky130.lib.spice", "libs.tech/combined/missing.lib.spice")
+    described = tmp_path / "nokit.toml"
+    described.write_text(text)
+    code, error = run(capsys, *arguments(tmp_path / "out", kit_name=described))
+    assert code == 2 and len(error) == 1 and "missing.lib.spice" in error[0] and "missing" in error[0]
+    assert not (tmp_path / "out").exists()
+
+
+def test_states_of_an_unknown_cell(capsys):
+    code, error = run(capsys, "states", "nokit_cell")
+    assert code == 2 and len(error) == 1 and "nokit_cell" in error[0]
+
+
+@pytest.mark.parametrize("line", ["sky130_fd_sc_hd__a21oi_1  # comment", "", "# only a comment"])
+def test_cell_list_comments_and_blanks(tmp_path, line):
+    cells = tmp_path / "cells.txt"
+    cells.write_text(f"sky130_fd_sc_hd__inv_8\n{line}\n")
+    assert kit.read_cell_list(cells)[0] == "sky130_fd_sc_hd__inv_8"

@@ -1,0 +1,78 @@
+# ------------------------------------------------------------------
+# test_measure.py: leakage and function against second decks
+# ------------------------------------------------------------------
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from instateleak import kit as kits, netlist, spice, states
+from instateleak.measure import leakage
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+CACHE = ROOT / "build" / "cache"
+
+
+def measured(cell_name, tmp_path):
+    kit = kits.for_cell(cell_name)
+    cell = netlist.read(kit, cell_name)
+    corner = kit.nominal_corner()
+    results = spice.run_one(leakage.deck(kit, cell, corner), tmp_path / "work", CACHE)
+    return kit, leakage.reduce(kit, cell, corner, results)
+
+
+def plain_run(deck, kit, folder):
+    """The second deck, run as it stands: its own sources, no template."""
+    folder.mkdir(parents=True, exist_ok=True)
+    text = (CASES / deck).read_text().replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    (folder / "deck.sp").write_text(text)
+    if kit.spiceinit:
+        shutil.copy(kit.spiceinit, folder / ".spiceinit")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, OMP_NUM_THREADS="1", **kit.environment))
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return spice.parse(done.stdout)
+
+
+# ------------------------------------------------------------------
+# function
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell_name", ["sky130_fd_sc_hd__a21oi_1", "sg13g2_a21oi_1"])
+def test_a21oi_function_from_truth_table(cell_name, tmp_path):
+    _, found = measured(cell_name, tmp_path)
+    pins = ["A1", "A2", "B1"]
+    assert found.faults == []
+    assert states.truth(found.functions["Y"], pins) == states.truth("!((A1&A2)|B1)", pins)
+
+
+# ------------------------------------------------------------------
+# one state by hand
+# ------------------------------------------------------------------
+
+def test_sky130_state_power_by_hand(tmp_path):
+    kit, found = measured("sky130_fd_sc_hd__a21oi_1", tmp_path)
+    row = next(row for row in found.states if row.state.when == "!A1&!A2&B1")
+    values = plain_run("a21oi_op_hd.sp", kit, tmp_path / "hand")
+
+    by_rail = {"VPWR": 1.8 * -values["current_vpwr"], "VPB": 1.8 * -values["current_vpb"]}
+    by_hand = sum(by_rail.values())
+    assert values["output_y"] < 0.01
+    assert by_rail["VPB"] > 0.5 * by_hand, "the state must draw mostly from the n-well to show a lost bias rail"
+    assert row.power == pytest.approx(by_hand, rel=0.02)
+    assert row.currents["VPB"] == pytest.approx(-values["current_vpb"], rel=0.02)
+    assert row.currents["VGND"] == pytest.approx(-values["current_vgnd"], rel=0.02)
+
+
+def test_sg13_state_power_by_hand(tmp_path):
+    kit, found = measured("sg13g2_a21oi_1", tmp_path)
+    row = next(row for row in found.states if row.state.when == "A1&A2&!B1")
+    values = plain_run("a21oi_op_sg13.sp", kit, tmp_path / "hand")
+
+    by_hand = 1.2 * -values["current_vdd"]
+    assert values["output_y"] < 0.01
+    assert row.power == pytest.approx(by_hand, rel=0.02)
+    assert row.currents["VSS"] == pytest.approx(-values["current_vss"], rel=0.02)

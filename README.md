@@ -1,0 +1,38 @@
+# instateleak
+
+instateleak characterises standard cells of an open PDK in ngspice and writes NLDM Liberty whose emphasis is the quiescent supply current (IDDQ) of every static input state. It reads the kit's transistor netlist, the kit's device models, the kit's LEF (for cell area) and the header of the kit's shipped Liberty (for units, thresholds and the form of the operating conditions). Every figure in its output comes from its own ngspice runs, and a run that fails gives no figure.
+
+## 1 Use
+
+The commands below are built in this release.
+
+| Command | Result |
+|---|---|
+| `instateleak states CELL` | every static state of the cell at the kit's nominal corner, with its `when` string, output levels and the current on each pg_pin and input |
+| `instateleak run --kit KIT --corner C --temp T --cells FILE --out DIR` | one complete Liberty file per cell in `DIR/cells`, the merged library `DIR/instateleak_KIT__CORNER.lib` and `DIR/run.json` |
+
+`run` also takes `--jobs N` (default: every core), `--no-cache`, `--vdd V` and `--descriptions FILE` (default `cells/KIT.toml`). A kit, cell or corner that the kit lacks, or a garbled cell list, stops the command with exit code 2 and a one-line message before any simulation. A failed deck stops it with exit code 1. A cell whose kind is not built yet, or whose settle check fails, is left out of the library, named on the terminal and recorded in `run.json`.
+
+The kits below are supported.
+
+| Kit | Corners (`--corner`) | Supply and bias pins |
+|---|---|---|
+| sky130_fd_sc_hd | tt, ss, ff, sf, fs | VPWR, VGND, VPB (nwell), VNB (pwell) |
+| sg13g2_stdcell | typ, slow, fast | VDD, VSS |
+
+## 2 Set-up on a fresh machine
+
+ngspice, OpenSTA (`sta`), Yosys, `signoff` and the kits under `$PDK_ROOT` must be installed. The first command characterises the sg13g2 sample at 125 C, and the second builds the four libraries of the CI sample and passes the tests.
+
+    make setup && .venv/bin/instateleak run --kit sg13g2_stdcell --corner typ --temp 125 --cells cells/sg13.txt --out build/sg13_typ_125
+    make setup && make test
+
+`make setup` makes `.venv` with Debian's `/usr/bin/python3` (package python3-venv) and installs the package with numpy, joblib, jinja2, liberty-parser and pytest from PyPI. `make check` compares OpenSTA's `report_power` of every state with the written leakage.
+
+## 3 Sign-off
+
+The project's sign-off is the command `signoff`, which the project needs and does not contain. Its configurations are `signoff/hd.toml` and `signoff/sg13.toml`, which include the locked limits `signoff/hd.limits.toml` and `signoff/sg13.limits.toml`. `.ci/run` runs it whole on both configurations, once on the merged libraries and once on the per-cell files (`-D 'form=cells/*'`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which also lists every cell, arc type, report and fault of the statement of work that is not built yet.
+
+## 4 Continuous integration
+
+`.ci/run` installs what it uses (apt and pip), characterises the sample at all four corners with an empty cache, runs `make test` and `make check`, runs signoff, prints `signoff/pending` and the wall time of each step. It passes with an empty HOME.
