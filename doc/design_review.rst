@@ -1,0 +1,148 @@
+..
+   ------------------------------------------------------------------
+   design_review.rst: faults found in the plan and their fixes
+   ------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1 Findings
+==========
+
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Each finding was shown on a concrete case, most of them on ngspice runs of the kits' own cells. The table below holds every finding, its severity, the fix (or the reason for none) and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
+
+.. list-table:: First review of the plan
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - A settle check of 1 mV on every node leaves out every cell with a stack node. In sky130_fd_sc_hd__a21oi_1 state ``A1&!A2&!B1`` the node a_199_47# is at 1.243 V after a 20 ns transient and at 1.502 V at the operating point.
+     - high
+     - 1 mV applies to outputs and named storage nodes only, other nodes keep to one side of mid-supply, and the operating point is the measurement. Superseded in part by R13.
+     - ``tests/test_settle.py`` (a stack node just inside and just past mid-supply, an output 1 mV off and just past); the CI characterisation, where a21oi_1 passes on both kits at both corners
+   * - R2
+     - sg13g2_dfrbp_1 with a free stored bit has 16 states. The four with RESET_B=0 and Q=1 cannot be held, so the only sg13g2 flip-flop would be left out.
+     - high
+     - Stored values come from the ``ff`` group, where clear and preset force Q.
+     - Not built yet (flip-flops). Rows ``sg13:liberty:sg13g2_dfrbp_1/*/present`` and ``hd:liberty:sky130_fd_sc_hd__sdfxtp_1/*/present``
+   * - R3
+     - In the bridging study, 1 kOhm across X2 of a21oi_1 in ``!A1&!A2&B1`` puts Y at 0.498 V (293 uA), and the function check rejects exactly the states in which a bridge shows.
+     - medium
+     - The bridged copy keeps only the convergence and current-balance checks and records output levels.
+     - Not built yet. Row ``instateleak:iddq``
+   * - R4
+     - sdfxtp_1 has 180 constraint searches. One deck per step of one search is 720 sky130 model loads per corner (6,840 s).
+     - high
+     - One deck per search step holds every search of the cell, probes run in the control loop, searches start 20 ps either side of the neighbouring point and the stored bit is preset with ``.ic``.
+     - Not built yet. Rows ``instateleak:constraints`` and ``instateleak:bench``
+   * - R5
+     - ``compare`` on sg13g2_inv_8 matches no state, because the shipped strings name the output (``A&!Y``).
+     - medium
+     - Each output pin in a shipped string is replaced by its function, and an unmatched shipped state fails the command.
+     - Not built yet. Row ``instateleak:compare``
+   * - R6
+     - The window on sdfxtp_1 D rise takes its reference from a crossing at leakage level, the trapezoidal method gives seven crossings in 3 ps, and hold is negative.
+     - high
+     - Gear integration, 1 ps resampling with a 5 ps average, every crossing listed, the highest-current crossing taken, and no window below ten times the quiescent current.
+     - Not built yet. Row ``instateleak:window``
+   * - R7
+     - Yosys refuses the first cell lists: ``dfflibmap`` cannot use a scan flip-flop as a plain one, and ABC needs a two-input NAND and a buffer.
+     - high
+     - The CI sample adds nand2_1 and buf_1 on both kits and dfxtp_1 on sky130.
+     - ``tests/test_mapping.py`` maps a 4-bit adder on all four written libraries, and its negative case shows ABC failing without nand2_1. Registered designs: row ``instateleak:mapping-registered``
+   * - R8
+     - ebufn_2 with TE_B=1 and A=0 at 25 C draws 8.13 pW with the output held at VGND, 2.68 pW at VPWR and 2.87 pW floating, so a replay from the ``when`` string alone cannot reproduce the written value.
+     - medium
+     - The larger held value is written, run.json records the rail, and the replay holds the output at each rail.
+     - Not built yet. Rows ``hd:liberty:sky130_fd_sc_hd__ebufn_2/*/present`` and ``instateleak:replay``
+   * - R9
+     - Delay decks of 25 instances on one time axis cost 2,900 CPU s for the sample before refinement.
+     - high
+     - One model load per deck, points stepped in the control loop, refined indices committed and not refined in CI.
+     - Not built yet. Rows ``instateleak:timing``, ``instateleak:refine`` and ``instateleak:bench``
+   * - R10
+     - With three data slews the kit's own sdfxtp_1 D setup misses linear interpolation by 38 to 40 ps (17 %) at 0.5 ns.
+     - high
+     - Constraint tables start at five by five and are refined on both axes.
+     - Not built yet. Row ``instateleak:constraints``
+   * - R11
+     - One replay deck per state is 124 sky130 model loads per run, and the fault commands rerun it on clean and faulted copies.
+     - medium
+     - One replay deck per cell and corner, and every fault build remakes a21oi_1 at one corner only.
+     - Fault builds: ``signoff/hd.toml`` (both faults remake a21oi_1 at one corner, about 9 s for the pair). Replay: row ``instateleak:replay``
+   * - R12
+     - A constraint probe whose data arrives too late loses its clock-to-Q measurement, and the rule that a lost measurement raises an error would stop every search.
+     - high
+     - Only a constraint probe's clock-to-Q may fail, and capture is judged from Q's level at the end.
+     - Lost measurements elsewhere fail the run today (``tests/test_cache.py``, lost value). Constraint probes: row ``instateleak:constraints``
+
+2 Second review of the plan
+===========================
+
+The cases below were found by reading the plan and the requirements. Each held for the plan as written.
+
+.. list-table:: Second review of the plan
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - S1
+     - One off-grid point per constraint table cannot bound the worst error. A D setup that is right in the tested cell and 8 % (6 ps) off in the last clock-slew interval passes.
+     - high
+     - Search afresh at every corner in every interval of both axes, the last included, keep refine's midpoints out of the set, and judge the worst error.
+     - Not built yet. The rule stands in row ``instateleak:constraints``
+   * - S2
+     - A per-cell file written as a bare ``cell`` group cannot be read alone. OpenSTA 3.1.0 ends with a segmentation fault (exit 139) on the a21oi_1 group cut from the tt_125C_1v80 build, while Yosys reads it.
+     - high
+     - Every per-cell file is a complete library with the matched header, and make extracts the cell groups between marker comments for the merge. CI runs signoff a second time, whole, on the per-cell files.
+     - ``.ci/run`` steps signoff-hd-cells and signoff-sg13-cells
+   * - S3
+     - ``compare`` could draw the timing errors of another library from a reference CSV left by an earlier signoff run at the same corner.
+     - medium
+     - Keep the SHA-256 of the library that signoff read with its CSV, and exit with code 3 unless it equals that of DIR's library.
+     - Not built yet. The rule stands in row ``instateleak:compare``
+   * - S4
+     - Minimum pulse width, three-state output capacitance, the window's reference current and the bridged supply current had no second measurement, so a halved figure would pass every listed check.
+     - medium
+     - One comparison each with a hand calculation or a separately written deck, tight enough to catch a factor of 2 or a swapped edge.
+     - Not built yet. Row ``instateleak:second-figures``
+
+3 Findings during the build
+===========================
+
+The cases below were found on the first ngspice runs of the CI sample and changed the plan.
+
+.. list-table:: Findings during the build
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R13
+     - Entered by one transient from the state before it, sky130_fd_sc_hd__a21oi_1 state ``A1&A2&B1`` (from ``A1&A2&!B1``) leaves stack node a_113_297# at 0.60 V, still 0.61 V after 100 us, against 1.7957 V at the operating point, so R1's rule left a21oi_1 out on both kits (sg13g2 node net2 ends at 0.47 V against 1.17 V).
+     - high
+     - Each state is entered from every neighbour that differs in one input. Outputs must agree within 1 mV after every entry, and the other nodes need one entry after which all of them end on the operating point's side of mid-supply.
+     - ``tests/test_settle.py`` (one entry on the right side in both orders, every entry across, an output off after any entry); the CI characterisation of a21oi_1 on both kits
+   * - R14
+     - At ngspice's default reltol (1e-3), sky130_fd_sc_hd__mux2_1's output X ends a 20 ns transient 1.3 mV above VPWR while the operating point gives 1.8 V, which fails the 1 mV rule. With reltol 1e-5 the two agree within 1 nV.
+     - medium
+     - The leakage deck runs with ``reltol=1e-5``. The 1 mV limit is unchanged.
+     - Leakage decks of the CI characterisation (mux2_1 is left out for its kind, and its states pass the settle check at both corners)
+   * - R15
+     - At tt_125C_1v80 the n-well share of a21oi_1 is under a fifth of every state's power (state ``A1&A2&B1``: 15.93 pW from VPWR against 18.68 pW from every rail), within signoff's factor of 1.35, so the planted fault that reads VPWR alone was not caught there.
+     - medium
+     - The fault is built at tt_025C_1v80, where the n-well carries 1.51 pA of the 1.52 pA in every output-low state.
+     - ``signoff/hd.toml`` fault leakage_vpwr_only, caught by the arcs check
