@@ -10,7 +10,7 @@ Design review
 1 Findings
 ==========
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Each finding was shown on a concrete case, most of them on ngspice runs of the kits' own cells. The table below holds every finding, its severity, the fix (or the reason for none) and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
+Findings R1 to R12 are those of the design review that came with the plan, held before any design work by reviewers who had no part in it and were given only the requirements and the plan. Its record gives each finding with a concrete case, most of them ngspice runs of the kits' own cells. The table below holds every finding, its severity, the fix (or the reason for none) and the test or run of this project that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 .. list-table:: First review of the plan
    :header-rows: 1

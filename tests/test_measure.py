@@ -76,3 +76,45 @@ def test_sg13_state_power_by_hand(tmp_path):
     assert values["output_y"] < 0.01
     assert row.power == pytest.approx(by_hand, rel=0.02)
     assert row.currents["VSS"] == pytest.approx(-values["current_vss"], rel=0.02)
+
+
+# ------------------------------------------------------------------
+# written figures against the second deck
+# ------------------------------------------------------------------
+
+def written_state(library, cell_name, when):
+    """(leakage_power in W, {pg pin: A}) of one state, by the library's own units."""
+    from liberty.parser import parse_liberty
+    from instateleak.liberty.header import unit_scale
+
+    path = ROOT / "build" / library / "cells" / f"{cell_name}.lib"
+    assert path.is_file(), f"{path} is missing; build the libraries with 'make libs' first"
+    top = parse_liberty(path.read_text())
+    watts, amperes = unit_scale(str(top["leakage_power_unit"]).strip("\"")), unit_scale(str(top["current_unit"]).strip("\""))
+    cell = top.get_groups("cell")[0]
+    power = next(float(group["value"]) for group in cell.get_groups("leakage_power")
+                 if str(group["when"]).strip("\"") == when)
+    group = next(group for group in cell.get_groups("leakage_current") if str(group["when"]).strip("\"") == when)
+    currents = {str(pin.args[0]).strip('"'): float(pin["value"]) * amperes for pin in group.get_groups("pg_current")}
+    return power * watts, currents
+
+
+def test_sky130_written_state_by_hand(tmp_path):
+    kit = kits.load("sky130_fd_sc_hd")
+    values = plain_run("a21oi_op_hd.sp", kit, tmp_path / "hand")
+    power, currents = written_state("hd_tt_025", "sky130_fd_sc_hd__a21oi_1", "!A1&!A2&B1")
+
+    assert power == pytest.approx(1.8 * -(values["current_vpwr"] + values["current_vpb"]), rel=0.02)
+    for pin in ("VPWR", "VGND", "VPB", "VNB"):
+        hand = -values[f"current_{pin.lower()}"]
+        assert currents[pin] == pytest.approx(hand, rel=0.02, abs=1e-16), pin
+
+
+def test_sg13_written_state_by_hand(tmp_path):
+    kit = kits.load("sg13g2_stdcell")
+    values = plain_run("a21oi_op_sg13.sp", kit, tmp_path / "hand")
+    power, currents = written_state("sg13_typ_025", "sg13g2_a21oi_1", "A1&A2&!B1")
+
+    assert power == pytest.approx(1.2 * -values["current_vdd"], rel=0.02)
+    assert currents["VDD"] == pytest.approx(-values["current_vdd"], rel=0.02)
+    assert currents["VSS"] == pytest.approx(-values["current_vss"], rel=0.02)
