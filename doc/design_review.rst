@@ -137,12 +137,62 @@ The cases below were found on the first ngspice runs of the CI sample and change
      - Each state is entered from every neighbour that differs in one input. Outputs must agree within 1 mV after every entry, and the other nodes need one entry after which all of them end on the operating point's side of mid-supply.
      - ``tests/test_settle.py`` (one entry on the right side in both orders, every entry across, an output off after any entry); the CI characterisation of a21oi_1 on both kits
    * - R14
-     - At ngspice's default reltol (1e-3), sky130_fd_sc_hd__mux2_1's output X ends a 20 ns transient 1.3 mV above VPWR while the operating point gives 1.8 V, which fails the 1 mV rule. With reltol 1e-5 the two agree within 1 nV.
+     - With ngspice's trapezoidal integration sky130_fd_sc_hd__mux2_1's output X ends a 20 ns transient 1.3 mV above VPWR while the operating point gives 1.8 V, which fails the 1 mV rule. A tighter reltol does not cure it (F2).
      - medium
-     - The leakage deck runs with ``reltol=1e-5``. The 1 mV limit is unchanged.
-     - Leakage decks of the CI characterisation (mux2_1 is left out for its kind, and its states pass the settle check at both corners)
+     - The leakage deck integrates with gear (``method=gear``). The 1 mV limit is unchanged.
+     - Leakage decks of the CI characterisation (mux2_1 passes the settle check at both corners and is left out for its kind)
    * - R15
      - At tt_125C_1v80 the n-well share of a21oi_1 is under a fifth of every state's power (state ``A1&A2&B1``: 15.93 pW from VPWR against 18.68 pW from every rail), within signoff's factor of 1.35, so the planted fault that reads VPWR alone was not caught there.
      - medium
      - The fault is built at tt_025C_1v80, where the n-well carries 1.51 pA of the 1.52 pA in every output-low state.
      - ``signoff/hd.toml`` fault leakage_vpwr_only, caught by the arcs check
+
+4 Review of the changes
+=======================
+
+The changes R13 to R15, and the rules they brought (one complete library per cell, cells left out by kind, pin direction from the netlist, adding cells to an existing run folder, input capacitance), were reviewed by a reviewer who had no part in them, given the requirements, the plan, the first review and the code. The cases below were shown on ngspice runs of the kits' cells, most of them at corners outside the CI sample.
+
+.. list-table:: Review of the changes
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - F1
+     - At ss and -40 C, sky130_fd_sc_hd__mux2_1 state ``!A0&A1&S`` fails because node a_218_374# ends every entry at 0.9010 V against 0.6477 V at the operating point, although it is still falling (0.765 V after 1 us). sky130_fd_sc_hd__a2bb2o_1 fails the same way, and at tt 25 C nand2_1 ``!A&!B`` ends a_113_47# only 3 mV above mid-supply.
+     - medium
+     - A node also counts as settled when it closes on the operating point by more than 1 mV over the second half of the transient. A node that stalls, as in R13, or moves away still fails.
+     - ``tests/test_settle.py`` (closing by more than 1 mV, by less, and moving away). Not run at ss and -40 C, which CI does not characterise.
+   * - F2
+     - With reltol 1e-5 the residual of R14 is trapezoidal ringing, not tolerance. a22oi_1 ``!A1&A2&!B1&!B2`` grew from 0.12 mV to 0.25 mV, and 46 sky130 cells at six corners reached 0.656 mV, against a 1 mV limit.
+     - low
+     - Gear integration in place of the tighter reltol (R14).
+     - Leakage decks of the CI characterisation
+   * - F3
+     - A tie, decap, diode or resistor cell stopped the whole corner. sg13g2_tiehi's capacitance deck had no source and ngspice refused it, and sky130_fd_sc_hd__conb_1 stopped netlist reading with a traceback.
+     - medium
+     - Cells with no input and cells with devices other than four-terminal MOS are left out by name with the reason, and a deck that fails leaves out only its cell. Their IDDQ is not measured yet.
+     - Not in the CI sample. ``tests/test_netlist.py``; ``instateleak run`` on lists holding sg13g2_tiehi, sg13g2_decap_4, sky130_fd_sc_hd__conb_1 and diode_2 beside inv_8 wrote inv_8 and named the others
+   * - F4
+     - Rise and fall capacitance were integrated from one DC state to the next, so they were equal by construction (a21oi_1 B1: 2.055 and 2.056 fF) and a swapped pair could not show.
+     - low
+     - The charge is integrated over the input edge only, as the plan states, and ``capacitance`` is the larger of rise and fall (a21oi_1 B1 at tt_025C_1v80: 1.994 and 1.654 fF).
+     - signoff's arcs check (within a factor of 1.35 of its own charge over swing)
+   * - F5
+     - A run at 25.9 C into a folder built at 25 C was accepted, because both have the corner name tt_025C_1v80, and the merged library stated 25.9 C over cells simulated at 25 C.
+     - low
+     - run.json keeps the exact process, section, supply, temperature and header source, and a run that differs in any of them stops with exit code 2.
+     - ``tests/test_cli.py``, other temperature into the same folder
+   * - F6
+     - The cell descriptions were read relative to the working directory, and a missing file silently meant none, so a flip-flop was simulated as combinational and left out for a failed settle check instead of by name.
+     - low
+     - The descriptions are read from the project's ``cells`` folder or ``--descriptions``, and a missing file stops the run. A netlist with feedback (a gate that steers, through channels and gates, its own node) needs an ``ff`` or ``latch`` entry and is otherwise left out by name. The rule also flags the pass-gate adders fah_1, fahcin_1, fahcon_1 and xnor3_1 of sky130, which are combinational.
+     - ``tests/test_cli.py``, missing descriptions; ``tests/test_netlist.py``
+   * - G1
+     - An sg13g2 input held high feeds gate leakage from the driving cell's supply, which the IDDQ of the part includes. In sg13g2_a21oi_1 ``A1&A2&B1`` at 25 C the supplies give 22.21 pW and the inputs 74.0 pW, so the written value was 4.3 times low.
+     - high
+     - ``value`` of each state is the power of every supply, bias and input source at its level. On sky130 the inputs draw no current, so nothing changes there.
+     - ``tests/test_measure.py``, sg13g2 state by a second deck, which sums VDD and the held-high inputs

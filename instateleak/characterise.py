@@ -11,7 +11,7 @@ from pathlib import Path
 from . import kit as kits, netlist, spice, states as logic
 from .kit import InputError
 from .liberty import header as headers, writer
-from .measure import capacitance, leakage
+from .measure import capacitance, delay, leakage
 
 MERGE = Path(__file__).resolve().parent.parent / "make" / "merge.mk"
 
@@ -24,25 +24,49 @@ class Plan:
     left_out: dict                # cell: reason, before simulation
     header: object
     out: Path
+    grids: dict                   # cell: delay.Grid
+    shapes: list                  # table shapes of the kit's committed grids
 
 
 # ------------------------------------------------------------------
 # checks before simulation
 # ------------------------------------------------------------------
 
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+
+
 def descriptions(kit, path=None):
-    path = Path(path) if path else Path("cells") / f"{kit.name}.toml"
+    path = Path(path) if path else CELLS / f"{kit.name}.toml"
     if not path.is_file():
-        return {}
+        raise InputError(f"cell descriptions {path} are missing")
     try:
         return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise InputError(f"cell descriptions {path}: {error}")
 
 
+def grid_of(table, name):
+    entry = table.get("grid", {}).get(name)
+    if entry is None:
+        return None
+    try:
+        return delay.Grid([value * 1e-9 for value in entry["slews_ns"]], [value * 1e-12 for value in entry["loads_pf"]],
+                          float(entry["drive_ohms"]))
+    except (KeyError, TypeError, ValueError) as error:
+        raise InputError(f"grid of {name} in the cell descriptions cannot be read: {error}")
+
+
+def shapes_of(table):
+    return sorted({(len(entry["slews_ns"]), len(entry["loads_pf"])) for entry in table.get("grid", {}).values()})
+
+
 def unbuilt_kind(cell, description):
+    if cell.unsupported:
+        return cell.unsupported
     if "ff" in description or "latch" in description:
         return "sequential cells are not built yet"
+    if cell.feedback:
+        return "the netlist has feedback, and the cell descriptions give it no ff or latch entry"
     if "three_state" in description:
         return "three-state cells are not built yet"
     if len(cell.outputs) > 1:
@@ -56,23 +80,31 @@ def plan(kit_name, process, temp, cell_list, out, vdd=None, described=None):
     corner = kit.corner(process, temp, vdd)
     names = kits.read_cell_list(cell_list)
     table = descriptions(kit, described)
-    cells, left_out = [], {}
+    cells, left_out, grids = [], {}, {}
     for name in names:
         cell = netlist.read(kit, name)
         kits.area(kit, name)
         reason = unbuilt_kind(cell, table.get(name, {}))
         if reason:
             left_out[name] = reason
-        else:
-            cells.append(cell)
+            continue
+        grids[name] = grid_of(table, name)
+        cells.append(cell)
     out = Path(out)
     record = out / "run.json"
+    header = headers.read(kit, corner)
     if record.is_file():
         earlier = json.loads(record.read_text())
-        if earlier.get("kit") != kit.name or earlier.get("corner", {}).get("name") != corner.name:
-            raise InputError(f"{out} holds {earlier.get('kit')} at {earlier.get('corner', {}).get('name')}, "
-                             f"not {kit.name} at {corner.name}")
-    return Plan(kit, corner, cells, left_out, headers.read(kit, corner), out)
+        now = {"kit": kit.name, "corner": corner_record(corner), "header_from": str(header.source)}
+        if any(earlier.get(key) != value for key, value in now.items()):
+            raise InputError(f"{out} holds {earlier.get('kit')} at {earlier.get('corner')}, "
+                             f"not {kit.name} at {now['corner']}")
+    return Plan(kit, corner, cells, left_out, header, out, grids, shapes_of(table))
+
+
+def corner_record(corner):
+    return {"name": corner.name, "process": corner.process, "section": corner.section,
+            "vdd": corner.vdd, "temp": corner.temp}
 
 
 # ------------------------------------------------------------------
@@ -81,15 +113,20 @@ def plan(kit_name, process, temp, cell_list, out, vdd=None, described=None):
 
 def measure(plan, jobs=None, cache=None):
     kit, corner = plan.kit, plan.corner
+    work = plan.out / "work"
     decks = []
     for cell in plan.cells:
         decks += [leakage.deck(kit, cell, corner), capacitance.deck(kit, cell, corner, plan.header.thresholds)]
-    results = spice.run(decks, plan.out / "work", cache, jobs)
+    results = spice.run(decks, work, cache, jobs, keep_going=True)
 
-    built, left_out = {}, dict(plan.left_out)
+    static, left_out = {}, dict(plan.left_out)
     for number, cell in enumerate(plan.cells):
-        found = leakage.reduce(kit, cell, corner, results[2 * number])
-        pins = capacitance.reduce(kit, cell, corner, results[2 * number + 1])
+        try:
+            found = leakage.reduce(kit, cell, corner, spice.raised(results[2 * number]))
+            pins = capacitance.reduce(kit, cell, corner, spice.raised(results[2 * number + 1]))
+        except spice.DeckError as error:
+            left_out[cell.name] = f"deck failed: {error}"
+            continue
         if found.faults:
             left_out[cell.name] = "settle check failed: " + "; ".join(found.faults)
             continue
@@ -97,11 +134,50 @@ def measure(plan, jobs=None, cache=None):
         if "non_unate" in senses:
             left_out[cell.name] = "non-unate arcs are not built yet"
             continue
-        built[cell.name] = (found, pins)
+        static[cell.name] = (cell, found, pins)
+
+    timed, built = [], {}
+    for name, (cell, found, pins) in static.items():
+        if plan.grids[name] is None:
+            built[name] = (found, pins, {})
+            continue
+        deck, keys = delay.deck(kit, cell, corner, plan.header, delay.arcs(cell, found.bits), plan.grids[name])
+        timed.append((name, deck, keys))
+    results = spice.run([deck for _, deck, _ in timed], work, cache, jobs, keep_going=True)
+
+    for (name, _, keys), result in zip(timed, results):
+        cell, found, pins = static[name]
+        power = {row.state.values: row.power for row in found.states}
+
+        def leakage_of(levels, cell=cell, power=power):
+            return power[tuple((pin, levels[pin]) for pin in cell.inputs)]
+        try:
+            tables = delay.reduce(kit, cell, corner, plan.header, spice.raised(result), keys, plan.grids[name],
+                                  leakage_of)
+        except spice.DeckError as error:
+            left_out[name] = f"deck failed: {error}"
+            continue
+        built[name] = (found, pins, tables)
     return built, left_out
 
 
-def model(plan, cell, found, pins):
+def timing_groups(tables):
+    groups = []
+    for (pin, output, sense, edge), members in sorted(delay.grouped(tables).items(), key=lambda item: item[0]):
+        if edge != "rise":
+            continue
+        falls = delay.grouped(tables)[pin, output, sense, "fall"]
+        for rise in members:
+            fall = next(table for table in falls if table.arc == rise.arc)
+            single = len(members) == 1
+            groups.append(writer.TimingGroup(pin, output, sense, "" if single else rise.arc.when,
+                                             "" if single else rise.arc.sdf_cond, rise, fall))
+        if len(members) > 1:
+            groups.append(writer.TimingGroup(pin, output, sense, "", "", delay.slowest(members), delay.slowest(falls)))
+    return groups
+
+
+def model(plan, cell, found, pins, tables):
     kit = plan.kit
     states = [writer.LeakageState(row.state.when, row.power, {pin: row.currents[pin] for pin in kit.supply_pins})
               for row in found.states]
@@ -109,7 +185,7 @@ def model(plan, cell, found, pins):
         name=cell.name, area=kits.area(kit, cell.name),
         supplies=[(supply["pin"], supply["pg_type"]) for supply in kit.supplies],
         primary_power=kit.primary_power, primary_ground=kit.primary_ground,
-        inputs=pins, outputs=found.functions, states=states)
+        inputs=pins, outputs=found.functions, states=states, timing=timing_groups(tables), grid=plan.grids[cell.name])
 
 
 # ------------------------------------------------------------------
@@ -121,14 +197,13 @@ def record(plan, built, left_out):
     data = json.loads(path.read_text()) if path.is_file() else {}
     data.update({
         "kit": plan.kit.name,
-        "corner": {"name": plan.corner.name, "process": plan.corner.process, "section": plan.corner.section,
-                   "vdd": plan.corner.vdd, "temp": plan.corner.temp},
+        "corner": corner_record(plan.corner),
         "library": writer.library_name(plan.kit, plan.corner),
         "header_from": str(plan.header.source),
     })
     cells = data.setdefault("cells", {})
     left = data.setdefault("left_out", {})
-    for name, (found, pins) in built.items():
+    for name, (found, pins, _) in built.items():
         left.pop(name, None)
         cells[name] = {
             "functions": found.functions,
@@ -147,10 +222,10 @@ def record(plan, built, left_out):
 def write(plan, built, left_out):
     out = plan.out
     (out / "cells").mkdir(parents=True, exist_ok=True)
-    head = writer.header_text(plan.header, plan.kit, plan.corner)
-    for name, (found, pins) in built.items():
+    head = writer.header_text(plan.header, plan.kit, plan.corner, plan.shapes)
+    for name, (found, pins, tables) in built.items():
         cell = next(cell for cell in plan.cells if cell.name == name)
-        text = writer.cell_text(model(plan, cell, found, pins), plan.header)
+        text = writer.cell_text(model(plan, cell, found, pins, tables), plan.header)
         (out / "cells" / f"{name}.lib").write_text(writer.library_text(head, [text]))
     for name in left_out:
         (out / "cells" / f"{name}.lib").unlink(missing_ok=True)

@@ -67,6 +67,47 @@ def run_command(arguments):
 
 
 # ------------------------------------------------------------------
+# refine
+# ------------------------------------------------------------------
+
+def refine_command(arguments):
+    import joblib
+
+    from . import characterise
+    from .liberty import header as headers
+    from .measure import refine
+
+    kit = kits.load(arguments.kit)
+    kit.check_files()
+    corners = [kit.corner(entry["process"], entry["temp"]) for entry in kit.refine]
+    if not corners:
+        raise InputError(f"kit {kit.name} names no refine corner")
+    table = characterise.descriptions(kit, arguments.descriptions)
+    cells = []
+    for name in kits.read_cell_list(arguments.cells):
+        cell = netlist.read(kit, name)
+        reason = characterise.unbuilt_kind(cell, table.get(name, {}))
+        if reason:
+            print(f"skipped {name}: {reason}")
+        else:
+            cells.append(cell)
+    header_of = {corner.name: headers.read(kit, corner) for corner in corners}
+    cache = None if arguments.no_cache else CACHE
+    work = Path(arguments.work)
+
+    def one(cell):
+        return cell.name, refine.refine_cell(kit, cell, corners, header_of, work / cell.name, cache)
+    found = joblib.Parallel(n_jobs=arguments.jobs or -1, prefer="threads")(joblib.delayed(one)(cell) for cell in cells)
+    path = Path(arguments.descriptions) if arguments.descriptions else Path("cells") / f"{kit.name}.toml"
+    generator = f"instateleak refine --kit {kit.name} --cells {arguments.cells}"
+    refine.write(path, dict(found), generator)
+    for name, (grid, missed) in found:
+        print(f"{name}: {len(grid.slews)} slews by {len(grid.loads)} loads, drive {grid.drive:.4g} ohm"
+              + (", midpoints still miss" if missed else ""))
+    return 0
+
+
+# ------------------------------------------------------------------
 # entry
 # ------------------------------------------------------------------
 
@@ -90,6 +131,15 @@ def parser():
     run.add_argument("--jobs", type=int)
     run.add_argument("--no-cache", action="store_true")
     run.set_defaults(handler=run_command)
+
+    refine = commands.add_parser("refine", help="table indices refined until midpoints interpolate")
+    refine.add_argument("--kit", required=True)
+    refine.add_argument("--cells", required=True)
+    refine.add_argument("--descriptions")
+    refine.add_argument("--work", default="build/refine")
+    refine.add_argument("--jobs", type=int)
+    refine.add_argument("--no-cache", action="store_true")
+    refine.set_defaults(handler=refine_command)
     return top
 
 

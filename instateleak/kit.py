@@ -75,6 +75,8 @@ class Kit:
     supplies: list
     bench: dict
     shipped: list
+    grid: dict = field(default_factory=dict)
+    refine: list = field(default_factory=list)
     spiceinit: Path | None = None
     osdi: list = field(default_factory=list)
     environment: dict = field(default_factory=dict)
@@ -161,6 +163,8 @@ def load(name_or_path):
         supplies=data["supply"],
         bench=data["bench"],
         shipped=shipped,
+        grid=data.get("grid", {}),
+        refine=data.get("refine", []),
         spiceinit=Path(expand(data["spiceinit"])) if data.get("spiceinit") else None,
         osdi=osdi,
         environment=data.get("environment", {}),

@@ -25,10 +25,16 @@ class Cell:
     inputs: list
     outputs: list
     internal: list
+    unsupported: str = ""         # why the cell cannot be characterised, if it cannot
 
     @property
     def signals(self):
         return self.inputs + self.outputs
+
+    @property
+    def feedback(self):
+        """Some node steers, through gates and channels, a device that drives it back."""
+        return has_cycle(self.devices, set(self.supplies))
 
 
 # ------------------------------------------------------------------
@@ -73,9 +79,35 @@ def subcircuits(path):
 def device(words):
     """A MOS device as instanced by the kits: X name, drain, gate, source, bulk, model, parameters."""
     plain = [word for word in words[1:] if "=" not in word]
-    if len(plain) < 5:
+    if len(plain) != 5:
         return Device(words[0], plain[:-1], plain[-1] if plain else "")
     return Device(words[0], plain[:4], plain[4])
+
+
+def has_cycle(devices, supplies):
+    """A gate steers a channel node that leads back to that gate through channels and other gates."""
+    leads = {}
+    for part in [part for part in devices if len(part.nodes) == 4]:
+        drain, gate, source = (node if node not in supplies else None for node in part.nodes[:3])
+        for node in (drain, source):
+            if node and gate:
+                leads.setdefault(gate, set()).add(node)
+        if drain and source:
+            leads.setdefault(drain, set()).add(source)
+            leads.setdefault(source, set()).add(drain)
+    gates = [(part.nodes[1], node) for part in devices if len(part.nodes) == 4 and part.nodes[1] not in supplies
+             for node in (part.nodes[0], part.nodes[2]) if node not in supplies]
+    for gate, start in gates:
+        seen, queue = {start}, [start]
+        while queue:
+            node = queue.pop()
+            if node == gate:
+                return True
+            for following in leads.get(node, ()):
+                if following not in seen:
+                    seen.add(following)
+                    queue.append(following)
+    return False
 
 
 # ------------------------------------------------------------------
@@ -92,6 +124,11 @@ def read(kit, name):
     missing = [pin for pin in kit.supply_pins if pin not in ports]
     if missing:
         raise InputError(f"cell {name} lacks the supply pins {', '.join(missing)}")
+    others = sorted({part.model for part in devices if len(part.nodes) != 4}
+                    | {words[0] for words in lines if words[0][0].lower() not in "xm" and not words[0].startswith(".")})
+    if others:
+        return Cell(name, ports, devices, supplies, [], [], [],
+                    f"devices other than four-terminal MOS ({', '.join(others)}) are not built yet")
 
     channel = {node for part in devices for node in (part.nodes[0], part.nodes[2])}
     gates = {part.nodes[1] for part in devices}
@@ -104,8 +141,9 @@ def read(kit, name):
         elif port in gates:
             inputs.append(port)
         else:
-            raise InputError(f"cell {name}: port {port} reaches no device")
+            return Cell(name, ports, devices, supplies, [], [], [], f"port {port} reaches no device")
 
     nodes = {node for part in devices for node in part.nodes}
     internal = sorted(nodes - set(ports) - {"0"})
-    return Cell(name, ports, devices, supplies, inputs, outputs, internal)
+    reason = "" if inputs else "cells with no input (ties and decaps) are not built yet"
+    return Cell(name, ports, devices, supplies, inputs, outputs, internal, reason)

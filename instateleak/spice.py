@@ -159,9 +159,27 @@ def run_one(deck, work, cache=None):
     return Results(deck.name, values)
 
 
-def run(decks, work, cache=None, jobs=None):
-    """Every deck in a pool of threads, one ngspice process each; results in deck order."""
+def kept(deck, work, cache):
+    try:
+        return run_one(deck, work, cache)
+    except DeckError as error:
+        return error
+
+
+def raised(result):
+    """A result, or its deck's error raised."""
+    if isinstance(result, DeckError):
+        raise result
+    return result
+
+
+def run(decks, work, cache=None, jobs=None, keep_going=False):
+    """Every deck in a pool of threads, one ngspice process each; results in deck order.
+
+    With keep_going a failed deck gives its DeckError in its place, and the others still run.
+    """
     jobs = jobs or os.cpu_count() or 1
-    if len(decks) == 1 or jobs == 1:
-        return [run_one(deck, work, cache) for deck in decks]
-    return joblib.Parallel(n_jobs=jobs, prefer="threads")(joblib.delayed(run_one)(deck, work, cache) for deck in decks)
+    task = kept if keep_going else run_one
+    if len(decks) <= 1 or jobs == 1:
+        return [task(deck, work, cache) for deck in decks]
+    return joblib.Parallel(n_jobs=jobs, prefer="threads")(joblib.delayed(task)(deck, work, cache) for deck in decks)

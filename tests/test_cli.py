@@ -69,3 +69,30 @@ def test_cell_list_comments_and_blanks(tmp_path, line):
     cells = tmp_path / "cells.txt"
     cells.write_text(f"sky130_fd_sc_hd__inv_8\n{line}\n")
     assert kit.read_cell_list(cells)[0] == "sky130_fd_sc_hd__inv_8"
+
+
+def test_missing_descriptions(tmp_path, capsys):
+    words = arguments(tmp_path / "out") + ["--descriptions", str(tmp_path / "absent.toml")]
+    code, error = run(capsys, *words)
+    assert code == 2 and len(error) == 1 and "absent.toml" in error[0]
+    assert not (tmp_path / "out").exists()
+
+
+def test_other_temperature_into_the_same_folder(tmp_path, capsys):
+    import json
+
+    from instateleak import characterise
+    from instateleak.liberty import header
+
+    sky130 = kit.load("sky130_fd_sc_hd")
+    corner = sky130.corner("tt", 25)
+    out = tmp_path / "out"
+    out.mkdir()
+    earlier = {"kit": sky130.name, "corner": characterise.corner_record(corner),
+               "header_from": str(header.read(sky130, corner).source)}
+    (out / "run.json").write_text(json.dumps(earlier))
+    words = arguments(out)
+    words[words.index("--temp") + 1] = "25.9"
+    code, error = run(capsys, *words)
+    assert code == 2 and len(error) == 1 and "holds" in error[0]
+    assert sorted(path.name for path in out.iterdir()) == ["run.json"]

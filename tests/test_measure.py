@@ -72,8 +72,11 @@ def test_sg13_state_power_by_hand(tmp_path):
     row = next(row for row in found.states if row.state.when == "A1&A2&!B1")
     values = plain_run("a21oi_op_sg13.sp", kit, tmp_path / "hand")
 
-    by_hand = 1.2 * -values["current_vdd"]
+    by_rail = {"VDD": 1.2 * -values["current_vdd"], "A1": 1.2 * -values["current_va1"],
+               "A2": 1.2 * -values["current_va2"]}
+    by_hand = sum(by_rail.values())
     assert values["output_y"] < 0.01
+    assert by_rail["A1"] + by_rail["A2"] > 0.3 * by_hand, "the held-high inputs must carry a share of the power"
     assert row.power == pytest.approx(by_hand, rel=0.02)
     assert row.currents["VSS"] == pytest.approx(-values["current_vss"], rel=0.02)
 
@@ -115,6 +118,7 @@ def test_sg13_written_state_by_hand(tmp_path):
     values = plain_run("a21oi_op_sg13.sp", kit, tmp_path / "hand")
     power, currents = written_state("sg13_typ_025", "sg13g2_a21oi_1", "A1&A2&!B1")
 
-    assert power == pytest.approx(1.2 * -values["current_vdd"], rel=0.02)
+    by_hand = 1.2 * -(values["current_vdd"] + values["current_va1"] + values["current_va2"])
+    assert power == pytest.approx(by_hand, rel=0.02)
     assert currents["VDD"] == pytest.approx(-values["current_vdd"], rel=0.02)
     assert currents["VSS"] == pytest.approx(-values["current_vss"], rel=0.02)

@@ -6,8 +6,8 @@ from instateleak.measure import leakage
 VDD = 1.8
 
 
-def entry(label, output, node):
-    return (label, {"Y": output}, {"stack": node})
+def entry(label, output, node, half=None):
+    return (label, {"Y": output}, {"stack": node}, {"stack": node if half is None else half})
 
 
 # ------------------------------------------------------------------
@@ -34,6 +34,25 @@ def test_every_entry_across_mid_supply_fails():
     entries = [entry("B1 rise", 0.0, 0.601), entry("A1 rise", 0.0, 0.2)]
     faults = leakage.settle_faults(VDD, entries, {"Y": 0.0}, {"stack": 1.7957})
     assert len(faults) == 1 and "B1 rise" in faults[0] and "A1 rise" in faults[0]
+
+
+def test_node_across_but_closing_on_the_operating_point_settles():
+    closing = entry("A0 rise", 0.0, 0.9010, half=0.9021)
+    assert leakage.settle_faults(VDD, [closing], {"Y": 0.0}, {"stack": 0.6477}) == []
+
+
+def test_node_across_and_closing_by_under_1_mV_fails():
+    creeping = entry("B1 rise", 0.0, 0.6013, half=0.6004)
+    assert len(leakage.settle_faults(VDD, [creeping], {"Y": 0.0}, {"stack": 1.7957})) == 1
+
+
+def test_node_across_and_moving_away_fails():
+    leaving = entry("A0 rise", 0.0, 0.9010, half=0.8990)
+    assert len(leakage.settle_faults(VDD, [leaving], {"Y": 0.0}, {"stack": 0.6477})) == 1
+
+
+def test_no_entry_fails():
+    assert len(leakage.settle_faults(VDD, [], {"Y": 0.0}, {"stack": 0.0})) == 1
 
 
 # ------------------------------------------------------------------

@@ -1,6 +1,6 @@
 * {{ cell.name }}: input pin capacitance at {{ corner.name }}
 * ------------------------------------------------------------------
-* capacitance.sp: charge over swing of every input edge
+* capacitance.sp: charge over swing during every input edge
 * ------------------------------------------------------------------
 .lib "{{ kit.models }}" {{ corner.section }}
 .include "{{ netlist }}"
@@ -33,7 +33,7 @@ alter @v_{{ pin }}[pwl] = [ 0 {{ before }} {{ edge_start }} {{ before }} {{ edge
 {% endfor %}
 tran {{ step }} {{ stop }} 0 {{ max_step }}
 let c{{ trial.index }}_points = length(time)
-meas tran c{{ trial.index }}_charge integ i(v_{{ trial.pin }}) from={{ edge_start }} to={{ stop }}
+meas tran c{{ trial.index }}_charge integ i(v_{{ trial.pin }}) from={{ edge_start }} to={{ edge_end }}
 print c{{ trial.index }}_points c{{ trial.index }}_charge
 {% endfor %}
 .endc

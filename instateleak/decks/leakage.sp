@@ -5,8 +5,8 @@
 .lib "{{ kit.models }}" {{ corner.section }}
 .include "{{ netlist }}"
 .temp {{ corner.temp }}
-* the default reltol leaves a settled output 1.3 mV off its rail after 20 ns (sky130 mux2_1)
-.option gmin=1e-15 reltol=1e-5
+* trapezoidal integration rings 1.3 mV on sky130 mux2_1's output after 20 ns, so gear is used
+.option gmin=1e-15 method=gear
 
 * supplies and bias
 {% for supply in supplies %}
@@ -34,8 +34,9 @@ tran {{ step }} {{ stop }} 0 {{ max_step }}
 let s{{ state.index }}_e{{ entry.index }}_points = length(time)
 {% for name, probe in probes %}
 let s{{ state.index }}_e{{ entry.index }}_{{ name }} = {{ probe }}[length(time) - 1]
+meas tran s{{ state.index }}_e{{ entry.index }}_half_{{ name }} find {{ probe }} at={{ half }}
 {% endfor %}
-print s{{ state.index }}_e{{ entry.index }}_points {% for name, probe in probes %}s{{ state.index }}_e{{ entry.index }}_{{ name }} {% endfor %}
+print s{{ state.index }}_e{{ entry.index }}_points {% for name, probe in probes %}s{{ state.index }}_e{{ entry.index }}_{{ name }} s{{ state.index }}_e{{ entry.index }}_half_{{ name }} {% endfor %}
 
 {% endfor %}
 op

@@ -16,6 +16,17 @@ class LeakageState:
 
 
 @dataclass
+class TimingGroup:
+    pin: str                      # related pin
+    output: str
+    sense: str
+    when: str                     # empty for the arc that holds every side state
+    sdf_cond: str
+    rise: object                  # delay.Tables of the rising output
+    fall: object
+
+
+@dataclass
 class CellModel:
     name: str
     area: float
@@ -25,6 +36,8 @@ class CellModel:
     inputs: dict                  # pin: PinCapacitance
     outputs: dict                 # pin: function
     states: list                  # LeakageState
+    timing: list = ()             # TimingGroup
+    grid: object = None           # delay.Grid of the tables
 
     @property
     def mean_power(self):
@@ -43,7 +56,27 @@ def library_name(kit, corner):
 # header
 # ------------------------------------------------------------------
 
-def header_text(header, kit, corner):
+def template_name(kind, shape):
+    return f"{kind}_{shape[0]}x{shape[1]}"
+
+
+def templates_text(shapes):
+    lines = []
+    for shape in sorted(set(shapes)):
+        first = ", ".join(str(number) for number in range(1, shape[0] + 1))
+        second = ", ".join(str(number) for number in range(1, shape[1] + 1))
+        lines += [f"{INDENT}lu_table_template ({template_name('delay', shape)}) {{",
+                  f"{INDENT * 2}variable_1 : input_net_transition;",
+                  f"{INDENT * 2}variable_2 : total_output_net_capacitance;",
+                  f"{INDENT * 2}index_1 (\"{first}\");", f"{INDENT * 2}index_2 (\"{second}\");", f"{INDENT}}}",
+                  f"{INDENT}power_lut_template ({template_name('energy', shape)}) {{",
+                  f"{INDENT * 2}variable_1 : input_transition_time;",
+                  f"{INDENT * 2}variable_2 : total_output_net_capacitance;",
+                  f"{INDENT * 2}index_1 (\"{first}\");", f"{INDENT * 2}index_2 (\"{second}\");", f"{INDENT}}}"]
+    return lines
+
+
+def header_text(header, kit, corner, shapes=()):
     name = library_name(kit, corner)
     load_value, load_unit = header.capacitive_load_unit
     lines = [
@@ -70,12 +103,26 @@ def header_text(header, kit, corner):
     lines += [f"{INDENT}}}"]
     for supply, volts in header.voltage_map:
         lines.append(f"{INDENT}voltage_map ({supply}, {number(corner.vdd if volts > 0 else 0.0)});")
+    lines += templates_text(shapes)
     return "\n".join(lines) + "\n"
 
 
 # ------------------------------------------------------------------
 # cell
 # ------------------------------------------------------------------
+
+def table_lines(kind, name, slews, loads, values, scale, depth):
+    inner, outer = INDENT * (depth + 1), INDENT * depth
+    rows = [", ".join(number(value / scale) for value in row) for row in values]
+    lines = [f"{outer}{kind} ({name}) {{",
+             f"{inner}index_1 (\"{', '.join(number(value) for value in slews)}\");",
+             f"{inner}index_2 (\"{', '.join(number(value) for value in loads)}\");"]
+    lines.append(f"{inner}values ( \\")
+    lines += [f"{inner}  \"{row}\"" + (", \\" if index < len(rows) - 1 else " \\") for index, row in enumerate(rows)]
+    lines.append(f"{inner});")
+    lines.append(f"{outer}}}")
+    return lines
+
 
 def cell_text(model, header):
     power_unit = header.scale("leakage_power_unit")
@@ -105,11 +152,42 @@ def cell_text(model, header):
                   f"{two}related_ground_pin : {model.primary_ground};",
                   f"{two}capacitance : {number(capacitance.largest / farads)};",
                   f"{two}rise_capacitance : {number(capacitance.rise / farads)};",
-                  f"{two}fall_capacitance : {number(capacitance.fall / farads)};", f"{one}}}"]
+                  f"{two}fall_capacitance : {number(capacitance.fall / farads)};"]
+        if model.grid:
+            lines.append(f"{two}max_transition : {number(model.grid.slews[-1] / header.scale('time_unit'))};")
+        lines.append(f"{one}}}")
+    seconds, farads = header.scale("time_unit"), header.capacitance_scale
+    joules = farads * header.scale("voltage_unit") ** 2
+    grid = model.grid
     for pin, function in model.outputs.items():
         lines += [f"{one}pin ({pin}) {{", f"{two}direction : output;", f"{two}function : \"{function}\";",
                   f"{two}related_power_pin : {model.primary_power};",
-                  f"{two}related_ground_pin : {model.primary_ground};", f"{one}}}"]
+                  f"{two}related_ground_pin : {model.primary_ground};"]
+        if grid:
+            slews = [value / seconds for value in grid.slews]
+            loads = [value / farads for value in grid.loads]
+            shape = (len(slews), len(loads))
+            lines.append(f"{two}max_capacitance : {number(loads[-1])};")
+            for group in [group for group in model.timing if group.output == pin]:
+                lines += [f"{two}timing () {{", f"{three}related_pin : \"{group.pin}\";",
+                          f"{three}timing_sense : {group.sense};", f"{three}timing_type : combinational;"]
+                if group.when:
+                    lines += [f"{three}when : \"{group.when}\";", f"{three}sdf_cond : \"{group.sdf_cond}\";"]
+                for kind, tables, field in (("cell_rise", group.rise, "delay"), ("rise_transition", group.rise, "slew"),
+                                            ("cell_fall", group.fall, "delay"), ("fall_transition", group.fall, "slew")):
+                    lines += table_lines(kind, template_name("delay", shape), slews, loads,
+                                         getattr(tables, field), seconds, 3)
+                lines.append(f"{two}}}")
+            for group in [group for group in model.timing if group.output == pin and (group.when or not any(
+                    other.when for other in model.timing if (other.pin, other.output) == (group.pin, group.output)))]:
+                lines += [f"{two}internal_power () {{", f"{three}related_pin : \"{group.pin}\";"]
+                if group.when:
+                    lines.append(f"{three}when : \"{group.when}\";")
+                for kind, tables in (("rise_power", group.rise), ("fall_power", group.fall)):
+                    lines += table_lines(kind, template_name("energy", shape), slews, loads,
+                                         tables.energy, joules, 3)
+                lines.append(f"{two}}}")
+        lines.append(f"{one}}}")
 
     lines += [f"{INDENT}}}", INDENT + CELL_END.format(name=model.name)]
     return "\n".join(lines) + "\n"

@@ -12,7 +12,7 @@ EDGE_START = 0.1e-9
 
 @dataclass
 class PinCapacitance:
-    rise: float                   # farads, largest over side states
+    rise: float                   # farads during the edge, largest over side states
     fall: float
     rise_side: str
     fall_side: str

@@ -10,6 +10,7 @@ BALANCE_SHARE = 0.01
 GMIN_AGREEMENT = 0.01
 GMIN_FLOOR = 0.05e-12
 SETTLE_VOLTS = 1e-3
+APPROACH_VOLTS = 1e-3
 RAIL_SHARE = 0.10
 EDGE_START = 1e-9
 EDGE_TIME = 0.1e-9
@@ -20,7 +21,7 @@ class StateResult:
     state: logic.State
     outputs: dict                 # pin: volts at the operating point
     currents: dict                # pin: amperes into the cell, supplies and inputs
-    power: float                  # watts from every supply and bias pin
+    power: float                  # watts from every supply, bias and input source
     power_fine: float             # the same at gmin 1e-16
     faults: list = field(default_factory=list)
 
@@ -51,30 +52,40 @@ def past(value, limit):
     return value > limit * (1 + 1e-9) + 1e-18
 
 
+def settled(end, half, operating, middle):
+    """On the operating point's side of mid-supply, or still closing on it by more than 1 mV over the last half."""
+    if (end > middle) == (operating > middle):
+        return True
+    return abs(end - operating) < abs(half - operating) - APPROACH_VOLTS * (1 + 1e-9)
+
+
 def settle_faults(vdd, entries, outputs_op, nodes_op):
-    """entries: (label, outputs at the transient's end, nodes at the transient's end), one per neighbour.
+    """entries: (label, outputs at the end, nodes at the end, nodes halfway), one per neighbour.
 
     Outputs must agree with the operating point after every entry. A stack node left at the far rail by one
-    neighbour recovers only through off devices (milliseconds), so the other nodes need one entry in which
-    every node ends on the operating point's side of mid-supply.
+    neighbour recovers only through off devices (milliseconds), so the other nodes need one entry after
+    which every node has settled.
     """
     faults = []
-    for label, outputs_end, _ in entries:
+    for label, outputs_end, _, _ in entries:
         for pin, end in outputs_end.items():
             moved = abs(end - outputs_op[pin])
             if past(moved, SETTLE_VOLTS):
                 faults.append(f"output {pin} is {moved * 1e3:.3f} mV from the transient's end (from {label}) "
                               f"at the operating point")
+    if not entries:
+        return faults + ["no transient reached the state"]
     middle = vdd / 2
     crossings = []
-    for label, _, nodes_end in entries:
-        crossed = [name for name, end in nodes_end.items() if (end > middle) != (nodes_op[name] > middle)]
+    for label, _, nodes_end, nodes_half in entries:
+        crossed = [name for name, end in nodes_end.items()
+                   if not settled(end, nodes_half[name], nodes_op[name], middle)]
         if not crossed:
             return faults
         name = crossed[0]
-        crossings.append(f"node {name} ends at {nodes_end[name]:.4f} V from {label} and sits at "
-                         f"{nodes_op[name]:.4f} V at the operating point")
-    return faults + [f"no entry settles on the operating point's side of mid-supply: {'; '.join(crossings)}"]
+        crossings.append(f"node {name} ends at {nodes_end[name]:.4f} V from {label} ({nodes_half[name]:.4f} V "
+                         f"halfway) and sits at {nodes_op[name]:.4f} V at the operating point")
+    return faults + [f"no entry settles every node: {'; '.join(crossings)}"]
 
 
 def level_faults(vdd, outputs_op):
@@ -140,6 +151,7 @@ def deck(kit, cell, corner, state_list=None, netlist=None):
         ports=[spice.node(port) for port in cell.ports], states=state_rows(cell, corner, state_list),
         probes=probes(cell), sources=sources, edge_start=f"{EDGE_START:.4g}",
         edge_end=f"{EDGE_START + EDGE_TIME:.4g}", step=f"{settle / 200:.4g}", stop=f"{EDGE_START + settle:.4g}",
+        half=f"{EDGE_START + settle / 2:.4g}",
         max_step=f"{settle / 200:.4g}")
     return spice.Deck(f"{cell.name}.leakage.{corner.name}", text, kit)
 
@@ -148,9 +160,13 @@ def deck(kit, cell, corner, state_list=None, netlist=None):
 # reduction
 # ------------------------------------------------------------------
 
-def supply_power(kit, levels, currents):
-    """Power drawn from every supply and bias pin."""
-    return sum(levels[pin] * currents[pin] for pin in kit.supply_pins)
+def state_power(kit, levels, currents):
+    """Power drawn from every supply, bias and input source at its level.
+
+    An input held high feeds the gate leakage of an sg13g2 cell from the driver's supply, which the IDDQ
+    of the part includes (sg13g2_a21oi_1 A1&A2&B1: 22 pW from VDD and 74 pW through the inputs).
+    """
+    return sum(levels[pin] * currents[pin] for pin in levels)
 
 
 def reduce(kit, cell, corner, results, state_list=None, enforce_levels=True):
@@ -170,14 +186,16 @@ def reduce(kit, cell, corner, results, state_list=None, enforce_levels=True):
                                       f"over {limit}")
             entries.append((f"{pin} {'rise' if state.levels[pin] else 'fall'}",
                             {pin: results.need(f"{start}out{k}") for k, pin in enumerate(cell.outputs)},
-                            {name: results.need(f"{start}n{k}") for k, name in enumerate(cell.internal)}))
+                            {name: results.need(f"{start}n{k}") for k, name in enumerate(cell.internal)},
+                            {name: results.need(f"{start}half_n{k}") for k, name in enumerate(cell.internal)}))
         outputs_op = {pin: results.need(f"{prefix}op_out{k}") for k, pin in enumerate(cell.outputs)}
         nodes_op = {name: results.need(f"{prefix}op_n{k}") for k, name in enumerate(cell.internal)}
         pins = kit.supply_pins + cell.inputs
         currents = {pin: -results.need(f"{prefix}i_{spice.node(pin)}") for pin in pins}
         fine = {pin: -results.need(f"{prefix}fine_{spice.node(pin)}") for pin in pins}
-        power = supply_power(kit, levels, currents)
-        power_fine = supply_power(kit, levels, fine)
+        at = dict(levels, **{pin: bit * corner.vdd for pin, bit in state.values})
+        power = state_power(kit, at, currents)
+        power_fine = state_power(kit, at, fine)
 
         faults = balance_faults(currents, nodes, corner.vdd) + gmin_faults(power, power_fine)
         if enforce_levels:

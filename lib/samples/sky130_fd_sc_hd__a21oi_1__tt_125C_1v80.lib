@@ -68,7 +68,7 @@ library (instateleak_sky130_fd_sc_hd__tt_125C_1v80) {
     leakage_power () {
       when : "!A1&A2&!B1";
       related_pg_pin : VPWR;
-      value : 0.0892872;
+      value : 0.0892873;
     }
     leakage_power () {
       when : "!A1&A2&B1";
@@ -93,7 +93,7 @@ library (instateleak_sky130_fd_sc_hd__tt_125C_1v80) {
     leakage_power () {
       when : "A1&A2&B1";
       related_pg_pin : VPWR;
-      value : 0.018684;
+      value : 0.0186841;
     }
     leakage_current () {
       when : "!A1&!A2&!B1";
@@ -134,10 +134,10 @@ library (instateleak_sky130_fd_sc_hd__tt_125C_1v80) {
         value : -4.95471e-08;
       }
       pg_current (VPB) {
-        value : 9.71445e-14;
+        value : 1.66533e-13;
       }
       pg_current (VNB) {
-        value : -5.68231e-11;
+        value : -5.68232e-11;
       }
     }
     leakage_current () {
@@ -203,41 +203,41 @@ library (instateleak_sky130_fd_sc_hd__tt_125C_1v80) {
     leakage_current () {
       when : "A1&A2&B1";
       pg_current (VPWR) {
-        value : 8.84926e-09;
+        value : 8.84927e-09;
       }
       pg_current (VGND) {
         value : -1.038e-08;
       }
       pg_current (VPB) {
-        value : 1.53075e-09;
+        value : 1.53081e-09;
       }
       pg_current (VNB) {
-        value : -8.58662e-18;
+        value : -8.58663e-18;
       }
     }
     pin (A1) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00212966;
-      rise_capacitance : 0.00211729;
-      fall_capacitance : 0.00212966;
+      capacitance : 0.00187797;
+      rise_capacitance : 0.00187797;
+      fall_capacitance : 0.00187582;
     }
     pin (A2) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00209242;
-      rise_capacitance : 0.00209242;
-      fall_capacitance : 0.00207785;
+      capacitance : 0.00196708;
+      rise_capacitance : 0.00196708;
+      fall_capacitance : 0.00187562;
     }
     pin (B1) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00214394;
-      rise_capacitance : 0.00214394;
-      fall_capacitance : 0.0021435;
+      capacitance : 0.00204959;
+      rise_capacitance : 0.00204959;
+      fall_capacitance : 0.00172835;
     }
     pin (Y) {
       direction : output;

@@ -19,7 +19,10 @@ set numdgt=10
 op
 let current_vdd = i(vdd)
 let current_vss = i(vss)
+let current_va1 = i(va1)
+let current_va2 = i(va2)
+let current_vb1 = i(vb1)
 let output_y = v(y)
-print current_vdd current_vss output_y
+print current_vdd current_vss current_va1 current_va2 current_vb1 output_y
 .endc
 .end

@@ -1,0 +1,201 @@
+# ------------------------------------------------------------------
+# delay.py: delay, slew and internal energy tables of every arc
+# ------------------------------------------------------------------
+import itertools
+from dataclasses import dataclass
+
+from .. import spice, states as logic
+from .leakage import supply_sources
+
+EDGE_START = 50e-12
+SELF_LOAD  = 2e-15
+EDGES      = ("fall", "rise")
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    output: str
+    side: tuple                   # (pin, bit) of every other input
+    sense: str                    # positive_unate or negative_unate
+
+    @property
+    def when(self):
+        return "&".join(pin if bit else f"!{pin}" for pin, bit in self.side)
+
+    @property
+    def sdf_cond(self):
+        return " && ".join(f"{pin} == 1'b{bit}" for pin, bit in self.side)
+
+    def input_edge(self, output_edge):
+        if self.sense == "positive_unate":
+            return output_edge
+        return "rise" if output_edge == "fall" else "fall"
+
+    @property
+    def label(self):
+        return f"{self.pin} to {self.output} when {self.when or '1'}"
+
+
+@dataclass
+class Grid:
+    slews: list                   # seconds, 20 % to 80 % (as the thresholds say)
+    loads: list                   # farads
+    drive: float                  # ohms of the strongest arc
+
+
+@dataclass
+class Tables:
+    arc: Arc
+    edge: str                     # output edge
+    delay: list                   # [slew][load], seconds
+    slew: list
+    energy: list                  # joules, internal
+
+
+def arcs(cell, bits):
+    """One arc for every input, output and side state in which the output follows the input."""
+    found = []
+    for output in cell.outputs:
+        table = bits[output]
+        for pin in cell.inputs:
+            others = [other for other in cell.inputs if other != pin]
+            for values in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, values))
+                low = table[index_of(cell.inputs, dict(side, **{pin: 0}))]
+                high = table[index_of(cell.inputs, dict(side, **{pin: 1}))]
+                if low != high:
+                    sense = "positive_unate" if high > low else "negative_unate"
+                    found.append(Arc(pin, output, tuple(side.items()), sense))
+    return found
+
+
+def index_of(pins, levels):
+    number = 0
+    for pin in pins:
+        number = 2 * number + levels[pin]
+    return number
+
+
+# ------------------------------------------------------------------
+# deck
+# ------------------------------------------------------------------
+
+def ramp_time(slew, thresholds, derate, edge):
+    span = (thresholds[f"slew_upper_threshold_pct_{edge}"] - thresholds[f"slew_lower_threshold_pct_{edge}"]) / 100
+    return slew * derate / span
+
+
+def timing(slew, load, grid, ramp):
+    """Stop time and maximum step from the input ramp and the expected output time constant."""
+    constant = grid.drive * (load + SELF_LOAD)
+    stop = EDGE_START + ramp + 12 * constant + 0.2e-9
+    step = min(max(min(ramp, 2.2 * constant) / 20, 0.5e-12), 20e-12)
+    return stop, step
+
+
+def point_rows(cell, corner, header, arc_list, grid):
+    vdd, thresholds = corner.vdd, header.thresholds
+    rows, keys = [], []
+    for arc, edge in itertools.product(arc_list, EDGES):
+        in_edge = arc.input_edge(edge)
+        side = dict(arc.side)
+        for (i, slew), (j, load) in itertools.product(enumerate(grid.slews), enumerate(grid.loads)):
+            ramp = ramp_time(slew, thresholds, header.slew_derate, in_edge)
+            stop, step = timing(slew, load, grid, ramp)
+            start_level, end_level = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
+            levels = [(spice.node(arc.pin), start_level, end_level)]
+            levels += [(spice.node(pin), bit * vdd, bit * vdd) for pin, bit in side.items()]
+            lower = thresholds[f"slew_lower_threshold_pct_{edge}"] / 100 * vdd
+            upper = thresholds[f"slew_upper_threshold_pct_{edge}"] / 100 * vdd
+            rows.append({
+                "index": len(rows), "label": f"{arc.label}, {arc.output} {edge}, slew {slew * 1e12:.4g} ps, "
+                                             f"load {load * 1e15:.4g} fF",
+                "levels": levels, "loads": [(spice.node(out), f"{load:.6g}") for out in cell.outputs],
+                "start": f"{EDGE_START:.6g}", "end": f"{EDGE_START + ramp:.6g}", "stop": f"{stop:.6g}",
+                "step": f"{step:.4g}", "max_step": f"{step:.4g}",
+                "pin": spice.node(arc.pin), "output": spice.node(arc.output),
+                "input_edge": in_edge, "output_edge": edge,
+                "input_mid": f"{thresholds[f'input_threshold_pct_{in_edge}'] / 100 * vdd:.6g}",
+                "output_mid": f"{thresholds[f'output_threshold_pct_{edge}'] / 100 * vdd:.6g}",
+                "slew_from": f"{(lower if edge == 'rise' else upper):.6g}",
+                "slew_to": f"{(upper if edge == 'rise' else lower):.6g}",
+            })
+            keys.append((arc, edge, i, j, EDGE_START, stop))
+    return rows, keys
+
+
+def deck(kit, cell, corner, header, arc_list, grid, netlist=None, name="delay"):
+    rows, keys = point_rows(cell, corner, header, arc_list, grid)
+    text = spice.render(
+        "delay.sp", cell=cell, corner=corner, kit=kit, netlist=netlist or kit.netlist,
+        supplies=supply_sources(kit, cell, corner), inputs=[spice.node(pin) for pin in cell.inputs],
+        outputs=[spice.node(pin) for pin in cell.outputs], ports=[spice.node(port) for port in cell.ports],
+        points=rows)
+    return spice.Deck(f"{cell.name}.{name}.{corner.name}", text, kit), keys
+
+
+# ------------------------------------------------------------------
+# reduction
+# ------------------------------------------------------------------
+
+def internal_energy(kit, corner, charges, load, edge, leakage_watts, window):
+    """Supply energy of one edge less leakage over the window and, for a rising output, the load's C V^2."""
+    levels = {supply["pin"]: kit.level(supply, corner.vdd) for supply in kit.supplies}
+    drawn = sum(levels[pin] * -charges[pin] for pin in kit.supply_pins)
+    energy = drawn - leakage_watts * window
+    if edge == "rise":
+        energy -= load * corner.vdd ** 2
+    return energy
+
+
+def reduce(kit, cell, corner, header, results, keys, grid, leakage_of):
+    """Tables of every arc and output edge; leakage_of(levels) gives the static power of a state."""
+    limit = kit.bench["max_points"]
+    derate = header.slew_derate
+    tables = {}
+    for number, (arc, edge, i, j, start, stop) in enumerate(keys):
+        prefix = f"p{number}_"
+        points = results.need(prefix + "points")
+        if points > limit:
+            raise spice.DeckError(f"deck {results.deck}: {arc.label} took {points:.0f} time points, over {limit}")
+        delay = results.need(prefix + "delay")
+        slew = abs(results.need(prefix + "slew")) / derate
+        charges = {pin: results.need(f"{prefix}q_{spice.node(pin)}") for pin in kit.supply_pins}
+        in_edge = arc.input_edge(edge)
+        before = dict(arc.side, **{arc.pin: 0 if in_edge == "rise" else 1})
+        after = dict(arc.side, **{arc.pin: 1 if in_edge == "rise" else 0})
+        leakage = (leakage_of(before) + leakage_of(after)) / 2
+        energy = internal_energy(kit, corner, charges, grid.loads[j], edge, leakage, stop - start)
+        table = tables.get((arc, edge))
+        if table is None:
+            shape = [[None] * len(grid.loads) for _ in grid.slews]
+            table = tables[arc, edge] = Tables(arc, edge, shape, [row[:] for row in shape], [row[:] for row in shape])
+        table.delay[i][j], table.slew[i][j], table.energy[i][j] = delay, slew, energy
+    return tables
+
+
+def slowest(tables):
+    """Point by point, the side state of largest delay, with its slew and energy, for the arc that has no when."""
+    if not tables:
+        raise ValueError("no side state to pick from")
+    first = tables[0]
+    shape = (len(first.delay), len(first.delay[0]))
+    if any((len(table.delay), len(table.delay[0])) != shape or table.edge != first.edge for table in tables):
+        raise ValueError("side states of one arc differ in edge or grid")
+    merged = Tables(Arc(first.arc.pin, first.arc.output, (), first.arc.sense), first.edge,
+                    [[None] * shape[1] for _ in range(shape[0])], [[None] * shape[1] for _ in range(shape[0])],
+                    [[None] * shape[1] for _ in range(shape[0])])
+    for i, j in itertools.product(range(shape[0]), range(shape[1])):
+        worst = max(tables, key=lambda table: table.delay[i][j])
+        merged.delay[i][j], merged.slew[i][j], merged.energy[i][j] = (
+            worst.delay[i][j], worst.slew[i][j], worst.energy[i][j])
+    return merged
+
+
+def grouped(tables):
+    """{(pin, output, sense, edge): [tables of each side state]}."""
+    groups = {}
+    for (arc, edge), table in tables.items():
+        groups.setdefault((arc.pin, arc.output, arc.sense, edge), []).append(table)
+    return groups

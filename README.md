@@ -11,6 +11,8 @@ The commands below are built in this release.
 | `instateleak states CELL` | every static state of the cell at the kit's nominal corner, with its `when` string, output levels and the current on each pg_pin and input |
 | `instateleak run --kit KIT --corner C --temp T --cells FILE --out DIR` | one complete Liberty file per cell in `DIR/cells`, the merged library `DIR/instateleak_KIT__CORNER.lib` and `DIR/run.json` |
 
+Each state of a cell is written as one `leakage_power` group whose `value` is the power drawn from every supply, bias and input source at its level, and one `leakage_current` group with the current of each pg_pin. Input sources count because an sg13g2 input held high carries gate leakage from the driving cell's supply, which the part's IDDQ includes.
+
 `run` also takes `--jobs N` (default: every core), `--no-cache`, `--vdd V` and `--descriptions FILE` (default `cells/KIT.toml`). A kit, cell or corner that the kit lacks, or a garbled cell list, stops the command with exit code 2 and a one-line message before any simulation. A failed deck stops it with exit code 1. A cell whose kind is not built yet, or whose settle check fails, is left out of the library, named on the terminal and recorded in `run.json`.
 
 The kits below are supported.
