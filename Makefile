@@ -49,10 +49,19 @@ test: libs
 check:
 	$(PYTHON) -m instateleak.checks.power $(LIBRARIES)
 
+# CPU figures of a fresh characterisation, cache bypassed
+bench:
+	rm -rf build/bench
+	$(PYTHON) -m instateleak.cli run --jobs $(JOBS) --no-cache --kit sky130_fd_sc_hd --corner tt --temp 25 --cells cells/hd.txt --out build/bench/hd_tt_025
+	$(PYTHON) -m instateleak.cli run --jobs $(JOBS) --no-cache --kit sky130_fd_sc_hd --corner tt --temp 125 --cells cells/hd.txt --out build/bench/hd_tt_125
+	$(PYTHON) -m instateleak.cli run --jobs $(JOBS) --no-cache --kit sg13g2_stdcell --corner typ --temp 25 --cells cells/sg13.txt --out build/bench/sg13_typ_025
+	$(PYTHON) -m instateleak.cli run --jobs $(JOBS) --no-cache --kit sg13g2_stdcell --corner typ --temp 125 --cells cells/sg13.txt --out build/bench/sg13_typ_125
+	$(PYTHON) -m instateleak.bench build/bench/hd_tt_025 build/bench/hd_tt_125 build/bench/sg13_typ_025 build/bench/sg13_typ_125
+
 signoff:
 	signoff run signoff/hd.toml
 	signoff run signoff/sg13.toml
 
 FORCE:
 
-.PHONY: all setup libs samples test check signoff FORCE
+.PHONY: all setup libs samples test check bench signoff FORCE

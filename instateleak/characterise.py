@@ -5,7 +5,7 @@ import json
 import shutil
 import subprocess
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit as kits, netlist, spice, states as logic
@@ -26,6 +26,7 @@ class Plan:
     out: Path
     grids: dict                   # cell: delay.Grid
     shapes: list                  # table shapes of the kit's committed grids
+    usage: list = field(default_factory=list)
 
 
 # ------------------------------------------------------------------
@@ -111,6 +112,13 @@ def corner_record(corner):
 # simulation and reduction
 # ------------------------------------------------------------------
 
+def account(plan, decks, results):
+    for made, result in zip(decks, results):
+        if not isinstance(result, spice.DeckError):
+            plan.usage.append({"deck": made.name, "cpu_seconds": result.get("cpu_seconds", 0.0),
+                               "transients": made.text.count("\ntran "), "model_loads": 1})
+
+
 def measure(plan, jobs=None, cache=None):
     kit, corner = plan.kit, plan.corner
     work = plan.out / "work"
@@ -118,6 +126,7 @@ def measure(plan, jobs=None, cache=None):
     for cell in plan.cells:
         decks += [leakage.deck(kit, cell, corner), capacitance.deck(kit, cell, corner, plan.header.thresholds)]
     results = spice.run(decks, work, cache, jobs, keep_going=True)
+    account(plan, decks, results)
 
     static, left_out = {}, dict(plan.left_out)
     for number, cell in enumerate(plan.cells):
@@ -144,6 +153,7 @@ def measure(plan, jobs=None, cache=None):
         deck, keys = delay.deck(kit, cell, corner, plan.header, delay.arcs(cell, found.bits), plan.grids[name])
         timed.append((name, deck, keys))
     results = spice.run([deck for _, deck, _ in timed], work, cache, jobs, keep_going=True)
+    account(plan, [deck for _, deck, _ in timed], results)
 
     for (name, _, keys), result in zip(timed, results):
         cell, found, pins = static[name]
@@ -200,6 +210,7 @@ def record(plan, built, left_out):
         "corner": corner_record(plan.corner),
         "library": writer.library_name(plan.kit, plan.corner),
         "header_from": str(plan.header.source),
+        "decks": plan.usage,
     })
     cells = data.setdefault("cells", {})
     left = data.setdefault("left_out", {})

@@ -137,20 +137,24 @@ def run_one(deck, work, cache=None):
         shutil.copy(deck.kit.spiceinit, folder / ".spiceinit")
     environment = dict(os.environ, OMP_NUM_THREADS="1", **deck.kit.environment)
     environment.setdefault("PDK_ROOT", "/opt/pdk")
+    log_path = folder / "deck.log"
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True, check=False)
+        with open(log_path, "w") as log_file:
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                       stdout=log_file, stderr=subprocess.STDOUT, text=True)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
     except FileNotFoundError:
         raise DeckError(f"deck {deck.name}: ngspice is not on PATH")
-    log = done.stdout + "\n" + done.stderr
-    (folder / "deck.log").write_text(log)
-    if done.returncode != 0:
-        raise DeckError(f"deck {deck.name}: ngspice exited with {done.returncode}; see {folder / 'deck.log'}")
+    log = log_path.read_text(errors="replace")
+    if process.returncode != 0:
+        raise DeckError(f"deck {deck.name}: ngspice exited with {process.returncode}; see {log_path}")
     errors = [match.group(0).strip() for match in ERROR.finditer(log)]
     if errors:
-        raise DeckError(f"deck {deck.name}: ngspice said {errors[0]!r}; see {folder / 'deck.log'}")
+        raise DeckError(f"deck {deck.name}: ngspice said {errors[0]!r}; see {log_path}")
 
-    values = parse(done.stdout)
+    values = parse(log)
+    values["cpu_seconds"] = usage.ru_utime + usage.ru_stime
     if stored:
         stored.parent.mkdir(parents=True, exist_ok=True)
         temporary = stored.with_suffix(".part")

@@ -59,7 +59,7 @@ def test_cached_result_needs_no_ngspice(tmp_path, monkeypatch):
 
     def refuse(*arguments, **options):
         raise AssertionError("ngspice was started for a cached deck")
-    monkeypatch.setattr(spice.subprocess, "run", refuse)
+    monkeypatch.setattr(spice.subprocess, "Popen", refuse)
     assert spice.run_one(deck(tmp_path), work, cache).need("vout") == pytest.approx(0.5, rel=1e-6)
 
 

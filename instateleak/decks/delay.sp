@@ -24,6 +24,8 @@ c_{{ pin }} {{ pin }} 0 1f
 xdut {{ ports | join(" ") }} {{ cell.name }}
 
 .control
+* one thread: ngspice otherwise runs OSDI and BSIM4 loading on several
+set num_threads=1
 set numdgt=10
 {% for point in points %}
 

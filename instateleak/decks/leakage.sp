@@ -21,6 +21,8 @@ v_{{ pin }} {{ pin }} 0 dc 0 pwl(0 0 1n 0)
 xdut {{ ports | join(" ") }} {{ cell.name }}
 
 .control
+* one thread: ngspice otherwise runs OSDI and BSIM4 loading on several
+set num_threads=1
 set numdgt=10
 {% for state in states %}
 

@@ -17,6 +17,7 @@ vb1  b1   0 1.8
 x1 a1 a2 b1 vgnd vnb vpb vpwr y sky130_fd_sc_hd__a21oi_1
 
 .control
+set num_threads=1
 set numdgt=10
 op
 let current_vpwr = i(vpwr)

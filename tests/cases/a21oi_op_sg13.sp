@@ -15,6 +15,7 @@ vb1 b1  0 0
 x1 y a1 a2 b1 vdd vss sg13g2_a21oi_1
 
 .control
+set num_threads=1
 set numdgt=10
 op
 let current_vdd = i(vdd)

@@ -1,0 +1,98 @@
+# ------------------------------------------------------------------
+# test_delay.py: arcs, side states, energy and lost measurements
+# ------------------------------------------------------------------
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from instateleak import kit as kits, netlist, spice, states
+from instateleak.measure import delay
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def tables(arc, delays, slews, energies, edge="fall"):
+    return delay.Tables(arc, edge, delays, slews, energies)
+
+
+# ------------------------------------------------------------------
+# arcs
+# ------------------------------------------------------------------
+
+def test_a21oi_arcs_and_side_states():
+    cell = SimpleNamespace(inputs=["A1", "A2", "B1"], outputs=["Y"])
+    bits = {"Y": states.truth("!((A1&A2)|B1)", cell.inputs)}
+    found = delay.arcs(cell, bits)
+    by_pin = {pin: [arc.when for arc in found if arc.pin == pin] for pin in cell.inputs}
+    assert by_pin == {"A1": ["A2&!B1"], "A2": ["A1&!B1"], "B1": ["!A1&!A2", "!A1&A2", "A1&!A2"]}
+    assert {arc.sense for arc in found} == {"negative_unate"}
+    assert found[-1].sdf_cond == "A1 == 1'b1 && A2 == 1'b0"
+
+
+def test_buffer_arc_is_positive():
+    cell = SimpleNamespace(inputs=["A"], outputs=["X"])
+    (arc,) = delay.arcs(cell, {"X": (0, 1)})
+    assert arc.sense == "positive_unate" and arc.input_edge("rise") == "rise"
+    assert arc.when == ""
+
+
+# ------------------------------------------------------------------
+# slowest side state
+# ------------------------------------------------------------------
+
+def test_slowest_side_state_in_both_orders():
+    fast_arc = delay.Arc("B1", "Y", (("A1", 0), ("A2", 0)), "negative_unate")
+    slow_arc = delay.Arc("B1", "Y", (("A1", 1), ("A2", 0)), "negative_unate")
+    fast = tables(fast_arc, [[10e-12, 30e-12]], [[5e-12, 9e-12]], [[1e-15, 2e-15]])
+    slow = tables(slow_arc, [[12e-12, 29e-12]], [[6e-12, 8e-12]], [[3e-15, 4e-15]])
+    for order in ([fast, slow], [slow, fast]):
+        merged = delay.slowest(order)
+        assert merged.delay == [[12e-12, 30e-12]]
+        assert merged.slew == [[6e-12, 9e-12]]
+        assert merged.energy == [[3e-15, 2e-15]]
+        assert merged.arc.when == ""
+
+
+def test_slowest_refuses_mixed_edges_and_nothing():
+    arc = delay.Arc("B1", "Y", (), "negative_unate")
+    with pytest.raises(ValueError):
+        delay.slowest([tables(arc, [[1]], [[1]], [[1]]), tables(arc, [[1]], [[1]], [[1]], edge="rise")])
+    with pytest.raises(ValueError):
+        delay.slowest([])
+
+
+# ------------------------------------------------------------------
+# energy
+# ------------------------------------------------------------------
+
+def test_internal_energy_less_leakage_and_load():
+    kit = kits.load("sky130_fd_sc_hd")
+    corner = SimpleNamespace(vdd=1.8)
+    charges = {"VPWR": -40e-15, "VGND": 30e-15, "VPB": -1e-15, "VNB": 0.0}
+    drawn = 1.8 * 41e-15
+    rise = delay.internal_energy(kit, corner, charges, 10e-15, "rise", 1e-9, 2e-9)
+    fall = delay.internal_energy(kit, corner, charges, 10e-15, "fall", 1e-9, 2e-9)
+    assert fall == pytest.approx(drawn - 2e-18)
+    assert rise == pytest.approx(drawn - 2e-18 - 10e-15 * 1.8 ** 2)
+
+
+# ------------------------------------------------------------------
+# a lost measurement
+# ------------------------------------------------------------------
+
+def test_transient_too_short_fails_with_the_deck_name(tmp_path):
+    kit = kits.load("sg13g2_stdcell")
+    cell = netlist.read(kit, "sg13g2_inv_8")
+    corner = kit.nominal_corner()
+    from instateleak.liberty import header
+
+    found = header.read(kit, corner)
+    arc = delay.Arc("A", "Y", (), "negative_unate")
+    # a drive of a milliohm makes the transient end long before a 10 pF load can swing
+    short = delay.Grid([0.05e-9], [10e-12], 1e-3)
+    made, keys = delay.deck(kit, cell, corner, found, [arc], short, name="short")
+    with pytest.raises(spice.DeckError) as raised:
+        result = spice.run_one(made, tmp_path, None)
+        delay.reduce(kit, cell, corner, found, result, keys, short, lambda levels: 0.0)
+    assert "sg13g2_inv_8.short" in str(raised.value)
