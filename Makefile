@@ -48,6 +48,7 @@ test: libs
 
 check:
 	$(PYTHON) -m instateleak.checks.power $(LIBRARIES)
+	$(PYTHON) -m instateleak.checks.paths $(LIBRARIES)
 
 # CPU figures of a fresh characterisation, cache bypassed
 bench:

@@ -146,6 +146,11 @@ The cases below were found on the first ngspice runs of the CI sample and change
      - medium
      - The fault is built at tt_025C_1v80, where the n-well carries 1.51 pA of the 1.52 pA in every output-low state.
      - ``signoff/hd.toml`` fault leakage_vpwr_only, caught by the arcs check
+   * - R16
+     - With at most nine points an axis, refine left sky130 a21oi_1, inv_8 and nand2_1 with midpoints of the last slew interval 8 % (4.2 ps to 5.0 ps) off bilinear interpolation at tt_025C_1v80 (a21oi_1 B1 to Y when ``!A1&A2``, fall delay, 1151 ps, 2.9 fF), past the bound of 5 % or 2 ps over points the fit never saw. signoff's one probe between points per table passed.
+     - high
+     - An axis may hold twelve points. The loads of the starting grid span at most 400 to 1, and each new breakpoint is placed at the geometric middle of its interval.
+     - ``instateleak refine`` (worst midpoint miss of each cell written beside its grid); ``tests/test_tables.py``
 
 4 Review of the changes
 =======================
@@ -196,3 +201,53 @@ The changes R13 to R15, and the rules they brought (one complete library per cel
      - high
      - ``value`` of each state is the power of every supply, bias and input source at its level. On sky130 the inputs draw no current, so nothing changes there.
      - ``tests/test_measure.py``, sg13g2 state by a second deck, which sums VDD and the held-high inputs
+
+5 Review of the timing tables
+=============================
+
+The timing tables (refinement, side-state arcs, internal energy, transient length and step, the separate capacitance deck and the whole-path check) were reviewed by a reviewer who had no part in them, given the requirements, the plan, the earlier findings, the code and the written libraries. The cases below were shown on ngspice, OpenSTA and yosys-abc runs, or recomputed from the written tables.
+
+.. list-table:: Review of the timing tables
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - T1
+     - The stop time came from the strongest arc. sky130_fd_sc_hd__a21oi_1 B1 fall to Y rise when ``A1&!A2`` at 10 ps and 118.3 fF (tt_025C_1v80) has a delay slope of about 15.5 kOhm against the strongest arc's 3.8 kOhm, so at the stop Y was 36.6 mV short of the rail and the written internal energy was 0.94 fJ against 8.93 fJ from a 30 ns run. Rise plus fall energy was negative at 11 points.
+     - high
+     - The stop time follows the weakest arc's delay slope, which refine measures and commits with each grid, and a point whose output ends more than 1 % of the supply from its rail fails the deck and leaves the cell out.
+     - ``tests/test_delay.py`` (an output 1 % off its rail passes, just past fails); ``tests/test_edges.py`` (rise energy against a plain transient)
+   * - T2
+     - Refine queued the failing intervals of 125 C behind every interval of 25 C, so sky130 a21oi_1 kept slew interval 65.5 ps to 122.5 ps, where B1 to Y rise_transition when ``!A1&A2`` at 0.5 fF and 97.5 ps missed ngspice by 2.33 ps (5.08 %) at tt_125C_1v80, past the bound of 5 % or 2 ps.
+     - medium
+     - Each interval is ranked by its largest excess over both refine corners. Quarter points are not probed.
+     - ``tests/test_refine.py`` (two corners with unequal excesses, in both orders)
+   * - T3
+     - The worst midpoint miss was written under the first corner that missed at all, not the corner of the miss.
+     - low
+     - The corner is kept with every update of the worst miss.
+     - ``tests/test_refine.py``
+   * - T4
+     - The arc without ``when`` took slew and energy from the slowest state. sg13g2_a21oi_1 B1 fall to Y fall at 2.5 ns and 1 fF gave 239.8 ps against 310.6 ps for state ``A1&!A2``, whose delay is 1.3 ps shorter, and the path through it was 3.0 % optimistic in OpenSTA.
+     - low
+     - Delay, slew and energy of that arc are each the largest over the side states, point by point.
+     - ``tests/test_delay.py`` (two side states in both orders)
+   * - T5
+     - A run that added a cell to a folder whose cells used other grid shapes wrote a header without their templates. OpenSTA warned that delay_12x12 was not found and yosys-abc refused the library, while Yosys read it.
+     - medium
+     - run.json keeps each cell's grid shape, the header holds the templates of every cell in the folder, and a merged library that names an undefined template stops the run.
+     - ``tests/test_delay.py`` (missing templates named)
+   * - T6
+     - The path check caught a pin capacitance doubled or halved only on inv_8 A and sg13g2 nand2_1 A (doubled), because the other stages are driven hard. No stage used an arc with ``when``.
+     - low
+     - The a21oi_1 stage is entered at B1 with A1 high and A2 low, so OpenSTA selects a ``when`` arc by case analysis. The weak sensitivity to pin capacitance stands, and capacitance is bounded by signoff's arcs check within a factor of 1.35 and by the second-deck tests.
+     - ``python -m instateleak.checks.paths`` in ``make check``
+   * - T7
+     - The characterisation budget of the plan (1,800 CPU s for the sample) assumed 30 ms a transient. The 9 by 9 decks took 72 ms to 122 ms a transient, because the maximum step followed the input ramp for the whole transient (6,924 time points at the heaviest point), and the CI sample with every cell built projects to 2,750 s to 3,300 s.
+     - medium
+     - The maximum step follows the strongest arc's output edge alone (a twentieth of 2.2 RC, held between 0.5 ps and 20 ps), since the ramp's corners are breakpoints. A step of a twentieth of the longer of ramp and output edge was tried first and left sg13g2 buf_1 midpoints 7.2 % (2.9 ps) off at 1.4 fF and a 637 ps slew, where a fast output edge falls inside a slow ramp. The budget is renewed from ``make bench`` in the characterisation document. The capacitance deck is still separate.
+     - ``make bench``

@@ -52,9 +52,13 @@ def grid_of(table, name):
         return None
     try:
         return delay.Grid([value * 1e-9 for value in entry["slews_ns"]], [value * 1e-12 for value in entry["loads_pf"]],
-                          float(entry["drive_ohms"]))
+                          float(entry["drive_ohms"]), float(entry["weakest_ohms"]))
     except (KeyError, TypeError, ValueError) as error:
         raise InputError(f"grid of {name} in the cell descriptions cannot be read: {error}")
+
+
+def shape_of(grid):
+    return [len(grid.slews), len(grid.loads)] if grid else None
 
 
 def shapes_of(table):
@@ -222,6 +226,7 @@ def record(plan, built, left_out):
                         "currents_a": row.currents, "outputs_v": row.outputs} for row in found.states],
             "capacitance_f": {pin: {"rise": value.rise, "fall": value.fall, "rise_side": value.rise_side,
                                     "fall_side": value.fall_side} for pin, value in pins.items()},
+            "grid_shape": shape_of(plan.grids[name]),
         }
     for name, reason in left_out.items():
         cells.pop(name, None)
@@ -233,14 +238,17 @@ def record(plan, built, left_out):
 def write(plan, built, left_out):
     out = plan.out
     (out / "cells").mkdir(parents=True, exist_ok=True)
-    head = writer.header_text(plan.header, plan.kit, plan.corner, plan.shapes)
+    data = record(plan, built, left_out)
+    # Cells kept from an earlier run may use grids that the descriptions no longer hold.
+    shapes = set(map(tuple, plan.shapes)) | {tuple(entry["grid_shape"]) for entry in data["cells"].values()
+                                             if entry.get("grid_shape")}
+    head = writer.header_text(plan.header, plan.kit, plan.corner, sorted(shapes))
     for name, (found, pins, tables) in built.items():
         cell = next(cell for cell in plan.cells if cell.name == name)
         text = writer.cell_text(model(plan, cell, found, pins, tables), plan.header)
         (out / "cells" / f"{name}.lib").write_text(writer.library_text(head, [text]))
     for name in left_out:
         (out / "cells" / f"{name}.lib").unlink(missing_ok=True)
-    data = record(plan, built, left_out)
     (out / "header.lib").write_text(head)
     (out / "library.txt").write_text(data["library"] + "\n")
     (out / "cells.txt").write_text("".join(f"{name}\n" for name in sorted(data["cells"])))
@@ -248,4 +256,8 @@ def write(plan, built, left_out):
     done = subprocess.run(["make", "-s", "-C", str(out)], capture_output=True, text=True)
     if done.returncode != 0:
         raise RuntimeError(f"make in {out} failed: {done.stderr.strip()}")
-    return out / f"{data['library']}.lib", data
+    library = out / f"{data['library']}.lib"
+    missing = writer.missing_templates(library.read_text())
+    if missing:
+        raise RuntimeError(f"{library} uses templates it does not define: {', '.join(missing)}")
+    return library, data

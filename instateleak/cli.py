@@ -103,7 +103,7 @@ def refine_command(arguments):
     refine.write(path, dict(found), generator)
     for name, (grid, missed) in found:
         print(f"{name}: {len(grid.slews)} slews by {len(grid.loads)} loads, drive {grid.drive:.4g} ohm"
-              + (", midpoints still miss" if missed else ""))
+              + (f", midpoints still miss, worst {refine.miss_text(missed)}" if missed else ""))
     return 0
 
 

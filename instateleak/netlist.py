@@ -2,7 +2,6 @@
 # netlist.py: cell subcircuits, ports and internal nodes
 # ------------------------------------------------------------------
 import functools
-import re
 from dataclasses import dataclass
 from pathlib import Path
 

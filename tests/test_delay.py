@@ -41,7 +41,7 @@ def test_buffer_arc_is_positive():
 # slowest side state
 # ------------------------------------------------------------------
 
-def test_slowest_side_state_in_both_orders():
+def test_largest_of_every_side_state_in_both_orders():
     fast_arc = delay.Arc("B1", "Y", (("A1", 0), ("A2", 0)), "negative_unate")
     slow_arc = delay.Arc("B1", "Y", (("A1", 1), ("A2", 0)), "negative_unate")
     fast = tables(fast_arc, [[10e-12, 30e-12]], [[5e-12, 9e-12]], [[1e-15, 2e-15]])
@@ -50,7 +50,7 @@ def test_slowest_side_state_in_both_orders():
         merged = delay.slowest(order)
         assert merged.delay == [[12e-12, 30e-12]]
         assert merged.slew == [[6e-12, 9e-12]]
-        assert merged.energy == [[3e-15, 2e-15]]
+        assert merged.energy == [[3e-15, 4e-15]]
         assert merged.arc.when == ""
 
 
@@ -96,3 +96,35 @@ def test_transient_too_short_fails_with_the_deck_name(tmp_path):
         result = spice.run_one(made, tmp_path, None)
         delay.reduce(kit, cell, corner, found, result, keys, short, lambda levels: 0.0)
     assert "sg13g2_inv_8.short" in str(raised.value)
+
+
+# ------------------------------------------------------------------
+# library text
+# ------------------------------------------------------------------
+
+def test_missing_templates_are_named():
+    from instateleak.liberty import writer
+
+    text = ("library (nokit) {\n  lu_table_template (delay_9x9) {\n  }\n  cell (nokit_inv_1) {\n"
+            "    cell_rise (delay_9x9) {\n    }\n    cell_fall (delay_12x12) {\n    }\n"
+            "    rise_power (energy_12x12) {\n    }\n  }\n}\n")
+    assert writer.missing_templates(text) == ["delay_12x12", "energy_12x12"]
+    assert writer.missing_templates(text.replace("delay_12x12", "delay_9x9").replace("energy_12x12", "delay_9x9")) == []
+
+
+def test_an_output_that_has_not_settled_fails():
+    kit = kits.load("sg13g2_stdcell")
+    cell = SimpleNamespace(name="sg13g2_inv_8", inputs=["A"], outputs=["Y"])
+    corner = SimpleNamespace(vdd=1.2, name="nokit_corner")
+    header = SimpleNamespace(slew_derate=1.0)
+    arc = delay.Arc("A", "Y", (), "negative_unate")
+    grid = delay.Grid([1e-10], [1e-14], 1000.0, 1000.0)
+    keys = [(arc, "rise", 0, 0, 0.0, 1e-9)]
+    charges = {f"p0_q_{pin.lower()}": 0.0 for pin in kit.supply_pins}
+    settled = spice.Results("nokit.delay", {"p0_points": 100, "p0_delay": 1e-11, "p0_slew": 2e-11,
+                                            "p0_end": 1.2 * 0.99, **charges})
+    delay.reduce(kit, cell, corner, header, settled, keys, grid, lambda levels: 0.0)
+    unsettled = spice.Results("nokit.delay", dict(settled, p0_end=1.2 * 0.989))
+    with pytest.raises(spice.DeckError) as raised:
+        delay.reduce(kit, cell, corner, header, unsettled, keys, grid, lambda levels: 0.0)
+    assert "nokit.delay" in str(raised.value) and "not settled" in str(raised.value)

@@ -91,6 +91,7 @@ def test_an_interval_from_zero_is_halved():
     assert tables.refined([0.0, 1.0, 2.0], [0]) == [0.0, 0.5, 1.0, 2.0]
 
 
-def test_a_grid_at_nine_points_stops():
-    index = [float(value) for value in range(9)]
+def test_a_grid_at_the_most_points_stops():
+    index = [float(value) for value in range(tables.MOST_POINTS)]
     assert tables.refined(index, [0, 1, 2]) == index
+    assert len(tables.refined(index[:-1], [0, 1, 2])) == tables.MOST_POINTS

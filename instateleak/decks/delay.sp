@@ -38,12 +38,13 @@ alter c_{{ pin }} = {{ farads }}
 {% endfor %}
 tran {{ point.step }} {{ point.stop }} 0 {{ point.max_step }}
 let p{{ point.index }}_points = length(time)
+let p{{ point.index }}_end = v({{ point.output }})[length(time) - 1]
 meas tran p{{ point.index }}_delay trig v({{ point.pin }}) val={{ point.input_mid }} {{ point.input_edge }}=1 targ v({{ point.output }}) val={{ point.output_mid }} {{ point.output_edge }}=1
 meas tran p{{ point.index }}_slew trig v({{ point.output }}) val={{ point.slew_from }} {{ point.output_edge }}=1 targ v({{ point.output }}) val={{ point.slew_to }} {{ point.output_edge }}=1
 {% for supply in supplies %}
 meas tran p{{ point.index }}_q_{{ supply.node }} integ i(v_{{ supply.node }}) from={{ point.start }} to={{ point.stop }}
 {% endfor %}
-print p{{ point.index }}_points p{{ point.index }}_delay p{{ point.index }}_slew {% for supply in supplies %}p{{ point.index }}_q_{{ supply.node }} {% endfor %}
+print p{{ point.index }}_points p{{ point.index }}_end p{{ point.index }}_delay p{{ point.index }}_slew {% for supply in supplies %}p{{ point.index }}_q_{{ supply.node }} {% endfor %}
 
 {% endfor %}
 .endc

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # writer.py: Liberty text of the header and of each cell
 # ------------------------------------------------------------------
+import re
 from dataclasses import dataclass
 
 INDENT = "  "
@@ -195,3 +196,11 @@ def cell_text(model, header):
 
 def library_text(header_part, cell_parts):
     return header_part + "".join(cell_parts) + "}\n"
+
+
+def missing_templates(text):
+    """Templates that a table names and the library does not define."""
+    defined = set(re.findall(r"(?m)^\s*(?:lu_table|power_lut)_template\s*\(\s*(\w+)\s*\)", text))
+    used = set(re.findall(r"(?m)^\s*(?:cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power)"
+                          r"\s*\(\s*(\w+)\s*\)", text))
+    return sorted(used - defined)

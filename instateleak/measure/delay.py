@@ -4,11 +4,12 @@
 import itertools
 from dataclasses import dataclass
 
-from .. import spice, states as logic
+from .. import spice
 from .leakage import supply_sources
 
 EDGE_START = 50e-12
 SELF_LOAD  = 2e-15
+SETTLED    = 0.01
 EDGES      = ("fall", "rise")
 
 
@@ -41,7 +42,8 @@ class Arc:
 class Grid:
     slews: list                   # seconds, 20 % to 80 % (as the thresholds say)
     loads: list                   # farads
-    drive: float                  # ohms of the strongest arc
+    drive: float                  # delay slope of the strongest arc, ohms
+    weakest: float = 0.0          # delay slope of the weakest arc, ohms
 
 
 @dataclass
@@ -87,10 +89,12 @@ def ramp_time(slew, thresholds, derate, edge):
 
 
 def timing(slew, load, grid, ramp):
-    """Stop time and maximum step from the input ramp and the expected output time constant."""
-    constant = grid.drive * (load + SELF_LOAD)
-    stop = EDGE_START + ramp + 12 * constant + 0.2e-9
-    step = min(max(min(ramp, 2.2 * constant) / 20, 0.5e-12), 20e-12)
+    """Stop time from the weakest arc, so that every output settles before the supply charge is closed, and
+    maximum step from the strongest arc's output edge. The input ramp needs no step of its own, because its
+    corners are breakpoints, and a step sized to a fast ramp costs thousands of points under a heavy load."""
+    weakest = max(grid.weakest, grid.drive)
+    stop = EDGE_START + ramp + 12 * weakest * (load + SELF_LOAD) + 0.2e-9
+    step = min(max(2.2 * grid.drive * (load + SELF_LOAD) / 20, 0.5e-12), 20e-12)
     return stop, step
 
 
@@ -161,6 +165,11 @@ def reduce(kit, cell, corner, header, results, keys, grid, leakage_of):
             raise spice.DeckError(f"deck {results.deck}: {arc.label} took {points:.0f} time points, over {limit}")
         delay = results.need(prefix + "delay")
         slew = abs(results.need(prefix + "slew")) / derate
+        final = results.need(prefix + "end")
+        target = corner.vdd if edge == "rise" else 0.0
+        if abs(final - target) > SETTLED * corner.vdd * (1 + 1e-9):
+            raise spice.DeckError(f"deck {results.deck}: {arc.label}, {arc.output} {edge}, slew {grid.slews[i] * 1e12:.4g} ps, "
+                                  f"load {grid.loads[j] * 1e15:.4g} fF ends at {final:.4f} V, not settled")
         charges = {pin: results.need(f"{prefix}q_{spice.node(pin)}") for pin in kit.supply_pins}
         in_edge = arc.input_edge(edge)
         before = dict(arc.side, **{arc.pin: 0 if in_edge == "rise" else 1})
@@ -176,7 +185,7 @@ def reduce(kit, cell, corner, header, results, keys, grid, leakage_of):
 
 
 def slowest(tables):
-    """Point by point, the side state of largest delay, with its slew and energy, for the arc that has no when."""
+    """The arc that holds every side state: point by point, the largest delay, slew and energy of any state."""
     if not tables:
         raise ValueError("no side state to pick from")
     first = tables[0]
@@ -187,9 +196,8 @@ def slowest(tables):
                     [[None] * shape[1] for _ in range(shape[0])], [[None] * shape[1] for _ in range(shape[0])],
                     [[None] * shape[1] for _ in range(shape[0])])
     for i, j in itertools.product(range(shape[0]), range(shape[1])):
-        worst = max(tables, key=lambda table: table.delay[i][j])
-        merged.delay[i][j], merged.slew[i][j], merged.energy[i][j] = (
-            worst.delay[i][j], worst.slew[i][j], worst.energy[i][j])
+        for field in ("delay", "slew", "energy"):
+            getattr(merged, field)[i][j] = max(getattr(table, field)[i][j] for table in tables)
     return merged
 
 

@@ -44,17 +44,17 @@ def measure(kit, cell, corner, header, arc_list, grid, work, cache, name, jobs=1
 
 
 def drive(kit, cell, corner, header, arc_list, work, cache):
-    """Delay slope of the strongest arc between two light loads, in ohms."""
+    """Delay slopes of the strongest and the weakest arc between two light loads, in ohms."""
     settings = kit.grid
     slew = math.sqrt(settings["slew_min_ns"] * settings["slew_max_ns"]) * 1e-9
     probe = delay.Grid([slew, slew * 1.5], list(PROBE_LOADS), 10e3)
     found = measure(kit, cell, corner, header, arc_list, probe, work, cache, "drive")
     slopes = [(table.delay[0][1] - table.delay[0][0]) / (PROBE_LOADS[1] - PROBE_LOADS[0]) for table in found.values()]
-    return min(slopes)
+    return min(slopes), max(slopes)
 
 
-def failing_intervals(grid_tables, shifted, axis, grid):
-    """{interval: worst excess} where a midpoint misses the interpolation of the grid."""
+def failing_intervals(grid_tables, shifted, axis, grid, worst):
+    """{interval: worst excess} where a midpoint misses the interpolation of the grid; worst keeps the largest miss."""
     failing = {}
     for key, measured in shifted.items():
         base = grid_tables[key]
@@ -69,11 +69,16 @@ def failing_intervals(grid_tables, shifted, axis, grid):
                         excess = abs(value - guess) / max(tables.REFINE_PERCENT / 100 * abs(value), tables.REFINE_SECONDS)
                         for interval in axis["intervals"](i, j):
                             failing[interval] = max(failing.get(interval, 0.0), excess)
+                        if excess > worst.get("excess", 0.0):
+                            worst.update(excess=excess, corner=axis["corner"], percent=100 * abs(value - guess) / abs(value),
+                                         picoseconds=abs(value - guess) * 1e12,
+                                         where=f"{key[0].label}, {key[1]} {field}, slew {x * 1e12:.4g} ps, "
+                                               f"load {y * 1e15:.4g} fF")
     return failing
 
 
-def round_of(kit, cell, corner, header, arc_list, grid, work, cache):
-    """(failing slew intervals, failing load intervals), each worst first."""
+def round_of(kit, cell, corner, header, arc_list, grid, work, cache, worst):
+    """({failing slew interval: excess}, {failing load interval: excess})."""
     base = measure(kit, cell, corner, header, arc_list, grid, work, cache, "grid")
     slew_mids, load_mids = mids(grid.slews), mids(grid.loads)
     slews, loads = {}, {}
@@ -83,44 +88,51 @@ def round_of(kit, cell, corner, header, arc_list, grid, work, cache):
         ("centre", slew_mids, load_mids, lambda i, j: [("slew", i), ("load", j)]),
     )
     for name, first, second, intervals in plans:
-        probe = delay.Grid(first, second, grid.drive)
+        probe = delay.Grid(first, second, grid.drive, grid.weakest)
         found = measure(kit, cell, corner, header, arc_list, probe, work, cache, name)
-        axis = {"slews": first, "loads": second, "intervals": intervals}
-        for (kind, number), excess in failing_intervals(base, found, axis, grid).items():
+        axis = {"slews": first, "loads": second, "intervals": intervals, "corner": corner.name}
+        for (kind, number), excess in failing_intervals(base, found, axis, grid, worst).items():
             target = slews if kind == "slew" else loads
             target[number] = max(target.get(number, 0.0), excess)
-    order = lambda found: sorted(found, key=lambda number: -found[number])
-    return order(slews), order(loads)
+    return slews, loads
 
 
 # ------------------------------------------------------------------
 # every corner of one cell
 # ------------------------------------------------------------------
 
+def combined(earlier, later):
+    """Failing intervals of two corners, each with the larger of its two excesses."""
+    return {number: max(earlier.get(number, 0.0), later.get(number, 0.0)) for number in {*earlier, *later}}
+
+
+def ranked(failing):
+    """Intervals worst first, ties by position."""
+    return sorted(failing, key=lambda number: (-failing[number], number))
+
+
 def refine_cell(kit, cell, corners, headers, work, cache, log=print):
     settings = kit.grid
     first = corners[0]
     arc_list, _ = arcs_at(kit, cell, first, work / first.name, cache)
-    resistance = drive(kit, cell, first, headers[first.name], arc_list, work / first.name, cache)
+    resistance, weakest = drive(kit, cell, first, headers[first.name], arc_list, work / first.name, cache)
     top = settings["time_constant_ns"] * 1e-9 / resistance
     bottom = max(settings["load_min_pf"] * 1e-12, top / settings["load_ratio"])
     grid = delay.Grid(geometric(settings["slew_min_ns"] * 1e-9, settings["slew_max_ns"] * 1e-9, settings["points"]),
-                      geometric(bottom, top, settings["points"]), resistance)
+                      geometric(bottom, top, settings["points"]), resistance, weakest)
     while True:
-        slew_fail, load_fail = set(), set()
-        ordered_slews, ordered_loads = [], []
+        slew_fail, load_fail, worst = {}, {}, {}
         for corner in corners:
             arc_list, _ = arcs_at(kit, cell, corner, work / corner.name, cache)
-            slews, loads = round_of(kit, cell, corner, headers[corner.name], arc_list, grid, work / corner.name, cache)
-            ordered_slews += [number for number in slews if number not in slew_fail]
-            ordered_loads += [number for number in loads if number not in load_fail]
-            slew_fail |= set(slews)
-            load_fail |= set(loads)
+            slews, loads = round_of(kit, cell, corner, headers[corner.name], arc_list, grid, work / corner.name, cache,
+                                    worst)
+            slew_fail, load_fail = combined(slew_fail, slews), combined(load_fail, loads)
         log(f"{cell.name}: {len(grid.slews)} by {len(grid.loads)}, failing slew intervals {sorted(slew_fail)}, "
             f"load intervals {sorted(load_fail)}")
-        new = delay.Grid(tables.refined(grid.slews, ordered_slews), tables.refined(grid.loads, ordered_loads), grid.drive)
+        new = delay.Grid(tables.refined(grid.slews, ranked(slew_fail)), tables.refined(grid.loads, ranked(load_fail)),
+                         grid.drive, grid.weakest)
         if (new.slews, new.loads) == (grid.slews, grid.loads):
-            return grid, bool(slew_fail or load_fail)
+            return grid, worst
         grid = new
 
 
@@ -128,13 +140,18 @@ def refine_cell(kit, cell, corners, headers, work, cache, log=print):
 # committed grids
 # ------------------------------------------------------------------
 
+def miss_text(worst):
+    return f"{worst['percent']:.2f} % ({worst['picoseconds']:.2f} ps) at {worst['where']}, {worst['corner']}"
+
+
 def grid_text(name, grid, missed):
     slews = ", ".join(f"{value * 1e9:.6g}" for value in grid.slews)
     loads = ", ".join(f"{value * 1e12:.6g}" for value in grid.loads)
     lines = [f"[grid.{name}]"]
     if missed:
-        lines.append("# some midpoints still miss at nine points an axis")
-    lines += [f"slews_ns   = [{slews}]", f"loads_pf   = [{loads}]", f"drive_ohms = {grid.drive:.6g}", ""]
+        lines.append(f"# midpoints still miss at the most points an axis may hold, worst {miss_text(missed)}")
+    lines += [f"slews_ns     = [{slews}]", f"loads_pf     = [{loads}]", f"drive_ohms   = {grid.drive:.6g}",
+              f"weakest_ohms = {grid.weakest:.6g}", ""]
     return "\n".join(lines)
 
 

@@ -5,7 +5,7 @@ import bisect
 
 REFINE_PERCENT = 2.5
 REFINE_SECONDS = 1e-12
-MOST_POINTS    = 9
+MOST_POINTS    = 12
 
 
 def interval(index, value):
