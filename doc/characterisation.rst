@@ -47,3 +47,144 @@ An arc is a related input, an output and a side state of the other inputs in whi
 Each point drives the input with a linear ramp whose 20 % to 80 % time is the slew index and loads the output with the capacitance index. Delay is taken between the 50 % crossings and slew between the 20 % and 80 % crossings of the output, the thresholds being read from the header of the kit's shipped Liberty. The internal energy of an edge is the charge drawn from every supply and bias pin from the start of the ramp to the end of the transient, times its voltage, less the leakage over that window and, for a rising output, less the load's C V^2.
 
 The table indices of each cell are committed in the generated part of ``cells/KIT.toml`` and made by ``instateleak refine``. Refinement starts from five slews and five loads, geometric, the slews over the kit's range and the loads from the kit's least load (or 1/400 of the largest) up to the load at which the strongest arc's delay slope reaches the kit's time constant. At every refine corner of the kit (25 C and 125 C) it measures the grid, every midpoint along each axis and every centre, and adds a breakpoint at the geometric middle of each interval whose midpoint misses bilinear interpolation by more than 2.5 % or 1 ps, until nothing misses or an axis holds twelve points. A characterisation run measures the committed grid once. The plan's limit of nine points left sky130 a21oi_1, inv_8 and nand2_1 with midpoints 8 % (4.2 ps to 5.0 ps) off interpolation in the last slew interval at tt_025C_1v80, beyond the bound of 5 % or 2 ps that holds over points the fit never saw, so the limit was raised to twelve.
+
+5 Results
+=========
+
+The figures below come from the libraries that ``make libs`` built at the commit that added this section, judged by ``signoff run signoff/hd.toml`` and ``signoff run signoff/sg13.toml`` and by ``make check`` on those libraries. Every written cell passed signoff's arcs check (209 items a configuration, delay and slew on and between grid points, leakage, capacitance and energy).
+
+The median error of delays and slews against the kit's shipped tables, which signoff's reference check computes and gates at 25 %, is given below.
+
+.. list-table:: Kit median error of delay and slew
+   :header-rows: 1
+
+   * - Corner
+     - Median error
+     - Entries
+     - Cell furthest from the kit
+   * - tt_025C_1v80
+     - 9.27 %
+     - 5,292
+     - sky130_fd_sc_hd__buf_1 (13.9 %)
+   * - typ_1p20V_25C
+     - 4.58 %
+     - 5,344
+     - sg13g2_inv_8 (8.19 %)
+
+The worst midpoint of each refined grid against bilinear interpolation, from ``instateleak refine`` over both refine corners, is given below. The sg13g2 grids and sky130 buf_1 hold the refine rule. The other sky130 cells miss it but hold the bound of 5 % or 2 ps that the requirements set over points the fit never saw.
+
+.. list-table:: Worst midpoint miss of the committed grids
+   :header-rows: 1
+
+   * - Cell
+     - Grid
+     - Worst miss
+     - Where
+   * - sky130_fd_sc_hd__a21oi_1
+     - 12 by 12
+     - 3.08 % (4.18 ps)
+     - B1 to Y when !A1&A2, fall delay, 328.9 ps, 11.47 fF, tt_025C_1v80
+   * - sky130_fd_sc_hd__inv_8
+     - 12 by 12
+     - 3.08 % (8.03 ps)
+     - fall delay, 1298 ps, 131.1 fF, tt_025C_1v80
+   * - sky130_fd_sc_hd__nand2_1
+     - 12 by 12
+     - 2.57 % (3.41 ps)
+     - A to Y when B, fall delay, 1298 ps, 4.855 fF, tt_025C_1v80
+   * - sky130_fd_sc_hd__buf_1
+     - 9 by 11
+     - within 2.5 % or 1 ps
+     -
+   * - sg13g2 a21oi_1, inv_8, nand2_1, buf_1
+     - 12 by 12, 12 by 12, 11 by 12, 8 by 8
+     - within 2.5 % or 1 ps
+     -
+
+The whole-path check (buf_1, inv_8, a21oi_1 entered at B1, nand2_1, at 50 ps with 10 fF and at 400 ps with 50 fF) agreed with ngspice within 3.79 % on sky130 (tt_125C_1v80, rising input, 50 ps) and 4.96 % on sg13g2 (typ_1p20V_25C, falling input, 50 ps), against a bound of 10 %. OpenSTA's ``report_power`` agreed with the written leakage of every state within 2e-5 %.
+
+6 Budget
+========
+
+The CPU time of every deck is recorded in run.json, and ``make bench`` characterises the sample afresh with the cache bypassed and prints it. The table below is that print, from ``make bench JOBS=6`` at commit f32aba8 (two of the eight cores were running CI at the time, which costs wall time but not CPU time). Cells whose kind is not built yet still cost their leakage and capacitance decks, because their kind is known only from the truth table.
+
+.. list-table:: CPU time of a fresh characterisation
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - CPU (s)
+     - Transients
+     - Model loads
+   * - sky130_fd_sc_hd__a21oi_1
+     - tt_025C_1v80 / tt_125C_1v80
+     - 271.8 / 289.8
+     - 1,488
+     - 3
+   * - sky130_fd_sc_hd__inv_8
+     - tt_025C_1v80 / tt_125C_1v80
+     - 51.4 / 48.0
+     - 292
+     - 3
+   * - sky130_fd_sc_hd__nand2_1
+     - tt_025C_1v80 / tt_125C_1v80
+     - 42.7 / 39.7
+     - 592
+     - 3
+   * - sky130_fd_sc_hd__buf_1
+     - tt_025C_1v80 / tt_125C_1v80
+     - 26.5 / 24.2
+     - 202
+     - 3
+   * - sky130_fd_sc_hd__mux2_1 (leakage and capacitance only)
+     - tt_025C_1v80 / tt_125C_1v80
+     - 14.1 / 15.2
+     - 48
+     - 2
+   * - sg13g2_a21oi_1
+     - typ_1p20V_25C / typ_1p20V_125C
+     - 172.1 / 189.7
+     - 1,488
+     - 3
+   * - sg13g2_nand2_1
+     - typ_1p20V_25C / typ_1p20V_125C
+     - 27.9 / 23.8
+     - 544
+     - 3
+   * - sg13g2_inv_8
+     - typ_1p20V_25C / typ_1p20V_125C
+     - 13.6 / 9.6
+     - 292
+     - 3
+   * - sg13g2_buf_1
+     - typ_1p20V_25C / typ_1p20V_125C
+     - 8.4 / 7.5
+     - 132
+     - 3
+   * - sg13g2_mux2_1 and xor2_1 (leakage and capacitance only)
+     - typ_1p20V_25C / typ_1p20V_125C
+     - 4.9 / 4.7
+     - 64
+     - 4
+
+The four corners took 1,286 s of CPU, against 1,800 s that the plan allowed for all 17 cells of the sample. a21oi_1 alone takes 43 % of it, because its five arcs on 144 points each run to the settling time of its weakest arc (about 4 times its strongest). The cells still to be built will need the budget renewed again, most likely by giving each arc its own stop time and by splitting the delay deck of a cell across the cores.
+
+The wall time of each CI step on two cores (``taskset -c 0,1``) in a clean clone at commit f32aba8 is given below.
+
+.. list-table:: CI steps on two cores
+   :header-rows: 1
+
+   * - Step
+     - Wall time (s)
+   * - install
+     - 32
+   * - characterise (four corners, empty cache)
+     - 951
+   * - tests (``make test``)
+     - 60
+   * - own checks (``make check``: leakage in OpenSTA, whole paths)
+     - 35
+   * - signoff, hd and sg13, merged and per-cell files
+     - 63
+   * - total
+     - 1,141

@@ -32,7 +32,7 @@ ngspice, OpenSTA (`sta`), Yosys, `signoff` and the kits under `$PDK_ROOT` must b
 
 A characterisation run measures the grids committed in `cells/KIT.toml` and never refines. `make bench` characterises the sample afresh with the cache bypassed and prints CPU time, transients and model loads per cell and corner.
 
-`make setup` makes `.venv` with Debian's `/usr/bin/python3` (package python3-venv) and installs the package with numpy, joblib, jinja2, liberty-parser and pytest from PyPI. `make check` compares OpenSTA's `report_power` of every state with the written leakage.
+`make setup` makes `.venv` with Debian's `/usr/bin/python3` (package python3-venv) and installs the package with numpy, joblib, jinja2, liberty-parser and pytest from PyPI. `make check` compares OpenSTA's `report_power` of every state with the written leakage (within 1 %), and times a chain of buf_1, inv_8, a21oi_1 and nand2_1 in OpenSTA against ngspice on the transistor netlists (within 10 %). The method and the figures of the written libraries are in `doc/characterisation.rst`, and the design review in `doc/design_review.rst`.
 
 ## 3 Sign-off
 
