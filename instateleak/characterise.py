@@ -152,7 +152,7 @@ def measure(plan, jobs=None, cache=None):
     timed, built = [], {}
     for name, (cell, found, pins) in static.items():
         if plan.grids[name] is None:
-            built[name] = (found, pins, {})
+            left_out[name] = "no committed grid in the cell descriptions; run instateleak refine"
             continue
         deck, keys = delay.deck(kit, cell, corner, plan.header, delay.arcs(cell, found.bits), plan.grids[name])
         timed.append((name, deck, keys))
