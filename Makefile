@@ -47,6 +47,7 @@ test: libs
 	$(PYTHON) -m pytest -q
 
 check:
+	$(PYTHON) -m instateleak.checks.replay --jobs $(JOBS) $(LIBRARIES)
 	$(PYTHON) -m instateleak.checks.power $(LIBRARIES)
 	$(PYTHON) -m instateleak.checks.paths $(LIBRARIES)
 

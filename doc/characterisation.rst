@@ -12,6 +12,10 @@ Characterisation
 
 Every figure of a written library comes from ngspice runs of the kit's own transistor netlist with the kit's own device models, at the corner of the run. A cell and corner need three decks, each loading the models once: the leakage deck holds every static state, the capacitance deck every input edge, and the delay deck every table point of every arc. Decks are rendered from the templates in ``instateleak/decks`` and run one ngspice process each, with one thread, in a pool as wide as the machine. Results are cached under the SHA-256 of the deck text, the ngspice version and the size and time of every included file. A deck that fails, prints an error or loses a value gives no figure, and its cell is left out of the library and named.
 
+The sky130 decks load a cut of the kit's model library rather than the whole of it. The cut holds the ``tt`` (or other) section of ``libs.tech/combined/sky130.lib.spice`` with every file it includes written out in place, and leaves out only the subcircuits that no cell of the kit's netlist reaches, directly or through another subcircuit. Every ``.param``, ``.model`` and option of the section stays as the kit wrote it, so the devices that remain are the kit's own. The whole library takes 9.5 s of CPU to load and the cut 0.3 s (6 of 221 subcircuits are kept). The cut is written once to ``build/models`` under the hash of its text, so the deck text, and with it the cache key, changes whenever the kit's files do. ``tests/test_models.py`` runs the leakage deck of sky130_fd_sc_hd__a21oi_1 on both libraries and finds every state equal within 1e-6. The whole-path check of section 5 loads the whole library, so that it stands as a second simulation. The sg13g2 library loads in 0.3 s and is used whole.
+
+A cell's delay deck is split into parts when it would outlast the others of the run: no part is given much more than the run's share of one worker, counted in the time points that its transients take at their maximum step. Each part loads the models once. Every deck prints ngspice's ``rusage``, and run.json records for each deck its CPU time (from the operating system), transients, accepted time points and the elapsed time of its model load, which ``make bench`` prints. Every looped deck destroys its plots once they are printed, because ngspice otherwise keeps every transient and each later point costs more.
+
 2 Leakage
 =========
 
@@ -44,9 +48,11 @@ Each input is driven by a linear ramp of 50 ps (20 % to 80 %) in every side stat
 
 An arc is a related input, an output and a side state of the other inputs in which the output follows the input. Where an input and output have one such state, the arc is written without ``when``. Where they have several, each is written with its ``when`` and ``sdf_cond``, and one more arc without ``when`` holds, point by point, the delay of the slowest state with that state's slew and energy.
 
-Each point drives the input with a linear ramp whose 20 % to 80 % time is the slew index and loads the output with the capacitance index. Delay is taken between the 50 % crossings and slew between the 20 % and 80 % crossings of the output, the thresholds being read from the header of the kit's shipped Liberty. The internal energy of an edge is the charge drawn from every supply and bias pin from the start of the ramp to the end of the transient, times its voltage, less the leakage over that window and, for a rising output, less the load's C V^2.
+Each point drives the input with a linear ramp whose 20 % to 80 % time is the slew index and loads the output with the capacitance index. Delay is taken between the 50 % crossings and slew between the 20 % and 80 % crossings of the output, the thresholds being read from the header of the kit's shipped Liberty. The internal energy of an edge is the charge drawn from every supply and bias pin from the start of the ramp to the end of the transient, times its voltage, less the static energy of the window and, for a rising output, less the load's C V^2. The static energy is the supply and bias power of the state before the edge up to the output's 50 % crossing and that of the state after from there to the end.
 
-The table indices of each cell are committed in the generated part of ``cells/KIT.toml`` and made by ``instateleak refine``. Refinement starts from five slews and five loads, geometric, the slews over the kit's range and the loads from the kit's least load (or 1/400 of the largest) up to the load at which the strongest arc's delay slope reaches the kit's time constant. At every refine corner of the kit (25 C and 125 C) it measures the grid, every midpoint along each axis and every centre, and adds a breakpoint at the geometric middle of each interval whose midpoint misses bilinear interpolation by more than 2.5 % or 1 ps, until nothing misses or an axis holds twelve points. A characterisation run measures the committed grid once. The plan's limit of nine points left sky130 a21oi_1, inv_8 and nand2_1 with midpoints 8 % (4.2 ps to 5.0 ps) off interpolation in the last slew interval at tt_025C_1v80, beyond the bound of 5 % or 2 ps that holds over points the fit never saw, so the limit was raised to twelve.
+The transient of a point ends 0.2 ns plus twelve times the weakest arc's delay slope times the load (with 2 fF for the cell's own output) after the input ramp, and its maximum step is a twentieth of 2.2 times the strongest arc's slope times the load, held between 0.5 ps and 20 ps. Both slopes are measured by ``instateleak refine`` between 5 fF and 20 fF and committed with the indices. A stop from each arc's own slope, and coarser steps, were tried and left because they moved written figures (design review T9 and T10).
+
+The table indices of each cell are committed in the generated part of ``cells/KIT.toml`` and made by ``instateleak refine``. Refinement starts from five slews and five loads, geometric, the slews over the kit's range and the loads from the kit's least load (or 1/400 of the largest) up to the load at which the strongest arc's delay slope reaches the kit's time constant. At every refine corner of the kit (25 C and 125 C) it measures the grid, every midpoint along each axis and every centre, and adds a breakpoint at the geometric middle of each interval whose midpoint misses bilinear interpolation by more than 2.5 % or 1 ps, until nothing misses or an axis holds twelve points. Every point measured in a round (same arc, edge, corner, slew and load) is kept, and a later round simulates only the points it lacks. The decks of a round, of every cell and corner being refined, share one pool of ``--jobs`` workers. A characterisation run measures the committed grid once. The plan's limit of nine points left sky130 a21oi_1, inv_8 and nand2_1 with midpoints 8 % (4.2 ps to 5.0 ps) off interpolation in the last slew interval at tt_025C_1v80, beyond the bound of 5 % or 2 ps that holds over points the fit never saw, so the limit was raised to twelve.
 
 5 Results
 =========
@@ -102,6 +108,31 @@ The worst midpoint of each refined grid against bilinear interpolation, from ``i
      -
 
 The whole-path check (buf_1, inv_8, a21oi_1 entered at B1, nand2_1, at 50 ps with 10 fF and at 400 ps with 50 fF) agreed with ngspice within 3.79 % on sky130 (tt_125C_1v80, rising input, 50 ps) and 4.96 % on sg13g2 (typ_1p20V_25C, falling input, 50 ps), against a bound of 10 %. OpenSTA's ``report_power`` agreed with the written leakage of every state within 2e-5 %.
+
+Every written leakage state is replayed by ``python -m instateleak.checks.replay`` in ``make check``. Its deck is written apart from the leakage deck and holds DC sources and one operating point per state, with the states and the written figures read back from the merged library (its ``when`` strings, ``leakage_power`` values and ``pg_current`` values). A state passes when its power agrees within 5 % or 0.5 pW, whichever is larger, and each pg_pin current within the same bound over the supply. On the four libraries of the run below (64 states of 16 cells) the worst state was 9.1e-05 of its bound (sg13g2_inv_8 ``!A`` at typ_1p20V_125C).
+
+``instateleak compare DIR --shipped`` matches every written state to the kit's shipped state of the same cell by Boolean equality of the ``when`` strings, after each output pin that a shipped sg13g2 string names is replaced by its function. It writes ``DIR/compare/leakage.csv``, ``summary.txt`` and two histograms (``leakage.png`` of the state errors, ``timing.png`` of the delay and slew errors that signoff's reference check wrote for the same library), which are build products and are not committed. The leakage median is gated at 50 % in CI. The medians below come from ``instateleak compare`` on the libraries that ``make libs`` built in this change's working tree.
+
+.. list-table:: Leakage and timing against the kits' shipped tables
+   :header-rows: 1
+
+   * - Corner
+     - Leakage median
+     - States
+     - Timing median
+     - Largest leakage errors
+   * - tt_025C_1v80
+     - 34.1 %
+     - 16
+     - 9.27 % (5,292 entries)
+     - a21oi_1 ``A1&A2&!B1`` and ``A1&A2&B1`` (factor 9.4 and 9.5), inv_8 ``A`` (164 %), buf_1 (136 %)
+   * - typ_1p20V_25C
+     - 4.57 %
+     - 16
+     - not compared in that run (no sg13g2 signoff report yet)
+     - nand2_1 ``A&!B`` (11.6 %), a21oi_1 ``A1&!A2&!B1`` (9.1 %)
+
+The two a21oi_1 states past a factor of 3 carry, each within 1 %, the shipped figure of the other (written 0.2869 pW and 2.727 pW, shipped 2.709 pW and 0.2865 pW). The shipped sky130 table appears to hold these two states exchanged, and the written figures, which the replay confirms, are kept.
 
 6 Budget
 ========

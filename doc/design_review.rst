@@ -45,7 +45,7 @@ Findings R1 to R12 are those of the design review that came with the plan, held 
      - ``compare`` on sg13g2_inv_8 matches no state, because the shipped strings name the output (``A&!Y``).
      - medium
      - Each output pin in a shipped string is replaced by its function, and an unmatched shipped state fails the command.
-     - Not built yet. Row ``instateleak:compare``
+     - ``tests/test_compare.py`` (a shipped ``when`` naming the output matched after substitution, an unmatched shipped state fails); ``instateleak compare`` on both 25 C libraries in CI, where every sg13g2 string that names an output is matched
    * - R6
      - The window on sdfxtp_1 D rise takes its reference from a crossing at leakage level, the trapezoidal method gives seven crossings in 3 ps, and hold is negative.
      - high
@@ -60,7 +60,7 @@ Findings R1 to R12 are those of the design review that came with the plan, held 
      - ebufn_2 with TE_B=1 and A=0 at 25 C draws 8.13 pW with the output held at VGND, 2.68 pW at VPWR and 2.87 pW floating, so a replay from the ``when`` string alone cannot reproduce the written value.
      - medium
      - The larger held value is written, run.json records the rail, and the replay holds the output at each rail.
-     - Not built yet. Rows ``hd:liberty:sky130_fd_sc_hd__ebufn_2/*/present`` and ``instateleak:replay``
+     - Written value: not built yet, row ``hd:liberty:sky130_fd_sc_hd__ebufn_2/*/present``. Replay: ``tests/test_replay.py`` (a ``three_state`` output fails the replay until its held rail is replayed)
    * - R9
      - Delay decks of 25 instances on one time axis cost 2,900 CPU s for the sample before refinement.
      - high
@@ -75,7 +75,7 @@ Findings R1 to R12 are those of the design review that came with the plan, held 
      - One replay deck per state is 124 sky130 model loads per run, and the fault commands rerun it on clean and faulted copies.
      - medium
      - One replay deck per cell and corner, and every fault build remakes a21oi_1 at one corner only.
-     - Fault builds: ``signoff/hd.toml`` (both faults remake a21oi_1 at one corner, about 9 s for the pair). Replay: row ``instateleak:replay``
+     - Fault builds: ``signoff/hd.toml`` (every fault remakes a21oi_1 at one corner). Replay: one deck per cell and corner, ``python -m instateleak.checks.replay`` in ``make check`` (16 decks for the four libraries)
    * - R12
      - A constraint probe whose data arrives too late loses its clock-to-Q measurement, and the rule that a lost measurement raises an error would stop every search.
      - high
@@ -110,7 +110,7 @@ The cases below were found by reading the plan and the requirements. Each held f
      - ``compare`` could draw the timing errors of another library from a reference CSV left by an earlier signoff run at the same corner.
      - medium
      - Keep the SHA-256 of the library that signoff read with its CSV, and exit with code 3 unless it equals that of DIR's library.
-     - Not built yet. The rule stands in row ``instateleak:compare``
+     - ``tests/test_compare.py`` (a CSV whose report lists another hash for the library, one that lists no file of the folder, and one left by a run without the reference check are refused)
    * - S4
      - Minimum pulse width, three-state output capacitance, the window's reference current and the bridged supply current had no second measurement, so a halved figure would pass every listed check.
      - medium
@@ -251,3 +251,58 @@ The timing tables (refinement, side-state arcs, internal energy, transient lengt
      - medium
      - The maximum step follows the strongest arc's output edge alone (a twentieth of 2.2 RC, held between 0.5 ps and 20 ps), since the ramp's corners are breakpoints. A step of a twentieth of the longer of ramp and output edge was tried first and left sg13g2 buf_1 midpoints 7.2 % (2.9 ps) off at 1.4 fF and a 637 ps slew, where a fast output edge falls inside a slow ramp. The budget is renewed from ``make bench`` in the characterisation document. The capacitance deck is still separate.
      - ``make bench``
+   * - T8
+     - Every sky130 deck spent 9.5 s of CPU loading ``libs.tech/combined/sky130.lib.spice``, which is 14 decks and 133 s at each corner of the sample, more than the a21oi_1 delay deck's transients.
+     - medium
+     - The decks load the section cut to the 6 of 221 subcircuits that the kit's cells reach, with every ``.param`` and ``.model`` kept (0.3 s). The whole-path check still loads the whole library.
+     - ``tests/test_models.py`` (a21oi_1 leakage on both libraries within 1e-6, a made-up library with a nested and an unused subcircuit)
+   * - T9
+     - A stop time from each arc's own delay slope in place of the weakest arc's cut the a21oi_1 delay deck by a fifth, but moved the fall energy of its A1 and A2 arcs by about -0.045 fJ on both kits (290 points of sky130 at tt_025C_1v80 and 210 of sg13g2 past 1 % of those near-zero figures), because a stack node of the pull-up keeps drifting below threshold and draws n-well charge long after the output has settled.
+     - medium
+     - Withdrawn. The stop stays with the weakest arc, so no written figure moves with the cost changes. The rise plus fall energy of a pin had moved by at most 0.70 %.
+     - ``python -m instateleak.checks.builds`` on a build before and after the change (every figure equal, characterisation document section 6)
+   * - T10
+     - A coarser maximum step moved written figures. One from the geometric mean of the strongest and the arc's own slope moved sg13g2 buf_1's rise energy by 9 % and inv_8's rise slew by 1.3 %. One of at least a 400th of the input ramp moved sky130 buf_1's rise slew at the slowest ramp by 1.5 %, because its second stage gives a sharp edge after a slow ramp.
+     - low
+     - Withdrawn. The step stays with the strongest arc's output edge.
+     - ``python -m instateleak.checks.builds`` on the trial builds (not committed)
+
+4 Review of the cost changes
+============================
+
+The cost changes (the cut model library, a stop time from each arc's own slope, delay decks split across workers, and refine keeping its measured points) were reviewed by a reviewer who had no part in them and was given the requirements, the plan and the change. The faults below were shown on ngspice runs of the kits' cells, and the table gives the fix of each.
+
+.. list-table:: Review of the cost changes
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - C1
+     - The committed a21oi_1 sample at tt_125C_1v80 no longer equalled a fresh build (signoff's rebuilt check failed on three ``fall_power`` values), because the per-arc stop moved energies.
+     - high
+     - The per-arc stop is withdrawn (T9), the leakage energy is split at the output crossing (C2), and the sample is rebuilt with ``make samples`` in the same change.
+     - signoff's ``rebuilt`` check in CI
+   * - C2
+     - Internal energy depended on the window. Besides the drift of T9, the mean leakage of the two states was subtracted over the whole window, which is 0.065 fJ of sg13g2_nand2_1's A fall energy at 125 C and 122 fF (states of 1.4 nW and 7.0 nW over 22.9 ns).
+     - medium
+     - The leakage of the state before the edge is subtracted up to the output's 50 % crossing and that of the state after from there, each from the supply and bias pins alone.
+     - ``tests/test_delay.py`` (static energy with unequal states in both orders, the input crossing of both edges)
+   * - C3
+     - ngspice keeps every transient's plot, so each later point of a deck costs more. The a21oi_1 delay deck took 321 s of CPU in one deck and 154 s in two, against 68 s with every plot destroyed once printed, with equal figures. CPU per cell therefore depended on ``--jobs``.
+     - medium
+     - Every looped deck destroys its plots after each print. Splitting is kept for wall time.
+     - ``make bench`` (CPU per transient of each deck)
+   * - C4
+     - The load and analysis times that ngspice's ``rusage`` prints are elapsed times, not CPU (2.45 s of CPU printed as 3.61 s on a shared core).
+     - low
+     - ``make bench`` and the document name them elapsed, and CPU time comes from the operating system.
+     - ``make bench``
+   * - C5
+     - The cut was taken from the kit's netlist even where a deck includes another netlist, so a bridged copy naming another device failed with ``unknown subckt``.
+     - low
+     - A deck that includes another netlist gets a cut of its own.
+     - ``tests/test_models.py`` (a copied netlist naming sky130_fd_pr__pfet_01v8)

@@ -2,6 +2,7 @@
 # characterise.py: one corner of a cell list, from decks to Liberty
 # ------------------------------------------------------------------
 import json
+import os
 import shutil
 import subprocess
 import tomllib
@@ -116,20 +117,44 @@ def corner_record(corner):
 # simulation and reduction
 # ------------------------------------------------------------------
 
+USAGE_KEYS = ("load_seconds", "analysis_seconds", "transient_seconds", "time_points", "rejected_points")
+
+
 def account(plan, decks, results):
     for made, result in zip(decks, results):
         if not isinstance(result, spice.DeckError):
-            plan.usage.append({"deck": made.name, "cpu_seconds": result.get("cpu_seconds", 0.0),
-                               "transients": made.text.count("\ntran "), "model_loads": 1})
+            entry = {"deck": made.name, "cpu_seconds": result.get("cpu_seconds", 0.0),
+                     "transients": made.text.count("\ntran "), "model_loads": 1}
+            entry.update({key: result[key] for key in USAGE_KEYS if key in result})
+            plan.usage.append(entry)
 
 
-def measure(plan, jobs=None, cache=None):
+def delay_decks(plan, timed, jobs):
+    """(cell name, deck, keys) of every delay deck, a cell's points split where its deck would outlast the
+    others: no deck is given much more than the run's share of one worker."""
+    costs = {name: sum(delay.cost(key) for key in keys) for name, _, keys in timed}
+    budget = sum(costs.values()) / max(jobs or os.cpu_count() or 1, 1)
+    decks = []
+    for name, points, keys in timed:
+        cell = next(cell for cell in plan.cells if cell.name == name)
+        runs = delay.parts(keys, budget)
+        for number, run in enumerate(runs, 1):
+            family = "delay" if len(runs) == 1 else f"delay-{number}of{len(runs)}"
+            made, part_keys = delay.deck(plan.kit, cell, plan.corner, plan.header, [key[0] for key in run],
+                                         plan.grids[name], name=family)
+            decks.append((name, made, part_keys))
+    return decks
+
+
+def measure(plan, jobs=None, cache=None, progress=None):
     kit, corner = plan.kit, plan.corner
     work = plan.out / "work"
     decks = []
     for cell in plan.cells:
         decks += [leakage.deck(kit, cell, corner), capacitance.deck(kit, cell, corner, plan.header.thresholds)]
-    results = spice.run(decks, work, cache, jobs, keep_going=True)
+    if progress:
+        progress.expect(len(decks) + sum(1 for cell in plan.cells if plan.grids[cell.name] is not None))
+    results = spice.run(decks, work, cache, jobs, keep_going=True, progress=progress)
     account(plan, decks, results)
 
     static, left_out = {}, dict(plan.left_out)
@@ -149,28 +174,43 @@ def measure(plan, jobs=None, cache=None):
             continue
         static[cell.name] = (cell, found, pins)
 
-    timed, built = [], {}
+    timed = []
     for name, (cell, found, pins) in static.items():
         if plan.grids[name] is None:
             left_out[name] = "no committed grid in the cell descriptions; run instateleak refine"
             continue
-        deck, keys = delay.deck(kit, cell, corner, plan.header, delay.arcs(cell, found.bits), plan.grids[name])
-        timed.append((name, deck, keys))
-    results = spice.run([deck for _, deck, _ in timed], work, cache, jobs, keep_going=True)
-    account(plan, [deck for _, deck, _ in timed], results)
+        arc_list = delay.arcs(cell, found.bits)
+        points = delay.grid_points(arc_list, plan.grids[name])
+        _, keys = delay.point_rows(cell, corner, plan.header, points, plan.grids[name])
+        timed.append((name, points, keys))
+    parted = delay_decks(plan, timed, jobs)
+    if progress:
+        progress.expect(len(parted) - sum(1 for cell in plan.cells if plan.grids[cell.name] is not None))
+    results = spice.run([made for _, made, _ in parted], work, cache, jobs, keep_going=True, progress=progress)
+    account(plan, [made for _, made, _ in parted], results)
 
-    for (name, _, keys), result in zip(timed, results):
+    measured, failed = {}, {}
+    for (name, _, keys), result in zip(parted, results):
         cell, found, pins = static[name]
-        power = {row.state.values: row.power for row in found.states}
+        levels = {supply["pin"]: kit.level(supply, corner.vdd) for supply in kit.supplies}
+        power = {row.state.values: sum(levels[pin] * row.currents[pin] for pin in kit.supply_pins)
+                 for row in found.states}
 
         def leakage_of(levels, cell=cell, power=power):
             return power[tuple((pin, levels[pin]) for pin in cell.inputs)]
         try:
-            tables = delay.reduce(kit, cell, corner, plan.header, spice.raised(result), keys, plan.grids[name],
-                                  leakage_of)
+            measured.setdefault(name, {}).update(delay.reduce(kit, cell, corner, plan.header, spice.raised(result),
+                                                              keys, leakage_of))
         except spice.DeckError as error:
-            left_out[name] = f"deck failed: {error}"
+            failed.setdefault(name, f"deck failed: {error}")
+
+    built = {}
+    for name, points, _ in timed:
+        if name in failed:
+            left_out[name] = failed[name]
             continue
+        cell, found, pins = static[name]
+        tables = delay.tabulate(measured[name], delay.arcs(cell, found.bits), plan.grids[name])
         built[name] = (found, pins, tables)
     return built, left_out
 

@@ -2,6 +2,7 @@
 # cli.py: the instateleak command
 # ------------------------------------------------------------------
 import argparse
+import os
 import sys
 import tempfile
 from pathlib import Path
@@ -22,12 +23,29 @@ def fail(message, code):
 # states
 # ------------------------------------------------------------------
 
+def static_refusal(cell, described):
+    """Why the states of a cell cannot be listed from its truth table, or None."""
+    if cell.unsupported:
+        return cell.unsupported
+    if "ff" in described or "latch" in described:
+        return "sequential cells are not built yet"
+    if cell.feedback:
+        return ("the netlist holds a feedback loop and the cell descriptions give it no ff or latch entry, "
+                "so its states cannot be found from a truth table")
+    return None
+
+
 def states_command(arguments):
+    from . import characterise
     from .measure import leakage
 
     kit = kits.for_cell(arguments.cell)
     kit.check_files()
     cell = netlist.read(kit, arguments.cell)
+    described = characterise.descriptions(kit, arguments.descriptions).get(cell.name, {})
+    refusal = static_refusal(cell, described)
+    if refusal:
+        raise InputError(f"{cell.name}: {refusal}")
     corner = kit.nominal_corner()
     cache = None if arguments.no_cache else CACHE
     with tempfile.TemporaryDirectory() as work:
@@ -58,7 +76,8 @@ def run_command(arguments):
     plan = characterise.plan(arguments.kit, arguments.corner, arguments.temp, arguments.cells, arguments.out,
                              vdd=arguments.vdd, described=arguments.descriptions)
     cache = None if arguments.no_cache else CACHE
-    built, left_out = characterise.measure(plan, arguments.jobs, cache)
+    progress = spice.Progress(quiet=arguments.quiet)
+    built, left_out = characterise.measure(plan, arguments.jobs, cache, progress)
     library, data = characterise.write(plan, built, left_out)
     print(f"{library}: {len(data['cells'])} cells at {plan.corner.name}")
     for name, reason in sorted(left_out.items()):
@@ -71,8 +90,6 @@ def run_command(arguments):
 # ------------------------------------------------------------------
 
 def refine_command(arguments):
-    import joblib
-
     from . import characterise
     from .liberty import header as headers
     from .measure import refine
@@ -82,29 +99,54 @@ def refine_command(arguments):
     corners = [kit.corner(entry["process"], entry["temp"]) for entry in kit.refine]
     if not corners:
         raise InputError(f"kit {kit.name} names no refine corner")
-    table = characterise.descriptions(kit, arguments.descriptions)
-    cells = []
+    path = Path(arguments.descriptions) if arguments.descriptions else characterise.CELLS / f"{kit.name}.toml"
+    table = characterise.descriptions(kit, path)
+    header_of = {corner.name: headers.read(kit, corner) for corner in corners}
+    states = []
     for name in kits.read_cell_list(arguments.cells):
         cell = netlist.read(kit, name)
         reason = characterise.unbuilt_kind(cell, table.get(name, {}))
         if reason:
             print(f"skipped {name}: {reason}")
-        else:
-            cells.append(cell)
-    header_of = {corner.name: headers.read(kit, corner) for corner in corners}
+            continue
+        states.append(refine.Refinement(kit, cell, corners, header_of))
     cache = None if arguments.no_cache else CACHE
     work = Path(arguments.work)
+    progress = spice.Progress(quiet=arguments.quiet)
+    jobs = arguments.jobs or os.cpu_count() or 1
 
-    def one(cell):
-        return cell.name, refine.refine_cell(kit, cell, corners, header_of, work / cell.name, cache)
-    found = joblib.Parallel(n_jobs=arguments.jobs or -1, prefer="threads")(joblib.delayed(one)(cell) for cell in cells)
-    path = Path(arguments.descriptions) if arguments.descriptions else Path("cells") / f"{kit.name}.toml"
+    def runner(decks):
+        progress.expect(len(decks))
+        return spice.run(decks, work, cache, jobs, progress=progress)
+    refine.refine_cells(states, runner, jobs)
+
     generator = f"instateleak refine --kit {kit.name} --cells {arguments.cells}"
-    refine.write(path, dict(found), generator)
-    for name, (grid, missed) in found:
-        print(f"{name}: {len(grid.slews)} slews by {len(grid.loads)} loads, drive {grid.drive:.4g} ohm"
-              + (f", midpoints still miss, worst {refine.miss_text(missed)}" if missed else ""))
+    grids = {}
+    for state in states:
+        name = state.cell.name
+        notes = [f"made by: {generator}"]
+        if state.worst:
+            notes.append(f"midpoints still miss at the most points an axis may hold, worst {refine.miss_text(state.worst)}")
+        grids[name] = (state.grid, notes)
+    refine.write(path, grids)
+    for state in states:
+        grid = state.grid
+        print(f"{state.cell.name}: {len(grid.slews)} slews by {len(grid.loads)} loads, drive {grid.drive:.4g} ohm, "
+              f"{state.rounds} rounds" + (f", midpoints still miss, worst {refine.miss_text(state.worst)}"
+                                          if state.worst else ""))
     return 0
+
+
+# ------------------------------------------------------------------
+# compare
+# ------------------------------------------------------------------
+
+def compare_command(arguments):
+    from .reports import compare
+
+    if not arguments.shipped:
+        raise InputError("compare needs --shipped, the only reference it knows")
+    return compare.command(Path(arguments.folder), shipped=True)
 
 
 # ------------------------------------------------------------------
@@ -116,29 +158,40 @@ def parser():
     commands = top.add_subparsers(dest="command", required=True)
 
     states = commands.add_parser("states", help="every static state of a cell and its supply current")
-    states.add_argument("cell")
-    states.add_argument("--no-cache", action="store_true")
+    states.add_argument("cell", help="full cell name, whose prefix names the kit (required)")
+    states.add_argument("--descriptions", help="cell descriptions (default: cells/KIT.toml)")
+    states.add_argument("--no-cache", action="store_true", help="simulate even where build/cache holds the deck (default: use the cache)")
     states.set_defaults(handler=states_command)
 
     run = commands.add_parser("run", help="characterise a cell list at one corner")
-    run.add_argument("--kit", required=True)
-    run.add_argument("--corner", required=True)
-    run.add_argument("--temp", required=True, type=float)
-    run.add_argument("--vdd", type=float)
-    run.add_argument("--cells", required=True)
-    run.add_argument("--out", required=True)
-    run.add_argument("--descriptions")
-    run.add_argument("--jobs", type=int)
-    run.add_argument("--no-cache", action="store_true")
+    run.add_argument("--kit", required=True, help=f"kit name ({', '.join(kits.names())}) or kit file (required)")
+    run.add_argument("--corner", required=True, help="process corner of the kit's model library, such as tt or typ (required)")
+    run.add_argument("--temp", required=True, type=float, help="temperature in C (required)")
+    run.add_argument("--vdd", type=float, help="supply in V (default: the kit's nominal supply)")
+    run.add_argument("--cells", required=True, help="cell list, one full name a line (required)")
+    run.add_argument("--out", required=True, help="run folder for cells/, the merged library and run.json (required)")
+    run.add_argument("--descriptions", help="cell descriptions (default: cells/KIT.toml)")
+    run.add_argument("--jobs", type=int, help="ngspice processes at once (default: every core)")
+    run.add_argument("--no-cache", action="store_true", help="simulate even where build/cache holds the deck (default: use the cache)")
+    run.add_argument("--quiet", action="store_true",
+                     help="print no progress line on standard error (default: one line a finished deck)")
     run.set_defaults(handler=run_command)
 
+    compare = commands.add_parser("compare", help="leakage and timing of a run folder against the kit's tables")
+    compare.add_argument("folder", help="run folder written by instateleak run (required)")
+    compare.add_argument("--shipped", action="store_true",
+                         help="compare with the kit's shipped Liberty of the same corner (default: off, and required)")
+    compare.set_defaults(handler=compare_command)
+
     refine = commands.add_parser("refine", help="table indices refined until midpoints interpolate")
-    refine.add_argument("--kit", required=True)
-    refine.add_argument("--cells", required=True)
-    refine.add_argument("--descriptions")
-    refine.add_argument("--work", default="build/refine")
-    refine.add_argument("--jobs", type=int)
-    refine.add_argument("--no-cache", action="store_true")
+    refine.add_argument("--kit", required=True, help=f"kit name ({', '.join(kits.names())}) or kit file (required)")
+    refine.add_argument("--cells", required=True, help="cell list, one full name a line (required)")
+    refine.add_argument("--descriptions", help="cell descriptions to refine and rewrite (default: cells/KIT.toml)")
+    refine.add_argument("--work", default="build/refine", help="work folder of the refine decks (default: build/refine)")
+    refine.add_argument("--jobs", type=int, help="ngspice processes at once (default: every core)")
+    refine.add_argument("--no-cache", action="store_true", help="simulate even where build/cache holds the deck (default: use the cache)")
+    refine.add_argument("--quiet", action="store_true",
+                        help="print no progress line on standard error (default: one line a finished deck)")
     refine.set_defaults(handler=refine_command)
     return top
 

@@ -80,6 +80,7 @@ class Kit:
     spiceinit: Path | None = None
     osdi: list = field(default_factory=list)
     environment: dict = field(default_factory=dict)
+    cut_models: bool = False
     source: Path | None = None
 
     @property
@@ -168,6 +169,7 @@ def load(name_or_path):
         spiceinit=Path(expand(data["spiceinit"])) if data.get("spiceinit") else None,
         osdi=osdi,
         environment=data.get("environment", {}),
+        cut_models=bool(data.get("cut_models", False)),
         source=path,
     )
 

@@ -8,6 +8,8 @@ import os
 import re
 import shutil
 import subprocess
+import sys
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,6 +19,14 @@ import joblib
 DECKS = Path(__file__).parent / "decks"
 VALUE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ERROR = re.compile(r"(?im)^.*\b(error|fatal)\b.*$")
+USAGE = {
+    "Netlist loading time":          "load_seconds",
+    "Total analysis time (seconds)": "analysis_seconds",
+    "Transient analysis time":       "transient_seconds",
+    "Transient timepoints":          "time_points",
+    "Rejected timepoints":           "rejected_points",
+}
+USAGE_LINE = re.compile(r"^\s*(.+?)\s*=\s*([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)\s*$")
 
 
 class DeckError(Exception):
@@ -31,9 +41,10 @@ class Deck:
 
 
 class Results(dict):
-    def __init__(self, deck, values):
+    def __init__(self, deck, values, cached=False):
         super().__init__(values)
         self.deck = deck
+        self.cached = cached
 
     def need(self, name):
         if name not in self:
@@ -116,11 +127,16 @@ def key(deck):
 # ------------------------------------------------------------------
 
 def parse(text):
+    """Printed values by name, and the figures of ngspice's rusage under names of their own."""
     values = {}
     for line in text.splitlines():
         match = VALUE.match(line)
         if match:
             values[match[1].lower()] = float(match[2])
+            continue
+        match = USAGE_LINE.match(line)
+        if match and match[1] in USAGE:
+            values[USAGE[match[1]]] = float(match[2])
     return values
 
 
@@ -128,7 +144,7 @@ def run_one(deck, work, cache=None):
     digest = key(deck)
     stored = Path(cache) / f"{digest}.json" if cache else None
     if stored and stored.is_file():
-        return Results(deck.name, json.loads(stored.read_text()))
+        return Results(deck.name, json.loads(stored.read_text()), cached=True)
 
     folder = Path(work) / deck.name
     folder.mkdir(parents=True, exist_ok=True)
@@ -177,13 +193,60 @@ def raised(result):
     return result
 
 
-def run(decks, work, cache=None, jobs=None, keep_going=False):
+# ------------------------------------------------------------------
+# progress
+# ------------------------------------------------------------------
+
+class Progress:
+    """One line on standard error for every finished deck, with the count done and expected."""
+
+    def __init__(self, total=0, quiet=False):
+        self.total = total
+        self.done = 0
+        self.quiet = quiet
+        self.lock = threading.Lock()
+
+    def expect(self, count):
+        with self.lock:
+            self.total += count
+
+    def finished(self, deck, result):
+        with self.lock:
+            self.done += 1
+            self.total = max(self.total, self.done)
+            if self.quiet:
+                return
+            if isinstance(result, DeckError):
+                outcome = "failed"
+            elif result.cached:
+                outcome = "from the cache"
+            else:
+                outcome = f"{result.get('cpu_seconds', 0.0):.1f} s CPU"
+            print(f"deck {self.done} of {self.total}: {deck.name}, {outcome}", file=sys.stderr, flush=True)
+
+
+def reported(task, progress):
+    if progress is None:
+        return task
+
+    def wrapped(deck, work, cache):
+        try:
+            result = task(deck, work, cache)
+        except DeckError as error:
+            progress.finished(deck, error)
+            raise
+        progress.finished(deck, result)
+        return result
+    return wrapped
+
+
+def run(decks, work, cache=None, jobs=None, keep_going=False, progress=None):
     """Every deck in a pool of threads, one ngspice process each; results in deck order.
 
     With keep_going a failed deck gives its DeckError in its place, and the others still run.
     """
     jobs = jobs or os.cpu_count() or 1
-    task = kept if keep_going else run_one
+    task = reported(kept if keep_going else run_one, progress)
     if len(decks) <= 1 or jobs == 1:
         return [task(deck, work, cache) for deck in decks]
     return joblib.Parallel(n_jobs=jobs, prefer="threads")(joblib.delayed(task)(deck, work, cache) for deck in decks)

@@ -96,3 +96,45 @@ def test_other_temperature_into_the_same_folder(tmp_path, capsys):
     code, error = run(capsys, *words)
     assert code == 2 and len(error) == 1 and "holds" in error[0]
     assert sorted(path.name for path in out.iterdir()) == ["run.json"]
+
+
+def test_states_of_a_cell_with_feedback_and_no_description(capsys):
+    code, error = run(capsys, "states", "sky130_fd_sc_hd__dlxtp_1")
+    assert code == 2 and len(error) == 1 and "feedback loop" in error[0]
+
+
+def test_states_of_a_described_flip_flop_is_not_built_yet(capsys):
+    code, error = run(capsys, "states", "sky130_fd_sc_hd__dfxtp_1")
+    assert code == 2 and len(error) == 1 and "sequential cells are not built yet" in error[0]
+
+
+# ------------------------------------------------------------------
+# progress lines
+# ------------------------------------------------------------------
+
+def test_progress_lines_of_a_cached_run_and_quiet(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    words = ["run", "--kit", "sg13g2_stdcell", "--corner", "typ", "--temp", "25", "--jobs", "1",
+             "--cells", str(CASES / "inv_8_sg13.txt")]
+    assert cli.main(words + ["--out", str(tmp_path / "first")]) == 0
+    capsys.readouterr()
+
+    assert cli.main(words + ["--out", str(tmp_path / "second")]) == 0
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert lines == [f"deck {number} of 3: sg13g2_inv_8.{family}.typ_1p20V_25C, from the cache"
+                     for number, family in ((1, "leakage"), (2, "capacitance"), (3, "delay"))]
+
+    assert cli.main(words + ["--out", str(tmp_path / "third"), "--quiet"]) == 0
+    assert capsys.readouterr().err == ""
+
+
+def test_every_option_has_help_with_its_default():
+    import argparse
+
+    for command, subparser in cli.parser()._subparsers._group_actions[0].choices.items():
+        for action in subparser._actions:
+            if isinstance(action, argparse._HelpAction):
+                continue
+            assert action.help, f"{command} {action.dest} has no help"
+            assert "default" in action.help or "required" in action.help or not action.option_strings, \
+                f"{command} {action.dest} names no default"

@@ -71,10 +71,29 @@ def test_internal_energy_less_leakage_and_load():
     corner = SimpleNamespace(vdd=1.8)
     charges = {"VPWR": -40e-15, "VGND": 30e-15, "VPB": -1e-15, "VNB": 0.0}
     drawn = 1.8 * 41e-15
-    rise = delay.internal_energy(kit, corner, charges, 10e-15, "rise", 1e-9, 2e-9)
-    fall = delay.internal_energy(kit, corner, charges, 10e-15, "fall", 1e-9, 2e-9)
+    rise = delay.internal_energy(kit, corner, charges, 10e-15, "rise", 2e-18)
+    fall = delay.internal_energy(kit, corner, charges, 10e-15, "fall", 2e-18)
     assert fall == pytest.approx(drawn - 2e-18)
     assert rise == pytest.approx(drawn - 2e-18 - 10e-15 * 1.8 ** 2)
+
+
+@pytest.mark.parametrize("before, after", [(1e-9, 7e-9), (7e-9, 1e-9)])
+def test_static_energy_switches_state_at_the_output_crossing(before, after):
+    # 1 ns in the state before, 4 ns in the one after
+    assert delay.static_energy(before, after, 0.0, 1e-9, 5e-9) == pytest.approx(before * 1e-9 + after * 4e-9)
+    assert delay.static_energy(before, after, 0.0, -1e-9, 5e-9) == pytest.approx(after * 5e-9)
+    assert delay.static_energy(before, after, 0.0, 9e-9, 5e-9) == pytest.approx(before * 5e-9)
+
+
+def test_input_crossing_of_both_edges():
+    header = SimpleNamespace(slew_derate=1.0, thresholds={
+        "slew_lower_threshold_pct_rise": 20, "slew_upper_threshold_pct_rise": 80,
+        "slew_lower_threshold_pct_fall": 20, "slew_upper_threshold_pct_fall": 80,
+        "input_threshold_pct_rise": 50, "input_threshold_pct_fall": 40})
+    rising = delay.Point(delay.Arc("A", "X", (), "positive_unate"), "rise", 60e-12, 1e-15)
+    falling = delay.Point(delay.Arc("A", "Y", (), "negative_unate"), "rise", 60e-12, 1e-15)
+    assert delay.input_crossing(rising, header, 50e-12) == pytest.approx(50e-12 + 50e-12)
+    assert delay.input_crossing(falling, header, 50e-12) == pytest.approx(50e-12 + 0.6 * 100e-12)
 
 
 # ------------------------------------------------------------------
@@ -91,10 +110,10 @@ def test_transient_too_short_fails_with_the_deck_name(tmp_path):
     arc = delay.Arc("A", "Y", (), "negative_unate")
     # a drive of a milliohm makes the transient end long before a 10 pF load can swing
     short = delay.Grid([0.05e-9], [10e-12], 1e-3)
-    made, keys = delay.deck(kit, cell, corner, found, [arc], short, name="short")
+    made, keys = delay.deck(kit, cell, corner, found, delay.grid_points([arc], short), short, name="short")
     with pytest.raises(spice.DeckError) as raised:
         result = spice.run_one(made, tmp_path, None)
-        delay.reduce(kit, cell, corner, found, result, keys, short, lambda levels: 0.0)
+        delay.reduce(kit, cell, corner, found, result, keys, lambda levels: 0.0)
     assert "sg13g2_inv_8.short" in str(raised.value)
 
 
@@ -116,15 +135,36 @@ def test_an_output_that_has_not_settled_fails():
     kit = kits.load("sg13g2_stdcell")
     cell = SimpleNamespace(name="sg13g2_inv_8", inputs=["A"], outputs=["Y"])
     corner = SimpleNamespace(vdd=1.2, name="nokit_corner")
-    header = SimpleNamespace(slew_derate=1.0)
+    header = SimpleNamespace(slew_derate=1.0, thresholds={
+        "slew_lower_threshold_pct_fall": 20, "slew_upper_threshold_pct_fall": 80, "input_threshold_pct_fall": 50})
     arc = delay.Arc("A", "Y", (), "negative_unate")
-    grid = delay.Grid([1e-10], [1e-14], 1000.0, 1000.0)
-    keys = [(arc, "rise", 0, 0, 0.0, 1e-9)]
+    keys = [(delay.Point(arc, "rise", 1e-10, 1e-14), 0.0, 1e-9, 1e-12)]
     charges = {f"p0_q_{pin.lower()}": 0.0 for pin in kit.supply_pins}
     settled = spice.Results("nokit.delay", {"p0_points": 100, "p0_delay": 1e-11, "p0_slew": 2e-11,
                                             "p0_end": 1.2 * 0.99, **charges})
-    delay.reduce(kit, cell, corner, header, settled, keys, grid, lambda levels: 0.0)
+    delay.reduce(kit, cell, corner, header, settled, keys, lambda levels: 0.0)
     unsettled = spice.Results("nokit.delay", dict(settled, p0_end=1.2 * 0.989))
     with pytest.raises(spice.DeckError) as raised:
-        delay.reduce(kit, cell, corner, header, unsettled, keys, grid, lambda levels: 0.0)
+        delay.reduce(kit, cell, corner, header, unsettled, keys, lambda levels: 0.0)
     assert "nokit.delay" in str(raised.value) and "not settled" in str(raised.value)
+
+
+# ------------------------------------------------------------------
+# stop time and deck parts
+# ------------------------------------------------------------------
+
+def test_stop_follows_the_weakest_arc_and_step_the_strongest():
+    grid = delay.Grid([1e-10], [1e-14], 1000.0, 4000.0)
+    stop, step = delay.timing(1e-10, 1e-14, grid, 1.6e-10)
+    assert stop == pytest.approx(delay.EDGE_START + 1.6e-10 + 12 * 4000.0 * (1e-14 + delay.SELF_LOAD) + 0.2e-9)
+    assert step == pytest.approx(2.2 * 1000.0 * (1e-14 + delay.SELF_LOAD) / 20)
+    assert delay.timing(1e-10, 1e-14, delay.Grid([1e-10], [1e-14], 5000.0, 4000.0), 1.6e-10)[0] > stop
+
+
+def test_parts_share_the_cost_and_keep_every_point():
+    keys = [(number, 0.0, stop, 1.0) for number, stop in enumerate([10.0, 10.0, 40.0, 10.0, 10.0, 20.0])]
+    runs = delay.parts(keys, 35.0)
+    assert [key for run in runs for key in run] == keys
+    assert len(runs) == 3
+    assert delay.parts(keys, 1e9) == [keys]
+    assert delay.parts([], 10.0) == []

@@ -50,10 +50,10 @@ def test_a21oi_function_from_truth_table(cell_name, tmp_path):
 
 
 # ------------------------------------------------------------------
-# one state by hand
+# one state against a plain deck
 # ------------------------------------------------------------------
 
-def test_sky130_state_power_by_hand(tmp_path):
+def test_sky130_state_power_against_a_plain_deck(tmp_path):
     kit, found = measured("sky130_fd_sc_hd__a21oi_1", tmp_path)
     row = next(row for row in found.states if row.state.when == "!A1&!A2&B1")
     values = plain_run("a21oi_op_hd.sp", kit, tmp_path / "hand")
@@ -67,7 +67,7 @@ def test_sky130_state_power_by_hand(tmp_path):
     assert row.currents["VGND"] == pytest.approx(-values["current_vgnd"], rel=0.02)
 
 
-def test_sg13_state_power_by_hand(tmp_path):
+def test_sg13_state_power_against_a_plain_deck(tmp_path):
     kit, found = measured("sg13g2_a21oi_1", tmp_path)
     row = next(row for row in found.states if row.state.when == "A1&A2&!B1")
     values = plain_run("a21oi_op_sg13.sp", kit, tmp_path / "hand")
@@ -102,7 +102,7 @@ def written_state(library, cell_name, when):
     return power * watts, currents
 
 
-def test_sky130_written_state_by_hand(tmp_path):
+def test_sky130_written_state_against_a_plain_deck(tmp_path):
     kit = kits.load("sky130_fd_sc_hd")
     values = plain_run("a21oi_op_hd.sp", kit, tmp_path / "hand")
     power, currents = written_state("hd_tt_025", "sky130_fd_sc_hd__a21oi_1", "!A1&!A2&B1")
@@ -113,7 +113,7 @@ def test_sky130_written_state_by_hand(tmp_path):
         assert currents[pin] == pytest.approx(hand, rel=0.02, abs=1e-16), pin
 
 
-def test_sg13_written_state_by_hand(tmp_path):
+def test_sg13_written_state_against_a_plain_deck(tmp_path):
     kit = kits.load("sg13g2_stdcell")
     values = plain_run("a21oi_op_sg13.sp", kit, tmp_path / "hand")
     power, currents = written_state("sg13_typ_025", "sg13g2_a21oi_1", "A1&A2&!B1")

@@ -342,12 +342,19 @@ def point_rows(library):
     return rows, keys
 
 
+def whole_library(kit, corner):
+    """The kit's whole model library, not the cut one of the characterisation decks, so that the path stands
+    as a second simulation."""
+    return {"include": None, "lib": str(kit.models), "section": corner.section}
+
+
 def deck(library):
     kit, corner = library.kit, library.corner
     rows, keys = point_rows(library)
     held = [(spice.node(port), f"{bit * corner.vdd:.6g}") for port, bit in held_ports()]
     text = spice.render(
-        "path.sp", kit=kit, corner=corner, netlist=kit.netlist, supplies=supply_sources(kit, None, corner),
+        "path.sp", kit=kit, corner=corner, netlist=kit.netlist, models=whole_library(kit, corner),
+        supplies=supply_sources(kit, None, corner),
         held=held, stages=[stage_nodes(kit, index, stage) for index, stage in enumerate(CHAIN)], points=rows)
     return spice.Deck(f"path.{corner.name}", text, kit), keys
 

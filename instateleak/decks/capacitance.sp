@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------
 * capacitance.sp: charge over swing during every input edge
 * ------------------------------------------------------------------
-.lib "{{ kit.models }}" {{ corner.section }}
+{% include "models.sp" %}
 .include "{{ netlist }}"
 .temp {{ corner.temp }}
 
@@ -26,6 +26,8 @@ xdut {{ ports | join(" ") }} {{ cell.name }}
 .control
 * one thread: ngspice otherwise runs OSDI and BSIM4 loading on several
 set num_threads=1
+* Every plot is destroyed once printed, because ngspice keeps each transient
+* and each later point then costs more (a21oi_1: 321 s of CPU against 68 s).
 set numdgt=10
 {% for trial in trials %}
 
@@ -37,6 +39,10 @@ tran {{ step }} {{ stop }} 0 {{ max_step }}
 let c{{ trial.index }}_points = length(time)
 meas tran c{{ trial.index }}_charge integ i(v_{{ trial.pin }}) from={{ edge_start }} to={{ edge_end }}
 print c{{ trial.index }}_points c{{ trial.index }}_charge
+destroy all
 {% endfor %}
+
+* CPU split of the whole deck
+rusage all
 .endc
 .end

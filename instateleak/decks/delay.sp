@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------
 * delay.sp: one model load, every table point in the control loop
 * ------------------------------------------------------------------
-.lib "{{ kit.models }}" {{ corner.section }}
+{% include "models.sp" %}
 .include "{{ netlist }}"
 .temp {{ corner.temp }}
 
@@ -26,6 +26,8 @@ xdut {{ ports | join(" ") }} {{ cell.name }}
 .control
 * one thread: ngspice otherwise runs OSDI and BSIM4 loading on several
 set num_threads=1
+* Every plot is destroyed once printed, because ngspice keeps each transient
+* and each later point then costs more (a21oi_1: 321 s of CPU against 68 s).
 set numdgt=10
 {% for point in points %}
 
@@ -46,6 +48,11 @@ meas tran p{{ point.index }}_q_{{ supply.node }} integ i(v_{{ supply.node }}) fr
 {% endfor %}
 print p{{ point.index }}_points p{{ point.index }}_end p{{ point.index }}_delay p{{ point.index }}_slew {% for supply in supplies %}p{{ point.index }}_q_{{ supply.node }} {% endfor %}
 
+destroy all
+
 {% endfor %}
+
+* CPU split of the whole deck
+rusage all
 .endc
 .end

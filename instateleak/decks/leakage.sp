@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------
 * leakage.sp: one model load, every state in the control loop
 * ------------------------------------------------------------------
-.lib "{{ kit.models }}" {{ corner.section }}
+{% include "models.sp" %}
 .include "{{ netlist }}"
 .temp {{ corner.temp }}
 * trapezoidal integration rings 1.3 mV on sky130 mux2_1's output after 20 ns, so gear is used
@@ -23,6 +23,8 @@ xdut {{ ports | join(" ") }} {{ cell.name }}
 .control
 * one thread: ngspice otherwise runs OSDI and BSIM4 loading on several
 set num_threads=1
+* Every plot is destroyed once printed, because ngspice keeps each transient
+* and each later point then costs more (a21oi_1: 321 s of CPU against 68 s).
 set numdgt=10
 {% for state in states %}
 
@@ -40,6 +42,8 @@ meas tran s{{ state.index }}_e{{ entry.index }}_half_{{ name }} find {{ probe }}
 {% endfor %}
 print s{{ state.index }}_e{{ entry.index }}_points {% for name, probe in probes %}s{{ state.index }}_e{{ entry.index }}_{{ name }} s{{ state.index }}_e{{ entry.index }}_half_{{ name }} {% endfor %}
 
+destroy all
+
 {% endfor %}
 op
 {% for name, probe in probes %}
@@ -50,6 +54,8 @@ let s{{ state.index }}_i_{{ source }} = i(v_{{ source }})
 {% endfor %}
 print {% for name, probe in probes %}s{{ state.index }}_op_{{ name }} {% endfor %}{% for source in sources %}s{{ state.index }}_i_{{ source }} {% endfor %}
 
+destroy all
+
 option gmin=1e-16
 op
 {% for source in sources %}
@@ -57,7 +63,12 @@ let s{{ state.index }}_fine_{{ source }} = i(v_{{ source }})
 {% endfor %}
 print {% for source in sources %}s{{ state.index }}_fine_{{ source }} {% endfor %}
 
+destroy all
+
 option gmin=1e-15
 {% endfor %}
+
+* CPU split of the whole deck
+rusage all
 .endc
 .end

@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------
 * path.sp: timed chain of cells, every operating point
 * ------------------------------------------------------------------
-.lib "{{ kit.models }}" {{ corner.section }}
+{% include "models.sp" %}
 .include "{{ netlist }}"
 .temp {{ corner.temp }}
 

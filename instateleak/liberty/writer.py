@@ -12,7 +12,7 @@ CELL_END = "/* end cell: {name} */"
 @dataclass
 class LeakageState:
     when: str
-    power: float                  # watts from every supply and bias pin
+    power: float                  # watts from every supply, bias and input source
     currents: dict                # pg pin: amperes into the cell
 
 

@@ -4,7 +4,7 @@
 import itertools
 from dataclasses import dataclass
 
-from .. import spice
+from .. import models, spice
 from .leakage import supply_sources
 
 EDGE_START = 0.1e-9
@@ -51,7 +51,7 @@ def deck(kit, cell, corner, thresholds):
         side_text = "&".join(other if bit else f"!{other}" for other, bit in side.items()) or "no side input"
         rows.append({"index": index, "pin": spice.node(pin), "edge": edge, "side": side_text, "levels": levels})
     text = spice.render(
-        "capacitance.sp", cell=cell, corner=corner, kit=kit, netlist=kit.netlist,
+        "capacitance.sp", cell=cell, corner=corner, kit=kit, netlist=kit.netlist, models=models.source(kit, corner),
         supplies=supply_sources(kit, cell, corner), inputs=[spice.node(pin) for pin in cell.inputs],
         outputs=[spice.node(pin) for pin in cell.outputs], load=f"{kit.bench['capacitance_load'] * 1e-12:.4g}",
         ports=[spice.node(port) for port in cell.ports], trials=rows, edge_start=f"{EDGE_START:.4g}",

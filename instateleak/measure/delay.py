@@ -2,9 +2,10 @@
 # delay.py: delay, slew and internal energy tables of every arc
 # ------------------------------------------------------------------
 import itertools
+import math
 from dataclasses import dataclass
 
-from .. import spice
+from .. import models, spice
 from .leakage import supply_sources
 
 EDGE_START = 50e-12
@@ -44,6 +45,21 @@ class Grid:
     loads: list                   # farads
     drive: float                  # delay slope of the strongest arc, ohms
     weakest: float = 0.0          # delay slope of the weakest arc, ohms
+
+
+@dataclass(frozen=True)
+class Point:
+    arc: Arc
+    edge: str                     # output edge
+    slew: float
+    load: float
+
+
+@dataclass
+class Measured:
+    delay: float
+    slew: float
+    energy: float
 
 
 @dataclass
@@ -89,98 +105,165 @@ def ramp_time(slew, thresholds, derate, edge):
 
 
 def timing(slew, load, grid, ramp):
-    """Stop time from the weakest arc, so that every output settles before the supply charge is closed, and
-    maximum step from the strongest arc's output edge. The input ramp needs no step of its own, because its
-    corners are breakpoints, and a step sized to a fast ramp costs thousands of points under a heavy load."""
+    """Stop time from the weakest arc, so that every output and its supply charge settle before the
+    transient ends, and maximum step from the strongest arc's output edge.
+
+    A stop from each arc's own delay slope was tried and left. It moved the fall energy of a21oi_1's A1 and
+    A2 arcs by about -0.045 fJ on both kits, well past 1 % of those near-zero figures, because a stack node
+    of the pull-up drifts below threshold for microseconds and draws n-well charge all the while. A step from
+    the geometric mean of the strongest and the arc's own slope moved sg13g2 buf_1's rise energy by 9 %, and
+    one of at least a 400th of the input ramp moved sky130 buf_1's rise slew by 1.5 %, because its second
+    stage gives a sharp output edge after the slowest ramp. The ramp's corners are breakpoints and need no
+    step of their own.
+    """
     weakest = max(grid.weakest, grid.drive)
     stop = EDGE_START + ramp + 12 * weakest * (load + SELF_LOAD) + 0.2e-9
     step = min(max(2.2 * grid.drive * (load + SELF_LOAD) / 20, 0.5e-12), 20e-12)
     return stop, step
 
 
-def point_rows(cell, corner, header, arc_list, grid):
+def grid_points(arc_list, grid):
+    """Every arc, output edge, slew and load of a grid, in the order of the tables."""
+    return [Point(arc, edge, slew, load) for arc, edge in itertools.product(arc_list, EDGES)
+            for slew, load in itertools.product(grid.slews, grid.loads)]
+
+
+def point_rows(cell, corner, header, points, grid):
     vdd, thresholds = corner.vdd, header.thresholds
     rows, keys = [], []
-    for arc, edge in itertools.product(arc_list, EDGES):
+    for point in points:
+        arc, edge = point.arc, point.edge
         in_edge = arc.input_edge(edge)
-        side = dict(arc.side)
-        for (i, slew), (j, load) in itertools.product(enumerate(grid.slews), enumerate(grid.loads)):
-            ramp = ramp_time(slew, thresholds, header.slew_derate, in_edge)
-            stop, step = timing(slew, load, grid, ramp)
-            start_level, end_level = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
-            levels = [(spice.node(arc.pin), start_level, end_level)]
-            levels += [(spice.node(pin), bit * vdd, bit * vdd) for pin, bit in side.items()]
-            lower = thresholds[f"slew_lower_threshold_pct_{edge}"] / 100 * vdd
-            upper = thresholds[f"slew_upper_threshold_pct_{edge}"] / 100 * vdd
-            rows.append({
-                "index": len(rows), "label": f"{arc.label}, {arc.output} {edge}, slew {slew * 1e12:.4g} ps, "
-                                             f"load {load * 1e15:.4g} fF",
-                "levels": levels, "loads": [(spice.node(out), f"{load:.6g}") for out in cell.outputs],
-                "start": f"{EDGE_START:.6g}", "end": f"{EDGE_START + ramp:.6g}", "stop": f"{stop:.6g}",
-                "step": f"{step:.4g}", "max_step": f"{step:.4g}",
-                "pin": spice.node(arc.pin), "output": spice.node(arc.output),
-                "input_edge": in_edge, "output_edge": edge,
-                "input_mid": f"{thresholds[f'input_threshold_pct_{in_edge}'] / 100 * vdd:.6g}",
-                "output_mid": f"{thresholds[f'output_threshold_pct_{edge}'] / 100 * vdd:.6g}",
-                "slew_from": f"{(lower if edge == 'rise' else upper):.6g}",
-                "slew_to": f"{(upper if edge == 'rise' else lower):.6g}",
-            })
-            keys.append((arc, edge, i, j, EDGE_START, stop))
+        ramp = ramp_time(point.slew, thresholds, header.slew_derate, in_edge)
+        stop, step = timing(point.slew, point.load, grid, ramp)
+        start_level, end_level = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
+        levels = [(spice.node(arc.pin), start_level, end_level)]
+        levels += [(spice.node(pin), bit * vdd, bit * vdd) for pin, bit in arc.side]
+        lower = thresholds[f"slew_lower_threshold_pct_{edge}"] / 100 * vdd
+        upper = thresholds[f"slew_upper_threshold_pct_{edge}"] / 100 * vdd
+        rows.append({
+            "index": len(rows), "label": f"{arc.label}, {arc.output} {edge}, slew {point.slew * 1e12:.4g} ps, "
+                                         f"load {point.load * 1e15:.4g} fF",
+            "levels": levels, "loads": [(spice.node(out), f"{point.load:.6g}") for out in cell.outputs],
+            "start": f"{EDGE_START:.6g}", "end": f"{EDGE_START + ramp:.6g}", "stop": f"{stop:.6g}",
+            "step": f"{step:.4g}", "max_step": f"{step:.4g}",
+            "pin": spice.node(arc.pin), "output": spice.node(arc.output),
+            "input_edge": in_edge, "output_edge": edge,
+            "input_mid": f"{thresholds[f'input_threshold_pct_{in_edge}'] / 100 * vdd:.6g}",
+            "output_mid": f"{thresholds[f'output_threshold_pct_{edge}'] / 100 * vdd:.6g}",
+            "slew_from": f"{(lower if edge == 'rise' else upper):.6g}",
+            "slew_to": f"{(upper if edge == 'rise' else lower):.6g}",
+        })
+        keys.append((point, EDGE_START, stop, step))
     return rows, keys
 
 
-def deck(kit, cell, corner, header, arc_list, grid, netlist=None, name="delay"):
-    rows, keys = point_rows(cell, corner, header, arc_list, grid)
+def deck(kit, cell, corner, header, points, grid, netlist=None, name="delay"):
+    rows, keys = point_rows(cell, corner, header, points, grid)
     text = spice.render(
-        "delay.sp", cell=cell, corner=corner, kit=kit, netlist=netlist or kit.netlist,
+        "delay.sp", cell=cell, corner=corner, kit=kit, netlist=netlist or kit.netlist, models=models.source(kit, corner, netlist),
         supplies=supply_sources(kit, cell, corner), inputs=[spice.node(pin) for pin in cell.inputs],
         outputs=[spice.node(pin) for pin in cell.outputs], ports=[spice.node(port) for port in cell.ports],
         points=rows)
     return spice.Deck(f"{cell.name}.{name}.{corner.name}", text, kit), keys
 
 
+def cost(key):
+    """Time points that a point's transient takes at its maximum step, to balance decks."""
+    _, start, stop, step = key
+    return (stop - start) / step
+
+
+def parts(keys, budget):
+    """Contiguous runs of points, each costing about the budget, the last one perhaps less."""
+    total = sum(cost(key) for key in keys)
+    count = max(1, math.ceil(total / budget)) if budget > 0 else 1
+    share, runs, current, spent = total / count, [], [], 0.0
+    for key in keys:
+        current.append(key)
+        spent += cost(key)
+        if spent >= share * (len(runs) + 1) and len(runs) < count - 1:
+            runs.append(current)
+            current = []
+    if current:
+        runs.append(current)
+    return runs
+
+
 # ------------------------------------------------------------------
 # reduction
 # ------------------------------------------------------------------
 
-def internal_energy(kit, corner, charges, load, edge, leakage_watts, window):
-    """Supply energy of one edge less leakage over the window and, for a rising output, the load's C V^2."""
+def static_energy(before, after, start, switch, stop):
+    """Leakage energy of a window: the state before the edge up to the output's crossing, the one after it
+    from there. The mean of the two over the whole window was 0.065 fJ off for sg13g2_nand2_1 at 125 C,
+    whose states leak 1.4 nW and 7.0 nW."""
+    switch = min(max(switch, start), stop)
+    return before * (switch - start) + after * (stop - switch)
+
+
+def internal_energy(kit, corner, charges, load, edge, static):
+    """Supply energy of one edge less the static energy of the window and, for a rising output, the load's
+    C V^2."""
     levels = {supply["pin"]: kit.level(supply, corner.vdd) for supply in kit.supplies}
     drawn = sum(levels[pin] * -charges[pin] for pin in kit.supply_pins)
-    energy = drawn - leakage_watts * window
+    energy = drawn - static
     if edge == "rise":
         energy -= load * corner.vdd ** 2
     return energy
 
 
-def reduce(kit, cell, corner, header, results, keys, grid, leakage_of):
-    """Tables of every arc and output edge; leakage_of(levels) gives the static power of a state."""
+def input_crossing(point, header, start):
+    """Time at which a linear input ramp crosses its delay threshold."""
+    in_edge = point.arc.input_edge(point.edge)
+    ramp = ramp_time(point.slew, header.thresholds, header.slew_derate, in_edge)
+    share = header.thresholds[f"input_threshold_pct_{in_edge}"] / 100
+    return start + ramp * (share if in_edge == "rise" else 1 - share)
+
+
+def reduce(kit, cell, corner, header, results, keys, leakage_of):
+    """{Point: Measured} of every point of a deck; leakage_of(levels) gives the power that a state draws from
+    the supply and bias pins."""
     limit = kit.bench["max_points"]
     derate = header.slew_derate
-    tables = {}
-    for number, (arc, edge, i, j, start, stop) in enumerate(keys):
+    found = {}
+    for number, (point, start, stop, _) in enumerate(keys):
+        arc, edge = point.arc, point.edge
+        where = f"{arc.label}, {arc.output} {edge}, slew {point.slew * 1e12:.4g} ps, load {point.load * 1e15:.4g} fF"
         prefix = f"p{number}_"
         points = results.need(prefix + "points")
         if points > limit:
-            raise spice.DeckError(f"deck {results.deck}: {arc.label} took {points:.0f} time points, over {limit}")
+            raise spice.DeckError(f"deck {results.deck}: {where} took {points:.0f} time points, over {limit}")
         delay = results.need(prefix + "delay")
         slew = abs(results.need(prefix + "slew")) / derate
         final = results.need(prefix + "end")
         target = corner.vdd if edge == "rise" else 0.0
         if abs(final - target) > SETTLED * corner.vdd * (1 + 1e-9):
-            raise spice.DeckError(f"deck {results.deck}: {arc.label}, {arc.output} {edge}, slew {grid.slews[i] * 1e12:.4g} ps, "
-                                  f"load {grid.loads[j] * 1e15:.4g} fF ends at {final:.4f} V, not settled")
+            raise spice.DeckError(f"deck {results.deck}: {where} ends at {final:.4f} V, not settled")
         charges = {pin: results.need(f"{prefix}q_{spice.node(pin)}") for pin in kit.supply_pins}
         in_edge = arc.input_edge(edge)
         before = dict(arc.side, **{arc.pin: 0 if in_edge == "rise" else 1})
         after = dict(arc.side, **{arc.pin: 1 if in_edge == "rise" else 0})
-        leakage = (leakage_of(before) + leakage_of(after)) / 2
-        energy = internal_energy(kit, corner, charges, grid.loads[j], edge, leakage, stop - start)
-        table = tables.get((arc, edge))
-        if table is None:
-            shape = [[None] * len(grid.loads) for _ in grid.slews]
-            table = tables[arc, edge] = Tables(arc, edge, shape, [row[:] for row in shape], [row[:] for row in shape])
-        table.delay[i][j], table.slew[i][j], table.energy[i][j] = delay, slew, energy
+        switch = input_crossing(point, header, start) + delay
+        static = static_energy(leakage_of(before), leakage_of(after), start, switch, stop)
+        energy = internal_energy(kit, corner, charges, point.load, edge, static)
+        found[point] = Measured(delay, slew, energy)
+    return found
+
+
+def tabulate(measured, arc_list, grid):
+    """{(arc, edge): Tables} on a grid, from the measured points; a point not measured is an error."""
+    tables = {}
+    for arc, edge in itertools.product(arc_list, EDGES):
+        table = Tables(arc, edge, *([[None] * len(grid.loads) for _ in grid.slews] for _ in range(3)))
+        for (i, slew), (j, load) in itertools.product(enumerate(grid.slews), enumerate(grid.loads)):
+            point = Point(arc, edge, slew, load)
+            if point not in measured:
+                raise KeyError(f"{arc.label}, {arc.output} {edge}, slew {slew * 1e12:.4g} ps, "
+                               f"load {load * 1e15:.4g} fF was not measured")
+            value = measured[point]
+            table.delay[i][j], table.slew[i][j], table.energy[i][j] = value.delay, value.slew, value.energy
+        tables[arc, edge] = table
     return tables
 
 

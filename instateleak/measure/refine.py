@@ -23,35 +23,44 @@ def mids(index):
 
 
 # ------------------------------------------------------------------
-# one corner of one cell
+# measured points, kept across rounds
 # ------------------------------------------------------------------
-
-def arcs_at(kit, cell, corner, work, cache):
-    found = leakage_reduce(kit, cell, corner, spice.run_one(leakage_deck(kit, cell, corner), work, cache))
-    if found.faults:
-        raise spice.DeckError(f"{cell.name} at {corner.name}: " + "; ".join(found.faults))
-    return delay.arcs(cell, found.bits), found
-
 
 def no_leakage(levels):
     return 0.0
 
 
-def measure(kit, cell, corner, header, arc_list, grid, work, cache, name, jobs=1):
-    made, keys = delay.deck(kit, cell, corner, header, arc_list, grid, name=name)
-    result = spice.run([made], work, cache, jobs)[0]
-    return delay.reduce(kit, cell, corner, header, result, keys, grid, no_leakage)
+def probe_points(arc_list, grid):
+    return set(delay.grid_points(arc_list, grid))
 
 
-def drive(kit, cell, corner, header, arc_list, work, cache):
-    """Delay slopes of the strongest and the weakest arc between two light loads, in ohms."""
-    settings = kit.grid
-    slew = math.sqrt(settings["slew_min_ns"] * settings["slew_max_ns"]) * 1e-9
-    probe = delay.Grid([slew, slew * 1.5], list(PROBE_LOADS), 10e3)
-    found = measure(kit, cell, corner, header, arc_list, probe, work, cache, "drive")
-    slopes = [(table.delay[0][1] - table.delay[0][0]) / (PROBE_LOADS[1] - PROBE_LOADS[0]) for table in found.values()]
-    return min(slopes), max(slopes)
+def round_points(arc_list, grid):
+    """The grid, the midpoints along each axis and the centres, which one round judges."""
+    slew_mids, load_mids = mids(grid.slews), mids(grid.loads)
+    needed = probe_points(arc_list, grid)
+    for slews, loads in ((slew_mids, grid.loads), (grid.slews, load_mids), (slew_mids, load_mids)):
+        needed |= probe_points(arc_list, delay.Grid(slews, loads, grid.drive, grid.weakest))
+    return needed
 
+
+def missing(store, needed):
+    """Points not yet measured, in the order of the tables."""
+    return sorted((point for point in needed if point not in store),
+                  key=lambda point: (point.arc.pin, point.arc.output, point.arc.side, point.edge, point.slew,
+                                     point.load))
+
+
+def point_decks(kit, cell, corner, header, points, grid, name, budget):
+    """Decks of the points, each costing about the budget, named after the round."""
+    _, keys = delay.point_rows(cell, corner, header, points, grid)
+    runs = delay.parts(keys, budget) if keys else []
+    return [delay.deck(kit, cell, corner, header, [key[0] for key in run], grid, name=f"{name}-{number}")
+            for number, run in enumerate(runs, 1)]
+
+
+# ------------------------------------------------------------------
+# judging a round
+# ------------------------------------------------------------------
 
 def failing_intervals(grid_tables, shifted, axis, grid, worst):
     """{interval: worst excess} where a midpoint misses the interpolation of the grid; worst keeps the largest miss."""
@@ -77,29 +86,25 @@ def failing_intervals(grid_tables, shifted, axis, grid, worst):
     return failing
 
 
-def round_of(kit, cell, corner, header, arc_list, grid, work, cache, worst):
-    """({failing slew interval: excess}, {failing load interval: excess})."""
-    base = measure(kit, cell, corner, header, arc_list, grid, work, cache, "grid")
+def judged(store, arc_list, grid, corner_name, worst):
+    """({failing slew interval: excess}, {failing load interval: excess}) of one corner."""
+    base = delay.tabulate(store, arc_list, grid)
     slew_mids, load_mids = mids(grid.slews), mids(grid.loads)
     slews, loads = {}, {}
     plans = (
-        ("slewmid", slew_mids, grid.loads, lambda i, j: [("slew", i)]),
-        ("loadmid", grid.slews, load_mids, lambda i, j: [("load", j)]),
-        ("centre", slew_mids, load_mids, lambda i, j: [("slew", i), ("load", j)]),
+        (slew_mids, grid.loads, lambda i, j: [("slew", i)]),
+        (grid.slews, load_mids, lambda i, j: [("load", j)]),
+        (slew_mids, load_mids, lambda i, j: [("slew", i), ("load", j)]),
     )
-    for name, first, second, intervals in plans:
+    for first, second, intervals in plans:
         probe = delay.Grid(first, second, grid.drive, grid.weakest)
-        found = measure(kit, cell, corner, header, arc_list, probe, work, cache, name)
-        axis = {"slews": first, "loads": second, "intervals": intervals, "corner": corner.name}
+        found = delay.tabulate(store, arc_list, probe)
+        axis = {"slews": first, "loads": second, "intervals": intervals, "corner": corner_name}
         for (kind, number), excess in failing_intervals(base, found, axis, grid, worst).items():
             target = slews if kind == "slew" else loads
             target[number] = max(target.get(number, 0.0), excess)
     return slews, loads
 
-
-# ------------------------------------------------------------------
-# every corner of one cell
-# ------------------------------------------------------------------
 
 def combined(earlier, later):
     """Failing intervals of two corners, each with the larger of its two excesses."""
@@ -111,29 +116,122 @@ def ranked(failing):
     return sorted(failing, key=lambda number: (-failing[number], number))
 
 
-def refine_cell(kit, cell, corners, headers, work, cache, log=print):
-    settings = kit.grid
-    first = corners[0]
-    arc_list, _ = arcs_at(kit, cell, first, work / first.name, cache)
-    resistance, weakest = drive(kit, cell, first, headers[first.name], arc_list, work / first.name, cache)
-    top = settings["time_constant_ns"] * 1e-9 / resistance
-    bottom = max(settings["load_min_pf"] * 1e-12, top / settings["load_ratio"])
-    grid = delay.Grid(geometric(settings["slew_min_ns"] * 1e-9, settings["slew_max_ns"] * 1e-9, settings["points"]),
-                      geometric(bottom, top, settings["points"]), resistance, weakest)
-    while True:
-        slew_fail, load_fail, worst = {}, {}, {}
-        for corner in corners:
-            arc_list, _ = arcs_at(kit, cell, corner, work / corner.name, cache)
-            slews, loads = round_of(kit, cell, corner, headers[corner.name], arc_list, grid, work / corner.name, cache,
-                                    worst)
+# ------------------------------------------------------------------
+# one cell at every refine corner
+# ------------------------------------------------------------------
+
+class Refinement:
+    """The grid of one cell, the arcs of each corner and every point measured so far."""
+
+    def __init__(self, kit, cell, corners, headers):
+        self.kit, self.cell, self.corners, self.headers = kit, cell, corners, headers
+        self.arcs = {}                # corner name: arc list
+        self.stores = {corner.name: {} for corner in corners}
+        self.grid = None
+        self.worst = {}
+        self.rounds = 0
+        self.done = False
+
+    # arcs and drive
+    def leakage_decks(self):
+        return [leakage_deck(self.kit, self.cell, corner) for corner in self.corners]
+
+    def take_leakage(self, results):
+        for corner, result in zip(self.corners, results):
+            found = leakage_reduce(self.kit, self.cell, corner, spice.raised(result))
+            if found.faults:
+                raise spice.DeckError(f"{self.cell.name} at {corner.name}: " + "; ".join(found.faults))
+            self.arcs[corner.name] = delay.arcs(self.cell, found.bits)
+
+    def probe(self):
+        settings = self.kit.grid
+        slew = math.sqrt(settings["slew_min_ns"] * settings["slew_max_ns"]) * 1e-9
+        return delay.Grid([slew, slew * 1.5], list(PROBE_LOADS), 10e3)
+
+    def drive_decks(self):
+        first = self.corners[0]
+        points = delay.grid_points(self.arcs[first.name], self.probe())
+        made, self.drive_keys = delay.deck(self.kit, self.cell, first, self.headers[first.name], points, self.probe(),
+                                           name="drive")
+        return [made]
+
+    def take_drive(self, results):
+        first = self.corners[0]
+        store = delay.reduce(self.kit, self.cell, first, self.headers[first.name], spice.raised(results[0]),
+                             self.drive_keys, no_leakage)
+        found = delay.tabulate(store, self.arcs[first.name], self.probe())
+        slopes = [(table.delay[0][1] - table.delay[0][0]) / (PROBE_LOADS[1] - PROBE_LOADS[0]) for table in found.values()]
+        resistance, weakest = min(slopes), max(slopes)
+        settings = self.kit.grid
+        top = settings["time_constant_ns"] * 1e-9 / resistance
+        bottom = max(settings["load_min_pf"] * 1e-12, top / settings["load_ratio"])
+        self.grid = delay.Grid(geometric(settings["slew_min_ns"] * 1e-9, settings["slew_max_ns"] * 1e-9, settings["points"]),
+                               geometric(bottom, top, settings["points"]), resistance, weakest)
+
+    # rounds
+    def round_decks(self, budget):
+        decks = []
+        for corner in self.corners:
+            needed = missing(self.stores[corner.name], round_points(self.arcs[corner.name], self.grid))
+            decks += [(corner, made, keys) for made, keys in
+                      point_decks(self.kit, self.cell, corner, self.headers[corner.name], needed, self.grid,
+                                  f"round{self.rounds + 1}", budget)]
+        return decks
+
+    def round_cost(self):
+        total = 0.0
+        for corner in self.corners:
+            needed = missing(self.stores[corner.name], round_points(self.arcs[corner.name], self.grid))
+            _, keys = delay.point_rows(self.cell, corner, self.headers[corner.name], needed, self.grid)
+            total += sum(delay.cost(key) for key in keys)
+        return total
+
+    def take_round(self, decks, results):
+        for (corner, _, keys), result in zip(decks, results):
+            self.stores[corner.name].update(delay.reduce(self.kit, self.cell, corner, self.headers[corner.name],
+                                                         spice.raised(result), keys, no_leakage))
+        self.rounds += 1
+        slew_fail, load_fail, self.worst = {}, {}, {}
+        for corner in self.corners:
+            slews, loads = judged(self.stores[corner.name], self.arcs[corner.name], self.grid, corner.name, self.worst)
             slew_fail, load_fail = combined(slew_fail, slews), combined(load_fail, loads)
-        log(f"{cell.name}: {len(grid.slews)} by {len(grid.loads)}, failing slew intervals {sorted(slew_fail)}, "
-            f"load intervals {sorted(load_fail)}")
+        grid = self.grid
         new = delay.Grid(tables.refined(grid.slews, ranked(slew_fail)), tables.refined(grid.loads, ranked(load_fail)),
                          grid.drive, grid.weakest)
+        summary = (f"{self.cell.name}: {len(grid.slews)} by {len(grid.loads)}, failing slew intervals "
+                   f"{sorted(slew_fail)}, load intervals {sorted(load_fail)}")
         if (new.slews, new.loads) == (grid.slews, grid.loads):
-            return grid, worst
-        grid = new
+            self.done = True
+        else:
+            self.grid = new
+        return summary
+
+
+def advance(states, phase, runner):
+    """Run one phase's decks of every state that is not done, in one pool."""
+    batches = [(state, getattr(state, f"{phase}_decks")()) for state in states if not state.done]
+    results = runner([made for _, batch in batches for made in batch])
+    position = 0
+    for state, batch in batches:
+        getattr(state, f"take_{phase}")(results[position:position + len(batch)])
+        position += len(batch)
+
+
+def refine_cells(states, runner, jobs, log=print):
+    """Refine every cell together: each round's decks of every cell share one pool."""
+    advance(states, "leakage", runner)
+    advance(states, "drive", runner)
+    while True:
+        active = [state for state in states if not state.done]
+        if not active:
+            return
+        budget = sum(state.round_cost() for state in active) / max(jobs, 1)
+        batches = [(state, state.round_decks(budget)) for state in active]
+        results = runner([made for _, batch in batches for _, made, _ in batch])
+        position = 0
+        for state, batch in batches:
+            log(state.take_round(batch, results[position:position + len(batch)]))
+            position += len(batch)
 
 
 # ------------------------------------------------------------------
@@ -144,24 +242,47 @@ def miss_text(worst):
     return f"{worst['percent']:.2f} % ({worst['picoseconds']:.2f} ps) at {worst['where']}, {worst['corner']}"
 
 
-def grid_text(name, grid, missed):
+def grid_text(name, grid, notes):
     slews = ", ".join(f"{value * 1e9:.6g}" for value in grid.slews)
     loads = ", ".join(f"{value * 1e12:.6g}" for value in grid.loads)
-    lines = [f"[grid.{name}]"]
-    if missed:
-        lines.append(f"# midpoints still miss at the most points an axis may hold, worst {miss_text(missed)}")
+    lines = [f"[grid.{name}]"] + [f"# {note}" for note in notes]
     lines += [f"slews_ns     = [{slews}]", f"loads_pf     = [{loads}]", f"drive_ohms   = {grid.drive:.6g}",
               f"weakest_ohms = {grid.weakest:.6g}", ""]
     return "\n".join(lines)
 
 
-def write(path, grids, generator):
-    """Replace the generated part of the cell descriptions, keeping every grid not remade."""
+GRID_BLOCK = re.compile(r"(?ms)^\[grid\.([^\].]+)\]\n.*?(?=^\[grid\.[^\].]+\]$|\Z)")
+GENERATOR = re.compile(r"(?m)^# made by: (.*)$")
+
+
+def committed(path):
+    """{cell: block text} of the generated part, each block naming the command that made it."""
     path = Path(path)
     text = path.read_text() if path.is_file() else ""
-    kept, _, generated = text.partition(MARKER)
-    blocks = {match[1]: match[0] for match in re.finditer(r"(?ms)^\[grid\.(\S+)\]\n.*?(?=^\[grid\.|\Z)", generated)}
-    for name, (grid, missed) in grids.items():
-        blocks[name] = grid_text(name, grid, missed) + "\n"
-    body = "".join(blocks[name] for name in sorted(blocks))
-    path.write_text(kept.rstrip() + "\n\n" + MARKER + "\n" + f"# made by: {generator}\n\n" + body)
+    _, _, generated = text.partition(MARKER)
+    head = generated.split("[grid.", 1)[0]
+    common = GENERATOR.search(head)
+    blocks = {}
+    for match in GRID_BLOCK.finditer(generated):
+        block = match[0]
+        if common and not GENERATOR.search(block):
+            first, _, rest = block.partition("\n")
+            block = f"{first}\n# made by: {common[1]}\n{rest}"
+        blocks[match[1]] = block
+    return blocks
+
+
+def write(path, grids):
+    """Replace the generated part of the cell descriptions, keeping every grid not remade.
+
+    grids: {cell: (grid, notes)}, notes being the block's comment lines.
+    """
+    path = Path(path)
+    text = path.read_text() if path.is_file() else ""
+    kept = text.partition(MARKER)[0]
+    blocks = committed(path)
+    for name, (grid, notes) in grids.items():
+        blocks[name] = grid_text(name, grid, notes) + "\n"
+    body = "".join(blocks[name] if blocks[name].endswith("\n\n") else blocks[name] + "\n" for name in sorted(blocks))
+    path.write_text(kept.rstrip() + "\n\n" + MARKER + "\n"
+                    + "# each grid names the refine command that made it\n\n" + body.rstrip("\n") + "\n")

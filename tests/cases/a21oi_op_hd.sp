@@ -1,6 +1,6 @@
 * a21oi_1 at tt 25 C: state !A1&!A2&B1 by a plain operating point
 * ------------------------------------------------------------------
-* a21oi_op_hd.sp: second deck for the leakage hand check
+* a21oi_op_hd.sp: plain operating point of one leakage state
 * ------------------------------------------------------------------
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"

@@ -1,6 +1,6 @@
 * sg13g2_a21oi_1 at typ 25 C: state A1&A2&!B1 by a plain operating point
 * ------------------------------------------------------------------
-* a21oi_op_sg13.sp: second deck for the leakage hand check
+* a21oi_op_sg13.sp: plain operating point of one leakage state
 * ------------------------------------------------------------------
 .lib "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib" mos_tt
 .include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"

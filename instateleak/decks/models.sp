@@ -1,0 +1,5 @@
+{% if models.include %}
+.include "{{ models.include }}"
+{% else %}
+.lib "{{ models.lib }}" {{ models.section }}
+{% endif %}

@@ -1,0 +1,40 @@
+* {{ cell.name }}: written leakage states replayed at {{ corner.name }}
+* ------------------------------------------------------------------
+* replay.sp: one DC operating point per written state
+* ------------------------------------------------------------------
+{% include "models.sp" %}
+.include "{{ netlist }}"
+.temp {{ corner.temp }}
+.option gmin=1e-15
+
+* supplies and bias
+{% for supply in supplies %}
+v_{{ supply.node }} {{ supply.node }} 0 dc {{ supply.volts }}
+{% endfor %}
+
+* inputs
+{% for pin in inputs %}
+v_{{ pin }} {{ pin }} 0 dc 0
+{% endfor %}
+
+xdut {{ ports | join(" ") }} {{ cell.name }}
+
+.control
+* one thread, as the pool runs a process a worker
+set num_threads=1
+set numdgt=10
+{% for state in states %}
+
+* state {{ state.index }}: {{ state.when }}
+{% for pin, volts in state.levels %}
+alter v_{{ pin }} dc = {{ volts }}
+{% endfor %}
+op
+{% for source in sources %}
+let r{{ state.index }}_i_{{ source }} = i(v_{{ source }})
+{% endfor %}
+print {% for source in sources %}r{{ state.index }}_i_{{ source }} {% endfor %}
+
+{% endfor %}
+.endc
+.end

@@ -1,0 +1,176 @@
+# ------------------------------------------------------------------
+# test_replay.py: written leakage against plain operating points
+# ------------------------------------------------------------------
+import json
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from instateleak import kit as kits, spice
+from instateleak.checks import replay
+
+ROOT   = Path(__file__).resolve().parents[1]
+CASES  = ROOT / "tests" / "cases"
+BUILD  = ROOT / "build" / "hd_tt_025"
+A21OI  = "sky130_fd_sc_hd__a21oi_1"
+CORNER = {"name": "tt_125C_1v80", "process": "tt", "temp": 125.0, "vdd": 1.8}
+
+
+def case_folder(tmp_path, change=lambda text: text):
+    """A run folder with the a21oi_1 case library, changed by the test, and its corner record."""
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "run.json").write_text(json.dumps({"corner": CORNER}))
+    text = (CASES / "replay" / "a21oi_1.lib").read_text()
+    (folder / "instateleak_case.lib").write_text(change(text))
+    return folder
+
+
+def failed_lines(folder, capsys, code):
+    assert replay.main([str(folder), "--jobs", "1"]) == code
+    return [line for line in capsys.readouterr().out.splitlines() if line.startswith("FAIL ")]
+
+
+def built_library():
+    found = sorted(BUILD.glob(replay.LIBRARY))
+    assert (BUILD / "run.json").is_file() and len(found) == 1, f"{BUILD} holds no library; run 'make libs' first"
+    return found[0]
+
+
+# ------------------------------------------------------------------
+# pass rule
+# ------------------------------------------------------------------
+
+def test_five_percent_edge():
+    assert replay.compare(100e-12, 104.9e-12, replay.FLOOR_WATTS).passed
+    assert replay.compare(100e-12, 95.1e-12, replay.FLOOR_WATTS).passed
+    assert not replay.compare(100e-12, 105.1e-12, replay.FLOOR_WATTS).passed
+    assert not replay.compare(100e-12, 94.9e-12, replay.FLOOR_WATTS).passed
+
+
+def test_half_picowatt_edge():
+    assert replay.compare(2e-12, 2.49e-12, replay.FLOOR_WATTS).passed
+    assert not replay.compare(2e-12, 2.51e-12, replay.FLOOR_WATTS).passed
+
+    floor = replay.FLOOR_WATTS / 1.8
+    assert replay.compare(1e-12, 1.27e-12, floor).passed
+    assert not replay.compare(1e-12, 1.29e-12, floor).passed
+
+
+def test_worst_state_in_either_order():
+    def outcome(when, watts, amperes):
+        figures = [("power", replay.compare(100e-12, watts, replay.FLOOR_WATTS), 1.0),
+                   ("I(VPWR)", replay.compare(50e-12, amperes, replay.FLOOR_WATTS / 1.8), 1.8)]
+        return replay.Outcome(A21OI, when, watts, figures)
+
+    power_off = outcome("!A1&!A2&B1", 103e-12, 50e-12)
+    current_off = outcome("A1&A2&B1", 101e-12, 52e-12)
+    for order in ([power_off, current_off], [current_off, power_off]):
+        found = replay.worst(order)
+        assert found is current_off
+        assert found.worst()[0] == "I(VPWR)" and found.share == pytest.approx(0.8)
+
+
+# ------------------------------------------------------------------
+# written input that cannot be replayed
+# ------------------------------------------------------------------
+
+def test_case_library_reads_clean(tmp_path):
+    library = replay.read_folder(case_folder(tmp_path))
+    (cell,) = library.cells
+    assert cell.failures == [] and len(cell.states) == 8
+    state = next(state for state in cell.states if state.when == "!A1&!A2&B1")
+    assert state.levels == {"A1": 0, "A2": 0, "B1": 1}
+    assert state.power == pytest.approx(0.0623658e-9)
+    assert state.currents["VPB"] == pytest.approx(1.51118e-9 * 1e-3)
+
+
+def test_missing_leakage_power_group_fails(tmp_path, capsys):
+    group = re.compile(r'    leakage_power \(\) \{\n      when : "!A1&A2&B1";\n.*?\n    \}\n', re.S)
+    folder = case_folder(tmp_path, lambda text: group.sub("", text, count=1))
+    lines = failed_lines(folder, capsys, 1)
+    assert f"FAIL {folder}/instateleak_case.lib: {A21OI} !A1&A2&B1: no leakage_power group" in lines
+
+
+def test_when_naming_no_pin_fails(tmp_path, capsys):
+    folder = case_folder(tmp_path, lambda text: text.replace('"A1&A2&B1";\n      related_pg_pin',
+                                                             '"A1&A3&B1";\n      related_pg_pin'))
+    lines = failed_lines(folder, capsys, 1)
+    assert f"FAIL {folder}/instateleak_case.lib: {A21OI} A1&A3&B1: when names A3, which the cell does not have" in lines
+
+
+def test_value_with_a_unit_suffix_fails(tmp_path, capsys):
+    folder = case_folder(tmp_path, lambda text: text.replace("value : 0.0623658;", "value : 0.0623658x;", 1))
+    lines = failed_lines(folder, capsys, 1)
+    assert any("0.0623658x" in line and "cannot be read" in line for line in lines)
+
+
+def test_garbled_liberty_fails(tmp_path, capsys):
+    folder = case_folder(tmp_path, lambda text: text.replace("pg_type : nwell;", "pg_type nwell {"))
+    (line,) = failed_lines(folder, capsys, 2)
+    assert line.startswith(f"FAIL {folder}/instateleak_case.lib: liberty-parser cannot read it")
+
+
+def test_missing_library_fails(tmp_path, capsys):
+    folder = case_folder(tmp_path)
+    (folder / "instateleak_case.lib").unlink()
+    assert failed_lines(folder, capsys, 2) == [f"FAIL {folder}/instateleak_*.lib: missing"]
+
+
+# ------------------------------------------------------------------
+# written library of the build
+# ------------------------------------------------------------------
+
+def test_a21oi_replay_and_exchanged_whens(tmp_path):
+    library = built_library()
+    report = replay.replay([BUILD], jobs=2, cells={A21OI})
+    assert report.failures == []
+    assert len(report.outcomes) == 8 and all(outcome.passed for outcome in report.outcomes)
+
+    # A1 and B1 exchanged in every when of the cell
+    text = library.read_text()
+    begin, end = text.index(f"/* cell: {A21OI} */"), text.index(f"/* end cell: {A21OI} */")
+    swap = {"A1": "B1", "B1": "A1"}
+    cell = re.sub(r'(when : ")([^"]*)"', lambda match: match[1] + re.sub(r"A1|B1", lambda pin: swap[pin[0]],
+                                                                          match[2]) + '"', text[begin:end])
+    folder = tmp_path / "exchanged"
+    folder.mkdir()
+    shutil.copy(BUILD / "run.json", folder)
+    (folder / library.name).write_text(text[:begin] + cell + text[end:])
+
+    exchanged = replay.replay([folder], jobs=2, cells={A21OI})
+    moved = {"!B1&!A2&A1", "!B1&A2&A1", "B1&!A2&!A1", "B1&A2&!A1"}
+    failed = {outcome.when for outcome in exchanged.outcomes if not outcome.passed}
+    assert exchanged.code == 1 and failed and failed <= moved
+
+
+def test_replay_against_second_deck(tmp_path):
+    built_library()
+    report = replay.replay([BUILD], jobs=2, cells={A21OI})
+    outcome = next(outcome for outcome in report.outcomes if outcome.when == "!A1&!A2&B1")
+
+    # second deck, run as it stands
+    kit = kits.load("sky130_fd_sc_hd")
+    folder = tmp_path / "second"
+    folder.mkdir()
+    text = (CASES / "a21oi_op_hd.sp").read_text().replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    (folder / "deck.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, OMP_NUM_THREADS="1", **kit.environment))
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    values = spice.parse(done.stdout)
+
+    levels = {"vpwr": 1.8, "vgnd": 0.0, "vpb": 1.8, "vnb": 0.0}
+    second = sum(volts * -values[f"current_{source}"] for source, volts in levels.items())
+    assert outcome.power == pytest.approx(second, rel=0.02)
+
+
+def test_three_state_output_fails_until_its_held_rail_is_replayed(tmp_path, capsys):
+    folder = case_folder(tmp_path, lambda text: text.replace("direction : output;",
+                                                             'direction : output;\n      three_state : "B1";', 1))
+    lines = failed_lines(folder, capsys, 1)
+    assert any("three_state" in line for line in lines)

@@ -14,7 +14,7 @@ The commands below are built in this release.
 
 Each state of a cell is written as one `leakage_power` group whose `value` is the power drawn from every supply, bias and input source at its level, and one `leakage_current` group with the current of each pg_pin. Input sources count because an sg13g2 input held high carries gate leakage from the driving cell's supply, which the part's IDDQ includes.
 
-`run` also takes `--jobs N` (default: every core), `--no-cache`, `--vdd V` and `--descriptions FILE` (default `cells/KIT.toml`). A kit, cell or corner that the kit lacks, or a garbled cell list, stops the command with exit code 2 and a one-line message before any simulation. A failed deck stops it with exit code 1. A cell whose kind is not built yet, or whose settle check fails, is left out of the library, named on the terminal and recorded in `run.json`.
+`run` also takes `--jobs N` (default: every core), `--no-cache`, `--vdd V`, `--descriptions FILE` (default `cells/KIT.toml`) and `--quiet`. It prints one line on standard error for every finished deck, with its CPU time and the count of decks done and expected, and `--quiet` turns the lines off. Every option of every command is listed with its default by `--help`. A kit, cell or corner that the kit lacks, or a garbled cell list, stops the command with exit code 2 and a one-line message before any simulation. A failed deck stops it with exit code 1. A cell whose kind is not built yet, or whose settle check fails, is left out of the library, named on the terminal and recorded in `run.json`.
 
 The kits below are supported.
 
@@ -30,7 +30,7 @@ ngspice, OpenSTA (`sta`), Yosys, `signoff` and the kits under `$PDK_ROOT` must b
     make setup && .venv/bin/instateleak run --kit sg13g2_stdcell --corner typ --temp 125 --cells cells/sg13.txt --out build/sg13_typ_125
     make setup && make test
 
-A characterisation run measures the grids committed in `cells/KIT.toml` and never refines. `make bench` characterises the sample afresh with the cache bypassed and prints CPU time, transients and model loads per cell and corner.
+A characterisation run measures the grids committed in `cells/KIT.toml` and never refines. `make bench` characterises the sample afresh with the cache bypassed and prints, for every deck, its CPU time, transients, CPU time and accepted time points a transient and the elapsed time of its model load, then the CPU time per cell and corner. `python -m instateleak.checks.builds OLD NEW` compares the delay, slew and energy tables of two run folders point by point and prints the worst of each kind.
 
 `make setup` makes `.venv` with Debian's `/usr/bin/python3` (package python3-venv) and installs the package with numpy, joblib, jinja2, liberty-parser and pytest from PyPI. `make check` compares OpenSTA's `report_power` of every state with the written leakage (within 1 %), and times a chain of buf_1, inv_8, a21oi_1 and nand2_1 in OpenSTA against ngspice on the transistor netlists (within 10 %). The method and the figures of the written libraries are in `doc/characterisation.rst`, and the design review in `doc/design_review.rst`.
 
