@@ -111,7 +111,7 @@ The whole-path check (buf_1, inv_8, a21oi_1 entered at B1, nand2_1, at 50 ps wit
 
 Every written leakage state is replayed by ``python -m instateleak.checks.replay`` in ``make check``. Its deck is written apart from the leakage deck and holds DC sources and one operating point per state, with the states and the written figures read back from the merged library (its ``when`` strings, ``leakage_power`` values and ``pg_current`` values). A state passes when its power agrees within 5 % or 0.5 pW, whichever is larger, and each pg_pin current within the same bound over the supply. On the four libraries of the run below (64 states of 16 cells) the worst state was 9.1e-05 of its bound (sg13g2_inv_8 ``!A`` at typ_1p20V_125C).
 
-``instateleak compare DIR --shipped`` matches every written state to the kit's shipped state of the same cell by Boolean equality of the ``when`` strings, after each output pin that a shipped sg13g2 string names is replaced by its function. It writes ``DIR/compare/leakage.csv``, ``summary.txt`` and two histograms (``leakage.png`` of the state errors, ``timing.png`` of the delay and slew errors that signoff's reference check wrote for the same library), which are build products and are not committed. The leakage median is gated at 50 % in CI. The medians below come from ``instateleak compare`` on the libraries that ``make libs`` built in this change's working tree.
+``instateleak compare DIR --shipped`` matches every written state to the kit's shipped state of the same cell by Boolean equality of the ``when`` strings, after each output pin that a shipped sg13g2 string names is replaced by its function. It writes ``DIR/compare/leakage.csv``, ``summary.txt`` and two histograms (``leakage.png`` of the state errors, ``timing.png`` of the delay and slew errors that signoff's reference check wrote for the same library), which are build products and are not committed. The leakage median is gated at 50 % in CI. The medians below come from ``instateleak compare`` on the libraries of the after run of section 6.2, with the timing errors of signoff's reference check on the same libraries.
 
 .. list-table:: Leakage and timing against the kits' shipped tables
    :header-rows: 1
@@ -129,7 +129,7 @@ Every written leakage state is replayed by ``python -m instateleak.checks.replay
    * - typ_1p20V_25C
      - 4.57 %
      - 16
-     - not compared in that run (no sg13g2 signoff report yet)
+     - 4.58 % (5,344 entries)
      - nand2_1 ``A&!B`` (11.6 %), a21oi_1 ``A1&!A2&!B1`` (9.1 %)
 
 The two a21oi_1 states past a factor of 3 carry, each within 1 %, the shipped figure of the other (written 0.2869 pW and 2.727 pW, shipped 2.709 pW and 0.2865 pW). The shipped sky130 table appears to hold these two states exchanged, and the written figures, which the replay confirms, are kept.
@@ -137,85 +137,139 @@ The two a21oi_1 states past a factor of 3 carry, each within 1 %, the shipped fi
 6 Budget
 ========
 
-The CPU time of every deck is recorded in run.json, and ``make bench`` characterises the sample afresh with the cache bypassed and prints it. The table below is that print, from ``make bench JOBS=6`` at commit f32aba8 (two of the eight cores were running CI at the time, which costs wall time but not CPU time). Cells whose kind is not built yet still cost their leakage and capacitance decks, because their kind is known only from the truth table.
+6.1 Where the CPU goes
+----------------------
 
-.. list-table:: CPU time of a fresh characterisation
+The CPU of a characterisation run is spent in the time points of the delay decks. The figures below come from the sky130_fd_sc_hd__a21oi_1 delay deck at tt_025C_1v80 (1,440 transients), run as one deck with ``instateleak run --jobs 1 --no-cache`` at the commit that added this section, on the 8-core machine while it ran other ngspice work. ngspice's own times are elapsed times, and the CPU time is the operating system's.
+
+.. list-table:: CPU split of the a21oi_1 delay deck
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - CPU time of the deck
+     - 105.5 s
+   * - model load (elapsed), cut library
+     - 0.72 s
+   * - operating points of the 1,440 transients (analysis less transient time, elapsed)
+     - 2.0 s
+   * - transient analysis (elapsed), of which matrix load (device evaluation)
+     - 122.7 s, 73.6 s
+   * - accepted time points, rejected time points
+     - 1,300,200 (903 a transient), 0
+   * - Newton iterations
+     - 3,369,727 (2.6 a time point)
+
+Before this change the same deck loaded the whole model library (9.5 s of CPU) and kept every transient's plot, so that each later point cost more. The review of the cost changes (design review C3) measured the deck at 321 s of CPU in one deck, 154 s in two parts, and 68 s with its plots destroyed, with equal figures. Time points are set by the maximum step and the stop time of each point, and a coarser step or a shorter stop moved written figures (design review T9 and T10), so both were kept.
+
+6.2 Characterisation of the sample
+----------------------------------
+
+The table below compares ``make bench JOBS=2`` at commit 8cdf8fb (before) with the same at the commit that added this section (after). The two ran at the same time on the 8-core machine, which ran other ngspice work throughout (a load of 8 to 15), so both figures carry the same contention and are higher than on an idle machine. Each cell's figure is the sum over its decks at both corners of its kit.
+
+.. list-table:: CPU time of a fresh characterisation, both corners of each kit
    :header-rows: 1
 
    * - Cell
-     - Corner
-     - CPU (s)
-     - Transients
-     - Model loads
+     - Transients a corner
+     - Before (s)
+     - After (s)
    * - sky130_fd_sc_hd__a21oi_1
-     - tt_025C_1v80 / tt_125C_1v80
-     - 271.8 / 289.8
      - 1,488
-     - 3
+     - 1,013.5
+     - 208.8
    * - sky130_fd_sc_hd__inv_8
-     - tt_025C_1v80 / tt_125C_1v80
-     - 51.4 / 48.0
      - 292
-     - 3
+     - 190.8
+     - 84.5
    * - sky130_fd_sc_hd__nand2_1
-     - tt_025C_1v80 / tt_125C_1v80
-     - 42.7 / 39.7
      - 592
-     - 3
+     - 171.2
+     - 39.2
    * - sky130_fd_sc_hd__buf_1
-     - tt_025C_1v80 / tt_125C_1v80
-     - 26.5 / 24.2
      - 202
-     - 3
+     - 95.9
+     - 20.1
    * - sky130_fd_sc_hd__mux2_1 (leakage and capacitance only)
-     - tt_025C_1v80 / tt_125C_1v80
-     - 14.1 / 15.2
      - 48
-     - 2
+     - 51.6
+     - 5.2
    * - sg13g2_a21oi_1
-     - typ_1p20V_25C / typ_1p20V_125C
-     - 172.1 / 189.7
      - 1,488
-     - 3
+     - 747.1
+     - 321.0
    * - sg13g2_nand2_1
-     - typ_1p20V_25C / typ_1p20V_125C
-     - 27.9 / 23.8
      - 544
-     - 3
+     - 93.6
+     - 74.8
    * - sg13g2_inv_8
-     - typ_1p20V_25C / typ_1p20V_125C
-     - 13.6 / 9.6
      - 292
-     - 3
+     - 41.8
+     - 39.2
    * - sg13g2_buf_1
-     - typ_1p20V_25C / typ_1p20V_125C
-     - 8.4 / 7.5
      - 132
-     - 3
+     - 27.6
+     - 27.2
    * - sg13g2_mux2_1 and xor2_1 (leakage and capacitance only)
-     - typ_1p20V_25C / typ_1p20V_125C
-     - 4.9 / 4.7
      - 64
-     - 4
+     - 14.8
+     - 14.8
+   * - total
+     -
+     - 2,448.2
+     - 834.7
 
-The four corners took 1,286 s of CPU, against 1,800 s that the plan allowed for all 17 cells of the sample. a21oi_1 alone takes 43 % of it, because its five arcs on 144 points each run to the settling time of its weakest arc (about 4 times its strongest). The cells still to be built will need the budget renewed again, most likely by giving each arc its own stop time and by splitting the delay deck of a cell across the cores.
+The after figure is 34 % of the before figure. The gain comes from the cut library on sky130 and, on both kits, from destroying each plot, which matters most for the long a21oi_1 decks. The a21oi_1 delay decks ran as two parts each.
 
-The wall time of each CI step on two cores (``taskset -c 0,1``) in a clean clone at commit f32aba8 is given below.
+``python -m instateleak.checks.builds`` compared the four libraries of the two runs point by point. Every delay and slew of the 2,790 sky130 and 2,672 sg13g2 entries a corner was equal. The energies moved only through the new split of the leakage energy at the output crossing (section 4), by at most 0.04 % of a pin's rise plus fall energy. Against 1 % of each table entry of its own, 0 entries moved further at tt_025C_1v80, 2 at tt_125C_1v80, 2 at typ_1p20V_25C and 210 at typ_1p20V_125C, all of them fall energies within 0.01 fJ of zero. A build made with the cost changes alone (before the leakage split) at tt_125C_1v80 agreed with the earlier code in every delay, slew and energy.
 
-.. list-table:: CI steps on two cores
+6.3 Projection for the whole sample
+-----------------------------------
+
+The projection below counts the transients of every cell of ``cells/hd.txt`` and ``cells/sg13.txt`` at both corners of its kit, with the arcs of the plan (mux2_1 6, fa_1 18, xor2_1 4, ebufn_2 3), 144 points a delay table, and for the flip-flops one clock-to-Q arc (three on dfrbp_1 with its clear), 4 constraint tables on each data or scan pin (setup and hold, each edge), recovery and removal on dfrbp_1, and nine probes a search. Each transient is given the mean CPU of the delay decks of the after run of 6.2 (68.6 ms on sky130 and 94.7 ms on sg13g2, both taken on the loaded machine).
+
+.. list-table:: Projected CPU of the whole CI sample
    :header-rows: 1
 
-   * - Step
-     - Wall time (s)
-   * - install
-     - 32
-   * - characterise (four corners, empty cache)
-     - 951
-   * - tests (``make test``)
-     - 60
-   * - own checks (``make check``: leakage in OpenSTA, whole paths)
-     - 35
-   * - signoff, hd and sg13, merged and per-cell files
-     - 63
-   * - total
-     - 1,141
+   * - Constraint tables
+     - CPU (s)
+     - Wall time on two cores (min)
+     - Costliest cells
+   * - 5 by 5
+     - 3,717
+     - 31
+     - fa_1 (718 s), sdfxtp_1 (439 s), dfrbp_1 (434 s)
+   * - 12 by 12
+     - 7,285
+     - 61
+     - sdfxtp_1 (2,202 s), dfrbp_1 (1,651 s), dfxtp_1 (756 s)
+
+The other CI steps took about 15 minutes in the run of section 7, so the characterisation may take about 45 minutes, and 34 minutes to keep a quarter of the hour to spare. The sample fits with constraint tables of 5 by 5 (31 minutes) but not with tables refined to 12 by 12, which would take 61 minutes, 27 minutes over. sdfxtp_1 costs most, with 12 constraint tables. The figures per transient were taken on a loaded 8-core machine and the CI machine has two idle cores, so they are likely high.
+
+6.4 Refinement
+--------------
+
+``instateleak refine`` of sky130_fd_sc_hd__a22oi_1 and sg13g2_a22oi_1 (both refine corners, ``--jobs 2``, cache bypassed) was run with the code before and after this change at the same time on the loaded machine, and its CPU taken with ``/usr/bin/time`` over the command and its ngspice processes.
+
+.. list-table:: CPU time of refine on two new cells
+   :header-rows: 1
+
+   * - Cell
+     - Rounds and grid
+     - Before (s)
+     - After (s)
+   * - sg13g2_a22oi_1
+     - 2 rounds, 9 by 9
+     - REFINE_SG13_BEFORE
+     - 2,183
+   * - sky130_fd_sc_hd__a22oi_1
+     - 3 rounds, 12 by 12
+     - REFINE_HD_BEFORE
+     - 2,395
+
+The after run keeps every measured point, so a round simulates only the points it lacks, and runs the decks of both corners in parallel. Both runs reached the same failing intervals in every round. The sky130 grid still misses the refine rule at 2.66 % (2.11 ps), in B1 to Y rise slew when ``A1&!A2&B2`` at 175.8 ps and 0.946 fF at tt_125C_1v80, and its grid is not committed because the cell is not in the sample.
+
+7 Continuous integration
+========================
+
+CI_TABLE

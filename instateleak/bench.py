@@ -59,8 +59,8 @@ def main(argv=None):
             total += row["cpu"]
             cell_lines.append([cell, corner, f"{row['cpu']:.1f}", row["transients"], row["loads"],
                                f"{1000 * row['cpu'] / max(row['transients'], 1):.0f}"])
-    print(table(["deck", "CPU (s)", "transients", "ms a transient", "time points a transient", "model load (s, elapsed)"],
-                deck_lines))
+    headings = ["deck", "CPU (s)", "transients", "ms a transient", "time points a transient", "model load (s, elapsed)"]
+    print(table(headings, deck_lines))
     print()
     print(table(["cell", "corner", "CPU (s)", "transients", "model loads", "ms a transient"], cell_lines, left=2))
     print(f"total CPU {total:.1f} s")

@@ -12,6 +12,7 @@ from .kit import InputError
 from .text import table
 
 CACHE = Path("build") / "cache"
+NO_CACHE = "simulate even where build/cache holds the deck (default: use the cache)"
 
 
 def fail(message, code):
@@ -126,7 +127,8 @@ def refine_command(arguments):
         name = state.cell.name
         notes = [f"made by: {generator}"]
         if state.worst:
-            notes.append(f"midpoints still miss at the most points an axis may hold, worst {refine.miss_text(state.worst)}")
+            notes.append("midpoints still miss at the most points an axis may hold, "
+                         f"worst {refine.miss_text(state.worst)}")
         grids[name] = (state.grid, notes)
     refine.write(path, grids)
     for state in states:
@@ -160,19 +162,20 @@ def parser():
     states = commands.add_parser("states", help="every static state of a cell and its supply current")
     states.add_argument("cell", help="full cell name, whose prefix names the kit (required)")
     states.add_argument("--descriptions", help="cell descriptions (default: cells/KIT.toml)")
-    states.add_argument("--no-cache", action="store_true", help="simulate even where build/cache holds the deck (default: use the cache)")
+    states.add_argument("--no-cache", action="store_true", help=NO_CACHE)
     states.set_defaults(handler=states_command)
 
     run = commands.add_parser("run", help="characterise a cell list at one corner")
     run.add_argument("--kit", required=True, help=f"kit name ({', '.join(kits.names())}) or kit file (required)")
-    run.add_argument("--corner", required=True, help="process corner of the kit's model library, such as tt or typ (required)")
+    run.add_argument("--corner", required=True,
+                     help="process corner of the kit's model library, such as tt or typ (required)")
     run.add_argument("--temp", required=True, type=float, help="temperature in C (required)")
     run.add_argument("--vdd", type=float, help="supply in V (default: the kit's nominal supply)")
     run.add_argument("--cells", required=True, help="cell list, one full name a line (required)")
     run.add_argument("--out", required=True, help="run folder for cells/, the merged library and run.json (required)")
     run.add_argument("--descriptions", help="cell descriptions (default: cells/KIT.toml)")
     run.add_argument("--jobs", type=int, help="ngspice processes at once (default: every core)")
-    run.add_argument("--no-cache", action="store_true", help="simulate even where build/cache holds the deck (default: use the cache)")
+    run.add_argument("--no-cache", action="store_true", help=NO_CACHE)
     run.add_argument("--quiet", action="store_true",
                      help="print no progress line on standard error (default: one line a finished deck)")
     run.set_defaults(handler=run_command)
@@ -187,9 +190,10 @@ def parser():
     refine.add_argument("--kit", required=True, help=f"kit name ({', '.join(kits.names())}) or kit file (required)")
     refine.add_argument("--cells", required=True, help="cell list, one full name a line (required)")
     refine.add_argument("--descriptions", help="cell descriptions to refine and rewrite (default: cells/KIT.toml)")
-    refine.add_argument("--work", default="build/refine", help="work folder of the refine decks (default: build/refine)")
+    refine.add_argument("--work", default="build/refine",
+                        help="work folder of the refine decks (default: build/refine)")
     refine.add_argument("--jobs", type=int, help="ngspice processes at once (default: every core)")
-    refine.add_argument("--no-cache", action="store_true", help="simulate even where build/cache holds the deck (default: use the cache)")
+    refine.add_argument("--no-cache", action="store_true", help=NO_CACHE)
     refine.add_argument("--quiet", action="store_true",
                         help="print no progress line on standard error (default: one line a finished deck)")
     refine.set_defaults(handler=refine_command)

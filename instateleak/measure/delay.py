@@ -161,7 +161,8 @@ def point_rows(cell, corner, header, points, grid):
 def deck(kit, cell, corner, header, points, grid, netlist=None, name="delay"):
     rows, keys = point_rows(cell, corner, header, points, grid)
     text = spice.render(
-        "delay.sp", cell=cell, corner=corner, kit=kit, netlist=netlist or kit.netlist, models=models.source(kit, corner, netlist),
+        "delay.sp", cell=cell, corner=corner, kit=kit, netlist=netlist or kit.netlist,
+        models=models.source(kit, corner, netlist),
         supplies=supply_sources(kit, cell, corner), inputs=[spice.node(pin) for pin in cell.inputs],
         outputs=[spice.node(pin) for pin in cell.outputs], ports=[spice.node(port) for port in cell.ports],
         points=rows)

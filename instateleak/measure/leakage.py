@@ -146,7 +146,8 @@ def deck(kit, cell, corner, state_list=None, netlist=None):
     settle = kit.bench["settle_ns"] * 1e-9
     sources = [spice.node(pin) for pin in kit.supply_pins + cell.inputs]
     text = spice.render(
-        "leakage.sp", cell=cell, corner=corner, kit=kit, netlist=netlist or kit.netlist, models=models.source(kit, corner, netlist),
+        "leakage.sp", cell=cell, corner=corner, kit=kit, netlist=netlist or kit.netlist,
+        models=models.source(kit, corner, netlist),
         supplies=supply_sources(kit, cell, corner), inputs=[spice.node(pin) for pin in cell.inputs],
         ports=[spice.node(port) for port in cell.ports], states=state_rows(cell, corner, state_list),
         probes=probes(cell), sources=sources, edge_start=f"{EDGE_START:.4g}",

@@ -160,13 +160,14 @@ class Refinement:
         store = delay.reduce(self.kit, self.cell, first, self.headers[first.name], spice.raised(results[0]),
                              self.drive_keys, no_leakage)
         found = delay.tabulate(store, self.arcs[first.name], self.probe())
-        slopes = [(table.delay[0][1] - table.delay[0][0]) / (PROBE_LOADS[1] - PROBE_LOADS[0]) for table in found.values()]
+        spread = PROBE_LOADS[1] - PROBE_LOADS[0]
+        slopes = [(table.delay[0][1] - table.delay[0][0]) / spread for table in found.values()]
         resistance, weakest = min(slopes), max(slopes)
         settings = self.kit.grid
         top = settings["time_constant_ns"] * 1e-9 / resistance
         bottom = max(settings["load_min_pf"] * 1e-12, top / settings["load_ratio"])
-        self.grid = delay.Grid(geometric(settings["slew_min_ns"] * 1e-9, settings["slew_max_ns"] * 1e-9, settings["points"]),
-                               geometric(bottom, top, settings["points"]), resistance, weakest)
+        slews = geometric(settings["slew_min_ns"] * 1e-9, settings["slew_max_ns"] * 1e-9, settings["points"])
+        self.grid = delay.Grid(slews, geometric(bottom, top, settings["points"]), resistance, weakest)
 
     # rounds
     def round_decks(self, budget):
