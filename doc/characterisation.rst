@@ -244,7 +244,7 @@ The projection below counts the transients of every cell of ``cells/hd.txt`` and
      - 61
      - sdfxtp_1 (2,202 s), dfrbp_1 (1,651 s), dfxtp_1 (756 s)
 
-The other CI steps took about 15 minutes in the run of section 7, so the characterisation may take about 45 minutes, and 34 minutes to keep a quarter of the hour to spare. The sample fits with constraint tables of 5 by 5 (31 minutes) but not with tables refined to 12 by 12, which would take 61 minutes, 27 minutes over. sdfxtp_1 costs most, with 12 constraint tables. The figures per transient were taken on a loaded 8-core machine and the CI machine has two idle cores, so they are likely high.
+The other CI steps took 741 s (12 minutes) in the run of section 7, so the characterisation may take 48 minutes, or 33 minutes to keep a quarter of the hour to spare. The sample fits with constraint tables of 5 by 5 (31 minutes, 43 minutes in all) but not with tables refined to 12 by 12, which would take 61 minutes (73 minutes in all, 13 minutes over the hour and 28 minutes over the mark that keeps a quarter spare). sdfxtp_1 costs most, with 12 constraint tables. The figures per transient were taken on a loaded 8-core machine and the CI machine has two idle cores, so they are likely high.
 
 6.4 Refinement
 --------------
@@ -260,16 +260,36 @@ The other CI steps took about 15 minutes in the run of section 7, so the charact
      - After (s)
    * - sg13g2_a22oi_1
      - 2 rounds, 9 by 9
-     - REFINE_SG13_BEFORE
+     - 5,133
      - 2,183
    * - sky130_fd_sc_hd__a22oi_1
      - 3 rounds, 12 by 12
-     - REFINE_HD_BEFORE
+     - more than 6,046 (stopped in round 3)
      - 2,395
 
-The after run keeps every measured point, so a round simulates only the points it lacks, and runs the decks of both corners in parallel. Both runs reached the same failing intervals in every round. The sky130 grid still misses the refine rule at 2.66 % (2.11 ps), in B1 to Y rise slew when ``A1&!A2&B2`` at 175.8 ps and 0.946 fF at tt_125C_1v80, and its grid is not committed because the cell is not in the sample.
+The after run took 43 % of the earlier CPU on sg13g2_a22oi_1, short of the third that was aimed at, and less than 40 % on sky130_fd_sc_hd__a22oi_1, where the earlier run had used 6,046 s when it was stopped in its third round and would need more than 7,185 s to end. The gain on sky130 comes mostly from the cut library and from destroying plots in long decks, and on sg13g2 from the plots alone. The after run keeps every measured point, so a round simulates only the points it lacks, and runs the decks of both corners in parallel. Both runs reached the same failing intervals in every round. The sky130 grid still misses the refine rule at 2.66 % (2.11 ps), in B1 to Y rise slew when ``A1&!A2&B2`` at 175.8 ps and 0.946 fF at tt_125C_1v80, and its grid is not committed because the cell is not in the sample.
 
 7 Continuous integration
 ========================
 
-CI_TABLE
+The wall time of each step of ``.ci/run`` in a clean clone with an empty HOME, on two cores (``taskset -c 0,1``) of the 8-core machine while other cores ran other ngspice work, at the commit that added this section, is given below. Both signoff verdicts were SIGNOFF OPEN, with every open item on ``signoff/pending``, and signoff caught all three planted faults.
+
+.. list-table:: CI steps on two cores
+   :header-rows: 1
+
+   * - Step
+     - Wall time (s)
+   * - install
+     - 64
+   * - characterise (four corners, empty cache)
+     - 431
+   * - tests (``make test``)
+     - 122
+   * - own checks (``make check``: replay, leakage in OpenSTA, whole paths)
+     - 62
+   * - signoff, hd and sg13, merged and per-cell files
+     - 486
+   * - compare, both 25 C libraries
+     - 7
+   * - total
+     - 1,172

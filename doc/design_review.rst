@@ -270,7 +270,7 @@ The timing tables (refinement, side-state arcs, internal energy, transient lengt
 4 Review of the cost changes
 ============================
 
-The cost changes (the cut model library, a stop time from each arc's own slope, delay decks split across workers, and refine keeping its measured points) were reviewed by a reviewer who had no part in them and was given the requirements, the plan and the change. The faults below were shown on ngspice runs of the kits' cells, and the table gives the fix of each.
+The cost changes as first built (the cut model library, a stop time from each arc's own slope, delay decks split across workers, and refine keeping its measured points) were given to a reviewer who had no part in them, with the requirements, the plan and a description of the change, and who was asked to break them. The faults below were shown on ngspice runs of the kits' cells. The fixes in the table were made after that review and have not been through a second one.
 
 .. list-table:: Review of the cost changes
    :header-rows: 1

@@ -66,13 +66,22 @@ def shapes_of(table):
     return sorted({(len(entry["slews_ns"]), len(entry["loads_pf"])) for entry in table.get("grid", {}).values()})
 
 
-def unbuilt_kind(cell, description):
+def static_refusal(cell, description):
+    """Why the states of a cell cannot be found from its truth table, or None."""
     if cell.unsupported:
         return cell.unsupported
     if "ff" in description or "latch" in description:
         return "sequential cells are not built yet"
     if cell.feedback:
-        return "the netlist has feedback, and the cell descriptions give it no ff or latch entry"
+        return ("the netlist holds a feedback loop and the cell descriptions give it no ff or latch entry, "
+                "so its states cannot be found from a truth table")
+    return None
+
+
+def unbuilt_kind(cell, description):
+    refusal = static_refusal(cell, description)
+    if refusal:
+        return refusal
     if "three_state" in description:
         return "three-state cells are not built yet"
     if len(cell.outputs) > 1:

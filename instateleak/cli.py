@@ -24,18 +24,6 @@ def fail(message, code):
 # states
 # ------------------------------------------------------------------
 
-def static_refusal(cell, described):
-    """Why the states of a cell cannot be listed from its truth table, or None."""
-    if cell.unsupported:
-        return cell.unsupported
-    if "ff" in described or "latch" in described:
-        return "sequential cells are not built yet"
-    if cell.feedback:
-        return ("the netlist holds a feedback loop and the cell descriptions give it no ff or latch entry, "
-                "so its states cannot be found from a truth table")
-    return None
-
-
 def states_command(arguments):
     from . import characterise
     from .measure import leakage
@@ -44,7 +32,7 @@ def states_command(arguments):
     kit.check_files()
     cell = netlist.read(kit, arguments.cell)
     described = characterise.descriptions(kit, arguments.descriptions).get(cell.name, {})
-    refusal = static_refusal(cell, described)
+    refusal = characterise.static_refusal(cell, described)
     if refusal:
         raise InputError(f"{cell.name}: {refusal}")
     corner = kit.nominal_corner()

@@ -10,6 +10,7 @@ The commands below are built in this release.
 |---|---|
 | `instateleak states CELL` | every static state of the cell at the kit's nominal corner, with its `when` string, output levels and the current on each pg_pin and input |
 | `instateleak run --kit KIT --corner C --temp T --cells FILE --out DIR` | one complete Liberty file per cell in `DIR/cells`, the merged library `DIR/instateleak_KIT__CORNER.lib` and `DIR/run.json` |
+| `instateleak compare DIR --shipped` | every written leakage state against the kit's shipped state of the same corner, the leakage median (at most 50 %) and the timing median of signoff's reference check on the same library, with histograms in `DIR/compare`; exit 3 where the kit ships no table at that corner or signoff's figures belong to another library |
 | `instateleak refine --kit KIT --cells FILE` | each cell's table indices, refined at the kit's refine corners until midpoints interpolate within 2.5 % or 1 ps, written to the generated part of `cells/KIT.toml` |
 
 Each state of a cell is written as one `leakage_power` group whose `value` is the power drawn from every supply, bias and input source at its level, and one `leakage_current` group with the current of each pg_pin. Input sources count because an sg13g2 input held high carries gate leakage from the driving cell's supply, which the part's IDDQ includes.
@@ -32,7 +33,7 @@ ngspice, OpenSTA (`sta`), Yosys, `signoff` and the kits under `$PDK_ROOT` must b
 
 A characterisation run measures the grids committed in `cells/KIT.toml` and never refines. `make bench` characterises the sample afresh with the cache bypassed and prints, for every deck, its CPU time, transients, CPU time and accepted time points a transient and the elapsed time of its model load, then the CPU time per cell and corner. `python -m instateleak.checks.builds OLD NEW` compares the delay, slew and energy tables of two run folders point by point and prints the worst of each kind.
 
-`make setup` makes `.venv` with Debian's `/usr/bin/python3` (package python3-venv) and installs the package with numpy, joblib, jinja2, liberty-parser and pytest from PyPI. `make check` compares OpenSTA's `report_power` of every state with the written leakage (within 1 %), and times a chain of buf_1, inv_8, a21oi_1 and nand2_1 in OpenSTA against ngspice on the transistor netlists (within 10 %). The method and the figures of the written libraries are in `doc/characterisation.rst`, and the design review in `doc/design_review.rst`.
+`make setup` makes `.venv` with Debian's `/usr/bin/python3` (package python3-venv) and installs the package with numpy, joblib, jinja2, liberty-parser, matplotlib and pytest from PyPI. `make check` replays every written leakage state with a plain operating point of its own deck (within 5 % or 0.5 pW), compares OpenSTA's `report_power` of every state with the written leakage (within 1 %), and times a chain of buf_1, inv_8, a21oi_1 and nand2_1 in OpenSTA against ngspice on the transistor netlists (within 10 %). The method and the figures of the written libraries are in `doc/characterisation.rst`, and the design review in `doc/design_review.rst`.
 
 ## 3 Sign-off
 
@@ -40,4 +41,4 @@ The project's sign-off is the command `signoff`, which the project needs and doe
 
 ## 4 Continuous integration
 
-`.ci/run` installs what it uses (apt and pip), characterises the sample at all four corners with an empty cache, runs `make test` and `make check`, runs signoff, prints `signoff/pending` and the wall time of each step. It passes with an empty HOME.
+`.ci/run` installs what it uses (apt and pip), characterises the sample at all four corners with an empty cache, runs `make test` and `make check`, runs signoff, runs `instateleak compare --shipped` on both 25 C libraries (whose leakage median gates it), prints `signoff/pending` and the wall time of each step. It passes with an empty HOME.
