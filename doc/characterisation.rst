@@ -267,7 +267,7 @@ The other CI steps took 741 s (12 minutes) in the run of section 7, so the chara
      - more than 7,357 (still in its third round)
      - 2,395
 
-The after run took 43 % of the earlier CPU on sg13g2_a22oi_1, short of the third that was aimed at, and less than a third on sky130_fd_sc_hd__a22oi_1, where the earlier run had used 7,357 s of CPU in its third round when the figure was read (its total is not known, because it was stopped there). The gain on sky130 comes mostly from the cut library and from destroying plots in long decks, and on sg13g2 from the plots alone. The after run keeps every measured point, so a round simulates only the points it lacks, and runs the decks of both corners in parallel. Both runs reached the same failing intervals in every round. The sky130 grid still misses the refine rule at 2.66 % (2.11 ps), in B1 to Y rise slew when ``A1&!A2&B2`` at 175.8 ps and 0.946 fF at tt_125C_1v80, and its grid is not committed because the cell is not in the sample.
+The after run took 43 % of the earlier CPU on sg13g2_a22oi_1, short of the third that was aimed at, and less than a third on sky130_fd_sc_hd__a22oi_1, where the earlier run had used 7,357 s of CPU in its third round when the figure was read (its total is not known, because it was stopped there). The gain on sky130 comes mostly from the cut library and from destroying plots in long decks, and on sg13g2 from the plots alone. The after run keeps every measured point, so a round simulates only the points it lacks, and runs the decks of both corners in parallel. Both runs reached the same failing intervals in every round that both finished (two on each cell). The sky130 grid still misses the refine rule at 2.66 % (2.11 ps), in B1 to Y rise slew when ``A1&!A2&B2`` at 175.8 ps and 0.946 fF at tt_125C_1v80, and its grid is not committed because the cell is not in the sample.
 
 7 Continuous integration
 ========================

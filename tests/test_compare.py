@@ -141,6 +141,17 @@ def test_outlier_beside_its_neighbour(root, capsys):
     assert ["nokit_nand2", "A&B", "150", "40", "3.75", "A&!B", "30"] in lines
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_nearest_neighbour_in_both_orders(order):
+    # state 3 written at 150 pW; neighbours 1 and 2 shipped at 20 pW and 30 pW, and 30 pW is nearer
+    row = compare.Row("nokit_nand2", "A&B", 150e-12, 40e-12, frozenset({3}))
+    near = compare.Row("nokit_nand2", "A&!B", 10e-12, 30e-12, frozenset({2}))
+    far = compare.Row("nokit_nand2", "!A&B", 10e-12, 20e-12, frozenset({1}))
+    other = compare.Row("nokit_nand2", "!A&!B", 10e-12, 140e-12, frozenset({0}))
+    rows = [row, near, far, other] if order == 0 else [other, far, near, row]
+    assert compare.neighbour(row, rows) is near
+
+
 # ------------------------------------------------------------------
 # refusals and unreadable inputs
 # ------------------------------------------------------------------
