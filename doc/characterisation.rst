@@ -36,6 +36,8 @@ A combinational cell with n inputs has 2^n static states. Each state is reached 
    * - gmin
      - the power at gmin 1e-16 S agrees within 1 % or 0.05 pW
 
+A three-state output (``three_state`` in ``cells/KIT.toml``, ebufn_2 on both kits) is held at each rail in turn at every state, by a source behind a resistor that is 1e15 ohm for the transients and 1 ohm for two more operating points. An output whose holding current stays under 1 uA at both rails floats, and one that drives carries tenths of a milliampere against the other rail. The cell is left out unless its outputs float in exactly the states that the condition names. A floating state is written with the larger supply power of the two held rails, its currents are those of that rail, and run.json records the rail (``held_at``). The holding source is no supply, so its current counts in the balance check and nowhere else. The output of a floating state is exempt from the output rules of the settle check, and its level is free when the function is reduced, so ebufn_2's function is ``A``.
+
 The transients integrate with gear, because trapezoidal ringing leaves an output more than 1 mV off its rail after 20 ns. Each state is written as one ``leakage_power`` group on the primary power pin, whose value is the power of every supply, bias and input source at its level, and one ``leakage_current`` group with the current into the cell at each pg_pin. ``cell_leakage_power`` is the mean over states. The function of each output is the shorter of the sum of products of its DC truth table and the complement of the sum of products of its inverse.
 
 3 Pin capacitance
@@ -43,21 +45,29 @@ The transients integrate with gear, because trapezoidal ringing leaves an output
 
 Each input is driven by a linear ramp of 50 ps (20 % to 80 %) in every side state of the other inputs, with 2 fF on each output. The charge that the input source delivers during the ramp, divided by the supply, is the capacitance of that edge. ``rise_capacitance`` and ``fall_capacitance`` are the largest over side states, and ``capacitance`` is the larger of the two.
 
+The capacitance of a three-state output is measured in the same way with the driver off: in every input state in which the output floats, a source behind 1 ohm ramps the output, the 2 fF load is set aside, and the charge that the source delivers is divided by the swing.
+
 4 Delay, slew and internal energy
 =================================
 
 An arc is a related input, an output and a side state of the other inputs in which the output follows the input. Where an input and output have one such state, the arc is written without ``when``. Where they have several, each is written with its ``when`` and ``sdf_cond``, and one more arc without ``when`` holds, point by point, the delay of the slowest state with that state's slew and energy.
 
+A non-unate input (a mux select, an xor input, every input of fa_1 to SUM) is written as one ``positive_unate`` or ``negative_unate`` arc per side state, each with its ``when`` and ``sdf_cond``, and no arc without ``when``. A cell with several outputs (fa_1) has the arcs of every output, each point loading every output with the same capacitance, and the energy of an edge is less the C V^2 of every output that rises in it. Where an edge switches both outputs, its whole energy is written in the groups of both, as signoff's energy item compares it, so OpenSTA counts it twice (design review M2).
+
+A three-state output has ``three_state_enable`` and ``three_state_disable`` arcs from each input that moves it between high impedance and a level (TE_B), with the side state that drives each level (A), and a combinational arc from every other input in the states in which it drives. An enable point starts with the cell driving, disables it with a 50 ps edge, holds the output at the other rail through 1 ohm 0.2 ns later, and releases it as the enabling ramp starts 0.6 ns after the disable, so that the internal nodes carry the charge they hold in use. Its delay, slew and energy are taken as for a combinational arc. Holding the output at the other rail from a DC operating point instead gave sg13g2_ebufn_2's enable rise at 1 ns and 2 fF as 50.4 ps, against 37.5 ps in signoff's run, which reaches the state through a disable, and the history above gives 34.4 ps against its 37.1 ps (both on a trial grid of three by three at typ_1p20V_25C). The figure depends on how long the output floated before the edge: sg13g2_ebufn_2's enable rise at 1 ns and 2 fF takes 34.4 ps after 0.6 ns, 40.5 ps after 5 ns, 45.0 ps after 50 ns and 48.8 ps after 500 ns, while sky130's moves from 240.3 ps to 249.3 ps (runs of the review in design review M4). The 0.6 ns is kept because signoff's arcs check reaches the state in the same way. A disable point holds the output at half supply through 1 ohm, and its delay runs from the input's 50 % crossing to the time at which the holding current falls to a tenth of its value before the edge. At half of it the release of a high output came up to 427 ps ahead of both kits' tables at slow edges, because TE_B turns the pull-up off directly (design review M3). The output floats after a disable, so a disable arc has transition tables of 0 (as sky130's shipped tables have) and no energy, and its ``cell_rise`` is the release of a low output and ``cell_fall`` that of a high one, as OpenSTA reads them. signoff does not simulate disable arcs, so ``tests/test_multi.py`` compares one point with a hand-written deck and ``tests/test_kit_disable.py`` compares the written tables with the kits' at three slews.
+
+A three-state output's tables are indexed by the external load, which is how signoff's arcs check simulates them. OpenSTA adds the output's own ``capacitance`` to its net, so it reads ebufn_2's delays at the external load plus 2.8 fF (sky130) or 5.1 fF (sg13g2), 14 % to 29 % slow at small loads (design review M1). The kits index their tables by the external load plus that capacitance, which signoff's arcs check does not accept.
+
 Each point drives the input with a linear ramp whose 20 % to 80 % time is the slew index and loads the output with the capacitance index. Delay is taken between the 50 % crossings and slew between the 20 % and 80 % crossings of the output, the thresholds being read from the header of the kit's shipped Liberty. The internal energy of an edge is the charge drawn from every supply and bias pin from the start of the ramp to the end of the transient, times its voltage, less the static energy of the window and, for a rising output, less the load's C V^2. The static energy is the supply and bias power of the state before the edge up to the output's 50 % crossing and that of the state after from there to the end.
 
 The transient of a point ends 0.2 ns plus twelve times the weakest arc's delay slope times the load (with 2 fF for the cell's own output) after the input ramp, and its maximum step is a twentieth of 2.2 times the strongest arc's slope times the load, held between 0.5 ps and 20 ps. Both slopes are measured by ``instateleak refine`` between 5 fF and 20 fF and committed with the indices. A stop from each arc's own slope, and coarser steps, were tried and left because they moved written figures (design review T9 and T10).
 
-The table indices of each cell are committed in the generated part of ``cells/KIT.toml`` and made by ``instateleak refine``. Refinement starts from five slews and five loads, geometric, the slews over the kit's range and the loads from the kit's least load (or 1/400 of the largest) up to the load at which the strongest arc's delay slope reaches the kit's time constant. At every refine corner of the kit (25 C and 125 C) it measures the grid, every midpoint along each axis and every centre, and adds a breakpoint at the geometric middle of each interval whose midpoint misses bilinear interpolation by more than 2.5 % or 1 ps, until nothing misses or an axis holds twelve points. Every point measured in a round (same arc, edge, corner, slew and load) is kept, and a later round simulates only the points it lacks. The decks of a round, of every cell and corner being refined, share one pool of ``--jobs`` workers. A characterisation run measures the committed grid once. The plan's limit of nine points left sky130 a21oi_1, inv_8 and nand2_1 with midpoints 8 % (4.2 ps to 5.0 ps) off interpolation in the last slew interval at tt_025C_1v80, beyond the bound of 5 % or 2 ps that holds over points the fit never saw, so the limit was raised to twelve.
+The table indices of each cell are committed in the generated part of ``cells/KIT.toml`` and made by ``instateleak refine``. Refinement starts from five slews and five loads, geometric, the slews over the kit's range and the loads from the kit's least load (or 1/400 of the largest) up to the load at which the strongest arc's delay slope reaches the kit's time constant. At every refine corner of the kit (25 C and 125 C) it measures the grid, every midpoint along each axis and every centre, and adds a breakpoint at the geometric middle of each interval whose midpoint misses bilinear interpolation by more than 2.5 % or 1 ps, until nothing misses or an axis holds twelve points. Every point measured in a round (same arc, edge, corner, slew and load) is kept, and a later round simulates only the points it lacks. The decks of a round, of every cell and corner being refined, share one pool of ``--jobs`` workers. Refine needs no energy, so each of its combinational transients stops once the output is within 0.5 % of the supply of its final rail (ngspice's ``stop when``), rather than at the weakest arc's stop time. The delays and slews that it measures are equal to the last digit printed with and without the early stop (sg13g2_nand2_1's whole grid at typ_1p20V_25C), and the deck took 18.6 s of CPU against 32.1 s. A characterisation run measures the committed grid once. The plan's limit of nine points left sky130 a21oi_1, inv_8 and nand2_1 with midpoints 8 % (4.2 ps to 5.0 ps) off interpolation in the last slew interval at tt_025C_1v80, beyond the bound of 5 % or 2 ps that holds over points the fit never saw, so the limit was raised to twelve.
 
 5 Results
 =========
 
-The figures below come from the libraries that ``make libs`` built at the commit that added this section, judged by ``signoff run signoff/hd.toml`` and ``signoff run signoff/sg13.toml`` and by ``make check`` on those libraries. Every written cell passed signoff's arcs check (209 items a configuration, delay and slew on and between grid points, leakage, capacitance and energy).
+The figures below come from the libraries that ``make libs`` built with the multi-output and three-state cells (section 6.5), judged by ``signoff run signoff/hd.toml`` and ``signoff run signoff/sg13.toml`` and by ``make check`` on those libraries. Every written cell passed signoff's arcs check (750 items on sky130 and 472 on sg13g2, delay and slew on and between grid points, leakage, capacitance and energy). Figures of the first four cells that were taken before the new cells are marked as such.
 
 The median error of delays and slews against the kit's shipped tables, which signoff's reference check computes and gates at 25 %, is given below.
 
@@ -69,13 +79,15 @@ The median error of delays and slews against the kit's shipped tables, which sig
      - Entries
      - Cell furthest from the kit
    * - tt_025C_1v80
-     - 9.27 %
-     - 5,292
-     - sky130_fd_sc_hd__buf_1 (13.9 %)
+     - 18.86 %
+     - 21,164
+     - sky130_fd_sc_hd__fa_1 (23.3 %)
    * - typ_1p20V_25C
-     - 4.58 %
-     - 5,344
+     - 3.65 %
+     - 9,408
      - sg13g2_inv_8 (8.19 %)
+
+sky130_fd_sc_hd__fa_1 holds 57 % of the sky130 entries, and every one of its 24 arc and table kinds is faster than the kit's, by a median of 15 % to 29 %, while signoff's own simulations of the same netlist agree with it. The kit's tables are taken as coming from a netlist with parasitics, which a cell with 28 transistors and many internal nodes feels most. Before fa_1, mux2_1 and ebufn_2 were added the sky130 median was 9.27 % (5,292 entries).
 
 The worst midpoint of each refined grid against bilinear interpolation, from ``instateleak refine`` over both refine corners, is given below. The sg13g2 grids and sky130 buf_1 hold the refine rule. The other sky130 cells miss it but hold the bound of 5 % or 2 ps that the requirements set over points the fit never saw.
 
@@ -102,16 +114,30 @@ The worst midpoint of each refined grid against bilinear interpolation, from ``i
      - 9 by 11
      - within 2.5 % or 1 ps
      -
-   * - sg13g2 a21oi_1, inv_8, nand2_1, buf_1
-     - 12 by 12, 12 by 12, 11 by 12, 8 by 8
+   * - sky130_fd_sc_hd__fa_1, mux2_1
+     - 12 by 12, 10 by 10
      - within 2.5 % or 1 ps
      -
+   * - sky130_fd_sc_hd__ebufn_2
+     - 12 by 12
+     - 15.07 % (4.19 ps)
+     - TE_B to Z disable, fall delay, 30.29 ps, 73.61 fF, tt_025C_1v80
+   * - sg13g2 a21oi_1, inv_8, nand2_1, buf_1, mux2_1, xor2_1
+     - 12 by 12, 12 by 12, 11 by 12, 8 by 8, 8 by 8, 9 by 9
+     - within 2.5 % or 1 ps
+     -
+   * - sg13g2_ebufn_2
+     - 12 by 12
+     - 96.25 % (4.93 ps)
+     - TE_B to Z enable, rise delay, 2170 ps, 17.66 fF, typ_1p20V_125C
+
+Both ebufn_2 misses lie where the delay passes near zero: an enable whose output rises while the slow input ramp is still under way, and a disable that releases the output before the input's midpoint. signoff's arcs check, which takes points between the grid points, passed both, and it does not simulate disable arcs.
 
 The whole-path check (buf_1, inv_8, a21oi_1 entered at B1, nand2_1, at 50 ps with 10 fF and at 400 ps with 50 fF) agreed with ngspice within 3.79 % on sky130 (tt_125C_1v80, rising input, 50 ps) and 4.96 % on sg13g2 (typ_1p20V_25C, falling input, 50 ps), against a bound of 10 %. OpenSTA's ``report_power`` agreed with the written leakage of every state within 2e-5 %.
 
-Every written leakage state is replayed by ``python -m instateleak.checks.replay`` in ``make check``. Its deck is written apart from the leakage deck and holds DC sources and one operating point per state, with the states and the written figures read back from the merged library (its ``when`` strings, ``leakage_power`` values and ``pg_current`` values). A state passes when its power agrees within 5 % or 0.5 pW, whichever is larger, and each pg_pin current within the same bound over the supply. On the four libraries of the run below (64 states of 16 cells) the worst state was 9.1e-05 of its bound (sg13g2_inv_8 ``!A`` at typ_1p20V_125C).
+Every written leakage state is replayed by ``python -m instateleak.checks.replay`` in ``make check``. Its deck is written apart from the leakage deck and holds DC sources and one operating point per state, with the states and the written figures read back from the merged library (its ``when`` strings, ``leakage_power`` values and ``pg_current`` values). A state passes when its power agrees within 5 % or 0.5 pW, whichever is larger, and each pg_pin current within the same bound over the supply. A state in which a three-state output floats is replayed with the output held at each rail by a source of the replay's own, and the larger power is taken. On the four libraries of section 6.5 (136 states of 28 cells and corners, ebufn_2's held states included) the worst state was under 1e-04 of its bound. Before the new cells it was 9.1e-05 (64 states of 16 cells).
 
-``instateleak compare DIR --shipped`` matches every written state to the kit's shipped state of the same cell by Boolean equality of the ``when`` strings, after each output pin that a shipped sg13g2 string names is replaced by its function. It writes ``DIR/compare/leakage.csv``, ``summary.txt`` and two histograms (``leakage.png`` of the state errors, ``timing.png`` of the delay and slew errors that signoff's reference check wrote for the same library), which are build products and are not committed. The leakage median is gated at 50 % in CI. The medians below come from ``instateleak compare`` on the libraries of the after run of section 6.2, with the timing errors of signoff's reference check on the same libraries.
+``instateleak compare DIR --shipped`` matches every written state to the kit's shipped state of the same cell by Boolean equality of the ``when`` strings, after each output pin that a shipped sg13g2 string names is replaced by its function. It writes ``DIR/compare/leakage.csv``, ``summary.txt`` and two histograms (``leakage.png`` of the state errors, ``timing.png`` of the delay and slew errors that signoff's reference check wrote for the same library), which are build products and are not committed. The leakage median is gated at 50 % in CI. The medians below come from ``instateleak compare`` on the libraries of section 6.5, with the timing errors of signoff's reference check on the same libraries.
 
 .. list-table:: Leakage and timing against the kits' shipped tables
    :header-rows: 1
@@ -122,15 +148,17 @@ Every written leakage state is replayed by ``python -m instateleak.checks.replay
      - Timing median
      - Largest leakage errors
    * - tt_025C_1v80
-     - 34.1 %
-     - 16
-     - 9.27 % (5,292 entries)
-     - a21oi_1 ``A1&A2&!B1`` and ``A1&A2&B1`` (factor 9.4 and 9.5), inv_8 ``A`` (164 %), buf_1 (136 %)
+     - 46.5 %
+     - 36
+     - 18.86 % (21,164 entries)
+     - mux2_1 ``A0&A1&S``, ``A0&A1&!S`` and ``!A0&A1&S`` (factor 9.9, 8.5 and 5.9), a21oi_1 ``A1&A2&B1`` (factor 9.5), fa_1 ``A&B&CIN`` (factor 8.1), ebufn_2 ``!A&TE_B`` (factor 3.4)
    * - typ_1p20V_25C
-     - 4.57 %
-     - 16
-     - 4.58 % (5,344 entries)
-     - nand2_1 ``A&!B`` (11.6 %), a21oi_1 ``A1&!A2&!B1`` (9.1 %)
+     - 4.83 %
+     - 32
+     - 3.65 % (9,408 entries)
+     - ebufn_2 ``!A&TE_B`` (33.7 %) and ``A&TE_B`` (24.8 %), nand2_1 ``A&!B`` (11.6 %)
+
+The sky130 leakage median rose from 34.1 % over the first four cells to 46.5 %, close to the gate of 50 %, with mux2_1 and fa_1 each holding states a factor of 6 to 10 from the shipped figure and others within 3 %. Every written state passes the replay. ebufn_2's floating states are written at the larger held rail (section 2), which on sg13g2 lies 25 % to 34 % above the shipped figure and on sky130 a factor of 3.4 above it for ``!A&TE_B`` (8.13 pW at VGND against 2.38 pW shipped, near the 2.68 pW of the output held at VPWR).
 
 The two a21oi_1 states past a factor of 3 carry, each within 1 %, the shipped figure of the other (written 0.2869 pW and 2.727 pW, shipped 2.709 pW and 0.2865 pW). The shipped sky130 table appears to hold these two states exchanged, and the written figures, which the replay confirms, are kept.
 
@@ -268,6 +296,59 @@ The other CI steps took 741 s (12 minutes) in the run of section 7, so the chara
      - 2,395
 
 The after run took 43 % of the earlier CPU on sg13g2_a22oi_1, short of the third that was aimed at, and less than a third on sky130_fd_sc_hd__a22oi_1, where the earlier run had used 7,357 s of CPU in its third round when the figure was read (its total is not known, because it was stopped there). The gain on sky130 comes mostly from the cut library and from destroying plots in long decks, and on sg13g2 from the plots alone. The after run keeps every measured point, so a round simulates only the points it lacks, and runs the decks of both corners in parallel. Both runs reached the same failing intervals in every round that both finished (two on each cell). The sky130 grid still misses the refine rule at 2.66 % (2.11 ps), in B1 to Y rise slew when ``A1&!A2&B2`` at 175.8 ps and 0.946 fF at tt_125C_1v80, and its grid is not committed because the cell is not in the sample.
+
+6.5 Multi-output and three-state cells
+--------------------------------------
+
+The six cells added with the non-unate, multi-output and three-state arcs were first characterised by ``make libs JOBS=4`` (sg13g2) and ``JOBS=7`` (sky130) on the loaded 8-core machine, with the earlier cells from the cache. Their CPU time, summed over the leakage, capacitance and delay decks of each corner, is given below with that of the earlier cells of the same run where they were simulated.
+
+.. list-table:: CPU time of the new cells, per corner
+   :header-rows: 1
+
+   * - Cell
+     - Grid
+     - Transients
+     - 25 C (s)
+     - 125 C (s)
+     - ms a transient
+   * - sky130_fd_sc_hd__fa_1
+     - 12 by 12
+     - 5,232
+     - 768.5
+     - 758.1
+     - 145 to 147
+   * - sky130_fd_sc_hd__mux2_1
+     - 10 by 10
+     - 1,248
+     - 79.9
+     - 64.0
+     - 51 to 64
+   * - sky130_fd_sc_hd__ebufn_2
+     - 12 by 12
+     - 884
+     - 84.3
+     - 79.4
+     - 90 to 95
+   * - sg13g2_mux2_1
+     - 8 by 8
+     - 816
+     - 207.1
+     - 202.2
+     - 248 to 254
+   * - sg13g2_xor2_1
+     - 9 by 9
+     - 664
+     - 142.1
+     - 150.3
+     - 214 to 226
+   * - sg13g2_ebufn_2
+     - 12 by 12
+     - 884
+     - 191.3
+     - 201.2
+     - 216 to 228
+
+The whole sample of combinational cells took 3,651 s of CPU over the four corners in this run, which is 30 minutes on two cores, against the 31 minutes that section 6.3 projected for the whole sample with the flip-flops at five by five. fa_1 costs most, with 36 delay tables of 144 points and long transients (its weakest arc's slope is 7.6 kohm). The new sg13g2 cells cost 216 ms to 263 ms a delay transient, against 93 ms for sg13g2_a21oi_1, because they hold 8 to 12 transistors against 6 and their transients take 727 to 943 accepted time points against 570.
 
 7 Continuous integration
 ========================

@@ -60,7 +60,7 @@ Findings R1 to R12 are those of the design review that came with the plan, held 
      - ebufn_2 with TE_B=1 and A=0 at 25 C draws 8.13 pW with the output held at VGND, 2.68 pW at VPWR and 2.87 pW floating, so a replay from the ``when`` string alone cannot reproduce the written value.
      - medium
      - The larger held value is written, run.json records the rail, and the replay holds the output at each rail.
-     - Written value: not built yet, row ``hd:liberty:sky130_fd_sc_hd__ebufn_2/*/present``. Replay: ``tests/test_replay.py`` (a ``three_state`` output fails the replay until its held rail is replayed)
+     - ``tests/test_three_state.py`` (the larger rail in both orders, the float threshold just either side, ebufn_2 on both kits, a wrong condition), ``tests/test_replay.py`` (the held rails in both orders, a driving output called three-state), and ``make check``, which replays ebufn_2 at every corner
    * - R9
      - Delay decks of 25 instances on one time axis cost 2,900 CPU s for the sample before refinement.
      - high
@@ -306,3 +306,44 @@ The cost changes as first built (the cut model library, a stop time from each ar
      - low
      - A deck that includes another netlist gets a cut of its own.
      - ``tests/test_models.py`` (a copied netlist naming sky130_fd_pr__pfet_01v8)
+
+5 Review of the multi-output and three-state cells
+===================================================
+
+The change that added non-unate arcs, fa_1's two outputs, ebufn_2's held-rail leakage, output capacitance, enable and disable arcs, the held-rail replay and refine's early stop was given, as a diff with the requirements and the plan, to a reviewer who had no part in it. The reviewer built 3 by 3 libraries of the six new cells at all four corners, ran signoff, OpenSTA and Yosys on them and ran hand decks. The faults found are below. The fixes were made after that review and have not been through a second one.
+
+.. list-table:: Review of the multi-output and three-state cells
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - M1
+     - OpenSTA adds the ``capacitance`` written on a three-state output to the net that the output drives, while the tables were measured with the index as the only external load. A to Z rise at 20 ps reads 76.6 ps from OpenSTA at 2 fF against the table's 59.6 ps on sg13g2 (+28.5 %), and 98.1 ps against 76.6 ps on sky130. Both kits index their Z tables by external load plus the pin's capacitance.
+     - high
+     - None yet. Tables indexed as the kits index theirs were tried on sg13g2_ebufn_2 and missed signoff's arcs check by 9 % to 70 %, because signoff simulates the index as the external load. The tables stay indexed by external load, and the conflict stands in ``signoff/pending`` as ``instateleak:three-state-index`` with a reason that starts with ``tool:``.
+     - signoff's arcs check (passes with the external-load index); no own check of OpenSTA's reading is built yet
+   * - M2
+     - Where one input edge switches both outputs of fa_1, the whole edge's energy is written in the groups of both, so OpenSTA counts it twice (2.825 uW against 1.224 uW for one fa_1 with A toggling every 10 ns, B=0 and CIN=1).
+     - medium
+     - None yet. signoff's energy item compares one group with the whole edge (31.87 fJ against 31.96 fJ), and a split would need its energy comparison turned off for every cell. Stands in ``signoff/pending`` as ``instateleak:multi-output-energy``.
+     - none yet
+   * - M3
+     - The disable ended when the holding current fell to 50 %, which gave negative delays at slow edges that both kits' tables do not have (sg13g2 1 to Z at 1 ns, -280.5 ps against about +52 ps; sky130 at 1.5 ns, -531 ps against -103.7 ps).
+     - medium
+     - The disable ends when the holding current falls to 10 %. Against the kits' tables at three slews of the built libraries, sky130's release of a high output is within 9.4 ps and sg13g2's release of a low output within 8.0 ps. sky130's release of a low output still comes 17 ps to 62 ps before the kit's, and sg13g2's release of a high output 18.8 ps (32 %) after it at 1.26 ns. Both stand as listed misses.
+     - ``tests/test_multi.py`` (the disable against a hand deck), ``tests/test_kit_disable.py`` (the written disable tables against the kits' at three slews, the sky130 low-output release a listed miss)
+   * - M4
+     - The enable figure depends on how long the output floated before it. sg13g2_ebufn_2's enable rise at 1 ns and 2 fF takes 34.4 ps after 0.6 ns of float, 40.5 ps after 5 ns, 45.0 ps after 50 ns and 48.8 ps after 500 ns. sky130 moves from 240.3 ps to 249.3 ps.
+     - medium
+     - The 0.6 ns history is kept, because it is the one that signoff's arcs check simulates, and the document gives the figures for longer floats.
+     - signoff's arcs check; characterisation document section 4
+   * - M5
+     - No test sat just past the release limits of a disable point or checked the early stop's level, R8's row named a removed test, and run.json gave a floating output's unheld level beside the held power.
+     - low
+     - Limit cases added, R8 updated, and run.json gives the held rail's level for a floating output.
+     - ``tests/test_three_state.py``, ``tests/test_delay.py`` (early stop against full transients)
+

@@ -79,14 +79,19 @@ def static_refusal(cell, description):
 
 
 def unbuilt_kind(cell, description):
-    refusal = static_refusal(cell, description)
-    if refusal:
-        return refusal
-    if "three_state" in description:
-        return "three-state cells are not built yet"
-    if len(cell.outputs) > 1:
-        return "multi-output cells are not built yet"
-    return None
+    return static_refusal(cell, description)
+
+
+def with_three_state(cell, description):
+    """The cell with the three_state condition of its descriptions on every output."""
+    condition = description.get("three_state")
+    if condition:
+        try:
+            logic.truth(condition, cell.inputs)
+        except logic.ExpressionError as error:
+            raise InputError(f"three_state of {cell.name} in the cell descriptions: {error}")
+        cell.three_state = {pin: condition for pin in cell.outputs}
+    return cell
 
 
 def plan(kit_name, process, temp, cell_list, out, vdd=None, described=None):
@@ -97,7 +102,7 @@ def plan(kit_name, process, temp, cell_list, out, vdd=None, described=None):
     table = descriptions(kit, described)
     cells, left_out, grids = [], {}, {}
     for name in names:
-        cell = netlist.read(kit, name)
+        cell = with_three_state(netlist.read(kit, name), table.get(name, {}))
         kits.area(kit, name)
         reason = unbuilt_kind(cell, table.get(name, {}))
         if reason:
@@ -177,10 +182,6 @@ def measure(plan, jobs=None, cache=None, progress=None):
         if found.faults:
             left_out[cell.name] = "settle check failed: " + "; ".join(found.faults)
             continue
-        senses = {logic.unateness(found.bits[out], cell.inputs, pin) for out in cell.outputs for pin in cell.inputs}
-        if "non_unate" in senses:
-            left_out[cell.name] = "non-unate arcs are not built yet"
-            continue
         static[cell.name] = (cell, found, pins)
 
     timed = []
@@ -188,7 +189,7 @@ def measure(plan, jobs=None, cache=None, progress=None):
         if plan.grids[name] is None:
             left_out[name] = "no committed grid in the cell descriptions; run instateleak refine"
             continue
-        arc_list = delay.arcs(cell, found.bits)
+        arc_list = every_arc(cell, found)
         points = delay.grid_points(arc_list, plan.grids[name])
         _, keys = delay.point_rows(cell, corner, plan.header, points, plan.grids[name])
         timed.append((name, points, keys))
@@ -209,7 +210,7 @@ def measure(plan, jobs=None, cache=None, progress=None):
             return power[tuple((pin, levels[pin]) for pin in cell.inputs)]
         try:
             measured.setdefault(name, {}).update(delay.reduce(kit, cell, corner, plan.header, spice.raised(result),
-                                                              keys, leakage_of))
+                                                              keys, leakage_of, outputs_of(cell, found)))
         except spice.DeckError as error:
             failed.setdefault(name, f"deck failed: {error}")
 
@@ -219,24 +220,57 @@ def measure(plan, jobs=None, cache=None, progress=None):
             left_out[name] = failed[name]
             continue
         cell, found, pins = static[name]
-        tables = delay.tabulate(measured[name], delay.arcs(cell, found.bits), plan.grids[name])
+        tables = delay.tabulate(measured[name], every_arc(cell, found), plan.grids[name])
         built[name] = (found, pins, tables)
     return built, left_out
 
 
+def every_arc(cell, found):
+    return delay.arcs(cell, found.bits) + delay.three_state_arcs(cell, found.bits)
+
+
+def outputs_of(cell, found):
+    """levels of the inputs -> {output: bit} of the truth table, for the loads that an edge charges."""
+    def levels_of(levels):
+        index = delay.index_of(cell.inputs, levels)
+        return {pin: found.bits[pin][index] for pin in cell.outputs}
+    return levels_of
+
+
 def timing_groups(tables):
+    """Combinational groups per side state, with the slowest as an unconditional group where a unate pin has
+    several; a non-unate pin keeps only its conditional groups, one sense each. Enable and disable arcs take
+    their rise and fall tables from the side states that drive each level."""
+    combinational = {key: table for key, table in tables.items() if key[0].kind == delay.COMBINATIONAL}
+    grouped = delay.grouped(combinational)
+    arcs_of = {}
+    for arc, _ in combinational:
+        arcs_of.setdefault((arc.pin, arc.output), set()).add(arc)
     groups = []
-    for (pin, output, sense, edge), members in sorted(delay.grouped(tables).items(), key=lambda item: item[0]):
+    for (pin, output, sense, edge), members in sorted(grouped.items(), key=lambda item: item[0]):
         if edge != "rise":
             continue
-        falls = delay.grouped(tables)[pin, output, sense, "fall"]
+        falls = grouped[pin, output, sense, "fall"]
+        pair = arcs_of[pin, output]
+        unate = len({arc.sense for arc in pair}) == 1
         for rise in members:
             fall = next(table for table in falls if table.arc == rise.arc)
-            single = len(members) == 1
+            single = len(pair) == 1
             groups.append(writer.TimingGroup(pin, output, sense, "" if single else rise.arc.when,
                                              "" if single else rise.arc.sdf_cond, rise, fall))
-        if len(members) > 1:
+        if len(members) > 1 and unate:
             groups.append(writer.TimingGroup(pin, output, sense, "", "", delay.slowest(members), delay.slowest(falls)))
+
+    for kind in (delay.ENABLE, delay.DISABLE):
+        sides = {}
+        for (arc, edge), table in tables.items():
+            if arc.kind == kind:
+                sides.setdefault((arc.pin, arc.output, arc.sense), {}).setdefault(edge, []).append(table)
+        for (pin, output, sense), edges in sorted(sides.items()):
+            if set(edges) != {"rise", "fall"}:
+                raise ValueError(f"{kind} arc of {pin} to {output} drives only to {', '.join(edges)}")
+            groups.append(writer.TimingGroup(pin, output, sense, "", "", delay.slowest(edges["rise"]),
+                                             delay.slowest(edges["fall"]), kind))
     return groups
 
 
@@ -248,12 +282,20 @@ def model(plan, cell, found, pins, tables):
         name=cell.name, area=kits.area(kit, cell.name),
         supplies=[(supply["pin"], supply["pg_type"]) for supply in kit.supplies],
         primary_power=kit.primary_power, primary_ground=kit.primary_ground,
-        inputs=pins, outputs=found.functions, states=states, timing=timing_groups(tables), grid=plan.grids[cell.name])
+        inputs={pin: pins[pin] for pin in cell.inputs}, outputs=found.functions, states=states,
+        timing=timing_groups(tables), grid=plan.grids[cell.name], three_state=cell.three_state,
+        floating={pin: pins[pin] for pin in cell.three_state})
 
 
 # ------------------------------------------------------------------
 # writing
 # ------------------------------------------------------------------
+
+def held_levels(plan, row):
+    """Output levels of a state, a floating output at the rail it was held at for the written power."""
+    rails = dict(leakage.rails(plan.kit, plan.corner, row.floating))
+    return {pin: rails[row.rail] if pin in row.floating else volts for pin, volts in row.outputs.items()}
+
 
 def record(plan, built, left_out):
     path = plan.out / "run.json"
@@ -268,11 +310,15 @@ def record(plan, built, left_out):
     cells = data.setdefault("cells", {})
     left = data.setdefault("left_out", {})
     for name, (found, pins, _) in built.items():
+        cell = next(cell for cell in plan.cells if cell.name == name)
         left.pop(name, None)
         cells[name] = {
             "functions": found.functions,
             "states": [{"when": row.state.when, "power_w": row.power, "power_fine_w": row.power_fine,
-                        "currents_a": row.currents, "outputs_v": row.outputs} for row in found.states],
+                        "currents_a": row.currents, "outputs_v": held_levels(plan, row),
+                        **({"floating": list(row.floating), "held_at": row.rail} if row.floating else {})}
+                       for row in found.states],
+            **({"three_state": cell.three_state} if cell.three_state else {}),
             "capacitance_f": {pin: {"rise": value.rise, "fall": value.fall, "rise_side": value.rise_side,
                                     "fall_side": value.fall_side} for pin, value in pins.items()},
             "grid_shape": shape_of(plan.grids[name]),

@@ -30,8 +30,8 @@ def states_command(arguments):
 
     kit = kits.for_cell(arguments.cell)
     kit.check_files()
-    cell = netlist.read(kit, arguments.cell)
-    described = characterise.descriptions(kit, arguments.descriptions).get(cell.name, {})
+    described = characterise.descriptions(kit, arguments.descriptions).get(arguments.cell, {})
+    cell = characterise.with_three_state(netlist.read(kit, arguments.cell), described)
     refusal = characterise.static_refusal(cell, described)
     if refusal:
         raise InputError(f"{cell.name}: {refusal}")
@@ -43,7 +43,8 @@ def states_command(arguments):
 
     pins = kit.supply_pins + cell.inputs
     headings = ["when"] + [f"{pin} (V)" for pin in cell.outputs] + [f"{pin} (pA)" for pin in pins] + ["power (pW)"]
-    rows = [[row.state.when] + [f"{row.outputs[pin]:.4f}" for pin in cell.outputs]
+    rows = [[row.state.when] + [f"Z, held at {row.rail}" if pin in row.floating else f"{row.outputs[pin]:.4f}"
+                                for pin in cell.outputs]
             + [f"{row.currents[pin] * 1e12:.4f}" for pin in pins] + [f"{row.power * 1e12:.4f}"] for row in found.states]
     print(f"{cell.name} at {corner.name}: {len(found.states)} states, currents into the cell, "
           f"power from {', '.join(kit.supply_pins)}")
@@ -93,7 +94,7 @@ def refine_command(arguments):
     header_of = {corner.name: headers.read(kit, corner) for corner in corners}
     states = []
     for name in kits.read_cell_list(arguments.cells):
-        cell = netlist.read(kit, name)
+        cell = characterise.with_three_state(netlist.read(kit, name), table.get(name, {}))
         reason = characterise.unbuilt_kind(cell, table.get(name, {}))
         if reason:
             print(f"skipped {name}: {reason}")

@@ -2,7 +2,7 @@
 # netlist.py: cell subcircuits, ports and internal nodes
 # ------------------------------------------------------------------
 import functools
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .kit import InputError
@@ -25,6 +25,7 @@ class Cell:
     outputs: list
     internal: list
     unsupported: str = ""         # why the cell cannot be characterised, if it cannot
+    three_state: dict = field(default_factory=dict)   # output: condition, from the cell descriptions
 
     @property
     def signals(self):

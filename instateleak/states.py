@@ -189,9 +189,11 @@ def covers(term, minterm, width):
     return all(bit is None or bit == (minterm >> (width - 1 - k)) & 1 for k, bit in enumerate(term))
 
 
-def minimal_cover(minterms, width):
-    """Fewest prime implicants, then fewest literals, by exhaustive search (cells have few inputs)."""
-    primes = sorted(prime_implicants(minterms, width), key=lambda term: (sum(bit is not None for bit in term), term_order(term)))
+def minimal_cover(minterms, width, free=()):
+    """Fewest prime implicants, then fewest literals, by exhaustive search (cells have few inputs). free: states
+    whose value does not matter (a three-state output floating)."""
+    primes = sorted(prime_implicants(list(minterms) + list(free), width),
+                    key=lambda term: (sum(bit is not None for bit in term), term_order(term)))
     if not minterms:
         return []
     for size in range(1, len(primes) + 1):
@@ -223,14 +225,15 @@ def sum_text(terms, pins):
 def function_text(bits, pins):
     """The shorter of the sum of products and the complement of the sum of products of the complement."""
     width = len(pins)
-    ones = [index for index, bit in enumerate(bits) if bit]
-    zeros = [index for index, bit in enumerate(bits) if not bit]
+    ones = [index for index, bit in enumerate(bits) if bit == 1]
+    zeros = [index for index, bit in enumerate(bits) if bit == 0]
+    free = [index for index, bit in enumerate(bits) if bit is None]
     if not zeros:
         return "1"
     if not ones:
         return "0"
-    direct = sum_text(minimal_cover(ones, width), pins)
-    inverse_terms = minimal_cover(zeros, width)
+    direct = sum_text(minimal_cover(ones, width, free), pins)
+    inverse_terms = minimal_cover(zeros, width, free)
     inverse = sum_text(inverse_terms, pins)
     if len(inverse_terms) == 1 and "&" not in inverse:
         inverse = f"!{inverse}" if not inverse.startswith("!") else inverse[1:]
@@ -248,6 +251,8 @@ def unateness(bits, pins, pin):
         if (state >> (width - 1 - index)) & 1:
             continue
         low, high = bits[state], bits[state | (1 << (width - 1 - index))]
+        if low is None or high is None:
+            continue
         rises |= high > low
         falls |= high < low
     if rises and falls:

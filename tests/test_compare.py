@@ -92,7 +92,7 @@ def test_second_calculation(root, capsys):
     rows = rows_of(out)
     assert len(rows) == 6
     assert float(rows[("nokit_nand2", "A&B")]["error"]) == pytest.approx(2.75)
-    assert float(rows[("nokit_nand2", "A&B")]["written"]) == pytest.approx(150e-12)
+    assert float(rows[("nokit_nand2", "A&B")]["written"]) == pytest.approx(150e-12, rel=1e-9, abs=0)
     summary = (out / "compare" / "summary.txt").read_text()
     assert "15 %" in summary and "verdict PASS" in summary
     assert (out / "compare" / "leakage.png").stat().st_size > 0
@@ -104,9 +104,9 @@ def test_output_named_in_when_is_substituted(root):
     signoff(root, own_inputs(out, root))
     assert compare.command(out, root=root) == 0
     rows = rows_of(out)
-    assert float(rows[("nokit_nand2", "!A&!B")]["shipped"]) == pytest.approx(10e-12)
-    assert float(rows[("nokit_nand2", "A&!B")]["shipped"]) == pytest.approx(30e-12)
-    assert float(rows[("nokit_bufinv", "!A")]["shipped"]) == pytest.approx(100e-12)
+    assert float(rows[("nokit_nand2", "!A&!B")]["shipped"]) == pytest.approx(10e-12, rel=1e-9, abs=0)
+    assert float(rows[("nokit_nand2", "A&!B")]["shipped"]) == pytest.approx(30e-12, rel=1e-9, abs=0)
+    assert float(rows[("nokit_bufinv", "!A")]["shipped"]) == pytest.approx(100e-12, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("old, new, message", [

@@ -71,18 +71,28 @@ def test_internal_energy_less_leakage_and_load():
     corner = SimpleNamespace(vdd=1.8)
     charges = {"VPWR": -40e-15, "VGND": 30e-15, "VPB": -1e-15, "VNB": 0.0}
     drawn = 1.8 * 41e-15
-    rise = delay.internal_energy(kit, corner, charges, 10e-15, "rise", 2e-18)
-    fall = delay.internal_energy(kit, corner, charges, 10e-15, "fall", 2e-18)
-    assert fall == pytest.approx(drawn - 2e-18)
-    assert rise == pytest.approx(drawn - 2e-18 - 10e-15 * 1.8 ** 2)
+    rise = delay.internal_energy(kit, corner, charges, 10e-15, 2e-18)
+    fall = delay.internal_energy(kit, corner, charges, 0.0, 2e-18)
+    assert fall == pytest.approx(drawn - 2e-18, rel=1e-9, abs=0)
+    assert rise == pytest.approx(drawn - 2e-18 - 10e-15 * 1.8 ** 2, rel=1e-9, abs=0)
+
+
+def test_rising_outputs_of_a_multi_output_cell():
+    arc = delay.Arc("A", "SUM", (("B", 0), ("CIN", 1)), "negative_unate")
+    carry = {(0,): {"SUM": 1, "COUT": 0}, (1,): {"SUM": 0, "COUT": 1}}
+    outputs_of = lambda levels: carry[(levels["A"],)]
+    before, after = {"A": 0, "B": 0, "CIN": 1}, {"A": 1, "B": 0, "CIN": 1}
+    assert delay.rising_outputs(arc, "fall", outputs_of, before, after) == {"COUT"}
+    assert delay.rising_outputs(arc, "rise", outputs_of, after, before) == {"SUM"}
+    assert delay.rising_outputs(arc, "rise", None, after, before) == {"SUM"}
 
 
 @pytest.mark.parametrize("before, after", [(1e-9, 7e-9), (7e-9, 1e-9)])
 def test_static_energy_switches_state_at_the_output_crossing(before, after):
     # 1 ns in the state before, 4 ns in the one after
-    assert delay.static_energy(before, after, 0.0, 1e-9, 5e-9) == pytest.approx(before * 1e-9 + after * 4e-9)
-    assert delay.static_energy(before, after, 0.0, -1e-9, 5e-9) == pytest.approx(after * 5e-9)
-    assert delay.static_energy(before, after, 0.0, 9e-9, 5e-9) == pytest.approx(before * 5e-9)
+    assert delay.static_energy(before, after, 0.0, 1e-9, 5e-9) == pytest.approx(before * 1e-9 + after * 4e-9, rel=1e-9, abs=0)
+    assert delay.static_energy(before, after, 0.0, -1e-9, 5e-9) == pytest.approx(after * 5e-9, rel=1e-9, abs=0)
+    assert delay.static_energy(before, after, 0.0, 9e-9, 5e-9) == pytest.approx(before * 5e-9, rel=1e-9, abs=0)
 
 
 def test_input_crossing_of_both_edges():
@@ -92,8 +102,8 @@ def test_input_crossing_of_both_edges():
         "input_threshold_pct_rise": 50, "input_threshold_pct_fall": 40})
     rising = delay.Point(delay.Arc("A", "X", (), "positive_unate"), "rise", 60e-12, 1e-15)
     falling = delay.Point(delay.Arc("A", "Y", (), "negative_unate"), "rise", 60e-12, 1e-15)
-    assert delay.input_crossing(rising, header, 50e-12) == pytest.approx(50e-12 + 50e-12)
-    assert delay.input_crossing(falling, header, 50e-12) == pytest.approx(50e-12 + 0.6 * 100e-12)
+    assert delay.input_crossing(rising, header, 50e-12) == pytest.approx(50e-12 + 50e-12, rel=1e-9, abs=0)
+    assert delay.input_crossing(falling, header, 50e-12) == pytest.approx(50e-12 + 0.6 * 100e-12, rel=1e-9, abs=0)
 
 
 # ------------------------------------------------------------------
@@ -129,6 +139,8 @@ def test_missing_templates_are_named():
             "    rise_power (energy_12x12) {\n    }\n  }\n}\n")
     assert writer.missing_templates(text) == ["delay_12x12", "energy_12x12"]
     assert writer.missing_templates(text.replace("delay_12x12", "delay_9x9").replace("energy_12x12", "delay_9x9")) == []
+    # Liberty's own scalar template needs no definition
+    assert writer.missing_templates(text.replace("delay_12x12", "scalar")) == ["energy_12x12"]
 
 
 def test_an_output_that_has_not_settled_fails():
@@ -156,8 +168,8 @@ def test_an_output_that_has_not_settled_fails():
 def test_stop_follows_the_weakest_arc_and_step_the_strongest():
     grid = delay.Grid([1e-10], [1e-14], 1000.0, 4000.0)
     stop, step = delay.timing(1e-10, 1e-14, grid, 1.6e-10)
-    assert stop == pytest.approx(delay.EDGE_START + 1.6e-10 + 12 * 4000.0 * (1e-14 + delay.SELF_LOAD) + 0.2e-9)
-    assert step == pytest.approx(2.2 * 1000.0 * (1e-14 + delay.SELF_LOAD) / 20)
+    assert stop == pytest.approx(delay.EDGE_START + 1.6e-10 + 12 * 4000.0 * (1e-14 + delay.SELF_LOAD) + 0.2e-9, rel=1e-9, abs=0)
+    assert step == pytest.approx(2.2 * 1000.0 * (1e-14 + delay.SELF_LOAD) / 20, rel=1e-9, abs=0)
     assert delay.timing(1e-10, 1e-14, delay.Grid([1e-10], [1e-14], 5000.0, 4000.0), 1.6e-10)[0] > stop
 
 
@@ -168,3 +180,28 @@ def test_parts_share_the_cost_and_keep_every_point():
     assert len(runs) == 3
     assert delay.parts(keys, 1e9) == [keys]
     assert delay.parts([], 10.0) == []
+
+
+# ------------------------------------------------------------------
+# refine's early stop
+# ------------------------------------------------------------------
+
+def test_early_stop_keeps_delay_and_slew(tmp_path):
+    from instateleak.liberty import header
+
+    kit = kits.load("sg13g2_stdcell")
+    cell = netlist.read(kit, "sg13g2_nand2_1")
+    corner = kit.nominal_corner()
+    found = header.read(kit, corner)
+    arcs = [delay.Arc("A", "Y", (("B", 1),), "negative_unate")]
+    grid = delay.Grid([20e-12, 400e-12], [1e-15, 20e-15], 5000.0, 8000.0)
+    measured, points = {}, {}
+    for early in (False, True):
+        made, keys = delay.deck(kit, cell, corner, found, delay.grid_points(arcs, grid), grid,
+                                name=f"early{int(early)}", early=early)
+        result = spice.run_one(made, tmp_path / made.name, None)
+        measured[early] = delay.reduce(kit, cell, corner, found, result, keys, lambda levels: 0.0)
+        points[early] = sum(result.need(f"p{number}_points") for number in range(len(keys)))
+    for point, full in measured[False].items():
+        assert (measured[True][point].delay, measured[True][point].slew) == (full.delay, full.slew)
+    assert points[True] < 0.7 * points[False]

@@ -88,8 +88,8 @@ def test_delay_off_the_grid(kit_name, tmp_path):
     fall = tables.bilinear(*found["cell_fall"], slew, load)
     measured, _ = hand_edge(kit_name, tmp_path, slew, load)
 
-    assert rise == pytest.approx(measured, rel=0.05)
-    assert fall != pytest.approx(measured, rel=0.05), "a swapped rise and fall must miss the bound here"
+    assert rise == pytest.approx(measured, rel=0.05, abs=0)
+    assert fall != pytest.approx(measured, rel=0.05, abs=0), "a swapped rise and fall must miss the bound here"
 
 
 # ------------------------------------------------------------------
@@ -106,4 +106,4 @@ def test_rise_energy_at_a_grid_point(kit_name, tmp_path):
     _, measured = hand_edge(kit_name, tmp_path, slew, load)
 
     assert load * vdd ** 2 > 0.5 * abs(measured), "the load's C V^2 must be large enough for its loss to show"
-    assert stated == pytest.approx(measured, rel=0.1)
+    assert stated == pytest.approx(measured, rel=0.1, abs=0)

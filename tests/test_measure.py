@@ -62,9 +62,9 @@ def test_sky130_state_power_against_a_plain_deck(tmp_path):
     by_hand = sum(by_rail.values())
     assert values["output_y"] < 0.01
     assert by_rail["VPB"] > 0.5 * by_hand, "the state must draw mostly from the n-well to show a lost bias rail"
-    assert row.power == pytest.approx(by_hand, rel=0.02)
-    assert row.currents["VPB"] == pytest.approx(-values["current_vpb"], rel=0.02)
-    assert row.currents["VGND"] == pytest.approx(-values["current_vgnd"], rel=0.02)
+    assert row.power == pytest.approx(by_hand, rel=0.02, abs=0)
+    assert row.currents["VPB"] == pytest.approx(-values["current_vpb"], rel=0.02, abs=0)
+    assert row.currents["VGND"] == pytest.approx(-values["current_vgnd"], rel=0.02, abs=0)
 
 
 def test_sg13_state_power_against_a_plain_deck(tmp_path):
@@ -77,8 +77,8 @@ def test_sg13_state_power_against_a_plain_deck(tmp_path):
     by_hand = sum(by_rail.values())
     assert values["output_y"] < 0.01
     assert by_rail["A1"] + by_rail["A2"] > 0.3 * by_hand, "the held-high inputs must carry a share of the power"
-    assert row.power == pytest.approx(by_hand, rel=0.02)
-    assert row.currents["VSS"] == pytest.approx(-values["current_vss"], rel=0.02)
+    assert row.power == pytest.approx(by_hand, rel=0.02, abs=0)
+    assert row.currents["VSS"] == pytest.approx(-values["current_vss"], rel=0.02, abs=0)
 
 
 # ------------------------------------------------------------------
@@ -107,7 +107,7 @@ def test_sky130_written_state_against_a_plain_deck(tmp_path):
     values = plain_run("a21oi_op_hd.sp", kit, tmp_path / "hand")
     power, currents = written_state("hd_tt_025", "sky130_fd_sc_hd__a21oi_1", "!A1&!A2&B1")
 
-    assert power == pytest.approx(1.8 * -(values["current_vpwr"] + values["current_vpb"]), rel=0.02)
+    assert power == pytest.approx(1.8 * -(values["current_vpwr"] + values["current_vpb"]), rel=0.02, abs=0)
     for pin in ("VPWR", "VGND", "VPB", "VNB"):
         hand = -values[f"current_{pin.lower()}"]
         assert currents[pin] == pytest.approx(hand, rel=0.02, abs=1e-16), pin
@@ -119,6 +119,6 @@ def test_sg13_written_state_against_a_plain_deck(tmp_path):
     power, currents = written_state("sg13_typ_025", "sg13g2_a21oi_1", "A1&A2&!B1")
 
     by_hand = 1.2 * -(values["current_vdd"] + values["current_va1"] + values["current_va2"])
-    assert power == pytest.approx(by_hand, rel=0.02)
-    assert currents["VDD"] == pytest.approx(-values["current_vdd"], rel=0.02)
-    assert currents["VSS"] == pytest.approx(-values["current_vss"], rel=0.02)
+    assert power == pytest.approx(by_hand, rel=0.02, abs=0)
+    assert currents["VDD"] == pytest.approx(-values["current_vdd"], rel=0.02, abs=0)
+    assert currents["VSS"] == pytest.approx(-values["current_vss"], rel=0.02, abs=0)

@@ -105,8 +105,8 @@ def test_sky130_cut_gives_the_whole_library_leakage(tmp_path):
         assert ('.lib "' in made.text) == (label == "whole")
         found[label] = leakage.reduce(used, cell, corner, spice.run_one(made, tmp_path / label, CACHE))
     for part, whole in zip(found["cut"].states, found["whole"].states):
-        assert part.power == pytest.approx(whole.power, rel=1e-6)
-        assert part.currents["VPB"] == pytest.approx(whole.currents["VPB"], rel=1e-6)
+        assert part.power == pytest.approx(whole.power, rel=1e-6, abs=0)
+        assert part.currents["VPB"] == pytest.approx(whole.currents["VPB"], rel=1e-6, abs=0)
 
 
 def test_a_copied_netlist_gets_its_own_cut(tmp_path):

@@ -85,8 +85,8 @@ def test_case_library_reads_clean(tmp_path):
     assert cell.failures == [] and len(cell.states) == 8
     state = next(state for state in cell.states if state.when == "!A1&!A2&B1")
     assert state.levels == {"A1": 0, "A2": 0, "B1": 1}
-    assert state.power == pytest.approx(0.0623658e-9)
-    assert state.currents["VPB"] == pytest.approx(1.51118e-9 * 1e-3)
+    assert state.power == pytest.approx(0.0623658e-9, rel=1e-9, abs=0)
+    assert state.currents["VPB"] == pytest.approx(1.51118e-9 * 1e-3, rel=1e-9, abs=0)
 
 
 def test_missing_leakage_power_group_fails(tmp_path, capsys):
@@ -166,11 +166,33 @@ def test_replay_against_second_deck(tmp_path):
 
     levels = {"vpwr": 1.8, "vgnd": 0.0, "vpb": 1.8, "vnb": 0.0}
     second = sum(volts * -values[f"current_{source}"] for source, volts in levels.items())
-    assert outcome.power == pytest.approx(second, rel=0.02)
+    assert outcome.power == pytest.approx(second, rel=0.02, abs=0)
 
 
-def test_three_state_output_fails_until_its_held_rail_is_replayed(tmp_path, capsys):
+def test_a_driving_output_called_three_state_fails_its_held_rail(tmp_path, capsys):
+    # with B1 high a21oi_1 drives Y low, so holding Y at the supply draws a fight current
     folder = case_folder(tmp_path, lambda text: text.replace("direction : output;",
                                                              'direction : output;\n      three_state : "B1";', 1))
     lines = failed_lines(folder, capsys, 1)
-    assert any("three_state" in line for line in lines)
+    failing = {line.split(": ")[1].split()[1] for line in lines}
+    assert failing == {when for when in failing if "B1" in when and "!B1" not in when} and failing
+
+
+def test_three_state_condition_on_no_input_fails(tmp_path, capsys):
+    folder = case_folder(tmp_path, lambda text: text.replace("direction : output;",
+                                                             'direction : output;\n      three_state : "EN";', 1))
+    lines = failed_lines(folder, capsys, 1)
+    assert any("three_state" in line and "EN" in line for line in lines)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_held_rails_take_the_larger_power(order):
+    low, high = (2e-12, {"VPWR": 1e-12}), (8e-12, {"VPWR": 4e-12})
+    assert replay.larger([low, high][::order]) == high
+    with pytest.raises(ValueError):
+        replay.larger([])
+
+
+def test_floating_outputs_follow_the_condition():
+    assert replay.floating({"Z": "TE_B"}, {"A": 0, "TE_B": 1}) == ["Z"]
+    assert replay.floating({"Z": "TE_B"}, {"A": 1, "TE_B": 0}) == []

@@ -98,6 +98,7 @@ class WrittenCell:
     states: list                  # WrittenState, in the order written
     failures: list = field(default_factory=list)
     replayable: bool = True
+    three_state: dict = field(default_factory=dict)   # output: condition in which it floats
 
 
 @dataclass
@@ -161,10 +162,19 @@ def read_cell(group, path, power_unit, current_unit):
         cell.failures.append(f"{path}: {name} {when}: {message}" if when else f"{path}: {name}: {message}")
 
     for pin in group.get_groups("pin"):
-        if pin.get("three_state") is not None:
-            failed("", f"output {', '.join(map(text_of, pin.args))} is three_state, which the replay cannot "
-                       f"set up yet")
+        if pin.get("three_state") is None:
+            continue
+        condition = text_of(pin.get("three_state"))
+        try:
+            stray = sorted(pins_of(parse(condition)) - set(inputs))
+        except ExpressionError as error:
+            stray = [str(error)]
+        if stray:
+            failed("", f"three_state \"{condition}\" of {', '.join(map(text_of, pin.args))} is no function of the "
+                       f"inputs ({', '.join(stray)})")
             cell.replayable = False
+            continue
+        cell.three_state.update({text_of(name): condition for name in pin.args})
 
     # leakage_power groups
     seen, named = {}, set()
@@ -283,14 +293,28 @@ class Job:
     outcomes: list = field(default_factory=list)
 
 
-def deck(kit, cell, corner, states):
+def floating(three_state, levels):
+    """Three-state outputs whose condition holds at the levels."""
+    return [pin for pin, condition in three_state.items() if evaluate(parse(condition), levels)]
+
+
+def held_rails(corner):
+    return [("low", 0.0), ("high", corner.vdd)]
+
+
+def deck(kit, cell, corner, states, three_state=None):
+    """A floating state is held at either rail: three_state gives each output's condition."""
+    three_state = three_state or {}
     rows = [{"index": index, "when": state.when,
-             "levels": [(spice.node(pin), number(state.levels[pin] * corner.vdd)) for pin in cell.inputs]}
+             "levels": [(spice.node(pin), number(state.levels[pin] * corner.vdd)) for pin in cell.inputs],
+             "rails": [(rail, number(volts)) for rail, volts in held_rails(corner)]
+             if floating(three_state, state.levels) else []}
             for index, state in enumerate(states)]
+    held = [spice.node(pin) for pin in three_state]
     text = spice.render(
         "replay.sp", cell=cell, corner=corner, netlist=kit.netlist, models=models.source(kit, corner),
         supplies=leakage.supply_sources(kit, cell, corner), inputs=[spice.node(pin) for pin in cell.inputs],
-        ports=[spice.node(port) for port in cell.ports], states=rows,
+        ports=[spice.node(port) for port in cell.ports], states=rows, held=held,
         sources=[spice.node(pin) for pin in kit.supply_pins + cell.inputs])
     return spice.Deck(f"{cell.name}.replay.{corner.name}", text, kit)
 
@@ -312,17 +336,30 @@ def prepare(job):
     if stray:
         return f"{path}: {written.name}: pg_pin {', '.join(stray)} is no supply of kit {job.kit.name}"
     if written.replayable and written.states:
-        job.deck = deck(job.kit, job.cell, job.corner, written.states)
+        job.deck = deck(job.kit, job.cell, job.corner, written.states, written.three_state)
     return None
+
+
+def larger(held):
+    """The (power, currents) of the rail that draws more; the holding source is no supply, so a floating
+    state's written figure is that of the worse rail."""
+    if not held:
+        raise ValueError("no operating point to pick from")
+    return max(held, key=lambda entry: entry[0])
 
 
 def reduce(job, results):
     kit, corner, cell = job.kit, job.corner, job.cell
     for index, state in enumerate(job.written.states):
-        currents = {pin: -results.need(f"r{index}_i_{spice.node(pin)}") for pin in kit.supply_pins + cell.inputs}
         levels = {supply["pin"]: kit.level(supply, corner.vdd) for supply in kit.supplies}
         levels.update({pin: bit * corner.vdd for pin, bit in state.levels.items()})
-        power = sum(levels[pin] * currents[pin] for pin in levels)
+        prefixes = ([f"r{index}_{rail}_" for rail, _ in held_rails(corner)]
+                    if floating(job.written.three_state, state.levels) else [f"r{index}_"])
+        held = []
+        for prefix in prefixes:
+            currents = {pin: -results.need(f"{prefix}i_{spice.node(pin)}") for pin in kit.supply_pins + cell.inputs}
+            held.append((sum(levels[pin] * currents[pin] for pin in levels), currents))
+        power, currents = larger(held)
         figures = [("power", compare(state.power, power, FLOOR_WATTS), 1.0)]
         figures += [(f"I({pin})", compare(amperes, currents[pin], FLOOR_WATTS / corner.vdd), corner.vdd)
                     for pin, amperes in state.currents.items()]

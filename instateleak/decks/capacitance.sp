@@ -21,6 +21,15 @@ v_{{ pin }} {{ pin }} 0 dc 0 pwl(0 0 1n 0)
 c_{{ pin }} {{ pin }} 0 {{ load }}
 {% endfor %}
 
+{% if driven %}
+* three-state outputs: a source behind 1e15 ohm, brought to 1 ohm, with the load
+* set aside, while the output's own capacitance is measured with the driver off
+{% for pin in driven %}
+v_drive_{{ pin }} drive_{{ pin }} 0 dc 0 pwl(0 0 1n 0)
+r_drive_{{ pin }} drive_{{ pin }} {{ pin }} 1e15
+{% endfor %}
+
+{% endif %}
 xdut {{ ports | join(" ") }} {{ cell.name }}
 
 .control
@@ -35,11 +44,20 @@ set numdgt=10
 {% for pin, before, after in trial.levels %}
 alter @v_{{ pin }}[pwl] = [ 0 {{ before }} {{ edge_start }} {{ before }} {{ edge_end }} {{ after }} ]
 {% endfor %}
+{% if trial.output %}
+alter r_drive_{{ trial.pin }} = 1
+alter c_{{ trial.pin }} = 1e-21
+{% endif %}
 tran {{ step }} {{ stop }} 0 {{ max_step }}
 let c{{ trial.index }}_points = length(time)
-meas tran c{{ trial.index }}_charge integ i(v_{{ trial.pin }}) from={{ edge_start }} to={{ edge_end }}
+meas tran c{{ trial.index }}_charge integ i(v_{{ trial.source }}) from={{ edge_start }} to={{ edge_end }}
 print c{{ trial.index }}_points c{{ trial.index }}_charge
 destroy all
+{% if trial.output %}
+alter r_drive_{{ trial.pin }} = 1e15
+alter c_{{ trial.pin }} = {{ load }}
+alter @v_drive_{{ trial.pin }}[pwl] = [ 0 0 {{ edge_start }} 0 ]
+{% endif %}
 {% endfor %}
 
 * CPU split of the whole deck

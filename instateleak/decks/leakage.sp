@@ -18,6 +18,14 @@ v_{{ supply.node }} {{ supply.node }} 0 {{ supply.volts }}
 v_{{ pin }} {{ pin }} 0 dc 0 pwl(0 0 1n 0)
 {% endfor %}
 
+{% if held %}
+* three-state outputs: a source behind 1e15 ohm, brought to 1 ohm for the held-rail operating points
+{% for pin in held %}
+v_hold_{{ pin }} hold_{{ pin }} 0 dc 0
+r_hold_{{ pin }} hold_{{ pin }} {{ pin }} 1e15
+{% endfor %}
+
+{% endif %}
 xdut {{ ports | join(" ") }} {{ cell.name }}
 
 .control
@@ -66,6 +74,36 @@ print {% for source in sources %}s{{ state.index }}_fine_{{ source }} {% endfor 
 destroy all
 
 option gmin=1e-15
+{% for rail, volts in rails %}
+
+* {{ state.when }} with every three-state output held at {{ rail }}
+{% for pin in held %}
+alter v_hold_{{ pin }} dc = {{ volts }}
+alter r_hold_{{ pin }} = 1
+{% endfor %}
+op
+{% for source in held_sources %}
+let s{{ state.index }}_{{ rail }}_i_{{ source }} = i(v_{{ source }})
+{% endfor %}
+print {% for source in held_sources %}s{{ state.index }}_{{ rail }}_i_{{ source }} {% endfor %}
+
+destroy all
+
+option gmin=1e-16
+op
+{% for source in held_sources %}
+let s{{ state.index }}_{{ rail }}_fine_{{ source }} = i(v_{{ source }})
+{% endfor %}
+print {% for source in held_sources %}s{{ state.index }}_{{ rail }}_fine_{{ source }} {% endfor %}
+
+destroy all
+
+option gmin=1e-15
+{% endfor %}
+{% for pin in held %}
+alter r_hold_{{ pin }} = 1e15
+alter v_hold_{{ pin }} dc = 0
+{% endfor %}
 {% endfor %}
 
 * CPU split of the whole deck

@@ -17,6 +17,14 @@ v_{{ supply.node }} {{ supply.node }} 0 dc {{ supply.volts }}
 v_{{ pin }} {{ pin }} 0 dc 0
 {% endfor %}
 
+{% if held %}
+* three-state outputs: a source behind 1e15 ohm, at 1 ohm while a floating state is held at a rail
+{% for pin in held %}
+v_hold_{{ pin }} hold_{{ pin }} 0 dc 0
+r_hold_{{ pin }} hold_{{ pin }} {{ pin }} 1e15
+{% endfor %}
+
+{% endif %}
 xdut {{ ports | join(" ") }} {{ cell.name }}
 
 .control
@@ -29,12 +37,31 @@ set numdgt=10
 {% for pin, volts in state.levels %}
 alter v_{{ pin }} dc = {{ volts }}
 {% endfor %}
+{% if state.rails %}
+{% for rail, volts in state.rails %}
+{% for pin in held %}
+alter v_hold_{{ pin }} dc = {{ volts }}
+alter r_hold_{{ pin }} = 1
+{% endfor %}
+op
+{% for source in sources %}
+let r{{ state.index }}_{{ rail }}_i_{{ source }} = i(v_{{ source }})
+{% endfor %}
+print {% for source in sources %}r{{ state.index }}_{{ rail }}_i_{{ source }} {% endfor %}
+
+{% endfor %}
+{% for pin in held %}
+alter r_hold_{{ pin }} = 1e15
+alter v_hold_{{ pin }} dc = 0
+{% endfor %}
+{% else %}
 op
 {% for source in sources %}
 let r{{ state.index }}_i_{{ source }} = i(v_{{ source }})
 {% endfor %}
 print {% for source in sources %}r{{ state.index }}_i_{{ source }} {% endfor %}
 
+{% endif %}
 {% endfor %}
 .endc
 .end

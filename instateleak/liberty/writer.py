@@ -23,8 +23,9 @@ class TimingGroup:
     sense: str
     when: str                     # empty for the arc that holds every side state
     sdf_cond: str
-    rise: object                  # delay.Tables of the rising output
+    rise: object                  # delay.Tables of the rising output (of 0 to Z for a disable arc)
     fall: object
+    kind: str = "combinational"   # timing_type
 
 
 @dataclass
@@ -39,6 +40,8 @@ class CellModel:
     states: list                  # LeakageState
     timing: list = ()             # TimingGroup
     grid: object = None           # delay.Grid of the tables
+    three_state: dict = None      # output: condition
+    floating: dict = None         # three-state output: PinCapacitance with the driver off
 
     @property
     def mean_power(self):
@@ -164,6 +167,12 @@ def cell_text(model, header):
         lines += [f"{one}pin ({pin}) {{", f"{two}direction : output;", f"{two}function : \"{function}\";",
                   f"{two}related_power_pin : {model.primary_power};",
                   f"{two}related_ground_pin : {model.primary_ground};"]
+        if pin in (model.three_state or {}):
+            capacitance = model.floating[pin]
+            lines += [f"{two}three_state : \"{model.three_state[pin]}\";",
+                      f"{two}capacitance : {number(capacitance.largest / farads)};",
+                      f"{two}rise_capacitance : {number(capacitance.rise / farads)};",
+                      f"{two}fall_capacitance : {number(capacitance.fall / farads)};"]
         if grid:
             slews = [value / seconds for value in grid.slews]
             loads = [value / farads for value in grid.loads]
@@ -171,16 +180,21 @@ def cell_text(model, header):
             lines.append(f"{two}max_capacitance : {number(loads[-1])};")
             for group in [group for group in model.timing if group.output == pin]:
                 lines += [f"{two}timing () {{", f"{three}related_pin : \"{group.pin}\";",
-                          f"{three}timing_sense : {group.sense};", f"{three}timing_type : combinational;"]
+                          f"{three}timing_sense : {group.sense};", f"{three}timing_type : {group.kind};"]
                 if group.when:
                     lines += [f"{three}when : \"{group.when}\";", f"{three}sdf_cond : \"{group.sdf_cond}\";"]
                 for kind, tables, field in (("cell_rise", group.rise, "delay"), ("rise_transition", group.rise, "slew"),
                                             ("cell_fall", group.fall, "delay"), ("fall_transition", group.fall, "slew")):
+                    if group.kind == "three_state_disable" and field == "slew":
+                        # the output floats after a disable, so it has no transition of its own
+                        lines += [f"{three}{kind} (scalar) {{", f"{INDENT * 5}values (\"0\");", f"{three}}}"]
+                        continue
                     lines += table_lines(kind, template_name("delay", shape), slews, loads,
                                          getattr(tables, field), seconds, 3)
                 lines.append(f"{two}}}")
-            for group in [group for group in model.timing if group.output == pin and (group.when or not any(
-                    other.when for other in model.timing if (other.pin, other.output) == (group.pin, group.output)))]:
+            for group in [group for group in model.timing if group.output == pin and group.kind != "three_state_disable"
+                          and (group.when or not any(other.when for other in model.timing
+                                                     if (other.pin, other.output) == (group.pin, group.output)))]:
                 lines += [f"{two}internal_power () {{", f"{three}related_pin : \"{group.pin}\";"]
                 if group.when:
                     lines.append(f"{three}when : \"{group.when}\";")
@@ -203,4 +217,4 @@ def missing_templates(text):
     defined = set(re.findall(r"(?m)^\s*(?:lu_table|power_lut)_template\s*\(\s*(\w+)\s*\)", text))
     used = set(re.findall(r"(?m)^\s*(?:cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power)"
                           r"\s*\(\s*(\w+)\s*\)", text))
-    return sorted(used - defined)
+    return sorted(used - defined - {"scalar"})

@@ -11,7 +11,13 @@ from .leakage import supply_sources
 EDGE_START = 50e-12
 SELF_LOAD  = 2e-15
 SETTLED    = 0.01
+EARLY      = 0.5                  # share of the settle bound at which a transient without energy may stop
 EDGES      = ("fall", "rise")
+
+
+COMBINATIONAL = "combinational"
+ENABLE = "three_state_enable"
+DISABLE = "three_state_disable"
 
 
 @dataclass(frozen=True)
@@ -20,6 +26,9 @@ class Arc:
     output: str
     side: tuple                   # (pin, bit) of every other input
     sense: str                    # positive_unate or negative_unate
+    kind: str = COMBINATIONAL     # or ENABLE, DISABLE
+    edge: str = ""                # output edge of an enable or disable arc (rise: to 1 or from 0)
+    from_edge: str = ""           # input edge of an enable or disable arc
 
     @property
     def when(self):
@@ -29,14 +38,21 @@ class Arc:
     def sdf_cond(self):
         return " && ".join(f"{pin} == 1'b{bit}" for pin, bit in self.side)
 
+    @property
+    def edges(self):
+        return (self.edge,) if self.edge else EDGES
+
     def input_edge(self, output_edge):
+        if self.from_edge:
+            return self.from_edge
         if self.sense == "positive_unate":
             return output_edge
         return "rise" if output_edge == "fall" else "fall"
 
     @property
     def label(self):
-        return f"{self.pin} to {self.output} when {self.when or '1'}"
+        kind = "" if self.kind == COMBINATIONAL else f"{self.kind.replace('_', ' ')} "
+        return f"{kind}{self.pin} to {self.output} when {self.when or '1'}"
 
 
 @dataclass
@@ -82,9 +98,36 @@ def arcs(cell, bits):
                 side = dict(zip(others, values))
                 low = table[index_of(cell.inputs, dict(side, **{pin: 0}))]
                 high = table[index_of(cell.inputs, dict(side, **{pin: 1}))]
-                if low != high:
+                if None not in (low, high) and low != high:
                     sense = "positive_unate" if high > low else "negative_unate"
                     found.append(Arc(pin, output, tuple(side.items()), sense))
+    return found
+
+
+def three_state_arcs(cell, bits):
+    """Enable and disable arcs of every input that moves an output between high impedance (None in the truth
+    table) and a level, one per side state. An enable arc's output edge is the level it drives to; a disable
+    arc's is rise from 0 and fall from 1, as Liberty reads three_state_disable tables."""
+    found = []
+    for output in cell.outputs:
+        table = bits[output]
+        for pin in cell.inputs:
+            others = [other for other in cell.inputs if other != pin]
+            for values in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, values))
+                low = table[index_of(cell.inputs, dict(side, **{pin: 0}))]
+                high = table[index_of(cell.inputs, dict(side, **{pin: 1}))]
+                if (low is None) == (high is None):
+                    continue
+                level, driving = (high, 1) if low is None else (low, 0)
+                enabling = "rise" if driving else "fall"
+                disabling = "fall" if driving else "rise"
+                found.append(Arc(pin, output, tuple(side.items()),
+                                 "positive_unate" if driving else "negative_unate", ENABLE,
+                                 "rise" if level else "fall", enabling))
+                found.append(Arc(pin, output, tuple(side.items()),
+                                 "negative_unate" if driving else "positive_unate", DISABLE,
+                                 "fall" if level else "rise", disabling))
     return found
 
 
@@ -124,11 +167,53 @@ def timing(slew, load, grid, ramp):
 
 def grid_points(arc_list, grid):
     """Every arc, output edge, slew and load of a grid, in the order of the tables."""
-    return [Point(arc, edge, slew, load) for arc, edge in itertools.product(arc_list, EDGES)
+    return [Point(arc, edge, slew, load) for arc in arc_list for edge in arc.edges
             for slew, load in itertools.product(grid.slews, grid.loads)]
 
 
-def point_rows(cell, corner, header, points, grid):
+def settle_condition(output, edge, vdd):
+    """ngspice condition that holds once the output is within half the settle bound of its final rail."""
+    if edge == "rise":
+        return f"v({output}) > {vdd * (1 - EARLY * SETTLED):.6g}"
+    return f"v({output}) < {vdd * EARLY * SETTLED:.6g}"
+
+
+HOLD_RELEASE = 1e-12
+DISABLE_RAMP = 50e-12             # disable edge that precedes an enable edge
+HOLD_AFTER   = 0.2e-9             # from the disable edge to the hold at the other rail
+HISTORY      = 0.6e-9             # from the disable edge to the enable edge
+FLOOR_AMPS   = 1e-6               # least current of a driver held at half supply before it is disabled
+# A disable ends when the holding current has fallen to a tenth. At half of it the release of a high output
+# came 24 to 427 ps ahead of both kits' tables for ebufn_2 at 25 C, because TE_B turns the pull-up off directly.
+RELEASED     = 0.1
+
+
+def holds(cell, arc, edge, vdd, start, stop):
+    """(output, volts, switch control) of every three-state output of a point. Before an enable edge the
+    output, driven and then disabled, is held at the other rail and released as the input ramp starts; a
+    disable edge holds the output at half supply throughout and is timed by the holding current; every other
+    point leaves the switch open."""
+    found = []
+    for pin in cell.three_state:
+        volts, close = 0.0, f"0 0 {stop:.6g} 0"
+        if pin == arc.output and arc.kind == ENABLE:
+            volts = 0.0 if edge == "rise" else vdd
+            hold = EDGE_START + DISABLE_RAMP + HOLD_AFTER
+            close = (f"0 0 {hold:.6g} 0 {hold + HOLD_RELEASE:.6g} 1 {start:.6g} 1 {start + HOLD_RELEASE:.6g} 0 "
+                     f"{stop:.6g} 0")
+        elif pin == arc.output and arc.kind == DISABLE:
+            volts, close = vdd / 2, f"0 1 {stop:.6g} 1"
+        found.append((spice.node(pin), f"{volts:.6g}", close))
+    return found
+
+
+def point_rows(cell, corner, header, points, grid, early=False):
+    """Rows of the deck template and keys (point, start, stop, step) of the points.
+
+    early: the transient stops once the output has settled to half the settle bound, so that a point whose
+    energy is not wanted does not run on to the weakest arc's stop time. The supply charge of such a point
+    covers only part of the window and must not be used; refine measures delay and slew alone.
+    """
     vdd, thresholds = corner.vdd, header.thresholds
     rows, keys = [], []
     for point in points:
@@ -136,16 +221,25 @@ def point_rows(cell, corner, header, points, grid):
         in_edge = arc.input_edge(edge)
         ramp = ramp_time(point.slew, thresholds, header.slew_derate, in_edge)
         stop, step = timing(point.slew, point.load, grid, ramp)
+        start = EDGE_START + (HISTORY if arc.kind == ENABLE else 0.0)
+        stop += start - EDGE_START
         start_level, end_level = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
-        levels = [(spice.node(arc.pin), start_level, end_level)]
-        levels += [(spice.node(pin), bit * vdd, bit * vdd) for pin, bit in arc.side]
+        if arc.kind == ENABLE:
+            # driven, then disabled, so that the internal nodes carry the charge they hold in use
+            levels = [(spice.node(arc.pin), f"0 {end_level} {EDGE_START:.6g} {end_level} "
+                                            f"{EDGE_START + DISABLE_RAMP:.6g} {start_level} {start:.6g} {start_level} "
+                                            f"{start + ramp:.6g} {end_level}")]
+        else:
+            levels = [(spice.node(arc.pin), f"0 {start_level} {start:.6g} {start_level} {start + ramp:.6g} {end_level}")]
+        levels += [(spice.node(pin), f"0 {bit * vdd} {start:.6g} {bit * vdd} {start + ramp:.6g} {bit * vdd}")
+                   for pin, bit in arc.side]
         lower = thresholds[f"slew_lower_threshold_pct_{edge}"] / 100 * vdd
         upper = thresholds[f"slew_upper_threshold_pct_{edge}"] / 100 * vdd
         rows.append({
             "index": len(rows), "label": f"{arc.label}, {arc.output} {edge}, slew {point.slew * 1e12:.4g} ps, "
                                          f"load {point.load * 1e15:.4g} fF",
             "levels": levels, "loads": [(spice.node(out), f"{point.load:.6g}") for out in cell.outputs],
-            "start": f"{EDGE_START:.6g}", "end": f"{EDGE_START + ramp:.6g}", "stop": f"{stop:.6g}",
+            "start": f"{start:.6g}", "end": f"{start + ramp:.6g}", "stop": f"{stop:.6g}",
             "step": f"{step:.4g}", "max_step": f"{step:.4g}",
             "pin": spice.node(arc.pin), "output": spice.node(arc.output),
             "input_edge": in_edge, "output_edge": edge,
@@ -153,19 +247,24 @@ def point_rows(cell, corner, header, points, grid):
             "output_mid": f"{thresholds[f'output_threshold_pct_{edge}'] / 100 * vdd:.6g}",
             "slew_from": f"{(lower if edge == 'rise' else upper):.6g}",
             "slew_to": f"{(upper if edge == 'rise' else lower):.6g}",
+            # an enable edge's output starts at its final level before the disable, and a disabled one is held
+            "settle": settle_condition(spice.node(arc.output), edge, vdd) if early and arc.kind == COMBINATIONAL else "",
+            "holds": holds(cell, arc, edge, vdd, start, stop), "release": "",
         })
-        keys.append((point, EDGE_START, stop, step))
+        if arc.kind == DISABLE:
+            rows[-1]["release"] = f"{RELEASED:.6g}"
+        keys.append((point, start, stop, step))
     return rows, keys
 
 
-def deck(kit, cell, corner, header, points, grid, netlist=None, name="delay"):
-    rows, keys = point_rows(cell, corner, header, points, grid)
+def deck(kit, cell, corner, header, points, grid, netlist=None, name="delay", early=False):
+    rows, keys = point_rows(cell, corner, header, points, grid, early)
     text = spice.render(
         "delay.sp", cell=cell, corner=corner, kit=kit, netlist=netlist or kit.netlist,
         models=models.source(kit, corner, netlist),
         supplies=supply_sources(kit, cell, corner), inputs=[spice.node(pin) for pin in cell.inputs],
         outputs=[spice.node(pin) for pin in cell.outputs], ports=[spice.node(port) for port in cell.ports],
-        points=rows)
+        points=rows, holds=[spice.node(pin) for pin in cell.three_state])
     return spice.Deck(f"{cell.name}.{name}.{corner.name}", text, kit), keys
 
 
@@ -203,15 +302,12 @@ def static_energy(before, after, start, switch, stop):
     return before * (switch - start) + after * (stop - switch)
 
 
-def internal_energy(kit, corner, charges, load, edge, static):
-    """Supply energy of one edge less the static energy of the window and, for a rising output, the load's
-    C V^2."""
+def internal_energy(kit, corner, charges, charged, static):
+    """Supply energy of one edge less the static energy of the window and the C V^2 of every load that the
+    supply charges (charged: farads of the outputs that rise)."""
     levels = {supply["pin"]: kit.level(supply, corner.vdd) for supply in kit.supplies}
     drawn = sum(levels[pin] * -charges[pin] for pin in kit.supply_pins)
-    energy = drawn - static
-    if edge == "rise":
-        energy -= load * corner.vdd ** 2
-    return energy
+    return drawn - static - charged * corner.vdd ** 2
 
 
 def input_crossing(point, header, start):
@@ -222,9 +318,18 @@ def input_crossing(point, header, start):
     return start + ramp * (share if in_edge == "rise" else 1 - share)
 
 
-def reduce(kit, cell, corner, header, results, keys, leakage_of):
+def rising_outputs(arc, edge, outputs_of, before, after):
+    """Outputs that rise in an edge: the arc's own, and any other whose level outputs_of(levels) gives."""
+    rising = {arc.output} if edge == "rise" else set()
+    if outputs_of:
+        low, high = outputs_of(before), outputs_of(after)
+        rising |= {pin for pin in low if pin != arc.output and low[pin] == 0 and high[pin] == 1}
+    return rising
+
+
+def reduce(kit, cell, corner, header, results, keys, leakage_of, outputs_of=None):
     """{Point: Measured} of every point of a deck; leakage_of(levels) gives the power that a state draws from
-    the supply and bias pins."""
+    the supply and bias pins, and outputs_of(levels) the level of every output (multi-output cells)."""
     limit = kit.bench["max_points"]
     derate = header.slew_derate
     found = {}
@@ -236,8 +341,16 @@ def reduce(kit, cell, corner, header, results, keys, leakage_of):
         if points > limit:
             raise spice.DeckError(f"deck {results.deck}: {where} took {points:.0f} time points, over {limit}")
         delay = results.need(prefix + "delay")
-        slew = abs(results.need(prefix + "slew")) / derate
         final = results.need(prefix + "end")
+        if arc.kind == DISABLE:
+            # the output floats, so neither a slew nor an energy of its own exists
+            held = results.need(prefix + "before")
+            if abs(held) < FLOOR_AMPS or abs(final) > SETTLED * abs(held) * (1 + 1e-9):
+                raise spice.DeckError(f"deck {results.deck}: {where} holds {held:.4g} A before the edge and "
+                                      f"{final:.4g} A at the end, not released")
+            found[point] = Measured(delay, None, None)
+            continue
+        slew = abs(results.need(prefix + "slew")) / derate
         target = corner.vdd if edge == "rise" else 0.0
         if abs(final - target) > SETTLED * corner.vdd * (1 + 1e-9):
             raise spice.DeckError(f"deck {results.deck}: {where} ends at {final:.4f} V, not settled")
@@ -247,7 +360,8 @@ def reduce(kit, cell, corner, header, results, keys, leakage_of):
         after = dict(arc.side, **{arc.pin: 1 if in_edge == "rise" else 0})
         switch = input_crossing(point, header, start) + delay
         static = static_energy(leakage_of(before), leakage_of(after), start, switch, stop)
-        energy = internal_energy(kit, corner, charges, point.load, edge, static)
+        charged = point.load * len(rising_outputs(arc, edge, outputs_of, before, after))
+        energy = internal_energy(kit, corner, charges, charged, static)
         found[point] = Measured(delay, slew, energy)
     return found
 
@@ -255,7 +369,7 @@ def reduce(kit, cell, corner, header, results, keys, leakage_of):
 def tabulate(measured, arc_list, grid):
     """{(arc, edge): Tables} on a grid, from the measured points; a point not measured is an error."""
     tables = {}
-    for arc, edge in itertools.product(arc_list, EDGES):
+    for arc, edge in [(arc, edge) for arc in arc_list for edge in arc.edges]:
         table = Tables(arc, edge, *([[None] * len(grid.loads) for _ in grid.slews] for _ in range(3)))
         for (i, slew), (j, load) in itertools.product(enumerate(grid.slews), enumerate(grid.loads)):
             point = Point(arc, edge, slew, load)
@@ -276,12 +390,13 @@ def slowest(tables):
     shape = (len(first.delay), len(first.delay[0]))
     if any((len(table.delay), len(table.delay[0])) != shape or table.edge != first.edge for table in tables):
         raise ValueError("side states of one arc differ in edge or grid")
-    merged = Tables(Arc(first.arc.pin, first.arc.output, (), first.arc.sense), first.edge,
+    merged = Tables(Arc(first.arc.pin, first.arc.output, (), first.arc.sense, first.arc.kind), first.edge,
                     [[None] * shape[1] for _ in range(shape[0])], [[None] * shape[1] for _ in range(shape[0])],
                     [[None] * shape[1] for _ in range(shape[0])])
     for i, j in itertools.product(range(shape[0]), range(shape[1])):
         for field in ("delay", "slew", "energy"):
-            getattr(merged, field)[i][j] = max(getattr(table, field)[i][j] for table in tables)
+            values = [getattr(table, field)[i][j] for table in tables]
+            getattr(merged, field)[i][j] = None if None in values else max(values)
     return merged
 
 

@@ -14,6 +14,9 @@ APPROACH_VOLTS = 1e-3
 RAIL_SHARE = 0.10
 EDGE_START = 1e-9
 EDGE_TIME = 0.1e-9
+# A driving output held at the other rail through 1 ohm carries tenths of a milliampere, a floating one the
+# leakage of its off devices (nanoamperes at 125 C), so a microampere tells the two apart.
+FLOAT_AMPS = 1e-6
 
 
 @dataclass
@@ -24,6 +27,8 @@ class StateResult:
     power: float                  # watts from every supply, bias and input source
     power_fine: float             # the same at gmin 1e-16
     faults: list = field(default_factory=list)
+    floating: tuple = ()          # outputs at high impedance
+    rail: str = ""                # rail that the floating outputs were held at for the written power
 
 
 @dataclass
@@ -141,10 +146,18 @@ def state_rows(cell, corner, state_list):
     return rows
 
 
+def rails(kit, corner, three_state):
+    """(rail pin, volts) at which three-state outputs are held: none for a cell without them."""
+    if not three_state:
+        return []
+    return [(kit.primary_ground, 0.0), (kit.primary_power, corner.vdd)]
+
+
 def deck(kit, cell, corner, state_list=None, netlist=None):
     state_list = state_list or logic.combinational(cell.inputs)
     settle = kit.bench["settle_ns"] * 1e-9
     sources = [spice.node(pin) for pin in kit.supply_pins + cell.inputs]
+    held = [spice.node(pin) for pin in cell.three_state]
     text = spice.render(
         "leakage.sp", cell=cell, corner=corner, kit=kit, netlist=netlist or kit.netlist,
         models=models.source(kit, corner, netlist),
@@ -153,7 +166,8 @@ def deck(kit, cell, corner, state_list=None, netlist=None):
         probes=probes(cell), sources=sources, edge_start=f"{EDGE_START:.4g}",
         edge_end=f"{EDGE_START + EDGE_TIME:.4g}", step=f"{settle / 200:.4g}", stop=f"{EDGE_START + settle:.4g}",
         half=f"{EDGE_START + settle / 2:.4g}",
-        max_step=f"{settle / 200:.4g}")
+        max_step=f"{settle / 200:.4g}", held=held, held_sources=sources + [f"hold_{pin}" for pin in held],
+        rails=[(spice.node(pin), f"{volts:.6g}") for pin, volts in rails(kit, corner, cell.three_state)])
     return spice.Deck(f"{cell.name}.leakage.{corner.name}", text, kit)
 
 
@@ -170,7 +184,47 @@ def state_power(kit, levels, currents):
     return sum(levels[pin] * currents[pin] for pin in levels)
 
 
+def held_power(kit, results, prefix, pins, held, at, rail):
+    """(power, power at gmin 1e-16, currents, balance faults) of a state with the three-state outputs held at a
+    rail. The holding source is no supply, so its current counts in the balance only."""
+    name = spice.node(rail)
+    currents = {pin: -results.need(f"{prefix}{name}_i_{spice.node(pin)}") for pin in pins}
+    fine = {pin: -results.need(f"{prefix}{name}_fine_{spice.node(pin)}") for pin in pins}
+    holds = {pin: -results.need(f"{prefix}{name}_i_hold_{spice.node(pin)}") for pin in held}
+    return state_power(kit, at, currents), state_power(kit, at, fine), currents, holds
+
+
+def floating_outputs(holds_by_rail):
+    """Outputs whose holding current stays under FLOAT_AMPS at every rail."""
+    pins = set().union(*(holds.keys() for holds in holds_by_rail.values()))
+    return tuple(sorted(pin for pin in pins if all(abs(holds[pin]) < FLOAT_AMPS for holds in holds_by_rail.values())))
+
+
+def condition_faults(floating, outputs, levels, three_state):
+    """An output must float in exactly the states that its three_state condition names."""
+    faults = []
+    for pin in outputs:
+        if pin not in three_state:
+            continue
+        expected = logic.evaluate(logic.parse(three_state[pin]), levels)
+        if expected and pin not in floating:
+            faults.append(f"output {pin} drives where three_state \"{three_state[pin]}\" says it floats")
+        if not expected and pin in floating:
+            faults.append(f"output {pin} floats where three_state \"{three_state[pin]}\" says it drives")
+    return faults
+
+
+def larger_rail(powers):
+    """The rail whose held power is the larger: {rail: power} -> rail."""
+    if not powers:
+        raise ValueError("no held rail to pick from")
+    return max(sorted(powers), key=lambda rail: powers[rail])
+
+
 def reduce(kit, cell, corner, results, state_list=None, enforce_levels=True):
+    """A state in which a three-state output floats is written with the larger supply power of the output held
+    at either rail, and the rail is kept in the result."""
+    three_state = cell.three_state
     state_list = state_list or logic.combinational(cell.inputs)
     levels = {supply["pin"]: kit.level(supply, corner.vdd) for supply in kit.supplies}
     nodes = len(cell.ports) + len(cell.internal)
@@ -199,11 +253,29 @@ def reduce(kit, cell, corner, results, state_list=None, enforce_levels=True):
         power_fine = state_power(kit, at, fine)
 
         faults = balance_faults(currents, nodes, corner.vdd) + gmin_faults(power, power_fine)
+        floating, rail = (), ""
+        if three_state:
+            held = {}
+            for rail_pin, _ in rails(kit, corner, three_state):
+                held[rail_pin] = held_power(kit, results, prefix, pins, list(three_state), at, rail_pin)
+                faults += balance_faults(dict(held[rail_pin][2], **{f"hold {pin}": value for pin, value
+                                                                    in held[rail_pin][3].items()}),
+                                         nodes, corner.vdd)
+            floating = floating_outputs({rail_pin: entry[3] for rail_pin, entry in held.items()})
+            faults += condition_faults(floating, cell.outputs, state.levels, three_state)
+            if floating:
+                rail = larger_rail({rail_pin: entry[0] for rail_pin, entry in held.items()})
+                power, power_fine, currents, _ = held[rail]
+                faults += gmin_faults(power, power_fine)
         if enforce_levels:
-            faults += settle_faults(corner.vdd, entries, outputs_op, nodes_op)
-            faults += level_faults(corner.vdd, outputs_op)
-        rows.append(StateResult(state, outputs_op, currents, power, power_fine, faults))
+            driven = [pin for pin in cell.outputs if pin not in floating]
+            faults += settle_faults(corner.vdd, [(label, {pin: ends[pin] for pin in driven}, nodes, half)
+                                                 for label, ends, nodes, half in entries],
+                                    {pin: outputs_op[pin] for pin in driven}, nodes_op)
+            faults += level_faults(corner.vdd, {pin: outputs_op[pin] for pin in driven})
+        rows.append(StateResult(state, outputs_op, currents, power, power_fine, faults, floating, rail))
 
-    bits = {pin: tuple(int(row.outputs[pin] > corner.vdd / 2) for row in rows) for pin in cell.outputs}
+    bits = {pin: tuple(None if pin in row.floating else int(row.outputs[pin] > corner.vdd / 2) for row in rows)
+            for pin in cell.outputs}
     functions = {pin: logic.function_text(bits[pin], cell.inputs) for pin in cell.outputs}
     return Leakage(cell, corner, rows, functions, bits)

@@ -54,7 +54,8 @@ def point_decks(kit, cell, corner, header, points, grid, name, budget):
     """Decks of the points, each costing about the budget, named after the round."""
     _, keys = delay.point_rows(cell, corner, header, points, grid)
     runs = delay.parts(keys, budget) if keys else []
-    return [delay.deck(kit, cell, corner, header, [key[0] for key in run], grid, name=f"{name}-{number}")
+    return [delay.deck(kit, cell, corner, header, [key[0] for key in run], grid, name=f"{name}-{number}",
+                       early=True)
             for number, run in enumerate(runs, 1)]
 
 
@@ -71,6 +72,8 @@ def failing_intervals(grid_tables, shifted, axis, grid, worst):
             values = getattr(base, field)
             for i, row in enumerate(getattr(measured, field)):
                 for j, value in enumerate(row):
+                    if value is None:
+                        continue
                     x = axis["slews"][i]
                     y = axis["loads"][j]
                     guess = tables.bilinear(grid.slews, grid.loads, values, x, y)
@@ -141,7 +144,7 @@ class Refinement:
             found = leakage_reduce(self.kit, self.cell, corner, spice.raised(result))
             if found.faults:
                 raise spice.DeckError(f"{self.cell.name} at {corner.name}: " + "; ".join(found.faults))
-            self.arcs[corner.name] = delay.arcs(self.cell, found.bits)
+            self.arcs[corner.name] = delay.arcs(self.cell, found.bits) + delay.three_state_arcs(self.cell, found.bits)
 
     def probe(self):
         settings = self.kit.grid
@@ -152,7 +155,7 @@ class Refinement:
         first = self.corners[0]
         points = delay.grid_points(self.arcs[first.name], self.probe())
         made, self.drive_keys = delay.deck(self.kit, self.cell, first, self.headers[first.name], points, self.probe(),
-                                           name="drive")
+                                           name="drive", early=True)
         return [made]
 
     def take_drive(self, results):
@@ -161,7 +164,9 @@ class Refinement:
                              self.drive_keys, no_leakage)
         found = delay.tabulate(store, self.arcs[first.name], self.probe())
         spread = PROBE_LOADS[1] - PROBE_LOADS[0]
-        slopes = [(table.delay[0][1] - table.delay[0][0]) / spread for table in found.values()]
+        # a disable arc's output is held by a source, so its delay has no slope
+        slopes = [(table.delay[0][1] - table.delay[0][0]) / spread for table in found.values()
+                  if table.arc.kind != delay.DISABLE]
         resistance, weakest = min(slopes), max(slopes)
         settings = self.kit.grid
         top = settings["time_constant_ns"] * 1e-9 / resistance
