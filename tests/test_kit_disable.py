@@ -68,7 +68,8 @@ def cases():
 def each_case():
     for kit_name in sorted(KITS):
         for kind in ("cell_rise", "cell_fall"):
-            marks = [pytest.mark.xfail(reason="listed miss, design review M3", strict=True)] \
+            marks = [pytest.mark.xfail(reason="listed miss: instateleak:disable-kit in signoff/pending, design "
+                                              "review M3", strict=True)] \
                 if (kit_name, kind) in MISSES else []
             yield pytest.param(kit_name, kind, marks=marks, id=f"{kit_name}-{kind}")
 

@@ -87,9 +87,9 @@ class Tables:
     energy: list                  # joules, internal
 
 
-def arcs(cell, bits):
-    """One arc for every input, output and side state in which the output follows the input."""
-    found = []
+def flips(cell, bits):
+    """(pin, output, side, output with pin low, output with pin high) of every input, output and side state;
+    None is a floating output."""
     for output in cell.outputs:
         table = bits[output]
         for pin in cell.inputs:
@@ -98,9 +98,16 @@ def arcs(cell, bits):
                 side = dict(zip(others, values))
                 low = table[index_of(cell.inputs, dict(side, **{pin: 0}))]
                 high = table[index_of(cell.inputs, dict(side, **{pin: 1}))]
-                if None not in (low, high) and low != high:
-                    sense = "positive_unate" if high > low else "negative_unate"
-                    found.append(Arc(pin, output, tuple(side.items()), sense))
+                yield pin, output, tuple(side.items()), low, high
+
+
+def arcs(cell, bits):
+    """One arc for every input, output and side state in which the output follows the input."""
+    found = []
+    for pin, output, side, low, high in flips(cell, bits):
+        if None not in (low, high) and low != high:
+            sense = "positive_unate" if high > low else "negative_unate"
+            found.append(Arc(pin, output, side, sense))
     return found
 
 
@@ -109,25 +116,16 @@ def three_state_arcs(cell, bits):
     table) and a level, one per side state. An enable arc's output edge is the level it drives to; a disable
     arc's is rise from 0 and fall from 1, as Liberty reads three_state_disable tables."""
     found = []
-    for output in cell.outputs:
-        table = bits[output]
-        for pin in cell.inputs:
-            others = [other for other in cell.inputs if other != pin]
-            for values in itertools.product((0, 1), repeat=len(others)):
-                side = dict(zip(others, values))
-                low = table[index_of(cell.inputs, dict(side, **{pin: 0}))]
-                high = table[index_of(cell.inputs, dict(side, **{pin: 1}))]
-                if (low is None) == (high is None):
-                    continue
-                level, driving = (high, 1) if low is None else (low, 0)
-                enabling = "rise" if driving else "fall"
-                disabling = "fall" if driving else "rise"
-                found.append(Arc(pin, output, tuple(side.items()),
-                                 "positive_unate" if driving else "negative_unate", ENABLE,
-                                 "rise" if level else "fall", enabling))
-                found.append(Arc(pin, output, tuple(side.items()),
-                                 "negative_unate" if driving else "positive_unate", DISABLE,
-                                 "fall" if level else "rise", disabling))
+    for pin, output, side, low, high in flips(cell, bits):
+        if (low is None) == (high is None):
+            continue
+        level, driving = (high, 1) if low is None else (low, 0)
+        enabling = "rise" if driving else "fall"
+        disabling = "fall" if driving else "rise"
+        found.append(Arc(pin, output, side, "positive_unate" if driving else "negative_unate", ENABLE,
+                         "rise" if level else "fall", enabling))
+        found.append(Arc(pin, output, side, "negative_unate" if driving else "positive_unate", DISABLE,
+                         "fall" if level else "rise", disabling))
     return found
 
 
