@@ -38,6 +38,8 @@ A combinational cell with n inputs has 2^n static states. Each state is reached 
 
 A three-state output (``three_state`` in ``cells/KIT.toml``, ebufn_2 on both kits) is held at each rail in turn at every state, by a source behind a resistor that is 1e15 ohm for the transients and 1 ohm for two more operating points. An output whose holding current stays under 1 uA at both rails floats, and one that drives carries tenths of a milliampere against the other rail. The cell is left out unless its outputs float in exactly the states that the condition names. A floating state is written with the larger supply power of the two held rails, its currents are those of that rail, and run.json records the rail (``held_at``). The holding source is no supply, so its current counts in the balance check and nowhere else. The output of a floating state is exempt from the output rules of the settle check, and its level is free when the function is reduced, so ebufn_2's function is ``A``.
 
+A flip-flop (an ``ff`` group in ``cells/KIT.toml``) has one state for each input assignment and each stored value that can be held in it, and where the ``clear`` or ``preset`` is active the stored value is the one it forces. sky130_fd_sc_hd__sdfxtp_1 has 32 states, dfxtp_1 8 and sg13g2_dfrbp_1 12, and each ``when`` names Q. A flip-flop's operating point is bistable, and ngspice's ``op`` does not start from the transient's end (dfxtp_1 holding 0 gave Q at 1.8 V), so the states are split into decks by stored bit and by the storage nodes that hold it, which ``cells/KIT.toml`` names with their polarity (the slave's two nodes always, the master's while the clock is high). Each deck sets ``.nodeset`` on those nodes. A state is entered once: its bit is stored by a 1 ns clock pulse from input levels that give it as the next state (or forced by the clear), and the inputs take their own levels 1 ns after the pulse. The settle check applies its output rule to the holding storage nodes as well, and each of them and Q must sit at the stored bit. The transient runs for 100 us, because nodes between two off devices of the keeper (dfxtp_1's a_975_413# with the clock high) move only through leakage, 1.1 V from their operating point after 1 us. Each output's function is ``IQ`` or ``IQN`` from its level in every state. Flip-flop states are printed by ``instateleak states`` and are not yet written to a library, because their timing is not built.
+
 The transients integrate with gear, because trapezoidal ringing leaves an output more than 1 mV off its rail after 20 ns. Each state is written as one ``leakage_power`` group on the primary power pin, whose value is the power of every supply, bias and input source at its level, and one ``leakage_current`` group with the current into the cell at each pg_pin. ``cell_leakage_power`` is the mean over states. The function of each output is the shorter of the sum of products of its DC truth table and the complement of the sum of products of its inverse.
 
 3 Pin capacitance
@@ -63,6 +65,11 @@ Each point drives the input with a linear ramp whose 20 % to 80 % time is the sl
 The transient of a point ends 0.2 ns plus twelve times the weakest arc's delay slope times the load (with 2 fF for the cell's own output) after the input ramp, and its maximum step is a twentieth of 2.2 times the strongest arc's slope times the load, held between 0.5 ps and 20 ps. Both slopes are measured by ``instateleak refine`` between 5 fF and 20 fF and committed with the indices. A stop from each arc's own slope, and coarser steps, were tried and left because they moved written figures (design review T9 and T10).
 
 The table indices of each cell are committed in the generated part of ``cells/KIT.toml`` and made by ``instateleak refine``. Refinement starts from five slews and five loads, geometric, the slews over the kit's range and the loads from the kit's least load (or 1/400 of the largest) up to the load at which the strongest arc's delay slope reaches the kit's time constant. At every refine corner of the kit (25 C and 125 C) it measures the grid, every midpoint along each axis and every centre, and adds a breakpoint at the geometric middle of each interval whose midpoint misses bilinear interpolation by more than 2.5 % or 1 ps, until nothing misses or an axis holds twelve points. Every point measured in a round (same arc, edge, corner, slew and load) is kept, and a later round simulates only the points it lacks. The decks of a round, of every cell and corner being refined, share one pool of ``--jobs`` workers. Refine needs no energy, so each of its combinational transients stops once the output is within 0.5 % of the supply of its final rail (ngspice's ``stop when``), rather than at the weakest arc's stop time. The delays and slews that it measures are equal to the last digit printed with and without the early stop (sg13g2_nand2_1's whole grid at typ_1p20V_25C), and the deck took 18.6 s of CPU against 32.1 s. A characterisation run measures the committed grid once. The plan's limit of nine points left sky130 a21oi_1, inv_8 and nand2_1 with midpoints 8 % (4.2 ps to 5.0 ps) off interpolation in the last slew interval at tt_025C_1v80, beyond the bound of 5 % or 2 ps that holds over points the fit never saw, so the limit was raised to twelve.
+
+4.1 Flip-flop timing
+--------------------
+
+The flip-flops' timing is built in parts and is not yet written to a library. A clock-to-Q point stores the other bit with a first 0.5 ns clock pulse, sets the data inputs to a side state that stores the new bit, and measures the second clock edge as the delay method does (``instateleak.measure.delay.clock_arcs``). Setup and hold are searched on a clock-to-Q pushout of 10 % over a relaxed probe with the data 1 ns from the clock edge (``instateleak.measure.constraints``). Every search of a cell advances together, one deck a step, from a bracket of 20 ps either side of a start value, widened while it does not hold and halved until it is narrower than 0.5 ps, and a search that needs more than 24 steps fails and names its table. A probe's clock-to-Q is measured only where Q ends at the captured bit, so a probe whose data came too late loses only that figure. Each probe stores the other bit with a first clock pulse and loads every output with 5 fF. ``tests/test_flops.py`` compares D's setup and hold at 100 ps on dfxtp_1 and dfrbp_1 with hand-written transients at the value and 30 % short of it, and one clock-to-Q point of dfxtp_1 with a hand-written transient.
 
 5 Results
 =========

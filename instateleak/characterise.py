@@ -66,12 +66,15 @@ def shapes_of(table):
     return sorted({(len(entry["slews_ns"]), len(entry["loads_pf"])) for entry in table.get("grid", {}).values()})
 
 
-def static_refusal(cell, description):
-    """Why the states of a cell cannot be found from its truth table, or None."""
+def static_refusal(cell, description, states_only=False):
+    """Why the states of a cell cannot be found, or None. states_only: a flip-flop's states are built, its
+    timing is not."""
     if cell.unsupported:
         return cell.unsupported
-    if "ff" in description or "latch" in description:
-        return "sequential cells are not built yet"
+    if "latch" in description:
+        return "latches are not built yet"
+    if "ff" in description:
+        return None if states_only else "flip-flops are built for their states only (instateleak states)"
     if cell.feedback:
         return ("the netlist holds a feedback loop and the cell descriptions give it no ff or latch entry, "
                 "so its states cannot be found from a truth table")
@@ -80,6 +83,34 @@ def static_refusal(cell, description):
 
 def unbuilt_kind(cell, description):
     return static_refusal(cell, description)
+
+
+def with_flop(cell, description):
+    """The cell with the ff group and storage nodes of its descriptions."""
+    group = description.get("ff")
+    if not group:
+        return cell
+    storage = {node: text.partition(" when ") for node, text in description.get("storage", {}).items()}
+    stored = next((polarity.strip().lstrip("!") for polarity, _, _ in storage.values()), "Q")
+    try:
+        flop = logic.Flop(group["clocked_on"], stored, group["next_state"], group.get("clear", ""),
+                          group.get("preset", ""),
+                          tuple((node, 0 if polarity.strip().startswith("!") else 1, condition.strip())
+                                for node, (polarity, _, condition) in storage.items()))
+        for text in (flop.next_state, flop.clear, flop.preset) + tuple(entry[2] for entry in flop.storage):
+            if text:
+                logic.truth(text, cell.inputs)
+        if {polarity.strip().lstrip("!") for polarity, _, _ in storage.values()} != {stored}:
+            raise logic.ExpressionError(f"storage nodes must each follow {stored} or !{stored}")
+    except (KeyError, logic.ExpressionError) as error:
+        raise InputError(f"ff group of {cell.name} in the cell descriptions: {error}")
+    missing = [node for node, _, _ in flop.storage if node not in cell.internal]
+    if flop.clock not in cell.inputs or stored not in cell.outputs or missing or not flop.storage:
+        raise InputError(f"ff group of {cell.name}: clock {flop.clock}, stored bit {stored} and storage nodes "
+                         f"{', '.join(node for node, _, _ in flop.storage) or 'none'} must be the cell's "
+                         f"({', '.join(missing) or 'all found'} missing)")
+    cell.flop = flop
+    return cell
 
 
 def with_three_state(cell, description):

@@ -31,15 +31,17 @@ def states_command(arguments):
     kit = kits.for_cell(arguments.cell)
     kit.check_files()
     described = characterise.descriptions(kit, arguments.descriptions).get(arguments.cell, {})
-    cell = characterise.with_three_state(netlist.read(kit, arguments.cell), described)
-    refusal = characterise.static_refusal(cell, described)
+    cell = characterise.with_flop(characterise.with_three_state(netlist.read(kit, arguments.cell), described),
+                                  described)
+    refusal = characterise.static_refusal(cell, described, states_only=True)
     if refusal:
         raise InputError(f"{cell.name}: {refusal}")
     corner = kit.nominal_corner()
     cache = None if arguments.no_cache else CACHE
     with tempfile.TemporaryDirectory() as work:
-        results = spice.run_one(leakage.deck(kit, cell, corner), work, cache)
-    found = leakage.reduce(kit, cell, corner, results)
+        parts = [(spice.run_one(made, Path(work) / made.name, cache), group)
+                 for made, group in leakage.decks(kit, cell, corner)]
+    found = leakage.combined(kit, cell, corner, parts)
 
     pins = kit.supply_pins + cell.inputs
     headings = ["when"] + [f"{pin} (V)" for pin in cell.outputs] + [f"{pin} (pA)" for pin in pins] + ["power (pW)"]

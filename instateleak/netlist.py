@@ -26,6 +26,7 @@ class Cell:
     internal: list
     unsupported: str = ""         # why the cell cannot be characterised, if it cannot
     three_state: dict = field(default_factory=dict)   # output: condition, from the cell descriptions
+    flop: object = None           # states.Flop, from the cell descriptions
 
     @property
     def signals(self):

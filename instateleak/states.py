@@ -28,6 +28,68 @@ def combinational(pins):
     return [State(tuple(zip(pins, bits))) for bits in itertools.product((0, 1), repeat=len(pins))]
 
 
+@dataclass(frozen=True)
+class Flop:
+    """A flip-flop's ff group and the nodes that hold its bit."""
+    clock: str
+    stored: str                   # output pin that names the stored bit in when strings (Q)
+    next_state: str
+    clear: str = ""
+    preset: str = ""
+    storage: tuple = ()           # (node, polarity, condition): polarity 1 where the node follows the stored bit,
+                                  # and the node holds it where the condition ("" for always) is true
+
+    def holding(self, levels):
+        """(node, polarity) of the storage nodes that hold the bit at the input levels."""
+        return tuple((node, polarity) for node, polarity, condition in self.storage
+                     if not condition or evaluate(parse(condition), levels))
+
+    def states(self, pins):
+        return sequential(pins, self.stored, self.clear or None, self.preset or None)
+
+    def forced(self, levels):
+        """The stored value that clear or preset forces at the input levels, or None."""
+        for text, value in ((self.clear, 0), (self.preset, 1)):
+            if text and evaluate(parse(text), levels):
+                return value
+        return None
+
+    def loading(self, pins, levels, bit):
+        """Input levels, nearest to the given ones, at which a clock edge stores the bit: the clock low and
+        clear and preset inactive."""
+        data = [pin for pin in pins if pin != self.clock]
+        best = None
+        for values in itertools.product((0, 1), repeat=len(data)):
+            trial = dict(zip(data, values), **{self.clock: 0})
+            if self.forced(trial) is not None or evaluate(parse(self.next_state), trial) != bit:
+                continue
+            changes = sum(trial[pin] != levels[pin] for pin in data)
+            if best is None or changes < best[0]:
+                best = (changes, trial)
+        if best is None:
+            raise ExpressionError(f"no input levels store {bit} through {self.next_state!r}")
+        return best[1]
+
+
+def sequential(pins, stored, clear=None, preset=None):
+    """Every assignment of the inputs with each value of the stored bit (named by its output pin, Q) that can
+    be held in it: where clear or preset is active it forces the stored value, so the other one is left out.
+    A state in which both are active is refused, because the ff group would need clear_preset_var."""
+    forcing = [(parse(text), value) for text, value in ((clear, 0), (preset, 1)) if text]
+    for tree, _ in forcing:
+        stray = pins_of(tree) - set(pins)
+        if stray:
+            raise ExpressionError(f"{', '.join(sorted(stray))} of a clear or preset is not among {', '.join(pins)}")
+    found = []
+    for inputs in combinational(pins):
+        forced = {value for tree, value in forcing if evaluate(tree, inputs.levels)}
+        if len(forced) > 1:
+            raise ExpressionError(f"clear and preset are both active in {inputs.when}")
+        for bit in sorted(forced) or (0, 1):
+            found.append(State(inputs.values + ((stored, bit),)))
+    return found
+
+
 # ------------------------------------------------------------------
 # Liberty Boolean expressions
 # ------------------------------------------------------------------

@@ -103,9 +103,11 @@ def test_states_of_a_cell_with_feedback_and_no_description(capsys):
     assert code == 2 and len(error) == 1 and "feedback loop" in error[0]
 
 
-def test_states_of_a_described_flip_flop_is_not_built_yet(capsys):
-    code, error = run(capsys, "states", "sky130_fd_sc_hd__dfxtp_1")
-    assert code == 2 and len(error) == 1 and "sequential cells are not built yet" in error[0]
+def test_states_of_a_described_flip_flop_name_the_stored_bit(capsys):
+    code = cli.main(["states", "sky130_fd_sc_hd__dfxtp_1"])
+    out = capsys.readouterr().out
+    assert code == 0
+    assert "8 states" in out and "CLK&D&Q " in out and "Q = IQ" in out and "settle check" not in out
 
 
 # ------------------------------------------------------------------

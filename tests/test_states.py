@@ -56,3 +56,29 @@ def test_unateness():
     assert states.unateness(states.truth("!(A&B)", pins), pins, "A") == "negative_unate"
     assert states.unateness(states.truth("A&B", pins), pins, "B") == "positive_unate"
     assert states.unateness(states.truth("A^B", pins), pins, "A") == "non_unate"
+
+
+# ------------------------------------------------------------------
+# flip-flop states
+# ------------------------------------------------------------------
+
+def test_flip_flop_state_counts():
+    assert len(states.sequential(["CLK", "D", "SCD", "SCE"], "Q")) == 32
+    assert len(states.sequential(["CLK", "D"], "Q")) == 8
+    assert len(states.sequential(["CLK", "D", "RESET_B"], "Q", clear="!RESET_B")) == 12
+
+
+def test_a_clear_forces_the_stored_bit():
+    found = states.sequential(["CLK", "D", "RESET_B"], "Q", clear="!RESET_B")
+    assert not [state for state in found if state.levels["RESET_B"] == 0 and state.levels["Q"] == 1]
+    assert len([state for state in found if state.levels["RESET_B"] == 0]) == 4
+    assert "!CLK&!D&!RESET_B&!Q" in [state.when for state in found]
+    preset = states.sequential(["CLK", "D", "SET_B"], "Q", preset="!SET_B")
+    assert not [state for state in preset if state.levels["SET_B"] == 0 and state.levels["Q"] == 0]
+
+
+def test_clear_and_preset_together_or_on_no_pin_are_refused():
+    with pytest.raises(states.ExpressionError):
+        states.sequential(["CLK", "R", "S"], "Q", clear="R", preset="S")
+    with pytest.raises(states.ExpressionError):
+        states.sequential(["CLK", "D"], "Q", clear="!RESET_B")

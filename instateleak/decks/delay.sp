@@ -67,8 +67,8 @@ meas tran p{{ point.index }}_delay trig v({{ point.pin }}) val={{ point.input_mi
 let p{{ point.index }}_slew = 0
 {% else %}
 let p{{ point.index }}_end = v({{ point.output }})[length(time) - 1]
-meas tran p{{ point.index }}_delay trig v({{ point.pin }}) val={{ point.input_mid }} {{ point.input_edge }}=1 targ v({{ point.output }}) val={{ point.output_mid }} {{ point.output_edge }}=1
-meas tran p{{ point.index }}_slew trig v({{ point.output }}) val={{ point.slew_from }} {{ point.output_edge }}=1 targ v({{ point.output }}) val={{ point.slew_to }} {{ point.output_edge }}=1
+meas tran p{{ point.index }}_delay trig v({{ point.pin }}) val={{ point.input_mid }} {{ point.input_edge }}=1{{ point.after }} targ v({{ point.output }}) val={{ point.output_mid }} {{ point.output_edge }}=1{{ point.after }}
+meas tran p{{ point.index }}_slew trig v({{ point.output }}) val={{ point.slew_from }} {{ point.output_edge }}=1{{ point.after }} targ v({{ point.output }}) val={{ point.slew_to }} {{ point.output_edge }}=1{{ point.after }}
 {% endif %}
 {% for supply in supplies %}
 meas tran p{{ point.index }}_q_{{ supply.node }} integ i(v_{{ supply.node }}) from={{ point.start }} to={{ point.stop }}

@@ -7,6 +7,9 @@
 .temp {{ corner.temp }}
 * trapezoidal integration rings 1.3 mV on sky130 mux2_1's output after 20 ns, so gear is used
 .option gmin=1e-15 method=gear
+{% for node, volts in nodeset %}
+.nodeset v(xdut.{{ node }})={{ volts }}
+{% endfor %}
 
 * supplies and bias
 {% for supply in supplies %}
@@ -36,10 +39,10 @@ set num_threads=1
 set numdgt=10
 {% for state in states %}
 
-* state {{ state.label }} ({{ state.when }}), entered from each neighbour
+* state {{ state.label }} ({{ state.when }}), {{ state.entered }}
 {% for entry in state.entries %}
-{% for pin, before, after in entry.edges %}
-alter @v_{{ pin }}[pwl] = [ 0 {{ before }} {{ edge_start }} {{ before }} {{ edge_end }} {{ after }} ]
+{% for pin, wave, after in entry.waves %}
+alter @v_{{ pin }}[pwl] = [ {{ wave }} ]
 alter v_{{ pin }} dc = {{ after }}
 {% endfor %}
 tran {{ step }} {{ stop }} 0 {{ max_step }}

@@ -5,7 +5,7 @@ import itertools
 import math
 from dataclasses import dataclass
 
-from .. import models, spice
+from .. import models, spice, states as logic
 from .leakage import supply_sources
 
 EDGE_START = 50e-12
@@ -18,6 +18,7 @@ EDGES      = ("fall", "rise")
 COMBINATIONAL = "combinational"
 ENABLE = "three_state_enable"
 DISABLE = "three_state_disable"
+CLOCK = "rising_edge"
 
 
 @dataclass(frozen=True)
@@ -163,6 +164,25 @@ def timing(slew, load, grid, ramp):
     return stop, step
 
 
+def clock_arcs(cell, functions):
+    """Clock-to-output arcs of a flip-flop, one per output edge and per side state of the other inputs that
+    stores the new bit (clear and preset inactive). functions: output pin to IQ or IQN."""
+    flop = cell.flop
+    others = [pin for pin in cell.inputs if pin != flop.clock]
+    found = []
+    for output, function in sorted(functions.items()):
+        for bit in (0, 1):
+            level = bit if function == "IQ" else 1 - bit
+            for values in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, values))
+                trial = dict(side, **{flop.clock: 0})
+                if flop.forced(trial) is not None or logic.evaluate(logic.parse(flop.next_state), trial) != bit:
+                    continue
+                found.append(Arc(flop.clock, output, tuple(side.items()), "non_unate", CLOCK,
+                                 "rise" if level else "fall", "rise"))
+    return found
+
+
 def grid_points(arc_list, grid):
     """Every arc, output edge, slew and load of a grid, in the order of the tables."""
     return [Point(arc, edge, slew, load) for arc in arc_list for edge in arc.edges
@@ -219,18 +239,21 @@ def point_rows(cell, corner, header, points, grid, early=False):
         in_edge = arc.input_edge(edge)
         ramp = ramp_time(point.slew, thresholds, header.slew_derate, in_edge)
         stop, step = timing(point.slew, point.load, grid, ramp)
-        start = EDGE_START + (HISTORY if arc.kind == ENABLE else 0.0)
+        start = EDGE_START + {ENABLE: HISTORY, CLOCK: CLOCK_HISTORY}.get(arc.kind, 0.0)
         stop += start - EDGE_START
         start_level, end_level = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
-        if arc.kind == ENABLE:
+        if arc.kind == CLOCK:
+            levels = clock_levels(cell, arc, edge, vdd, start, ramp)
+        elif arc.kind == ENABLE:
             # driven, then disabled, so that the internal nodes carry the charge they hold in use
             levels = [(spice.node(arc.pin), f"0 {end_level} {EDGE_START:.6g} {end_level} "
                                             f"{EDGE_START + DISABLE_RAMP:.6g} {start_level} {start:.6g} {start_level} "
                                             f"{start + ramp:.6g} {end_level}")]
         else:
             levels = [(spice.node(arc.pin), f"0 {start_level} {start:.6g} {start_level} {start + ramp:.6g} {end_level}")]
-        levels += [(spice.node(pin), f"0 {bit * vdd} {start:.6g} {bit * vdd} {start + ramp:.6g} {bit * vdd}")
-                   for pin, bit in arc.side]
+        if arc.kind != CLOCK:
+            levels += [(spice.node(pin), f"0 {bit * vdd} {start:.6g} {bit * vdd} {start + ramp:.6g} {bit * vdd}")
+                       for pin, bit in arc.side]
         lower = thresholds[f"slew_lower_threshold_pct_{edge}"] / 100 * vdd
         upper = thresholds[f"slew_upper_threshold_pct_{edge}"] / 100 * vdd
         rows.append({
@@ -248,11 +271,34 @@ def point_rows(cell, corner, header, points, grid, early=False):
             # an enable edge's output starts at its final level before the disable, and a disabled one is held
             "settle": settle_condition(spice.node(arc.output), edge, vdd) if early and arc.kind == COMBINATIONAL else "",
             "holds": holds(cell, arc, edge, vdd, start, stop), "release": "",
+            "after": f" td={start:.6g}" if arc.kind == CLOCK else "",
         })
         if arc.kind == DISABLE:
             rows[-1]["release"] = f"{RELEASED:.6g}"
         keys.append((point, start, stop, step))
     return rows, keys
+
+
+CLOCK_HISTORY = 1.5e-9            # from a flip-flop's first clock pulse to the measured edge
+CLOCK_PULSE   = 0.5e-9
+CLOCK_EDGE    = 50e-12
+
+
+def clock_levels(cell, arc, edge, vdd, start, ramp):
+    """Waves of a clock-to-output point: a first clock pulse stores the other bit, the data inputs then take the
+    side state, and the measured clock edge stores the new bit."""
+    flop = cell.flop
+    side = dict(arc.side, **{flop.clock: 0})
+    stored = logic.evaluate(logic.parse(flop.next_state), side)
+    loading = flop.loading(cell.inputs, side, 1 - stored)
+    fall = EDGE_START + CLOCK_PULSE
+    change = fall + CLOCK_EDGE + (start - fall - CLOCK_EDGE) / 2
+    levels = [(spice.node(flop.clock), f"0 0 {EDGE_START:.6g} 0 {EDGE_START + CLOCK_EDGE:.6g} {vdd} {fall:.6g} {vdd} "
+                                       f"{fall + CLOCK_EDGE:.6g} 0 {start:.6g} 0 {start + ramp:.6g} {vdd}")]
+    for pin, bit in arc.side:
+        before = loading[pin] * vdd
+        levels.append((spice.node(pin), f"0 {before} {change:.6g} {before} {change + CLOCK_EDGE:.6g} {bit * vdd}"))
+    return levels
 
 
 def deck(kit, cell, corner, header, points, grid, netlist=None, name="delay", early=False):

@@ -132,17 +132,55 @@ def probes(cell):
     return named
 
 
+# A flip-flop's keeper stacks hold nodes between two off devices (dfxtp_1's a_975_413# with CLK high), which
+# move only through leakage: 1 us left that node 1.1 V from its operating point and 100 us settled every node.
+FLOP_SETTLE = 100e-6
+LOAD_EDGE  = 1e-9                 # clock edge that stores a flip-flop's bit
+LOAD_WIDTH = 1e-9                 # clock pulse, and from its end to the inputs' own edge
+
+
+def entries_of(cell, state):
+    """(label, {input: [(time, level), ...]}) of each transient that reaches a state, the first level at time 0.
+    A combinational state is entered from each neighbour that differs in one input. A flip-flop's is entered
+    once: its bit is stored by a clock pulse (or forced by its clear or preset) and the inputs then take their
+    levels."""
+    levels = {pin: state.levels[pin] for pin in cell.inputs}
+    flop = cell.flop
+    if flop is None:
+        return [(f"{pin} {'rise' if levels[pin] else 'fall'}",
+                 {name: [(0.0, 1 - levels[name] if name == pin else levels[name]), (EDGE_START, levels[name])]
+                  for name in levels})
+                for pin in levels]
+    bit = state.levels[flop.stored]
+    if flop.forced(levels) is not None:
+        return [("held by its clear or preset", {name: [(0.0, levels[name])] for name in levels})]
+    loading = flop.loading(cell.inputs, levels, bit)
+    steps = {name: [(0.0, loading[name]), (LOAD_EDGE + 2 * LOAD_WIDTH, levels[name])] for name in levels}
+    steps[flop.clock] = [(0.0, 0), (LOAD_EDGE, 1), (LOAD_EDGE + LOAD_WIDTH, levels[flop.clock])]
+    return [(f"{bit} stored by a {flop.clock} pulse", steps)]
+
+
+def wave(steps, vdd):
+    """(pwl text, final volts) of levels in time order, each change an edge of EDGE_TIME."""
+    volts = [bit * vdd for _, bit in steps]
+    points = [f"0 {volts[0]}"]
+    for (time, _), before, after in zip(steps[1:], volts, volts[1:]):
+        points.append(f"{time:.4g} {before} {time + EDGE_TIME:.4g} {after}")
+    if len(steps) == 1:
+        points.append(f"{EDGE_START:.4g} {volts[0]}")
+    return " ".join(points), volts[-1]
+
+
 def state_rows(cell, corner, state_list):
-    """Each state entered from each neighbour that differs in one input."""
     rows = []
     for index, state in enumerate(state_list):
-        after = state.levels
         entries = []
-        for number, pin in enumerate(after):
-            before = dict(after, **{pin: 1 - after[pin]})
-            edges = [(spice.node(name), before[name] * corner.vdd, after[name] * corner.vdd) for name in after]
-            entries.append({"index": number, "pin": pin, "edges": edges})
-        rows.append({"index": index, "label": state.label, "when": state.when, "entries": entries})
+        for number, (label, steps) in enumerate(entries_of(cell, state)):
+            waves = [(spice.node(pin), *wave(steps[pin], corner.vdd)) for pin in cell.inputs]
+            entries.append({"index": number, "label": label, "waves": waves})
+        entered = "entered from each neighbour" if cell.flop is None else entries[0]["label"]
+        rows.append({"index": index, "label": state.label, "when": state.when, "entries": entries,
+                     "entered": entered})
     return rows
 
 
@@ -153,9 +191,36 @@ def rails(kit, corner, three_state):
     return [(kit.primary_ground, 0.0), (kit.primary_power, corner.vdd)]
 
 
-def deck(kit, cell, corner, state_list=None, netlist=None):
-    state_list = state_list or logic.combinational(cell.inputs)
-    settle = kit.bench["settle_ns"] * 1e-9
+def cell_states(cell):
+    """Every static state: the inputs' and, for a flip-flop, the stored bit's that can be held."""
+    return cell.flop.states(cell.inputs) if cell.flop else logic.combinational(cell.inputs)
+
+
+def stored_groups(cell, state_list):
+    """[(nodeset, states)]: a flip-flop's states by stored bit and by the storage nodes that hold it, one deck
+    each, because a bistable cell's operating point follows the nodeset of its deck."""
+    if cell.flop is None:
+        return [((), state_list)]
+    groups = {}
+    for state in state_list:
+        bit = state.levels[cell.flop.stored]
+        nodeset = tuple((node, bit if polarity else 1 - bit) for node, polarity in cell.flop.holding(state.levels))
+        groups.setdefault(nodeset, []).append(state)
+    return sorted(groups.items())
+
+
+def decks(kit, cell, corner, state_list=None, netlist=None):
+    """[(deck, states)] of a cell: one deck, or one a nodeset."""
+    state_list = state_list or cell_states(cell)
+    return [(deck(kit, cell, corner, group, netlist, "leakage" if not nodeset else f"leakage-{number}", nodeset),
+             group) for number, (nodeset, group) in enumerate(stored_groups(cell, state_list), 1)]
+
+
+def deck(kit, cell, corner, state_list=None, netlist=None, name="leakage", nodeset=()):
+    """nodeset: (node, bit) of the storage nodes that hold a flip-flop's bit in every state of the deck."""
+    state_list = state_list or cell_states(cell)
+    nodeset = [(node, f"{bit * corner.vdd:.6g}") for node, bit in nodeset]
+    settle = kit.bench["settle_ns"] * 1e-9 if cell.flop is None else FLOP_SETTLE
     sources = [spice.node(pin) for pin in kit.supply_pins + cell.inputs]
     held = [spice.node(pin) for pin in cell.three_state]
     text = spice.render(
@@ -167,8 +232,9 @@ def deck(kit, cell, corner, state_list=None, netlist=None):
         edge_end=f"{EDGE_START + EDGE_TIME:.4g}", step=f"{settle / 200:.4g}", stop=f"{EDGE_START + settle:.4g}",
         half=f"{EDGE_START + settle / 2:.4g}",
         max_step=f"{settle / 200:.4g}", held=held, held_sources=sources + [f"hold_{pin}" for pin in held],
-        rails=[(spice.node(pin), f"{volts:.6g}") for pin, volts in rails(kit, corner, cell.three_state)])
-    return spice.Deck(f"{cell.name}.leakage.{corner.name}", text, kit)
+        rails=[(spice.node(pin), f"{volts:.6g}") for pin, volts in rails(kit, corner, cell.three_state)],
+        nodeset=[(spice.node(node), volts) for node, volts in nodeset])
+    return spice.Deck(f"{cell.name}.{name}.{corner.name}", text, kit)
 
 
 # ------------------------------------------------------------------
@@ -225,7 +291,7 @@ def reduce(kit, cell, corner, results, state_list=None, enforce_levels=True):
     """A state in which a three-state output floats is written with the larger supply power of the output held
     at either rail, and the rail is kept in the result."""
     three_state = cell.three_state
-    state_list = state_list or logic.combinational(cell.inputs)
+    state_list = state_list or cell_states(cell)
     levels = {supply["pin"]: kit.level(supply, corner.vdd) for supply in kit.supplies}
     nodes = len(cell.ports) + len(cell.internal)
     limit = kit.bench["max_points"]
@@ -233,13 +299,13 @@ def reduce(kit, cell, corner, results, state_list=None, enforce_levels=True):
     for index, state in enumerate(state_list):
         prefix = f"s{index}_"
         entries = []
-        for number, pin in enumerate(cell.inputs):
+        for number, (label, _) in enumerate(entries_of(cell, state)):
             start = f"{prefix}e{number}_"
             points = results.need(start + "points")
             if points > limit:
                 raise spice.DeckError(f"deck {results.deck}: state {state.when} took {points:.0f} time points, "
                                       f"over {limit}")
-            entries.append((f"{pin} {'rise' if state.levels[pin] else 'fall'}",
+            entries.append((label,
                             {pin: results.need(f"{start}out{k}") for k, pin in enumerate(cell.outputs)},
                             {name: results.need(f"{start}n{k}") for k, name in enumerate(cell.internal)},
                             {name: results.need(f"{start}half_n{k}") for k, name in enumerate(cell.internal)}))
@@ -248,7 +314,7 @@ def reduce(kit, cell, corner, results, state_list=None, enforce_levels=True):
         pins = kit.supply_pins + cell.inputs
         currents = {pin: -results.need(f"{prefix}i_{spice.node(pin)}") for pin in pins}
         fine = {pin: -results.need(f"{prefix}fine_{spice.node(pin)}") for pin in pins}
-        at = dict(levels, **{pin: bit * corner.vdd for pin, bit in state.values})
+        at = dict(levels, **{pin: bit * corner.vdd for pin, bit in state.values if pin in cell.inputs})
         power = state_power(kit, at, currents)
         power_fine = state_power(kit, at, fine)
 
@@ -269,13 +335,60 @@ def reduce(kit, cell, corner, results, state_list=None, enforce_levels=True):
                 faults += gmin_faults(power, power_fine)
         if enforce_levels:
             driven = [pin for pin in cell.outputs if pin not in floating]
-            faults += settle_faults(corner.vdd, [(label, {pin: ends[pin] for pin in driven}, nodes, half)
+            # a flip-flop's storage nodes are held to the outputs' rule
+            watched = [node for node, _ in cell.flop.holding(state.levels)] if cell.flop else []
+            ends_of = lambda ends, nodes: dict({pin: ends[pin] for pin in driven}, **{node: nodes[node] for node in watched})
+            faults += settle_faults(corner.vdd, [(label, ends_of(ends, nodes), nodes, half)
                                                  for label, ends, nodes, half in entries],
-                                    {pin: outputs_op[pin] for pin in driven}, nodes_op)
+                                    ends_of(outputs_op, nodes_op), nodes_op)
             faults += level_faults(corner.vdd, {pin: outputs_op[pin] for pin in driven})
+            if cell.flop:
+                faults += stored_faults(cell.flop, state.levels[cell.flop.stored], state.levels, outputs_op, nodes_op,
+                                        corner.vdd)
         rows.append(StateResult(state, outputs_op, currents, power, power_fine, faults, floating, rail))
 
     bits = {pin: tuple(None if pin in row.floating else int(row.outputs[pin] > corner.vdd / 2) for row in rows)
             for pin in cell.outputs}
+    if cell.flop:
+        return Leakage(cell, corner, rows, stored_functions(cell.flop, rows, bits), bits)
     functions = {pin: logic.function_text(bits[pin], cell.inputs) for pin in cell.outputs}
     return Leakage(cell, corner, rows, functions, bits)
+
+
+def combined(kit, cell, corner, parts):
+    """One Leakage of every state from [(results, states)] of a cell's decks, in the cell's state order."""
+    found = [reduce(kit, cell, corner, results, group) for results, group in parts]
+    if len(found) == 1:
+        return found[0]
+    order = {state: number for number, state in enumerate(cell_states(cell))}
+    rows = sorted((row for part in found for row in part.states), key=lambda row: order[row.state])
+    bits = {pin: tuple(None if pin in row.floating else int(row.outputs[pin] > corner.vdd / 2) for row in rows)
+            for pin in cell.outputs}
+    return Leakage(cell, corner, rows, stored_functions(cell.flop, rows, bits), bits)
+
+
+def stored_faults(flop, bit, levels, outputs_op, nodes_op, vdd):
+    """The stored bit must be the one the state names, at the output that names it and at every storage
+    node."""
+    faults = []
+    expected = {flop.stored: bit * vdd}
+    expected.update({node: (bit if polarity else 1 - bit) * vdd for node, polarity in flop.holding(levels)})
+    for name, volts in expected.items():
+        found = outputs_op[name] if name in outputs_op else nodes_op[name]
+        if past(abs(found - volts), RAIL_SHARE * vdd):
+            faults.append(f"{name} sits at {found:.4f} V, not at the stored {bit}")
+    return faults
+
+
+def stored_functions(flop, rows, bits):
+    """IQ or IQN for each output, from its level against the stored bit in every state."""
+    functions = {}
+    for pin, levels in bits.items():
+        stored = [row.state.levels[flop.stored] for row in rows]
+        if list(levels) == stored:
+            functions[pin] = "IQ"
+        elif list(levels) == [1 - bit for bit in stored]:
+            functions[pin] = "IQN"
+        else:
+            functions[pin] = ""
+    return functions
