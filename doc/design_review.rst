@@ -347,3 +347,38 @@ The change that added non-unate arcs, fa_1's two outputs, ebufn_2's held-rail le
      - Limit cases added, R8 updated, and run.json gives the held rail's level for a floating output.
      - ``tests/test_three_state.py``, ``tests/test_delay.py`` (early stop against full transients)
 
+
+6 Review of the flip-flop states and the constraint search
+===========================================================
+
+The first parts of the flip-flops (states over the inputs and the stored bit, storage nodes held by a nodeset in decks split by stored bit, one clocked entry a state, a 100 us transient, and the setup and hold search engine) were given, as a diff with the requirements and the plan, to a reviewer who had no part in them. The reviewer ran the decks of all three flip-flops at four corners, hand-written decks without a nodeset at up to 100 ms, decks with every nodeset inverted, and planted changes. The flip-flops' leakage agreed with the hand decks within 0.035 % at 25 C and 0.000 % at 125 C once those settled. The faults below were fixed after that review and have not been through a second one. The clock-to-Q points and the probe deck of the search came after the diff and were not reviewed.
+
+.. list-table:: Review of the flip-flop states and the constraint search
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - F1
+     - A clear that forces nothing was accepted, and the states it removed were dropped without a word: sdfxtp_1 described with ``clear = "SCE"`` gave 24 states and no fault at tt_125C_1v80, because a forced state was held from t = 0 and never saw the other bit.
+     - medium
+     - A forced state is entered from the other bit, stored by a clock pulse with the clear inactive, and the clear then applied.
+     - ``tests/test_flops.py`` (a clear of SCE on sdfxtp_1 fails)
+   * - F2
+     - The search widened without bound: a search that never passes asked for offsets doubling up to 671 us by its 24th step, past any transient's time-point bound, so the failure that names the table could not be reached.
+     - medium
+     - A bracket is never widened past 5 ns either way, and the search fails there, naming its table.
+     - ``tests/test_constraints.py`` (searches that always pass and never pass fail within 5 ns and name the table)
+   * - F3
+     - The reason given for the 100 us transient was wrong: after 100 us dfxtp_1's a_975_413# (``CLK&!D&!Q``) still sat at 0.717 V against 1.797 V at the operating point, and passed only because it still closed on it by more than 1 mV.
+     - low
+     - The comment and the document now give the margin (5.2 mV or more over the second half, against 0.1 mV over 1 us).
+     - the settle check in ``tests/test_flops.py``
+   * - F4
+     - The test of the loading levels never checked the stored bit, so a planted ``loading`` that ignored the bit passed it.
+     - low
+     - The test asserts the next state and that the clear is inactive at the loading levels.
+     - ``tests/test_flops.py``

@@ -60,12 +60,26 @@ def test_searches_advance_together():
     assert seen[0] == 2 and seen[-1] == 1
 
 
-def test_a_search_that_cannot_converge_fails_and_names_its_table():
+@pytest.mark.parametrize("captured", [False, True])
+def test_a_search_that_cannot_bracket_fails_and_names_its_table(captured):
     search = Search("nokit_dff SCD setup fall, 1.5 ns by 0.01 ns", RELAXED, 0.0)
-    never = lambda pending: {search: [Probe(offset, False) for offset in offsets] for search, offsets in pending.items()}
+    asked = []
+
+    def run_step(pending):
+        asked.extend(offset for offsets in pending.values() for offset in offsets)
+        return {search: [Probe(offset, captured, RELAXED) for offset in offsets] for search, offsets in pending.items()}
     with pytest.raises(SearchError) as raised:
-        constraints.advance([search], never)
+        constraints.advance([search], run_step)
     assert "nokit_dff SCD setup fall, 1.5 ns by 0.01 ns" in str(raised.value)
+    assert max(abs(offset) for offset in asked) <= constraints.FARTHEST
+
+
+def test_a_search_that_cannot_converge_in_its_steps_fails(monkeypatch):
+    monkeypatch.setattr(constraints, "MOST_STEPS", 4)
+    search = Search("nokit_dff D hold rise", RELAXED, 0.0)
+    with pytest.raises(SearchError) as raised:
+        constraints.advance([search], flip_flop(3.3e-12))
+    assert "nokit_dff D hold rise" in str(raised.value) and "4 steps" in str(raised.value)
 
 
 def test_a_pass_below_a_failure_is_refused():

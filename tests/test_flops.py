@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from instateleak import characterise, kit as kits, netlist, spice
+from instateleak import characterise, kit as kits, netlist, spice, states
 from instateleak.kit import InputError
 from instateleak.measure import leakage
 
@@ -81,8 +81,15 @@ def test_loading_levels_store_each_bit():
     levels = {"CLK": 1, "D": 0, "SCD": 1, "SCE": 0}
     for bit in (0, 1):
         loading = flop.loading(cell.inputs, levels, bit)
-        assert loading["CLK"] == 0
+        assert loading["CLK"] == 0 and flop.forced(loading) is None
+        assert states.evaluate(states.parse(flop.next_state), loading) == bit
         assert sum(loading[pin] != levels[pin] for pin in ("D", "SCD", "SCE")) <= 1
+
+
+def test_a_clear_that_forces_nothing_fails(tmp_path):
+    kit, cell = described("sky130_fd_sc_hd__sdfxtp_1", lambda table: dict(table, ff=dict(table["ff"], clear="SCE")))
+    found = measured(kit, cell, tmp_path)
+    assert found.faults
 
 
 # ------------------------------------------------------------------

@@ -13,6 +13,7 @@ BRACKET    = 20e-12               # first bracket, either side of the neighbouri
 RESOLUTION = 0.5e-12              # a search ends when its bracket is narrower
 MOST_STEPS = 24                   # deck steps a search may take before it fails
 RELAXED_OFFSET = 1e-9             # data this far from the clock edge gives the relaxed clock-to-Q
+FARTHEST   = 5e-9                 # a bracket is never widened past this offset either way
 SETTLED    = 0.10                 # Q within a tenth of the supply of its rail counts as captured
 
 
@@ -83,10 +84,16 @@ class Search:
             first = [self.start - BRACKET, self.start + BRACKET]
             return first if self.relaxed is not None else [RELAXED_OFFSET] + first
         if self.low is None:
-            return [self.high - 2 * self.width()]
+            return self.bounded(self.high - 2 * self.width())
         if self.high is None:
-            return [self.low + 2 * self.width()]
+            return self.bounded(self.low + 2 * self.width())
         return [(self.low + self.high) / 2]
+
+    def bounded(self, offset):
+        if abs(offset) > FARTHEST:
+            raise SearchError(f"{self.table}: no bracket within {FARTHEST * 1e9:.0f} ns (bracket "
+                              f"{self.bracket_text()})")
+        return [offset]
 
     def width(self):
         if self.low is not None and self.high is not None:

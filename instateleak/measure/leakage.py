@@ -133,7 +133,8 @@ def probes(cell):
 
 
 # A flip-flop's keeper stacks hold nodes between two off devices (dfxtp_1's a_975_413# with CLK high), which
-# move only through leakage: 1 us left that node 1.1 V from its operating point and 100 us settled every node.
+# move only through leakage and are still past mid-supply from their operating point after 100 us. Over the
+# second half of 100 us they close on it by 5.2 mV or more, which the settle rule asks; over 1 us, by 0.1 mV.
 FLOP_SETTLE = 100e-6
 LOAD_EDGE  = 1e-9                 # clock edge that stores a flip-flop's bit
 LOAD_WIDTH = 1e-9                 # clock pulse, and from its end to the inputs' own edge
@@ -152,12 +153,13 @@ def entries_of(cell, state):
                   for name in levels})
                 for pin in levels]
     bit = state.levels[flop.stored]
-    if flop.forced(levels) is not None:
-        return [("held by its clear or preset", {name: [(0.0, levels[name])] for name in levels})]
-    loading = flop.loading(cell.inputs, levels, bit)
+    # a forced state is entered from the other bit, so that a clear that forces nothing fails the settle check
+    forced = flop.forced(levels) is not None
+    loading = flop.loading(cell.inputs, levels, 1 - bit if forced else bit)
     steps = {name: [(0.0, loading[name]), (LOAD_EDGE + 2 * LOAD_WIDTH, levels[name])] for name in levels}
     steps[flop.clock] = [(0.0, 0), (LOAD_EDGE, 1), (LOAD_EDGE + LOAD_WIDTH, levels[flop.clock])]
-    return [(f"{bit} stored by a {flop.clock} pulse", steps)]
+    label = f"{1 - bit} stored by a {flop.clock} pulse, then forced" if forced else f"{bit} stored by a {flop.clock} pulse"
+    return [(label, steps)]
 
 
 def wave(steps, vdd):
