@@ -325,7 +325,7 @@ The change that added non-unate arcs, fa_1's two outputs, ebufn_2's held-rail le
      - OpenSTA adds the ``capacitance`` written on a three-state output to the net that the output drives, while the tables were measured with the index as the only external load. A to Z rise at 20 ps reads 76.6 ps from OpenSTA at 2 fF against the table's 59.6 ps on sg13g2 (+28.5 %), and 98.1 ps against 76.6 ps on sky130. Both kits index their Z tables by external load plus the pin's capacitance.
      - high
      - None yet. Tables indexed as the kits index theirs were tried on sg13g2_ebufn_2 and missed signoff's arcs check by 9 % to 70 %, because signoff simulates the index as the external load. The tables stay indexed by external load, and the conflict stands in ``signoff/pending`` as ``instateleak:three-state-index`` with a reason that starts with ``tool:``.
-     - signoff's arcs check (passes with the external-load index); no own check of OpenSTA's reading is built yet
+     - signoff's arcs check (passes with the external-load index); ``tests/test_three_state_sta.py`` (OpenSTA's net capacitance is the load plus Z's own, and its delay at the external load is a listed miss)
    * - M2
      - Where one input edge switches both outputs of fa_1, the whole edge's energy is written in the groups of both, so OpenSTA counts it twice (2.825 uW against 1.224 uW for one fa_1 with A toggling every 10 ns, B=0 and CIN=1).
      - medium

@@ -8,14 +8,14 @@ The commands below are built in this release.
 
 | Command | Result |
 |---|---|
-| `instateleak states CELL` | every static state of the cell at the kit's nominal corner, with its `when` string, output levels and the current on each pg_pin and input |
+| `instateleak states CELL` | every static state of the cell at the kit's nominal corner, with its `when` string, output levels and the current on each pg_pin and input; a flip-flop's states cover the stored bit (Q in the `when` string), and a three-state output's floating states are held at the rail that draws more |
 | `instateleak run --kit KIT --corner C --temp T --cells FILE --out DIR` | one complete Liberty file per cell in `DIR/cells`, the merged library `DIR/instateleak_KIT__CORNER.lib` and `DIR/run.json` |
 | `instateleak compare DIR --shipped` | every written leakage state against the kit's shipped state of the same corner, the leakage median (at most 50 %) and the timing median of signoff's reference check on the same library, with histograms in `DIR/compare`; exit 3 where the kit ships no table at that corner or signoff's figures belong to another library |
 | `instateleak refine --kit KIT --cells FILE` | each cell's table indices, refined at the kit's refine corners until midpoints interpolate within 2.5 % or 1 ps, written to the generated part of `cells/KIT.toml` |
 
 Each state of a cell is written as one `leakage_power` group whose `value` is the power drawn from every supply, bias and input source at its level, and one `leakage_current` group with the current of each pg_pin. Input sources count because an sg13g2 input held high carries gate leakage from the driving cell's supply, which the part's IDDQ includes.
 
-`run` also takes `--jobs N` (default: every core), `--no-cache`, `--vdd V`, `--descriptions FILE` (default `cells/KIT.toml`) and `--quiet`. It prints one line on standard error for every finished deck, with its CPU time and the count of decks done and expected, and `--quiet` turns the lines off. Every option of every command is listed with its default by `--help`. A kit, cell or corner that the kit lacks, or a garbled cell list, stops the command with exit code 2 and a one-line message before any simulation. A failed deck stops it with exit code 1. A cell whose kind is not built yet, or whose settle check fails, is left out of the library, named on the terminal and recorded in `run.json`.
+`run` also takes `--jobs N` (default: every core), `--no-cache`, `--vdd V`, `--descriptions FILE` (default `cells/KIT.toml`) and `--quiet`. It prints one line on standard error for every finished deck, with its CPU time and the count of decks done and expected, and `--quiet` turns the lines off. Every option of every command is listed with its default by `--help`. A kit, cell or corner that the kit lacks, or a garbled cell list, stops the command with exit code 2 and a one-line message before any simulation. A failed deck stops it with exit code 1. A cell whose kind is not built yet (the flip-flops, whose timing is not yet written), or whose settle check fails, is left out of the library, named on the terminal and recorded in `run.json`. The cells written are combinational, with non-unate, multi-output and three-state outputs (mux2_1, xor2_1, fa_1, ebufn_2).
 
 The kits below are supported.
 
