@@ -304,6 +304,23 @@ The other CI steps took 741 s (12 minutes) in the run of section 7, so the chara
 
 The after run took 43 % of the earlier CPU on sg13g2_a22oi_1, short of the third that was aimed at, and less than a third on sky130_fd_sc_hd__a22oi_1, where the earlier run had used 7,357 s of CPU in its third round when the figure was read (its total is not known, because it was stopped there). The gain on sky130 comes mostly from the cut library and from destroying plots in long decks, and on sg13g2 from the plots alone. The after run keeps every measured point, so a round simulates only the points it lacks, and runs the decks of both corners in parallel. Both runs reached the same failing intervals in every round that both finished (two on each cell). The sky130 grid still misses the refine rule at 2.66 % (2.11 ps), in B1 to Y rise slew when ``A1&!A2&B2`` at 175.8 ps and 0.946 fF at tt_125C_1v80, and its grid is not committed because the cell is not in the sample.
 
+Refine's transients were then made to stop once the output has settled (section 4), which is allowed because refine measures no energy. ``instateleak refine`` of sg13g2_a22oi_1 at both refine corners, cache bypassed, was run again with the earlier code (commit 8cdf8fb, ``--jobs 1`` as before) and with the early stop (``--jobs 2``), both started at the same time on the loaded machine, and its CPU taken with ``/usr/bin/time``.
+
+.. list-table:: CPU time of refine on sg13g2_a22oi_1 with the early stop
+   :header-rows: 1
+
+   * - Code
+     - Rounds and grid
+     - CPU (s)
+   * - earlier (8cdf8fb)
+     - 2 rounds, 9 by 9
+     - 4,339
+   * - with the early stop
+     - 2 rounds, 9 by 9
+     - 1,232
+
+The run with the early stop took 28 % of the earlier CPU, within the third aimed at, and reached the same grid with the same failing intervals in both rounds. A second run with the early stop, started beside an earlier-code run that was stopped, took 1,192 s.
+
 6.5 Multi-output and three-state cells
 --------------------------------------
 
