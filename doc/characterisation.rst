@@ -69,7 +69,7 @@ The table indices of each cell are committed in the generated part of ``cells/KI
 4.1 Flip-flop timing
 --------------------
 
-The flip-flops' timing is built in parts and is not yet written to a library. A clock-to-Q point stores the other bit with a first 0.5 ns clock pulse, sets the data inputs to a side state that stores the new bit, and measures the second clock edge as the delay method does (``instateleak.measure.delay.clock_arcs``). Setup and hold are searched on a clock-to-Q pushout of 10 % over a relaxed probe with the data 1 ns from the clock edge (``instateleak.measure.constraints``). Every search of a cell advances together, one deck a step, from a bracket of 20 ps either side of a start value, widened while it does not hold and halved until it is narrower than 0.5 ps, and a search that needs more than 24 steps fails and names its table. A probe's clock-to-Q is measured only where Q ends at the captured bit, so a probe whose data came too late loses only that figure. Each probe stores the other bit with a first clock pulse and loads every output with 5 fF. ``tests/test_flops.py`` compares D's setup and hold at 100 ps on dfxtp_1 and dfrbp_1 with hand-written transients at the value and 30 % short of it, and one clock-to-Q point of dfxtp_1 with a hand-written transient.
+The flip-flops' timing is built in parts and is not yet written to a library. A clock-to-Q point stores the other bit with a first 0.5 ns clock pulse, sets the data inputs to a side state that stores the new bit, and measures the second clock edge as the delay method does (``instateleak.measure.delay.clock_arcs``). Setup and hold are searched on a clock-to-Q pushout of 10 % over a relaxed probe with the data 1 ns from the clock edge (``instateleak.measure.constraints``). Every search of a cell advances together, one deck a step, from a bracket of 20 ps either side of a start value, widened while it does not hold and halved until it is narrower than 0.5 ps, and a search that needs more than 24 steps fails and names its table. A probe's clock-to-Q is measured only where Q ends at the captured bit, so a probe whose data came too late loses only that figure. Each probe stores the other bit with a first clock pulse and loads every output with 5 fF. The writer has the flip-flop's Liberty form: an ``ff (IQ, IQN)`` group from ``cells/KIT.toml``, ``clock : true`` on the clock pin, ``rising_edge`` and ``clear`` arcs, and ``setup_rising``, ``hold_rising``, ``recovery_rising`` and ``removal_rising`` groups indexed by the related and the constrained pin's transition. ``tests/test_flop_liberty.py`` writes sg13g2_dfrbp_1 in that form with made-up figures, which OpenSTA reads with no warning and onto which Yosys maps a 4-bit register with an asynchronous clear. ``tests/test_flops.py`` compares D's setup and hold at 100 ps on dfxtp_1 and dfrbp_1 with hand-written transients at the value and 30 % short of it, and one clock-to-Q point of dfxtp_1 with a hand-written transient.
 
 5 Results
 =========

@@ -29,6 +29,17 @@ class TimingGroup:
 
 
 @dataclass
+class ConstraintGroup:
+    pin: str                      # constrained pin
+    related: str                  # clock, or the pin a recovery or removal is taken against
+    kind: str                     # setup_rising, hold_rising, recovery_rising or removal_rising
+    clock_slews: list             # seconds, index_1 (related_pin_transition)
+    data_slews: list              # seconds, index_2 (constrained_pin_transition)
+    rise: list                    # [clock][data] seconds of the pin's rising edge, or None
+    fall: list
+
+
+@dataclass
 class CellModel:
     name: str
     area: float
@@ -42,6 +53,8 @@ class CellModel:
     grid: object = None           # delay.Grid of the tables
     three_state: dict = None      # output: condition
     floating: dict = None         # three-state output: PinCapacitance with the driver off
+    flop: object = None           # states.Flop, written as an ff (IQ, IQN) group
+    constraints: list = ()        # ConstraintGroup
 
     @property
     def mean_power(self):
@@ -64,6 +77,18 @@ def template_name(kind, shape):
     return f"{kind}_{shape[0]}x{shape[1]}"
 
 
+def constraint_templates_text(shapes):
+    lines = []
+    for shape in sorted(set(shapes)):
+        first = ", ".join(str(number) for number in range(1, shape[0] + 1))
+        second = ", ".join(str(number) for number in range(1, shape[1] + 1))
+        lines += [f"{INDENT}lu_table_template ({template_name('constraint', shape)}) {{",
+                  f"{INDENT * 2}variable_1 : related_pin_transition;",
+                  f"{INDENT * 2}variable_2 : constrained_pin_transition;",
+                  f"{INDENT * 2}index_1 (\"{first}\");", f"{INDENT * 2}index_2 (\"{second}\");", f"{INDENT}}}"]
+    return lines
+
+
 def templates_text(shapes):
     lines = []
     for shape in sorted(set(shapes)):
@@ -80,7 +105,7 @@ def templates_text(shapes):
     return lines
 
 
-def header_text(header, kit, corner, shapes=()):
+def header_text(header, kit, corner, shapes=(), constraint_shapes=()):
     name = library_name(kit, corner)
     load_value, load_unit = header.capacitive_load_unit
     lines = [
@@ -107,7 +132,7 @@ def header_text(header, kit, corner, shapes=()):
     lines += [f"{INDENT}}}"]
     for supply, volts in header.voltage_map:
         lines.append(f"{INDENT}voltage_map ({supply}, {number(corner.vdd if volts > 0 else 0.0)});")
-    lines += templates_text(shapes)
+    lines += templates_text(shapes) + constraint_templates_text(constraint_shapes)
     return "\n".join(lines) + "\n"
 
 
@@ -150,6 +175,13 @@ def cell_text(model, header):
             lines += [f"{two}pg_current ({pin}) {{", f"{three}value : {number(amperes / current_unit)};", f"{two}}}"]
         lines += [f"{one}}}"]
 
+    if model.flop:
+        flop = model.flop
+        lines += [f"{one}ff (IQ, IQN) {{", f"{two}clocked_on : \"{flop.clock}\";",
+                  f"{two}next_state : \"{flop.next_state}\";"]
+        lines += [f"{two}{key} : \"{text}\";" for key, text in (("clear", flop.clear), ("preset", flop.preset)) if text]
+        lines.append(f"{one}}}")
+
     for pin, capacitance in model.inputs.items():
         lines += [f"{one}pin ({pin}) {{", f"{two}direction : input;",
                   f"{two}related_power_pin : {model.primary_power};",
@@ -157,8 +189,12 @@ def cell_text(model, header):
                   f"{two}capacitance : {number(capacitance.largest / farads)};",
                   f"{two}rise_capacitance : {number(capacitance.rise / farads)};",
                   f"{two}fall_capacitance : {number(capacitance.fall / farads)};"]
+        if model.flop and pin == model.flop.clock:
+            lines.append(f"{two}clock : true;")
         if model.grid:
             lines.append(f"{two}max_transition : {number(model.grid.slews[-1] / header.scale('time_unit'))};")
+        for group in [group for group in model.constraints if group.pin == pin]:
+            lines += constraint_lines(group, header.scale("time_unit"), two, three)
         lines.append(f"{one}}}")
     seconds, farads = header.scale("time_unit"), header.capacitance_scale
     joules = farads * header.scale("voltage_unit") ** 2
@@ -185,6 +221,8 @@ def cell_text(model, header):
                     lines += [f"{three}when : \"{group.when}\";", f"{three}sdf_cond : \"{group.sdf_cond}\";"]
                 for kind, tables, field in (("cell_rise", group.rise, "delay"), ("rise_transition", group.rise, "slew"),
                                             ("cell_fall", group.fall, "delay"), ("fall_transition", group.fall, "slew")):
+                    if tables is None:
+                        continue
                     if group.kind == "three_state_disable" and field == "slew":
                         # the output floats after a disable, so it has no transition of its own
                         lines += [f"{three}{kind} (scalar) {{", f"{INDENT * 5}values (\"0\");", f"{three}}}"]
@@ -199,6 +237,8 @@ def cell_text(model, header):
                 if group.when:
                     lines.append(f"{three}when : \"{group.when}\";")
                 for kind, tables in (("rise_power", group.rise), ("fall_power", group.fall)):
+                    if tables is None:
+                        continue
                     lines += table_lines(kind, template_name("energy", shape), slews, loads,
                                          tables.energy, joules, 3)
                 lines.append(f"{two}}}")
@@ -208,6 +248,19 @@ def cell_text(model, header):
     return "\n".join(lines) + "\n"
 
 
+def constraint_lines(group, seconds, outer, inner):
+    """A setup, hold, recovery or removal group on its constrained pin."""
+    shape = (len(group.clock_slews), len(group.data_slews))
+    clock = [value / seconds for value in group.clock_slews]
+    data = [value / seconds for value in group.data_slews]
+    lines = [f"{outer}timing () {{", f"{inner}related_pin : \"{group.related}\";",
+             f"{inner}timing_type : {group.kind};"]
+    for kind, values in (("rise_constraint", group.rise), ("fall_constraint", group.fall)):
+        if values is not None:
+            lines += table_lines(kind, template_name("constraint", shape), clock, data, values, seconds, 3)
+    return lines + [f"{outer}}}"]
+
+
 def library_text(header_part, cell_parts):
     return header_part + "".join(cell_parts) + "}\n"
 
@@ -215,6 +268,7 @@ def library_text(header_part, cell_parts):
 def missing_templates(text):
     """Templates that a table names and the library does not define."""
     defined = set(re.findall(r"(?m)^\s*(?:lu_table|power_lut)_template\s*\(\s*(\w+)\s*\)", text))
-    used = set(re.findall(r"(?m)^\s*(?:cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power)"
+    used = set(re.findall(r"(?m)^\s*(?:cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power|"
+                          r"rise_constraint|fall_constraint)"
                           r"\s*\(\s*(\w+)\s*\)", text))
     return sorted(used - defined - {"scalar"})
