@@ -377,24 +377,34 @@ The whole sample of combinational cells took 3,651 s of CPU over the four corner
 7 Continuous integration
 ========================
 
-The wall time of each step of ``.ci/run`` in a clean clone with an empty HOME, on two cores (``taskset -c 0,1``) of the 8-core machine while other cores ran other ngspice work, at the commit that added this section, is given below. Both signoff verdicts were SIGNOFF OPEN, with every open item on ``signoff/pending``, and signoff caught all three planted faults.
+The wall time of each step of ``.ci/run`` in a clean clone with an empty HOME, on two cores (``taskset -c 2,3``) of the 8-core machine while two other cores ran a second CI run, is given below for commit 0cf3dbf, the first with the six new cells and with the four corners characterised at once. Both signoff verdicts were SIGNOFF OPEN, with every open item on ``signoff/pending``, and signoff caught all three planted faults. The run before the six cells (commit a35be99, on ``taskset -c 0,1``) is given beside it.
 
 .. list-table:: CI steps on two cores
    :header-rows: 1
 
    * - Step
-     - Wall time (s)
+     - a35be99 (s)
+     - 0cf3dbf (s)
    * - install
      - 64
+     - 56
    * - characterise (four corners, empty cache)
      - 431
+     - 1,951
    * - tests (``make test``)
      - 122
+     - 345
    * - own checks (``make check``: replay, leakage in OpenSTA, whole paths)
      - 62
+     - 59
    * - signoff, hd and sg13, merged and per-cell files
      - 486
+     - 546
    * - compare, both 25 C libraries
      - 7
+     - 8
    * - total
      - 1,172
+     - 2,965
+
+The characterisation now takes 33 minutes of the 60, and the whole run 49 minutes, so the flip-flops' timing will not fit beside it as the sample stands (section 6.3 projected 31 minutes for the whole sample with five by five constraint tables, and the combinational cells alone took 3,651 s of CPU in section 6.5). An earlier run of the same change with the corners one after another (commit d7d16a8, while other CI runs used other cores) was stopped after 33 minutes of characterisation, in its third corner, because each corner's longest delay deck (fa_1) left a core idle at its end.

@@ -351,7 +351,7 @@ The change that added non-unate arcs, fa_1's two outputs, ebufn_2's held-rail le
 6 Review of the flip-flop states and the constraint search
 ===========================================================
 
-The first parts of the flip-flops (states over the inputs and the stored bit, storage nodes held by a nodeset in decks split by stored bit, one clocked entry a state, a 100 us transient, and the setup and hold search engine) were given, as a diff with the requirements and the plan, to a reviewer who had no part in them. The reviewer ran the decks of all three flip-flops at four corners, hand-written decks without a nodeset at up to 100 ms, decks with every nodeset inverted, and planted changes. The flip-flops' leakage agreed with the hand decks within 0.035 % at 25 C and 0.000 % at 125 C once those settled. The faults below were fixed after that review and have not been through a second one. The clock-to-Q points and the probe deck of the search came after the diff and were not reviewed.
+The first parts of the flip-flops (states over the inputs and the stored bit, storage nodes held by a nodeset in decks split by stored bit, one clocked entry a state, a 100 us transient, and the setup and hold search engine) were given, as a diff with the requirements and the plan, to a reviewer who had no part in them. The reviewer ran the decks of all three flip-flops at both CI corners of their kit and at three other corners, hand-written decks without a nodeset at up to 100 ms, decks with every nodeset inverted, and planted changes. The flip-flops' leakage agreed with the hand decks within 0.035 % at 25 C and 0.000 % at 125 C once those settled. The faults below were fixed after that review and have not been through a second one. The clock-to-Q points and the probe deck of the search came after the diff and were not reviewed.
 
 .. list-table:: Review of the flip-flop states and the constraint search
    :header-rows: 1

@@ -77,31 +77,27 @@ def template_name(kind, shape):
     return f"{kind}_{shape[0]}x{shape[1]}"
 
 
+def template_lines(group, kind, shape, first, second):
+    """One template group of a shape, its indices numbered from 1 (each table gives its own)."""
+    return [f"{INDENT}{group} ({template_name(kind, shape)}) {{", f"{INDENT * 2}variable_1 : {first};",
+            f"{INDENT * 2}variable_2 : {second};",
+            f"{INDENT * 2}index_1 (\"{', '.join(str(number) for number in range(1, shape[0] + 1))}\");",
+            f"{INDENT * 2}index_2 (\"{', '.join(str(number) for number in range(1, shape[1] + 1))}\");", f"{INDENT}}}"]
+
+
 def constraint_templates_text(shapes):
-    lines = []
-    for shape in sorted(set(shapes)):
-        first = ", ".join(str(number) for number in range(1, shape[0] + 1))
-        second = ", ".join(str(number) for number in range(1, shape[1] + 1))
-        lines += [f"{INDENT}lu_table_template ({template_name('constraint', shape)}) {{",
-                  f"{INDENT * 2}variable_1 : related_pin_transition;",
-                  f"{INDENT * 2}variable_2 : constrained_pin_transition;",
-                  f"{INDENT * 2}index_1 (\"{first}\");", f"{INDENT * 2}index_2 (\"{second}\");", f"{INDENT}}}"]
-    return lines
+    return [line for shape in sorted(set(shapes))
+            for line in template_lines("lu_table_template", "constraint", shape, "related_pin_transition",
+                                       "constrained_pin_transition")]
 
 
 def templates_text(shapes):
     lines = []
     for shape in sorted(set(shapes)):
-        first = ", ".join(str(number) for number in range(1, shape[0] + 1))
-        second = ", ".join(str(number) for number in range(1, shape[1] + 1))
-        lines += [f"{INDENT}lu_table_template ({template_name('delay', shape)}) {{",
-                  f"{INDENT * 2}variable_1 : input_net_transition;",
-                  f"{INDENT * 2}variable_2 : total_output_net_capacitance;",
-                  f"{INDENT * 2}index_1 (\"{first}\");", f"{INDENT * 2}index_2 (\"{second}\");", f"{INDENT}}}",
-                  f"{INDENT}power_lut_template ({template_name('energy', shape)}) {{",
-                  f"{INDENT * 2}variable_1 : input_transition_time;",
-                  f"{INDENT * 2}variable_2 : total_output_net_capacitance;",
-                  f"{INDENT * 2}index_1 (\"{first}\");", f"{INDENT * 2}index_2 (\"{second}\");", f"{INDENT}}}"]
+        lines += template_lines("lu_table_template", "delay", shape, "input_net_transition",
+                                "total_output_net_capacitance")
+        lines += template_lines("power_lut_template", "energy", shape, "input_transition_time",
+                                "total_output_net_capacitance")
     return lines
 
 
