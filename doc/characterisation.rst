@@ -38,7 +38,7 @@ A combinational cell with n inputs has 2^n static states. Each state is reached 
 
 A three-state output (``three_state`` in ``cells/KIT.toml``, ebufn_2 on both kits) is held at each rail in turn at every state, by a source behind a resistor that is 1e15 ohm for the transients and 1 ohm for two more operating points. An output whose holding current stays under 1 uA at both rails floats, and one that drives carries tenths of a milliampere against the other rail. The cell is left out unless its outputs float in exactly the states that the condition names. A floating state is written with the larger supply power of the two held rails, its currents are those of that rail, and run.json records the rail (``held_at``). The holding source is no supply, so its current counts in the balance check and nowhere else. The output of a floating state is exempt from the output rules of the settle check, and its level is free when the function is reduced, so ebufn_2's function is ``A``.
 
-A flip-flop (an ``ff`` group in ``cells/KIT.toml``) has one state for each input assignment and each stored value that can be held in it, and where the ``clear`` or ``preset`` is active the stored value is the one it forces. sky130_fd_sc_hd__sdfxtp_1 has 32 states, dfxtp_1 8 and sg13g2_dfrbp_1 12, and each ``when`` names Q. A flip-flop's operating point is bistable, and ngspice's ``op`` does not start from the transient's end (dfxtp_1 holding 0 gave Q at 1.8 V), so the states are split into decks by stored bit and by the storage nodes that hold it, which ``cells/KIT.toml`` names with their polarity (the slave's two nodes always, the master's while the clock is high). Each deck sets ``.nodeset`` on those nodes. A state is entered once: its bit is stored by a 1 ns clock pulse from input levels that give it as the next state, and the inputs take their own levels 1 ns after the pulse. A state that the clear forces is entered from the other bit, so that a clear that forces nothing fails the settle check. The settle check applies its output rule to the holding storage nodes as well, and each of them and Q must sit at the stored bit. The transient runs for 100 us, because nodes between two off devices of the keeper (dfxtp_1's a_975_413# with the clock high) move only through leakage. They are still past mid-supply from their operating point after 100 us, but close on it by 5.2 mV or more over its second half, which the settle rule asks, against 0.1 mV over 1 us. Each output's function is ``IQ`` or ``IQN`` from its level in every state. Flip-flop states are printed by ``instateleak states`` and are not yet written to a library, because their timing is not built.
+A flip-flop (an ``ff`` group in ``cells/KIT.toml``) has one state for each input assignment and each stored value that can be held in it, and where the ``clear`` or ``preset`` is active the stored value is the one it forces. sky130_fd_sc_hd__sdfxtp_1 has 32 states, dfxtp_1 8 and sg13g2_dfrbp_1 12, and each ``when`` names Q. A flip-flop's operating point is bistable, and ngspice's ``op`` does not start from the transient's end (dfxtp_1 holding 0 gave Q at 1.8 V), so the states are split into decks by stored bit and by the storage nodes that hold it, which ``cells/KIT.toml`` names with their polarity (the slave's two nodes always, the master's while the clock is high). Each deck sets ``.nodeset`` on those nodes. A state is entered once: its bit is stored by a 1 ns clock pulse from input levels that give it as the next state, and the inputs take their own levels 1 ns after the pulse. A state that the clear forces is entered from the other bit, so that a clear that forces nothing fails the settle check. The settle check applies its output rule to the holding storage nodes as well, and each of them and Q must sit at the stored bit. The transient runs for 100 us, because nodes between two off devices of the keeper (dfxtp_1's a_975_413# with the clock high) move only through leakage. They are still past mid-supply from their operating point after 100 us, but close on it by 5.2 mV or more over its second half, which the settle rule asks, against 0.1 mV over 1 us. Each output's function is ``IQ`` or ``IQN`` from its level in every state, and an output that follows neither fails the deck. ``tests/test_flops.py`` compares sg13g2_dfrbp_1's ``!CLK&D&RESET_B&Q`` with a plain 10 ms transient that has no nodeset, within 1 %. Flip-flop states are printed by ``instateleak states`` and are not yet written to a library, because their timing is not built.
 
 The transients integrate with gear, because trapezoidal ringing leaves an output more than 1 mV off its rail after 20 ns. Each state is written as one ``leakage_power`` group on the primary power pin, whose value is the power of every supply, bias and input source at its level, and one ``leakage_current`` group with the current into the cell at each pg_pin. ``cell_leakage_power`` is the mean over states. The function of each output is the shorter of the sum of products of its DC truth table and the complement of the sum of products of its inverse.
 

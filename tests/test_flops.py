@@ -223,3 +223,51 @@ def test_the_setup_point_separates_the_edges(name, searched):
     # a swapped edge would give the rise the fall's value, which must then lie more than 30 % away
     found = searched(name)
     assert abs(found["setup", "fall"] - found["setup", "rise"]) > 0.3 * abs(found["setup", "rise"])
+
+
+# ------------------------------------------------------------------
+# stored-bit rules
+# ------------------------------------------------------------------
+
+def stored_case(volts):
+    _, cell = described("sky130_fd_sc_hd__dfxtp_1")
+    levels = {"CLK": 0, "D": 0}
+    nodes = {node: 1.8 if polarity else 0.0 for node, polarity in cell.flop.holding(levels)}
+    return leakage.stored_faults(cell.flop, 1, levels, {"Q": volts}, nodes, 1.8)
+
+
+def test_the_stored_bit_just_inside_and_just_past_a_tenth_of_the_supply():
+    assert stored_case(1.8 - 0.18 * 0.99) == []
+    assert len(stored_case(1.8 - 0.18 * 1.01)) == 1
+
+
+def test_an_output_that_follows_no_stored_bit_fails():
+    _, cell = described("sky130_fd_sc_hd__dfxtp_1")
+    rows = [leakage.StateResult(state, {}, {}, 0.0, 0.0) for state in cell.flop.states(cell.inputs)]
+    stored = tuple(row.state.levels["Q"] for row in rows)
+    assert leakage.stored_functions(cell.flop, rows, {"Q": stored}) == {"Q": "IQ"}
+    assert leakage.stored_functions(cell.flop, rows, {"Q": tuple(1 - bit for bit in stored)}) == {"Q": "IQN"}
+    with pytest.raises(spice.DeckError):
+        leakage.stored_functions(cell.flop, rows, {"Q": (0,) * len(rows)})
+
+
+def test_a_flip_flop_state_against_a_plain_transient(tmp_path):
+    import os
+    import shutil
+    import subprocess
+
+    kit, cell = described("sg13g2_dfrbp_1")
+    found = measured(kit, cell, tmp_path / "ours")
+    row = next(row for row in found.states if row.state.when == "!CLK&D&RESET_B&Q")
+
+    text = (ROOT / "tests" / "cases" / "dfrbp_state_sg13.sp").read_text()
+    (tmp_path / "deck.sp").write_text(text.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk")))
+    shutil.copy(kit.spiceinit, tmp_path / ".spiceinit")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env=dict(os.environ, OMP_NUM_THREADS="1", **kit.environment))
+    assert done.returncode == 0 and "rror" not in done.stdout, done.stdout[-2000:]
+    values = spice.parse(done.stdout)
+    assert values["q_end"] > 1.1
+    by_hand = -1.2 * (values["current_vdd"] + values["current_vd"] + values["current_vrst"])
+    assert row.power == pytest.approx(by_hand, rel=0.01, abs=0)
+    assert row.currents["VDD"] == pytest.approx(-values["current_vdd"], rel=0.01, abs=0)

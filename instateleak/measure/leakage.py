@@ -392,5 +392,6 @@ def stored_functions(flop, rows, bits):
         elif list(levels) == [1 - bit for bit in stored]:
             functions[pin] = "IQN"
         else:
-            functions[pin] = ""
+            raise spice.DeckError(f"output {pin} of {flop.stored}'s flip-flop follows neither the stored bit nor "
+                                  f"its inverse")
     return functions
