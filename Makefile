@@ -4,9 +4,12 @@
 VENV   ?= .venv
 PYTHON ?= $(VENV)/bin/python
 JOBS   ?= $(shell nproc)
-RUN    := $(PYTHON) -m instateleak.cli run --jobs $(JOBS)
+CONSTRAINTS ?= all
+RUN    := $(PYTHON) -m instateleak.cli run --jobs $(JOBS) --constraints $(CONSTRAINTS)
 
 LIBRARIES := build/hd_tt_025 build/hd_tt_125 build/sg13_typ_025 build/sg13_typ_125
+# the libraries that hold flip-flops; sky130's are left out at 25 C (cells/hd_025.txt)
+FLOP_LIBRARIES := build/hd_tt_125 build/sg13_typ_025 build/sg13_typ_125
 
 all: libs
 
@@ -25,7 +28,7 @@ $(VENV)/bin/instateleak: pyproject.toml
 libs: $(LIBRARIES)
 
 build/hd_tt_025: FORCE
-	$(RUN) --kit sky130_fd_sc_hd --corner tt --temp 25 --cells cells/hd.txt --out $@
+	$(RUN) --kit sky130_fd_sc_hd --corner tt --temp 25 --cells cells/hd_025.txt --out $@
 
 build/hd_tt_125: FORCE
 	$(RUN) --kit sky130_fd_sc_hd --corner tt --temp 125 --cells cells/hd.txt --out $@
@@ -50,11 +53,12 @@ check:
 	$(PYTHON) -m instateleak.checks.replay --jobs $(JOBS) $(LIBRARIES)
 	$(PYTHON) -m instateleak.checks.power $(LIBRARIES)
 	$(PYTHON) -m instateleak.checks.paths $(LIBRARIES)
+	$(PYTHON) -m instateleak.checks.constraints --jobs $(JOBS) $(FLOP_LIBRARIES)
 
 # CPU figures of a fresh characterisation, cache bypassed
 bench:
 	rm -rf build/bench
-	$(PYTHON) -m instateleak.cli run --jobs $(JOBS) --no-cache --kit sky130_fd_sc_hd --corner tt --temp 25 --cells cells/hd.txt --out build/bench/hd_tt_025
+	$(PYTHON) -m instateleak.cli run --jobs $(JOBS) --no-cache --kit sky130_fd_sc_hd --corner tt --temp 25 --cells cells/hd_025.txt --out build/bench/hd_tt_025
 	$(PYTHON) -m instateleak.cli run --jobs $(JOBS) --no-cache --kit sky130_fd_sc_hd --corner tt --temp 125 --cells cells/hd.txt --out build/bench/hd_tt_125
 	$(PYTHON) -m instateleak.cli run --jobs $(JOBS) --no-cache --kit sg13g2_stdcell --corner typ --temp 25 --cells cells/sg13.txt --out build/bench/sg13_typ_025
 	$(PYTHON) -m instateleak.cli run --jobs $(JOBS) --no-cache --kit sg13g2_stdcell --corner typ --temp 125 --cells cells/sg13.txt --out build/bench/sg13_typ_125

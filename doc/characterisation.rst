@@ -38,7 +38,7 @@ A combinational cell with n inputs has 2^n static states. Each state is reached 
 
 A three-state output (``three_state`` in ``cells/KIT.toml``, ebufn_2 on both kits) is held at each rail in turn at every state, by a source behind a resistor that is 1e15 ohm for the transients and 1 ohm for two more operating points. An output whose holding current stays under 1 uA at both rails floats, and one that drives carries tenths of a milliampere against the other rail. The cell is left out unless its outputs float in exactly the states that the condition names. A floating state is written with the larger supply power of the two held rails, its currents are those of that rail, and run.json records the rail (``held_at``). The holding source is no supply, so its current counts in the balance check and nowhere else. The output of a floating state is exempt from the output rules of the settle check, and its level is free when the function is reduced, so ebufn_2's function is ``A``.
 
-A flip-flop (an ``ff`` group in ``cells/KIT.toml``) has one state for each input assignment and each stored value that can be held in it, and where the ``clear`` or ``preset`` is active the stored value is the one it forces. sky130_fd_sc_hd__sdfxtp_1 has 32 states, dfxtp_1 8 and sg13g2_dfrbp_1 12, and each ``when`` names Q. A flip-flop's operating point is bistable, and ngspice's ``op`` does not start from the transient's end (dfxtp_1 holding 0 gave Q at 1.8 V), so the states are split into decks by stored bit and by the storage nodes that hold it, which ``cells/KIT.toml`` names with their polarity (the slave's two nodes always, the master's while the clock is high). Each deck sets ``.nodeset`` on those nodes. A state is entered once: its bit is stored by a 1 ns clock pulse from input levels that give it as the next state, and the inputs take their own levels 1 ns after the pulse. A state that the clear forces is entered from the other bit, so that a clear that forces nothing fails the settle check. The settle check applies its output rule to the holding storage nodes as well, and each of them and Q must sit at the stored bit. The transient runs for 100 us, because nodes between two off devices of the keeper (dfxtp_1's a_975_413# with the clock high) move only through leakage. They are still past mid-supply from their operating point after 100 us, but close on it by 5.2 mV or more over its second half, which the settle rule asks, against 0.1 mV over 1 us. Each output's function is ``IQ`` or ``IQN`` from its level in every state, and an output that follows neither fails the deck. ``tests/test_flops.py`` compares sg13g2_dfrbp_1's ``!CLK&D&RESET_B&Q`` with a plain 10 ms transient that has no nodeset, within 1 %. Flip-flop states are printed by ``instateleak states`` and are not yet written to a library, because their timing is not built.
+A flip-flop (an ``ff`` group in ``cells/KIT.toml``) has one state for each input assignment and each stored value that can be held in it, and where the ``clear`` or ``preset`` is active the stored value is the one it forces. sky130_fd_sc_hd__sdfxtp_1 has 32 states, dfxtp_1 8 and sg13g2_dfrbp_1 12, and each ``when`` names Q. A flip-flop's operating point is bistable, and ngspice's ``op`` does not start from the transient's end (dfxtp_1 holding 0 gave Q at 1.8 V), so the states are split into decks by stored bit and by the storage nodes that hold it, which ``cells/KIT.toml`` names with their polarity (the slave's two nodes always, the master's while the clock is high). Each deck sets ``.nodeset`` on those nodes. A state is entered once: its bit is stored by a 1 ns clock pulse from input levels that give it as the next state, and the inputs take their own levels 1 ns after the pulse. A state that the clear forces is entered from the other bit, so that a clear that forces nothing fails the settle check. The settle check applies its output rule to the holding storage nodes as well, and each of them and Q must sit at the stored bit. The transient runs for 100 us, because nodes between two off devices of the keeper (dfxtp_1's a_975_413# with the clock high) move only through leakage. They are still past mid-supply from their operating point after 100 us, but close on it by 5.2 mV or more over its second half, which the settle rule asks, against 0.1 mV over 1 us. Each output's function is ``IQ`` or ``IQN`` from its level in every state, and an output that follows neither fails the deck. ``tests/test_flops.py`` compares sg13g2_dfrbp_1's ``!CLK&D&RESET_B&Q`` with a plain 10 ms transient that has no nodeset, within 1 %. Flip-flop states are printed by ``instateleak states`` and written with the rest of the cell.
 
 The transients integrate with gear, because trapezoidal ringing leaves an output more than 1 mV off its rail after 20 ns. Each state is written as one ``leakage_power`` group on the primary power pin, whose value is the power of every supply, bias and input source at its level, and one ``leakage_current`` group with the current into the cell at each pg_pin. ``cell_leakage_power`` is the mean over states. The function of each output is the shorter of the sum of products of its DC truth table and the complement of the sum of products of its inverse.
 
@@ -69,7 +69,17 @@ The table indices of each cell are committed in the generated part of ``cells/KI
 4.1 Flip-flop timing
 --------------------
 
-The flip-flops' timing is built in parts and is not yet written to a library. A clock-to-Q point stores the other bit with a first 0.5 ns clock pulse, sets the data inputs to a side state that stores the new bit, and measures the second clock edge as the delay method does (``instateleak.measure.delay.clock_arcs``). Setup and hold are searched on a clock-to-Q pushout of 10 % over a relaxed probe with the data 1 ns from the clock edge (``instateleak.measure.constraints``). Every search of a cell advances together, one deck a step, from a bracket of 20 ps either side of a start value, widened while it does not hold and halved until it is narrower than 0.5 ps, and a search that needs more than 24 steps fails and names its table. A probe's clock-to-Q is measured only where Q ends at the captured bit, so a probe whose data came too late loses only that figure. Each probe stores the other bit with a first clock pulse and loads every output with 5 fF. The writer has the flip-flop's Liberty form: an ``ff (IQ, IQN)`` group from ``cells/KIT.toml``, ``clock : true`` on the clock pin, ``rising_edge`` and ``clear`` arcs, and ``setup_rising``, ``hold_rising``, ``recovery_rising`` and ``removal_rising`` groups indexed by the related and the constrained pin's transition. ``tests/test_flop_liberty.py`` writes sg13g2_dfrbp_1 in that form with made-up figures, which OpenSTA reads with no warning and onto which Yosys maps a 4-bit register with an asynchronous clear. ``tests/test_flops.py`` compares D's setup and hold at 100 ps on dfxtp_1 and dfrbp_1 with hand-written transients at the value and 30 % short of it, and one clock-to-Q point of dfxtp_1 with a hand-written transient.
+A flip-flop has a ``rising_edge`` arc from the clock to each output and, where it has a clear, an arc from the clear pin to each output: a ``clear`` group to Q, which falls (``positive_unate``), and a ``preset`` group to Q_N, which rises (``negative_unate``), as the kits write it, because OpenSTA builds only the falling arc of a clear group. A clock arc exists for every side state of the other inputs that stores each new bit with the clear inactive, and a clear arc for every side state of the clock and data inputs. None of them has a ``when``, so each table must be that of the slowest side state, point by point. The side states of an arc are first measured at the four corners and the centre of the cell's grid, and only the states that are slowest at one of those points at least are measured over the whole grid. The written table is their largest delay at each point, with that state's slew and energy. A single state will not do: sg13g2_dfrbp_1's clear to Q_N is slowest with CLK high at the corners and with CLK low at 48.8 ps and 10.9 fF (268.9 ps against 252.9 ps at typ_1p20V_125C), where signoff found the table of the first 5.7 % fast.
+
+A clock or clear point starts from the old bit preset with ``.ic`` on the storage nodes that hold it (``cells/KIT.toml``), every other input at its side level from the start, and measures the edge as a combinational point does. The clock-to-Q of sky130_fd_sc_hd__dfxtp_1 at 400 ps and 20 fF agrees within 1 % with a hand-written transient that stores the old bit with a clock pulse (``tests/test_flops.py``). The points of one preset share a deck, because ``.ic`` holds for a whole deck. The other outputs of a multi-output cell (Q_N, or fa_1's other output) are loaded with the grid's least load, because each table is indexed by its own output's load alone. Loading both of dfrbp_1's outputs with 200 fF made its Q_N fall 10 % faster than signoff's run, which loads the other output with 1 fF.
+
+Setup and hold of every data and scan pin (``setup_rising`` and ``hold_rising``, each edge of the pin), recovery and removal of a clear pin, and the minimum pulse width of the clock (high and low) and of the clear (its asserted level) are searched on a clock-to-Q pushout of 10 % over a relaxed probe (``instateleak.measure.constraints``). A pin that can store either bit is searched for each and written with the larger value at each point: a select pin (sdfxtp_1's SCE, which picks D or SCD) and the clock's pulses. With one bit only, signoff found sdfxtp_1's SCE setup and dfxtp_1's low clock pulse at 10 ps still failing 5 ps past the written value when the other bit was stored. The relaxed probe keeps the two ramps 1 ns apart, because with 1.5 ns slews a data edge 1 ns from the clock's threshold still overlaps the clock's 2.5 ns ramp, which pushed dfxtp_1's relaxed clock-to-Q out and moved its setup by 35 ps. A removal probe, whose reset must keep Q where it is, passes when Q ends at the expected bit and never leaves it by more than a tenth of the supply from the probe's first edge on, and a pulse of the clear passes when Q ends at the forced bit. A pulse is never searched below the width at which its two ramps meet, and a pulse that passes there is written at that floor (at 1.5 ns slews on sky130 the floor is the 2.5 ns ramp, as in the kit's own tables).
+
+A probe stores the other bit with a first clock pulse, sets the inputs to their first levels 0.6 ns later, and places the measured edges from 1.8 ns on. With the first edge 0.2 ns after the first levels, a hold probe at 10 ps slews also tested the setup of those levels, and its hold moved by 5 ps to 20 ps when the edges came 1 ns later. A preset by ``.ic`` alone was tried and left, because it put dfxtp_1's D hold at 100 ps slews 5 ps earlier than a probe with a clocked history: a node between two off devices then starts from its leakage level instead of the charge that its last edge left, and the hand-written transient gave 13 % pushout at that value. The maximum step is 5 ps, and a hundredth of the faster ramp past 500 ps ramps. Near its bound clock-to-Q grows by 5 % a picosecond of hold, and 10 ps steps put dfxtp_1's D hold 1.3 ps from a transient of 1 ps steps (11 % pushout in it) where 5 ps put it 0.6 ps away. A setup or recovery probe stops once Q is within 5 % of the supply of the captured rail after the clock edge starts, because its data moved before the edge. Every other probe runs 1 ns past its last edge, because a late data edge or a short pulse can still turn Q back.
+
+Every search of a cell advances together, one deck a step, from a bracket of 20 ps either side of a start value, widened while it does not hold (never past 5 ns) and halved until it is narrower than 0.5 ps. A search that needs more than 24 steps fails and names its table. Constraint tables have five clock slews by five data slews, geometric over the kit's slew range. The first point of each table is searched from zero (a pulse from its floor), each later point of a row from the value of the point before it, and the first point of a row from the point above it, so a search begins as soon as its neighbour ends. A table whose search fails is left out of the library and named in run.json (``constraints_left_out``). A pulse width is then refined on its axis: the midpoint of every interval is searched afresh for every edge and bit of the pin and joins the index where the table misses it by more than 2.5 % or 1 ps, until nothing misses or the index holds twelve points. Five points missed dfxtp_1's high clock pulse by 15.7 % at 78.7 ps, where the width turns from about 100 ps onto the floor. Setup, hold, recovery and removal tables are not refined yet. A probe's clock-to-Q is measured only where Q ends at the captured bit, so a probe whose data came too late loses only that figure, and any other lost value fails the deck.
+
+The ``ff (IQ, IQN)`` group, ``clocked_on``, ``next_state`` and ``clear`` come from ``cells/KIT.toml``, the clock pin has ``clock : true``, and the constraint groups sit on the constrained pin, indexed by the related and the constrained pin's transition (a pulse width by its own pin's transition alone). ``tests/test_flops.py`` compares D's setup and hold at 100 ps on dfxtp_1 and dfrbp_1 with hand-written transients at the value and 30 % short of it, dfxtp_1's high clock pulse at 20 ps in the same way, and one clock-to-Q point of dfxtp_1 with a hand-written transient.
 
 5 Results
 =========

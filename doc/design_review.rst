@@ -39,8 +39,8 @@ Findings R1 to R12 are those of the design review that came with the plan, held 
    * - R4
      - sdfxtp_1 has 180 constraint searches. One deck per step of one search is 720 sky130 model loads per corner (6,840 s).
      - high
-     - One deck per search step holds every search of the cell, probes run in the control loop, searches start 20 ps either side of the neighbouring point and the stored bit is preset with ``.ic``.
-     - Not built yet. Rows ``instateleak:constraints`` and ``instateleak:bench``
+     - One deck per search step holds every search of the cell, probes run in the control loop, searches start 20 ps either side of the neighbouring point and the stored bit is preset with ``.ic``. The probes store it with a clock pulse instead, because ``.ic`` moved dfxtp_1's hold by 5 ps (review G, section 7).
+     - ``tests/test_constraints.py`` (searches advance together, each table point starts from its neighbour); sdfxtp_1 at tt_125C_1v80 took 1,045 s of CPU for its 14 tables (section 6.6 of the characterisation document), so the CI libraries hold pulse widths alone: row ``instateleak:constraints``
    * - R5
      - ``compare`` on sg13g2_inv_8 matches no state, because the shipped strings name the output (``A&!Y``).
      - medium
@@ -55,7 +55,7 @@ Findings R1 to R12 are those of the design review that came with the plan, held 
      - Yosys refuses the first cell lists: ``dfflibmap`` cannot use a scan flip-flop as a plain one, and ABC needs a two-input NAND and a buffer.
      - high
      - The CI sample adds nand2_1 and buf_1 on both kits and dfxtp_1 on sky130.
-     - ``tests/test_mapping.py`` maps a 4-bit adder on all four written libraries, and its negative case shows ABC failing without nand2_1. Registered designs: row ``instateleak:mapping-registered``
+     - ``tests/test_mapping.py`` maps a 4-bit adder and a 4-bit registered adder on all four written libraries, and its negative cases show ABC failing without nand2_1 and dfflibmap failing without a flip-flop
    * - R8
      - ebufn_2 with TE_B=1 and A=0 at 25 C draws 8.13 pW with the output held at VGND, 2.68 pW at VPWR and 2.87 pW floating, so a replay from the ``when`` string alone cannot reproduce the written value.
      - medium
@@ -70,7 +70,7 @@ Findings R1 to R12 are those of the design review that came with the plan, held 
      - With three data slews the kit's own sdfxtp_1 D setup misses linear interpolation by 38 to 40 ps (17 %) at 0.5 ns.
      - high
      - Constraint tables start at five by five and are refined on both axes.
-     - Not built yet. Row ``instateleak:constraints``
+     - Five by five is built and refinement is not. The off-grid check misses on dfxtp_1's D hold rise at tt_125C_1v80 (5.76 %): row ``instateleak:constraints``
    * - R11
      - One replay deck per state is 124 sky130 model loads per run, and the fault commands rerun it on clean and faulted copies.
      - medium
@@ -80,7 +80,7 @@ Findings R1 to R12 are those of the design review that came with the plan, held 
      - A constraint probe whose data arrives too late loses its clock-to-Q measurement, and the rule that a lost measurement raises an error would stop every search.
      - high
      - Only a constraint probe's clock-to-Q may fail, and capture is judged from Q's level at the end.
-     - Lost measurements elsewhere fail the run today (``tests/test_cache.py``, lost value). Constraint probes: row ``instateleak:constraints``
+     - ``tests/test_constraints.py`` (a deck with one non-capturing probe completes, a lost measure elsewhere fails, capture read from the level at the end either side of the bound)
 
 2 Second review of the plan
 ===========================
@@ -382,3 +382,53 @@ The first parts of the flip-flops (states over the inputs and the stored bit, st
      - low
      - The test asserts the next state and that the clear is inactive at the loading levels.
      - ``tests/test_flops.py``
+
+7 Review of the flip-flop tables
+================================
+
+The flip-flops' arcs, constraint tables, CI budget and checks were reviewed by a helper who had no part in them and was given the requirements, the plan, the issue and the changes. Each finding below was shown with a run of the kits' own cells or a line of code and its input. G2 and G3 were shown on a first version of the code and the fixes that followed were not run again by the reviewer.
+
+.. list-table:: Review of the flip-flop tables
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - G1
+     - sg13g2_dfrbp_1's removal and RESET_B pulse-width searches could never pass: the untimed probes took Q's highest level over the whole transient, history included, where Q sits at 1.2 V before the history clears it (1.261 V and 1.246 V at every offset), so both tables were left out at every corner and only run.json said so.
+     - high
+     - A removal probe's excursion is measured from its first edge on, and a clear pulse is judged by Q's level at the end alone.
+     - ``tests/test_constraints.py`` (a removal kept within a tenth and just past it, a lost excursion fails); the dfrbp_1 runs of section 6.6 of the characterisation document
+   * - G2
+     - The slowest side state was chosen from the four grid corners only. dfrbp_1's clear to Q_N at 18.6 ps and 14.34 fF is 260.30 ps with ``!CLK&D`` and 246.05 ps with the kept ``CLK&D``, 5.5 % fast, and signoff found the same at typ_1p20V_125C (252.3 ps against 267.7 ps).
+     - medium
+     - Every state that is slowest at one of the four corners or the centre is tabulated, and the written table is their largest delay point by point.
+     - ``tests/test_delay.py`` (a single slowest state kept in either order, states that cross both kept, equal states keep the first, an arc not scanned fails); signoff's arcs check on the CI libraries
+   * - G3
+     - Setup and hold took the first sensitizing side state only. sdfxtp_1's SCE setup rise at 10 ps by 10 ps is 72.8 ps with D=0, SCD=1 and 172.8 ps with D=1, SCD=0, so the table was 100 ps optimistic, as signoff also found.
+     - high
+     - A pin that can store either bit (a select pin, a clock pulse) is searched for each, and the table takes the larger at every point. Side states that store the same bit are not searched apart: SCD's setup fall is 177.2 ps with D=0 and 182.5 ps with D=1 (3 %), inside the 5 % bound, and is a weakness left.
+     - ``tests/test_constraints.py`` (SCE stores either bit, the written table is the larger of either bit in both orders, a failed bit leaves the edge out)
+   * - G4
+     - RESET_B to Q_N was written as a ``clear`` group with a rising table. OpenSTA 3.1.0 builds only the falling arc of a clear group, so the reset path to Q_N went untimed with no warning.
+     - high
+     - An output that the clear drives high takes a ``preset`` group, as the kits write it.
+     - ``tests/test_flop_liberty.py`` (OpenSTA lists RESET_B to Q falling and RESET_B to Q_N rising)
+   * - G5
+     - A hold probe at the smallest slews put the data's first level only 208 ps (sky130) or 237 ps (sg13g2) ahead of the clock, so it also tested that edge's setup. Moving the probe 1 ns later moved hold rise by 5 ps to 20 ps (sdfxtp_1 D at 125 C from -31.9 ps to -50.3 ps).
+     - medium
+     - The probe's first edge is placed 1.2 ns after the inputs take their first levels.
+     - ``tests/test_flops.py`` (setup and hold against hand-written transients whose data settles 2 ns ahead)
+   * - G6
+     - The off-grid check tested a pulse width only in its last interval, where both ends sit on the floor at which the pulse's ramps meet, so it could never fail, and five points missed dfxtp_1's high pulse by 15.7 % at 78.7 ps.
+     - medium
+     - Pulse widths are refined on their axis until every midpoint interpolates within 2.5 % or 1 ps, and the check searches the last interval whose ends are not both on the floor. Setup, hold, recovery and removal are not refined yet.
+     - ``tests/test_constraints.py`` (a width refined where it bends, no interval searched twice); ``tests/test_constraint_check.py`` (the interval off the floor searched, a width on its floor throughout fails); ``make check`` in CI
+   * - G7
+     - At 1.5 ns slews the step of a hundredth of the ramp (25 ps) put dfxtp_1's D hold fall at -415.0 ps against -409.7 ps with 5 ps steps (1.3 %, early), which the stated basis did not cover.
+     - low
+     - The figure is given beside the step rule. It lies inside the bound.
+     - the step rule's comment in ``instateleak/measure/constraints.py``

@@ -6,13 +6,14 @@ import os
 import shutil
 import subprocess
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit as kits, netlist, spice, states as logic
 from .kit import InputError
 from .liberty import header as headers, writer
-from .measure import capacitance, delay, leakage
+from .measure import capacitance, constraints, delay, leakage
 
 MERGE = Path(__file__).resolve().parent.parent / "make" / "merge.mk"
 
@@ -27,6 +28,9 @@ class Plan:
     out: Path
     grids: dict                   # cell: delay.Grid
     shapes: list                  # table shapes of the kit's committed grids
+    constraint_grids: dict = field(default_factory=dict)   # flip-flop: (clock slews, data slews)
+    constraints: dict = field(default_factory=dict)        # flip-flop: (tables, failed tables)
+    constraint_kinds: tuple = ()                           # kinds of constraint table to search
     usage: list = field(default_factory=list)
 
 
@@ -58,6 +62,27 @@ def grid_of(table, name):
         raise InputError(f"grid of {name} in the cell descriptions cannot be read: {error}")
 
 
+CONSTRAINT_POINTS = 5
+CONSTRAINT_KINDS  = {"all": (constraints.SETUP, constraints.HOLD, constraints.RECOVERY, constraints.REMOVAL,
+                             constraints.PULSE),
+                     "pulse": (constraints.PULSE,)}
+
+
+def constraint_grid_of(kit, table, name):
+    """(clock slews, data slews) in seconds of a flip-flop's constraint tables: the committed ones, or five
+    by five between the kit's least and greatest slews."""
+    entry = table.get("constraint_grid", {}).get(name)
+    if entry is None:
+        settings = kit.grid
+        low, high = settings["slew_min_ns"] * 1e-9, settings["slew_max_ns"] * 1e-9
+        slews = [low * (high / low) ** (number / (CONSTRAINT_POINTS - 1)) for number in range(CONSTRAINT_POINTS)]
+        return slews, list(slews)
+    try:
+        return [value * 1e-9 for value in entry["clock_slews_ns"]], [value * 1e-9 for value in entry["data_slews_ns"]]
+    except (KeyError, TypeError) as error:
+        raise InputError(f"constraint grid of {name} in the cell descriptions cannot be read: {error}")
+
+
 def shape_of(grid):
     return [len(grid.slews), len(grid.loads)] if grid else None
 
@@ -66,15 +91,14 @@ def shapes_of(table):
     return sorted({(len(entry["slews_ns"]), len(entry["loads_pf"])) for entry in table.get("grid", {}).values()})
 
 
-def static_refusal(cell, description, states_only=False):
-    """Why the states of a cell cannot be found, or None. states_only: a flip-flop's states are built, its
-    timing is not."""
+def static_refusal(cell, description):
+    """Why the states of a cell cannot be found, or None."""
     if cell.unsupported:
         return cell.unsupported
     if "latch" in description:
         return "latches are not built yet"
     if "ff" in description:
-        return None if states_only else "flip-flops are built for their states only (instateleak states)"
+        return None
     if cell.feedback:
         return ("the netlist holds a feedback loop and the cell descriptions give it no ff or latch entry, "
                 "so its states cannot be found from a truth table")
@@ -125,21 +149,23 @@ def with_three_state(cell, description):
     return cell
 
 
-def plan(kit_name, process, temp, cell_list, out, vdd=None, described=None):
+def plan(kit_name, process, temp, cell_list, out, vdd=None, described=None, constraint_kinds=None):
     kit = kits.load(kit_name)
     kit.check_files()
     corner = kit.corner(process, temp, vdd)
     names = kits.read_cell_list(cell_list)
     table = descriptions(kit, described)
-    cells, left_out, grids = [], {}, {}
+    cells, left_out, grids, constraint_grids = [], {}, {}, {}
     for name in names:
-        cell = with_three_state(netlist.read(kit, name), table.get(name, {}))
+        cell = with_flop(with_three_state(netlist.read(kit, name), table.get(name, {})), table.get(name, {}))
         kits.area(kit, name)
         reason = unbuilt_kind(cell, table.get(name, {}))
         if reason:
             left_out[name] = reason
             continue
         grids[name] = grid_of(table, name)
+        if cell.flop:
+            constraint_grids[name] = constraint_grid_of(kit, table, name)
         cells.append(cell)
     out = Path(out)
     record = out / "run.json"
@@ -150,7 +176,8 @@ def plan(kit_name, process, temp, cell_list, out, vdd=None, described=None):
         if any(earlier.get(key) != value for key, value in now.items()):
             raise InputError(f"{out} holds {earlier.get('kit')} at {earlier.get('corner')}, "
                              f"not {kit.name} at {now['corner']}")
-    return Plan(kit, corner, cells, left_out, header, out, grids, shapes_of(table))
+    return Plan(kit, corner, cells, left_out, header, out, grids, shapes_of(table), constraint_grids,
+                constraint_kinds=constraint_kinds or CONSTRAINT_KINDS["all"])
 
 
 def corner_record(corner):
@@ -185,28 +212,34 @@ def delay_decks(plan, timed, jobs):
         runs = delay.parts(keys, budget)
         for number, run in enumerate(runs, 1):
             family = "delay" if len(runs) == 1 else f"delay-{number}of{len(runs)}"
-            made, part_keys = delay.deck(plan.kit, cell, plan.corner, plan.header, [key[0] for key in run],
-                                         plan.grids[name], name=family)
-            decks.append((name, made, part_keys))
+            decks += [(name, made, part_keys) for made, part_keys in
+                      delay.decks(plan.kit, cell, plan.corner, plan.header, [key[0] for key in run],
+                                  plan.grids[name], name=family)]
     return decks
 
 
 def measure(plan, jobs=None, cache=None, progress=None):
     kit, corner = plan.kit, plan.corner
     work = plan.out / "work"
-    decks = []
+    decks, shares = [], []
     for cell in plan.cells:
-        decks += [leakage.deck(kit, cell, corner), capacitance.deck(kit, cell, corner, plan.header.thresholds)]
+        parts = leakage.decks(kit, cell, corner)
+        decks += [made for made, _ in parts] + [capacitance.deck(kit, cell, corner, plan.header.thresholds)]
+        shares.append([states for _, states in parts])
     if progress:
         progress.expect(len(decks) + sum(1 for cell in plan.cells if plan.grids[cell.name] is not None))
     results = spice.run(decks, work, cache, jobs, keep_going=True, progress=progress)
     account(plan, decks, results)
 
     static, left_out = {}, dict(plan.left_out)
-    for number, cell in enumerate(plan.cells):
+    position = 0
+    for cell, groups in zip(plan.cells, shares):
+        own = results[position:position + len(groups) + 1]
+        position += len(groups) + 1
         try:
-            found = leakage.reduce(kit, cell, corner, spice.raised(results[2 * number]))
-            pins = capacitance.reduce(kit, cell, corner, spice.raised(results[2 * number + 1]))
+            found = leakage.combined(kit, cell, corner, [(spice.raised(result), states)
+                                                         for result, states in zip(own, groups)])
+            pins = capacitance.reduce(kit, cell, corner, spice.raised(own[-1]))
         except spice.DeckError as error:
             left_out[cell.name] = f"deck failed: {error}"
             continue
@@ -215,13 +248,16 @@ def measure(plan, jobs=None, cache=None, progress=None):
             continue
         static[cell.name] = (cell, found, pins)
 
+    for name in [name for name in static if plan.grids[name] is None]:
+        left_out[name] = "no committed grid in the cell descriptions; run instateleak refine"
+        del static[name]
+    arcs_of = chosen_arcs(plan, static, work, cache, jobs, left_out)
+
     timed = []
     for name, (cell, found, pins) in static.items():
-        if plan.grids[name] is None:
-            left_out[name] = "no committed grid in the cell descriptions; run instateleak refine"
+        if name not in arcs_of:
             continue
-        arc_list = every_arc(cell, found)
-        points = delay.grid_points(arc_list, plan.grids[name])
+        points = delay.grid_points(arcs_of[name], plan.grids[name])
         _, keys = delay.point_rows(cell, corner, plan.header, points, plan.grids[name])
         timed.append((name, points, keys))
     parted = delay_decks(plan, timed, jobs)
@@ -233,15 +269,10 @@ def measure(plan, jobs=None, cache=None, progress=None):
     measured, failed = {}, {}
     for (name, _, keys), result in zip(parted, results):
         cell, found, pins = static[name]
-        levels = {supply["pin"]: kit.level(supply, corner.vdd) for supply in kit.supplies}
-        power = {row.state.values: sum(levels[pin] * row.currents[pin] for pin in kit.supply_pins)
-                 for row in found.states}
-
-        def leakage_of(levels, cell=cell, power=power):
-            return power[tuple((pin, levels[pin]) for pin in cell.inputs)]
         try:
             measured.setdefault(name, {}).update(delay.reduce(kit, cell, corner, plan.header, spice.raised(result),
-                                                              keys, leakage_of, outputs_of(cell, found)))
+                                                              keys, power_of(plan, cell, found),
+                                                              outputs_of(cell, found), plan.grids[name].loads[0]))
         except spice.DeckError as error:
             failed.setdefault(name, f"deck failed: {error}")
 
@@ -251,17 +282,116 @@ def measure(plan, jobs=None, cache=None, progress=None):
             left_out[name] = failed[name]
             continue
         cell, found, pins = static[name]
-        tables = delay.tabulate(measured[name], every_arc(cell, found), plan.grids[name])
+        tables = delay.tabulate(measured[name], arcs_of[name], plan.grids[name])
         built[name] = (found, pins, tables)
+
+    # each flip-flop's searches step one deck at a time, so the flip-flops share the workers
+    flops = [next(cell for cell in plan.cells if cell.name == name) for name in built if name in plan.constraint_grids]
+    with ThreadPoolExecutor(max_workers=max(1, jobs or os.cpu_count() or 1)) as pool:
+        futures = {cell.name: pool.submit(constraint_tables, plan, cell, work, cache) for cell in flops}
+    for name, future in futures.items():
+        try:
+            plan.constraints[name] = future.result()
+        except spice.DeckError as error:
+            left_out[name] = f"deck failed: {error}"
+            del built[name]
     return built, left_out
 
 
+def power_of(plan, cell, found):
+    """levels -> power that the state draws from the supply and bias pins; a flip-flop's levels name Q too."""
+    kit = plan.kit
+    levels = {supply["pin"]: kit.level(supply, plan.corner.vdd) for supply in kit.supplies}
+    power = {row.state.values: sum(levels[pin] * row.currents[pin] for pin in kit.supply_pins) for row in found.states}
+    named = cell.inputs + ([cell.flop.stored] if cell.flop else [])
+    return lambda levels: power[tuple((pin, levels[pin]) for pin in named)]
+
+
+def chosen_arcs(plan, static, work, cache, jobs, left_out):
+    """{cell: arcs to tabulate}: a flip-flop's clock and clear arcs of several side states are first scanned at
+    the corners of its grid and only the slowest is kept."""
+    chosen, scans = {}, []
+    for name, (cell, found, _) in static.items():
+        arcs = every_arc(cell, found)
+        points = delay.scan_points(arcs, plan.grids[name])
+        if not points:
+            chosen[name] = arcs
+            continue
+        scans += [(name, arcs, made, keys) for made, keys in delay.decks(plan.kit, cell, plan.corner, plan.header,
+                                                                         points, plan.grids[name], name="scan")]
+    results = spice.run([made for _, _, made, _ in scans], work, cache, jobs, keep_going=True)
+    account(plan, [made for _, _, made, _ in scans], results)
+    scanned = {}
+    for (name, arcs, _, keys), result in zip(scans, results):
+        cell, found, _ = static[name]
+        try:
+            scanned.setdefault(name, (arcs, {}))[1].update(
+                delay.reduce(plan.kit, cell, plan.corner, plan.header, spice.raised(result), keys,
+                             power_of(plan, cell, found), outputs_of(cell, found), plan.grids[name].loads[0]))
+        except spice.DeckError as error:
+            left_out[name] = f"deck failed: {error}"
+    for name, (arcs, found) in scanned.items():
+        if name not in left_out:
+            chosen[name] = delay.representatives(arcs, found)
+    return chosen
+
+
+def constraint_tables(plan, cell, work, cache):
+    """(values, failed) of a flip-flop's constraint tables, one deck a search step."""
+    clock_slews, data_slews = plan.constraint_grids[cell.name]
+
+    def runner(decks):
+        results = spice.run(decks, work, cache, 1, keep_going=True)
+        account(plan, decks, results)
+        return results
+    tables = {key: points for key, points in constraints.points_of(cell, clock_slews, data_slews).items()
+              if key[0] in plan.constraint_kinds}
+    values, failed = constraints.tabulate(plan.kit, cell, plan.corner, plan.header, tables, runner)
+    pulses = constraints.refine_pulses(plan.kit, cell, plan.corner, plan.header, tables, values, failed, runner)
+    return values, failed, pulses
+
+
+def constraint_groups(plan, cell):
+    """Liberty groups of a flip-flop's constraint tables that were found, rise and fall of a pin together."""
+    if cell.name not in plan.constraints:
+        return []
+    values, failed, pulses = plan.constraints[cell.name]
+    clock_slews, data_slews = plan.constraint_grids[cell.name]
+    merged = {}
+    for (kind, pin, edge, _), table in values.items():
+        if kind != constraints.PULSE:
+            merged.setdefault((kind, pin, edge), []).append(table)
+    paired = {}
+    for (kind, pin, edge), tables in merged.items():
+        if any(key[:3] == (kind, pin, edge) for key in failed):
+            continue
+        paired.setdefault((kind, pin), {})[edge] = [[max(values) for values in zip(*rows)] for rows in zip(*tables)]
+    groups = [writer.ConstraintGroup(pin, cell.flop.clock, constraints.LIBERTY[kind], clock_slews, data_slews,
+                                     edges.get("rise"), edges.get("fall"))
+              for (kind, pin), edges in sorted(paired.items())]
+    for pin, (index, curves) in sorted(pulses.items()):
+        by_edge = {}
+        for (edge, _), curve in curves.items():
+            by_edge.setdefault(edge, []).append(curve)
+        rise, fall = [[max(values) for values in zip(*by_edge[edge])] if edge in by_edge else None
+                      for edge in ("rise", "fall")]
+        groups.append(writer.ConstraintGroup(pin, pin, constraints.LIBERTY[constraints.PULSE], index, None, rise, fall))
+    return groups
+
+
 def every_arc(cell, found):
-    return delay.arcs(cell, found.bits) + delay.three_state_arcs(cell, found.bits)
+    return delay.every_arc(cell, found.bits, found.functions)
 
 
 def outputs_of(cell, found):
-    """levels of the inputs -> {output: bit} of the truth table, for the loads that an edge charges."""
+    """levels of the inputs (and a flip-flop's stored bit) -> {output: bit}, for the loads that an edge
+    charges."""
+    if cell.flop:
+        def stored_levels(levels):
+            bit = levels[cell.flop.stored]
+            return {pin: bit if function == "IQ" else 1 - bit for pin, function in found.functions.items()}
+        return stored_levels
+
     def levels_of(levels):
         index = delay.index_of(cell.inputs, levels)
         return {pin: found.bits[pin][index] for pin in cell.outputs}
@@ -292,16 +422,21 @@ def timing_groups(tables):
         if len(members) > 1 and unate:
             groups.append(writer.TimingGroup(pin, output, sense, "", "", delay.slowest(members), delay.slowest(falls)))
 
-    for kind in (delay.ENABLE, delay.DISABLE):
+    for kind in (delay.ENABLE, delay.DISABLE, delay.CLOCK, delay.CLEAR):
         sides = {}
         for (arc, edge), table in tables.items():
             if arc.kind == kind:
                 sides.setdefault((arc.pin, arc.output, arc.sense), {}).setdefault(edge, []).append(table)
         for (pin, output, sense), edges in sorted(sides.items()):
-            if set(edges) != {"rise", "fall"}:
+            # a clear drives its output to one level only
+            if set(edges) != {"rise", "fall"} and kind != delay.CLEAR:
                 raise ValueError(f"{kind} arc of {pin} to {output} drives only to {', '.join(edges)}")
-            groups.append(writer.TimingGroup(pin, output, sense, "", "", delay.slowest(edges["rise"]),
-                                             delay.slowest(edges["fall"]), kind))
+            # OpenSTA builds only the falling arc of a clear group, so an output that the clear drives high (Q_N)
+            # takes a preset group, as the kits write it
+            timing_type = "preset" if kind == delay.CLEAR and set(edges) == {"rise"} else kind
+            groups.append(writer.TimingGroup(pin, output, sense, "", "",
+                                             delay.slowest(edges["rise"]) if "rise" in edges else None,
+                                             delay.slowest(edges["fall"]) if "fall" in edges else None, timing_type))
     return groups
 
 
@@ -315,7 +450,8 @@ def model(plan, cell, found, pins, tables):
         primary_power=kit.primary_power, primary_ground=kit.primary_ground,
         inputs={pin: pins[pin] for pin in cell.inputs}, outputs=found.functions, states=states,
         timing=timing_groups(tables), grid=plan.grids[cell.name], three_state=cell.three_state,
-        floating={pin: pins[pin] for pin in cell.three_state})
+        floating={pin: pins[pin] for pin in cell.three_state}, flop=cell.flop,
+        constraints=constraint_groups(plan, cell))
 
 
 # ------------------------------------------------------------------
@@ -354,6 +490,13 @@ def record(plan, built, left_out):
                                     "fall_side": value.fall_side} for pin, value in pins.items()},
             "grid_shape": shape_of(plan.grids[name]),
         }
+        if name in plan.constraints:
+            values, failed, pulses = plan.constraints[name]
+            cells[name]["pulse_slews_ns"] = {pin: [value * 1e9 for value in index] for pin, (index, _) in pulses.items()}
+            cells[name]["constraint_slews_ns"] = [[value * 1e9 for value in axis] for axis in plan.constraint_grids[name]]
+            cells[name]["constraints_left_out"] = {" ".join(str(part) for part in key if part is not None): reason
+                                                   for key, reason in sorted(failed.items(), key=str)}
+            cells[name]["constraint_kinds"] = list(plan.constraint_kinds)
     for name, reason in left_out.items():
         cells.pop(name, None)
         left[name] = reason
@@ -368,7 +511,13 @@ def write(plan, built, left_out):
     # Cells kept from an earlier run may use grids that the descriptions no longer hold.
     shapes = set(map(tuple, plan.shapes)) | {tuple(entry["grid_shape"]) for entry in data["cells"].values()
                                              if entry.get("grid_shape")}
-    head = writer.header_text(plan.header, plan.kit, plan.corner, sorted(shapes))
+    constraint_shapes = {tuple(len(axis) for axis in grid) for grid in plan.constraint_grids.values()}
+    constraint_shapes |= {tuple(len(axis) for axis in entry["constraint_slews_ns"]) for entry in data["cells"].values()
+                          if entry.get("constraint_slews_ns")}
+    # a refined pulse width has a one-axis template of its own length
+    constraint_shapes |= {(len(index), len(index)) for entry in data["cells"].values()
+                          for index in entry.get("pulse_slews_ns", {}).values()}
+    head = writer.header_text(plan.header, plan.kit, plan.corner, sorted(shapes), sorted(constraint_shapes))
     for name, (found, pins, tables) in built.items():
         cell = next(cell for cell in plan.cells if cell.name == name)
         text = writer.cell_text(model(plan, cell, found, pins, tables), plan.header)

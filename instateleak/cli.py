@@ -33,7 +33,7 @@ def states_command(arguments):
     described = characterise.descriptions(kit, arguments.descriptions).get(arguments.cell, {})
     cell = characterise.with_flop(characterise.with_three_state(netlist.read(kit, arguments.cell), described),
                                   described)
-    refusal = characterise.static_refusal(cell, described, states_only=True)
+    refusal = characterise.static_refusal(cell, described)
     if refusal:
         raise InputError(f"{cell.name}: {refusal}")
     corner = kit.nominal_corner()
@@ -66,7 +66,8 @@ def run_command(arguments):
     from . import characterise
 
     plan = characterise.plan(arguments.kit, arguments.corner, arguments.temp, arguments.cells, arguments.out,
-                             vdd=arguments.vdd, described=arguments.descriptions)
+                             vdd=arguments.vdd, described=arguments.descriptions,
+                             constraint_kinds=characterise.CONSTRAINT_KINDS[arguments.constraints])
     cache = None if arguments.no_cache else CACHE
     progress = spice.Progress(quiet=arguments.quiet)
     built, left_out = characterise.measure(plan, arguments.jobs, cache, progress)
@@ -96,7 +97,8 @@ def refine_command(arguments):
     header_of = {corner.name: headers.read(kit, corner) for corner in corners}
     states = []
     for name in kits.read_cell_list(arguments.cells):
-        cell = characterise.with_three_state(netlist.read(kit, name), table.get(name, {}))
+        cell = characterise.with_flop(characterise.with_three_state(netlist.read(kit, name), table.get(name, {})),
+                                      table.get(name, {}))
         reason = characterise.unbuilt_kind(cell, table.get(name, {}))
         if reason:
             print(f"skipped {name}: {reason}")
@@ -165,6 +167,8 @@ def parser():
     run.add_argument("--cells", required=True, help="cell list, one full name a line (required)")
     run.add_argument("--out", required=True, help="run folder for cells/, the merged library and run.json (required)")
     run.add_argument("--descriptions", help="cell descriptions (default: cells/KIT.toml)")
+    run.add_argument("--constraints", choices=("all", "pulse"), default="all",
+                     help="a flip-flop's constraint tables: all, or the pulse widths alone (default: all)")
     run.add_argument("--jobs", type=int, help="ngspice processes at once (default: every core)")
     run.add_argument("--no-cache", action="store_true", help=NO_CACHE)
     run.add_argument("--quiet", action="store_true",

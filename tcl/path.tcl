@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# path.tcl: arrival at out of the timed chain
+# path.tcl: arrivals at out and at the capturing D
 # ------------------------------------------------------------------
 
 proc required {name} {
@@ -50,6 +50,17 @@ foreach {port level} $held {
 set_input_transition [number CHAIN_SLEW] [get_ports in]
 set_load             [number CHAIN_LOAD] [get_ports out]
 
+# An ideal clock reaches its pins with the slew of set_clock_transition,
+# zero by default, so the clock is propagated to carry the port's slew.
+set registered [info exists ::env(REGISTER_CLOCK)]
+if {$registered} {
+  set clock [get_ports [required REGISTER_CLOCK]]
+  create_clock -name clock -period [number REGISTER_PERIOD] $clock
+  set_propagated_clock [get_clocks clock]
+  set_input_transition [number CHAIN_SLEW] $clock
+  set_load             [number CHAIN_LOAD] [get_ports [required REGISTER_LOAD]]
+}
+
 # ------------------------------------------------------------------
 # no wire load
 # ------------------------------------------------------------------
@@ -80,4 +91,26 @@ foreach edge {rise fall} {
   set end     [lindex $ends 0]
   set arrival [expr {[$end data_arrival_time] / $time_unit}]
   puts [format "PATH %s %s %.9g" $edge [edge_name [$end end_transition]] $arrival]
+}
+
+# ------------------------------------------------------------------
+# registered path, one per Q edge
+# ------------------------------------------------------------------
+
+if {$registered} {
+  if {![get_property [get_clocks clock] is_propagated]} {
+    error "clock is ideal, so its pins would see no slew"
+  }
+  set from    [get_pins [required REGISTER_FROM]]
+  set through [get_pins [required REGISTER_THROUGH]]
+  set to      [get_pins [required REGISTER_TO]]
+  foreach edge {rise fall} {
+    set ends [find_timing_paths -from $from -${edge}_through $through -to $to -path_delay max]
+    if {[llength $ends] != 1} {
+      error "[llength $ends] timed paths to [get_full_name $to] for a $edge at [get_full_name $through], not one"
+    }
+    set end     [lindex $ends 0]
+    set arrival [expr {[$end data_arrival_time] / $time_unit}]
+    puts [format "REGISTERED %s %s %.9g" $edge [edge_name [$end end_transition]] $arrival]
+  }
 }

@@ -114,3 +114,190 @@ def test_capture_is_read_from_the_level_at_the_end():
                                             "c1_end": 1.8 - edge * 1.01})
     assert constraints.judged(results, "c0_", 0.0, 1, 1.8).captured
     assert not constraints.judged(results, "c1_", 0.0, 1, 1.8).captured
+
+
+# ------------------------------------------------------------------
+# kinds without a pushout, and pulse floors
+# ------------------------------------------------------------------
+
+def test_a_removal_probe_is_judged_by_its_level_throughout():
+    edge = constraints.SETTLED * 1.2
+    held = spice.Results("nokit.removal", {"c0_end": 0.01, "c0_highest": edge * 0.99, "c0_lowest": 0.0})
+    disturbed = spice.Results("nokit.removal", {"c0_end": 0.01, "c0_highest": edge * 1.01, "c0_lowest": 0.0})
+    assert constraints.judged(held, "c0_", 0.0, 0, 1.2, rule="held").passes(0.0)
+    assert not constraints.judged(disturbed, "c0_", 0.0, 0, 1.2, rule="held").passes(0.0)
+    risen = spice.Results("nokit.pulse", {"c0_end": 1.19, "c0_highest": 1.2, "c0_lowest": 1.2 - edge * 1.01})
+    assert not constraints.judged(risen, "c0_", 0.0, 1, 1.2, rule="held").passes(0.0)
+    with pytest.raises(spice.DeckError):
+        constraints.judged(spice.Results("nokit.removal", {"c0_end": 0.01}), "c0_", 0.0, 0, 1.2, rule="held")
+
+
+def test_a_pulse_that_passes_at_its_floor_ends_there():
+    search = Search("nokit_dff CLK pulse rise", RELAXED, 100e-12, floor=160e-12)
+    value = constraints.advance([search], flip_flop(20e-12))[search]
+    assert value == 160e-12
+    assert min(probe.offset for probe in search.probes) >= 160e-12
+
+
+@pytest.mark.parametrize("threshold", [171.3e-12, 402.7e-12])
+def test_a_pulse_above_its_floor_is_searched(threshold):
+    search = Search("nokit_dff CLK pulse fall", RELAXED, 160e-12, floor=160e-12)
+    value = constraints.advance([search], flip_flop(threshold))[search]
+    assert threshold <= value < threshold + constraints.RESOLUTION
+
+
+# ------------------------------------------------------------------
+# tables
+# ------------------------------------------------------------------
+
+class Fake:
+    """A flip-flop of a few table points whose threshold grows with both slews."""
+    def __init__(self, failing=()):
+        self.failing = failing
+        self.starts = {}
+
+    def threshold(self, point):
+        return 10e-12 + 90e-12 * point.clock_slew / 1e-9 + 40e-12 * point.data_slew / 1e-9
+
+    def run_step(self, pending):
+        found = {}
+        for search, offsets in pending.items():
+            self.starts.setdefault(search.point, search.start)
+            broken = search.point.pin in self.failing
+            found[search] = [Probe(offset, not broken and offset >= self.threshold(search.point) or offset > 1e-9,
+                                   RELAXED if offset >= self.threshold(search.point) else 2 * RELAXED)
+                             if not broken else Probe(offset, False) for offset in offsets]
+        return found
+
+
+def fake_tables(pins=("D",), slews=(0.05e-9, 0.4e-9, 1.5e-9)):
+    return {("setup", pin, "rise"): [[constraints.Point("setup", pin, "rise", clock, data) for data in slews]
+                                     for clock in slews] for pin in pins}
+
+
+def tabulated(monkeypatch, fake, tables):
+    monkeypatch.setattr(constraints, "stepper", lambda *arguments: fake.run_step)
+    monkeypatch.setattr(constraints, "first_search", lambda cell, corner, header, point, start: attached(
+        Search(f"nokit {point.pin} {point.clock_slew}", RELAXED, start), point))
+    return constraints.tabulate(None, None, None, None, tables, None)
+
+
+def attached(search, point):
+    search.point = point
+    return search
+
+
+def test_every_point_of_a_table_starts_from_its_neighbour(monkeypatch):
+    fake = Fake()
+    tables = fake_tables()
+    values, failed = tabulated(monkeypatch, fake, tables)
+    assert not failed
+    rows = tables["setup", "D", "rise"]
+    for i, row in enumerate(rows):
+        for j, point in enumerate(row):
+            assert fake.threshold(point) <= values["setup", "D", "rise"][i][j] < fake.threshold(point) + 0.5e-12
+            neighbour = row[j - 1] if j else (rows[i - 1][0] if i else None)
+            expected = 0.0 if neighbour is None else values["setup", "D", "rise"][i if j else i - 1][j - 1 if j else 0]
+            assert fake.starts[point] == expected
+
+
+@pytest.mark.parametrize("order", [("D", "SCD"), ("SCD", "D")])
+def test_a_failing_table_is_left_out_and_the_others_complete(monkeypatch, order):
+    values, failed = tabulated(monkeypatch, Fake(failing=("SCD",)), fake_tables(order))
+    assert set(values) == {("setup", "D", "rise")}
+    assert set(failed) == {("setup", "SCD", "rise")} and "nokit SCD" in failed["setup", "SCD", "rise"]
+
+
+def test_tables_of_each_flip_flop():
+    from instateleak import characterise, kit as kits, netlist
+    counts = {}
+    for name in ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__sdfxtp_1", "sg13g2_dfrbp_1"):
+        kit = kits.for_cell(name)
+        cell = characterise.with_flop(netlist.read(kit, name), characterise.descriptions(kit)[name])
+        counts[name] = sorted(constraints.points_of(cell, [1e-11, 1e-10], [1e-11, 2e-11, 1e-10]), key=str)
+    assert counts["sky130_fd_sc_hd__dfxtp_1"] == sorted(
+        [(kind, "D", edge, None) for kind in ("setup", "hold") for edge in ("rise", "fall")]
+        + [("pulse", "CLK", edge, bit) for edge in ("rise", "fall") for bit in (0, 1)], key=str)
+    # SCE selects D or SCD, so its tables are searched storing either bit
+    assert len(counts["sky130_fd_sc_hd__sdfxtp_1"]) == 20
+    assert ("setup", "SCE", "rise", 0) in counts["sky130_fd_sc_hd__sdfxtp_1"]
+    assert ("setup", "SCE", "rise", 1) in counts["sky130_fd_sc_hd__sdfxtp_1"]
+    assert ("setup", "SCD", "rise", None) in counts["sky130_fd_sc_hd__sdfxtp_1"]
+    assert ("recovery", "RESET_B", "rise", None) in counts["sg13g2_dfrbp_1"]
+    assert ("removal", "RESET_B", "rise", None) in counts["sg13g2_dfrbp_1"]
+    # a pulse of the clear is searched at either clock level
+    assert ("pulse", "RESET_B", "fall", 0) in counts["sg13g2_dfrbp_1"]
+    assert ("pulse", "RESET_B", "fall", 1) in counts["sg13g2_dfrbp_1"]
+    assert len(counts["sg13g2_dfrbp_1"]) == 12
+
+
+def test_a_select_pin_stores_either_bit():
+    from instateleak import characterise, kit as kits, netlist
+    name = "sky130_fd_sc_hd__sdfxtp_1"
+    kit = kits.for_cell(name)
+    cell = characterise.with_flop(netlist.read(kit, name), characterise.descriptions(kit)[name])
+    for kind in ("setup", "hold"):
+        for bit in (0, 1):
+            side = constraints.sensitizing(cell, "SCE", kind, "rise", bit)
+            assert constraints.captured_bit(cell, dict(side, CLK=0), "SCE", kind, "rise") == bit
+            assert side["D"] != side["SCD"]
+    with pytest.raises(Exception):
+        constraints.sensitizing(cell, "D", "setup", "rise", 0)
+
+
+def test_the_written_table_is_the_larger_of_either_bit_point_by_point():
+    from types import SimpleNamespace
+
+    from instateleak import characterise
+    slews = [1e-11, 1e-10]
+    stores_0 = [[50e-12, 70e-12], [40e-12, 90e-12]]
+    stores_1 = [[60e-12, 65e-12], [45e-12, 80e-12]]
+    cell = SimpleNamespace(name="nokit_sdff", flop=SimpleNamespace(clock="CLK"))
+    for first, second in ((stores_0, stores_1), (stores_1, stores_0)):
+        plan = SimpleNamespace(constraints={"nokit_sdff": ({("setup", "SCE", "rise", 0): first,
+                                                           ("setup", "SCE", "rise", 1): second}, {}, {})},
+                               constraint_grids={"nokit_sdff": (slews, slews)})
+        (group,) = characterise.constraint_groups(plan, cell)
+        assert group.kind == "setup_rising" and group.related == "CLK"
+        assert group.rise == [[60e-12, 70e-12], [45e-12, 90e-12]] and group.fall is None
+
+
+def test_a_table_of_one_bit_that_failed_leaves_the_pin_edge_out():
+    from types import SimpleNamespace
+
+    from instateleak import characterise
+    slews = [1e-11, 1e-10]
+    cell = SimpleNamespace(name="nokit_sdff", flop=SimpleNamespace(clock="CLK"))
+    plan = SimpleNamespace(constraints={"nokit_sdff": ({("setup", "SCE", "rise", 0): [[1e-11] * 2] * 2,
+                                                       ("setup", "SCE", "fall", None): [[2e-11] * 2] * 2},
+                                                      {("setup", "SCE", "rise", 1): "no bracket within 5 ns"},
+                                                      {})},
+                           constraint_grids={"nokit_sdff": (slews, slews)})
+    (group,) = characterise.constraint_groups(plan, cell)
+    assert group.rise is None and group.fall == [[2e-11] * 2] * 2
+
+
+def test_a_pulse_width_is_refined_where_it_bends(monkeypatch):
+    # a width that follows 100 ps until the floor of twice the slew takes over: five points miss the bend
+    slews = [10e-12, 35e-12, 122e-12, 430e-12, 1.5e-9]
+    width = lambda slew: max(100e-12, 2 * slew)
+    tables = {("pulse", "CLK", "rise", bit): [[constraints.Point("pulse", "CLK", "rise", slew, slew, bit)
+                                              for slew in slews]] for bit in (0, 1)}
+    values = {key: [[width(slew) + 1e-12 * key[3] for slew in slews]] for key in tables}
+    searched = []
+
+    def run_step(pending):
+        return {search: [Probe(offset, offset >= width(search.point.clock_slew) + 1e-12 * search.point.bit,
+                               RELAXED) for offset in offsets] for search, offsets in pending.items()}
+    monkeypatch.setattr(constraints, "stepper", lambda *arguments, **keywords: run_step)
+    monkeypatch.setattr(constraints, "first_search", lambda cell, corner, header, point, start: attached(
+        searched.append(point) or Search(f"nokit CLK {point.clock_slew}", RELAXED, start), point))
+    failed = {}
+    pins = constraints.refine_pulses(None, None, None, None, tables, values, failed, None)
+    index, curves = pins["CLK"]
+    assert not failed and len(index) > len(slews)
+    assert any(35e-12 < slew < 122e-12 for slew in index)
+    for slew, value in zip(index, curves["rise", 1]):
+        assert width(slew) + 1e-12 <= value < width(slew) + 1e-12 + 0.5e-12
+    # an interval whose midpoint held is never searched again
+    assert len(searched) == len(set(searched))

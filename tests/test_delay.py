@@ -205,3 +205,58 @@ def test_early_stop_keeps_delay_and_slew(tmp_path):
     for point, full in measured[False].items():
         assert (measured[True][point].delay, measured[True][point].slew) == (full.delay, full.slew)
     assert points[True] < 0.7 * points[False]
+
+
+# ------------------------------------------------------------------
+# a flip-flop's slowest side state
+# ------------------------------------------------------------------
+
+def clear_arc(side):
+    return delay.Arc("RESET_B", "Q", side, "positive_unate", delay.CLEAR, "fall", "fall")
+
+
+def scanned(arcs, delays):
+    """{Point: Measured} at two scan points of each arc, delays[arc index] giving both."""
+    found = {}
+    for arc, (first, second) in zip(arcs, delays):
+        found[delay.Point(arc, "fall", 1e-11, 1e-15)] = delay.Measured(first, 1e-11, 0.0)
+        found[delay.Point(arc, "fall", 1e-9, 1e-13)] = delay.Measured(second, 1e-11, 0.0)
+    return found
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_slowest_side_state_is_kept(order):
+    slow, fast = clear_arc((("CLK", 1), ("D", 0))), clear_arc((("CLK", 0), ("D", 0)))
+    arcs = [slow, fast] if order == 0 else [fast, slow]
+    delays = [(220e-12, 900e-12), (210e-12, 850e-12)] if order == 0 else [(210e-12, 850e-12), (220e-12, 900e-12)]
+    gate = delay.Arc("A", "Y", (), "negative_unate")
+    assert delay.representatives(arcs + [gate], scanned(arcs, delays)) == [gate, slow]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_side_states_that_cross_are_both_kept(order):
+    first, second = clear_arc((("CLK", 1), ("D", 0))), clear_arc((("CLK", 0), ("D", 0)))
+    arcs = [first, second] if order == 0 else [second, first]
+    delays = {first: (200e-12, 900e-12), second: (210e-12, 850e-12)}
+    assert delay.representatives(arcs, scanned(arcs, [delays[arc] for arc in arcs])) == arcs
+
+
+def test_equal_side_states_keep_the_first():
+    first, second = clear_arc((("CLK", 0), ("D", 1))), clear_arc((("CLK", 1), ("D", 1)))
+    assert delay.representatives([first, second], scanned([first, second], [(3e-10, 5e-10)] * 2)) == [first]
+
+
+def test_an_arc_not_scanned_fails():
+    first, second = clear_arc((("CLK", 0), ("D", 1))), clear_arc((("CLK", 1), ("D", 1)))
+    with pytest.raises(KeyError):
+        delay.representatives([first, second], scanned([first], [(3e-10, 5e-10)]))
+
+
+def test_scan_points_take_only_shared_flip_flop_arcs():
+    grid = delay.Grid([1e-11, 1e-10, 1e-9], [1e-15, 1e-14, 1e-13], 3000.0)
+    clock = delay.Arc("CLK", "Q", (("D", 1),), "non_unate", delay.CLOCK, "rise", "rise")
+    clears = [clear_arc((("CLK", bit), ("D", 0))) for bit in (0, 1)]
+    points = delay.scan_points([clock] + clears + [delay.Arc("A", "Y", (), "negative_unate")], grid)
+    assert {point.arc for point in points} == set(clears)
+    assert {(point.slew, point.load) for point in points} == {(1e-11, 1e-15), (1e-11, 1e-13), (1e-9, 1e-15),
+                                                             (1e-9, 1e-13), (1e-10, 1e-14)}

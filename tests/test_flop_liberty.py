@@ -39,7 +39,7 @@ def dfrbp_model(kit):
                                  table(clock, "fall", 330e-12), delay.CLOCK),
               writer.TimingGroup("RESET_B", "Q", "positive_unate", "", "", None, table(clear, "fall", 200e-12), "clear"),
               writer.TimingGroup("RESET_B", "Q_N", "negative_unate", "", "", table(clear, "rise", 240e-12), None,
-                                 "clear")]
+                                 "preset")]
     constraint = [[50e-12, 60e-12], [70e-12, 90e-12]]
     constraints = [writer.ConstraintGroup("D", "CLK", kind, SLEWS, SLEWS, constraint, constraint)
                    for kind in ("setup_rising", "hold_rising")]
@@ -73,7 +73,8 @@ def library(tmp_path_factory):
 def test_the_groups_are_written(library):
     text = library.read_text()
     for line in ("ff (IQ, IQN) {", 'clocked_on : "CLK";', 'clear : "!RESET_B";', "clock : true;",
-                 "timing_type : rising_edge;", "timing_type : clear;", "timing_type : setup_rising;",
+                 "timing_type : rising_edge;", "timing_type : clear;", "timing_type : preset;",
+                 "timing_type : setup_rising;",
                  "timing_type : recovery_rising;", "rise_constraint (constraint_2x2) {", 'function : "IQN";'):
         assert line in text, line
     assert text.count("fall_constraint (constraint_2x2)") == 2
@@ -85,6 +86,17 @@ def test_opensta_reads_it_with_no_warning(library, tmp_path):
     done = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stderr
     assert "Warning" not in done.stdout + done.stderr and "Error" not in done.stdout + done.stderr
+
+
+def test_opensta_times_the_clear_to_both_outputs(library, tmp_path):
+    # a clear group builds only a falling arc in OpenSTA, so Q_N's rise on the clear is written as a preset group
+    script = tmp_path / "arcs.tcl"
+    script.write_text(f"read_liberty {library}\nreport_lib_cell [lindex [get_lib_cells */sg13g2_dfrbp_1] 0]\nexit\n")
+    done = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stderr
+    lines = [line.strip() for line in done.stdout.splitlines()]
+    arcs = {lines[index]: lines[index + 2] for index in range(len(lines) - 2) if lines[index].startswith("RESET_B ->")}
+    assert arcs == {"RESET_B -> Q": "v -> v", "RESET_B -> Q_N": "v -> ^"}, done.stdout[-3000:]
 
 
 def test_yosys_maps_a_register_to_it(library, tmp_path):

@@ -110,9 +110,10 @@ def test_clock_to_q_against_a_plain_transient(tmp_path):
     assert sorted((arc.edge, arc.side) for arc in arcs) == [("fall", (("D", 0),)), ("rise", (("D", 1),))]
     slew, load = 400e-12, 20e-15
     grid = delay.Grid([slew], [load], 4000.0, 8000.0)
-    made, keys = delay.deck(kit, cell, corner, header, delay.grid_points(arcs, grid), grid, name="clock")
-    found = delay.reduce(kit, cell, corner, header, spice.run_one(made, tmp_path / "ours", None), keys,
-                         lambda levels: 0.0)
+    found = {}
+    for made, keys in delay.decks(kit, cell, corner, header, delay.grid_points(arcs, grid), grid, name="clock"):
+        found.update(delay.reduce(kit, cell, corner, header, spice.run_one(made, tmp_path / "ours", None), keys,
+                                  lambda levels: 0.0))
     ours = {point.edge: measured.delay for point, measured in found.items()}
 
     ramp = slew / 0.6
@@ -271,3 +272,45 @@ def test_a_flip_flop_state_against_a_plain_transient(tmp_path):
     by_hand = -1.2 * (values["current_vdd"] + values["current_vd"] + values["current_vrst"])
     assert row.power == pytest.approx(by_hand, rel=0.01, abs=0)
     assert row.currents["VDD"] == pytest.approx(-values["current_vdd"], rel=0.01, abs=0)
+
+
+# ------------------------------------------------------------------
+# pulse width against a plain transient
+# ------------------------------------------------------------------
+
+def pulse_probe(folder, width, ramp):
+    """Q's end level and clock-to-Q of dfxtp_1's pulse deck with a CLK high pulse of the width."""
+    import os
+    import subprocess
+
+    folder.mkdir()
+    text = (ROOT / "tests" / "cases" / "dfxtp_pulse_hd.sp").read_text()
+    for key, value in (("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk")), ("$RAMP", f"{ramp:.6g}"),
+                       ("$WIDTH", f"{width:.6g}"), ("$STOP", f"{4e-9 + width:.6g}")):
+        text = text.replace(key, value)
+    (folder / "deck.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert done.returncode == 0 and "rror" not in done.stdout, done.stdout[-2000:]
+    values = spice.parse(done.stdout)
+    return values["q_end"], values.get("clock_to_q")
+
+
+def test_clock_pulse_width_against_a_plain_transient(tmp_path):
+    from instateleak.liberty import header as headers
+    from instateleak.measure import constraints
+
+    kit, cell = described("sky130_fd_sc_hd__dfxtp_1")
+    corner = kit.nominal_corner()
+    slew = 20e-12
+    point = constraints.Point("pulse", "CLK", "rise", slew, slew)
+    width = constraints.searched(kit, cell, corner, headers.read(kit, corner), [point],
+                                 lambda made: spice.run_one(made, tmp_path / "ours", None))[point]
+    ramp = slew / 0.6
+    assert width > 1.5 * ramp, "the value must lie clear of the floor, so that 30 % short is a real pulse"
+
+    _, relaxed = pulse_probe(tmp_path / "relaxed", 1e-9, ramp)
+    _, at_value = pulse_probe(tmp_path / "value", width, ramp)
+    end, short = pulse_probe(tmp_path / "short", 0.7 * width, ramp)
+    assert at_value is not None and at_value <= 1.1 * relaxed
+    assert short is None or short > 1.1 * relaxed or end < 0.9

@@ -97,3 +97,26 @@ def test_group_on_ground_pin_fails(tmp_path):
 
     failures = power.check(tmp_path)
     assert any("past 1 %" in failure for failure in failures)
+
+
+def test_a_flip_flop_without_one_iq_output_fails(tmp_path):
+    source = ROOT / "build" / "sg13_typ_025"
+    library = json.loads((source / "run.json").read_text())["library"]
+    shutil.copy(source / "run.json", tmp_path)
+    text = (source / f"{library}.lib").read_text()
+    doubled = text.replace('function : "IQN";', 'function : "IQ";', 1)
+    assert doubled != text
+    (tmp_path / f"{library}.lib").write_text(doubled)
+    assert "sg13g2_dfrbp_1: 2 outputs of function IQ, not one" in power.check(tmp_path)
+
+
+def test_a_flip_flop_state_missing_fails(tmp_path):
+    source = ROOT / "build" / "sg13_typ_025"
+    library = json.loads((source / "run.json").read_text())["library"]
+    shutil.copy(source / "run.json", tmp_path)
+    text = (source / f"{library}.lib").read_text()
+    renamed = text.replace('when : "CLK&D&RESET_B&Q";', 'when : "CLK&D&RESET_B&!Q";', 1)
+    assert renamed != text
+    (tmp_path / f"{library}.lib").write_text(renamed)
+    failures = power.check(tmp_path)
+    assert "sg13g2_dfrbp_1 CLK&D&RESET_B&Q: no leakage_power group" in failures

@@ -17,17 +17,31 @@ ROOT   = Path(__file__).resolve().parents[1]
 CASES  = ROOT / "tests" / "cases"
 BUILD  = ROOT / "build" / "hd_tt_025"
 A21OI  = "sky130_fd_sc_hd__a21oi_1"
+DFXTP  = "sky130_fd_sc_hd__dfxtp_1"
 CORNER = {"name": "tt_125C_1v80", "process": "tt", "temp": 125.0, "vdd": 1.8}
+NOMINAL = {"name": "tt_025C_1v80", "process": "tt", "temp": 25.0, "vdd": 1.8}
 
 
-def case_folder(tmp_path, change=lambda text: text):
-    """A run folder with the a21oi_1 case library, changed by the test, and its corner record."""
-    folder = tmp_path / "run"
+def case_folder(tmp_path, change=lambda text: text, case="a21oi_1.lib", corner=CORNER):
+    """A run folder with a case library, changed by the test, and its corner record."""
+    folder = tmp_path / Path(case).stem
     folder.mkdir()
-    (folder / "run.json").write_text(json.dumps({"corner": CORNER}))
-    text = (CASES / "replay" / "a21oi_1.lib").read_text()
+    (folder / "run.json").write_text(json.dumps({"corner": corner}))
+    text = (CASES / "replay" / case).read_text()
     (folder / "instateleak_case.lib").write_text(change(text))
     return folder
+
+
+def flop_folder(tmp_path, change=lambda text: text):
+    return case_folder(tmp_path, change, "dfxtp_1.lib", NOMINAL)
+
+
+def prepared(folder):
+    library = replay.read_folder(folder)
+    (written,) = library.cells
+    job = replay.Job(library, written)
+    assert replay.prepare(job) is None
+    return job
 
 
 def failed_lines(folder, capsys, code):
@@ -196,3 +210,72 @@ def test_held_rails_take_the_larger_power(order):
 def test_floating_outputs_follow_the_condition():
     assert replay.floating({"Z": "TE_B"}, {"A": 0, "TE_B": 1}) == ["Z"]
     assert replay.floating({"Z": "TE_B"}, {"A": 1, "TE_B": 0}) == []
+
+
+# ------------------------------------------------------------------
+# flip-flops
+# ------------------------------------------------------------------
+
+def test_flop_when_holds_the_stored_bit(tmp_path):
+    levels, problem = replay.fixed_levels("!CLK&D&!Q", ["CLK", "D"], ["CLK", "D", "Q"], "Q")
+    assert problem is None and levels == {"CLK": 0, "D": 1, "Q": 0}
+
+    (cell,) = replay.read_folder(flop_folder(tmp_path)).cells
+    assert cell.failures == [] and cell.stored == "Q" and len(cell.states) == 8
+    assert all(set(state.levels) == {"CLK", "D", "Q"} for state in cell.states)
+
+
+def test_flop_when_leaving_the_stored_bit_free_fails(tmp_path, capsys):
+    assert replay.fixed_levels("!CLK&D", ["CLK", "D"], ["CLK", "D", "Q"], "Q") == (None, "leaves Q free")
+    folder = flop_folder(tmp_path, lambda text: text.replace('"CLK&D&Q"', '"CLK&D"'))
+    lines = failed_lines(folder, capsys, 1)
+    assert f"FAIL {folder}/instateleak_case.lib: {DFXTP} CLK&D: when leaves Q free" in lines
+
+
+def test_iq_output_without_an_ff_group_fails(tmp_path, capsys):
+    group = re.compile(r"    ff \(IQ, IQN\) \{\n.*?\n    \}\n", re.S)
+    folder = flop_folder(tmp_path, lambda text: group.sub("", text))
+    assert failed_lines(folder, capsys, 1) == [
+        f"FAIL {folder}/instateleak_case.lib: {DFXTP}: outputs Q of function IQ or IQN, but no ff group"]
+
+
+def test_one_deck_per_nodeset(tmp_path):
+    job = prepared(flop_folder(tmp_path))
+    assert [made.name for made, _ in job.decks] == [f"{DFXTP}.replay-{count}.tt_025C_1v80" for count in range(1, 5)]
+    for made, group in job.decks:
+        (bit,) = {state.levels["Q"] for state in group}
+        (clock,) = {state.levels["CLK"] for state in group}
+        follows, inverse = ("1.8", "0") if bit else ("0", "1.8")
+        expected = [f".nodeset v(xdut.a_891_413#)={follows}", f".nodeset v(xdut.a_1059_315#)={inverse}"]
+        if clock:
+            expected += [f".nodeset v(xdut.a_634_159#)={follows}", f".nodeset v(xdut.a_466_413#)={inverse}"]
+        assert len(group) == 2
+        assert [line for line in made.text.splitlines() if line.startswith(".nodeset")] == expected
+
+    # a combinational cell keeps its one deck
+    ((made, group),) = prepared(case_folder(tmp_path)).decks
+    assert made.name == f"{A21OI}.replay.tt_125C_1v80" and len(group) == 8 and ".nodeset" not in made.text
+
+
+@pytest.mark.parametrize("offset, held", [(0.17, True), (0.19, False)])
+def test_stored_bit_past_a_tenth_of_the_supply_fails(tmp_path, offset, held):
+    job = prepared(flop_folder(tmp_path))
+    for made, group in job.decks:
+        values = {}
+        for index, state in enumerate(group):
+            bit = state.levels["Q"]
+            values.update({f"r{index}_i_{spice.node(pin)}": -amperes for pin, amperes in state.currents.items()})
+            values.update({f"r{index}_i_clk": 0.0, f"r{index}_i_d": 0.0,
+                           f"r{index}_v_q": 1.8 - offset if bit else offset})
+        replay.reduce(job, spice.Results(made.name, values), group)
+
+    assert len(job.outcomes) == 8
+    assert all(outcome.passed == held and bool(outcome.faults) != held for outcome in job.outcomes)
+    if not held:
+        assert "not held" in replay.failure_line(job, job.outcomes[0])
+
+
+def test_dfxtp_replay(tmp_path):
+    report = replay.replay([flop_folder(tmp_path)], jobs=2)
+    assert report.failures == []
+    assert len(report.outcomes) == 8 and all(outcome.passed for outcome in report.outcomes)

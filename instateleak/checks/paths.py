@@ -26,13 +26,23 @@ SCRIPT        = Path(__file__).resolve().parents[2] / "tcl" / "path.tcl"
 TOP           = "path_top"
 STA_SECONDS   = 300
 
-POINTS     = ((50e-12, 10e-15), (400e-12, 50e-15))    # input slew (s), load at out (F)
+POINTS     = ((50e-12, 10e-15), (400e-12, 50e-15))    # input or clock slew (s), load at out or Q (F)
 EDGES      = ("rise", "fall")
 EDGE_START = 100e-12
 SETTLE     = 5e-9
 MAX_STEP   = 1e-12
+PERIOD     = 20e-9                # OpenSTA clock, far past every arrival
 
-RESULT = re.compile(r"^PATH (rise|fall) (rise|fall) (\S+)$")
+# registered path transients
+PULSE           = 0.5e-9          # clock high, and data setup before the measured edge
+REGISTER_SETTLE = 2e-9
+
+# Registered transients step at most 5 ps. That moves their delays by 0.12 % at most from a
+# 1 ps step, and takes a fifth of its CPU on sg13g2 and half on sky130.
+REGISTER_STEP   = 5e-12
+
+REGISTERED = "registered"
+RESULT     = re.compile(r"^(PATH|REGISTERED) (rise|fall) (rise|fall) (\S+)$")
 
 
 class CheckError(Exception):
@@ -61,16 +71,16 @@ CHAIN = (
 NETS = ("in", "n1", "n2", "n3", "out")
 
 
-def instance(index):
-    return f"u{index + 1}"
+def instance(index, group="u"):
+    return f"{group}{index + 1}"
 
 
-def side_port(index, pin):
-    return f"{instance(index)}_{pin}"
+def side_port(index, pin, group="u"):
+    return f"{instance(index, group)}_{pin}"
 
 
-def held_ports():
-    return [(side_port(index, pin), bit) for index, stage in enumerate(CHAIN) for pin, bit in stage.held]
+def held_ports(group="u"):
+    return [(side_port(index, pin, group), bit) for index, stage in enumerate(CHAIN) for pin, bit in stage.held]
 
 
 def arriving(edge):
@@ -85,9 +95,55 @@ def point_label(slew, load):
     return f"slew {slew * 1e12:g} ps, load {load * 1e15:g} fF"
 
 
+def starting(lead):
+    """The first edge of a path: an edge at in, or (REGISTERED, edge) for the launching flip-flop's Q."""
+    if isinstance(lead, tuple):
+        return f"registered path with Q {lead[1]}"
+    return f"{lead} at in"
+
+
+def point_key(lead, slew, load):
+    return (*lead, slew, load) if isinstance(lead, tuple) else (lead, slew, load)
+
+
 def label(key):
+    if key[0] == REGISTERED:
+        _, _, slew, load = key
+        return f"{starting(key[:2])}, clock slew {slew * 1e12:g} ps, load {load * 1e15:g} fF on Q"
     edge, slew, load = key
-    return f"{edge} at in, {point_label(slew, load)}"
+    return f"{starting(edge)}, {point_label(slew, load)}"
+
+
+# ------------------------------------------------------------------
+# registered path
+# ------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Register:
+    cell: str                     # name without the kit prefix
+    clock: str
+    data: str
+    output: str
+    held: tuple = ()              # (pin, bit) of a clear or preset, held inactive
+
+
+# A launching flip-flop drives the chain from its Q and a capturing one of the same kind takes
+# the chain's end on its D, so that D pin is the only load at the end. The point's load is
+# placed on the launching Q instead, so that the flip-flop's clock-to-Q tables are read at
+# two loads.
+REGISTERS = {
+    "sky130_fd_sc_hd": Register("dfxtp_1", "CLK", "D", "Q"),
+    "sg13g2_stdcell":  Register("dfrbp_1", "CLK", "D", "Q", (("RESET_B", 1),)),
+}
+LAUNCH        = "launch"
+CAPTURE       = "capture"
+CLOCK         = "clk"
+LAUNCH_DATA   = "d"
+REGISTER_NETS = ("q", "m1", "m2", "m3", "m4")    # launching Q to capturing D
+
+
+def register_held(register):
+    return held_ports("r") + list(register.held)
 
 
 # ------------------------------------------------------------------
@@ -101,7 +157,7 @@ def error_percent(simulated, reported):
 
 
 def compare(simulated, reported, limit=LIMIT_PERCENT):
-    """Path delays keyed by (edge at in, slew, load), both in seconds.
+    """Path delays keyed by (edge at in, slew, load) or (REGISTERED, edge at Q, slew, load), both in seconds.
 
     Returns the failures and the worst error as (percent, key), or None when nothing
     was compared.
@@ -132,33 +188,35 @@ def compare(simulated, reported, limit=LIMIT_PERCENT):
 
 
 def read_report(output, time_scale):
-    """PATH lines of one sta run, keyed by the edge at in, in seconds."""
+    """PATH and REGISTERED lines of one sta run in seconds, keyed by the edge at in or by (REGISTERED, edge
+    at Q)."""
     reported, failures = {}, []
     for line in output.splitlines():
         text = line.strip()
         if not text:
             continue
-        if not text.startswith("PATH"):
+        if not text.startswith(("PATH", "REGISTERED")):
             failures.append(f"unexpected OpenSTA line {text!r}")
             continue
         match = RESULT.match(text)
         try:
-            value = float(match[3]) if match else math.nan
+            value = float(match[4]) if match else math.nan
         except ValueError:
             value = math.nan
         if not match or not math.isfinite(value):
             failures.append(f"cannot read OpenSTA line {text!r}")
             continue
 
-        edge, output_edge = match[1], match[2]
-        if edge in reported:
-            failures.append(f"{edge} at in: reported twice by OpenSTA")
+        edge, output_edge = match[2], match[3]
+        lead, end = (edge, "out") if match[1] == "PATH" else ((REGISTERED, edge), "D")
+        if lead in reported:
+            failures.append(f"{starting(lead)}: reported twice by OpenSTA")
             continue
         if output_edge != arriving(edge):
-            failures.append(f"{edge} at in: OpenSTA's path arrives as a {output_edge} at out, "
+            failures.append(f"{starting(lead)}: OpenSTA's path arrives as a {output_edge} at {end}, "
                             f"not a {arriving(edge)}")
             continue
-        reported[edge] = value * time_scale
+        reported[lead] = value * time_scale
     return reported, failures
 
 
@@ -175,6 +233,7 @@ class Library:
     load_scale: float             # farads in one library capacitance unit
     thresholds: dict
     slew_derate: float
+    register: Register = None
 
 
 def text_of(value):
@@ -227,54 +286,87 @@ def read_folder(folder):
         if key in attributes and abs(float(text_of(attributes[key])) - value) > 1e-6:
             raise CheckError(f"{path}: {key} is {text_of(attributes[key])}, but run.json gives {value:g}")
 
-    # timing of the chain cells
+    # timing of the chain cells and the flip-flop
+    register = REGISTERS.get(kit.name)
+    if register is None:
+        raise CheckError(f"{run}: no flip-flop of the registered path is named for kit {kit.name}")
     timed = {text_of(group.args[0]) for group in top.get_groups("cell")
              if any(pin.get_groups("timing") for pin in group.get_groups("pin"))}
-    untimed = [kit.prefix + stage.cell for stage in CHAIN if kit.prefix + stage.cell not in timed]
+    untimed = [kit.prefix + cell for cell in [stage.cell for stage in CHAIN] + [register.cell]
+               if kit.prefix + cell not in timed]
     if untimed:
         raise CheckError(f"{path} has no timing groups for {', '.join(untimed)} "
                          f"(the grids of cells/{kit.name}.toml are needed)")
-    return Library(path, kit, corner, time_scale, load_scale, thresholds, derate)
+    return Library(path, kit, corner, time_scale, load_scale, thresholds, derate, register)
 
 
 # ------------------------------------------------------------------
 # OpenSTA run
 # ------------------------------------------------------------------
 
-def verilog(prefix):
-    sides = [port for port, _ in held_ports()]
-    lines = [f"module {TOP} ({', '.join(['in'] + sides + ['out'])});",
-             f"  input {', '.join(['in'] + sides)};",
-             "  output out;",
-             f"  wire {', '.join(NETS[1:-1])};"]
+def chain_instances(prefix, nets, group):
+    lines = []
     for index, stage in enumerate(CHAIN):
-        connections = [f".{stage.pin}({NETS[index]})"]
-        connections += [f".{pin}({side_port(index, pin)})" for pin, _ in stage.held]
-        connections += [f".{stage.output}({NETS[index + 1]})"]
-        lines.append(f"  {prefix}{stage.cell} {instance(index)} ({', '.join(connections)});")
+        connections = [f".{stage.pin}({nets[index]})"]
+        connections += [f".{pin}({side_port(index, pin, group)})" for pin, _ in stage.held]
+        connections += [f".{stage.output}({nets[index + 1]})"]
+        lines.append(f"  {prefix}{stage.cell} {instance(index, group)} ({', '.join(connections)});")
+    return lines
+
+
+def verilog(prefix, register=None):
+    """The chain from in to out and, with a register, the registered path from clk beside it."""
+    inputs = ["in"] + [port for port, _ in held_ports()]
+    outputs, wires = ["out"], list(NETS[1:-1])
+    if register:
+        inputs += [CLOCK, LAUNCH_DATA] + [port for port, _ in register_held(register)]
+        outputs += [REGISTER_NETS[0]]
+        wires += REGISTER_NETS[1:]
+    lines = [f"module {TOP} ({', '.join(inputs + outputs)});",
+             f"  input {', '.join(inputs)};",
+             f"  output {', '.join(outputs)};",
+             f"  wire {', '.join(wires)};"]
+    lines += chain_instances(prefix, NETS, "u")
+    if register:
+        held = [f".{pin}({pin})" for pin, _ in register.held]
+        for name, data, output in ((LAUNCH, LAUNCH_DATA, REGISTER_NETS[0]), (CAPTURE, REGISTER_NETS[-1], "")):
+            connections = [f".{register.clock}({CLOCK})", f".{register.data}({data})", *held,
+                           f".{register.output}({output})"]
+            lines.append(f"  {prefix}{register.cell} {name} ({', '.join(connections)});")
+        lines += chain_instances(prefix, REGISTER_NETS, "r")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
 
 def run_sta(library, work):
-    """OpenSTA's path delays at every point, keyed by (edge at in, slew, load) in seconds."""
+    """OpenSTA's path delays at every point in seconds, keyed by (edge at in, slew, load) and, with a
+    register, by (REGISTERED, edge at Q, slew, load)."""
     sta = shutil.which("sta")
     if sta is None:
         raise CheckError("sta is not on PATH")
     if not SCRIPT.is_file():
         raise CheckError(f"{SCRIPT} is missing")
 
+    register = library.register
     design = Path(work) / "chain.v"
-    design.write_text(verilog(library.kit.prefix))
+    design.write_text(verilog(library.kit.prefix, register))
+    held = held_ports() + (register_held(register) if register else [])
     reported, failures, seconds = {}, [], 0.0
     for slew, load in POINTS:
         environment = dict(os.environ,
                            CHAIN_LIBERTY=str(library.path.resolve()),
                            CHAIN_VERILOG=str(design),
                            CHAIN_TOP=TOP,
-                           CHAIN_HELD=" ".join(f"{port} {bit}" for port, bit in held_ports()),
+                           CHAIN_HELD=" ".join(f"{port} {bit}" for port, bit in held),
                            CHAIN_SLEW=f"{slew / library.time_scale:.9g}",
                            CHAIN_LOAD=f"{load / library.load_scale:.9g}")
+        if register:
+            environment.update(REGISTER_CLOCK=CLOCK,
+                               REGISTER_FROM=f"{LAUNCH}/{register.clock}",
+                               REGISTER_THROUGH=f"{LAUNCH}/{register.output}",
+                               REGISTER_TO=f"{CAPTURE}/{register.data}",
+                               REGISTER_LOAD=REGISTER_NETS[0],
+                               REGISTER_PERIOD=f"{PERIOD / library.time_scale:.9g}")
         start = time.monotonic()
         try:
             done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(SCRIPT)], cwd=work,
@@ -291,7 +383,7 @@ def run_sta(library, work):
             failures.append(f"sta exited with {done.returncode} at {point_label(slew, load)}")
         found, unread = read_report(done.stdout, library.time_scale)
         failures += unread
-        reported.update({(edge, slew, load): value for edge, value in found.items()})
+        reported.update({point_key(lead, slew, load): value for lead, value in found.items()})
     return reported, failures, seconds
 
 
@@ -299,7 +391,7 @@ def run_sta(library, work):
 # ngspice run
 # ------------------------------------------------------------------
 
-def stage_nodes(kit, index, stage):
+def stage_nodes(kit, index, stage, nets=NETS, group="u"):
     name = kit.prefix + stage.cell
     cell = netlist.read(kit, name)
     if cell.unsupported:
@@ -311,14 +403,38 @@ def stage_nodes(kit, index, stage):
     nodes = []
     for port in cell.ports:
         if port == stage.pin:
-            nodes.append(NETS[index])
+            nodes.append(nets[index])
         elif port == stage.output:
-            nodes.append(NETS[index + 1])
+            nodes.append(nets[index + 1])
         elif port in held:
-            nodes.append(spice.node(side_port(index, port)))
+            nodes.append(spice.node(side_port(index, port, group)))
         else:
             nodes.append(spice.node(port))
-    return {"instance": f"x{instance(index)}", "nodes": nodes, "cell": name}
+    return {"instance": f"x{instance(index, group)}", "nodes": nodes, "cell": name}
+
+
+def register_nodes(kit, register, name, data, output):
+    full = kit.prefix + register.cell
+    cell = netlist.read(kit, full)
+    if cell.unsupported:
+        raise CheckError(f"{full}: {cell.unsupported}")
+    held = dict(register.held)
+    if register.output not in cell.outputs or sorted(cell.inputs) != sorted([register.clock, register.data, *held]):
+        raise CheckError(f"{full} has inputs {', '.join(cell.inputs)} and outputs {', '.join(cell.outputs)}, "
+                         f"not the pins of the registered path")
+    nodes = []
+    for port in cell.ports:
+        if port == register.clock:
+            nodes.append(CLOCK)
+        elif port == register.data:
+            nodes.append(data)
+        elif port == register.output:
+            nodes.append(output)
+        elif port in cell.outputs:
+            nodes.append(spice.node(f"{name}_{port}"))
+        else:
+            nodes.append(spice.node(port))
+    return {"instance": f"x{name}", "nodes": nodes, "cell": full}
 
 
 def point_rows(library):
@@ -342,6 +458,47 @@ def point_rows(library):
     return rows, keys
 
 
+def pwl(points):
+    return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
+
+
+def register_rows(library):
+    """One transient for each Q edge at every point. A first clock pulse stores the opposite bit, the
+    launching D turns while the clock is low, and the second rising clock edge is measured."""
+    vdd, thresholds, derate = library.corner.vdd, library.thresholds, library.slew_derate
+    rows, keys = [], []
+    for slew, load in POINTS:
+        rise = delay.ramp_time(slew, thresholds, derate, "rise")
+        fall = delay.ramp_time(slew, thresholds, derate, "fall")
+        for edge in EDGES:
+            output_edge = arriving(edge)
+            before, after = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+            data_ramp = rise if edge == "rise" else fall
+
+            # clock and data times
+            high = EDGE_START + rise
+            low = high + PULSE + fall
+            turn = low + PULSE / 2
+            measured = turn + data_ramp + PULSE
+            stop = measured + rise + REGISTER_SETTLE
+
+            key = (REGISTERED, edge, slew, load)
+            rows.append({
+                "index": len(rows), "label": label(key), "load": f"{load:.6g}",
+                "clock": pwl([(0, 0), (EDGE_START, 0), (high, vdd), (high + PULSE, vdd), (low, 0),
+                              (measured, 0), (measured + rise, vdd)]),
+                "data": pwl([(0, before), (turn, before), (turn + data_ramp, after)]),
+                "measured": f"{measured:.6g}", "settled": f"{stop - REGISTER_SETTLE / 10:.6g}",
+                "before": f"{before:.6g}", "after": f"{after:.6g}",
+                "step": f"{REGISTER_STEP:.4g}", "stop": f"{stop:.6g}", "max_step": f"{REGISTER_STEP:.4g}",
+                "output_edge": output_edge,
+                "clock_mid": f"{thresholds['input_threshold_pct_rise'] / 100 * vdd:.6g}",
+                "output_mid": f"{thresholds[f'output_threshold_pct_{output_edge}'] / 100 * vdd:.6g}",
+            })
+            keys.append(key)
+    return rows, keys
+
+
 def whole_library(kit, corner):
     """The kit's whole model library, not the cut one of the characterisation decks, so that the path stands
     as a second simulation."""
@@ -359,21 +516,54 @@ def deck(library):
     return spice.Deck(f"path.{corner.name}", text, kit), keys
 
 
-def run_spice(library, work):
-    made, keys = deck(library)
+def registered_deck(library):
+    kit, corner, register = library.kit, library.corner, library.register
+    rows, keys = register_rows(library)
+    held = [(spice.node(port), f"{bit * corner.vdd:.6g}") for port, bit in register_held(register)]
+    stages = [register_nodes(kit, register, LAUNCH, LAUNCH_DATA, REGISTER_NETS[0]),
+              register_nodes(kit, register, CAPTURE, REGISTER_NETS[-1], spice.node(f"{CAPTURE}_{register.output}"))]
+    stages += [stage_nodes(kit, index, stage, REGISTER_NETS, "r") for index, stage in enumerate(CHAIN)]
+    text = spice.render(
+        "path.sp", kit=kit, corner=corner, netlist=kit.netlist, models=whole_library(kit, corner),
+        supplies=supply_sources(kit, None, corner), register=register.cell,
+        nets={"clock": CLOCK, "data": LAUNCH_DATA, "q": REGISTER_NETS[0], "end": REGISTER_NETS[-1]},
+        held=held, stages=stages, points=rows)
+    return spice.Deck(f"registered.{corner.name}", text, kit), keys
+
+
+def launched(results, key, row, vdd):
+    """The launching Q at the opposite rail before the measured clock edge, and at its own after it."""
+    index = row["index"]
+    for moment, wanted in (("before", float(row["before"])), ("after", float(row["after"]))):
+        volts = results.need(f"p{index}_q_{moment}")
+        if abs(volts - wanted) > 0.1 * vdd:
+            raise CheckError(f"deck {results.deck}: {label(key)} has Q at {volts:.4g} V {moment} the measured "
+                             f"clock edge, not at {wanted:g} V")
+
+
+def run_spice(library, work, builders=None):
+    """ngspice's path delays keyed as OpenSTA's, with the wall and CPU seconds of the decks, by default
+    those of the chain and the registered path."""
+    made = [builder(library) for builder in builders or (deck, registered_deck)]
     start = time.monotonic()
+    simulated, cpu = {}, 0.0
     try:
-        results = spice.run_one(made, work, None)
+        found = spice.run([built for built, _ in made], work, None, jobs=2)
         limit = library.kit.bench["max_points"]
-        for index, key in enumerate(keys):
-            points = results.need(f"p{index}_points")
-            if points > limit:
-                raise CheckError(f"deck {made.name}: {label(key)} took {points:.0f} time points, over {limit}")
-        simulated = {key: results.need(f"p{index}_delay") for index, key in enumerate(keys)}
+        for (built, keys), results in zip(made, found):
+            for index, key in enumerate(keys):
+                points = results.need(f"p{index}_points")
+                if points > limit:
+                    raise CheckError(f"deck {built.name}: {label(key)} took {points:.0f} time points, over {limit}")
+            simulated.update({key: results.need(f"p{index}_delay") for index, key in enumerate(keys)})
+            cpu += results.get("cpu_seconds", 0.0)
+            if keys[0][0] == REGISTERED:
+                for key, row in zip(keys, register_rows(library)[0]):
+                    launched(results, key, row, library.corner.vdd)
     except spice.DeckError as error:
         raise CheckError(str(error)) from None
     seconds = time.monotonic() - start
-    return simulated, seconds
+    return simulated, seconds, cpu
 
 
 # ------------------------------------------------------------------
@@ -385,7 +575,7 @@ def check(folder, work):
     try:
         library = read_folder(folder)
         reported, failures, sta_seconds = run_sta(library, work)
-        simulated, spice_seconds = run_spice(library, work)
+        simulated, spice_seconds, spice_cpu = run_spice(library, work)
     except (CheckError, kits.InputError, spice.DeckError) as error:
         return [], None, [f"{folder}: {error}"]
 
@@ -396,12 +586,17 @@ def check(folder, work):
     name = library.corner.name
     rows = []
     for key, value in simulated.items():
-        edge, slew, load = key
+        *lead, slew, load = key
         found = reported.get(key)
-        rows.append([name, f"{edge} to {arriving(edge)}", f"{slew * 1e12:g}", f"{load * 1e15:g}",
+        if lead[0] == REGISTERED:
+            path, edges = f"{library.register.cell} to {library.register.cell}", f"Q {lead[1]} to D {arriving(lead[1])}"
+        else:
+            path, edges = "in to out", f"{lead[0]} to {arriving(lead[0])}"
+        rows.append([name, path, edges, f"{slew * 1e12:g}", f"{load * 1e15:g}",
                      "-" if found is None else f"{found * 1e12:.2f}", f"{value * 1e12:.2f}",
                      "-" if found is None else f"{error_percent(value, found):.2f}"])
-    print(f"{folder}: {library.path.name}, sta {sta_seconds:.1f} s, ngspice {spice_seconds:.1f} s")
+    print(f"{folder}: {library.path.name}, sta {sta_seconds:.1f} s, "
+          f"ngspice {spice_seconds:.1f} s ({spice_cpu:.1f} s CPU)")
     return rows, (worst[0], name, worst[1]) if worst else None, [f"{folder}: {failure}" for failure in failures]
 
 
@@ -424,8 +619,8 @@ def main(argv=None):
     # table and verdict
     if rows:
         print()
-        print(table(["corner", "edge", "slew (ps)", "load (fF)", "OpenSTA (ps)", "ngspice (ps)", "error (%)"],
-                    rows, left=2))
+        print(table(["corner", "path", "edge", "slew (ps)", "load (fF)", "OpenSTA (ps)", "ngspice (ps)",
+                     "error (%)"], rows, left=3))
     if worst:
         print(f"worst error {worst[0]:.3g} % ({worst[1]}, {label(worst[2])}), "
               f"limit {LIMIT_PERCENT:g} % over whole timed paths")

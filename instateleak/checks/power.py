@@ -14,7 +14,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from instateleak.states import ExpressionError, combinational, evaluate, parse
+from instateleak.states import ExpressionError, combinational, evaluate, parse, sequential
 from instateleak.text import table
 
 LIMIT_PERCENT = 1.0
@@ -94,6 +94,22 @@ def pins_of(group, direction):
             for name in pin.args]
 
 
+def cell_states(group, cell):
+    """Every static state of a written cell: its input assignments, and for a flip-flop each stored value that
+    its clear or preset leaves, the stored bit named by the output of function IQ."""
+    flops = group.get_groups("ff")
+    if not flops:
+        return combinational(cell.inputs)
+    if len(flops) > 1:
+        raise CheckError(f"{len(flops)} ff groups")
+    stored = [name for pin in group.get_groups("pin") for name in pin.args
+              if text_of(pin.get("direction")) == "output" and text_of(pin.get("function")).strip('"') == "IQ"]
+    if len(stored) != 1:
+        raise CheckError(f"{len(stored)} outputs of function IQ, not one")
+    clear, preset = (text_of(flops[0].get(key, "")).strip('"') for key in ("clear", "preset"))
+    return sequential(cell.inputs, stored[0], clear or None, preset or None)
+
+
 def read_library(folder):
     """The Liberty named by run.json, its cells and its written leakage in pW."""
     # run.json and the Liberty
@@ -131,6 +147,14 @@ def read_library(folder):
         if len(primary) != 1:
             failures.append(f"{cell.name}: {len(primary)} primary power pins")
 
+        # a flip-flop's states name its stored bit by the output of function IQ, held by case analysis
+        try:
+            universe = cell_states(group, cell)
+        except (CheckError, ExpressionError) as error:
+            failures.append(f"{cell.name}: {error}")
+            cells.append(cell)
+            continue
+
         for leakage in group.get_groups("leakage_power"):
             when = text_of(leakage.get("when", ""))
             if not when:
@@ -138,7 +162,7 @@ def read_library(folder):
                 continue
             try:
                 tree = parse(when)
-                holding = [state for state in combinational(cell.inputs) if evaluate(tree, state.levels)]
+                holding = [state for state in universe if evaluate(tree, state.levels)]
             except ExpressionError as error:
                 failures.append(f"{cell.name}: when {when!r}: {error}")
                 continue
@@ -162,7 +186,7 @@ def read_library(folder):
             cell.states[state.when] = state.values
 
         # states without a group
-        for state in combinational(cell.inputs):
+        for state in universe:
             if state.when not in cell.states:
                 failures.append(f"{cell.name} {state.when}: no leakage_power group")
         cells.append(cell)

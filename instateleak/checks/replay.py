@@ -11,15 +11,16 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from instateleak import kit as kits, models, netlist, spice
+from instateleak import characterise, kit as kits, models, netlist, spice
 from instateleak.kit import InputError
 from instateleak.liberty.header import unit_scale
 from instateleak.measure import leakage
-from instateleak.states import ExpressionError, combinational, evaluate, parse, pins_of
+from instateleak.states import ExpressionError, combinational, evaluate, parse, pins_of, sequential
 from instateleak.text import table
 
 SHARE       = 0.05
 FLOOR_WATTS = 0.5e-12
+RAIL_SHARE  = 0.10
 CACHE       = Path("build") / "cache"
 LIBRARY     = "instateleak_*.lib"
 
@@ -85,7 +86,7 @@ def compare(written, replayed, floor):
 @dataclass
 class WrittenState:
     when: str
-    levels: dict                  # input pin: 0 or 1
+    levels: dict                  # input pin, and a flip-flop's stored bit: 0 or 1
     power: float                  # watts, as written
     currents: dict                # pg pin: amperes into the cell, as written
 
@@ -99,6 +100,8 @@ class WrittenCell:
     failures: list = field(default_factory=list)
     replayable: bool = True
     three_state: dict = field(default_factory=dict)   # output: condition in which it floats
+    stored: str = ""              # output of function IQ, which names a flip-flop's stored bit in when strings
+    inverted: list = field(default_factory=list)      # outputs of function IQN
 
 
 @dataclass
@@ -113,8 +116,10 @@ def pin_names(group, direction):
             for name in pin.args]
 
 
-def fixed_levels(when, inputs, pins):
-    """The one level of every input that a when string holds, or the reason it names no single state."""
+def fixed_levels(when, inputs, pins, stored=""):
+    """The one level of every input, and of a flip-flop's stored bit, that a when string holds, or the reason it
+    names no single state."""
+    fixed = inputs + [stored] if stored else inputs
     try:
         tree = parse(when)
     except ExpressionError as error:
@@ -122,13 +127,14 @@ def fixed_levels(when, inputs, pins):
     stray = sorted(pins_of(tree) - set(pins))
     if stray:
         return None, f"names {', '.join(stray)}, which the cell does not have"
-    others = sorted(pins_of(tree) - set(inputs))
+    others = sorted(pins_of(tree) - set(fixed))
     if others:
-        return None, f"names {', '.join(others)}, which is not an input"
-    holding = [state.levels for state in combinational(inputs) if evaluate(tree, state.levels)]
+        kind = f"an input or the stored bit {stored}" if stored else "an input"
+        return None, f"names {', '.join(others)}, which is not {kind}"
+    holding = [state.levels for state in combinational(fixed) if evaluate(tree, state.levels)]
     if not holding:
         return None, "holds in no state"
-    free = [pin for pin in inputs if len({levels[pin] for levels in holding}) > 1]
+    free = [pin for pin in fixed if len({levels[pin] for levels in holding}) > 1]
     if free:
         return None, f"leaves {', '.join(free)} free"
     return holding[0], None
@@ -152,6 +158,33 @@ def read_currents(group, pg_pins, current_unit):
     return currents, problems
 
 
+def stored_states(group, inputs, functions, failed):
+    """(stored bit, IQN outputs, every state the ff group can hold) of a flip-flop, ("", [], None) of any other
+    cell, or None after a failure."""
+    flops = group.get_groups("ff")
+    follows = [pin for pin, function in functions.items() if function == "IQ"]
+    inverse = [pin for pin, function in functions.items() if function == "IQN"]
+    if not flops:
+        if follows or inverse:
+            failed("", f"outputs {', '.join(follows + inverse)} of function IQ or IQN, but no ff group")
+            return None
+        return "", [], None
+    if len(flops) > 1:
+        failed("", f"{len(flops)} ff groups")
+        return None
+    if len(follows) != 1:
+        failed("", f"ff group with {len(follows) or 'no'} outputs of function IQ, where one must name the stored bit")
+        return None
+    flop = flops[0]
+    try:
+        found = sequential(inputs, follows[0], text_of(flop.get("clear") or "") or None,
+                           text_of(flop.get("preset") or "") or None)
+    except ExpressionError as error:
+        failed("", f"ff group: {error}")
+        return None
+    return follows[0], inverse, found
+
+
 def read_cell(group, path, power_unit, current_unit):
     name = text_of(group.args[0]) if group.args else "?"
     inputs, outputs = pin_names(group, "input"), pin_names(group, "output")
@@ -160,6 +193,18 @@ def read_cell(group, path, power_unit, current_unit):
 
     def failed(when, message):
         cell.failures.append(f"{path}: {name} {when}: {message}" if when else f"{path}: {name}: {message}")
+
+    # flip-flop
+    functions = {text_of(label): text_of(pin.get("function") or "") for pin in group.get_groups("pin")
+                 if text_of(pin.get("direction")) == "output" for label in pin.args}
+    found = stored_states(group, inputs, functions, failed)
+    if found is None:
+        cell.replayable = False
+        return cell
+    cell.stored, cell.inverted, expected = found
+    fixed = inputs + [cell.stored] if cell.stored else inputs
+    expected = expected or combinational(inputs)
+    holdable = {tuple(bit for _, bit in state.values) for state in expected}
 
     for pin in group.get_groups("pin"):
         if pin.get("three_state") is None:
@@ -184,11 +229,14 @@ def read_cell(group, path, power_unit, current_unit):
         if not when:
             failed("", "leakage_power group without a when")
             continue
-        levels, problem = fixed_levels(when, inputs, inputs + outputs)
+        levels, problem = fixed_levels(when, inputs, inputs + outputs, cell.stored)
         if problem:
             failed(when, f"when {problem}")
             continue
-        key = tuple(levels[pin] for pin in inputs)
+        key = tuple(levels[pin] for pin in fixed)
+        if key not in holdable:
+            failed(when, f"when sets {cell.stored} against the clear or preset of the ff group")
+            continue
         if key in seen:
             failed(when, f"second leakage_power group of the state, after {seen[key]!r}")
             continue
@@ -199,7 +247,7 @@ def read_cell(group, path, power_unit, current_unit):
             continue
         seen[key] = when
         cell.states.append(WrittenState(when, levels, power, {}))
-    for state in combinational(inputs):
+    for state in expected:
         if tuple(bit for _, bit in state.values) not in seen:
             failed(state.when, "no leakage_power group")
 
@@ -269,17 +317,18 @@ class Outcome:
     when: str
     power: float                  # watts replayed
     figures: list                 # (label, Check, volts): the power at 1 V, each pg_pin current at the supply
+    faults: list = field(default_factory=list)        # a flip-flop's stored bit that was not held
 
     def worst(self):
         return max(self.figures, key=lambda figure: figure[1].share)
 
     @property
     def share(self):
-        return self.worst()[1].share
+        return math.inf if self.faults else self.worst()[1].share
 
     @property
     def passed(self):
-        return all(check.passed for _, check, _ in self.figures)
+        return not self.faults and all(check.passed for _, check, _ in self.figures)
 
 
 @dataclass
@@ -289,7 +338,7 @@ class Job:
     kit: object = None
     corner: object = None
     cell: object = None
-    deck: object = None
+    decks: list = field(default_factory=list)         # (deck, states)
     outcomes: list = field(default_factory=list)
 
 
@@ -302,8 +351,9 @@ def held_rails(corner):
     return [("low", 0.0), ("high", corner.vdd)]
 
 
-def deck(kit, cell, corner, states, three_state=None):
-    """A floating state is held at either rail: three_state gives each output's condition."""
+def deck(kit, cell, corner, states, three_state=None, name="replay", nodeset=(), probes=()):
+    """A floating state is held at either rail: three_state gives each output's condition. nodeset gives the
+    (node, bit) of a flip-flop's storage nodes, and probes the outputs whose voltage is printed."""
     three_state = three_state or {}
     rows = [{"index": index, "when": state.when,
              "levels": [(spice.node(pin), number(state.levels[pin] * corner.vdd)) for pin in cell.inputs],
@@ -315,8 +365,48 @@ def deck(kit, cell, corner, states, three_state=None):
         "replay.sp", cell=cell, corner=corner, netlist=kit.netlist, models=models.source(kit, corner),
         supplies=leakage.supply_sources(kit, cell, corner), inputs=[spice.node(pin) for pin in cell.inputs],
         ports=[spice.node(port) for port in cell.ports], states=rows, held=held,
-        sources=[spice.node(pin) for pin in kit.supply_pins + cell.inputs])
-    return spice.Deck(f"{cell.name}.replay.{corner.name}", text, kit)
+        sources=[spice.node(pin) for pin in kit.supply_pins + cell.inputs],
+        nodeset=[(spice.node(node), number(bit * corner.vdd)) for node, bit in nodeset],
+        probes=[spice.node(pin) for pin in probes])
+    return spice.Deck(f"{cell.name}.{name}.{corner.name}", text, kit)
+
+
+def stored_groups(flop, states):
+    """[(nodeset, states)] of a flip-flop: the states by stored bit and by the storage nodes that hold it."""
+    groups = {}
+    for state in states:
+        bit = state.levels[flop.stored]
+        nodeset = tuple((node, bit if polarity else 1 - bit) for node, polarity in flop.holding(state.levels))
+        groups.setdefault(nodeset, []).append(state)
+    return sorted(groups.items())
+
+
+def decks(kit, cell, corner, written):
+    """[(deck, states)]: one deck of a combinational or three-state cell, one a nodeset of a flip-flop. A nodeset
+    holds for every op of its deck, so the states that need another one go in a deck of their own."""
+    if not written.stored:
+        return [(deck(kit, cell, corner, written.states, written.three_state), written.states)]
+    probes = [written.stored] + written.inverted
+    return [(deck(kit, cell, corner, group, written.three_state, f"replay-{count}", nodeset, probes), group)
+            for count, (nodeset, group) in enumerate(stored_groups(cell.flop, written.states), 1)]
+
+
+def flop_problem(job):
+    """The cell with its storage nodes from the cell descriptions, or why a written flip-flop has none."""
+    written = job.written
+    try:
+        job.cell = characterise.with_flop(job.cell, characterise.descriptions(job.kit).get(written.name, {}))
+    except InputError as error:
+        return str(error)
+    flop = job.cell.flop
+    if flop is None:
+        return "ff group written, but the cell descriptions give the cell no ff group and storage nodes"
+    if flop.stored != written.stored:
+        return f"stored bit {written.stored} written, {flop.stored} in the cell descriptions"
+    missing = [pin for pin in [written.stored] + written.inverted if pin not in job.cell.outputs]
+    if missing:
+        return f"outputs {', '.join(missing)} of function IQ or IQN are no outputs of the netlist"
+    return None
 
 
 def prepare(job):
@@ -335,8 +425,11 @@ def prepare(job):
     stray = sorted(set(written.pg_pins) - set(job.kit.supply_pins))
     if stray:
         return f"{path}: {written.name}: pg_pin {', '.join(stray)} is no supply of kit {job.kit.name}"
+    problem = flop_problem(job) if written.stored else None
+    if problem:
+        return f"{path}: {written.name}: {problem}"
     if written.replayable and written.states:
-        job.deck = deck(job.kit, job.cell, job.corner, written.states, written.three_state)
+        job.decks = decks(job.kit, job.cell, job.corner, written)
     return None
 
 
@@ -348,22 +441,39 @@ def larger(held):
     return max(held, key=lambda entry: entry[0])
 
 
-def reduce(job, results):
-    kit, corner, cell = job.kit, job.corner, job.cell
-    for index, state in enumerate(job.written.states):
+def stored_faults(written, bit, volts, vdd):
+    """The IQ output must sit within 10 % of the supply of the stored bit's rail, and every IQN output of the
+    other rail."""
+    faults = []
+    for pin, level in [(written.stored, bit)] + [(pin, 1 - bit) for pin in written.inverted]:
+        rail = level * vdd
+        if not abs(volts[pin] - rail) <= RAIL_SHARE * vdd:
+            faults.append(f"{pin} sits at {volts[pin]:.4f} V, more than 10 % of the supply from the {rail:.4g} V "
+                          f"of the stored {bit}, so the bit was not held")
+    return faults
+
+
+def reduce(job, results, states=None):
+    """Outcomes of the states of one deck, by default every written state."""
+    kit, corner, cell, written = job.kit, job.corner, job.cell, job.written
+    for index, state in enumerate(written.states if states is None else states):
         levels = {supply["pin"]: kit.level(supply, corner.vdd) for supply in kit.supplies}
-        levels.update({pin: bit * corner.vdd for pin, bit in state.levels.items()})
+        levels.update({pin: bit * corner.vdd for pin, bit in state.levels.items() if pin in cell.inputs})
         prefixes = ([f"r{index}_{rail}_" for rail, _ in held_rails(corner)]
-                    if floating(job.written.three_state, state.levels) else [f"r{index}_"])
-        held = []
+                    if floating(written.three_state, state.levels) else [f"r{index}_"])
+        held, faults = [], []
         for prefix in prefixes:
             currents = {pin: -results.need(f"{prefix}i_{spice.node(pin)}") for pin in kit.supply_pins + cell.inputs}
             held.append((sum(levels[pin] * currents[pin] for pin in levels), currents))
+            if written.stored:
+                volts = {pin: results.need(f"{prefix}v_{spice.node(pin)}")
+                         for pin in [written.stored] + written.inverted}
+                faults += stored_faults(written, state.levels[written.stored], volts, corner.vdd)
         power, currents = larger(held)
         figures = [("power", compare(state.power, power, FLOOR_WATTS), 1.0)]
         figures += [(f"I({pin})", compare(amperes, currents[pin], FLOOR_WATTS / corner.vdd), corner.vdd)
                     for pin, amperes in state.currents.items()]
-        job.outcomes.append(Outcome(cell.name, state.when, power, figures))
+        job.outcomes.append(Outcome(cell.name, state.when, power, figures, faults))
 
 
 # ------------------------------------------------------------------
@@ -414,17 +524,21 @@ def replay(folders, jobs=None, cells=None):
             elif not written.states and not written.failures:
                 failures.append(f"{library.path}: {written.name}: no state to replay")
 
-    runnable = [job for job in planned if job.deck]
+    runnable = [(job, made, group) for job in planned for made, group in job.decks]
     with tempfile.TemporaryDirectory(prefix="replay_") as work:
-        results = spice.run([job.deck for job in runnable], work, CACHE, jobs, keep_going=True)
-    for job, result in zip(runnable, results):
+        results = spice.run([made for _, made, _ in runnable], work, CACHE, jobs, keep_going=True)
+    for (job, _, group), result in zip(runnable, results):
+        before = len(job.outcomes)
         try:
-            reduce(job, spice.raised(result))
+            reduce(job, spice.raised(result), group)
         except spice.DeckError as error:
-            job.outcomes = []
-            failures += [f"{job.library.path}: {job.written.name} {state.when}: {error}" for state in job.written.states]
+            del job.outcomes[before:]
+            failures += [f"{job.library.path}: {job.written.name} {state.when}: {error}" for state in group]
             continue
-        failures += [failure_line(job, outcome) for outcome in job.outcomes if not outcome.passed]
+        failures += [failure_line(job, outcome) for outcome in job.outcomes[before:] if not outcome.passed]
+    for job in planned:
+        order = {state.when: number for number, state in enumerate(job.written.states)}
+        job.outcomes.sort(key=lambda outcome: order[outcome.when])
     if not planned and not unreadable:
         failures.append("no cell to replay")
     return Report(planned, failures, unreadable)
@@ -435,12 +549,16 @@ def replay(folders, jobs=None, cells=None):
 # ------------------------------------------------------------------
 
 def failure_line(job, outcome):
+    """One line of a failed state: a stored bit that was not held first, then the figure furthest past its bound."""
     label, check, _ = outcome.worst()
     unit = "pW" if label == "power" else "pA"
-    line = (f"{job.library.path}: {outcome.cell} {outcome.when}: {label} {check.replayed * 1e12:.4g} {unit} replayed "
-            f"against {check.written * 1e12:.4g} {unit} written, {check.percent:.3g} % and {check.share:.2f} of the bound")
-    others = [name for name, figure, _ in outcome.figures if not figure.passed and name != label]
-    return line + (f", {', '.join(others)} past the bound as well" if others else "")
+    parts = list(outcome.faults)
+    if not check.passed:
+        line = (f"{label} {check.replayed * 1e12:.4g} {unit} replayed against {check.written * 1e12:.4g} {unit} "
+                f"written, {check.percent:.3g} % and {check.share:.2f} of the bound")
+        others = [name for name, figure, _ in outcome.figures if not figure.passed and name != label]
+        parts.append(line + (f", {', '.join(others)} past the bound as well" if others else ""))
+    return f"{job.library.path}: {outcome.cell} {outcome.when}: {'; '.join(parts)}"
 
 
 def counted(count, noun):
@@ -477,9 +595,13 @@ def main(argv=None):
         print(f"FAIL {failure}")
     outcomes = report.outcomes
     missed = sum(not outcome.passed for outcome in outcomes)
+    lost = sum(bool(outcome.faults) for outcome in outcomes)
     if report.code == 0:
         print(f"replay: PASS, {counted(len(outcomes), 'state')} of {counted(len(report.jobs), 'cell')} "
               f"within 5 % or 0.5 pW")
+    elif lost:
+        print(f"replay: FAIL, {missed} of {counted(len(outcomes), 'replayed state')} failed, {lost} of them with the "
+              f"stored bit lost, {counted(len(report.failures) - missed, 'other failure')}")
     else:
         print(f"replay: FAIL, {missed} of {counted(len(outcomes), 'replayed state')} past the bound, "
               f"{counted(len(report.failures) - missed, 'other failure')}")

@@ -33,6 +33,13 @@ s_hold_{{ pin }} hold_{{ pin }} {{ pin }} close_{{ pin }} 0 hold_switch
 
 {% endif %}
 xdut {{ ports | join(" ") }} {{ cell.name }}
+{% if preset %}
+
+* stored bit, preset at the operating point and then released
+{% for node, volts in preset %}
+.ic v(xdut.{{ node }})={{ volts }}
+{% endfor %}
+{% endif %}
 
 .control
 * one thread: ngspice otherwise runs OSDI and BSIM4 loading on several

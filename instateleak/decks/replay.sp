@@ -6,6 +6,12 @@
 .include "{{ netlist }}"
 .temp {{ corner.temp }}
 .option gmin=1e-15
+{% if nodeset %}
+* the stored bit of every state in this deck
+{% for node, volts in nodeset %}
+.nodeset v(xdut.{{ node }})={{ volts }}
+{% endfor %}
+{% endif %}
 
 * supplies and bias
 {% for supply in supplies %}
@@ -47,7 +53,10 @@ op
 {% for source in sources %}
 let r{{ state.index }}_{{ rail }}_i_{{ source }} = i(v_{{ source }})
 {% endfor %}
-print {% for source in sources %}r{{ state.index }}_{{ rail }}_i_{{ source }} {% endfor %}
+{% for pin in probes %}
+let r{{ state.index }}_{{ rail }}_v_{{ pin }} = v({{ pin }})
+{% endfor %}
+print {% for source in sources %}r{{ state.index }}_{{ rail }}_i_{{ source }} {% endfor %}{% for pin in probes %}r{{ state.index }}_{{ rail }}_v_{{ pin }} {% endfor %}
 
 {% endfor %}
 {% for pin in held %}
@@ -59,7 +68,10 @@ op
 {% for source in sources %}
 let r{{ state.index }}_i_{{ source }} = i(v_{{ source }})
 {% endfor %}
-print {% for source in sources %}r{{ state.index }}_i_{{ source }} {% endfor %}
+{% for pin in probes %}
+let r{{ state.index }}_v_{{ pin }} = v({{ pin }})
+{% endfor %}
+print {% for source in sources %}r{{ state.index }}_i_{{ source }} {% endfor %}{% for pin in probes %}r{{ state.index }}_v_{{ pin }} {% endfor %}
 
 {% endif %}
 {% endfor %}

@@ -86,9 +86,15 @@ def template_lines(group, kind, shape, first, second):
 
 
 def constraint_templates_text(shapes):
-    return [line for shape in sorted(set(shapes))
-            for line in template_lines("lu_table_template", "constraint", shape, "related_pin_transition",
-                                       "constrained_pin_transition")]
+    """Two-axis templates of setup, hold, recovery and removal, and one-axis ones of pulse widths."""
+    lines = [line for shape in sorted(set(shapes))
+             for line in template_lines("lu_table_template", "constraint", shape, "related_pin_transition",
+                                        "constrained_pin_transition")]
+    for length in sorted({length for shape in shapes for length in shape}):
+        lines += [f"{INDENT}lu_table_template (pulse_{length}) {{", f"{INDENT * 2}variable_1 : related_pin_transition;",
+                  f"{INDENT * 2}index_1 (\"{', '.join(str(number) for number in range(1, length + 1))}\");",
+                  f"{INDENT}}}"]
+    return lines
 
 
 def templates_text(shapes):
@@ -245,15 +251,24 @@ def cell_text(model, header):
 
 
 def constraint_lines(group, seconds, outer, inner):
-    """A setup, hold, recovery or removal group on its constrained pin."""
-    shape = (len(group.clock_slews), len(group.data_slews))
+    """A setup, hold, recovery, removal or pulse-width group on its constrained pin; a pulse width has one axis,
+    its own pin's slew."""
     clock = [value / seconds for value in group.clock_slews]
-    data = [value / seconds for value in group.data_slews]
     lines = [f"{outer}timing () {{", f"{inner}related_pin : \"{group.related}\";",
              f"{inner}timing_type : {group.kind};"]
+    depth = len(inner) // len(INDENT)
     for kind, values in (("rise_constraint", group.rise), ("fall_constraint", group.fall)):
-        if values is not None:
-            lines += table_lines(kind, template_name("constraint", shape), clock, data, values, seconds, 3)
+        if values is None:
+            continue
+        if group.data_slews is None:
+            rows = ", ".join(number(value / seconds) for value in values)
+            lines += [f"{inner}{kind} (pulse_{len(clock)}) {{",
+                      f"{inner}{INDENT}index_1 (\"{', '.join(number(value) for value in clock)}\");",
+                      f"{inner}{INDENT}values (\"{rows}\");", f"{inner}}}"]
+            continue
+        shape = (len(group.clock_slews), len(group.data_slews))
+        data = [value / seconds for value in group.data_slews]
+        lines += table_lines(kind, template_name("constraint", shape), clock, data, values, seconds, depth)
     return lines + [f"{outer}}}"]
 
 

@@ -1,11 +1,12 @@
 # ------------------------------------------------------------------
-# constraints.py: setup and hold searches on a clock-to-Q pushout
+# constraints.py: constraint searches on a clock-to-Q pushout
 # ------------------------------------------------------------------
+import dataclasses
 import itertools
 from dataclasses import dataclass, field
 
 from .. import models, spice, states as logic
-from .delay import ramp_time
+from .delay import clear_pin, ramp_time
 from .leakage import supply_sources
 
 PUSHOUT    = 0.10                 # clock-to-Q may grow by a tenth over the relaxed figure
@@ -15,6 +16,10 @@ MOST_STEPS = 24                   # deck steps a search may take before it fails
 RELAXED_OFFSET = 1e-9             # data this far from the clock edge gives the relaxed clock-to-Q
 FARTHEST   = 5e-9                 # a bracket is never widened past this offset either way
 SETTLED    = 0.10                 # Q within a tenth of the supply of its rail counts as captured
+
+SETUP, HOLD, RECOVERY, REMOVAL, PULSE = "setup", "hold", "recovery", "removal", "pulse"
+LIBERTY = {SETUP: "setup_rising", HOLD: "hold_rising", RECOVERY: "recovery_rising", REMOVAL: "removal_rising",
+           PULSE: "min_pulse_width"}
 
 
 class SearchError(Exception):
@@ -27,20 +32,35 @@ class SearchError(Exception):
 
 @dataclass
 class Probe:
-    offset: float                 # seconds of data ahead of the clock edge (setup) or held after it (hold)
-    captured: bool
-    clock_to_q: float = None      # None where the data came too late to be captured
+    offset: float                 # seconds of data ahead of the clock edge (setup), held after it (hold), or a
+                                  # pulse's width
+    captured: bool                # the stored bit is the expected one, and a removal left Q undisturbed
+    clock_to_q: float = None      # None where the bit was not captured, or where the kind has no pushout
 
     def passes(self, relaxed):
         """Captured, with a clock-to-Q within the pushout of the relaxed figure (the bound itself passes)."""
-        return self.captured and self.clock_to_q <= relaxed * (1 + PUSHOUT) * (1 + 1e-12)
+        if not self.captured:
+            return False
+        return self.clock_to_q is None or self.clock_to_q <= relaxed * (1 + PUSHOUT) * (1 + 1e-12)
 
 
-def judged(results, prefix, offset, expected, vdd):
+PUSHOUT_RULE = "pushout"          # captured, with clock-to-Q within the pushout
+HELD_RULE    = "held"             # Q kept within a tenth of the supply of its rail from the first probe edge on
+END_RULE     = "end"              # Q at the expected rail at the end
+
+
+def judged(results, prefix, offset, expected, vdd, rule=PUSHOUT_RULE):
     """A probe from its printed values. Capture is read from Q's level at the end, which every transient has.
-    Only a probe that did not capture may lose its clock-to-Q measure; any other lost value fails the deck."""
+    A removal probe must also keep Q within a tenth of the supply of the expected rail from its first edge on,
+    and a clear pulse is judged by the end alone. Only a probe that did not capture may lose its clock-to-Q
+    measure; any other lost value fails the deck."""
     final = results.need(prefix + "end")
     captured = abs(final - expected * vdd) <= SETTLED * vdd
+    if rule == END_RULE:
+        return Probe(offset, captured)
+    if rule == HELD_RULE:
+        farthest = vdd - results.need(prefix + "lowest") if expected else results.need(prefix + "highest")
+        return Probe(offset, captured and farthest <= SETTLED * vdd)
     if not captured:
         return Probe(offset, False)
     return Probe(offset, True, results.need(prefix + "clock_to_q"))
@@ -54,10 +74,14 @@ def judged(results, prefix, offset, expected, vdd):
 class Search:
     """The least passing offset of one table point, found by bracket and bisection. Larger offsets give the
     flip-flop more time, so a pass at an offset holds at every larger one. Without a relaxed clock-to-Q the
-    first step measures it, with the data RELAXED_OFFSET from the clock edge."""
+    first step measures it, at RELAXED_OFFSET past the floor (or from zero). An untimed search has no pushout
+    and takes relaxed = 0. A pulse's width is never probed below its floor, where the pulse no longer reaches
+    the rails; a pass at the floor ends the search there."""
     table: str                    # names the table and point in a failure
     relaxed: float                # clock-to-Q with the data far from the edge, or None
     start: float                  # the neighbouring point's value, or a first guess
+    floor: float = None           # least offset a probe can take
+    relaxed_at: float = None      # offset of the relaxed probe, (floor or 0) + RELAXED_OFFSET unless given
     low: float = None             # failing offset
     high: float = None            # passing offset
     steps: int = 0
@@ -65,6 +89,8 @@ class Search:
 
     @property
     def done(self):
+        if self.floor is not None and self.high is not None and self.high <= self.floor:
+            return True
         return self.low is not None and self.high is not None and self.high - self.low < RESOLUTION
 
     @property
@@ -81,13 +107,19 @@ class Search:
             raise SearchError(f"{self.table}: no value within {RESOLUTION * 1e12:.1f} ps after {MOST_STEPS} steps "
                               f"(bracket {self.bracket_text()})")
         if self.low is None and self.high is None:
-            first = [self.start - BRACKET, self.start + BRACKET]
-            return first if self.relaxed is not None else [RELAXED_OFFSET] + first
+            first = sorted({self.clamped(self.start - BRACKET), self.clamped(self.start + BRACKET)})
+            if self.relaxed is not None:
+                return first
+            relaxed = self.relaxed_at if self.relaxed_at is not None else (self.floor or 0.0) + RELAXED_OFFSET
+            return [relaxed] + first
         if self.low is None:
-            return self.bounded(self.high - 2 * self.width())
+            return self.bounded(self.clamped(self.high - 2 * self.width()))
         if self.high is None:
             return self.bounded(self.low + 2 * self.width())
         return [(self.low + self.high) / 2]
+
+    def clamped(self, offset):
+        return offset if self.floor is None else max(offset, self.floor)
 
     def bounded(self, offset):
         if abs(offset) > FARTHEST:
@@ -113,7 +145,7 @@ class Search:
             if not relaxed.captured:
                 raise SearchError(f"{self.table}: the bit was not captured with the data "
                                   f"{RELAXED_OFFSET * 1e9:.1f} ns from the clock edge")
-            self.relaxed = relaxed.clock_to_q
+            self.relaxed = relaxed.clock_to_q or 0.0
         for probe in probes:
             if probe.passes(self.relaxed):
                 self.high = probe.offset if self.high is None else min(self.high, probe.offset)
@@ -124,13 +156,19 @@ class Search:
                               f"{self.low * 1e12:.2f} ps, so the pushout is not monotonic in the offset")
 
 
-def advance(searches, run_step):
+def advance(searches, run_step, started=None):
     """Step every search together until each has ended: run_step(pending) gets {search: offsets} of one deck
-    step and returns {search: [Probe]}."""
+    step and returns {search: [Probe]}. started(search) may return searches that can begin once that one has
+    ended (the next table points), which then join the following step."""
+    active, values = list(searches), {}
     while True:
-        pending = {search: search.next_offsets() for search in searches if not search.done}
+        for search in [search for search in active if search.done and search not in values]:
+            values[search] = search.value
+            if started:
+                active += started(search)
+        pending = {search: search.next_offsets() for search in active if not search.done}
         if not pending:
-            return {search: search.value for search in searches}
+            return values
         found = run_step(pending)
         for search, offsets in pending.items():
             probes = found.get(search)
@@ -140,30 +178,37 @@ def advance(searches, run_step):
 
 
 # ------------------------------------------------------------------
-# probe decks
+# table points
 # ------------------------------------------------------------------
-
-LOAD       = 5e-15                # on every output of a constraint probe
-PRESET_END = 0.6e-9               # a first clock pulse stores the other bit by then
-MARGIN     = 0.2e-9
-SETTLE     = 3e-9                 # after the later of the clock and data edges
-
 
 @dataclass(frozen=True)
 class Point:
-    kind: str                     # setup or hold
-    pin: str                      # constrained pin
-    edge: str                     # its edge, rise or fall
-    clock_slew: float
-    data_slew: float
+    kind: str                     # setup, hold, recovery, removal or pulse
+    pin: str                      # constrained pin, or the pulsed pin
+    edge: str                     # its edge (rise or fall); a pulse's first edge (rise: a high pulse)
+    clock_slew: float             # the clock's slew, or the pulsed pin's
+    data_slew: float              # the constrained pin's slew (a pulse repeats its own)
+    bit: int = None               # the bit the probe stores, where the pin can store either (a select pin, a
+                                  # clock pulse), or a clear pulse's clock level; None where there is one only
 
     def table(self, cell, corner):
         return (f"{cell.name} {self.pin} {self.kind} {self.edge}, clock {self.clock_slew * 1e12:.4g} ps, "
                 f"data {self.data_slew * 1e12:.4g} ps, {corner.name}")
 
 
-def sensitizing(cell, pin):
-    """Levels of the other inputs at which the pin alone sets the next state, the first such in input order."""
+def rule_for(cell, point):
+    """How a point's probes pass: by the clock-to-Q pushout, except a removal, whose reset must hold Q where it
+    is, and a pulse of the clear, which must leave the forced bit."""
+    if point.kind == REMOVAL:
+        return HELD_RULE
+    if point.kind == PULSE and point.pin != cell.flop.clock:
+        return END_RULE
+    return PUSHOUT_RULE
+
+
+def sensitizing(cell, pin, kind=SETUP, edge="rise", bit=None):
+    """Levels of the other inputs at which the pin alone sets the next state, the first such in input order
+    whose captured bit is the one asked for (any where bit is None)."""
     flop = cell.flop
     others = [other for other in cell.inputs if other not in (pin, flop.clock)]
     tree = logic.parse(flop.next_state)
@@ -171,74 +216,430 @@ def sensitizing(cell, pin):
         side = dict(zip(others, values), **{flop.clock: 0})
         low, high = dict(side, **{pin: 0}), dict(side, **{pin: 1})
         if flop.forced(low) is None and flop.forced(high) is None and logic.evaluate(tree, low) != logic.evaluate(tree, high):
-            return dict(zip(others, values))
-    raise logic.ExpressionError(f"{pin} of {cell.name} never sets the next state alone")
+            if bit is None or captured_bit(cell, side, pin, kind, edge) == bit:
+                return dict(zip(others, values))
+    raise logic.ExpressionError(f"{pin} of {cell.name} never sets the next state alone"
+                                + ("" if bit is None else f" to {bit}"))
+
+
+def captured_bit(cell, side, pin, kind, edge):
+    """The bit that a setup probe (the pin's level after its edge) or a hold probe (before it) stores."""
+    data = (edge == "rise") if kind != HOLD else (edge != "rise")
+    return logic.evaluate(logic.parse(cell.flop.next_state), dict(side, **{pin: int(data), cell.flop.clock: 0}))
+
+
+def variants(cell, point):
+    """The points a table point is searched as, one for each bit that the pin can store where it can store
+    either: a select pin (sdfxtp_1's SCE stores D or SCD) and a clock pulse. The table takes the largest."""
+    flop = cell.flop
+    if point.kind in (SETUP, HOLD):
+        bits = []
+        for bit in (0, 1):
+            try:
+                sensitizing(cell, point.pin, point.kind, point.edge, bit)
+            except logic.ExpressionError:
+                continue
+            bits.append(bit)
+        if len(bits) == 1:
+            return [point]
+        return [dataclasses.replace(point, bit=bit) for bit in bits]
+    if point.kind == PULSE:
+        # a pulse of the clear is taken at either clock level, which bit then names: with the clock high
+        # sg13g2_dfrbp_1's slave is open and a short clear left Q at 1 that cleared it with the clock low
+        return [dataclasses.replace(point, bit=bit) for bit in (0, 1)]
+    return [point]
+
+
+def releasing(cell):
+    """(clear pin, its releasing edge, levels of the other inputs but the clock) at which a clock edge stores the
+    bit that the clear does not force."""
+    flop = cell.flop
+    pin, asserting = clear_pin(flop)
+    inactive = 1 if asserting == "fall" else 0
+    others = [other for other in cell.inputs if other not in (pin, flop.clock)]
+    tree = logic.parse(flop.next_state)
+    forced = flop.forced({other: 0 for other in cell.inputs} | {pin: 1 - inactive})
+    for values in itertools.product((0, 1), repeat=len(others)):
+        levels = dict(zip(others, values), **{pin: inactive, flop.clock: 0})
+        if flop.forced(levels) is None and logic.evaluate(tree, levels) != forced:
+            return pin, "rise" if inactive else "fall", dict(zip(others, values))
+    raise logic.ExpressionError(f"no levels of {cell.name} store the bit that {flop.clear} does not force")
+
+
+def points_of(cell, clock_slews, data_slews):
+    """{(kind, pin, edge, bit): [[Point]]} of every constraint table of a flip-flop: setup and hold of each data
+    pin, recovery and removal of a clear pin, and pulse widths of the clock (high and low) and of the clear (its
+    asserted level), the last as one row of points. A pin that can store either bit has a table of each, and
+    the written table is their larger value point by point (bit is None where there is one)."""
+    flop = cell.flop
+    found = {}
+    rows = []
+    for pin in cell.inputs:
+        if pin == flop.clock or (flop.clear and pin == clear_pin(flop)[0]):
+            continue
+        rows += [(kind, pin, edge, clock_slews, data_slews) for kind in (SETUP, HOLD) for edge in ("rise", "fall")]
+    if flop.clear:
+        pin, release, _ = releasing(cell)
+        rows += [(kind, pin, release, clock_slews, data_slews) for kind in (RECOVERY, REMOVAL)]
+        rows.append((PULSE, pin, "fall" if release == "rise" else "rise", None, data_slews))
+    rows += [(PULSE, flop.clock, edge, None, clock_slews) for edge in ("rise", "fall")]
+    for kind, pin, edge, clocks, datas in rows:
+        if clocks is None:
+            grid = [[Point(kind, pin, edge, slew, slew) for slew in datas]]
+        else:
+            grid = [[Point(kind, pin, edge, clock, data) for data in datas] for clock in clocks]
+        for variant in variants(cell, grid[0][0]):
+            found[kind, pin, edge, variant.bit] = [[dataclasses.replace(point, bit=variant.bit) for point in row]
+                                                   for row in grid]
+    return found
+
+
+# ------------------------------------------------------------------
+# probe decks
+# ------------------------------------------------------------------
+
+LOAD       = 5e-15                # on every output of a constraint probe
+HISTORY    = (0.05e-9, 0.55e-9)   # clock pulse that stores the other bit
+PRESET_END = 0.6e-9               # the inputs take their first levels then
+HISTORY_EDGE = 50e-12
+START      = 1.8e-9               # first probe edge
+SETTLE     = 1e-9                 # after the later of the clock and data edges
+
+
+def crossing_start(at, ramp, share, edge):
+    """Start of a linear ramp whose threshold crossing is at the given time."""
+    return at - (share if edge == "rise" else 1 - share) * ramp
+
+
+def ramp_wave(first, edges, vdd):
+    """pwl text from a first level and (start, ramp, level after) of each edge in time order."""
+    points, level = [f"0 {first * vdd}"], first
+    for start, ramp, after in edges:
+        points.append(f"{start:.6g} {level * vdd} {start + ramp:.6g} {after * vdd}")
+        level = after
+    return " ".join(points)
+
+
+def history(flop, pins, levels, old):
+    """(pin: [(start, ramp, level after)], first level of each pin) of the clocked history of a probe: a clock
+    pulse stores the other bit with the nearest levels that store it, and the inputs then take their first
+    levels. A clock that starts the probe high keeps its first edge, so that no second edge stores a new bit."""
+    loading = flop.loading(pins, levels, old)
+    edges = {pin: [(PRESET_END, HISTORY_EDGE, levels[pin])] for pin in pins if pin != flop.clock}
+    first, last = HISTORY
+    edges[flop.clock] = [(first, HISTORY_EDGE, 1)]
+    if not levels[flop.clock]:
+        edges[flop.clock].append((last, HISTORY_EDGE, 0))
+    return edges, {pin: 0 if pin == flop.clock else loading[pin] for pin in pins}
+
+
+def pulse_floor(header, slew, edge):
+    """Least width of a pulse whose two ramps do not overlap, between their threshold crossings."""
+    second = "fall" if edge == "rise" else "rise"
+    first_ramp = ramp_time(slew, header.thresholds, header.slew_derate, edge)
+    second_ramp = ramp_time(slew, header.thresholds, header.slew_derate, second)
+    share = lambda edge: header.thresholds[f"input_threshold_pct_{edge}"] / 100
+    after = (1 - share(edge)) * first_ramp if edge == "rise" else share(edge) * first_ramp
+    before = share(second) * second_ramp if second == "rise" else (1 - share(second)) * second_ramp
+    return after + before
 
 
 def probe_row(cell, corner, header, point, offset, index):
-    """A probe: the other bit stored by a first clock pulse, the pin's edge at the offset from the measured clock
-    edge (ahead of it for setup, after it for hold), and the bit that must be captured."""
+    """One probe: the other bit stored by a clock pulse and every input at its first level, then the pin's edge
+    at the offset from the measured clock edge (ahead of it for setup and recovery, after it for hold and
+    removal) or a pulse of that width, and the bit that must be stored at the end.
+
+    A preset by .ic alone was tried and left. It moved dfxtp_1's D hold by 5 ps against a clocked history at
+    100 ps slews (13 % pushout in a plain transient at the value it found), because the nodes between two off
+    devices then start from their leakage levels rather than from the charge their last edge left."""
     flop, vdd, thresholds = cell.flop, corner.vdd, header.thresholds
-    side = sensitizing(cell, point.pin)
-    before, after = (0, 1) if point.edge == "rise" else (1, 0)
-    data = before if point.kind == "hold" else after
-    levels = dict(side, **{point.pin: data, flop.clock: 0})
-    captured = logic.evaluate(logic.parse(flop.next_state), levels)
+    share = lambda edge: thresholds[f"input_threshold_pct_{edge}"] / 100
     clock_ramp = ramp_time(point.clock_slew, thresholds, header.slew_derate, "rise")
-    data_ramp = ramp_time(point.data_slew, thresholds, header.slew_derate, point.edge)
-    lead = offset if point.kind == "setup" else -offset
-    clock_at = PRESET_END + MARGIN + max(lead, 0.0) + data_ramp / 2 + clock_ramp / 2
-    data_at = clock_at - lead
-    stop = max(clock_at, data_at) + max(clock_ramp, data_ramp) + SETTLE
-    store = flop.loading(cell.inputs, dict(side, **{point.pin: before, flop.clock: 0}), 1 - captured)
-    clock_share = thresholds["input_threshold_pct_rise"] / 100
-    clock_start = clock_at - clock_share * clock_ramp
-    data_share = thresholds[f"input_threshold_pct_{point.edge}"] / 100
-    data_start = data_at - (data_share if point.edge == "rise" else 1 - data_share) * data_ramp
-    waves = {flop.clock: f"0 0 5e-11 0 1e-10 {vdd} 5e-10 {vdd} 5.5e-10 0 {clock_start:.6g} 0 "
-                         f"{clock_start + clock_ramp:.6g} {vdd}"}
-    for pin in cell.inputs:
-        if pin == flop.clock:
-            continue
-        first = store[pin] * vdd
-        final = (side[pin] if pin != point.pin else before) * vdd
-        wave = f"0 {first} {PRESET_END:.6g} {first} {PRESET_END + 0.05e-9:.6g} {final}"
-        if pin == point.pin:
-            wave += f" {data_start:.6g} {before * vdd} {data_start + data_ramp:.6g} {after * vdd}"
-        waves[pin] = wave
-    edge = "rise" if captured else "fall"
-    step = min(max(min(clock_ramp, data_ramp) / 20, 0.5e-12), 5e-12)
+    tree = logic.parse(flop.next_state)
+    other = "fall" if point.edge == "rise" else "rise"
+    measured = None
+    waves = {}
+
+    if point.kind == PULSE:
+        ramps = (ramp_time(point.clock_slew, thresholds, header.slew_derate, point.edge),
+                 ramp_time(point.clock_slew, thresholds, header.slew_derate, other))
+        first_at = START + max(ramps)
+        second_at = first_at + offset
+        first_level = 0 if point.edge == "rise" else 1
+        edges = [(crossing_start(first_at, ramps[0], share(point.edge), point.edge), ramps[0], 1 - first_level),
+                 (crossing_start(second_at, ramps[1], share(other), other), ramps[1], first_level)]
+        if point.pin == flop.clock:
+            expected = 1 if point.bit is None else point.bit
+            old = 1 - expected
+            side = flop.loading(cell.inputs, {pin: 0 for pin in cell.inputs}, expected)
+            side.pop(flop.clock)
+            measured = edges[0][0] if point.edge == "rise" else edges[1][0]
+        else:
+            _, release, side = releasing(cell)
+            side = dict(side, **{flop.clock: point.bit or 0})
+            expected = flop.forced(dict(side, **{point.pin: 1 - first_level}))
+            old = 1 - expected
+        levels = dict(side, **{point.pin: first_level})
+        waves[point.pin] = edges
+        stop = edges[1][0] + edges[1][1] + SETTLE
+    else:
+        data_ramp = ramp_time(point.data_slew, thresholds, header.slew_derate, point.edge)
+        before, after = (0, 1) if point.edge == "rise" else (1, 0)
+        if point.kind in (SETUP, HOLD):
+            side = sensitizing(cell, point.pin, point.kind, point.edge, point.bit)
+            data = before if point.kind == HOLD else after
+            expected = logic.evaluate(tree, dict(side, **{point.pin: data, flop.clock: 0}))
+            old = 1 - expected
+        else:
+            _, _, side = releasing(cell)
+            released = 1 - flop.forced(dict(side, **{point.pin: before, flop.clock: 0}))
+            expected = released if point.kind == RECOVERY else 1 - released
+            old = 1 - released
+        lead = offset if point.kind in (SETUP, RECOVERY) else -offset
+        clock_at = START + max(lead, 0.0) + data_ramp + clock_ramp
+        data_at = clock_at - lead
+        clock_start = crossing_start(clock_at, clock_ramp, share("rise"), "rise")
+        levels = dict(side, **{point.pin: before, flop.clock: 0})
+        waves[flop.clock] = [(clock_start, clock_ramp, 1)]
+        waves[point.pin] = [(crossing_start(data_at, data_ramp, share(point.edge), point.edge), data_ramp, after)]
+        measured = clock_start
+        data_start = crossing_start(data_at, data_ramp, share(point.edge), point.edge)
+        stop = max(clock_start + clock_ramp, data_start + data_ramp) + SETTLE
+    past, firsts = history(flop, cell.inputs, levels, old)
+    waves = {pin: ramp_wave(firsts[pin], past[pin] + waves.get(pin, []), vdd) for pin in cell.inputs}
+
+    rule = rule_for(cell, point)
+    fastest = min(clock_ramp, ramp_time(point.data_slew, thresholds, header.slew_derate, point.edge))
+    step = max(STEP, fastest * SLOW_SHARE)
     return {"index": index, "label": f"{point.table(cell, corner)}, offset {offset * 1e12:.4g} ps",
             "levels": [(spice.node(pin), waves[pin]) for pin in cell.inputs], "step": f"{step:.4g}",
             "stop": f"{stop:.6g}", "output": spice.node(flop.stored), "clock": spice.node(flop.clock),
-            "clock_mid": f"{clock_share * vdd:.6g}", "output_mid": f"{vdd / 2:.6g}", "output_edge": edge,
-            "captured": ">" if captured else "<", "after": f"{clock_start:.6g}", "bit": captured}
+            "clock_mid": f"{share('rise') * vdd:.6g}", "output_mid": f"{vdd / 2:.6g}",
+            "output_edge": "rise" if expected else "fall", "captured": ">" if expected else "<",
+            "after": f"{measured:.6g}" if measured is not None else "", "rule": rule, "bit": expected,
+            "watch": f"{START:.6g}",
+            "settle": settled_condition(point, spice.node(flop.stored), expected, vdd, measured)}
 
 
-def deck(kit, cell, corner, header, probes, name="constraint"):
-    """probes: [(Point, offset)]; returns the deck and the bit each probe must capture."""
+def settled_condition(point, output, expected, vdd, after):
+    """ngspice conditions, both to hold, on which a setup or recovery probe may stop: past the start of the
+    measured clock edge, Q within half the capture band of the expected rail. Its data moved before the clock
+    edge, so nothing can disturb Q once it gets there; a hold, removal or pulse probe runs to its end, because
+    a late data edge or a short pulse can still turn Q back."""
+    if point.kind not in (SETUP, RECOVERY):
+        return ""
+    level = f"v({output}) > {vdd * (1 - SETTLED / 2):.6g}" if expected else f"v({output}) < {vdd * SETTLED / 2:.6g}"
+    return f"time > {after:.6g} when {level}"
+
+
+# Near its bound clock-to-Q grows by 5 % a picosecond of hold, so the step must place the bound within half
+# a picosecond. Steps of 5 ps put dfxtp_1's D hold at 100 ps slews 0.6 ps from a plain transient of 1 ps steps,
+# where 10 ps put it 1.3 ps away (11 % pushout in that transient), and at 10 ps slews moved no setup or hold
+# by more than 0.31 ps against steps of a twentieth of the ramp. Past 500 ps ramps the step grows with the
+# ramp, because the values there are hundreds of picoseconds: 20 ps moved them by under 0.7 % at 1 ns slews,
+# and 25 ps moved dfxtp_1's D hold fall at 1.5 ns slews by 5.3 ps (1.3 %, early).
+STEP       = 5e-12
+SLOW_SHARE = 0.01
+
+
+def decks(kit, cell, corner, header, probes, name="constraint"):
+    """[(deck, [(probe number, bit, rule)])] of probes [(Point, offset)], all in one deck."""
     rows = [probe_row(cell, corner, header, point, offset, index) for index, (point, offset) in enumerate(probes)]
     text = spice.render(
         "constraint.sp", cell=cell, corner=corner, kit=kit, netlist=kit.netlist, models=models.source(kit, corner),
         supplies=supply_sources(kit, cell, corner), inputs=[spice.node(pin) for pin in cell.inputs],
         outputs=[spice.node(pin) for pin in cell.outputs], ports=[spice.node(port) for port in cell.ports],
         load=f"{LOAD:.6g}", probes=rows)
-    return spice.Deck(f"{cell.name}.{name}.{corner.name}", text, kit), [row["bit"] for row in rows]
+    return [(spice.Deck(f"{cell.name}.{name}.{corner.name}", text, kit),
+             [(row["index"], row["bit"], row["rule"]) for row in rows])]
 
 
-def searched(kit, cell, corner, header, points, runner, start=0.0):
-    """{Point: least passing offset} of every point, each step of every search in one deck."""
-    searches = {Search(point.table(cell, corner), None, start): point for point in points}
+def stepper(kit, cell, corner, header, runner, name="constraint"):
+    """run_step for advance: each step's probes in decks of their own, run by runner([deck]) -> [Results]."""
     counter = itertools.count(1)
 
     def run_step(pending):
-        probes = [(search, searches[search], offset) for search, offsets in pending.items() for offset in offsets]
-        made, bits = deck(kit, cell, corner, header, [(point, offset) for _, point, offset in probes],
-                          name=f"constraint-step{next(counter)}")
-        results = runner(made)
+        probes = [(search, offset) for search, offsets in pending.items() for offset in offsets]
+        made = decks(kit, cell, corner, header, [(search.point, offset) for search, offset in probes],
+                     name=f"{name}-step{next(counter)}")
+        results = runner([deck for deck, _ in made])
         found = {}
-        for index, ((search, _, offset), bit) in enumerate(zip(probes, bits)):
-            found.setdefault(search, []).append(judged(results, f"c{index}_", offset, bit, corner.vdd))
-        return found
-    values = advance(list(searches), run_step)
-    return {searches[search]: value for search, value in values.items()}
+        for (_, rows), result in zip(made, results):
+            result = spice.raised(result)
+            for index, bit, rule in rows:
+                search, offset = probes[index]
+                found.setdefault(search, {})[index] = judged(result, f"c{index}_", offset, bit, corner.vdd, rule)
+        return {search: [probes_of[index] for index in sorted(probes_of)] for search, probes_of in found.items()}
+    return run_step
+
+
+def first_search(cell, corner, header, point, start):
+    """A point's search. Its relaxed probe keeps both ramps RELAXED_OFFSET apart, because with 1.5 ns slews a
+    data edge 1 ns from the clock's threshold still overlaps the clock's 2.5 ns ramp, which pushed dfxtp_1's
+    relaxed clock-to-Q out and moved its setup by 35 ps."""
+    floor = pulse_floor(header, point.clock_slew, point.edge) if point.kind == PULSE else None
+    ramps = (ramp_time(point.clock_slew, header.thresholds, header.slew_derate, "rise")
+             + ramp_time(point.data_slew, header.thresholds, header.slew_derate, point.edge))
+    relaxed_at = floor + RELAXED_OFFSET if floor is not None else ramps + RELAXED_OFFSET
+    search = Search(point.table(cell, corner), None if rule_for(cell, point) == PUSHOUT_RULE else 0.0,
+                    start if floor is None else max(start, floor), floor, relaxed_at)
+    search.point = point
+    return search
+
+
+def searched(kit, cell, corner, header, points, runner, start=0.0, starts=None):
+    """{Point: least passing offset} of every point, each step of every search in one deck. runner(deck) ->
+    Results; starts: {Point: first guess} in place of the one start."""
+    starts = starts or {}
+    searches = [first_search(cell, corner, header, point, starts.get(point, start)) for point in points]
+    values = advance(searches, stepper(kit, cell, corner, header, lambda made: [runner(deck) for deck in made]))
+    return {search.point: value for search, value in values.items()}
+
+
+# ------------------------------------------------------------------
+# tables
+# ------------------------------------------------------------------
+
+def tabulate(kit, cell, corner, header, tables, runner):
+    """({table key: [[seconds]]}, {table key: reason}) of every table of points_of. The first point of each
+    table is searched from zero (a pulse from its floor), and every later point from the value of the point
+    before it in its row (the first of a row from the row above), so that each bracket starts near its value.
+    A table whose search fails is given with its reason and left out."""
+    searches, failed = {}, {}
+    index = {}
+    for key, rows in tables.items():
+        for row_number, row in enumerate(rows):
+            for column, point in enumerate(row):
+                index[point] = (key, row_number, column)
+
+    def begin(point, start):
+        search = first_search(cell, corner, header, point, start)
+        searches[point] = search
+        return search
+
+    def following(search):
+        key, row_number, column = index[search.point]
+        if key in failed:
+            return []
+        rows = tables[key]
+        started = []
+        if column + 1 < len(rows[row_number]):
+            started.append(begin(rows[row_number][column + 1], search.value))
+        if column == 0 and row_number + 1 < len(rows):
+            started.append(begin(rows[row_number + 1][0], search.value))
+        return started
+
+    firsts = [begin(rows[0][0], 0.0) for rows in tables.values()]
+    values = advance_tables(firsts, stepper(kit, cell, corner, header, runner), following, index, failed)
+    found = {}
+    for key, rows in tables.items():
+        if key in failed:
+            continue
+        found[key] = [[values[searches[point]] for point in row] for row in rows]
+    return found, failed
+
+
+def advance_tables(firsts, run_step, following, index, failed):
+    """advance, with a search that fails taking only its own table out."""
+    active, values = list(firsts), {}
+    while True:
+        for search in [search for search in active if search.done and search not in values]:
+            values[search] = search.value
+            active += following(search)
+        pending = {}
+        for search in active:
+            key = index[search.point][0]
+            if search.done or key in failed:
+                continue
+            try:
+                pending[search] = search.next_offsets()
+            except SearchError as error:
+                failed[key] = str(error)
+        if not pending:
+            return values
+        found = run_step(pending)
+        for search, offsets in pending.items():
+            probes = found.get(search)
+            if probes is None or [probe.offset for probe in probes] != offsets:
+                raise spice.DeckError(f"{search.table}: the deck step returned no probe for every offset")
+            try:
+                search.take(probes)
+            except SearchError as error:
+                failed[index[search.point][0]] = str(error)
+
+
+# ------------------------------------------------------------------
+# pulse widths, refined on their one axis
+# ------------------------------------------------------------------
+
+def refine_pulses(kit, cell, corner, header, tables, values, failed, runner, most=None):
+    """{pin: (index, {(edge, bit): values})} of every pulse-width table that was found, refined on its axis.
+    Each round searches the midpoint of every interval afresh for every edge and bit of the pin, and the
+    midpoint joins the index wherever the larger over bits misses linear interpolation by more than 2.5 % or
+    1 ps, until nothing misses or the index holds `most` points. A pulse width bends where the pulse reaches
+    the width at which its two ramps meet (dfxtp_1's high pulse at 35 ps and 122 ps slews sits at 99.6 ps and
+    on the 204 ps floor), so five points miss it by 16 % between. A search that fails adds its pin to failed."""
+    from .tables import MOST_POINTS, linear, misses
+    most = most or MOST_POINTS
+    pins = {}
+    for key, rows in tables.items():
+        kind, pin, edge, bit = key
+        if kind != PULSE or key not in values or any(other[:2] == (PULSE, pin) for other in failed):
+            continue
+        index = [point.clock_slew for point in rows[0]]
+        pins.setdefault(pin, (index, {}))[1][edge, bit] = list(values[key][0])
+    counter = itertools.count(1)
+    passed = set()                # (pin, low, high) of intervals whose midpoint held, never searched again
+    while True:
+        wanted = {}
+        for pin, (index, curves) in pins.items():
+            if len(index) >= most:
+                continue
+            for number, (low, high) in enumerate(zip(index, index[1:])):
+                if (pin, low, high) in passed:
+                    continue
+                middle = (low + high) / 2
+                for (edge, bit), curve in curves.items():
+                    point = Point(PULSE, pin, edge, middle, middle, bit)
+                    wanted[point] = (pin, number, linear(index, curve, middle))
+        if not wanted:
+            return pins
+        searches = [first_search(cell, corner, header, point, start) for point, (_, _, start) in wanted.items()]
+        try:
+            found = advance(searches, stepper(kit, cell, corner, header, runner, name=f"pulse-round{next(counter)}"))
+        except SearchError as error:
+            for pin in list(pins):
+                for edge, bit in pins[pin][1]:
+                    failed[PULSE, pin, edge, bit] = str(error)
+            return {}
+        by_search = {search.point: value for search, value in found.items()}
+        added = False
+        for pin, (index, curves) in list(pins.items()):
+            inserts = []
+            for number, (low, high) in enumerate(zip(index, index[1:])):
+                middle = (low + high) / 2
+                if (pin, low, high) in passed or Point(PULSE, pin, next(iter(curves))[0], middle, middle,
+                                                       next(iter(curves))[1]) not in by_search:
+                    continue
+                searched = {(edge, bit): by_search[Point(PULSE, pin, edge, middle, middle, bit)]
+                            for edge, bit in curves}
+                edges = {edge for edge, _ in curves}
+                missed = False
+                for edge in edges:
+                    largest = max(value for (side, _), value in searched.items() if side == edge)
+                    table = [max(values) for values in zip(*[curve for (side, _), curve in curves.items()
+                                                              if side == edge])]
+                    missed |= misses(largest, linear(index, table, middle))
+                if missed:
+                    inserts.append((number, middle, searched))
+                else:
+                    passed.add((pin, low, high))
+            if not inserts or len(index) >= most:
+                continue
+            for number, middle, searched in sorted(inserts, reverse=True)[:most - len(index)]:
+                index.insert(number + 1, middle)
+                for key, curve in curves.items():
+                    curve.insert(number + 1, searched[key])
+            added = True
+        if not added:
+            return pins

@@ -19,6 +19,7 @@ COMBINATIONAL = "combinational"
 ENABLE = "three_state_enable"
 DISABLE = "three_state_disable"
 CLOCK = "rising_edge"
+CLEAR = "clear"
 
 
 @dataclass(frozen=True)
@@ -183,6 +184,94 @@ def clock_arcs(cell, functions):
     return found
 
 
+def clear_pin(flop):
+    """(pin, asserting edge) of a one-pin clear, as in !RESET_B."""
+    pins = sorted(logic.pins_of(logic.parse(flop.clear)))
+    if len(pins) != 1:
+        raise logic.ExpressionError(f"clear {flop.clear!r} must name exactly one pin")
+    low = logic.evaluate(logic.parse(flop.clear), {pins[0]: 0})
+    return pins[0], "fall" if low else "rise"
+
+
+def clear_arcs(cell, functions):
+    """Clear-to-output arcs of a flip-flop, one per output and side state of the other inputs, from a stored 1."""
+    flop = cell.flop
+    if not flop.clear:
+        return []
+    if flop.preset:
+        raise logic.ExpressionError(f"{cell.name}: arcs of a preset are not built yet")
+    pin, edge = clear_pin(flop)
+    others = [other for other in cell.inputs if other != pin]
+    found = []
+    for output, function in sorted(functions.items()):
+        level = 0 if function == "IQ" else 1
+        sense = "positive_unate" if (edge == "rise") == bool(level) else "negative_unate"
+        for values in itertools.product((0, 1), repeat=len(others)):
+            found.append(Arc(pin, output, tuple(zip(others, values)), sense, CLEAR, "rise" if level else "fall",
+                             edge))
+    return found
+
+
+def every_arc(cell, bits, functions):
+    """Arcs of every kind: a flip-flop's clock and clear arcs, a gate's combinational and three-state ones."""
+    if cell.flop:
+        return clock_arcs(cell, functions) + clear_arcs(cell, functions)
+    return arcs(cell, bits) + three_state_arcs(cell, bits)
+
+
+def scan_points(arc_list, grid):
+    """Points at the four corners and the centre of a grid of every flip-flop arc that shares its pin, output
+    and edge with another side state, to find the slowest."""
+    shared = {}
+    for arc in arc_list:
+        if arc.kind in (CLOCK, CLEAR):
+            shared.setdefault((arc.kind, arc.pin, arc.output, arc.edge), []).append(arc)
+    places = {(grid.slews[i], grid.loads[j]) for i in (0, len(grid.slews) // 2, -1)
+              for j in (0, len(grid.loads) // 2, -1) if (i == len(grid.slews) // 2) == (j == len(grid.loads) // 2)}
+    return [Point(arc, arc.edge, slew, load) for arcs in shared.values() if len(arcs) > 1 for arc in arcs
+            for slew, load in sorted(places)]
+
+
+def representatives(arc_list, scanned):
+    """The arcs to tabulate: every gate arc, and of the flip-flop arcs that share pin, output and edge only the
+    side states that are slowest at one scan point at least (scanned: {Point: Measured}), the first of equal
+    ones. A clock or clear arc has no when, so its written table is the slowest of these point by point, as a
+    gate's unconditional arc is. dfrbp_1's clear to Q_N is slowest with CLK low at some points and with CLK high
+    at others (268.9 ps against 252.9 ps at 48.8 ps and 10.9 fF, typ_1p20V_125C), so one state will not do."""
+    chosen, shared = [], {}
+    for arc in arc_list:
+        if arc.kind in (CLOCK, CLEAR):
+            shared.setdefault((arc.kind, arc.pin, arc.output, arc.edge), []).append(arc)
+        else:
+            chosen.append(arc)
+    for arcs in shared.values():
+        if len(arcs) == 1:
+            chosen.append(arcs[0])
+            continue
+        by_place = {}
+        for point, measured in scanned.items():
+            if point.arc in arcs:
+                by_place.setdefault((point.slew, point.load), {})[point.arc] = measured.delay
+        if not by_place or any(set(delays) != set(arcs) for delays in by_place.values()):
+            missing = [arc.label for arc in arcs if not by_place or any(arc not in delays for delays in by_place.values())]
+            raise KeyError(f"{', '.join(missing)} not scanned at every point")
+        winners = set()
+        for delays in by_place.values():
+            slowest = max(delays[arc] for arc in arcs)
+            winners.add(next(arc for arc in arcs if delays[arc] == slowest))
+        chosen += [arc for arc in arcs if arc in winners]
+    return chosen
+
+
+def stored_bits(cell, arc):
+    """(stored bit before, stored bit after) of a clock or clear edge."""
+    flop = cell.flop
+    if arc.kind == CLEAR:
+        return 1, 0
+    new = logic.evaluate(logic.parse(flop.next_state), dict(arc.side, **{flop.clock: 0}))
+    return 1 - new, new
+
+
 def grid_points(arc_list, grid):
     """Every arc, output edge, slew and load of a grid, in the order of the tables."""
     return [Point(arc, edge, slew, load) for arc in arc_list for edge in arc.edges
@@ -239,11 +328,13 @@ def point_rows(cell, corner, header, points, grid, early=False):
         in_edge = arc.input_edge(edge)
         ramp = ramp_time(point.slew, thresholds, header.slew_derate, in_edge)
         stop, step = timing(point.slew, point.load, grid, ramp)
-        start = EDGE_START + {ENABLE: HISTORY, CLOCK: CLOCK_HISTORY}.get(arc.kind, 0.0)
+        if arc.kind in (CLOCK, CLEAR):
+            step = max(step, FLOP_STEP)
+        start = EDGE_START + (HISTORY if arc.kind == ENABLE else 0.0)
         stop += start - EDGE_START
         start_level, end_level = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
-        if arc.kind == CLOCK:
-            levels = clock_levels(cell, arc, edge, vdd, start, ramp)
+        if arc.kind in (CLOCK, CLEAR):
+            levels = stored_levels(cell, arc, vdd, start, ramp)
         elif arc.kind == ENABLE:
             # driven, then disabled, so that the internal nodes carry the charge they hold in use
             levels = [(spice.node(arc.pin), f"0 {end_level} {EDGE_START:.6g} {end_level} "
@@ -251,7 +342,7 @@ def point_rows(cell, corner, header, points, grid, early=False):
                                             f"{start + ramp:.6g} {end_level}")]
         else:
             levels = [(spice.node(arc.pin), f"0 {start_level} {start:.6g} {start_level} {start + ramp:.6g} {end_level}")]
-        if arc.kind != CLOCK:
+        if arc.kind not in (CLOCK, CLEAR):
             levels += [(spice.node(pin), f"0 {bit * vdd} {start:.6g} {bit * vdd} {start + ramp:.6g} {bit * vdd}")
                        for pin, bit in arc.side]
         lower = thresholds[f"slew_lower_threshold_pct_{edge}"] / 100 * vdd
@@ -259,7 +350,10 @@ def point_rows(cell, corner, header, points, grid, early=False):
         rows.append({
             "index": len(rows), "label": f"{arc.label}, {arc.output} {edge}, slew {point.slew * 1e12:.4g} ps, "
                                          f"load {point.load * 1e15:.4g} fF",
-            "levels": levels, "loads": [(spice.node(out), f"{point.load:.6g}") for out in cell.outputs],
+            # the other outputs of a multi-output cell stay at the grid's least load, as each table is indexed by
+            # its own output's load alone (dfrbp_1's Q_N was 10 % fast with Q also at 200 fF)
+            "levels": levels, "loads": [(spice.node(out), f"{point.load if out == arc.output else grid.loads[0]:.6g}")
+                                        for out in cell.outputs],
             "start": f"{start:.6g}", "end": f"{start + ramp:.6g}", "stop": f"{stop:.6g}",
             "step": f"{step:.4g}", "max_step": f"{step:.4g}",
             "pin": spice.node(arc.pin), "output": spice.node(arc.output),
@@ -271,7 +365,7 @@ def point_rows(cell, corner, header, points, grid, early=False):
             # an enable edge's output starts at its final level before the disable, and a disabled one is held
             "settle": settle_condition(spice.node(arc.output), edge, vdd) if early and arc.kind == COMBINATIONAL else "",
             "holds": holds(cell, arc, edge, vdd, start, stop), "release": "",
-            "after": f" td={start:.6g}" if arc.kind == CLOCK else "",
+            "after": f" td={start:.6g}" if arc.kind in (CLOCK, CLEAR) else "",
         })
         if arc.kind == DISABLE:
             rows[-1]["release"] = f"{RELEASED:.6g}"
@@ -279,36 +373,59 @@ def point_rows(cell, corner, header, points, grid, early=False):
     return rows, keys
 
 
-CLOCK_HISTORY = 1.5e-9            # from a flip-flop's first clock pulse to the measured edge
-CLOCK_PULSE   = 0.5e-9
-CLOCK_EDGE    = 50e-12
+# A flip-flop's output edge comes after its internal stages, so its least step may be longer than a gate's:
+# on sg13g2_dfrbp_1 at typ_1p20V_25C, 2 ps moved no delay or slew of 162 points by more than 0.08 ps and 5 ps by
+# 0.58 ps, against the gate rule's 0.5 ps to 1 ps, and took 72 % and 49 % of its CPU.
+FLOP_STEP = 3e-12
 
 
-def clock_levels(cell, arc, edge, vdd, start, ramp):
-    """Waves of a clock-to-output point: a first clock pulse stores the other bit, the data inputs then take the
-    side state, and the measured clock edge stores the new bit."""
-    flop = cell.flop
-    side = dict(arc.side, **{flop.clock: 0})
-    stored = logic.evaluate(logic.parse(flop.next_state), side)
-    loading = flop.loading(cell.inputs, side, 1 - stored)
-    fall = EDGE_START + CLOCK_PULSE
-    change = fall + CLOCK_EDGE + (start - fall - CLOCK_EDGE) / 2
-    levels = [(spice.node(flop.clock), f"0 0 {EDGE_START:.6g} 0 {EDGE_START + CLOCK_EDGE:.6g} {vdd} {fall:.6g} {vdd} "
-                                       f"{fall + CLOCK_EDGE:.6g} 0 {start:.6g} 0 {start + ramp:.6g} {vdd}")]
-    for pin, bit in arc.side:
-        before = loading[pin] * vdd
-        levels.append((spice.node(pin), f"0 {before} {change:.6g} {before} {change + CLOCK_EDGE:.6g} {bit * vdd}"))
+def initial_levels(cell, arc):
+    """Input levels of a clock or clear point before its edge, at which the stored bit is preset."""
+    in_edge = arc.input_edge(arc.edge)
+    return dict(arc.side, **{arc.pin: 0 if in_edge == "rise" else 1})
+
+
+def stored_levels(cell, arc, vdd, start, ramp):
+    """Waves of a clock or clear point: every input at its side level from the start, and the edge."""
+    in_edge = arc.input_edge(arc.edge)
+    first, last = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
+    levels = [(spice.node(arc.pin), f"0 {first} {start:.6g} {first} {start + ramp:.6g} {last}")]
+    levels += [(spice.node(pin), f"0 {bit * vdd} {start:.6g} {bit * vdd}") for pin, bit in arc.side]
     return levels
 
 
+def preset(cell, arc, vdd):
+    """(storage node, volts) that a flip-flop's point starts from: the old bit held by every node that holds it
+    at the point's first levels. None for a gate."""
+    if arc.kind not in (CLOCK, CLEAR):
+        return ()
+    old, _ = stored_bits(cell, arc)
+    return tuple((node, f"{(old if polarity else 1 - old) * vdd:.6g}")
+                 for node, polarity in cell.flop.holding(initial_levels(cell, arc)))
+
+
+def decks(kit, cell, corner, header, points, grid, netlist=None, name="delay", early=False):
+    """[(deck, keys)]: one deck for each preset of the stored bit, because .ic holds for a whole deck."""
+    groups = {}
+    for point in points:
+        groups.setdefault(preset(cell, point.arc, corner.vdd), []).append(point)
+    if len(groups) == 1:
+        return [deck(kit, cell, corner, header, points, grid, netlist, name, early)]
+    return [deck(kit, cell, corner, header, group, grid, netlist, f"{name}-ic{number}", early)
+            for number, group in enumerate(groups.values(), 1)]
+
+
 def deck(kit, cell, corner, header, points, grid, netlist=None, name="delay", early=False):
+    presets = {preset(cell, point.arc, corner.vdd) for point in points}
+    if len(presets) > 1:
+        raise ValueError(f"{cell.name}: points of one deck start from {len(presets)} stored states")
     rows, keys = point_rows(cell, corner, header, points, grid, early)
     text = spice.render(
         "delay.sp", cell=cell, corner=corner, kit=kit, netlist=netlist or kit.netlist,
         models=models.source(kit, corner, netlist),
         supplies=supply_sources(kit, cell, corner), inputs=[spice.node(pin) for pin in cell.inputs],
         outputs=[spice.node(pin) for pin in cell.outputs], ports=[spice.node(port) for port in cell.ports],
-        points=rows, holds=[spice.node(pin) for pin in cell.three_state])
+        points=rows, holds=[spice.node(pin) for pin in cell.three_state], preset=next(iter(presets), ()))
     return spice.Deck(f"{cell.name}.{name}.{corner.name}", text, kit), keys
 
 
@@ -371,9 +488,10 @@ def rising_outputs(arc, edge, outputs_of, before, after):
     return rising
 
 
-def reduce(kit, cell, corner, header, results, keys, leakage_of, outputs_of=None):
+def reduce(kit, cell, corner, header, results, keys, leakage_of, outputs_of=None, other_load=None):
     """{Point: Measured} of every point of a deck; leakage_of(levels) gives the power that a state draws from
-    the supply and bias pins, and outputs_of(levels) the level of every output (multi-output cells)."""
+    the supply and bias pins, outputs_of(levels) the level of every output (multi-output cells), and other_load
+    the load of the outputs that an arc does not time (the grid's least)."""
     limit = kit.bench["max_points"]
     derate = header.slew_derate
     found = {}
@@ -402,9 +520,14 @@ def reduce(kit, cell, corner, header, results, keys, leakage_of, outputs_of=None
         in_edge = arc.input_edge(edge)
         before = dict(arc.side, **{arc.pin: 0 if in_edge == "rise" else 1})
         after = dict(arc.side, **{arc.pin: 1 if in_edge == "rise" else 0})
+        if arc.kind in (CLOCK, CLEAR):
+            old, new = stored_bits(cell, arc)
+            before[cell.flop.stored], after[cell.flop.stored] = old, new
         switch = input_crossing(point, header, start) + delay
         static = static_energy(leakage_of(before), leakage_of(after), start, switch, stop)
-        charged = point.load * len(rising_outputs(arc, edge, outputs_of, before, after))
+        rising = rising_outputs(arc, edge, outputs_of, before, after)
+        other = point.load if other_load is None else other_load
+        charged = sum(point.load if pin == arc.output else other for pin in rising)
         energy = internal_energy(kit, corner, charges, charged, static)
         found[point] = Measured(delay, slew, energy)
     return found

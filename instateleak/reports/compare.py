@@ -201,7 +201,8 @@ def match(written, shipped, shipped_name):
     """Rows of every written state that has one shipped state of the same Boolean function."""
     rows, failures = [], []
     for name, cell in written.items():
-        variables = cell.inputs
+        # a flip-flop's states also name the stored bit, by the output of function IQ
+        variables = cell.inputs + [pin for pin, function in cell.functions.items() if function.strip('"') == "IQ"]
         for state in cell.states:
             try:
                 state.key = holding(parse(state.when), variables)
