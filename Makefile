@@ -52,7 +52,7 @@ test: libs
 check:
 	$(PYTHON) -m instateleak.checks.replay --jobs $(JOBS) $(LIBRARIES)
 	$(PYTHON) -m instateleak.checks.power $(LIBRARIES)
-	$(PYTHON) -m instateleak.checks.paths $(LIBRARIES)
+	$(PYTHON) -m instateleak.checks.paths --chain-only build/hd_tt_025 $(FLOP_LIBRARIES)
 	$(PYTHON) -m instateleak.checks.constraints --jobs $(JOBS) $(FLOP_LIBRARIES)
 
 # CPU figures of a fresh characterisation, cache bypassed

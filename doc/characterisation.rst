@@ -150,7 +150,7 @@ The worst midpoint of each refined grid against bilinear interpolation, from ``i
 
 Both ebufn_2 misses lie where the delay passes near zero: an enable whose output rises while the slow input ramp is still under way, and a disable that releases the output before the input's midpoint. signoff's arcs check, which takes points between the grid points, passed both, and it does not simulate disable arcs.
 
-The whole-path check (buf_1, inv_8, a21oi_1 entered at B1, nand2_1, at 50 ps with 10 fF and at 400 ps with 50 fF) agreed with ngspice within 3.79 % on sky130 (tt_125C_1v80, rising input, 50 ps) and 4.96 % on sg13g2 (typ_1p20V_25C, falling input, 50 ps), against a bound of 10 %. OpenSTA's ``report_power`` agreed with the written leakage of every state within 2e-5 %.
+The whole-path check (buf_1, inv_8, a21oi_1 entered at B1, nand2_1, at 50 ps with 10 fF and at 400 ps with 50 fF) agreed with ngspice within 3.79 % on sky130 (tt_125C_1v80, rising input, 50 ps) and 4.96 % on sg13g2 (typ_1p20V_25C, falling input, 50 ps), against a bound of 10 %. OpenSTA's ``report_power`` agreed with the written leakage of every state within 2e-5 %. The check also times a registered path: a launching flip-flop (dfxtp_1, or dfrbp_1 with RESET_B high) whose Q carries the point's load and drives the same chain into the D pin of a capturing flip-flop of the same kind, from the clock's 50 % crossing to D's, with the clock slew in place of the input slew and both Q edges. On the CI libraries of the commit that added the flip-flops it agreed within 2.03 % at tt_125C_1v80 (Q fall, 50 ps) and 2.11 % on sg13g2, and sky130's library at 25 C, written without flip-flops, times its chain alone (``--chain-only``).
 
 Every written leakage state is replayed by ``python -m instateleak.checks.replay`` in ``make check``. Its deck is written apart from the leakage deck and holds DC sources and one operating point per state, with the states and the written figures read back from the merged library (its ``when`` strings, ``leakage_power`` values and ``pg_current`` values). A state passes when its power agrees within 5 % or 0.5 pW, whichever is larger, and each pg_pin current within the same bound over the supply. A state in which a three-state output floats is replayed with the output held at each rail by a source of the replay's own, and the larger power is taken. On the four libraries of section 6.5 (136 states of 28 cells and corners, ebufn_2's held states included) the worst state was under 1e-04 of its bound. Before the new cells it was 9.1e-05 (64 states of 16 cells).
 
@@ -383,6 +383,65 @@ The six cells added with the non-unate, multi-output and three-state arcs were f
      - 216 to 228
 
 The whole sample of combinational cells took 3,651 s of CPU over the four corners in this run, which is 30 minutes on two cores, against the 31 minutes that section 6.3 projected for the whole sample with the flip-flops at five by five. fa_1 costs most, with 36 delay tables of 144 points and long transients (its weakest arc's slope is 7.6 kohm). The new sg13g2 cells cost 216 ms to 263 ms a delay transient, against 93 ms for sg13g2_a21oi_1, because they hold 8 to 12 transistors against 6 and their transients take 727 to 943 accepted time points against 570.
+
+6.6 Flip-flops
+--------------
+
+The flip-flops' grids were made by ``instateleak refine`` with ``cells/hd_flops.txt`` and ``cells/sg13_flops.txt``: seven slews by eight loads for both sky130 flip-flops and nine by nine for sg13g2_dfrbp_1, in two rounds each, with no midpoint missing the refine rule. The table below gives the CPU of each flip-flop and corner in the CI libraries (``make libs CONSTRAINTS=pulse`` with ``JOBS=1`` or ``2`` at the commit that added this section), by measurement family. The machine ran other ngspice work on its other cores, and fa_1 took 1,180 s at tt_125C_1v80 in the same run against 758 s in section 6.5, so the figures are likely high by a third.
+
+.. list-table:: CPU of the flip-flops in the CI libraries (s)
+   :header-rows: 1
+
+   * - Cell and corner
+     - Leakage and capacitance
+     - Side-state scan
+     - Clock and clear arcs
+     - Pulse widths, first five points
+     - Pulse widths, refinement
+   * - sky130_fd_sc_hd__dfxtp_1, tt_125C_1v80
+     - 3
+     - 0
+     - 16
+     - 37
+     - 82
+   * - sky130_fd_sc_hd__sdfxtp_1, tt_125C_1v80
+     - 15
+     - 12
+     - 46
+     - 40
+     - 126
+   * - sg13g2_dfrbp_1, typ_1p20V_25C
+     - 12
+     - 28
+     - 309
+     - 104
+     - 208
+   * - sg13g2_dfrbp_1, typ_1p20V_125C
+     - 12
+     - 29
+     - 301
+     - 90
+     - 213
+
+The full constraint tables (``instateleak run`` with ``cells/hd_flops.txt`` and ``cells/sg13_flops.txt``, ``--jobs 2``, at the same commit, run beside other work) took the CPU below for setup, hold, recovery and removal at five by five, with each search's probes counted.
+
+.. list-table:: CPU of the five by five constraint tables
+   :header-rows: 1
+
+   * - Cell
+     - tt_025C_1v80 or typ_1p20V_25C (s, probes)
+     - tt_125C_1v80 or typ_1p20V_125C (s, probes)
+   * - sky130_fd_sc_hd__dfxtp_1 (4 tables)
+     - 379, 1,301
+     - 366, 1,259
+   * - sky130_fd_sc_hd__sdfxtp_1 (16 tables, SCE at both bits)
+     - 1,589, 4,793
+     - 1,539, 4,701
+   * - sg13g2_dfrbp_1 (6 tables)
+     - 1,707, 2,008
+     - 1,603, 1,982
+
+These add about 7,200 s of CPU, an hour on two cores, to a CI run that already takes most of its hour, so the CI libraries hold the pulse widths alone and ``signoff/pending`` holds the rest (``instateleak:constraints``). On these full libraries signoff's arcs check passed every item, setup, hold, recovery, removal and pulse width included (103 items on sky130 at both corners, 84 on sg13g2), and the off-grid check (``python -m instateleak.checks.constraints`` on the four folders) missed on 5 tables of 58, every one a D hold table in its last interval, because the tables are not refined: dfxtp_1's hold rise at tt_125C_1v80 (5.76 % at 964 ps by 964 ps, none at tt_025C_1v80) and dfrbp_1's hold rise and fall at both corners (6.43 % and 7.93 % at typ_1p20V_25C, 5.67 % and 8.40 % at typ_1p20V_125C, at 1.62 ns by 1.62 ns). signoff's reference check, which does not judge constraints, put the sky130 flip-flops' clock-to-Q 28.7 % (sdfxtp_1) from the kit's tables at the median while its own simulations agree with the written ones, as with fa_1 in section 5.
 
 7 Continuous integration
 ========================

@@ -263,7 +263,17 @@ def measure(plan, jobs=None, cache=None, progress=None):
     parted = delay_decks(plan, timed, jobs)
     if progress:
         progress.expect(len(parted) - sum(1 for cell in plan.cells if plan.grids[cell.name] is not None))
-    results = spice.run([made for _, made, _ in parted], work, cache, jobs, keep_going=True, progress=progress)
+
+    # A flip-flop's searches step one deck at a time, so they run beside the delay decks, one thread a
+    # flip-flop, rather than leave workers idle at the end of the run.
+    flops = [cell for cell in plan.cells if cell.name in static and cell.name in arcs_of
+             and cell.name in plan.constraint_grids]
+    pool = ThreadPoolExecutor(max_workers=max(1, len(flops)))
+    futures = {cell.name: pool.submit(constraint_tables, plan, cell, work, cache) for cell in flops}
+    try:
+        results = spice.run([made for _, made, _ in parted], work, cache, jobs, keep_going=True, progress=progress)
+    finally:
+        pool.shutdown(wait=True)
     account(plan, [made for _, made, _ in parted], results)
 
     measured, failed = {}, {}
@@ -285,11 +295,9 @@ def measure(plan, jobs=None, cache=None, progress=None):
         tables = delay.tabulate(measured[name], arcs_of[name], plan.grids[name])
         built[name] = (found, pins, tables)
 
-    # each flip-flop's searches step one deck at a time, so the flip-flops share the workers
-    flops = [next(cell for cell in plan.cells if cell.name == name) for name in built if name in plan.constraint_grids]
-    with ThreadPoolExecutor(max_workers=max(1, jobs or os.cpu_count() or 1)) as pool:
-        futures = {cell.name: pool.submit(constraint_tables, plan, cell, work, cache) for cell in flops}
     for name, future in futures.items():
+        if name not in built:
+            continue
         try:
             plan.constraints[name] = future.result()
         except spice.DeckError as error:

@@ -104,8 +104,13 @@ if {$registered} {
   set from    [get_pins [required REGISTER_FROM]]
   set through [get_pins [required REGISTER_THROUGH]]
   set to      [get_pins [required REGISTER_TO]]
+
+  # Unconstrained paths are searched too, because a flip-flop written
+  # with its pulse widths alone has no setup group to end the path at D.
+  # The arrival is the same either way.
   foreach edge {rise fall} {
-    set ends [find_timing_paths -from $from -${edge}_through $through -to $to -path_delay max]
+    set ends [find_timing_paths -from $from -${edge}_through $through -to $to -path_delay max \
+                -unconstrained]
     if {[llength $ends] != 1} {
       error "[llength $ends] timed paths to [get_full_name $to] for a $edge at [get_full_name $through], not one"
     }

@@ -241,7 +241,7 @@ def table_lines(kind, rows, template="flat", loads="0.001, 0.1"):
             f'          values ({", ".join(rows)});', "        }"]
 
 
-def flop_lines(prefix):
+def flop_lines(prefix, setup=True, clocked=True):
     """Clock to Q of 0.29 ns plus the clock slew for a rising Q, 50 ps more for a falling one, so that an
     ideal clock of zero slew would show."""
     lines = ["  lu_table_template (checked) {", "    variable_1 : related_pin_transition;",
@@ -251,21 +251,24 @@ def flop_lines(prefix):
              '    ff (IQ, IQN) { clocked_on : "CLK"; next_state : "D"; clear : "!RESET_B"; }',
              "    pin (CLK) { direction : input; capacitance : 0.002; clock : true; }",
              "    pin (RESET_B) { direction : input; capacitance : 0.002; }",
-             "    pin (D) {", "      direction : input;", "      capacitance : 0.002;",
-             "      timing () {", '        related_pin : "CLK";', "        timing_type : setup_rising;"]
-    for kind in ("rise_constraint", "fall_constraint"):
-        lines += table_lines(kind, ['"0.05, 0.05"', '"0.05, 0.05"'], "checked", "0.01, 1")
-    lines += ["      }", "    }",
-              "    pin (Q) {", "      direction : output;", '      function : "IQ";',
-              "      timing () {", '        related_pin : "CLK";', "        timing_type : rising_edge;"]
-    for kind, rows in (("cell_rise", ['"0.3, 0.3"', '"1.29, 1.29"']), ("rise_transition", ['"0.05, 0.05"'] * 2),
-                       ("cell_fall", ['"0.35, 0.35"', '"1.34, 1.34"']), ("fall_transition", ['"0.05, 0.05"'] * 2)):
-        lines += table_lines(kind, rows)
-    lines += ["      }", "    }", '    pin (Q_N) { direction : output; function : "IQN"; }', "  }"]
+             "    pin (D) {", "      direction : input;", "      capacitance : 0.002;"]
+    if setup:
+        lines += ["      timing () {", '        related_pin : "CLK";', "        timing_type : setup_rising;"]
+        for kind in ("rise_constraint", "fall_constraint"):
+            lines += table_lines(kind, ['"0.05, 0.05"', '"0.05, 0.05"'], "checked", "0.01, 1")
+        lines.append("      }")
+    lines += ["    }", "    pin (Q) {", "      direction : output;", '      function : "IQ";']
+    if clocked:
+        lines += ["      timing () {", '        related_pin : "CLK";', "        timing_type : rising_edge;"]
+        for kind, rows in (("cell_rise", ['"0.3, 0.3"', '"1.29, 1.29"']), ("rise_transition", ['"0.05, 0.05"'] * 2),
+                           ("cell_fall", ['"0.35, 0.35"', '"1.34, 1.34"']), ("fall_transition", ['"0.05, 0.05"'] * 2)):
+            lines += table_lines(kind, rows)
+        lines.append("      }")
+    lines += ["    }", '    pin (Q_N) { direction : output; function : "IQN"; }', "  }"]
     return lines
 
 
-def synthetic_library(prefix, timed=True, flop=False):
+def synthetic_library(prefix, timed=True, flop=False, setup=True, clocked=True):
     """Every table flat, the falling output 10 ps per stage number slower than the rising one."""
     functions = {"buf_1": "A", "inv_8": "!A", "a21oi_1": "!(B1|(A1&A2))", "nand2_1": "!(A&B)"}
     lines = ["library (synthetic) {", "  delay_model : table_lookup;", '  time_unit : "1ns";',
@@ -291,7 +294,7 @@ def synthetic_library(prefix, timed=True, flop=False):
             lines.append("      }")
         lines += ["    }", "  }"]
     if flop:
-        lines += flop_lines(prefix)
+        lines += flop_lines(prefix, setup, clocked)
     return "\n".join(lines + ["}"]) + "\n"
 
 
@@ -307,9 +310,10 @@ def test_sta_sums_the_stages(tmp_path):
         assert abs(reported["fall", slew, load] - 1.04e-9) < 1e-15
 
 
-def test_sta_times_the_registered_path(tmp_path):
+@pytest.mark.parametrize("setup", [True, False])
+def test_sta_times_the_registered_path(tmp_path, setup):
     path = tmp_path / "synthetic.lib"
-    path.write_text(synthetic_library("nokit_", flop=True))
+    path.write_text(synthetic_library("nokit_", flop=True, setup=setup))
     library = paths.Library(path, SimpleNamespace(prefix="nokit_"), None, 1e-9, 1e-12, {}, 1.0, REGISTER)
 
     reported, failures, _ = paths.run_sta(library, tmp_path)
@@ -321,15 +325,39 @@ def test_sta_times_the_registered_path(tmp_path):
         assert abs(reported[paths.REGISTERED, "fall", slew, load] - (0.34e-9 + slew + 1.04e-9)) < 1e-15
 
 
+def test_flop_without_clock_arc_fails(tmp_path):
+    path = tmp_path / "synthetic.lib"
+    path.write_text(synthetic_library("nokit_", flop=True, clocked=False))
+    library = paths.Library(path, SimpleNamespace(prefix="nokit_"), None, 1e-9, 1e-12, {}, 1.0, REGISTER)
+
+    reported, failures, _ = paths.run_sta(library, tmp_path)
+    assert any("0 timed paths to capture/D for a rise at launch/Q, not one" in failure for failure in failures)
+    assert sorted(reported) == sorted((edge, slew, load) for slew, load in paths.POINTS for edge in paths.EDGES)
+    compared, _ = paths.compare({Q_RISE: 1.4e-9}, reported)
+    assert f"{paths.label(Q_RISE)}: no path from OpenSTA" in compared
+
+
 # ------------------------------------------------------------------
 # built libraries
 # ------------------------------------------------------------------
 
 def test_built_libraries_pass(capsys):
+    # sky130's flip-flops are left out at 25 C (signoff/pending), so that library times its chain alone
     folders = [ROOT / "build" / "hd_tt_025", ROOT / "build" / "sg13_typ_025"]
     for folder in folders:
         assert folder.is_dir(), f"{folder} is missing, run make libs"
-    assert paths.main([str(folder) for folder in folders]) == 0, capsys.readouterr().out
+    assert paths.main(["--chain-only", str(folders[0]), str(folders[1])]) == 0, capsys.readouterr().out
+
+
+def test_a_library_without_its_flip_flop_fails_unless_chain_only(capsys):
+    folder = ROOT / "build" / "hd_tt_025"
+    assert folder.is_dir(), f"{folder} is missing, run make libs"
+    assert paths.main([str(folder)]) == 1
+    assert "no timing groups for sky130_fd_sc_hd__dfxtp_1" in capsys.readouterr().out
+
+
+def test_chain_only_needs_a_folder(capsys):
+    assert paths.main(["--chain-only"]) == 2
 
 
 def registered_errors(folder, work):
@@ -344,7 +372,7 @@ def registered_errors(folder, work):
 
 
 def test_registered_path_on_hd(tmp_path):
-    folder = ROOT / "build" / "hd_tt_025"
+    folder = ROOT / "build" / "hd_tt_125"
     assert folder.is_dir(), f"{folder} is missing, run make libs"
     failures, worst = registered_errors(folder, tmp_path)
     assert failures == [] and worst[0] <= paths.LIMIT_PERCENT

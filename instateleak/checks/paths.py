@@ -240,7 +240,9 @@ def text_of(value):
     return str(getattr(value, "value", value)).strip().strip('"')
 
 
-def read_folder(folder):
+def read_folder(folder, registered=True):
+    """The written library of a run folder; registered=False times the gate chain alone, for a library that
+    is written without its flip-flop."""
     # run.json
     folder = Path(folder)
     run = folder / "run.json"
@@ -288,11 +290,13 @@ def read_folder(folder):
 
     # timing of the chain cells and the flip-flop
     register = REGISTERS.get(kit.name)
-    if register is None:
+    if register is None and registered:
         raise CheckError(f"{run}: no flip-flop of the registered path is named for kit {kit.name}")
+    if not registered:
+        register = None
     timed = {text_of(group.args[0]) for group in top.get_groups("cell")
              if any(pin.get_groups("timing") for pin in group.get_groups("pin"))}
-    untimed = [kit.prefix + cell for cell in [stage.cell for stage in CHAIN] + [register.cell]
+    untimed = [kit.prefix + cell for cell in [stage.cell for stage in CHAIN] + ([register.cell] if register else [])
                if kit.prefix + cell not in timed]
     if untimed:
         raise CheckError(f"{path} has no timing groups for {', '.join(untimed)} "
@@ -570,12 +574,12 @@ def run_spice(library, work, builders=None):
 # report
 # ------------------------------------------------------------------
 
-def check(folder, work):
+def check(folder, work, registered=True):
     """Rows, worst error and failures of one run folder."""
     try:
-        library = read_folder(folder)
+        library = read_folder(folder, registered)
         reported, failures, sta_seconds = run_sta(library, work)
-        simulated, spice_seconds, spice_cpu = run_spice(library, work)
+        simulated, spice_seconds, spice_cpu = run_spice(library, work, None if registered else (deck,))
     except (CheckError, kits.InputError, spice.DeckError) as error:
         return [], None, [f"{folder}: {error}"]
 
@@ -601,16 +605,20 @@ def check(folder, work):
 
 
 def main(argv=None):
-    folders = sys.argv[1:] if argv is None else list(argv)
-    if not folders:
-        print("usage: python -m instateleak.checks.paths DIR [DIR ...]", file=sys.stderr)
+    arguments = sys.argv[1:] if argv is None else list(argv)
+    # --chain-only DIR: a library written without its flip-flop, timed on the gate chain alone
+    chain_only = {arguments[index + 1] for index, argument in enumerate(arguments[:-1]) if argument == "--chain-only"}
+    folders = [argument for index, argument in enumerate(arguments)
+               if argument != "--chain-only" and (index == 0 or arguments[index - 1] != "--chain-only")] + sorted(chain_only)
+    if not folders or arguments[-1:] == ["--chain-only"]:
+        print("usage: python -m instateleak.checks.paths [--chain-only DIR] DIR [DIR ...]", file=sys.stderr)
         return 2
 
     start = time.monotonic()
     work = tempfile.mkdtemp(prefix="paths_")
     rows, worst, failures = [], None, []
     for folder in folders:
-        found, folder_worst, folder_failures = check(folder, work)
+        found, folder_worst, folder_failures = check(folder, work, folder not in chain_only)
         rows += found
         failures += folder_failures
         if folder_worst and (worst is None or folder_worst[0] > worst[0]):

@@ -375,8 +375,9 @@ def point_rows(cell, corner, header, points, grid, early=False):
 
 # A flip-flop's output edge comes after its internal stages, so its least step may be longer than a gate's:
 # on sg13g2_dfrbp_1 at typ_1p20V_25C, 2 ps moved no delay or slew of 162 points by more than 0.08 ps and 5 ps by
-# 0.58 ps, against the gate rule's 0.5 ps to 1 ps, and took 72 % and 49 % of its CPU.
-FLOP_STEP = 3e-12
+# 0.58 ps (a slew of 15 ps, inside the 2 ps bound), against the gate rule's 0.5 ps to 1 ps, and took 72 % and
+# 49 % of its CPU.
+FLOP_STEP = 5e-12
 
 
 def initial_levels(cell, arc):

@@ -33,7 +33,7 @@ ngspice, OpenSTA (`sta`), Yosys, `signoff` and the kits under `$PDK_ROOT` must b
 
 A characterisation run measures the grids committed in `cells/KIT.toml` and never refines. `make bench` characterises the sample afresh with the cache bypassed and prints, for every deck, its CPU time, transients, CPU time and accepted time points a transient and the elapsed time of its model load, then the CPU time per cell and corner. `python -m instateleak.checks.builds OLD NEW` compares the delay, slew and energy tables of two run folders point by point and prints the worst of each kind.
 
-`make setup` makes `.venv` with Debian's `/usr/bin/python3` (package python3-venv) and installs the package with numpy, joblib, jinja2, liberty-parser, matplotlib and pytest from PyPI. `make check` replays every written leakage state with a plain operating point of its own deck (within 5 % or 0.5 pW), compares OpenSTA's `report_power` of every state with the written leakage (within 1 %), times a chain of buf_1, inv_8, a21oi_1 and nand2_1 in OpenSTA against ngspice on the transistor netlists (within 10 %), and searches every constraint table afresh at the midpoint of its last interval (within 5 % or 2 ps). The method and the figures of the written libraries are in `doc/characterisation.rst`, and the design review in `doc/design_review.rst`.
+`make setup` makes `.venv` with Debian's `/usr/bin/python3` (package python3-venv) and installs the package with numpy, joblib, jinja2, liberty-parser, matplotlib and pytest from PyPI. `make check` replays every written leakage state with a plain operating point of its own deck (within 5 % or 0.5 pW), compares OpenSTA's `report_power` of every state with the written leakage (within 1 %), times a chain of buf_1, inv_8, a21oi_1 and nand2_1, alone and between two flip-flops, in OpenSTA against ngspice on the transistor netlists (within 10 %), and searches every constraint table afresh at one slew pair off its grid (within 5 % or 2 ps). The method and the figures of the written libraries are in `doc/characterisation.rst`, and the design review in `doc/design_review.rst`.
 
 ## 3 Sign-off
 
