@@ -386,7 +386,7 @@ The first parts of the flip-flops (states over the inputs and the stored bit, st
 7 Review of the flip-flop tables
 ================================
 
-The flip-flops' arcs, constraint tables, CI budget and checks were reviewed by a helper who had no part in them and was given the requirements, the plan, the issue and the changes. Each finding below was shown with a run of the kits' own cells or a line of code and its input. G2 and G3 were shown on a first version of the code and the fixes that followed were not run again by the reviewer.
+The flip-flops' arcs, constraint tables, CI budget and checks, as they stood before the fixes below, were reviewed by a helper who had no part in them and was given the requirements, the plan, the issue and the changes. Each finding below was shown with a run of the kits' own cells or a line of code and its input. G2 and G3 were shown on a first version of the code and the fixes that followed were not run again by the reviewer. Nothing made after the review was reviewed: the fixes themselves, the refinement of pulse widths, the clear pulse at either clock level, the registered path of the whole-path check, sky130's flip-flops left out at 25 C, the 5 ps least step of flip-flop arcs and the searches run beside the delay decks.
 
 .. list-table:: Review of the flip-flop tables
    :header-rows: 1
