@@ -53,7 +53,9 @@ check:
 	$(PYTHON) -m instateleak.checks.replay --jobs $(JOBS) $(LIBRARIES)
 	$(PYTHON) -m instateleak.checks.power $(LIBRARIES)
 	$(PYTHON) -m instateleak.checks.paths --chain-only build/hd_tt_025 $(FLOP_LIBRARIES)
+ifneq ($(CONSTRAINTS),none)
 	$(PYTHON) -m instateleak.checks.constraints --jobs $(JOBS) $(FLOP_LIBRARIES)
+endif
 
 # CPU figures of a fresh characterisation, cache bypassed
 bench:

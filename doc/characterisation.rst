@@ -387,7 +387,7 @@ The whole sample of combinational cells took 3,651 s of CPU over the four corner
 6.6 Flip-flops
 --------------
 
-The flip-flops' grids were made by ``instateleak refine`` with ``cells/hd_flops.txt`` and ``cells/sg13_flops.txt``: seven slews by eight loads for both sky130 flip-flops and nine by nine for sg13g2_dfrbp_1, in two rounds each, with no midpoint missing the refine rule. The table below gives the CPU of each flip-flop and corner in the CI libraries (``make libs CONSTRAINTS=pulse`` with ``JOBS=1`` or ``2`` at the commit that added this section), by measurement family. The machine ran other ngspice work on its other cores, and fa_1 took 1,180 s at tt_125C_1v80 in the same run against 758 s in section 6.5, so the figures are likely high by a third.
+The flip-flops' grids were made by ``instateleak refine`` with ``cells/hd_flops.txt`` and ``cells/sg13_flops.txt``: seven slews by eight loads for both sky130 flip-flops and nine by nine for sg13g2_dfrbp_1, in two rounds each, with no midpoint missing the refine rule. The table below gives the CPU of each flip-flop and corner in libraries built with ``make libs CONSTRAINTS=pulse`` (``JOBS=1`` or ``2``, at the commit that added this section), by measurement family. The machine ran other ngspice work on its other cores, and fa_1 took 1,180 s at tt_125C_1v80 in the same run against 758 s in section 6.5, so the figures are likely high by a third.
 
 .. list-table:: CPU of the flip-flops in the CI libraries (s)
    :header-rows: 1
@@ -441,7 +441,7 @@ The full constraint tables (``instateleak run`` with ``cells/hd_flops.txt`` and 
      - 1,707, 2,008
      - 1,603, 1,982
 
-These add about 7,200 s of CPU, an hour on two cores, to a CI run that already takes most of its hour, so the CI libraries hold the pulse widths alone and ``signoff/pending`` holds the rest (``instateleak:constraints``). On these full libraries signoff's arcs check passed every item, setup, hold, recovery, removal and pulse width included (103 items on sky130 at both corners, 84 on sg13g2), and the off-grid check (``python -m instateleak.checks.constraints`` on the four folders) missed on 5 tables of 58, every one a D hold table in its last interval, because the tables are not refined: dfxtp_1's hold rise at tt_125C_1v80 (5.76 % at 964 ps by 964 ps, none at tt_025C_1v80) and dfrbp_1's hold rise and fall at both corners (6.43 % and 7.93 % at typ_1p20V_25C, 5.67 % and 8.40 % at typ_1p20V_125C, at 1.62 ns by 1.62 ns). signoff's reference check, which does not judge constraints, put the sky130 flip-flops' clock-to-Q 28.7 % (sdfxtp_1) from the kit's tables at the median while its own simulations agree with the written ones, as with fa_1 in section 5.
+These add about 7,200 s of CPU, an hour on two cores, to a CI run that already takes most of its hour. A CI run with the pulse widths alone (commit 1293ad5) was still characterising after 36 minutes, so the CI libraries hold no constraint table (``CONSTRAINTS=none``) and ``signoff/pending`` holds them all (``instateleak:constraints``). On these full libraries signoff's arcs check passed every item, setup, hold, recovery, removal and pulse width included (103 items on sky130 at both corners, 84 on sg13g2), and the off-grid check (``python -m instateleak.checks.constraints`` on the four folders) missed on 5 tables of 58, every one a D hold table in its last interval, because the tables are not refined: dfxtp_1's hold rise at tt_125C_1v80 (5.76 % at 964 ps by 964 ps, none at tt_025C_1v80) and dfrbp_1's hold rise and fall at both corners (6.43 % and 7.93 % at typ_1p20V_25C, 5.67 % and 8.40 % at typ_1p20V_125C, at 1.62 ns by 1.62 ns). signoff's reference check, which does not judge constraints, put the sky130 flip-flops' clock-to-Q 28.7 % (sdfxtp_1) from the kit's tables at the median while its own simulations agree with the written ones, as with fa_1 in section 5.
 
 7 Continuous integration
 ========================

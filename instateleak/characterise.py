@@ -65,7 +65,7 @@ def grid_of(table, name):
 CONSTRAINT_POINTS = 5
 CONSTRAINT_KINDS  = {"all": (constraints.SETUP, constraints.HOLD, constraints.RECOVERY, constraints.REMOVAL,
                              constraints.PULSE),
-                     "pulse": (constraints.PULSE,)}
+                     "pulse": (constraints.PULSE,), "none": ()}
 
 
 def constraint_grid_of(kit, table, name):
@@ -177,7 +177,7 @@ def plan(kit_name, process, temp, cell_list, out, vdd=None, described=None, cons
             raise InputError(f"{out} holds {earlier.get('kit')} at {earlier.get('corner')}, "
                              f"not {kit.name} at {now['corner']}")
     return Plan(kit, corner, cells, left_out, header, out, grids, shapes_of(table), constraint_grids,
-                constraint_kinds=constraint_kinds or CONSTRAINT_KINDS["all"])
+                constraint_kinds=CONSTRAINT_KINDS["all"] if constraint_kinds is None else constraint_kinds)
 
 
 def corner_record(corner):
@@ -267,7 +267,7 @@ def measure(plan, jobs=None, cache=None, progress=None):
     # A flip-flop's searches step one deck at a time, so they run beside the delay decks, one thread a
     # flip-flop, rather than leave workers idle at the end of the run.
     flops = [cell for cell in plan.cells if cell.name in static and cell.name in arcs_of
-             and cell.name in plan.constraint_grids]
+             and cell.name in plan.constraint_grids and plan.constraint_kinds]
     pool = ThreadPoolExecutor(max_workers=max(1, len(flops)))
     futures = {cell.name: pool.submit(constraint_tables, plan, cell, work, cache) for cell in flops}
     try:
@@ -519,7 +519,7 @@ def write(plan, built, left_out):
     # Cells kept from an earlier run may use grids that the descriptions no longer hold.
     shapes = set(map(tuple, plan.shapes)) | {tuple(entry["grid_shape"]) for entry in data["cells"].values()
                                              if entry.get("grid_shape")}
-    constraint_shapes = {tuple(len(axis) for axis in grid) for grid in plan.constraint_grids.values()}
+    constraint_shapes = {tuple(len(axis) for axis in plan.constraint_grids[name]) for name in plan.constraints}
     constraint_shapes |= {tuple(len(axis) for axis in entry["constraint_slews_ns"]) for entry in data["cells"].values()
                           if entry.get("constraint_slews_ns")}
     # a refined pulse width has a one-axis template of its own length

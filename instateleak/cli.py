@@ -167,8 +167,8 @@ def parser():
     run.add_argument("--cells", required=True, help="cell list, one full name a line (required)")
     run.add_argument("--out", required=True, help="run folder for cells/, the merged library and run.json (required)")
     run.add_argument("--descriptions", help="cell descriptions (default: cells/KIT.toml)")
-    run.add_argument("--constraints", choices=("all", "pulse"), default="all",
-                     help="a flip-flop's constraint tables: all, or the pulse widths alone (default: all)")
+    run.add_argument("--constraints", choices=("all", "pulse", "none"), default="all",
+                     help="a flip-flop's constraint tables: all, the pulse widths alone, or none (default: all)")
     run.add_argument("--jobs", type=int, help="ngspice processes at once (default: every core)")
     run.add_argument("--no-cache", action="store_true", help=NO_CACHE)
     run.add_argument("--quiet", action="store_true",
