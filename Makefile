@@ -53,6 +53,7 @@ check:
 	$(PYTHON) -m instateleak.checks.replay --jobs $(JOBS) $(LIBRARIES)
 	$(PYTHON) -m instateleak.checks.power $(LIBRARIES)
 	$(PYTHON) -m instateleak.checks.paths --chain-only build/hd_tt_025 $(FLOP_LIBRARIES)
+	$(PYTHON) -m instateleak.checks.three_state $(LIBRARIES)
 ifneq ($(CONSTRAINTS),none)
 	$(PYTHON) -m instateleak.checks.constraints --jobs $(JOBS) $(FLOP_LIBRARIES)
 endif

@@ -38,7 +38,11 @@ A combinational cell with n inputs has 2^n static states. Each state is reached 
 
 A three-state output (``three_state`` in ``cells/KIT.toml``, ebufn_2 on both kits) is held at each rail in turn at every state, by a source behind a resistor that is 1e15 ohm for the transients and 1 ohm for two more operating points. An output whose holding current stays under 1 uA at both rails floats, and one that drives carries tenths of a milliampere against the other rail. The cell is left out unless its outputs float in exactly the states that the condition names. A floating state is written with the larger supply power of the two held rails, its currents are those of that rail, and run.json records the rail (``held_at``). The holding source is no supply, so its current counts in the balance check and nowhere else. The output of a floating state is exempt from the output rules of the settle check, and its level is free when the function is reduced, so ebufn_2's function is ``A``.
 
-A flip-flop (an ``ff`` group in ``cells/KIT.toml``) has one state for each input assignment and each stored value that can be held in it, and where the ``clear`` or ``preset`` is active the stored value is the one it forces. sky130_fd_sc_hd__sdfxtp_1 has 32 states, dfxtp_1 8 and sg13g2_dfrbp_1 12, and each ``when`` names Q. A flip-flop's operating point is bistable, and ngspice's ``op`` does not start from the transient's end (dfxtp_1 holding 0 gave Q at 1.8 V), so the states are split into decks by stored bit and by the storage nodes that hold it, which ``cells/KIT.toml`` names with their polarity (the slave's two nodes always, the master's while the clock is high). Each deck sets ``.nodeset`` on those nodes. A state is entered once: its bit is stored by a 1 ns clock pulse from input levels that give it as the next state, and the inputs take their own levels 1 ns after the pulse. A state that the clear forces is entered from the other bit, so that a clear that forces nothing fails the settle check. The settle check applies its output rule to the holding storage nodes as well, and each of them and Q must sit at the stored bit. The transient runs for 100 us, because nodes between two off devices of the keeper (dfxtp_1's a_975_413# with the clock high) move only through leakage. They are still past mid-supply from their operating point after 100 us, but close on it by 5.2 mV or more over its second half, which the settle rule asks, against 0.1 mV over 1 us. Each output's function is ``IQ`` or ``IQN`` from its level in every state, and an output that follows neither fails the deck. ``tests/test_flops.py`` compares sg13g2_dfrbp_1's ``!CLK&D&RESET_B&Q`` with a plain 10 ms transient that has no nodeset, within 1 %. Flip-flop states are printed by ``instateleak states`` and written with the rest of the cell.
+A flip-flop (an ``ff`` group in ``cells/KIT.toml``) has one state for each input assignment and each stored value that can be held in it, and where the ``clear`` or ``preset`` is active the stored value is the one it forces. sky130_fd_sc_hd__sdfxtp_1 has 32 states, dfxtp_1 8 and sg13g2_dfrbp_1 12, and each ``when`` names Q. A flip-flop's operating point is bistable, and ngspice's ``op`` does not start from the transient's end (dfxtp_1 holding 0 gave Q at 1.8 V), so the states are split into decks by stored bit and by the storage nodes that hold it, which ``cells/KIT.toml`` names with their polarity (the slave's two nodes always, the master's while the clock is high). Each deck sets ``.nodeset`` on those nodes. A state is entered once: its bit is stored by a 1 ns clock pulse from input levels that give it as the next state, and the inputs take their own levels 1 ns after the pulse. A state that the clear forces is entered from the other bit, so that a clear that forces nothing fails the settle check. The settle check applies its output rule to the holding storage nodes as well, and each of them and Q must sit at the stored bit. The transient runs for 100 us, because nodes between two off devices of the keeper (dfxtp_1's a_975_413# with the clock high) move only through leakage. They are still past mid-supply from their operating point after 100 us, but close on it by 5.2 mV or more over its second half, which the settle rule asks, against 0.1 mV over 1 us. Each output's function is ``IQ`` or ``IQN`` from its level in every state, and an output that follows neither fails the deck. The message names the states that break the nearer of ``IQ`` and ``IQN``, with the output's and every storage node's level at the transient's end and at the operating point, and the deck and its log stay in the run folder (``build/states/CELL`` for ``instateleak states``). ``tests/test_flops.py`` compares sg13g2_dfrbp_1's ``!CLK&D&RESET_B&Q`` with a plain 10 ms transient that has no nodeset, within 1 %. Flip-flop states are printed by ``instateleak states`` and written with the rest of the cell.
+
+A cell without ``three_state`` whose output ends a transient more than a tenth of the supply from its operating point floats in that state, because a combinational cell has one operating point in each state. The cell is left out, and the message names those states and the condition that is true in exactly them, so that the entry can be added to ``cells/KIT.toml`` (``tests/test_messages.py`` on ebufn_2 of both kits with the entry removed).
+
+On sky130 nearly all of a state's current from VPB at 25 C is gate-induced drain leakage (GIDL) of off pfet_01v8_hvt devices whose gate is high and whose drain or source is low, as BSIM4's ``igidl`` and ``igisl`` read per device show. In dfxtp_1's ``!CLK&!D&!Q`` it is 8.95 pA of the 9.04 pA from VPB (X3 4.50 pA, X11 1.50 pA, X6 1.45 pA, X20 1.43 pA), against 0.09 pA of junction current, and the kit's nfet models carry none (their ``agidl`` is 0). The same mechanism reaches combinational states: 11.99 pA of the 12.09 pA that inv_8 draws from VPB in ``A`` is GIDL of its eight pfets, and that state is written at 21.82 pW against the kit's 8.279 pW. Both figures come from the decks ``tests/cases/dfxtp_gidl_hd.sp`` and ``tests/cases/inv_8_gidl_hd.sp``, which ``tests/test_gidl.py`` runs and compares with ``instateleak states`` within 1 %. No per-device run was made on sdfxtp_1 or on dfxtp_1's other states. The written figures are unchanged, and sky130's flip-flops stay out of the 25 C library for the kit's leakage median (``signoff/pending``).
 
 The transients integrate with gear, because trapezoidal ringing leaves an output more than 1 mV off its rail after 20 ns. Each state is written as one ``leakage_power`` group on the primary power pin, whose value is the power of every supply, bias and input source at its level, and one ``leakage_current`` group with the current into the cell at each pg_pin. ``cell_leakage_power`` is the mean over states. The function of each output is the shorter of the sum of products of its DC truth table and the complement of the sum of products of its inverse.
 
@@ -54,9 +58,13 @@ The capacitance of a three-state output is measured in the same way with the dri
 
 An arc is a related input, an output and a side state of the other inputs in which the output follows the input. Where an input and output have one such state, the arc is written without ``when``. Where they have several, each is written with its ``when`` and ``sdf_cond``, and one more arc without ``when`` holds, point by point, the delay of the slowest state with that state's slew and energy.
 
-A non-unate input (a mux select, an xor input, every input of fa_1 to SUM) is written as one ``positive_unate`` or ``negative_unate`` arc per side state, each with its ``when`` and ``sdf_cond``, and no arc without ``when``. A cell with several outputs (fa_1) has the arcs of every output, each point loading every output with the same capacitance, and the energy of an edge is less the C V^2 of every output that rises in it. Where an edge switches both outputs, its whole energy is written in the groups of both, as signoff's energy item compares it, so OpenSTA counts it twice (design review M2).
+A non-unate input (a mux select, an xor input, every input of fa_1 to SUM) is written as one ``positive_unate`` or ``negative_unate`` arc per side state, each with its ``when`` and ``sdf_cond``, and no arc without ``when``. A cell with several outputs (fa_1) has the arcs of every output. A point loads its own output with the load index and every other output with the grid's least load, and the energy of an edge is less the C V^2 of every output that rises in it. Where an edge switches several outputs (fa_1's A rise with B low and CIN high moves COUT and SUM), the ``internal_power`` group of each switching output carries the edge's energy divided by the number of outputs that switch, because OpenSTA adds the groups of every output. sg13g2_dfrbp_1's clock and clear edges move Q and Q_N together, so its groups carry half of each edge. An output that floats before or after an edge does not count as switching.
 
 A three-state output has ``three_state_enable`` and ``three_state_disable`` arcs from each input that moves it between high impedance and a level (TE_B), with the side state that drives each level (A), and a combinational arc from every other input in the states in which it drives. An enable point starts with the cell driving, disables it with a 50 ps edge, holds the output at the other rail through 1 ohm 0.2 ns later, and releases it as the enabling ramp starts 0.6 ns after the disable, so that the internal nodes carry the charge they hold in use. Its delay, slew and energy are taken as for a combinational arc. Holding the output at the other rail from a DC operating point instead gave sg13g2_ebufn_2's enable rise at 1 ns and 2 fF as 50.4 ps, against 37.5 ps in signoff's run, which reaches the state through a disable, and the history above gives 34.4 ps against its 37.1 ps (both on a trial grid of three by three at typ_1p20V_25C). The figure depends on how long the output floated before the edge: sg13g2_ebufn_2's enable rise at 1 ns and 2 fF takes 34.4 ps after 0.6 ns, 40.5 ps after 5 ns, 45.0 ps after 50 ns and 48.8 ps after 500 ns, while sky130's moves from 240.3 ps to 249.3 ps (runs of the review in design review M4). The 0.6 ns is kept because signoff's arcs check reaches the state in the same way. A disable point holds the output at half supply through 1 ohm, and its delay runs from the input's 50 % crossing to the time at which the holding current falls to a tenth of its value before the edge. At half of it the release of a high output came up to 427 ps ahead of both kits' tables at slow edges, because TE_B turns the pull-up off directly (design review M3). The output floats after a disable, so a disable arc has transition tables of 0 (as sky130's shipped tables have) and no energy, and its ``cell_rise`` is the release of a low output and ``cell_fall`` that of a high one, as OpenSTA reads them. signoff does not simulate disable arcs, so ``tests/test_multi.py`` compares one point with a hand-written deck and ``tests/test_kit_disable.py`` compares the written tables with the kits' at three slews.
+
+The enable and disable tables of a cell have a grid of their own (``[three_state_grid.CELL]`` in ``cells/KIT.toml``), because a three-state delay bends or passes zero where the cell's other tables do not. ``instateleak refine`` starts it from the cell's grid and refines it on those tables alone, with the rule below and up to twenty points an axis. A centre that misses is given to the axis whose own midpoints miss in its interval, and to both only where neither does. Where an interval still misses at twenty points, fifteen points inside it are simulated at the value of the other axis where its midpoint missed, because a midpoint alone cannot bound a jump. Beside the grid refine commits the worst point between grid points of each table at each refine corner (``worst``), and ``run`` leaves out, before the library is written, both tables of an edge whose worst point misses 5 % or 2 ps. ``python -m instateleak.checks.three_state``, in ``make check``, simulates every enable and disable table of a library afresh at that worst point and at the centre of its last interval on both axes, with the decks that wrote it, and fails where one misses 5 % or 2 ps or where the library holds a table that refine found missing.
+
+A disable point runs 1 ns past the end of its input ramp with a maximum step of a fiftieth of the ramp, held between 0.5 ps and 5 ps, because its output is held through 1 ohm and its load sets no time scale. A step from the load had reached 20 ps at 74 fF, and sky130_fd_sc_hd__ebufn_2's release of a high output at 25.6 ps then read 32.5 ps to 35.6 ps across loads that move it by 0.1 ps at 2 ps steps. The release of a high output can jump: on both kits' ebufn_2 at 25 C the holding current has a shoulder near a tenth of its value at the end of the TE_B ramp, where the gate-drain current of the ramp stops, so the crossing moves by 4 ps within 0.2 ps of slew (near 32.7 ps on sky130 and 39 ps on sg13g2). No number of breakpoints makes bilinear interpolation hold across such a step, and both tables are left out at 25 C (section 5).
 
 A three-state output's tables are indexed by the external load, which is how signoff's arcs check simulates them. OpenSTA adds the output's own ``capacitance`` to its net, so it reads ebufn_2's delays at the external load plus 2.8 fF (sky130) or 5.1 fF (sg13g2), 14 % to 29 % slow at small loads (design review M1). The kits index their tables by the external load plus that capacitance, which signoff's arcs check does not accept.
 
@@ -137,22 +145,66 @@ The worst midpoint of each refined grid against bilinear interpolation, from ``i
      -
    * - sky130_fd_sc_hd__ebufn_2
      - 12 by 12
-     - 15.07 % (4.19 ps)
-     - TE_B to Z disable, fall delay, 30.29 ps, 73.61 fF, tt_025C_1v80
+     - within 2.5 % or 1 ps on A to Z
+     - three-state tables on their own grid, below
    * - sg13g2 a21oi_1, inv_8, nand2_1, buf_1, mux2_1, xor2_1
      - 12 by 12, 12 by 12, 11 by 12, 8 by 8, 8 by 8, 9 by 9
      - within 2.5 % or 1 ps
      -
    * - sg13g2_ebufn_2
      - 12 by 12
-     - 96.25 % (4.93 ps)
-     - TE_B to Z enable, rise delay, 2170 ps, 17.66 fF, typ_1p20V_125C
+     - within 2.5 % or 1 ps on A to Z
+     - three-state tables on their own grid, below
 
-Both ebufn_2 misses lie where the delay passes near zero: an enable whose output rises while the slow input ramp is still under way, and a disable that releases the output before the input's midpoint. signoff's arcs check, which takes points between the grid points, passed both, and it does not simulate disable arcs.
+Both ebufn_2 grids were made when refine still judged the three-state tables on the cell's own grid, and they missed there by 4.19 ps (15.07 %, sky130 disable) and 4.93 ps (96.25 %, sg13g2 enable, where the delay passes near zero under a slow ramp). The three-state tables now have grids of their own, made by ``instateleak refine --three-state-only`` from those grids with the disable step of section 4. Their worst points between grid points, midpoints and the probes inside intervals that still miss, are given below against the bound of 5 % or 2 ps.
+
+.. list-table:: Worst point between grid points of the three-state tables
+   :header-rows: 1
+
+   * - Cell
+     - Grid
+     - Worst table kept
+     - Left out
+   * - sky130_fd_sc_hd__ebufn_2
+     - 20 by 15
+     - enable cell_rise, 0.87 ps (3.6 %) at 1391 ps and 1.77 fF, tt_125C_1v80
+     - disable cell_fall at tt_025C_1v80, 2.98 ps (9.3 %) at 32.5 ps and 150 fF
+   * - sg13g2_ebufn_2
+     - 20 by 20
+     - enable cell_rise, 1.42 ps (3.6 %) at 2322 ps and 22.5 fF, typ_1p20V_125C
+     - disable cell_fall at typ_1p20V_25C, 2.27 ps (7.0 %) at 38.9 ps and 111 fF
+
+The release of a high output is left out at 25 C on both kits, where it jumps by 4 ps within 0.2 ps of slew (section 4), and kept at 125 C, where its worst point misses by 0.83 ps (sky130) and 0.97 ps (sg13g2). The refine rule of 2.5 % or 1 ps still misses on sg13g2's enable cell_rise at both corners, inside the bound. The grids hold twenty slews on both kits, because the interval of the jump kept missing, and sg13g2's twenty loads come from its enable rise, whose delay at a 2.5 ns ramp moves from -111 ps at 14.7 fF to -14 ps at 20.6 fF (typ_1p20V_125C). signoff's arcs check simulates an enable table at one grid point and one between, and no disable table.
 
 The whole-path check (buf_1, inv_8, a21oi_1 entered at B1, nand2_1, at 50 ps with 10 fF and at 400 ps with 50 fF) agreed with ngspice within 3.79 % on sky130 (tt_125C_1v80, rising input, 50 ps) and 4.96 % on sg13g2 (typ_1p20V_25C, falling input, 50 ps), against a bound of 10 %. OpenSTA's ``report_power`` agreed with the written leakage of every state within 2e-5 %. The check also times a registered path: a launching flip-flop (dfxtp_1, or dfrbp_1 with RESET_B high) whose Q carries the point's load and drives the same chain into the D pin of a capturing flip-flop of the same kind, from the clock's 50 % crossing to D's, with the clock slew in place of the input slew and both Q edges. On the CI libraries of the commit that added the flip-flops it agreed within 2.03 % at tt_125C_1v80 (Q fall, 50 ps) and 2.11 % on sg13g2, and sky130's library at 25 C, written without flip-flops, times its chain alone (``--chain-only``).
 
 Every written leakage state is replayed by ``python -m instateleak.checks.replay`` in ``make check``. Its deck is written apart from the leakage deck and holds DC sources and one operating point per state, with the states and the written figures read back from the merged library (its ``when`` strings, ``leakage_power`` values and ``pg_current`` values). A state passes when its power agrees within 5 % or 0.5 pW, whichever is larger, and each pg_pin current within the same bound over the supply. A state in which a three-state output floats is replayed with the output held at each rail by a source of the replay's own, and the larger power is taken. On the four libraries of section 6.5 (136 states of 28 cells and corners, ebufn_2's held states included) the worst state was under 1e-04 of its bound. Before the new cells it was 9.1e-05 (64 states of 16 cells).
+
+``tests/test_multi_energy.py`` adds COUT's ``rise_power`` and SUM's ``fall_power`` of fa_1's A when ``!B&CIN`` at 122.5 ps and 7.14 fF (tt_025C_1v80), 5.029 fJ and 4.997 fJ, and compares the sum of 10.03 fJ with a hand-written transient of that A rise with SUM at the grid's least load, 10.12 fJ, within 5 %. The whole edge written in both groups gave 20.05 fJ. OpenSTA's ``report_power`` of one fa_1 is given below beside a transient of the same activity: A toggling every 10 ns (a 20 ns clock on A, 60 ps slews), B low, CIN high and 5 fF on COUT and SUM. The transient's internal power is its supply and n-well power less the loads' C V^2 f and less the mean leakage of the two states. The figure is not a gate, because OpenSTA weights an output's ``when`` groups by its own state probabilities: with A's groups of ``!B&CIN`` alone it gives 1.611 uW for the written library.
+
+.. list-table:: Power of one fa_1 with A toggling every 10 ns at tt_025C_1v80
+   :header-rows: 1
+
+   * - Source
+     - Internal
+     - Switching
+     - Leakage
+   * - transient (``tests/cases/fa_1_toggle_hd.sp``, gear, four periods after the first)
+     - 1.635 uW
+     - 1.620 uW (C V^2 f)
+     - 9.356 pW
+   * - OpenSTA on the written library (``tcl/fa_power.tcl``)
+     - 1.632 uW
+     - 1.620 uW
+     - 9.356 pW
+   * - OpenSTA on the library written before the split
+     - 2.835 uW
+     - 1.620 uW
+     - 9.356 pW
+   * - OpenSTA on the kit's shipped tt_025C_1v80 library
+     - 1.757 uW
+     - 1.620 uW
+     - 7.242 pW
 
 ``instateleak compare DIR --shipped`` matches every written state to the kit's shipped state of the same cell by Boolean equality of the ``when`` strings, after each output pin that a shipped sg13g2 string names is replaced by its function. It writes ``DIR/compare/leakage.csv``, ``summary.txt`` and two histograms (``leakage.png`` of the state errors, ``timing.png`` of the delay and slew errors that signoff's reference check wrote for the same library), which are build products and are not committed. The leakage median is gated at 50 % in CI. The medians below come from ``instateleak compare`` on the libraries of section 6.5, with the timing errors of signoff's reference check on the same libraries.
 

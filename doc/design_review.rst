@@ -327,10 +327,10 @@ The change that added non-unate arcs, fa_1's two outputs, ebufn_2's held-rail le
      - None yet. Tables indexed as the kits index theirs were tried on sg13g2_ebufn_2 and missed signoff's arcs check by 9 % to 70 %, because signoff simulates the index as the external load. The tables stay indexed by external load, and the conflict stands in ``signoff/pending`` as ``instateleak:three-state-index`` with a reason that starts with ``tool:``.
      - signoff's arcs check (passes with the external-load index); ``tests/test_three_state_sta.py`` (OpenSTA's net capacitance is the load plus Z's own, and its delay at the external load is a listed miss)
    * - M2
-     - Where one input edge switches both outputs of fa_1, the whole edge's energy is written in the groups of both, so OpenSTA counts it twice (2.825 uW against 1.224 uW for one fa_1 with A toggling every 10 ns, B=0 and CIN=1).
+     - Where one input edge switches both outputs of fa_1, the whole edge's energy is written in the groups of both, so OpenSTA counts it twice (2.835 uW of internal power against 1.635 uW from a transient of the same activity, one fa_1 with A toggling every 10 ns, B=0 and CIN=1, tt_025C_1v80).
      - medium
-     - None yet. signoff's energy item compares one group with the whole edge (31.87 fJ against 31.96 fJ), and a split would need its energy comparison turned off for every cell. Stands in ``signoff/pending`` as ``instateleak:multi-output-energy``.
-     - none yet
+     - Each switching output's group carries the edge's energy divided by the number of outputs that switch (fa_1, and sg13g2_dfrbp_1's CLK and RESET_B groups on Q and Q_N). OpenSTA then gives 1.632 uW against the transient's 1.635 uW. The fix was first held back on the reading that signoff's energy item compares one group with the whole edge, which was not tried. On the split libraries signoff's arcs check, energy items included, passed every item (781 on sky130 and 538 on sg13g2), so no row stands in ``signoff/pending`` for it.
+     - ``tests/test_multi_energy.py`` (COUT's and SUM's shares of one A rise against a hand-written transient within 5 %, the whole edge twice and a swapped edge missing), ``tests/test_delay.py``; signoff's arcs check in CI
    * - M3
      - The disable ended when the holding current fell to 50 %, which gave negative delays at slow edges that both kits' tables do not have (sg13g2 1 to Z at 1 ns, -280.5 ps against about +52 ps; sky130 at 1.5 ns, -531 ps against -103.7 ps).
      - medium
@@ -432,3 +432,108 @@ The flip-flops' arcs, constraint tables, CI budget and checks, as they stood bef
      - low
      - The figure is given beside the step rule. It lies inside the bound.
      - the step rule's comment in ``instateleak/measure/constraints.py``
+
+8 Review of the plan change for constraint tables in CI
+=======================================================
+
+The change to the plan that brought a root finder for the constraint searches, a fixed CI sample with a release build, an own check of three-state tables and energy shared between outputs was reviewed by one reviewer who had no part in it, given the statement of work and the whole plan. The four faults below were shown, and the plan carries their fixes. P1 and P2 belong to the constraint searches, which are not built yet.
+
+.. list-table:: Review of the plan change for constraint tables in CI
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - P1
+     - The CI flip-flops were given 900 s of CPU, but dfxtp_1 at 125 C and dfrbp_1 at both corners take 710 s for leakage, capacitance and arcs alone, and 2,180 s with their pulse widths and 5 by 5 tables even at a third of bisection's cost, which puts the run at 54 minutes against 45.
+     - high
+     - Only dfxtp_1 carries constraint tables in CI, at tt_125C_1v80, and dfrbp_1's come from the release build.
+     - Not built yet. Row ``instateleak:constraints``
+   * - P2
+     - Brent's method on Q's voltage from the present opening of 20 ps either side took 7.2 probes a point against bisection's 9.7 on dfxtp_1's D hold, and the end levels of removal and the clear pulse jump, so interpolation gains nothing there.
+     - medium
+     - Each point is predicted from its two nearest solved neighbours with a narrow opening, one relaxed probe serves setup and hold, and removal and the clear pulse keep bisection.
+     - Not built yet. Row ``instateleak:constraints``
+   * - P3
+     - An own check of three-state tables fails on the committed grids, which already hold twelve points an axis: sky130 ebufn_2's disable missed by 4.19 ps (15.07 %) and sg13g2_ebufn_2's enable by 4.93 ps (96.25 %), and a check in ``make check`` would cut a library that the tests and signoff had already judged.
+     - medium
+     - The enable and disable tables have a grid of their own, refined from the cell's with up to twenty points an axis. Refine commits the worst point between grid points of each table at each refine corner, and ``run`` leaves out, before the library is written, both tables of an edge whose worst point misses 5 % or 2 ps. ``python -m instateleak.checks.three_state`` simulates every such table afresh at that point and at the centre of its last interval, and fails where one misses or where the library and refine disagree on what was left out. After refinement sg13g2_ebufn_2's enable rise misses by 1.42 ps at most (typ_1p20V_125C), and the release of a high output is left out at 25 C on both kits (K2).
+     - ``tests/test_three_state_check.py`` (a value just past and just inside both bounds, the worst point first and last, a missing table, a garbled table, a missing committed point, a grid that is not the committed one), ``tests/test_three_state_grid.py``, ``tests/test_refine.py``; ``tests/test_multi.py`` (an enable and a disable point against hand-written transients, with the other edge's table missing the bound); ``make check`` in CI; the refine runs of characterisation document section 4
+   * - P4
+     - A bound of 5 % on OpenSTA's ``report_power`` of fa_1 against a transient cannot hold after the split, because OpenSTA weights an output's ``when`` groups by its own state probabilities.
+     - medium
+     - The test adds the written shares of one edge at one grid point and compares the sum with a transient's supply energy within 5 %. OpenSTA's figure is reported with its internal, switching and leakage parts and is not a gate.
+     - ``tests/test_multi_energy.py``; characterisation document section 5
+
+9 Review of the flip-flop libraries and findings of the repairs
+===============================================================
+
+A review of commit 0498d60 ran ``.ci/run`` on a clean clone and checked three pending rows with decks of its own, and cells outside the sample were added as a new user would add them. K4 to K11 are its findings. K1 to K3 were found while the three-state tables were refined for P3. Their fixes have not been through a review of their own.
+
+.. list-table:: Review of the flip-flop libraries and findings of the repairs
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - K1
+     - A disable point took its maximum step from the load, as a timed output does, though its output is held through 1 ohm. At 74 fF the step was 20 ps, and sky130_fd_sc_hd__ebufn_2's release of a high output at 25.6 ps read 32.5 ps to 35.6 ps across loads that move it by 0.1 ps at 2 ps steps.
+     - medium
+     - A disable point runs 1 ns past its ramp with a step of a fiftieth of the ramp, held between 0.5 ps and 5 ps.
+     - ``tests/test_three_state_grid.py`` (the same stop and step at 1 fF and 150 fF); ``tests/test_multi.py`` (a disable point against a hand-written transient with 0.5 ps steps)
+   * - K2
+     - The release of a high output, timed where the holding current falls to a tenth, jumps by 4 ps within 0.2 ps of slew on both kits' ebufn_2 at 25 C (near 32.7 ps on sky130 and 39 ps on sg13g2), because the current has a shoulder near that level where the TE_B ramp's gate-drain current stops. On sky130 the refined table passed 5 % or 2 ps at its midpoint by 0.01 ps and missed by 2.9 ps (9.3 %) a quarter of the interval away.
+     - high
+     - Where an interval still misses the refine rule at the most points, fifteen points inside it are simulated and judged with the midpoints. Both tables are left out at 25 C (31.95 ps against 34.92 ps interpolated on sky130, 32.26 ps against 30.00 ps on sg13g2) and listed in ``signoff/pending``. The definition of the release (design review M3) is unchanged.
+     - ``tests/test_refine.py`` (a jump that the midpoint passes and a probe finds, a smooth table that probes nothing); ``tests/test_kit_disable.py`` (the left-out tables listed as misses); the rows ``instateleak:left-out:*`` of ``signoff/pending``
+   * - K3
+     - A centre that missed was counted for both axes, so the slew-axis jump of K2, which misses at every centre of its slew interval, refined sky130 ebufn_2's three-state loads from twelve to twenty without a load midpoint that missed, at about 40 % more CPU for those tables.
+     - low
+     - A centre of a three-state table counts for the axis whose own midpoints miss in its interval, and for both only where neither does. sky130's three-state grid came to twenty slews by fifteen loads. The cells' own grids keep the rule with which they were made.
+     - ``tests/test_refine.py`` (centres given to their axes, a slew jump that refines no load interval)
+   * - K4
+     - Stopping ``instateleak run`` or ``refine`` with SIGINT or SIGTERM left its ngspice processes running, which took cores from every later run and spoiled its CPU figures.
+     - medium
+     - Each ngspice runs in its own session. A stop kills every ngspice process group of the command, starts no further deck, caches nothing of a deck that had not been reaped, and exits with 130 or 143 after one line.
+     - ``tests/test_stop.py`` (run and refine stopped during a deck by SIGTERM and SIGINT, with no ngspice of the run left and nothing of the stopped decks cached)
+   * - K5
+     - The rows that leave sky130's flip-flops out at 25 C gave the n-well share of their leakage and not its cause.
+     - low
+     - None to the written figures. A per-device deck puts 8.95 pA of dfxtp_1's 9.04 pA from VPB in ``!CLK&!D&!Q`` in GIDL of off pfet_01v8_hvt devices, and 11.99 pA of inv_8's 12.09 pA in ``A``, so the mechanism reaches combinational states too. The rows and the characterisation document name it.
+     - ``tests/test_gidl.py`` (both decks against ``instateleak states`` within 1 %, GIDL at least 90 % of VPB, nfet GIDL at most 1 %)
+   * - K6
+     - ``compare`` stopped with "written state ... matches no shipped state" where the kit's table lists fewer states than the cell has, as sg13g2_einvn_2's lists only its driven states, so the library was not compared at all.
+     - medium
+     - A written state with no shipped counterpart is named as not in the kit's table, counted and left out of the median. A shipped state that matches no written state still fails.
+     - ``tests/test_compare.py`` (a made-up three-state cell whose shipped table lists its driven states only, and an unmatched shipped state that fails)
+   * - K7
+     - ``compare`` printed a timing median of 24.01 % over 841 entries where signoff's gated figure for the same library was 22.755 % over 660, because it took the median of every row of signoff's reference CSV, constraint entries included, which signoff reports apart and does not gate.
+     - low
+     - ``compare`` prints signoff's gated delay and slew figure from its report.json, checked against the CSV's entries, and the constraint median beside it marked as not gated.
+     - ``tests/test_compare.py`` (the gated figure and count, a figure that disagrees with the CSV, a missing or garbled figure)
+   * - K8
+     - Two single-token mutants survived the unit tests: ``value >= 0`` read as ``value > 0`` in the bounds of ``instateleak/checks/builds.py``, and the error of a negative searched value reported as a negative percentage in ``instateleak/checks/constraints.py``. The build comparison also could not read the scalar zero transition written for every disable arc, so two builds holding ebufn_2 could not be compared.
+     - low
+     - A test at each limit, which fails on the mutant applied to a copy. A scalar table is read as one point and judged against the floor.
+     - ``tests/test_builds.py`` (bounds of zero, a scalar transition just inside and just past the floor, a garbled scalar table), ``tests/test_constraint_check.py`` (a negative hold's error)
+   * - K9
+     - A three-state cell without a ``three_state`` entry failed with settle lines that named an output level, not the floating output or the missing entry, and the ``enable`` key (with ``clock``, ``data``, ``scan`` and ``reset``) was read nowhere.
+     - low
+     - The message names the states in which the output floats and the condition true in exactly them. Keys that nothing reads were removed, an unknown key stops every command with exit code 2, and README section 1 lists the keys.
+     - ``tests/test_messages.py``
+   * - K10
+     - A flip-flop whose storage list missed a node ended with "output Q ... follows neither the stored bit nor its inverse", and ``states`` worked in a temporary folder that left nothing to read.
+     - low
+     - The message names the states and the levels of the output and every storage node at the transient's end and at the operating point, and ``states`` keeps its decks and logs in ``build/states/CELL``.
+     - ``tests/test_messages.py``
+   * - K11
+     - The constraint searches printed no progress, and a flip-flop run with all its tables was silent for about 30 minutes after its last deck line.
+     - low
+     - Every search step prints one line (cell, corner, step, searches open, probes), and ``--quiet`` silences it.
+     - ``tests/test_messages.py`` (one line a step against a made-up runner)

@@ -13,7 +13,7 @@ from pathlib import Path
 from . import kit as kits, netlist, spice, states as logic
 from .kit import InputError
 from .liberty import header as headers, writer
-from .measure import capacitance, constraints, delay, leakage
+from .measure import capacitance, constraints, delay, leakage, refine
 
 MERGE = Path(__file__).resolve().parent.parent / "make" / "merge.mk"
 
@@ -29,6 +29,8 @@ class Plan:
     grids: dict                   # cell: delay.Grid
     shapes: list                  # table shapes of the kit's committed grids
     constraint_grids: dict = field(default_factory=dict)   # flip-flop: (clock slews, data slews)
+    three_state_grids: dict = field(default_factory=dict)  # cell: (delay.Grid of its three-state tables, worst)
+    tables_left_out: dict = field(default_factory=dict)    # cell: {Liberty table: reason}
     constraints: dict = field(default_factory=dict)        # flip-flop: (tables, failed tables)
     constraint_kinds: tuple = ()                           # kinds of constraint table to search
     usage: list = field(default_factory=list)
@@ -42,13 +44,47 @@ CELLS = Path(__file__).resolve().parent.parent / "cells"
 
 
 def descriptions(kit, path=None):
+    """The cell descriptions. Every entry must name a cell of the kit and hold only keys that are read, because
+    a misspelt cell or key would otherwise be passed over without a word."""
     path = Path(path) if path else CELLS / f"{kit.name}.toml"
     if not path.is_file():
         raise InputError(f"cell descriptions {path} are missing")
     try:
-        return tomllib.loads(path.read_text())
+        table = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise InputError(f"cell descriptions {path}: {error}")
+
+    # keys of a cell entry and what each must hold
+    known = {"three_state": (str, "a condition string"), "ff": (dict, "an inline table"),
+             "storage": (dict, "a table of node names"), "latch": (object, "")}
+    group_keys = ("clocked_on", "next_state", "clear", "preset")
+    generated = ("grid", "three_state_grid", "constraint_grid")
+
+    cells = netlist.subcircuits(str(kit.netlist))
+    for name, entry in table.items():
+        where = f"cell descriptions {path}: [{name}]"
+        if not isinstance(entry, dict):
+            raise InputError(f"cell descriptions {path}: {name} = {entry!r} stands outside a [cell] entry")
+        if name in generated:
+            continue
+        if name not in cells:
+            raise InputError(f"{where} names no cell of kit {kit.name}")
+        for key, value in entry.items():
+            if key not in known:
+                raise InputError(f"{where}: unknown key {key}; the keys read are {', '.join(known)}")
+            kind, text = known[key]
+            if not isinstance(value, kind):
+                raise InputError(f"{where}: {key} must be {text}, not {value!r}")
+        for key, value in entry.get("ff", {}).items():
+            if key not in group_keys:
+                raise InputError(f"{where}: unknown key {key} in ff; the keys read are {', '.join(group_keys)}")
+            if not isinstance(value, str):
+                raise InputError(f"{where}: {key} of ff must be a pin or condition string, not {value!r}")
+        for node, text in entry.get("storage", {}).items():
+            if not isinstance(text, str):
+                raise InputError(f"{where}: storage node {node} must map to a string such as \"Q\" or "
+                                 f"\"!Q when CLK\", not {text!r}")
+    return table
 
 
 def grid_of(table, name):
@@ -60,6 +96,23 @@ def grid_of(table, name):
                           float(entry["drive_ohms"]), float(entry["weakest_ohms"]))
     except (KeyError, TypeError, ValueError) as error:
         raise InputError(f"grid of {name} in the cell descriptions cannot be read: {error}")
+
+
+def three_state_grid_of(table, name):
+    """(grid, worst) of a cell's three-state tables: the grid that refine committed for them and the worst
+    midpoint of each table at each refine corner; None where refine committed none."""
+    entry = table.get("three_state_grid", {}).get(name)
+    if entry is None:
+        return None
+    try:
+        grid = delay.Grid([value * 1e-9 for value in entry["slews_ns"]], [value * 1e-12 for value in entry["loads_pf"]],
+                          float(entry["drive_ohms"]), float(entry["weakest_ohms"]))
+        worst = [{"table": str(item["table"]), "corner": str(item["corner"]), "slew": item["slew_ns"] * 1e-9,
+                  "load": item["load_pf"] * 1e-12, "measured": item["measured_ps"] * 1e-12,
+                  "interpolated": item["interpolated_ps"] * 1e-12} for item in entry["worst"]]
+    except (KeyError, TypeError, ValueError) as error:
+        raise InputError(f"three-state grid of {name} in the cell descriptions cannot be read: {error}")
+    return grid, worst
 
 
 CONSTRAINT_POINTS = 5
@@ -88,7 +141,8 @@ def shape_of(grid):
 
 
 def shapes_of(table):
-    return sorted({(len(entry["slews_ns"]), len(entry["loads_pf"])) for entry in table.get("grid", {}).values()})
+    return sorted({(len(entry["slews_ns"]), len(entry["loads_pf"])) for section in ("grid", "three_state_grid")
+                   for entry in table.get(section, {}).values()})
 
 
 def static_refusal(cell, description):
@@ -100,8 +154,13 @@ def static_refusal(cell, description):
     if "ff" in description:
         return None
     if cell.feedback:
+        try:
+            file = f"cells/{kits.for_cell(cell.name).name}.toml"
+        except InputError:
+            file = "the cell descriptions"
         return ("the netlist holds a feedback loop and the cell descriptions give it no ff or latch entry, "
-                "so its states cannot be found from a truth table")
+                f"so its states cannot be found from a truth table; a flip-flop needs ff and storage in its entry "
+                f"of {file}")
     return None
 
 
@@ -155,7 +214,7 @@ def plan(kit_name, process, temp, cell_list, out, vdd=None, described=None, cons
     corner = kit.corner(process, temp, vdd)
     names = kits.read_cell_list(cell_list)
     table = descriptions(kit, described)
-    cells, left_out, grids, constraint_grids = [], {}, {}, {}
+    cells, left_out, grids, constraint_grids, three_state_grids = [], {}, {}, {}, {}
     for name in names:
         cell = with_flop(with_three_state(netlist.read(kit, name), table.get(name, {})), table.get(name, {}))
         kits.area(kit, name)
@@ -164,6 +223,8 @@ def plan(kit_name, process, temp, cell_list, out, vdd=None, described=None, cons
             left_out[name] = reason
             continue
         grids[name] = grid_of(table, name)
+        if cell.three_state and three_state_grid_of(table, name):
+            three_state_grids[name] = three_state_grid_of(table, name)
         if cell.flop:
             constraint_grids[name] = constraint_grid_of(kit, table, name)
         cells.append(cell)
@@ -177,6 +238,7 @@ def plan(kit_name, process, temp, cell_list, out, vdd=None, described=None, cons
             raise InputError(f"{out} holds {earlier.get('kit')} at {earlier.get('corner')}, "
                              f"not {kit.name} at {now['corner']}")
     return Plan(kit, corner, cells, left_out, header, out, grids, shapes_of(table), constraint_grids,
+                three_state_grids=three_state_grids,
                 constraint_kinds=CONSTRAINT_KINDS["all"] if constraint_kinds is None else constraint_kinds)
 
 
@@ -257,7 +319,7 @@ def measure(plan, jobs=None, cache=None, progress=None):
     for name, (cell, found, pins) in static.items():
         if name not in arcs_of:
             continue
-        points = delay.grid_points(arcs_of[name], plan.grids[name])
+        points = points_of(plan, name, arcs_of[name])
         _, keys = delay.point_rows(cell, corner, plan.header, points, plan.grids[name])
         timed.append((name, points, keys))
     parted = delay_decks(plan, timed, jobs)
@@ -269,7 +331,7 @@ def measure(plan, jobs=None, cache=None, progress=None):
     flops = [cell for cell in plan.cells if cell.name in static and cell.name in arcs_of
              and cell.name in plan.constraint_grids and plan.constraint_kinds]
     pool = ThreadPoolExecutor(max_workers=max(1, len(flops)))
-    futures = {cell.name: pool.submit(constraint_tables, plan, cell, work, cache) for cell in flops}
+    futures = {cell.name: pool.submit(constraint_tables, plan, cell, work, cache, progress) for cell in flops}
     try:
         results = spice.run([made for _, made, _ in parted], work, cache, jobs, keep_going=True, progress=progress)
     finally:
@@ -292,7 +354,11 @@ def measure(plan, jobs=None, cache=None, progress=None):
             left_out[name] = failed[name]
             continue
         cell, found, pins = static[name]
-        tables = delay.tabulate(measured[name], arcs_of[name], plan.grids[name])
+        tables = tabulated(plan, name, measured[name], arcs_of[name])
+        dropped = missed_between_points(plan, name)
+        plan.tables_left_out[name] = {table: reason for key, reasons in dropped.items() for table, reason in reasons}
+        tables = {(arc, edge): table for (arc, edge), table in tables.items()
+                  if (arc.kind, arc.pin, arc.output, edge) not in dropped}
         built[name] = (found, pins, tables)
 
     for name, future in futures.items():
@@ -304,6 +370,65 @@ def measure(plan, jobs=None, cache=None, progress=None):
             left_out[name] = f"deck failed: {error}"
             del built[name]
     return built, left_out
+
+
+# ------------------------------------------------------------------
+# three-state tables on their own grid
+# ------------------------------------------------------------------
+
+THREE_STATE_KINDS = (delay.ENABLE, delay.DISABLE)
+
+
+def three_state_grid(plan, name):
+    """The grid of a cell's three-state tables: refine's own, or the cell's where refine committed none."""
+    entry = plan.three_state_grids.get(name)
+    return entry[0] if entry else plan.grids[name]
+
+
+def split_arcs(arc_list):
+    three_state = [arc for arc in arc_list if arc.kind in THREE_STATE_KINDS]
+    return [arc for arc in arc_list if arc.kind not in THREE_STATE_KINDS], three_state
+
+
+def points_of(plan, name, arc_list):
+    others, three_state = split_arcs(arc_list)
+    return delay.grid_points(others, plan.grids[name]) + delay.grid_points(three_state, three_state_grid(plan, name))
+
+
+def tabulated(plan, name, measured, arc_list):
+    others, three_state = split_arcs(arc_list)
+    found = delay.tabulate(measured, others, plan.grids[name])
+    found.update(delay.tabulate(measured, three_state, three_state_grid(plan, name)))
+    return found
+
+
+def missed_between_points(plan, name):
+    """{(kind, pin, output, edge): [(Liberty table, reason)]} of the three-state tables whose worst midpoint, as
+    refine committed it at this corner, misses 5 % or 2 ps. A corner that refine did not visit takes the worst
+    of every refine corner."""
+    entry = plan.three_state_grids.get(name)
+    if not entry:
+        return {}
+    worst = entry[1]
+    here = [item for item in worst if item["corner"] == plan.corner.name] or worst
+    found = {}
+    for item in here:
+        try:
+            kind, pin, output, table = item["table"].split()
+        except ValueError:
+            raise InputError(f"three-state grid of {name}: worst table {item['table']!r} is not "
+                             f"'kind pin output table'")
+        excess = refine.accuracy_excess(item["measured"], item["interpolated"])
+        if excess <= 1 + 1e-9:
+            continue
+        error = abs(item["measured"] - item["interpolated"])
+        reason = (f"{table} misses 5 % or 2 ps between grid points: {item['measured'] * 1e12:.2f} ps simulated "
+                  f"against {item['interpolated'] * 1e12:.2f} ps interpolated ({error * 1e12:.2f} ps, "
+                  f"{100 * error / abs(item['measured']):.2f} %) at {item['slew'] * 1e12:.4g} ps and "
+                  f"{item['load'] * 1e15:.4g} fF, {item['corner']} (instateleak refine)")
+        edge = "rise" if table in ("cell_rise", "rise_transition") else "fall"
+        found.setdefault((kind, pin, output, edge), []).append((f"{kind} {pin} to {output} {table}", reason))
+    return found
 
 
 def power_of(plan, cell, found):
@@ -344,8 +469,9 @@ def chosen_arcs(plan, static, work, cache, jobs, left_out):
     return chosen
 
 
-def constraint_tables(plan, cell, work, cache):
-    """(values, failed) of a flip-flop's constraint tables, one deck a search step."""
+def constraint_tables(plan, cell, work, cache, progress=None):
+    """(values, failed) of a flip-flop's constraint tables, one deck a search step, and one progress line a
+    step."""
     clock_slews, data_slews = plan.constraint_grids[cell.name]
 
     def runner(decks):
@@ -354,8 +480,9 @@ def constraint_tables(plan, cell, work, cache):
         return results
     tables = {key: points for key, points in constraints.points_of(cell, clock_slews, data_slews).items()
               if key[0] in plan.constraint_kinds}
-    values, failed = constraints.tabulate(plan.kit, cell, plan.corner, plan.header, tables, runner)
-    pulses = constraints.refine_pulses(plan.kit, cell, plan.corner, plan.header, tables, values, failed, runner)
+    values, failed = constraints.tabulate(plan.kit, cell, plan.corner, plan.header, tables, runner, progress)
+    pulses = constraints.refine_pulses(plan.kit, cell, plan.corner, plan.header, tables, values, failed, runner,
+                                       progress=progress)
     return values, failed, pulses
 
 
@@ -406,10 +533,11 @@ def outputs_of(cell, found):
     return levels_of
 
 
-def timing_groups(tables):
+def timing_groups(tables, three_state_grid=None, partial=()):
     """Combinational groups per side state, with the slowest as an unconditional group where a unate pin has
     several; a non-unate pin keeps only its conditional groups, one sense each. Enable and disable arcs take
-    their rise and fall tables from the side states that drive each level."""
+    their rise and fall tables from the side states that drive each level, on the three-state grid where one is
+    given; partial names the (kind, pin, output) of those whose other edge was left out."""
     combinational = {key: table for key, table in tables.items() if key[0].kind == delay.COMBINATIONAL}
     grouped = delay.grouped(combinational)
     arcs_of = {}
@@ -437,14 +565,15 @@ def timing_groups(tables):
                 sides.setdefault((arc.pin, arc.output, arc.sense), {}).setdefault(edge, []).append(table)
         for (pin, output, sense), edges in sorted(sides.items()):
             # a clear drives its output to one level only
-            if set(edges) != {"rise", "fall"} and kind != delay.CLEAR:
+            if set(edges) != {"rise", "fall"} and kind != delay.CLEAR and (kind, pin, output) not in partial:
                 raise ValueError(f"{kind} arc of {pin} to {output} drives only to {', '.join(edges)}")
             # OpenSTA builds only the falling arc of a clear group, so an output that the clear drives high (Q_N)
             # takes a preset group, as the kits write it
             timing_type = "preset" if kind == delay.CLEAR and set(edges) == {"rise"} else kind
             groups.append(writer.TimingGroup(pin, output, sense, "", "",
                                              delay.slowest(edges["rise"]) if "rise" in edges else None,
-                                             delay.slowest(edges["fall"]) if "fall" in edges else None, timing_type))
+                                             delay.slowest(edges["fall"]) if "fall" in edges else None, timing_type,
+                                             three_state_grid if kind in THREE_STATE_KINDS else None))
     return groups
 
 
@@ -457,7 +586,9 @@ def model(plan, cell, found, pins, tables):
         supplies=[(supply["pin"], supply["pg_type"]) for supply in kit.supplies],
         primary_power=kit.primary_power, primary_ground=kit.primary_ground,
         inputs={pin: pins[pin] for pin in cell.inputs}, outputs=found.functions, states=states,
-        timing=timing_groups(tables), grid=plan.grids[cell.name], three_state=cell.three_state,
+        timing=timing_groups(tables, three_state_grid(plan, cell.name),
+                             {tuple(key[:3]) for key in missed_between_points(plan, cell.name)}),
+        grid=plan.grids[cell.name], three_state=cell.three_state,
         floating={pin: pins[pin] for pin in cell.three_state}, flop=cell.flop,
         constraints=constraint_groups(plan, cell))
 
@@ -497,6 +628,8 @@ def record(plan, built, left_out):
             "capacitance_f": {pin: {"rise": value.rise, "fall": value.fall, "rise_side": value.rise_side,
                                     "fall_side": value.fall_side} for pin, value in pins.items()},
             "grid_shape": shape_of(plan.grids[name]),
+            "three_state_grid_shape": shape_of(three_state_grid(plan, name)) if cell.three_state else None,
+            "tables_left_out": plan.tables_left_out.get(name, {}),
         }
         if name in plan.constraints:
             values, failed, pulses = plan.constraints[name]
@@ -517,8 +650,8 @@ def write(plan, built, left_out):
     (out / "cells").mkdir(parents=True, exist_ok=True)
     data = record(plan, built, left_out)
     # Cells kept from an earlier run may use grids that the descriptions no longer hold.
-    shapes = set(map(tuple, plan.shapes)) | {tuple(entry["grid_shape"]) for entry in data["cells"].values()
-                                             if entry.get("grid_shape")}
+    shapes = set(map(tuple, plan.shapes)) | {tuple(entry[key]) for entry in data["cells"].values()
+                                             for key in ("grid_shape", "three_state_grid_shape") if entry.get(key)}
     constraint_shapes = {tuple(len(axis) for axis in plan.constraint_grids[name]) for name in plan.constraints}
     constraint_shapes |= {tuple(len(axis) for axis in entry["constraint_slews_ns"]) for entry in data["cells"].values()
                           if entry.get("constraint_slews_ns")}

@@ -4,7 +4,6 @@
 import argparse
 import os
 import sys
-import tempfile
 from pathlib import Path
 
 from . import kit as kits, netlist, spice
@@ -38,10 +37,21 @@ def states_command(arguments):
         raise InputError(f"{cell.name}: {refusal}")
     corner = kit.nominal_corner()
     cache = None if arguments.no_cache else CACHE
-    with tempfile.TemporaryDirectory() as work:
-        parts = [(spice.run_one(made, Path(work) / made.name, cache), group)
-                 for made, group in leakage.decks(kit, cell, corner)]
-    found = leakage.combined(kit, cell, corner, parts)
+    work = Path(arguments.work) if arguments.work else Path("build") / "states" / cell.name
+    made = leakage.decks(kit, cell, corner)
+    results = [spice.run_one(deck, work, cache) for deck, _ in made]
+
+    # A deck taken from the cache left no files, so a failing one is run again to leave its deck and log.
+    def kept():
+        for (deck, _), result in zip(made, results):
+            if result.cached:
+                spice.run_one(deck, work)
+        return f"decks and logs in {', '.join(str(work / deck.name) for deck, _ in made)}"
+
+    try:
+        found = leakage.combined(kit, cell, corner, [(result, group) for result, (_, group) in zip(results, made)])
+    except spice.DeckError as error:
+        raise spice.DeckError(f"{error}; {kept()}")
 
     pins = kit.supply_pins + cell.inputs
     headings = ["when"] + [f"{pin} (V)" for pin in cell.outputs] + [f"{pin} (pA)" for pin in pins] + ["power (pW)"]
@@ -53,9 +63,14 @@ def states_command(arguments):
     print(table(headings, rows))
     for pin, function in found.functions.items():
         print(f"{pin} = {function}")
-    for fault in found.faults:
+    for fault in found.floating_faults:
+        print(fault)
+    for fault in found.state_faults:
         print(f"settle check: {fault}")
-    return 1 if found.faults else 0
+    if found.faults:
+        print(kept())
+        return 1
+    return 0
 
 
 # ------------------------------------------------------------------
@@ -75,6 +90,9 @@ def run_command(arguments):
     print(f"{library}: {len(data['cells'])} cells at {plan.corner.name}")
     for name, reason in sorted(left_out.items()):
         print(f"left out {name}: {reason}")
+    for name, dropped in sorted(plan.tables_left_out.items()):
+        for table, reason in sorted(dropped.items()):
+            print(f"left out {name} {table}: {reason}")
     return 0
 
 
@@ -95,7 +113,7 @@ def refine_command(arguments):
     path = Path(arguments.descriptions) if arguments.descriptions else characterise.CELLS / f"{kit.name}.toml"
     table = characterise.descriptions(kit, path)
     header_of = {corner.name: headers.read(kit, corner) for corner in corners}
-    states = []
+    cells = []
     for name in kits.read_cell_list(arguments.cells):
         cell = characterise.with_flop(characterise.with_three_state(netlist.read(kit, name), table.get(name, {})),
                                       table.get(name, {}))
@@ -103,7 +121,14 @@ def refine_command(arguments):
         if reason:
             print(f"skipped {name}: {reason}")
             continue
-        states.append(refine.Refinement(kit, cell, corners, header_of))
+        if arguments.three_state_only and not cell.three_state:
+            print(f"skipped {name}: it has no three-state output")
+            continue
+        committed = characterise.grid_of(table, name)
+        if arguments.three_state_only and committed is None:
+            raise InputError(f"{name} has no committed grid to start its three-state grid from; "
+                             f"run instateleak refine without --three-state-only")
+        cells.append((cell, committed))
     cache = None if arguments.no_cache else CACHE
     work = Path(arguments.work)
     progress = spice.Progress(quiet=arguments.quiet)
@@ -112,23 +137,43 @@ def refine_command(arguments):
     def runner(decks):
         progress.expect(len(decks))
         return spice.run(decks, work, cache, jobs, progress=progress)
-    refine.refine_cells(states, runner, jobs)
 
     generator = f"instateleak refine --kit {kit.name} --cells {arguments.cells}"
     grids = {}
-    for state in states:
-        name = state.cell.name
+    if not arguments.three_state_only:
+        states = [refine.Refinement(kit, cell, corners, header_of) for cell, _ in cells]
+        refine.refine_cells(states, runner, jobs)
+        for state in states:
+            notes = [f"made by: {generator}"]
+            if state.worst:
+                notes.append("midpoints still miss at the most points an axis may hold, "
+                             f"worst {refine.miss_text(state.worst)}")
+            grids[state.cell.name] = (state.grid, notes)
+            print(f"{state.cell.name}: {len(state.grid.slews)} slews by {len(state.grid.loads)} loads, drive "
+                  f"{state.grid.drive:.4g} ohm, {state.rounds} rounds"
+                  + (f", midpoints still miss, worst {refine.miss_text(state.worst)}" if state.worst else ""))
+        refine.write(path, grids)
+        cells = [(cell, grids[cell.name][0]) for cell, _ in cells]
+
+    # three-state tables, on a grid of their own that starts from the cell's
+    three_state = [refine.Refinement(kit, cell, corners, header_of, grid=grid, three_state=True)
+                   for cell, grid in cells if cell.three_state]
+    refine.refine_cells(three_state, runner, jobs)
+    generator += " --three-state-only" if arguments.three_state_only else ""
+    three_state_grids = {}
+    for state in three_state:
         notes = [f"made by: {generator}"]
         if state.worst:
-            notes.append("midpoints still miss at the most points an axis may hold, "
+            notes.append("midpoints still miss the refine rule at the most points an axis may hold, "
                          f"worst {refine.miss_text(state.worst)}")
-        grids[name] = (state.grid, notes)
-    refine.write(path, grids)
-    for state in states:
-        grid = state.grid
-        print(f"{state.cell.name}: {len(grid.slews)} slews by {len(grid.loads)} loads, drive {grid.drive:.4g} ohm, "
-              f"{state.rounds} rounds" + (f", midpoints still miss, worst {refine.miss_text(state.worst)}"
-                                          if state.worst else ""))
+        notes.append("worst: the worst point between grid points of each table at each refine corner, against 5 % or "
+                     "2 ps, from the midpoints and from probes inside intervals that still miss")
+        three_state_grids[state.cell.name] = (state.grid, notes, refine.worst_entries(state.table_worst))
+        print(f"three-state tables of {state.cell.name}: {len(state.grid.slews)} slews by {len(state.grid.loads)} "
+              f"loads, {state.rounds} rounds"
+              + (f", midpoints still miss, worst {refine.miss_text(state.worst)}" if state.worst else ""))
+    if three_state_grids:
+        refine.write(path, three_state_grids, section="three_state_grid")
     return 0
 
 
@@ -155,6 +200,7 @@ def parser():
     states = commands.add_parser("states", help="every static state of a cell and its supply current")
     states.add_argument("cell", help="full cell name, whose prefix names the kit (required)")
     states.add_argument("--descriptions", help="cell descriptions (default: cells/KIT.toml)")
+    states.add_argument("--work", help="folder of the decks and their logs (default: build/states/CELL)")
     states.add_argument("--no-cache", action="store_true", help=NO_CACHE)
     states.set_defaults(handler=states_command)
 
@@ -187,6 +233,9 @@ def parser():
     refine.add_argument("--descriptions", help="cell descriptions to refine and rewrite (default: cells/KIT.toml)")
     refine.add_argument("--work", default="build/refine",
                         help="work folder of the refine decks (default: build/refine)")
+    refine.add_argument("--three-state-only", action="store_true",
+                        help="refine only the three-state tables' own grid, from the committed grid of each cell "
+                             "(default: off, every table)")
     refine.add_argument("--jobs", type=int, help="ngspice processes at once (default: every core)")
     refine.add_argument("--no-cache", action="store_true", help=NO_CACHE)
     refine.add_argument("--quiet", action="store_true",
@@ -197,12 +246,27 @@ def parser():
 
 def main(argv=None):
     arguments = parser().parse_args(argv)
+    stop = spice.STOP
+    previous = stop.install()
+    code, message = 0, None
     try:
-        return arguments.handler(arguments)
+        try:
+            stop.arm()
+            code = arguments.handler(arguments)
+        finally:
+            stop.disarm()
     except InputError as error:
-        return fail(error, 2)
+        code, message = 2, error
     except spice.DeckError as error:
-        return fail(error, 1)
+        code, message = 1, error
+    except spice.Stopped:
+        pass
+
+    # stopped by a signal
+    if stop.begun:
+        code, message = stop.code, stop.outcome(stop.settle())
+    stop.uninstall(previous)
+    return fail(message, code) if message is not None else code
 
 
 if __name__ == "__main__":

@@ -1,12 +1,14 @@
 # ------------------------------------------------------------------
 # spice.py: deck rendering, running and caching
 # ------------------------------------------------------------------
+import contextlib
 import functools
 import hashlib
 import json
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import threading
@@ -33,6 +35,12 @@ class DeckError(Exception):
     """A deck that failed, printed an error or lost a value."""
 
 
+# Stopped derives from BaseException, as KeyboardInterrupt does, so that no handler of Exception on the way
+# up (a check that records any failure) takes a stop for a failed deck.
+class Stopped(BaseException):
+    """The command was stopped by a signal; no deck runs after it."""
+
+
 @dataclass
 class Deck:
     name: str
@@ -50,6 +58,141 @@ class Results(dict):
         if name not in self:
             raise DeckError(f"deck {self.deck}: no value {name} (lost measurement)")
         return self[name]
+
+
+# ------------------------------------------------------------------
+# stopping
+# ------------------------------------------------------------------
+
+class Stop:
+    """SIGINT or SIGTERM ends every ngspice of the command and starts no other.
+
+    Each ngspice leads its own session, so a terminal's SIGINT reaches only this process, which kills each
+    ngspice's process group. Deck work runs as tasks: the handler never raises inside one, the task raises
+    Stopped itself at its end, and settle waits until no task is left.
+    """
+
+    SIGNALS = (signal.SIGINT, signal.SIGTERM)
+    WAIT    = 10.0
+
+    def __init__(self):
+        self.number = None
+        self.armed = False
+        self.running = set()
+        self.ended = set()
+        self.busy = 0
+        self.idle = threading.Condition()
+        self.local = threading.local()
+
+    def reset(self):
+        self.number = None
+        self.ended = set()
+
+    @property
+    def begun(self):
+        return self.number is not None
+
+    @property
+    def code(self):
+        return 128 + self.number
+
+    def install(self):
+        """Handlers on SIGINT and SIGTERM, not yet armed; the handlers they replace, for uninstall."""
+        self.reset()
+        if threading.current_thread() is not threading.main_thread():
+            return {}
+        return {number: signal.signal(number, self.signalled) for number in self.SIGNALS}
+
+    def arm(self):
+        """From here a signal raises Stopped in the main thread, and a stop that came first raises now."""
+        self.armed = True
+        self.refuse()
+
+    def disarm(self):
+        """A later signal still ends every ngspice but raises nothing."""
+        self.armed = False
+
+    def uninstall(self, previous):
+        self.armed = False
+        for number, handler in previous.items():
+            signal.signal(number, handler)
+
+    def signalled(self, number, frame=None):
+        first = not self.begun
+        if first:
+            self.number = number
+        for process in list(self.running):
+            self.end(process)
+        if first and self.armed and not getattr(self.local, "depth", 0):
+            raise Stopped(number)
+
+    def end(self, process):
+        """Kill the process group of one ngspice; count it only if ngspice itself had not exited."""
+        try:
+            exited = os.waitid(os.P_PID, process.pid, os.WEXITED | os.WNOWAIT | os.WNOHANG)
+            os.killpg(process.pid, signal.SIGKILL)
+        except (ChildProcessError, ProcessLookupError):
+            return
+        if exited is None:
+            self.ended.add(process.pid)
+
+    def refuse(self):
+        if self.begun:
+            raise Stopped(self.number)
+
+    @contextlib.contextmanager
+    def task(self):
+        self.local.depth = getattr(self.local, "depth", 0) + 1
+        with self.idle:
+            self.busy += 1
+        try:
+            self.refuse()
+            yield
+        finally:
+            with self.idle:
+                self.busy -= 1
+                self.idle.notify_all()
+            self.local.depth -= 1
+        self.refuse()
+
+    def run(self, command, **options):
+        """The reaped process and its rusage, one ngspice in its own session; Stopped if the stop begins
+        before it is reaped, whatever its exit."""
+        with self.task():
+            process = subprocess.Popen(command, start_new_session=True, **options)
+            self.running.add(process)
+            if self.begun:
+                self.end(process)
+
+            # Wait without reaping first, so the process group cannot be reused while the stop may still
+            # kill it.
+            os.waitid(os.P_PID, process.pid, os.WEXITED | os.WNOWAIT)
+            self.running.discard(process)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        return process, usage
+
+    def settle(self, seconds=WAIT):
+        """Tasks still running after waiting up to seconds for them."""
+        with self.idle:
+            self.idle.wait_for(lambda: self.busy == 0, timeout=seconds)
+            return self.busy
+
+    def outcome(self, left, seconds=WAIT):
+        """The one line that a stopped command prints; left is what settle returned after seconds."""
+        name = signal.Signals(self.number).name
+        count = len(self.ended)
+        if left:
+            return f"stopped by {name}, {count} ngspice processes killed, {left} deck " \
+                   f"task{'s' if left > 1 else ''} still running after {seconds:g} s"
+        if count == 0:
+            return f"stopped by {name}, no ngspice process was running"
+        if count == 1:
+            return f"stopped by {name}, 1 ngspice process ended, its deck not cached"
+        return f"stopped by {name}, {count} ngspice processes ended, their decks not cached"
+
+
+STOP = Stop()
 
 
 # ------------------------------------------------------------------
@@ -77,10 +220,13 @@ def node(name):
 
 @functools.lru_cache(maxsize=None)
 def version():
+    # ngspice -v prints a few lines, well inside a pipe's buffer, so they are read after its exit.
     try:
-        text = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, check=False).stdout
+        process, _ = STOP.run(["ngspice", "-v"], stdout=subprocess.PIPE, stderr=subprocess.DEVNULL, text=True)
     except FileNotFoundError:
         raise DeckError("ngspice is not on PATH")
+    with process.stdout:
+        text = process.stdout.read()
     line = next((line for line in text.splitlines() if "ngspice" in line.lower()), "")
     if not line:
         raise DeckError("ngspice -v printed no version line")
@@ -141,6 +287,11 @@ def parse(text):
 
 
 def run_one(deck, work, cache=None):
+    with STOP.task():
+        return simulated(deck, work, cache)
+
+
+def simulated(deck, work, cache):
     digest = key(deck)
     stored = Path(cache) / f"{digest}.json" if cache else None
     if stored and stored.is_file():
@@ -156,10 +307,8 @@ def run_one(deck, work, cache=None):
     log_path = folder / "deck.log"
     try:
         with open(log_path, "w") as log_file:
-            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                       stdout=log_file, stderr=subprocess.STDOUT, text=True)
-            _, status, usage = os.wait4(process.pid, 0)
-            process.returncode = os.waitstatus_to_exitcode(status)
+            process, usage = STOP.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                      stdout=log_file, stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError:
         raise DeckError(f"deck {deck.name}: ngspice is not on PATH")
     log = log_path.read_text(errors="replace")
@@ -229,14 +378,16 @@ def reported(task, progress):
     if progress is None:
         return task
 
+    # The progress line is part of the task, so every line comes before the stop's own message.
     def wrapped(deck, work, cache):
-        try:
-            result = task(deck, work, cache)
-        except DeckError as error:
-            progress.finished(deck, error)
-            raise
-        progress.finished(deck, result)
-        return result
+        with STOP.task():
+            try:
+                result = task(deck, work, cache)
+            except DeckError as error:
+                progress.finished(deck, error)
+                raise
+            progress.finished(deck, result)
+            return result
     return wrapped
 
 

@@ -95,6 +95,77 @@ def test_energy_percent(tmp_path, capsys, value, code):
     assert "rise_power" in kind_line(lines, "energy") and "3.12 fJ" in kind_line(lines, "energy")
 
 
+@pytest.mark.parametrize("value, code", [("0", 0), ("0.0002", 0), ("0.000201", 1)])
+def test_a_written_zero_against_the_floor(tmp_path, capsys, value, code):
+    # 0.5 % of a zero slew is nothing, so the 0.2 ps floor alone is its bound
+    old = build(tmp_path / "old", ('"0.0198, 0.5213"', '"0, 0.5213"'))
+    new = build(tmp_path / "new", ('"0.0198, 0.5213"', f'"{value}, 0.5213"'))
+    found, lines = run(capsys, old, new)
+    assert found == code
+    if code:
+        assert "points past their bound: 1" in lines and "0 ps" in kind_line(lines, "slew")
+
+
+@pytest.mark.parametrize("value, code", [("0", 0), ("0.000001", 1)])
+def test_bounds_of_zero(tmp_path, capsys, value, code):
+    # bounds of exactly zero are accepted, and a written zero then agrees only with itself
+    old = build(tmp_path / "old", ('"0.0198, 0.5213"', '"0, 0.5213"'))
+    new = build(tmp_path / "new", ('"0.0198, 0.5213"', f'"{value}, 0.5213"'))
+    found, lines = run(capsys, old, new, "--delay-percent", "0", "--delay-ps", "0", "--energy-percent", "0")
+    assert found == code
+    assert lines[-1] == ("builds agree" if code == 0 else "builds differ")
+    assert kind_line(lines, "delay").split()[2:4] == ["0", "%,"]
+
+
+@pytest.mark.parametrize("option", ["--delay-percent", "--delay-ps", "--energy-percent"])
+def test_a_negative_bound_is_refused(tmp_path, capsys, option):
+    with pytest.raises(SystemExit) as stop:
+        builds.main([str(tmp_path / "old"), str(tmp_path / "new"), option, "-0.001"])
+    assert stop.value.code == 2
+    assert "'-0.001' must be zero or more" in capsys.readouterr().err
+
+
+DISABLE = """      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : three_state_disable;
+      cell_rise (delay_2x2) {
+        index_1 ("0.01, 0.5");
+        index_2 ("0.0005, 0.05");
+        values ( \\
+          "0.0131, 0.0212", \\
+          "0.0474, 0.0536" \\
+        );
+      }
+      rise_transition (scalar) {
+        values ("0");
+      }
+      }
+      internal_power () {"""
+
+
+def test_a_disable_arc_with_its_scalar_zero_transition(tmp_path, capsys):
+    disable = ("      internal_power () {", DISABLE)
+    code, lines = run(capsys, build(tmp_path / "old", disable), build(tmp_path / "new", disable))
+    assert code == 0 and lines[-1] == "builds agree"
+
+
+@pytest.mark.parametrize("value, agree", [("0.0002", True), ("0.0003", False)])
+def test_a_scalar_transition_that_moves_is_judged_against_the_floor(tmp_path, capsys, value, agree):
+    old = ("      internal_power () {", DISABLE)
+    new = ("      internal_power () {", DISABLE.replace('values ("0");', f'values ("{value}");'))
+    code, lines = run(capsys, build(tmp_path / "old", old), build(tmp_path / "new", new))
+    assert (code == 0) == agree
+
+
+@pytest.mark.parametrize("garble", ['values ("0, 0");', 'index_1 ("0.01"); values ("0");'])
+def test_a_garbled_scalar_table_fails(tmp_path, capsys, garble):
+    old = ("      internal_power () {", DISABLE)
+    new = ("      internal_power () {", DISABLE.replace('values ("0");', garble))
+    code, _ = run(capsys, build(tmp_path / "old", old), build(tmp_path / "new", new))
+    assert code == 2
+
+
 # ------------------------------------------------------------------
 # worst point
 # ------------------------------------------------------------------

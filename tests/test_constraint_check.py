@@ -138,6 +138,29 @@ def test_one_failing_table_of_two_fails_in_either_order(tmp_path, capsys, order)
     assert re.search(r"(?m)^sky130_fd_sc_hd__dfxtp_1 +D +hold_rising .* PASS$", output)
 
 
+@pytest.mark.parametrize("written, searched, percent, passed", [
+    (-105.0, -100.0, 5.0, True), (-105.3, -100.0, 5.3, False),     # a negative hold, the table below it
+    (-95.0, -100.0, 5.0, True), (-94.7, -100.0, 5.3, False),       # and above it
+])
+def test_the_error_of_a_negative_searched_value_is_a_share_of_its_size(written, searched, percent, passed):
+    compared = check.compare(written * PS, searched * PS)
+    assert compared.percent == pytest.approx(percent, rel=1e-9)
+    assert compared.passed is passed
+
+
+@pytest.mark.parametrize("written, shown, passed", [(-105.0, "5.00", True), (-105.3, "5.30", False)])
+def test_a_negative_hold_reports_its_error_as_a_positive_share(tmp_path, capsys, written, shown, passed):
+    flat = [[written * PS] * 3 for _ in range(3)]
+    code, output = run(capsys, [write_library(tmp_path, [group("hold_rising", rise=flat, fall=None)])],
+                       answering(lambda point, start: -100 * PS))
+    assert code == (0 if passed else 1)
+    row = re.search(r"(?m)^sky130_fd_sc_hd__dfxtp_1 +D +hold_rising +rise +.*$", output).group().split()
+    assert row[-5:] == [f"{written:.2f}", "-100.00", f"{abs(written) - 100:.2f}", shown, "PASS" if passed else "FAIL"]
+    if not passed:
+        assert (f"gives {written:.2f} ps against -100.00 ps searched, {abs(written) - 100:.2f} ps ({shown} %) "
+                f"is past 5 % or 2 ps") in output
+
+
 # ------------------------------------------------------------------
 # checks that cannot run
 # ------------------------------------------------------------------

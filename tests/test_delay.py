@@ -87,6 +87,88 @@ def test_rising_outputs_of_a_multi_output_cell():
     assert delay.rising_outputs(arc, "rise", None, after, before) == {"SUM"}
 
 
+# ------------------------------------------------------------------
+# energy shared by the outputs of one edge
+# ------------------------------------------------------------------
+
+ADDER_ARC = delay.Arc("A", "SUM", (("B", 0), ("CIN", 1)), "negative_unate")
+
+
+def adder_energy(outputs_of, edge="fall"):
+    """Energy that reduce writes for one fa_1 A edge to SUM, its supplies drawing 1.8 V times 41 fC."""
+    kit = kits.load("sky130_fd_sc_hd")
+    cell = SimpleNamespace(name="sky130_fd_sc_hd__fa_1", inputs=["A", "B", "CIN"], outputs=["COUT", "SUM"])
+    corner = SimpleNamespace(vdd=1.8, name="nokit_corner")
+    header = SimpleNamespace(slew_derate=1.0, thresholds={
+        f"{name}_{side}": value for side in ("rise", "fall")
+        for name, value in (("slew_lower_threshold_pct", 20), ("slew_upper_threshold_pct", 80),
+                            ("input_threshold_pct", 50))})
+    keys = [(delay.Point(ADDER_ARC, edge, 1e-10, 1e-14), 0.0, 1e-9, 1e-12)]
+    charges = {"p0_q_vpwr": -40e-15, "p0_q_vgnd": 30e-15, "p0_q_vpb": -1e-15, "p0_q_vnb": 0.0}
+    results = spice.Results("nokit.delay", {"p0_points": 100, "p0_delay": 1e-11, "p0_slew": 2e-11,
+                                            "p0_end": 1.8 if edge == "rise" else 0.0, **charges})
+    found = delay.reduce(kit, cell, corner, header, results, keys, lambda levels: 0.0, outputs_of, 1e-15)
+    return found[keys[0][0]].energy
+
+
+def adder_levels(carry_low, carry_high):
+    """outputs_of of an adder whose SUM is !A and whose COUT takes the given levels with A low and A high."""
+    return lambda levels: {"COUT": (carry_low, carry_high)[levels["A"]], "SUM": 1 - levels["A"]}
+
+
+def test_one_output_switching_keeps_the_whole_energy():
+    whole = 1.8 * 41e-15
+    assert adder_energy(None) == pytest.approx(whole, rel=1e-9, abs=0)
+    assert adder_energy(adder_levels(0, 0)) == pytest.approx(whole, rel=1e-9, abs=0)
+    assert adder_energy(adder_levels(1, 1)) == pytest.approx(whole, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("carry_low, carry_high", [(0, 1), (1, 0)])
+def test_two_outputs_switching_share_the_energy(carry_low, carry_high):
+    # COUT rising charges its own load (the grid's least, 1 fF here) from the supply
+    charged = 1e-15 * 1.8 ** 2 if carry_high > carry_low else 0.0
+    share = (1.8 * 41e-15 - charged) / 2
+    assert adder_energy(adder_levels(carry_low, carry_high)) == pytest.approx(share, rel=1e-9, abs=0)
+
+
+def test_the_opposite_edge_shares_its_energy_too():
+    # A fall to SUM rise: SUM's own load charges, and COUT falls
+    share = (1.8 * 41e-15 - 1e-14 * 1.8 ** 2) / 2
+    assert adder_energy(adder_levels(0, 1), edge="rise") == pytest.approx(share, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("carry_low, carry_high", [(None, 1), (0, None), (None, None)])
+def test_a_floating_other_output_does_not_share(carry_low, carry_high):
+    assert adder_energy(adder_levels(carry_low, carry_high)) == pytest.approx(1.8 * 41e-15, rel=1e-9, abs=0)
+
+
+def test_switching_outputs_in_both_orders_of_levels():
+    before, after = {"A": 0, "B": 0, "CIN": 1}, {"A": 1, "B": 0, "CIN": 1}
+    levels = adder_levels(0, 1)
+    assert delay.switching_outputs(ADDER_ARC, levels, before, after) == {"SUM", "COUT"}
+    assert delay.switching_outputs(ADDER_ARC, levels, after, before) == {"SUM", "COUT"}
+    assert delay.switching_outputs(ADDER_ARC, adder_levels(1, 1), after, before) == {"SUM"}
+    # the arc's own output counts even where outputs_of is not given
+    assert delay.switching_outputs(ADDER_ARC, None, before, after) == {"SUM"}
+
+
+def test_switching_outputs_of_a_missing_level_fails():
+    lacking = lambda levels: {"COUT": 0, "SUM": 1} if levels["A"] == 0 else {"SUM": 0}
+    with pytest.raises(KeyError):
+        delay.switching_outputs(ADDER_ARC, lacking, {"A": 0, "B": 0, "CIN": 1}, {"A": 1, "B": 0, "CIN": 1})
+
+
+def test_clock_and_clear_edges_of_a_flip_flop_share_with_both_outputs():
+    # Q and Q_N follow the stored bit, so an edge that stores a new bit moves both
+    outputs_of = lambda levels: {"Q": levels["IQ"], "Q_N": 1 - levels["IQ"]}
+    clock = delay.Arc("CLK", "Q", (("D", 1), ("RESET_B", 1)), "non_unate", delay.CLOCK, "rise", "rise")
+    before = {"CLK": 0, "D": 1, "RESET_B": 1, "IQ": 0}
+    assert delay.switching_outputs(clock, outputs_of, before, dict(before, CLK=1, IQ=1)) == {"Q", "Q_N"}
+    clear = delay.Arc("RESET_B", "Q_N", (("CLK", 0), ("D", 0)), "negative_unate", delay.CLEAR, "rise", "fall")
+    before = {"CLK": 0, "D": 0, "RESET_B": 1, "IQ": 1}
+    assert delay.switching_outputs(clear, outputs_of, before, dict(before, RESET_B=0, IQ=0)) == {"Q", "Q_N"}
+
+
 @pytest.mark.parametrize("before, after", [(1e-9, 7e-9), (7e-9, 1e-9)])
 def test_static_energy_switches_state_at_the_output_crossing(before, after):
     # 1 ns in the state before, 4 ns in the one after

@@ -18,9 +18,14 @@ KITS = {
 }
 # the timing median's bound for plain netlists, or 15 ps where the kits release in 30 ps to 50 ps
 SHARE, FLOOR = 0.25, 15e-12
-# listed misses (design review M3): sky130's release of a low output comes 17 ps to 62 ps ahead of the
-# kit's, and sg13g2's release of a high output 18.8 ps (32 %) after the kit's at 1.26 ns
-MISSES = {("sky130_fd_sc_hd", "cell_rise"), ("sg13g2_stdcell", "cell_fall")}
+# listed misses: sky130's release of a low output comes 17 ps to 62 ps ahead of the kit's (design review
+# M3), and the release of a high output is left out of both 25 C libraries, where its table jumps between grid
+# points (design review K2; sg13g2's had come 18.8 ps, 32 %, after the kit's at 1.26 ns)
+MISSES = {("sky130_fd_sc_hd", "cell_rise"): "instateleak:disable-kit in signoff/pending, design review M3",
+          ("sky130_fd_sc_hd", "cell_fall"): "left out of the library (instateleak:left-out rows in signoff/pending, "
+                                            "design review K2)",
+          ("sg13g2_stdcell", "cell_fall"): "left out of the library (instateleak:left-out rows in signoff/pending, "
+                                           "design review K2)"}
 
 
 def unquoted(value):
@@ -40,7 +45,7 @@ def disable_tables(top, cell):
                 slews = [float(value) * seconds for value in unquoted(table["index_1"][0]).split(",")]
                 values = [[float(value) * seconds for value in unquoted(row).split(",")] for row in table["values"]]
                 found[table.group_name] = (slews, [row[0] for row in values])
-    assert set(found) == {"cell_rise", "cell_fall"}, "no three_state_disable arc with both tables"
+    assert found, "no three_state_disable arc"
     return found
 
 
@@ -50,6 +55,13 @@ def written(kit_name):
     assert path.is_file(), f"{path} is missing; build the libraries with 'make libs' first"
     top = parse_liberty(path.read_text())
     return disable_tables(top, top.get_groups("cell")[0])
+
+
+def written_table(kit_name, kind):
+    found = written(kit_name)
+    if kind not in found:
+        pytest.fail(f"{kind} of the three_state_disable arc is not in the written library")
+    return found[kind]
 
 
 def shipped(kit_name):
@@ -68,15 +80,14 @@ def cases():
 def each_case():
     for kit_name in sorted(KITS):
         for kind in ("cell_rise", "cell_fall"):
-            marks = [pytest.mark.xfail(reason="listed miss: instateleak:disable-kit in signoff/pending, design "
-                                              "review M3", strict=True)] \
+            marks = [pytest.mark.xfail(reason=f"listed miss: {MISSES[kit_name, kind]}", strict=True)] \
                 if (kit_name, kind) in MISSES else []
             yield pytest.param(kit_name, kind, marks=marks, id=f"{kit_name}-{kind}")
 
 
 @pytest.mark.parametrize("kit_name, kind", cases())
 def test_disable_against_the_kit_at_three_slews(kit_name, kind):
-    ours, theirs = written(kit_name)[kind], shipped(kit_name)[kind]
+    ours, theirs = written_table(kit_name, kind), shipped(kit_name)[kind]
     slews = theirs[0]
     chosen = [slews[0], slews[len(slews) // 2], slews[-2]]
     for slew in chosen:

@@ -36,6 +36,8 @@ def build(kit_name, folder):
     plan = characterise.plan(kit_name, process, 25.0, cell_list, folder / "out")
     for name in names:
         plan.grids[name] = delay.Grid([20e-12, 200e-12], [2e-15, 10e-15], 4000, 8000)
+    # the three-state tables share the small grid, and no committed worst point leaves one out
+    plan.three_state_grids = {}
     plan.shapes = [[2, 2]]
     built, left_out = characterise.measure(plan, jobs=2)
     assert not left_out, left_out
@@ -201,3 +203,20 @@ def test_ebufn_disable_of_a_high_output(library, tmp_path):
     assert hand["held"] > 1e-6, "the driver must source current into the hold before the edge"
     assert fall[1][0] == near(hand["disable_delay"])
     assert rise[1][0] != near(hand["disable_delay"]), "a swapped rise and fall must miss the bound"
+
+
+def test_ebufn_enable_of_a_high_output(library, tmp_path):
+    written = Written(library("sky130_fd_sc_hd"), EBUFN)
+    written.check_midpoints()
+    enable = written.timing("Z", "TE_B", timing_type="three_state_enable")
+    slews, loads, rise = written.table(enable, "cell_rise")
+    _, _, fall = written.table(enable, "cell_fall")
+
+    slew, load = slews[1], loads[0]
+    ramp = written.ramp(slew)
+    hand = simulate("sky130_fd_sc_hd", "ebufn_enable_hd.sp", tmp_path / "hand", ramp=ramp, load=load,
+                    stop=700e-12 + ramp + 1e-9)
+
+    assert abs(hand["low_before"]) < 0.01, "Z must sit at the other rail before the enabling edge"
+    assert rise[1][0] == near(hand["enable_delay"])
+    assert fall[1][0] != near(hand["enable_delay"]), "a swapped rise and fall must miss the bound"

@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------
 import tomllib
 
+import pytest
+
 from instateleak.measure import delay, refine
 
 HAND = '''# pin roles written in the descriptions
@@ -106,3 +108,94 @@ def test_decks_of_a_round_share_its_cost():
     decks = state.round_decks(budget=whole / 3)
     assert len(decks) == 3
     assert transients(decks) == len(refine.round_points(state.arcs[corner.name], state.grid))
+
+
+# ------------------------------------------------------------------
+# three-state tables: a jump between grid points
+# ------------------------------------------------------------------
+
+RELEASE = delay.Arc("TE_B", "Z", (("A", 1),), "negative_unate", delay.DISABLE, "fall", "rise")
+JUMP_GRID = delay.Grid([10e-12, 30e-12, 50e-12], [1e-15, 2e-15], 3000.0, 8000.0)
+
+
+def stepped(point):
+    """A release that jumps from 35 ps to 31.1 ps at 16 ps of slew, as a holding current's shoulder makes it."""
+    return delay.Measured(35e-12 if point.slew < 16e-12 else 31.1e-12, None, None)
+
+
+def jump_store(points):
+    return {point: stepped(point) for point in points}
+
+
+def test_a_jump_that_the_midpoint_passes_is_found_by_the_probes():
+    store = jump_store(refine.round_points([RELEASE], JUMP_GRID))
+    table_worst, misses = {}, set()
+    refine.judged(store, [RELEASE], JUMP_GRID, "nokit_25C", {}, table_worst, misses)
+    name = ("three_state_disable", "TE_B", "Z", "cell_fall", "nokit_25C")
+
+    # the midpoint at 20 ps misses the refine rule by 1.95 ps and passes 5 % or 2 ps
+    assert refine.accuracy_excess(table_worst[name]["measured"], table_worst[name]["interpolated"]) < 1
+    assert (("three_state_disable", "TE_B", "Z", "fall"), "slew", 0, 1e-15) in misses
+
+    probed = refine.probed_points([RELEASE], JUMP_GRID, misses)
+    assert len(probed) == 2 * refine.PROBED
+    assert all(10e-12 < point.slew < 30e-12 for point in probed)
+    store.update(jump_store(probed))
+    refine.judge_probed(store, [RELEASE], JUMP_GRID, "nokit_25C", misses, table_worst)
+    worst = table_worst[name]
+    assert refine.accuracy_excess(worst["measured"], worst["interpolated"]) > 1
+    assert 16e-12 <= worst["slew"] < 17.5e-12
+
+
+def test_a_smooth_table_has_no_one_axis_miss():
+    store = {point: delay.Measured(20e-12 + point.slew / 10, None, None)
+             for point in refine.round_points([RELEASE], JUMP_GRID)}
+    misses = set()
+    refine.judged(store, [RELEASE], JUMP_GRID, "nokit_25C", {}, {}, misses)
+    assert misses == set()
+    assert refine.probed_points([RELEASE], JUMP_GRID, misses) == []
+
+
+def test_the_slowest_side_state_is_judged_in_both_orders():
+    other = delay.Arc("TE_B", "Z", (("A", 0),), "negative_unate", delay.DISABLE, "fall", "rise")
+    for first, second in ((RELEASE, other), (other, RELEASE)):
+        store = jump_store(refine.round_points([first], JUMP_GRID))
+        store.update({point: delay.Measured(40e-12, None, None) for point in refine.round_points([second], JUMP_GRID)})
+        table_worst = {}
+        refine.judged(store, [first, second], JUMP_GRID, "nokit_25C", {}, table_worst, set())
+        entry = table_worst["three_state_disable", "TE_B", "Z", "cell_fall", "nokit_25C"]
+        assert entry["measured"] == 40e-12 and entry["interpolated"] == pytest.approx(40e-12, rel=1e-12)
+
+
+def test_three_state_worst_is_written_and_read_back(tmp_path):
+    from instateleak import characterise
+
+    path = tmp_path / "nokit.toml"
+    path.write_text(HAND)
+    worst = [{"table": "three_state_disable TE_B Z cell_fall", "corner": "nokit_25C", "slew": 20e-12, "load": 1e-15,
+              "measured": 31.1e-12, "interpolated": 33.05e-12}]
+    refine.write(path, {"nokit_ebufn_2": (grid(1), ["made by: instateleak refine --kit nokit"])})
+    refine.write(path, {"nokit_ebufn_2": (grid(2), ["made by: instateleak refine --kit nokit --three-state-only"],
+                                          worst)}, section="three_state_grid")
+    table = tomllib.loads(path.read_text())
+    assert table["grid"]["nokit_ebufn_2"]["drive_ohms"] == 1000.0
+    ts_grid, read = characterise.three_state_grid_of(table, "nokit_ebufn_2")
+    assert ts_grid.drive == 2000.0
+    assert read[0]["table"] == worst[0]["table"]
+    assert read[0]["measured"] == pytest.approx(31.1e-12) and read[0]["interpolated"] == pytest.approx(33.05e-12)
+    text = path.read_text()
+    assert text.index("[grid.nokit_ebufn_2]") < text.index("[three_state_grid.nokit_ebufn_2]")
+
+
+def test_a_centre_miss_goes_to_the_axis_that_misses_on_its_own():
+    centres = {("centre", (5, 3)): 2.0, ("centre", (1, 2)): 1.5, ("centre", (5, 7)): 3.0}
+    kept = refine.owned(centres, {5: 4.0}, {7: 1.2})
+    # slew interval 5 misses alone, so its centres refine no load interval but the one that misses itself
+    assert kept == {("slew", 5): 3.0, ("load", 7): 3.0, ("slew", 1): 1.5, ("load", 2): 1.5}
+    assert refine.owned({}, {5: 4.0}, {}) == {}
+
+
+def test_a_jump_along_the_slew_axis_refines_no_load_interval():
+    store = jump_store(refine.round_points([RELEASE], JUMP_GRID))
+    slews, loads = refine.judged(store, [RELEASE], JUMP_GRID, "nokit_25C", {}, {}, set())
+    assert set(slews) == {0} and loads == {}

@@ -115,7 +115,16 @@ def index_of(lut, name, where):
 
 
 def points(lut, where):
-    """Values of one table keyed by (index_1, index_2), in the library's units."""
+    """Values of one table keyed by (index_1, index_2), in the library's units; a scalar table (a disable arc's
+    transition) is one value keyed by ()."""
+    if lut.args and text_of(lut.args[0]) == "scalar":
+        if lut.get("index_1") is not None or lut.get("index_2") is not None:
+            raise ReadError(f"{where}: a scalar table with an index")
+        rows = lut.get("values")
+        values = numbers(rows[0], f"{where} values") if isinstance(rows, list) and len(rows) == 1 else []
+        if len(values) != 1:
+            raise ReadError(f"{where}: a scalar table must hold exactly one value")
+        return {(): values[0]}
     first, second = index_of(lut, "index_1", where), index_of(lut, "index_2", where)
     rows = lut.get("values")
     if not isinstance(rows, list):
@@ -277,6 +286,8 @@ def unmatched(old_cells, old, new_cells, new):
 
 
 def grid_text(indices):
+    if any(not index for index in indices):
+        return "scalar" if all(not index for index in indices) else "scalar and indexed values"
     first = sorted({index[0] for index in indices})
     second = sorted({index[1] for index in indices})
     return f"index_1 ({index_text(first)}) index_2 ({index_text(second)})"
@@ -302,7 +313,8 @@ def grid_message(key, old_points, new_points):
 def row(point):
     unit, scale = SHOWN_UNITS[point.kind]
     key = point.key
-    return [key.cell, key.pin, group_text(key.group), key.table, f"{key.index[0]:g}", f"{key.index[1]:g}",
+    first, second = (f"{key.index[0]:g}", f"{key.index[1]:g}") if key.index else ("scalar", "scalar")
+    return [key.cell, key.pin, group_text(key.group), key.table, first, second,
             f"{point.old / scale:.6g} {unit}", f"{point.new / scale:.6g} {unit}", f"{point.percent:.4g}",
             f"{abs(point.new - point.old) / scale:.4g} {unit}", f"{point.share:.3f}"]
 

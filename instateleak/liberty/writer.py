@@ -26,6 +26,7 @@ class TimingGroup:
     rise: object                  # delay.Tables of the rising output (of 0 to Z for a disable arc)
     fall: object
     kind: str = "combinational"   # timing_type
+    grid: object = None           # delay.Grid of its tables where it is not the cell's (three-state tables)
 
 
 @dataclass
@@ -212,11 +213,9 @@ def cell_text(model, header):
                       f"{two}rise_capacitance : {number(capacitance.rise / farads)};",
                       f"{two}fall_capacitance : {number(capacitance.fall / farads)};"]
         if grid:
-            slews = [value / seconds for value in grid.slews]
-            loads = [value / farads for value in grid.loads]
-            shape = (len(slews), len(loads))
-            lines.append(f"{two}max_capacitance : {number(loads[-1])};")
+            lines.append(f"{two}max_capacitance : {number(grid.loads[-1] / farads)};")
             for group in [group for group in model.timing if group.output == pin]:
+                slews, loads, shape = indices(group.grid or grid, seconds, farads)
                 lines += [f"{two}timing () {{", f"{three}related_pin : \"{group.pin}\";",
                           f"{three}timing_sense : {group.sense};", f"{three}timing_type : {group.kind};"]
                 if group.when:
@@ -235,6 +234,7 @@ def cell_text(model, header):
             for group in [group for group in model.timing if group.output == pin and group.kind != "three_state_disable"
                           and (group.when or not any(other.when for other in model.timing
                                                      if (other.pin, other.output) == (group.pin, group.output)))]:
+                slews, loads, shape = indices(group.grid or grid, seconds, farads)
                 lines += [f"{two}internal_power () {{", f"{three}related_pin : \"{group.pin}\";"]
                 if group.when:
                     lines.append(f"{three}when : \"{group.when}\";")
@@ -248,6 +248,13 @@ def cell_text(model, header):
 
     lines += [f"{INDENT}}}", INDENT + CELL_END.format(name=model.name)]
     return "\n".join(lines) + "\n"
+
+
+def indices(grid, seconds, farads):
+    """(slews, loads, shape) of a grid in the library's units."""
+    slews = [value / seconds for value in grid.slews]
+    loads = [value / farads for value in grid.loads]
+    return slews, loads, (len(slews), len(loads))
 
 
 def constraint_lines(group, seconds, outer, inner):

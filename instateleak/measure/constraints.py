@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 import dataclasses
 import itertools
+import sys
 from dataclasses import dataclass, field
 
 from .. import models, spice, states as logic
@@ -454,15 +455,20 @@ def decks(kit, cell, corner, header, probes, name="constraint"):
              [(row["index"], row["bit"], row["rule"]) for row in rows])]
 
 
-def stepper(kit, cell, corner, header, runner, name="constraint"):
-    """run_step for advance: each step's probes in decks of their own, run by runner([deck]) -> [Results]."""
+def stepper(kit, cell, corner, header, runner, name="constraint", progress=None):
+    """run_step for advance: each step's probes in decks of their own, run by runner([deck]) -> [Results]. With
+    a spice.Progress each step prints one line, unless it is quiet."""
     counter = itertools.count(1)
 
     def run_step(pending):
+        number = next(counter)
         probes = [(search, offset) for search, offsets in pending.items() for offset in offsets]
         made = decks(kit, cell, corner, header, [(search.point, offset) for search, offset in probes],
-                     name=f"{name}-step{next(counter)}")
+                     name=f"{name}-step{number}")
         results = runner([deck for deck, _ in made])
+        if progress is not None:
+            step_line(progress, f"{name} step {number} of {cell.name} at {corner.name}: {len(pending)} searches "
+                                f"open, {len(probes)} probes, {outcome(results)}")
         found = {}
         for (_, rows), result in zip(made, results):
             result = spice.raised(result)
@@ -471,6 +477,20 @@ def stepper(kit, cell, corner, header, runner, name="constraint"):
                 found.setdefault(search, {})[index] = judged(result, f"c{index}_", offset, bit, corner.vdd, rule)
         return {search: [probes_of[index] for index in sorted(probes_of)] for search, probes_of in found.items()}
     return run_step
+
+
+def outcome(results):
+    if any(isinstance(result, spice.DeckError) for result in results):
+        return "failed"
+    if all(result.cached for result in results):
+        return "from the cache"
+    return f"{sum(result.get('cpu_seconds', 0.0) for result in results):.1f} s CPU"
+
+
+def step_line(progress, text):
+    with progress.lock:
+        if not progress.quiet:
+            print(text, file=sys.stderr, flush=True)
 
 
 def first_search(cell, corner, header, point, start):
@@ -500,7 +520,7 @@ def searched(kit, cell, corner, header, points, runner, start=0.0, starts=None):
 # tables
 # ------------------------------------------------------------------
 
-def tabulate(kit, cell, corner, header, tables, runner):
+def tabulate(kit, cell, corner, header, tables, runner, progress=None):
     """({table key: [[seconds]]}, {table key: reason}) of every table of points_of. The first point of each
     table is searched from zero (a pulse from its floor), and every later point from the value of the point
     before it in its row (the first of a row from the row above), so that each bracket starts near its value.
@@ -530,7 +550,8 @@ def tabulate(kit, cell, corner, header, tables, runner):
         return started
 
     firsts = [begin(rows[0][0], 0.0) for rows in tables.values()]
-    values = advance_tables(firsts, stepper(kit, cell, corner, header, runner), following, index, failed)
+    values = advance_tables(firsts, stepper(kit, cell, corner, header, runner, "constraint", progress), following,
+                            index, failed)
     found = {}
     for key, rows in tables.items():
         if key in failed:
@@ -572,7 +593,7 @@ def advance_tables(firsts, run_step, following, index, failed):
 # pulse widths, refined on their one axis
 # ------------------------------------------------------------------
 
-def refine_pulses(kit, cell, corner, header, tables, values, failed, runner, most=None):
+def refine_pulses(kit, cell, corner, header, tables, values, failed, runner, most=None, progress=None):
     """{pin: (index, {(edge, bit): values})} of every pulse-width table that was found, refined on its axis.
     Each round searches the midpoint of every interval afresh for every edge and bit of the pin, and the
     midpoint joins the index wherever the larger over bits misses linear interpolation by more than 2.5 % or
@@ -606,7 +627,8 @@ def refine_pulses(kit, cell, corner, header, tables, values, failed, runner, mos
             return pins
         searches = [first_search(cell, corner, header, point, start) for point, (_, _, start) in wanted.items()]
         try:
-            found = advance(searches, stepper(kit, cell, corner, header, runner, name=f"pulse-round{next(counter)}"))
+            found = advance(searches, stepper(kit, cell, corner, header, runner, f"pulse-round{next(counter)}",
+                                              progress))
         except SearchError as error:
             for pin in list(pins):
                 for edge, bit in pins[pin][1]:

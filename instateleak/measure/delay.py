@@ -293,6 +293,17 @@ FLOOR_AMPS   = 1e-6               # least current of a driver held at half suppl
 # A disable ends when the holding current has fallen to a tenth. At half of it the release of a high output
 # came 24 to 427 ps ahead of both kits' tables for ebufn_2 at 25 C, because TE_B turns the pull-up off directly.
 RELEASED     = 0.1
+DISABLE_TAIL = 1e-9               # from the end of a disable ramp to the end of its transient
+
+
+def disable_timing(ramp):
+    """Stop time and maximum step of a disable point, from its input ramp alone.
+
+    The output is held through 1 ohm, so its load does not set the time scale. A step from the load reached
+    20 ps at 74 fF, and sky130_fd_sc_hd__ebufn_2's release of a high output at 25.6 ps slews then read
+    32.5 ps to 35.6 ps across loads that move it by 0.1 ps at 2 ps steps.
+    """
+    return EDGE_START + ramp + DISABLE_TAIL, min(max(ramp / 50, 0.5e-12), 5e-12)
 
 
 def holds(cell, arc, edge, vdd, start, stop):
@@ -330,6 +341,8 @@ def point_rows(cell, corner, header, points, grid, early=False):
         stop, step = timing(point.slew, point.load, grid, ramp)
         if arc.kind in (CLOCK, CLEAR):
             step = max(step, FLOP_STEP)
+        if arc.kind == DISABLE:
+            stop, step = disable_timing(ramp)
         start = EDGE_START + (HISTORY if arc.kind == ENABLE else 0.0)
         stop += start - EDGE_START
         start_level, end_level = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
@@ -489,10 +502,22 @@ def rising_outputs(arc, edge, outputs_of, before, after):
     return rising
 
 
+def switching_outputs(arc, outputs_of, before, after):
+    """Outputs that share an edge's energy: the arc's own, and any other whose level outputs_of(levels) gives in
+    both states and differs. An output that floats in either state does not switch."""
+    switching = {arc.output}
+    if outputs_of:
+        old, new = outputs_of(before), outputs_of(after)
+        switching |= {pin for pin in old if pin != arc.output and None not in (old[pin], new[pin])
+                      and old[pin] != new[pin]}
+    return switching
+
+
 def reduce(kit, cell, corner, header, results, keys, leakage_of, outputs_of=None, other_load=None):
     """{Point: Measured} of every point of a deck; leakage_of(levels) gives the power that a state draws from
     the supply and bias pins, outputs_of(levels) the level of every output (multi-output cells), and other_load
-    the load of the outputs that an arc does not time (the grid's least)."""
+    the load of the outputs that an arc does not time (the grid's least). An edge that switches several outputs
+    has its energy divided among them."""
     limit = kit.bench["max_points"]
     derate = header.slew_derate
     found = {}
@@ -529,7 +554,9 @@ def reduce(kit, cell, corner, header, results, keys, leakage_of, outputs_of=None
         rising = rising_outputs(arc, edge, outputs_of, before, after)
         other = point.load if other_load is None else other_load
         charged = sum(point.load if pin == arc.output else other for pin in rising)
-        energy = internal_energy(kit, corner, charges, charged, static)
+        # OpenSTA adds the internal_power groups of every output that switches, so each carries its share
+        shared = len(switching_outputs(arc, outputs_of, before, after))
+        energy = internal_energy(kit, corner, charges, charged, static) / shared
         found[point] = Measured(delay, slew, energy)
     return found
 

@@ -29,6 +29,10 @@ class StateResult:
     faults: list = field(default_factory=list)
     floating: tuple = ()          # outputs at high impedance
     rail: str = ""                # rail that the floating outputs were held at for the written power
+    undriven: tuple = ()          # outputs that float in a cell whose descriptions give no three_state
+    nodes: dict = field(default_factory=dict)   # internal node: volts at the operating point
+    ends: list = field(default_factory=list)    # (entry label, {output or node: volts}) at each transient's end
+    deck: str = ""
 
 
 @dataclass
@@ -38,10 +42,19 @@ class Leakage:
     states: list
     functions: dict               # output: Liberty function
     bits: dict                    # output: truth table in state order
+    kit_name: str = ""
 
     @property
     def faults(self):
+        return self.floating_faults + self.state_faults
+
+    @property
+    def state_faults(self):
         return [f"state {result.state.when}: {fault}" for result in self.states for fault in result.faults]
+
+    @property
+    def floating_faults(self):
+        return undriven_faults(self.kit_name, self.cell, self.states)
 
     @property
     def mean_power(self):
@@ -99,6 +112,44 @@ def level_faults(vdd, outputs_op):
         if past(min(abs(volts), abs(vdd - volts)), RAIL_SHARE * vdd):
             faults.append(f"output {pin} sits at {volts:.4f} V, more than 10 % of the supply from a rail")
     return faults
+
+
+def undriven_outputs(vdd, entries, outputs_op):
+    """Outputs of a combinational cell that nothing drives: a transient that reaches the state ends more than a
+    tenth of the supply from the operating point. Such a cell has one operating point in each state, which a
+    driven output reaches within picoseconds, so only a floating output keeps the level that its last transient
+    left. Its level alone does not tell, because sg13g2_ebufn_2's floating Z sits 0.118 V from VDD with A
+    high. entries: (label, outputs at the end)."""
+    return tuple(pin for pin, volts in outputs_op.items()
+                 if any(past(abs(ends[pin] - volts), RAIL_SHARE * vdd) for _, ends in entries))
+
+
+def undriven_faults(kit_name, cell, rows):
+    """One fault for each output that floats where the descriptions give no three_state, naming its states.
+    Where the rows hold every state of the cell, the condition true in exactly those states is given too."""
+    faults = []
+    every = [state.values for state in logic.combinational(cell.inputs)]
+    complete = cell.flop is None and [row.state.values for row in rows] == every
+    for pin in cell.outputs:
+        found = [row for row in rows if pin in row.undriven]
+        if not found:
+            continue
+        levels = listed([f"{row.outputs[pin]:.4f} V" for row in found])
+        farthest = max((abs(ends[pin] - row.outputs[pin]) for row in found for _, ends in row.ends if pin in ends),
+                       default=0.0)
+        condition = ""
+        if complete:
+            bits = tuple(int(pin in row.undriven) for row in rows)
+            condition = f" (\"{logic.function_text(bits, cell.inputs)}\" is true in exactly those states)"
+        faults.append(f"output {pin} floats in {listed([row.state.when for row in found])}: it sits at {levels} "
+                      f"at the operating point, and the transients that reach {'it' if len(found) == 1 else 'them'} "
+                      f"end up to {farthest:.4f} V away, more than 10 % of the supply, so nothing drives it, and "
+                      f"cells/{kit_name or 'KIT'}.toml needs a three_state entry for {cell.name}{condition}")
+    return faults
+
+
+def listed(items):
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
 
 
 def balance_faults(currents, nodes, vdd, gmin=GMIN):
@@ -335,8 +386,11 @@ def reduce(kit, cell, corner, results, state_list=None, enforce_levels=True):
                 rail = larger_rail({rail_pin: entry[0] for rail_pin, entry in held.items()})
                 power, power_fine, currents, _ = held[rail]
                 faults += gmin_faults(power, power_fine)
+        undriven = ()
         if enforce_levels:
-            driven = [pin for pin in cell.outputs if pin not in floating]
+            if not three_state and cell.flop is None:
+                undriven = undriven_outputs(corner.vdd, [(label, ends) for label, ends, _, _ in entries], outputs_op)
+            driven = [pin for pin in cell.outputs if pin not in floating and pin not in undriven]
             # a flip-flop's storage nodes are held to the outputs' rule
             watched = [node for node, _ in cell.flop.holding(state.levels)] if cell.flop else []
             ends_of = lambda ends, nodes: dict({pin: ends[pin] for pin in driven}, **{node: nodes[node] for node in watched})
@@ -347,14 +401,18 @@ def reduce(kit, cell, corner, results, state_list=None, enforce_levels=True):
             if cell.flop:
                 faults += stored_faults(cell.flop, state.levels[cell.flop.stored], state.levels, outputs_op, nodes_op,
                                         corner.vdd)
-        rows.append(StateResult(state, outputs_op, currents, power, power_fine, faults, floating, rail))
+        ends = [(label, dict(outputs_end, **nodes_end)) for label, outputs_end, nodes_end, _ in entries]
+        rows.append(StateResult(state, outputs_op, currents, power, power_fine, faults, floating, rail, undriven,
+                                nodes_op, ends, results.deck))
 
-    bits = {pin: tuple(None if pin in row.floating else int(row.outputs[pin] > corner.vdd / 2) for row in rows)
+    bits = {pin: tuple(None if pin in row.floating or pin in row.undriven else int(row.outputs[pin] > corner.vdd / 2)
+                       for row in rows)
             for pin in cell.outputs}
     if cell.flop:
-        return Leakage(cell, corner, rows, stored_functions(cell.flop, rows, bits), bits)
+        return Leakage(cell, corner, rows, stored_functions(cell.flop, rows, bits, cell.name, corner.vdd), bits,
+                       kit.name)
     functions = {pin: logic.function_text(bits[pin], cell.inputs) for pin in cell.outputs}
-    return Leakage(cell, corner, rows, functions, bits)
+    return Leakage(cell, corner, rows, functions, bits, kit.name)
 
 
 def combined(kit, cell, corner, parts):
@@ -366,7 +424,8 @@ def combined(kit, cell, corner, parts):
     rows = sorted((row for part in found for row in part.states), key=lambda row: order[row.state])
     bits = {pin: tuple(None if pin in row.floating else int(row.outputs[pin] > corner.vdd / 2) for row in rows)
             for pin in cell.outputs}
-    return Leakage(cell, corner, rows, stored_functions(cell.flop, rows, bits), bits)
+    return Leakage(cell, corner, rows, stored_functions(cell.flop, rows, bits, cell.name, corner.vdd), bits,
+                   kit.name)
 
 
 def stored_faults(flop, bit, levels, outputs_op, nodes_op, vdd):
@@ -382,16 +441,42 @@ def stored_faults(flop, bit, levels, outputs_op, nodes_op, vdd):
     return faults
 
 
-def stored_functions(flop, rows, bits):
-    """IQ or IQN for each output, from its level against the stored bit in every state."""
+def stored_functions(flop, rows, bits, name="", vdd=None):
+    """IQ or IQN for each output, from its level against the stored bit in every state. An output that follows
+    neither fails, naming the states that break the nearer of the two (the stored bit on a tie)."""
     functions = {}
+    stored = [row.state.levels[flop.stored] for row in rows]
     for pin, levels in bits.items():
-        stored = [row.state.levels[flop.stored] for row in rows]
-        if list(levels) == stored:
-            functions[pin] = "IQ"
-        elif list(levels) == [1 - bit for bit in stored]:
-            functions[pin] = "IQN"
-        else:
-            raise spice.DeckError(f"output {pin} of {flop.stored}'s flip-flop follows neither the stored bit nor "
-                                  f"its inverse")
+        against = {"IQ": [row for row, level, bit in zip(rows, levels, stored) if level != bit],
+                   "IQN": [row for row, level, bit in zip(rows, levels, stored) if level != 1 - bit]}
+        nearer = min(("IQ", "IQN"), key=lambda function: len(against[function]))
+        if against[nearer]:
+            raise spice.DeckError(neither_text(flop, pin, nearer, against[nearer], name, vdd))
+        functions[pin] = nearer
     return functions
+
+
+def neither_text(flop, pin, nearer, rows, name, vdd):
+    """The states in which an output breaks the function it follows elsewhere, with the levels of the output
+    and of every storage node at the transient's end and at the operating point."""
+    named = [pin] + list(dict.fromkeys(node for node, _, _ in flop.storage))
+    shown = lambda volts: "not measured" if volts is None else f"{volts:.4f} V"
+    parts, moved = [], False
+    for row in rows:
+        # a flip-flop's state is reached by one transient
+        ends = row.ends[0][1] if row.ends else {}
+        at_op = dict(row.nodes, **row.outputs)
+        levels = [(item, ends.get(item), at_op.get(item)) for item in named]
+        moved |= any(end is not None and op is not None and vdd is not None and past(abs(end - op), RAIL_SHARE * vdd)
+                     for _, end, op in levels)
+        deck = f" (deck {row.deck})" if row.deck else ""
+        parts.append(f"state {row.state.when}{deck}: " + ", ".join(f"{item} {shown(end)} and {shown(op)}"
+                                                                   for item, end, op in levels))
+    relation = "the stored bit" if nearer == "IQ" else "the inverse of the stored bit"
+    text = (f"output {pin} of {name or 'the flip-flop'} follows neither the stored bit nor its inverse, and is not at "
+            f"{relation} in {listed([row.state.when for row in rows])}. Levels at the transient's end and at the "
+            f"operating point, {'; '.join(parts)}")
+    if moved:
+        text += (". The operating point left the level that the transient stored, so a node that holds the bit in "
+                 "these states may be missing from the storage list of the cell descriptions")
+    return text

@@ -6,6 +6,8 @@ import bisect
 REFINE_PERCENT = 2.5
 REFINE_SECONDS = 1e-12
 MOST_POINTS    = 12
+BOUND_PERCENT  = 5.0              # accuracy over points the fit never saw
+BOUND_SECONDS  = 2e-12
 
 
 def interval(index, value):

@@ -26,6 +26,11 @@ WITHIN_C     = 2.0
 EDGES        = (0, 5, 10, 20, 50, 100, 200, 500)
 BAR          = 40
 TIMING_NAMES = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+BOUND_TABLES = ("rise_constraint", "fall_constraint")
+KIT_FLOOR_PS = 1e-3                 # signoff's least kit value in the divisor, 1e-15 s
+ROUNDING     = 1e-5                 # largest shift of an error e over (1 + e), from values of six digits
+GATE_TEXT    = re.compile(r"\(at most ([-+0-9.eE]+)\), the median of (\d+) entries")
 
 CELL_START = re.compile(r'(?m)^[ \t]*cell[ \t]*\([ \t]*"?([^"\s)]+)"?[ \t]*\)[ \t]*\{')
 TOKEN      = re.compile(r'/\*.*?\*/|"(?:[^"\\]|\\.)*"|[{}]', re.S)
@@ -197,9 +202,17 @@ class Row:
         return max(self.written / self.shipped, self.shipped / self.written)
 
 
+@dataclass
+class Absent:
+    cell: str
+    state: str
+    written: float                  # watts
+
+
 def match(written, shipped, shipped_name):
-    """Rows of every written state that has one shipped state of the same Boolean function."""
-    rows, failures = [], []
+    """Rows of every written state that has one shipped state of the same Boolean function, and the written
+    states that have none."""
+    rows, absent, failures = [], [], []
     for name, cell in written.items():
         # a flip-flop's states also name the stored bit, by the output of function IQ
         variables = cell.inputs + [pin for pin, function in cell.functions.items() if function.strip('"') == "IQ"]
@@ -215,6 +228,10 @@ def match(written, shipped, shipped_name):
             continue
         if not cell.states:
             failures.append(f"{name}: the written cell has no leakage_power group")
+            continue
+        if not reference.states:
+            failures.append(f"{name}: the shipped cell has no leakage_power group, so none of its "
+                            f"{len(cell.states)} written states is compared")
             continue
 
         by_key = {}
@@ -234,16 +251,24 @@ def match(written, shipped, shipped_name):
         for state in by_key.values():
             if state.key not in keys:
                 failures.append(f"{name}: shipped state {state.when!r} matches no written state")
+
+        # A kit's table may list fewer states than the cell has (sg13g2_einvn_2 lists only its driven
+        # states), so a written state without a shipped one is named and left out of the median.
         for state in cell.states:
             found = by_key.get(state.key)
             if found is None:
-                failures.append(f"{name}: written state {state.when!r} matches no shipped state")
+                absent.append(Absent(name, state.when, state.watts))
             elif found.watts <= 0:
                 failures.append(f"{name}: shipped state {found.when!r} is {found.watts:.6g} W, "
                                 f"so the error of {state.when!r} is undefined")
             else:
                 rows.append(Row(name, state.when, state.watts, found.watts, state.key))
-    return rows, failures
+    return rows, absent, failures
+
+
+def absent_text(state, shipped_name):
+    return (f"{state.cell}: written state {state.state!r} matches no shipped state, so it is not in the table "
+            f"of {shipped_name} and is left out of the median")
 
 
 def judge(rows):
@@ -289,7 +314,7 @@ def shown(path, root):
 
 
 def report_of(folder, root, corner, library):
-    """The reference CSV of the first signoff report that read the folder's files as they are now."""
+    """The first signoff report that read the folder's files as they are now, its data and its reference CSV."""
     folder, root = Path(folder).resolve(), Path(root).resolve()
     reports = sorted(root.glob("build/signoff/*/report.json"))
     reasons, named = [], False
@@ -317,13 +342,13 @@ def report_of(folder, root, corner, library):
 
         # A reference CSV outlives a signoff run that skipped the check, so the report must hold
         # the check at this corner.
-        items = data.get("checks", {}).get("reference", {}).get("items", [])
+        items = reference_items(data, shown(report, root))
         if not any(str(item.get("name", "")).split("/")[0] == corner for item in items):
             reasons.append(f"{shown(report, root)} holds no reference check at {corner}")
             continue
         path = report.parent / "models" / f"reference.{corner}.csv"
         if path.is_file():
-            return path
+            return report, data, path
         reasons.append(f"{shown(report, root)} reads {', '.join(sorted(own))}, but {shown(path, root)} is missing")
 
     if not named:
@@ -334,8 +359,8 @@ def report_of(folder, root, corner, library):
 
 
 def read_timing(path, cells, root):
-    """Errors of every reference entry, as fractions."""
-    errors = []
+    """(table, error) of every reference entry, the error as a fraction of the kit value."""
+    entries = []
     try:
         with open(path, newline="") as stream:
             reader = csv.DictReader(stream)
@@ -344,20 +369,100 @@ def read_timing(path, cells, root):
             for line, entry in enumerate(reader, 2):
                 if entry["cell"] not in cells:
                     raise Refusal(f"{shown(path, root)}:{line} holds cell {entry['cell']}, which the folder does not")
+                if entry["table"] not in DELAY_TABLES + BOUND_TABLES:
+                    raise ReadError(f"{shown(path, root)}:{line}: table {entry['table']!r} is no delay, slew "
+                                    f"or constraint table")
                 try:
                     own, reference = float(entry["own_ps"]), float(entry["kit_ps"])
                 except (TypeError, ValueError):
                     raise ReadError(f"{shown(path, root)}:{line}: cannot read {entry['own_ps']!r}, "
                                     f"{entry['kit_ps']!r}") from None
-                if not (math.isfinite(own) and math.isfinite(reference)) or reference == 0:
-                    raise ReadError(f"{shown(path, root)}:{line}: kit value {reference!r} gives no error")
-                # Negative delays are kept and measured against the size of the kit value.
-                errors.append(abs(own - reference) / abs(reference))
+                if not (math.isfinite(own) and math.isfinite(reference)):
+                    raise ReadError(f"{shown(path, root)}:{line}: {own!r} against kit value {reference!r} "
+                                    f"gives no error")
+                # Negative delays are kept and measured against the size of the kit value, as signoff does.
+                entries.append((entry["table"], abs(own - reference) / max(abs(reference), KIT_FLOOR_PS)))
     except csv.Error as error:
         raise ReadError(f"{shown(path, root)}: {error}") from None
-    if not errors:
+    if not entries:
         raise ReadError(f"{shown(path, root)} holds no entry")
-    return errors
+    return entries
+
+
+@dataclass
+class Figure:
+    label: str
+    name: str                       # in report.json
+    percent: float
+    entries: int
+    limit: str
+    gated: bool = True
+
+
+def reference_items(data, report):
+    """Items of signoff's reference check, none where the run left the check out."""
+    found = data
+    for key, empty in (("checks", {}), ("reference", {}), ("items", [])):
+        found = found.get(key, empty) if isinstance(found, dict) else None
+    if not isinstance(found, list) or not all(isinstance(item, dict) for item in found):
+        raise ReadError(f"{report}: the items of its reference check cannot be read")
+    return found
+
+
+def figure_of(data, name, report):
+    figures = data.get("figures")
+    value = figures.get(name) if isinstance(figures, dict) else None
+    if value is None:
+        raise ReadError(f"{report} holds no figure {name}")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ReadError(f"{report}: figure {name} is {value!r}, not a number")
+    return float(value)
+
+
+def agree(errors, figure, what, report, source):
+    """Refuses a figure that the CSV's own entries do not give, within the rounding of its values."""
+    median = statistics.median(errors)
+    if abs(median - figure.percent / 100) > ROUNDING * (1 + max(median, figure.percent / 100)):
+        raise ReadError(f"{source}: the median of its {len(errors)} {what} entries is {median * 100:.6g} %, "
+                        f"and {report} gives {figure.name} = {figure.percent:.6g} %")
+
+
+def timing_figures(entries, data, corner, report, source):
+    """The entries that signoff gates, and signoff's figures of the corner, each checked against the CSV."""
+    delays = [error for table, error in entries if table in DELAY_TABLES]
+    bounds = [error for table, error in entries if table in BOUND_TABLES]
+
+    # signoff gates the constraint entries only where it compared no delay or slew
+    gated, what = (delays, "delay and slew") if delays else (bounds, "constraint")
+    figures = []
+    for item in reference_items(data, report):
+        name = str(item.get("name", ""))
+        if not (item.get("gate") and name.startswith(f"{corner}/")):
+            continue
+        kind = name.partition("/")[2]
+        text = str(item.get("text", ""))
+        found = GATE_TEXT.search(text)
+        if found is None:
+            raise ReadError(f"{report}: reference item {name} gives no bound and count of entries ({text!r})")
+        figure_name = f"kit_median_error_{corner}_{kind}_pct"
+        figures.append(Figure(f"timing, {kind}", figure_name, figure_of(data, figure_name, report),
+                              int(found[2]), f"at most {float(found[1]):g} % in signoff, {item.get('status')}"))
+    if not figures:
+        raise ReadError(f"{report}: the reference check holds no gated item at {corner}")
+    counted = sum(figure.entries for figure in figures)
+    if counted != len(gated):
+        raise ReadError(f"{source} holds {len(gated)} {what} entries, and signoff's gate at {corner} "
+                        f"is taken over {counted}")
+    # The CSV does not say which cells are extracted, so figures of two kinds are checked by count alone.
+    if len(figures) == 1:
+        agree(gated, figures[0], what, report, source)
+
+    if delays and bounds:
+        name = f"kit_median_error_{corner}_constraints_pct"
+        figure = Figure("constraints", name, figure_of(data, name, report), len(bounds), "not gated", False)
+        agree(bounds, figure, "constraint", report, source)
+        figures.append(figure)
+    return gated, what, figures
 
 
 # ------------------------------------------------------------------
@@ -430,18 +535,20 @@ def picowatts(watts):
 class Outcome:
     folder: Path
     title: str
+    shipped: str                    # name of the shipped library
     rows: list
+    absent: list
     failures: list
     median: float | None
     outliers: list
-    timing: list | None = None
+    timing: list | None = None      # errors of the entries that signoff gates
+    gated: str = ""                 # what those entries are
+    figures: list = field(default_factory=list)
+    entries: int = 0                # of the reference CSV
+    report: Path | None = None
     source: Path | None = None
     refusal: str | None = None
     unreadable: str | None = None
-
-    @property
-    def timing_median(self):
-        return statistics.median(self.timing) if self.timing else None
 
     @property
     def problems(self):
@@ -477,15 +584,27 @@ def outlier_rows(rows):
 def medians(outcome):
     rows = [["leakage", f"{outcome.median * 100:.4g} %" if outcome.rows else "-",
              f"{len(outcome.rows)} states", f"at most {LIMIT * 100:g} %"],
-            ["timing", f"{outcome.timing_median * 100:.4g} %" if outcome.timing else "-",
-             f"{len(outcome.timing)} entries" if outcome.timing else "-", "not gated"]]
+            ["not in the kit's table", "-", f"{len(outcome.absent)} states", "left out"]]
+    rows += [[figure.label, f"{figure.percent:.5g} %", f"{figure.entries} entries", figure.limit]
+             for figure in outcome.figures]
+    if not outcome.figures:
+        rows.append(["timing", "-", "-", "not compared"])
     return table(["", "median error", "of", "limit"], rows, left=1)
 
 
+def absent_lines(outcome):
+    return [absent_text(state, outcome.shipped) for state in outcome.absent]
+
+
 def timing_note(outcome, root):
-    if outcome.timing:
-        return f"timing from {shown(outcome.source, root)}"
-    return f"timing not compared: {outcome.refusal or outcome.unreadable}"
+    if not outcome.figures:
+        return f"timing not compared: {outcome.refusal or outcome.unreadable}"
+    lines = [f"timing figures from {shown(outcome.report, root)}, each checked against the "
+             f"{outcome.entries} entries of {shown(outcome.source, root)}",
+             f"signoff gates the median of the {len(outcome.timing)} {outcome.gated} entries"]
+    if outcome.entries > len(outcome.timing):
+        lines[-1] += f" and reports the other {outcome.entries - len(outcome.timing)} apart, ungated"
+    return "\n".join(lines)
 
 
 # ------------------------------------------------------------------
@@ -511,15 +630,18 @@ def compare(folder, root):
         raise ReadError(f"{path} holds no cell")
     shipped_path = Path(entry["lib"])
     reference = read_library(shipped_path, set(written))
-    rows, failures = match(written, reference, shipped_path.name)
+    rows, absent, failures = match(written, reference, shipped_path.name)
     median, gate = judge(rows)
-    outcome = Outcome(folder, f"{library} against {shipped_path.name} at {corner.name}", rows,
-                      failures + gate, median, outlier_rows(rows))
+    outcome = Outcome(folder, f"{library} against {shipped_path.name} at {corner.name}", shipped_path.name,
+                      rows, absent, failures + gate, median, outlier_rows(rows))
 
     # timing
     try:
-        outcome.source = report_of(folder, root, corner.name, path)
-        outcome.timing = read_timing(outcome.source, set(written), root)
+        outcome.report, data, outcome.source = report_of(folder, root, corner.name, path)
+        entries = read_timing(outcome.source, set(written), root)
+        timing, gated, figures = timing_figures(entries, data, corner.name, shown(outcome.report, root),
+                                                shown(outcome.source, root))
+        outcome.timing, outcome.gated, outcome.figures, outcome.entries = timing, gated, figures, len(entries)
     except Refusal as error:
         outcome.refusal = str(error)
     except ReadError as error:
@@ -532,6 +654,10 @@ def print_report(outcome, root):
     print(table(["cell", "state", "written (pW)", "shipped (pW)", "error (%)"],
                 [[row.cell, row.state, picowatts(row.written), picowatts(row.shipped), f"{row.error * 100:.4g}"]
                  for row in outcome.rows], left=2))
+    if outcome.absent:
+        print(f"\nwritten states not in the kit's table: {len(outcome.absent)}")
+        for line in absent_lines(outcome):
+            print(f"  {line}")
     if outcome.outliers:
         print(f"\nstates past a factor of {FACTOR:g}, each beside the one-pin neighbour "
               f"whose shipped value is nearest the written one")
@@ -539,11 +665,11 @@ def print_report(outcome, root):
     print()
     print(histogram_text(f"leakage error, {len(outcome.rows)} states", [row.error for row in outcome.rows]))
     print()
-    if outcome.timing:
-        print(histogram_text(f"timing error, {len(outcome.timing)} entries of {shown(outcome.source, root)}",
-                             outcome.timing))
-    else:
-        print(timing_note(outcome, root))
+    if outcome.figures:
+        print(histogram_text(f"{outcome.gated} error gated by signoff, {len(outcome.timing)} entries of "
+                             f"{shown(outcome.source, root)}", outcome.timing))
+        print()
+    print(timing_note(outcome, root))
     print()
     print(medians(outcome))
     for problem in outcome.problems:
@@ -564,7 +690,8 @@ def write_files(outcome, root):
              "The written and shipped values of leakage.csv are in watts, "
              "and its error is a fraction of the shipped value.",
              "", medians(outcome), "", timing_note(outcome, root), "",
-             f"outliers past a factor of {FACTOR:g}: {len(outcome.outliers)}"]
+             f"written states not in the kit's table: {len(outcome.absent)}"] + absent_lines(outcome) + \
+            ["", f"outliers past a factor of {FACTOR:g}: {len(outcome.outliers)}"]
     if outcome.outliers:
         lines.append(table(OUTLIER_HEADINGS, outcome.outliers, left=2))
     lines += [""] + [f"FAIL {problem}" for problem in outcome.problems] + [f"verdict {outcome.verdict}"]
@@ -573,9 +700,12 @@ def write_files(outcome, root):
     leakage = [row.error for row in outcome.rows]
     title = f"leakage error of {len(leakage)} states" + (f", median {outcome.median * 100:.3g} %" if leakage else "")
     histogram_png(out / "leakage.png", title, leakage, "states")
-    if outcome.timing:
-        histogram_png(out / "timing.png", f"timing error of {len(outcome.timing)} entries, "
-                      f"median {outcome.timing_median * 100:.3g} %", outcome.timing, "entries")
+    if outcome.figures:
+        title = f"{outcome.gated} error of {len(outcome.timing)} entries gated by signoff"
+        gated = [figure for figure in outcome.figures if figure.gated]
+        if len(gated) == 1:
+            title += f", median {gated[0].percent:.5g} %"
+        histogram_png(out / "timing.png", title, outcome.timing, "entries")
     else:
         (out / "timing.png").unlink(missing_ok=True)
 

@@ -1,0 +1,35 @@
+* ebufn_2 at tt 25 C: TE_B fall drives Z high after 0.6 ns of float at 0 V
+* ------------------------------------------------------------------
+* ebufn_enable_hd.sp: second deck for the three-state enable check
+* ------------------------------------------------------------------
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+.temp 25
+
+vpwr vpwr 0 1.8
+vgnd vgnd 0 0
+vpb  vpb  0 1.8
+vnb  vnb  0 0
+va   a    0 1.8
+
+* driven high, disabled by a 50 ps edge at 100 ps, enabled again at 700 ps
+vte  te_b 0 pwl(0 0 100p 0 150p 1.8 700p 1.8 {700p + $RAMP} 0)
+
+* Z pulled to 0 V through 1 ohm from 350 ps until the enabling edge starts
+vhold hold 0 0
+vctl  ctl  0 pwl(0 0 350p 0 351p 1 700p 1 701p 0)
+shold hold z ctl 0 holdsw
+.model holdsw sw vt=0.5 vh=0.1 ron=1 roff=1e12
+cz   z    0 $LOAD
+
+x1 a te_b vgnd vnb vpb vpwr z sky130_fd_sc_hd__ebufn_2
+
+.control
+set num_threads=1
+set numdgt=10
+tran 0.5p $STOP 0 0.5p
+meas tran low_before find v(z) at=690p
+meas tran enable_delay trig v(te_b) val=0.9 fall=1 targ v(z) val=0.9 rise=1 td=700p
+print low_before enable_delay
+.endc
+.end

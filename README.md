@@ -8,14 +8,14 @@ The commands below are built in this release.
 
 | Command | Result |
 |---|---|
-| `instateleak states CELL` | every static state of the cell at the kit's nominal corner, with its `when` string, output levels and the current on each pg_pin and input; a flip-flop's states cover the stored bit (Q in the `when` string), and a three-state output's floating states are held at the rail that draws more |
+| `instateleak states CELL` | every static state of the cell at the kit's nominal corner, with its `when` string, output levels and the current on each pg_pin and input; a flip-flop's states cover the stored bit (Q in the `when` string), and a three-state output's floating states are held at the rail that draws more; its decks and their logs stay in `build/states/CELL` (`--work DIR`), and a failing state prints where they are |
 | `instateleak run --kit KIT --corner C --temp T --cells FILE --out DIR` | one complete Liberty file per cell in `DIR/cells`, the merged library `DIR/instateleak_KIT__CORNER.lib` and `DIR/run.json` |
-| `instateleak compare DIR --shipped` | every written leakage state against the kit's shipped state of the same corner, the leakage median (at most 50 %) and the timing median of signoff's reference check on the same library, with histograms in `DIR/compare`; exit 3 where the kit ships no table at that corner or signoff's figures belong to another library |
-| `instateleak refine --kit KIT --cells FILE` | each cell's table indices, refined at the kit's refine corners until midpoints interpolate within 2.5 % or 1 ps, written to the generated part of `cells/KIT.toml` |
+| `instateleak compare DIR --shipped` | every written leakage state against the kit's shipped state of the same corner, the leakage median (at most 50 %), and signoff's gated timing median of the same library (delays and slews) read from its report.json and checked against its reference CSV, with the constraint median, which signoff does not gate, beside it; a written state that the kit's table lacks (the floating states of sg13g2_einvn_2) is named, counted and left out of the leakage median, while a shipped state without a written one fails; histograms in `DIR/compare`; exit 3 where the kit ships no table at that corner or signoff's figures belong to another library |
+| `instateleak refine --kit KIT --cells FILE` | each cell's table indices, refined at the kit's refine corners until midpoints interpolate within 2.5 % or 1 ps, written to the generated part of `cells/KIT.toml`; a three-state cell's enable and disable tables get a grid of their own, refined from the cell's with up to 20 points an axis, and the worst point between grid points of each such table is committed beside it (`--three-state-only` refines that grid alone) |
 
 Each state of a cell is written as one `leakage_power` group whose `value` is the power drawn from every supply, bias and input source at its level, and one `leakage_current` group with the current of each pg_pin. Input sources count because an sg13g2 input held high carries gate leakage from the driving cell's supply, which the part's IDDQ includes.
 
-`run` also takes `--jobs N` (default: every core), `--no-cache`, `--vdd V`, `--descriptions FILE` (default `cells/KIT.toml`) and `--quiet`. It prints one line on standard error for every finished deck, with its CPU time and the count of decks done and expected, and `--quiet` turns the lines off. Every option of every command is listed with its default by `--help`. A kit, cell or corner that the kit lacks, or a garbled cell list, stops the command with exit code 2 and a one-line message before any simulation. A failed deck stops it with exit code 1. A cell whose kind is not built yet (latches), or whose settle check fails, is left out of the library, named on the terminal and recorded in `run.json`. The cells written are combinational, with non-unate, multi-output and three-state outputs (mux2_1, xor2_1, fa_1, ebufn_2), and edge-triggered flip-flops with scan and asynchronous clear (dfxtp_1, sdfxtp_1, dfrbp_1). A flip-flop has `rising_edge` and `clear` arcs and searched `setup_rising`, `hold_rising`, `recovery_rising`, `removal_rising` and `min_pulse_width` tables, and `--constraints pulse` or `none` limits its constraint tables to the pulse widths or to none (section 4).
+`run` also takes `--jobs N` (default: every core), `--no-cache`, `--vdd V`, `--descriptions FILE` (default `cells/KIT.toml`) and `--quiet`. It prints one line on standard error for every finished deck, with its CPU time and the count of decks done and expected, and one line for every step of a flip-flop's constraint searches (cell, corner, step, searches open, probes), and `--quiet` turns these lines off. Every option of every command is listed with its default by `--help`. A kit, cell or corner that the kit lacks, or a garbled cell list, stops the command with exit code 2 and a one-line message before any simulation. A failed deck stops it with exit code 1. SIGINT or SIGTERM stops `run`, `refine` or `states`: every ngspice process of the command is killed, no deck that was running is cached, and the command exits with 130 or 143 after one line on standard error. A cell whose kind is not built yet (latches), or whose settle check fails, is left out of the library, named on the terminal and recorded in `run.json`. An enable or disable table whose worst point between grid points, as refine committed it, misses 5 % or 2 ps is left out in the same way, with both tables of its edge (`tables_left_out` in `run.json`). The cells written are combinational, with non-unate, multi-output and three-state outputs (mux2_1, xor2_1, fa_1, ebufn_2), and edge-triggered flip-flops with scan and asynchronous clear (dfxtp_1, sdfxtp_1, dfrbp_1). A flip-flop has `rising_edge` and `clear` arcs and searched `setup_rising`, `hold_rising`, `recovery_rising`, `removal_rising` and `min_pulse_width` tables, and `--constraints pulse` or `none` limits its constraint tables to the pulse widths or to none (section 4).
 
 The kits below are supported.
 
@@ -23,6 +23,18 @@ The kits below are supported.
 |---|---|---|
 | sky130_fd_sc_hd | tt, ss, ff, sf, fs | VPWR, VGND, VPB (nwell), VNB (pwell) |
 | sg13g2_stdcell | typ, slow, fast | VDD, VSS |
+
+The cell descriptions `cells/KIT.toml` give what a netlist cannot show. Each cell that needs one has an entry, a table named by its full cell name, and a cell without an entry is taken as combinational. The keys below are read. Any other key, an entry that names no cell of the kit or a value of the wrong kind stops every command with exit code 2 before any simulation. Entries are written above the line `# ---- grids: generated by instateleak refine, do not edit below ----`, and `refine` writes the generated tables below it.
+
+| Key | Meaning | Example |
+|---|---|---|
+| `three_state` | condition on the inputs, in Liberty syntax, in which every output of the cell floats (a cell whose output floats without it is left out, and the message names the states) | `three_state = "TE_B"` |
+| `ff` | a flip-flop's ff group: `clocked_on`, `next_state`, and `clear` or `preset` where the cell has one | `ff = { clocked_on = "CLK", next_state = "D", clear = "!RESET_B" }` |
+| `storage` | every internal node that holds a flip-flop's bit, with the output it follows (`Q` or `!Q`) and, after `when`, the condition in which it holds it | `storage = { "net5" = "Q", "net4" = "Q when CLK&RESET_B" }` |
+| `latch` | marks a latch, which is left out because latches are not built yet | `latch = true` |
+| `[grid.CELL]` (generated) | the cell's table indices, `slews_ns` and `loads_pf`, with `drive_ohms` and `weakest_ohms`, the delay slopes of its strongest and weakest arcs | `slews_ns = [0.01, 0.035, 0.122]` |
+| `[three_state_grid.CELL]` (generated) | the same keys for a three-state cell's own tables, and `worst`, the worst midpoint of each table at each refine corner | `[three_state_grid.sky130_fd_sc_hd__ebufn_2]` |
+| `[constraint_grid.CELL]` | a flip-flop's constraint indices, `clock_slews_ns` and `data_slews_ns` (without it, five geometric slews between the kit's least and greatest) | `clock_slews_ns = [0.01, 0.1, 1.5]` |
 
 ## 2 Set-up on a fresh machine
 
@@ -33,7 +45,7 @@ ngspice, OpenSTA (`sta`), Yosys, `signoff` and the kits under `$PDK_ROOT` must b
 
 A characterisation run measures the grids committed in `cells/KIT.toml` and never refines. `make bench` characterises the sample afresh with the cache bypassed and prints, for every deck, its CPU time, transients, CPU time and accepted time points a transient and the elapsed time of its model load, then the CPU time per cell and corner. `python -m instateleak.checks.builds OLD NEW` compares the delay, slew and energy tables of two run folders point by point and prints the worst of each kind.
 
-`make setup` makes `.venv` with Debian's `/usr/bin/python3` (package python3-venv) and installs the package with numpy, joblib, jinja2, liberty-parser, matplotlib and pytest from PyPI. `make check` replays every written leakage state with a plain operating point of its own deck (within 5 % or 0.5 pW), compares OpenSTA's `report_power` of every state with the written leakage (within 1 %), times a chain of buf_1, inv_8, a21oi_1 and nand2_1, alone and between two flip-flops, in OpenSTA against ngspice on the transistor netlists (within 10 %), and searches every constraint table afresh at one slew pair off its grid (within 5 % or 2 ps). The method and the figures of the written libraries are in `doc/characterisation.rst`, and the design review in `doc/design_review.rst`.
+`make setup` makes `.venv` with Debian's `/usr/bin/python3` (package python3-venv) and installs the package with numpy, joblib, jinja2, liberty-parser, matplotlib and pytest from PyPI. `make check` replays every written leakage state with a plain operating point of its own deck (within 5 % or 0.5 pW), compares OpenSTA's `report_power` of every state with the written leakage (within 1 %), times a chain of buf_1, inv_8, a21oi_1 and nand2_1, alone and between two flip-flops, in OpenSTA against ngspice on the transistor netlists (within 10 %), simulates every enable and disable table afresh at its worst point between grid points as refine committed it and at the centre of its last interval on both axes (within 5 % or 2 ps, `python -m instateleak.checks.three_state`), and searches every constraint table afresh at one slew pair off its grid (within 5 % or 2 ps). The method and the figures of the written libraries are in `doc/characterisation.rst`, and the design review in `doc/design_review.rst`.
 
 ## 3 Sign-off
 
