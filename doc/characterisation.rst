@@ -62,9 +62,9 @@ A non-unate input (a mux select, an xor input, every input of fa_1 to SUM) is wr
 
 A three-state output has ``three_state_enable`` and ``three_state_disable`` arcs from each input that moves it between high impedance and a level (TE_B), with the side state that drives each level (A), and a combinational arc from every other input in the states in which it drives. An enable point starts with the cell driving, disables it with a 50 ps edge, holds the output at the other rail through 1 ohm 0.2 ns later, and releases it as the enabling ramp starts 0.6 ns after the disable, so that the internal nodes carry the charge they hold in use. Its delay, slew and energy are taken as for a combinational arc. Holding the output at the other rail from a DC operating point instead gave sg13g2_ebufn_2's enable rise at 1 ns and 2 fF as 50.4 ps, against 37.5 ps in signoff's run, which reaches the state through a disable, and the history above gives 34.4 ps against its 37.1 ps (both on a trial grid of three by three at typ_1p20V_25C). The figure depends on how long the output floated before the edge: sg13g2_ebufn_2's enable rise at 1 ns and 2 fF takes 34.4 ps after 0.6 ns, 40.5 ps after 5 ns, 45.0 ps after 50 ns and 48.8 ps after 500 ns, while sky130's moves from 240.3 ps to 249.3 ps (runs of the review in design review M4). The 0.6 ns is kept because signoff's arcs check reaches the state in the same way. A disable point holds the output at half supply through 1 ohm, and its delay runs from the input's 50 % crossing to the time at which the holding current falls to a tenth of its value before the edge. At half of it the release of a high output came up to 427 ps ahead of both kits' tables at slow edges, because TE_B turns the pull-up off directly (design review M3). The output floats after a disable, so a disable arc has transition tables of 0 (as sky130's shipped tables have) and no energy, and its ``cell_rise`` is the release of a low output and ``cell_fall`` that of a high one, as OpenSTA reads them. signoff does not simulate disable arcs, so ``tests/test_multi.py`` compares one point with a hand-written deck and ``tests/test_kit_disable.py`` compares the written tables with the kits' at three slews.
 
-The enable and disable tables of a cell have a grid of their own (``[three_state_grid.CELL]`` in ``cells/KIT.toml``), because a three-state delay bends or passes zero where the cell's other tables do not. ``instateleak refine`` starts it from the cell's grid and refines it on those tables alone, with the rule below and up to twenty points an axis. A centre that misses is given to the axis whose own midpoints miss in its interval, and to both only where neither does. Where an interval still misses at twenty points, fifteen points inside it are simulated at the value of the other axis where its midpoint missed, because a midpoint alone cannot bound a jump. Beside the grid refine commits the worst point between grid points of each table at each refine corner (``worst``), and ``run`` leaves out, before the library is written, both tables of an edge whose worst point misses 5 % or 2 ps. ``python -m instateleak.checks.three_state``, in ``make check``, simulates every enable and disable table of a library afresh at that worst point and at the centre of its last interval on both axes, with the decks that wrote it, and fails where one misses 5 % or 2 ps or where the library holds a table that refine found missing.
+The enable tables of a cell and its disable tables each have a grid of their own (``[enable_grid.CELL]`` and ``[disable_grid.CELL]`` in ``cells/KIT.toml``), because a three-state delay bends or passes zero where the cell's other tables do not, and an enable and a release need their breakpoints in different places. ``instateleak refine`` starts each from the cell's grid and refines it on its own tables, with the rule below and up to twenty points an axis. A centre that misses is given to the axis whose own midpoints miss in its interval, and to both only where neither does. Once the grid stops growing, fifteen points are simulated inside every interval whose midpoint on one axis misses by more than half the refine rule, at the value of the other axis where it missed, because a midpoint alone cannot bound a jump or a kink. Beside each grid refine commits the worst point between grid points of each table at each refine corner (``worst``), and ``run`` leaves out, before the library is written, both tables of an edge whose worst point misses 5 % or 2 ps. Refine visits 25 C and 125 C, so at another corner an edge that missed at either is left out and the rest are written without a judgement between grid points, which ``run.json`` records (``three_state_not_judged``). ``python -m instateleak.checks.three_state``, in ``make check``, simulates every enable and disable table of a library afresh at its worst point and at the centre of its last interval on both axes, with the decks that wrote it, and fails where one misses 5 % or 2 ps, where the library and refine disagree on what was left out, where a table that the cell's function gives has no committed point, and at a corner that refine did not visit.
 
-A disable point runs 1 ns past the end of its input ramp with a maximum step of a fiftieth of the ramp, held between 0.5 ps and 5 ps, because its output is held through 1 ohm and its load sets no time scale. A step from the load had reached 20 ps at 74 fF, and sky130_fd_sc_hd__ebufn_2's release of a high output at 25.6 ps then read 32.5 ps to 35.6 ps across loads that move it by 0.1 ps at 2 ps steps. The release of a high output can jump: on both kits' ebufn_2 at 25 C the holding current has a shoulder near a tenth of its value at the end of the TE_B ramp, where the gate-drain current of the ramp stops, so the crossing moves by 4 ps within 0.2 ps of slew (near 32.7 ps on sky130 and 39 ps on sg13g2). No number of breakpoints makes bilinear interpolation hold across such a step, and both tables are left out at 25 C (section 5).
+A disable point runs 1 ns past the end of its input ramp with a maximum step of a fiftieth of the ramp, held between 0.5 ps and 5 ps, because its output is held through 1 ohm and its load sets no time scale. A step from the load had reached 20 ps at 74 fF, and sky130_fd_sc_hd__ebufn_2's release of a high output at 25.6 ps then read 32.5 ps to 35.6 ps across loads that move it by 0.1 ps at 2 ps steps. In the review of design review section 10 the rule stayed within 0.49 ps of a run with 0.1 ps steps at twenty slews of sky130 and seventeen of sg13g2, two loads each, at 25 C and 125 C. sky130_fd_sc_hd__ebufn_2's release of a high output at 25 C jumps: the holding current has a shoulder near a tenth of its value at the end of the TE_B ramp, where the ramp's gate-drain current stops, so the crossing moves by 4 ps within 0.2 ps of slew near 32.6 ps. No number of breakpoints makes bilinear interpolation hold across such a step, and that table is left out at 25 C (section 5). sg13g2_ebufn_2's release has a kink near 39 ps of slew, which its own disable grid resolves.
 
 A three-state output's tables are indexed by the external load, which is how signoff's arcs check simulates them. OpenSTA adds the output's own ``capacitance`` to its net, so it reads ebufn_2's delays at the external load plus 2.8 fF (sky130) or 5.1 fF (sg13g2), 14 % to 29 % slow at small loads (design review M1). The kits index their tables by the external load plus that capacitance, which signoff's arcs check does not accept.
 
@@ -156,25 +156,33 @@ The worst midpoint of each refined grid against bilinear interpolation, from ``i
      - within 2.5 % or 1 ps on A to Z
      - three-state tables on their own grid, below
 
-Both ebufn_2 grids were made when refine still judged the three-state tables on the cell's own grid, and they missed there by 4.19 ps (15.07 %, sky130 disable) and 4.93 ps (96.25 %, sg13g2 enable, where the delay passes near zero under a slow ramp). The three-state tables now have grids of their own, made by ``instateleak refine --three-state-only`` from those grids with the disable step of section 4. Their worst points between grid points, midpoints and the probes inside intervals that still miss, are given below against the bound of 5 % or 2 ps.
+Both ebufn_2 grids were made when refine still judged the three-state tables on the cell's own grid, and they missed there by 4.19 ps (15.07 %, sky130 disable) and 4.93 ps (96.25 %, sg13g2 enable, where the delay passes near zero under a slow ramp). The enable and disable tables now have grids of their own, made by ``instateleak refine --three-state-only`` from those grids with the disable step of section 4. Their worst points between grid points, from the midpoints and from the probes, are given below against the bound of 5 % or 2 ps.
 
-.. list-table:: Worst point between grid points of the three-state tables
+.. list-table:: Worst point between grid points of the enable and disable tables
    :header-rows: 1
 
-   * - Cell
+   * - Cell and tables
      - Grid
      - Worst table kept
      - Left out
-   * - sky130_fd_sc_hd__ebufn_2
-     - 20 by 15
-     - enable cell_rise, 0.87 ps (3.6 %) at 1391 ps and 1.77 fF, tt_125C_1v80
-     - disable cell_fall at tt_025C_1v80, 2.98 ps (9.3 %) at 32.5 ps and 150 fF
-   * - sg13g2_ebufn_2
+   * - sky130_fd_sc_hd__ebufn_2, enable
+     - 16 by 15
+     - cell_rise, 0.87 ps (3.6 %) at 1391 ps and 1.77 fF, tt_125C_1v80
+     -
+   * - sky130_fd_sc_hd__ebufn_2, disable
      - 20 by 20
-     - enable cell_rise, 1.42 ps (3.6 %) at 2322 ps and 22.5 fF, typ_1p20V_125C
-     - disable cell_fall at typ_1p20V_25C, 2.27 ps (7.0 %) at 38.9 ps and 111 fF
+     - cell_fall, 0.94 ps (2.8 %) at 40.6 ps and 105 fF, tt_125C_1v80
+     - cell_fall at tt_025C_1v80, 3.24 ps (9.2 %) at 32.5 ps and 88.0 fF
+   * - sg13g2_ebufn_2, enable
+     - 20 by 20
+     - cell_rise, 1.42 ps (3.6 %) at 2322 ps and 22.5 fF, typ_1p20V_125C
+     -
+   * - sg13g2_ebufn_2, disable
+     - 14 by 12
+     - cell_fall, 1.30 ps (3.7 %) at 42.1 ps and 1 fF, typ_1p20V_125C
+     -
 
-The release of a high output is left out at 25 C on both kits, where it jumps by 4 ps within 0.2 ps of slew (section 4), and kept at 125 C, where its worst point misses by 0.83 ps (sky130) and 0.97 ps (sg13g2). The refine rule of 2.5 % or 1 ps still misses on sg13g2's enable cell_rise at both corners, inside the bound. The grids hold twenty slews on both kits, because the interval of the jump kept missing, and sg13g2's twenty loads come from its enable rise, whose delay at a 2.5 ns ramp moves from -111 ps at 14.7 fF to -14 ps at 20.6 fF (typ_1p20V_125C). signoff's arcs check simulates an enable table at one grid point and one between, and no disable table.
+sky130's release of a high output is left out at 25 C, where it jumps by 4 ps within 0.2 ps of slew (section 4), and kept at 125 C. Its disable grid holds twenty slews and twenty loads, because the interval of the jump kept missing, and the position of the jump moves a little with load. sg13g2's enable grid holds twenty loads because its enable rise at a 2.5 ns ramp moves from -111 ps at 14.7 fF to -14 ps at 20.6 fF (typ_1p20V_125C). The refine rule of 2.5 % or 1 ps still misses on sg13g2's enable cell_rise at both corners and its disable cell_fall at 125 C, inside the bound. signoff's arcs check simulates an enable table at one grid point and one between, and no disable table.
 
 The whole-path check (buf_1, inv_8, a21oi_1 entered at B1, nand2_1, at 50 ps with 10 fF and at 400 ps with 50 fF) agreed with ngspice within 3.79 % on sky130 (tt_125C_1v80, rising input, 50 ps) and 4.96 % on sg13g2 (typ_1p20V_25C, falling input, 50 ps), against a bound of 10 %. OpenSTA's ``report_power`` agreed with the written leakage of every state within 2e-5 %. The check also times a registered path: a launching flip-flop (dfxtp_1, or dfrbp_1 with RESET_B high) whose Q carries the point's load and drives the same chain into the D pin of a capturing flip-flop of the same kind, from the clock's 50 % crossing to D's, with the clock slew in place of the input slew and both Q edges. On the CI libraries of the commit that added the flip-flops it agreed within 2.03 % at tt_125C_1v80 (Q fall, 50 ps) and 2.11 % on sg13g2, and sky130's library at 25 C, written without flip-flops, times its chain alone (``--chain-only``).
 
@@ -498,7 +506,7 @@ These add about 7,200 s of CPU, an hour on two cores, to a CI run that already t
 7 Continuous integration
 ========================
 
-The wall time of each step of ``.ci/run`` in a clean clone with an empty HOME, on two cores (``taskset -c 2,3``) of the 8-core machine while two other cores ran a second CI run, is given below for commit 0cf3dbf, the first with the six new cells and with the four corners characterised at once. Both signoff verdicts were SIGNOFF OPEN, with every open item on ``signoff/pending``, and signoff caught all three planted faults. The run before the six cells (commit a35be99, on ``taskset -c 0,1``) is given beside it.
+The wall time of each step of ``.ci/run`` in a clean clone with an empty HOME, on two cores (``taskset -c 2,3``) of the 8-core machine, is given below for three commits. Commit 0cf3dbf was the first with the six multi-output and three-state cells and with the four corners characterised at once, and ran while two other cores ran a second CI run. Commit c3712eb added the three-state grids, the own check of three-state tables and the energy shared between outputs, and ran while a review ran ngspice on up to two other cores. Its signoff verdicts were SIGNOFF OPEN on sky130 (only the two rows of sky130's flip-flops at 25 C open, arcs 781 of 781, faults 3 of 3) and SIGNOFF PASS on sg13g2 (arcs 538 of 538). The run before the six cells (commit a35be99, on ``taskset -c 0,1``) is given beside them.
 
 .. list-table:: CI steps on two cores
    :header-rows: 1
@@ -506,26 +514,34 @@ The wall time of each step of ``.ci/run`` in a clean clone with an empty HOME, o
    * - Step
      - a35be99 (s)
      - 0cf3dbf (s)
+     - c3712eb (s)
    * - install
      - 64
      - 56
+     - 61
    * - characterise (four corners, empty cache)
      - 431
      - 1,951
+     - 2,773
    * - tests (``make test``)
      - 122
      - 345
-   * - own checks (``make check``: replay, leakage in OpenSTA, whole paths)
+     - 421
+   * - own checks (``make check``: replay, leakage in OpenSTA, whole paths, three-state tables)
      - 62
      - 59
+     - 60
    * - signoff, hd and sg13, merged and per-cell files
      - 486
      - 546
+     - 240
    * - compare, both 25 C libraries
      - 7
      - 8
+     - 6
    * - total
      - 1,172
      - 2,965
+     - 3,561
 
-The characterisation now takes 33 minutes of the 60, and the whole run 49 minutes, so the flip-flops' timing will not fit beside it as the sample stands (section 6.3 projected 31 minutes for the whole sample with five by five constraint tables, and the combinational cells alone took 3,651 s of CPU in section 6.5). An earlier run of the same change with the corners one after another (commit d7d16a8, while other CI runs used other cores) was stopped after 33 minutes of characterisation, in its third corner, because each corner's longest delay deck (fa_1) left a core idle at its end.
+The run of c3712eb took 59 minutes, within the hour and past the budget of 45 minutes. Its characterisation used 5,430 s of CPU over the four corners, of which fa_1's two delay decks took 1,048 s and 1,050 s, against 769 s and 758 s at the same corners in section 6.5, so the machine ran about a third slower than then. The three-state grids (twenty slews by fifteen loads on sky130 and twenty by twenty on sg13g2) took the ebufn_2 delay decks to 160 s and 164 s on sky130 and 357 s and 372 s on sg13g2, against 79 s to 84 s and 191 s to 201 s with the cells' own grids, which adds about 500 s of CPU, or four minutes on two cores. The same commit's characterisation on the idle machine has not been measured. The flip-flops' constraint tables, which the next change brings into CI, will not fit beside it without a smaller sample, which ``signoff/pending`` records (``instateleak:constraints``).

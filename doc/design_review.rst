@@ -460,7 +460,7 @@ The change to the plan that brought a root finder for the constraint searches, a
    * - P3
      - An own check of three-state tables fails on the committed grids, which already hold twelve points an axis: sky130 ebufn_2's disable missed by 4.19 ps (15.07 %) and sg13g2_ebufn_2's enable by 4.93 ps (96.25 %), and a check in ``make check`` would cut a library that the tests and signoff had already judged.
      - medium
-     - The enable and disable tables have a grid of their own, refined from the cell's with up to twenty points an axis. Refine commits the worst point between grid points of each table at each refine corner, and ``run`` leaves out, before the library is written, both tables of an edge whose worst point misses 5 % or 2 ps. ``python -m instateleak.checks.three_state`` simulates every such table afresh at that point and at the centre of its last interval, and fails where one misses or where the library and refine disagree on what was left out. After refinement sg13g2_ebufn_2's enable rise misses by 1.42 ps at most (typ_1p20V_125C), and the release of a high output is left out at 25 C on both kits (K2).
+     - The enable tables and the disable tables each have a grid of their own, refined from the cell's with up to twenty points an axis. Refine commits the worst point between grid points of each table at each refine corner, and ``run`` leaves out, before the library is written, both tables of an edge whose worst point misses 5 % or 2 ps. ``python -m instateleak.checks.three_state`` simulates every such table afresh at that point and at the centre of its last interval, and fails where one misses or where the library and refine disagree on what was left out. After refinement sg13g2_ebufn_2's enable rise misses by 1.42 ps at most (typ_1p20V_125C), and sky130's release of a high output is left out at 25 C (K2).
      - ``tests/test_three_state_check.py`` (a value just past and just inside both bounds, the worst point first and last, a missing table, a garbled table, a missing committed point, a grid that is not the committed one), ``tests/test_three_state_grid.py``, ``tests/test_refine.py``; ``tests/test_multi.py`` (an enable and a disable point against hand-written transients, with the other edge's table missing the bound); ``make check`` in CI; the refine runs of characterisation document section 4
    * - P4
      - A bound of 5 % on OpenSTA's ``report_power`` of fa_1 against a transient cannot hold after the split, because OpenSTA weights an output's ``when`` groups by its own state probabilities.
@@ -488,14 +488,14 @@ A review of commit 0498d60 ran ``.ci/run`` on a clean clone and checked three pe
      - A disable point runs 1 ns past its ramp with a step of a fiftieth of the ramp, held between 0.5 ps and 5 ps.
      - ``tests/test_three_state_grid.py`` (the same stop and step at 1 fF and 150 fF); ``tests/test_multi.py`` (a disable point against a hand-written transient with 0.5 ps steps)
    * - K2
-     - The release of a high output, timed where the holding current falls to a tenth, jumps by 4 ps within 0.2 ps of slew on both kits' ebufn_2 at 25 C (near 32.7 ps on sky130 and 39 ps on sg13g2), because the current has a shoulder near that level where the TE_B ramp's gate-drain current stops. On sky130 the refined table passed 5 % or 2 ps at its midpoint by 0.01 ps and missed by 2.9 ps (9.3 %) a quarter of the interval away.
+     - The release of a high output, timed where the holding current falls to a tenth, jumps by 4 ps within 0.2 ps of slew on sky130_fd_sc_hd__ebufn_2 at 25 C (near 32.6 ps), because the current has a shoulder near that level where the TE_B ramp's gate-drain current stops. The refined table passed 5 % or 2 ps at its midpoint by 0.01 ps (1.99 ps off) and missed by 2.9 ps (9.3 %) 0.26 ps of slew from it, at 17.7 fF.
      - high
-     - Where an interval still misses the refine rule at the most points, fifteen points inside it are simulated and judged with the midpoints. Both tables are left out at 25 C (31.95 ps against 34.92 ps interpolated on sky130, 32.26 ps against 30.00 ps on sg13g2) and listed in ``signoff/pending``. The definition of the release (design review M3) is unchanged.
-     - ``tests/test_refine.py`` (a jump that the midpoint passes and a probe finds, a smooth table that probes nothing); ``tests/test_kit_disable.py`` (the left-out tables listed as misses); the rows ``instateleak:left-out:*`` of ``signoff/pending``
+     - Fifteen points are simulated inside each interval whose midpoint still misses and judged with the midpoints (widened in V2). The table is left out at 25 C (35.43 ps against 32.19 ps interpolated, at 32.5 ps and 88.0 fF) and listed in ``signoff/pending``. The definition of the release (design review M3) is unchanged.
+     - ``tests/test_refine.py`` (a jump that the midpoint passes and a probe finds, a smooth table that probes nothing); ``tests/test_kit_disable.py`` (the left-out table listed as a miss); the row ``instateleak:left-out:*`` of ``signoff/pending``
    * - K3
      - A centre that missed was counted for both axes, so the slew-axis jump of K2, which misses at every centre of its slew interval, refined sky130 ebufn_2's three-state loads from twelve to twenty without a load midpoint that missed, at about 40 % more CPU for those tables.
      - low
-     - A centre of a three-state table counts for the axis whose own midpoints miss in its interval, and for both only where neither does. sky130's three-state grid came to twenty slews by fifteen loads. The cells' own grids keep the rule with which they were made.
+     - A centre of a three-state table counts for the axis whose own midpoints miss in its interval, and for both only where neither does. The cells' own grids keep the rule with which they were made.
      - ``tests/test_refine.py`` (centres given to their axes, a slew jump that refines no load interval)
    * - K4
      - Stopping ``instateleak run`` or ``refine`` with SIGINT or SIGTERM left its ngspice processes running, which took cores from every later run and spoiled its CPU figures.
@@ -537,3 +537,49 @@ A review of commit 0498d60 ran ``.ci/run`` on a clean clone and checked three pe
      - low
      - Every search step prints one line (cell, corner, step, searches open, probes), and ``--quiet`` silences it.
      - ``tests/test_messages.py`` (one line a step against a made-up runner)
+
+10 Review of the three-state grids
+==================================
+
+The three-state grids, the own check and the energy split of section 9 (commit c3712eb) were given to a reviewer who had no part in them, with the requirements, the plan, the design review and the change. The reviewer swept the committed tables with the product's decks at 25 C, 125 C and -40 C, compared the disable step with 0.1 ps steps, read the libraries in OpenSTA and Yosys, and ran the check on garbled inputs. No table that the change writes missed 5 % or 2 ps. V1 to V5 are the faults shown, V6 was found while V1 was fixed. The fixes have not been through a review of their own.
+
+.. list-table:: Review of the three-state grids
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - V1
+     - sg13g2_ebufn_2's release of a high output at 25 C was left out for a jump it does not have. With 0.05 ps steps from 36 ps to 41 ps it changes by 0.038 ps a step at most, a kink that peaks at 38.75 ps, and one breakpoint at 40 ps holds its interval to 0.77 ps. The twenty slews that the enable and disable tables shared had gone to the enable, seven of eight added at 293 ps or more, and the document called the kink a jump.
+     - medium
+     - The enable tables and the disable tables each have a grid of their own. sg13g2's disable grid came to fourteen slews by twelve loads, its release of a high output is kept at 25 C (0.90 ps at most), and sky130's enable grid shrank from twenty by fifteen to sixteen by fifteen. The documents say that only sky130's release jumps.
+     - ``instateleak refine --three-state-only`` on both kits (characterisation document section 5); ``tests/test_three_state_grid.py`` (each kind on its own grid)
+   * - V2
+     - The committed worst point was not always the worst: where a midpoint passed the refine rule nothing was probed, and a sweep at 0.25 ps found sg13g2's release at 125 C 1.81 ps off (0.905 of the bound) against the committed 0.97 ps, and sky130's 1.00 ps against 0.83 ps. The check only simulates refine's own point.
+     - medium
+     - Once a grid stops growing, fifteen points are probed inside every interval whose midpoint on one axis misses by more than half the refine rule, and the worst of midpoints and probes is committed: 1.30 ps on sg13g2 and 0.94 ps on sky130 at 125 C, still short of the 1.81 ps and 1.00 ps that the review's sweeps found, because the probes stand at fifteen points of the interval and at the load where its midpoint missed. Both lie inside 5 % or 2 ps.
+     - ``tests/test_refine.py`` (a kink whose midpoint passes the rule and misses half of it is probed, and one inside half is not)
+   * - V3
+     - At a corner that refine never visits (-40 C, or another process corner) ``run`` left out the disable table for a figure of another corner and kept the other three-state tables with no judgement between grid points, and the check failed with a bare "0 committed worst points".
+     - medium
+     - ``run`` still leaves out an edge that missed at any refine corner, records and prints the other tables as not judged at that corner, and the check names the corner and the corners that refine visited. The README says that ``make check`` fails there.
+     - ``tests/test_three_state_grid.py`` (a corner refine did not visit), ``tests/test_three_state_check.py`` (its message)
+   * - V4
+     - ``run`` accepted garbled committed names: a misspelt ``cell_rsie`` left out the fall tables, a misspelt kind or output left out nothing, and a NaN left the edge out with a "nan ps" reason.
+     - low
+     - The committed block is read with its kind, table name, pins and figures checked, and a garbled one stops the command with exit code 2 before any simulation.
+     - ``tests/test_three_state_grid.py`` (eight garbled blocks)
+   * - V5
+     - The check passed a library and a committed list that both lacked the enable's fall tables, a committed worst point on a grid point of both axes, and a merged library that it never read.
+     - low
+     - The tables that the cell's function and three_state condition give must each be held or left out, a worst point must lie between grid points on one axis at least, and the merged library's three-state tables must equal the per-cell files'.
+     - ``tests/test_three_state_check.py`` (each case)
+   * - V6
+     - With a refinement for each kind, the enable and disable decks of one cell took the same names and folders, so two ngspice processes read one another's decks (sky130 ebufn_2 failed with "Missing .control statement"), and a deck that ran another's text could have been cached under the wrong key.
+     - high
+     - A three-state refinement names its decks after its kind. No cache entry was written by the failed run.
+     - ``tests/test_refine.py`` (the refinements of one cell name their decks apart)
+

@@ -2,6 +2,7 @@
 # characterise.py: one corner of a cell list, from decks to Liberty
 # ------------------------------------------------------------------
 import json
+import math
 import os
 import shutil
 import subprocess
@@ -29,8 +30,9 @@ class Plan:
     grids: dict                   # cell: delay.Grid
     shapes: list                  # table shapes of the kit's committed grids
     constraint_grids: dict = field(default_factory=dict)   # flip-flop: (clock slews, data slews)
-    three_state_grids: dict = field(default_factory=dict)  # cell: (delay.Grid of its three-state tables, worst)
+    three_state_grids: dict = field(default_factory=dict)  # cell: {enable or disable: (delay.Grid, worst)}
     tables_left_out: dict = field(default_factory=dict)    # cell: {Liberty table: reason}
+    not_judged: dict = field(default_factory=dict)         # cell: why its three-state tables are not judged here
     constraints: dict = field(default_factory=dict)        # flip-flop: (tables, failed tables)
     constraint_kinds: tuple = ()                           # kinds of constraint table to search
     usage: list = field(default_factory=list)
@@ -58,7 +60,7 @@ def descriptions(kit, path=None):
     known = {"three_state": (str, "a condition string"), "ff": (dict, "an inline table"),
              "storage": (dict, "a table of node names"), "latch": (object, "")}
     group_keys = ("clocked_on", "next_state", "clear", "preset")
-    generated = ("grid", "three_state_grid", "constraint_grid")
+    generated = ("grid", "enable_grid", "disable_grid", "constraint_grid")
 
     cells = netlist.subcircuits(str(kit.netlist))
     for name, entry in table.items():
@@ -98,21 +100,41 @@ def grid_of(table, name):
         raise InputError(f"grid of {name} in the cell descriptions cannot be read: {error}")
 
 
-def three_state_grid_of(table, name):
-    """(grid, worst) of a cell's three-state tables: the grid that refine committed for them and the worst
-    midpoint of each table at each refine corner; None where refine committed none."""
-    entry = table.get("three_state_grid", {}).get(name)
-    if entry is None:
-        return None
-    try:
-        grid = delay.Grid([value * 1e-9 for value in entry["slews_ns"]], [value * 1e-12 for value in entry["loads_pf"]],
-                          float(entry["drive_ohms"]), float(entry["weakest_ohms"]))
-        worst = [{"table": str(item["table"]), "corner": str(item["corner"]), "slew": item["slew_ns"] * 1e-9,
-                  "load": item["load_pf"] * 1e-12, "measured": item["measured_ps"] * 1e-12,
-                  "interpolated": item["interpolated_ps"] * 1e-12} for item in entry["worst"]]
-    except (KeyError, TypeError, ValueError) as error:
-        raise InputError(f"three-state grid of {name} in the cell descriptions cannot be read: {error}")
-    return grid, worst
+THREE_STATE_SECTIONS = {delay.ENABLE: "enable_grid", delay.DISABLE: "disable_grid"}
+THREE_STATE_TABLES = {delay.ENABLE: ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
+                      delay.DISABLE: ("cell_rise", "cell_fall")}
+
+
+def three_state_grid_of(table, name, cell=None):
+    """{enable or disable: (grid, worst)} of a cell's three-state tables: the grid that refine committed for each
+    kind and the worst point between grid points of each table at each refine corner; None where refine
+    committed none. With the cell, the pins that each worst table names are checked against it."""
+    found = {}
+    for kind, section in THREE_STATE_SECTIONS.items():
+        entry = table.get(section, {}).get(name)
+        if entry is None:
+            continue
+        where = f"[{section}.{name}] in the cell descriptions"
+        try:
+            grid = delay.Grid([value * 1e-9 for value in entry["slews_ns"]],
+                              [value * 1e-12 for value in entry["loads_pf"]],
+                              float(entry["drive_ohms"]), float(entry["weakest_ohms"]))
+            worst = [{"table": str(item["table"]), "corner": str(item["corner"]), "slew": item["slew_ns"] * 1e-9,
+                      "load": item["load_pf"] * 1e-12, "measured": item["measured_ps"] * 1e-12,
+                      "interpolated": item["interpolated_ps"] * 1e-12} for item in entry["worst"]]
+        except (KeyError, TypeError, ValueError) as error:
+            raise InputError(f"{where} cannot be read: {error}")
+        for item in worst:
+            parts = item["table"].split()
+            if len(parts) != 4 or parts[0] != kind or parts[3] not in THREE_STATE_TABLES[kind]:
+                raise InputError(f"{where}: worst table {item['table']!r} is not '{kind} PIN OUTPUT TABLE' with "
+                                 f"TABLE one of {', '.join(THREE_STATE_TABLES[kind])}")
+            if cell is not None and (parts[1] not in cell.inputs or parts[2] not in cell.outputs):
+                raise InputError(f"{where}: worst table {item['table']!r} names pins that {name} does not have")
+            if not all(math.isfinite(item[key]) for key in ("slew", "load", "measured", "interpolated")):
+                raise InputError(f"{where}: worst table {item['table']!r} holds a value that is not finite")
+        found[kind] = (grid, worst)
+    return found or None
 
 
 CONSTRAINT_POINTS = 5
@@ -141,7 +163,8 @@ def shape_of(grid):
 
 
 def shapes_of(table):
-    return sorted({(len(entry["slews_ns"]), len(entry["loads_pf"])) for section in ("grid", "three_state_grid")
+    return sorted({(len(entry["slews_ns"]), len(entry["loads_pf"]))
+                   for section in ("grid",) + tuple(THREE_STATE_SECTIONS.values())
                    for entry in table.get(section, {}).values()})
 
 
@@ -223,8 +246,8 @@ def plan(kit_name, process, temp, cell_list, out, vdd=None, described=None, cons
             left_out[name] = reason
             continue
         grids[name] = grid_of(table, name)
-        if cell.three_state and three_state_grid_of(table, name):
-            three_state_grids[name] = three_state_grid_of(table, name)
+        if cell.three_state and three_state_grid_of(table, name, cell):
+            three_state_grids[name] = three_state_grid_of(table, name, cell)
         if cell.flop:
             constraint_grids[name] = constraint_grid_of(kit, table, name)
         cells.append(cell)
@@ -357,6 +380,8 @@ def measure(plan, jobs=None, cache=None, progress=None):
         tables = tabulated(plan, name, measured[name], arcs_of[name])
         dropped = missed_between_points(plan, name)
         plan.tables_left_out[name] = {table: reason for key, reasons in dropped.items() for table, reason in reasons}
+        if three_state_not_judged(plan, name):
+            plan.not_judged[name] = three_state_not_judged(plan, name)
         tables = {(arc, edge): table for (arc, edge), table in tables.items()
                   if (arc.kind, arc.pin, arc.output, edge) not in dropped}
         built[name] = (found, pins, tables)
@@ -379,56 +404,73 @@ def measure(plan, jobs=None, cache=None, progress=None):
 THREE_STATE_KINDS = (delay.ENABLE, delay.DISABLE)
 
 
-def three_state_grid(plan, name):
-    """The grid of a cell's three-state tables: refine's own, or the cell's where refine committed none."""
-    entry = plan.three_state_grids.get(name)
+def three_state_grid(plan, name, kind):
+    """The grid of a cell's enable or disable tables: refine's own, or the cell's where refine committed none."""
+    entry = (plan.three_state_grids.get(name) or {}).get(kind)
     return entry[0] if entry else plan.grids[name]
 
 
 def split_arcs(arc_list):
-    three_state = [arc for arc in arc_list if arc.kind in THREE_STATE_KINDS]
-    return [arc for arc in arc_list if arc.kind not in THREE_STATE_KINDS], three_state
+    """(other arcs, {enable or disable: arcs})."""
+    return ([arc for arc in arc_list if arc.kind not in THREE_STATE_KINDS],
+            {kind: [arc for arc in arc_list if arc.kind == kind] for kind in THREE_STATE_KINDS})
 
 
 def points_of(plan, name, arc_list):
     others, three_state = split_arcs(arc_list)
-    return delay.grid_points(others, plan.grids[name]) + delay.grid_points(three_state, three_state_grid(plan, name))
+    points = delay.grid_points(others, plan.grids[name])
+    for kind, arcs in three_state.items():
+        points += delay.grid_points(arcs, three_state_grid(plan, name, kind))
+    return points
 
 
 def tabulated(plan, name, measured, arc_list):
     others, three_state = split_arcs(arc_list)
     found = delay.tabulate(measured, others, plan.grids[name])
-    found.update(delay.tabulate(measured, three_state, three_state_grid(plan, name)))
+    for kind, arcs in three_state.items():
+        found.update(delay.tabulate(measured, arcs, three_state_grid(plan, name, kind)))
     return found
+
+
+def miss_reason(item):
+    error = abs(item["measured"] - item["interpolated"])
+    return (f"{item['table'].split()[3]} misses 5 % or 2 ps between grid points: {item['measured'] * 1e12:.2f} ps "
+            f"simulated against {item['interpolated'] * 1e12:.2f} ps interpolated ({error * 1e12:.2f} ps, "
+            f"{100 * error / abs(item['measured']):.2f} %) at {item['slew'] * 1e12:.4g} ps and "
+            f"{item['load'] * 1e15:.4g} fF, {item['corner']} (instateleak refine)")
 
 
 def missed_between_points(plan, name):
-    """{(kind, pin, output, edge): [(Liberty table, reason)]} of the three-state tables whose worst midpoint, as
-    refine committed it at this corner, misses 5 % or 2 ps. A corner that refine did not visit takes the worst
-    of every refine corner."""
-    entry = plan.three_state_grids.get(name)
-    if not entry:
+    """{(kind, pin, output, edge): [(Liberty table, reason)]} of the three-state tables whose worst point between
+    grid points, as refine committed it at this corner, misses 5 % or 2 ps. At a corner that refine did not
+    visit, a table that missed at any refine corner is left out, and the others are kept unjudged
+    (three_state_not_judged)."""
+    entries = plan.three_state_grids.get(name)
+    if not entries:
         return {}
-    worst = entry[1]
+    worst = [item for _, items in entries.values() for item in items]
     here = [item for item in worst if item["corner"] == plan.corner.name] or worst
     found = {}
     for item in here:
-        try:
-            kind, pin, output, table = item["table"].split()
-        except ValueError:
-            raise InputError(f"three-state grid of {name}: worst table {item['table']!r} is not "
-                             f"'kind pin output table'")
-        excess = refine.accuracy_excess(item["measured"], item["interpolated"])
-        if excess <= 1 + 1e-9:
+        if refine.accuracy_excess(item["measured"], item["interpolated"]) <= 1 + 1e-9:
             continue
-        error = abs(item["measured"] - item["interpolated"])
-        reason = (f"{table} misses 5 % or 2 ps between grid points: {item['measured'] * 1e12:.2f} ps simulated "
-                  f"against {item['interpolated'] * 1e12:.2f} ps interpolated ({error * 1e12:.2f} ps, "
-                  f"{100 * error / abs(item['measured']):.2f} %) at {item['slew'] * 1e12:.4g} ps and "
-                  f"{item['load'] * 1e15:.4g} fF, {item['corner']} (instateleak refine)")
+        kind, pin, output, table = item["table"].split()
         edge = "rise" if table in ("cell_rise", "rise_transition") else "fall"
-        found.setdefault((kind, pin, output, edge), []).append((f"{kind} {pin} to {output} {table}", reason))
+        found.setdefault((kind, pin, output, edge), []).append((f"{kind} {pin} to {output} {table}",
+                                                                miss_reason(item)))
     return found
+
+
+def three_state_not_judged(plan, name):
+    """Why a cell's kept three-state tables have no judgement between grid points at this corner, or ''."""
+    entries = plan.three_state_grids.get(name)
+    if not entries:
+        return ""
+    visited = sorted({item["corner"] for _, items in entries.values() for item in items})
+    if plan.corner.name in visited:
+        return ""
+    return (f"its enable and disable tables are not judged between grid points at {plan.corner.name}, which "
+            f"instateleak refine did not visit ({', '.join(visited) or 'no corner'}), so make check cannot pass here")
 
 
 def power_of(plan, cell, found):
@@ -533,11 +575,12 @@ def outputs_of(cell, found):
     return levels_of
 
 
-def timing_groups(tables, three_state_grid=None, partial=()):
+def timing_groups(tables, three_state_grids=None, partial=()):
     """Combinational groups per side state, with the slowest as an unconditional group where a unate pin has
     several; a non-unate pin keeps only its conditional groups, one sense each. Enable and disable arcs take
-    their rise and fall tables from the side states that drive each level, on the three-state grid where one is
-    given; partial names the (kind, pin, output) of those whose other edge was left out."""
+    their rise and fall tables from the side states that drive each level, on the grid of their kind where
+    three_state_grids ({kind: grid}) gives one; partial names the (kind, pin, output) of those whose other edge
+    was left out."""
     combinational = {key: table for key, table in tables.items() if key[0].kind == delay.COMBINATIONAL}
     grouped = delay.grouped(combinational)
     arcs_of = {}
@@ -573,7 +616,7 @@ def timing_groups(tables, three_state_grid=None, partial=()):
             groups.append(writer.TimingGroup(pin, output, sense, "", "",
                                              delay.slowest(edges["rise"]) if "rise" in edges else None,
                                              delay.slowest(edges["fall"]) if "fall" in edges else None, timing_type,
-                                             three_state_grid if kind in THREE_STATE_KINDS else None))
+                                             (three_state_grids or {}).get(kind)))
     return groups
 
 
@@ -586,7 +629,7 @@ def model(plan, cell, found, pins, tables):
         supplies=[(supply["pin"], supply["pg_type"]) for supply in kit.supplies],
         primary_power=kit.primary_power, primary_ground=kit.primary_ground,
         inputs={pin: pins[pin] for pin in cell.inputs}, outputs=found.functions, states=states,
-        timing=timing_groups(tables, three_state_grid(plan, cell.name),
+        timing=timing_groups(tables, {kind: three_state_grid(plan, cell.name, kind) for kind in THREE_STATE_KINDS},
                              {tuple(key[:3]) for key in missed_between_points(plan, cell.name)}),
         grid=plan.grids[cell.name], three_state=cell.three_state,
         floating={pin: pins[pin] for pin in cell.three_state}, flop=cell.flop,
@@ -628,7 +671,9 @@ def record(plan, built, left_out):
             "capacitance_f": {pin: {"rise": value.rise, "fall": value.fall, "rise_side": value.rise_side,
                                     "fall_side": value.fall_side} for pin, value in pins.items()},
             "grid_shape": shape_of(plan.grids[name]),
-            "three_state_grid_shape": shape_of(three_state_grid(plan, name)) if cell.three_state else None,
+            **({f"{kind}_grid_shape": shape_of(three_state_grid(plan, name, kind)) for kind in THREE_STATE_KINDS}
+               if cell.three_state else {}),
+            **({"three_state_not_judged": plan.not_judged[name]} if name in plan.not_judged else {}),
             "tables_left_out": plan.tables_left_out.get(name, {}),
         }
         if name in plan.constraints:
@@ -651,7 +696,9 @@ def write(plan, built, left_out):
     data = record(plan, built, left_out)
     # Cells kept from an earlier run may use grids that the descriptions no longer hold.
     shapes = set(map(tuple, plan.shapes)) | {tuple(entry[key]) for entry in data["cells"].values()
-                                             for key in ("grid_shape", "three_state_grid_shape") if entry.get(key)}
+                                             for key in ("grid_shape",) + tuple(f"{kind}_grid_shape" for kind in
+                                                                                THREE_STATE_KINDS)
+                                             if entry.get(key)}
     constraint_shapes = {tuple(len(axis) for axis in plan.constraint_grids[name]) for name in plan.constraints}
     constraint_shapes |= {tuple(len(axis) for axis in entry["constraint_slews_ns"]) for entry in data["cells"].values()
                           if entry.get("constraint_slews_ns")}

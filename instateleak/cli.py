@@ -93,6 +93,8 @@ def run_command(arguments):
     for name, dropped in sorted(plan.tables_left_out.items()):
         for table, reason in sorted(dropped.items()):
             print(f"left out {name} {table}: {reason}")
+    for name, reason in sorted(plan.not_judged.items()):
+        print(f"not judged {name}: {reason}")
     return 0
 
 
@@ -155,25 +157,27 @@ def refine_command(arguments):
         refine.write(path, grids)
         cells = [(cell, grids[cell.name][0]) for cell, _ in cells]
 
-    # three-state tables, on a grid of their own that starts from the cell's
-    three_state = [refine.Refinement(kit, cell, corners, header_of, grid=grid, three_state=True)
-                   for cell, grid in cells if cell.three_state]
+    # enable and disable tables, each kind on a grid of its own that starts from the cell's
+    three_state = [refine.Refinement(kit, cell, corners, header_of, grid=grid, kind=kind)
+                   for cell, grid in cells if cell.three_state for kind in refine.THREE_STATE]
     refine.refine_cells(three_state, runner, jobs)
     generator += " --three-state-only" if arguments.three_state_only else ""
-    three_state_grids = {}
-    for state in three_state:
-        notes = [f"made by: {generator}"]
-        if state.worst:
-            notes.append("midpoints still miss the refine rule at the most points an axis may hold, "
-                         f"worst {refine.miss_text(state.worst)}")
-        notes.append("worst: the worst point between grid points of each table at each refine corner, against 5 % or "
-                     "2 ps, from the midpoints and from probes inside intervals that still miss")
-        three_state_grids[state.cell.name] = (state.grid, notes, refine.worst_entries(state.table_worst))
-        print(f"three-state tables of {state.cell.name}: {len(state.grid.slews)} slews by {len(state.grid.loads)} "
-              f"loads, {state.rounds} rounds"
-              + (f", midpoints still miss, worst {refine.miss_text(state.worst)}" if state.worst else ""))
-    if three_state_grids:
-        refine.write(path, three_state_grids, section="three_state_grid")
+    for kind in refine.THREE_STATE:
+        kind_grids = {}
+        for state in [state for state in three_state if state.kind == kind]:
+            notes = [f"made by: {generator}"]
+            if state.worst:
+                notes.append("midpoints still miss the refine rule at the most points an axis may hold, "
+                             f"worst {refine.miss_text(state.worst)}")
+            notes.append("worst: the worst point between grid points of each table at each refine corner, against "
+                         "5 % or 2 ps, from the midpoints and from probes inside intervals whose midpoints miss "
+                         f"more than {refine.PROBE_SHARE:g} of the refine rule")
+            kind_grids[state.cell.name] = (state.grid, notes, refine.worst_entries(state.table_worst))
+            print(f"{kind.replace('_', ' ')} tables of {state.cell.name}: {len(state.grid.slews)} slews by "
+                  f"{len(state.grid.loads)} loads, {state.rounds} rounds"
+                  + (f", midpoints still miss, worst {refine.miss_text(state.worst)}" if state.worst else ""))
+        if kind_grids:
+            refine.write(path, kind_grids, section=refine.SECTIONS[kind])
     return 0
 
 
@@ -234,8 +238,8 @@ def parser():
     refine.add_argument("--work", default="build/refine",
                         help="work folder of the refine decks (default: build/refine)")
     refine.add_argument("--three-state-only", action="store_true",
-                        help="refine only the three-state tables' own grid, from the committed grid of each cell "
-                             "(default: off, every table)")
+                        help="refine only the grids of the enable and disable tables, from the committed grid of "
+                             "each cell (default: off, every table)")
     refine.add_argument("--jobs", type=int, help="ngspice processes at once (default: every core)")
     refine.add_argument("--no-cache", action="store_true", help=NO_CACHE)
     refine.add_argument("--quiet", action="store_true",

@@ -18,14 +18,13 @@ KITS = {
 }
 # the timing median's bound for plain netlists, or 15 ps where the kits release in 30 ps to 50 ps
 SHARE, FLOOR = 0.25, 15e-12
-# listed misses: sky130's release of a low output comes 17 ps to 62 ps ahead of the kit's (design review
-# M3), and the release of a high output is left out of both 25 C libraries, where its table jumps between grid
-# points (design review K2; sg13g2's had come 18.8 ps, 32 %, after the kit's at 1.26 ns)
+# listed misses: sky130's release of a low output comes 17 ps to 60 ps ahead of the kit's and sg13g2's release
+# of a high output 18.8 ps (32 %) after it at 1.26 ns (design review M3), and sky130's release of a high output is
+# left out of its 25 C library, where its table jumps between grid points (design review K2)
 MISSES = {("sky130_fd_sc_hd", "cell_rise"): "instateleak:disable-kit in signoff/pending, design review M3",
-          ("sky130_fd_sc_hd", "cell_fall"): "left out of the library (instateleak:left-out rows in signoff/pending, "
+          ("sky130_fd_sc_hd", "cell_fall"): "left out of the library (instateleak:left-out row in signoff/pending, "
                                             "design review K2)",
-          ("sg13g2_stdcell", "cell_fall"): "left out of the library (instateleak:left-out rows in signoff/pending, "
-                                           "design review K2)"}
+          ("sg13g2_stdcell", "cell_fall"): "instateleak:disable-kit in signoff/pending, design review M3"}
 
 
 def unquoted(value):

@@ -168,6 +168,8 @@ def test_the_slowest_side_state_is_judged_in_both_orders():
 
 
 def test_three_state_worst_is_written_and_read_back(tmp_path):
+    from types import SimpleNamespace
+
     from instateleak import characterise
 
     path = tmp_path / "nokit.toml"
@@ -176,15 +178,17 @@ def test_three_state_worst_is_written_and_read_back(tmp_path):
               "measured": 31.1e-12, "interpolated": 33.05e-12}]
     refine.write(path, {"nokit_ebufn_2": (grid(1), ["made by: instateleak refine --kit nokit"])})
     refine.write(path, {"nokit_ebufn_2": (grid(2), ["made by: instateleak refine --kit nokit --three-state-only"],
-                                          worst)}, section="three_state_grid")
+                                          worst)}, section=refine.SECTIONS[delay.DISABLE])
     table = tomllib.loads(path.read_text())
     assert table["grid"]["nokit_ebufn_2"]["drive_ohms"] == 1000.0
-    ts_grid, read = characterise.three_state_grid_of(table, "nokit_ebufn_2")
-    assert ts_grid.drive == 2000.0
+    found = characterise.three_state_grid_of(table, "nokit_ebufn_2", SimpleNamespace(inputs=["A", "TE_B"],
+                                                                                     outputs=["Z"]))
+    ts_grid, read = found[delay.DISABLE]
+    assert ts_grid.drive == 2000.0 and delay.ENABLE not in found
     assert read[0]["table"] == worst[0]["table"]
     assert read[0]["measured"] == pytest.approx(31.1e-12) and read[0]["interpolated"] == pytest.approx(33.05e-12)
     text = path.read_text()
-    assert text.index("[grid.nokit_ebufn_2]") < text.index("[three_state_grid.nokit_ebufn_2]")
+    assert text.index("[grid.nokit_ebufn_2]") < text.index("[disable_grid.nokit_ebufn_2]")
 
 
 def test_a_centre_miss_goes_to_the_axis_that_misses_on_its_own():
@@ -199,3 +203,37 @@ def test_a_jump_along_the_slew_axis_refines_no_load_interval():
     store = jump_store(refine.round_points([RELEASE], JUMP_GRID))
     slews, loads = refine.judged(store, [RELEASE], JUMP_GRID, "nokit_25C", {}, {}, set())
     assert set(slews) == {0} and loads == {}
+
+
+def kinked(peak):
+    """A release with a kink at 17 ps of slew, 10 ps wide either side."""
+    return lambda point: delay.Measured(30e-12 + peak * max(0.0, 1 - abs(point.slew - 17e-12) / 10e-12), None, None)
+
+
+@pytest.mark.parametrize("peak, probed", [(1.6e-12, True), (0.8e-12, False)])
+def test_a_kink_is_probed_where_its_midpoint_misses_half_the_rule(peak, probed):
+    shape = kinked(peak)
+    store = {point: shape(point) for point in refine.round_points([RELEASE], JUMP_GRID)}
+    misses, table_worst = set(), {}
+    slews, _ = refine.judged(store, [RELEASE], JUMP_GRID, "nokit_25C", {}, table_worst, misses)
+    # the midpoint at 20 ps lies 0.55 of the peak off the line, 0.88 ps or 0.44 ps, inside the refine rule
+    assert slews == {}
+    assert bool(misses) == probed
+    if probed:
+        probes = refine.probed_points([RELEASE], JUMP_GRID, misses)
+        store.update({point: shape(point) for point in probes})
+        refine.judge_probed(store, [RELEASE], JUMP_GRID, "nokit_25C", misses, table_worst)
+        worst = table_worst["three_state_disable", "TE_B", "Z", "cell_fall", "nokit_25C"]
+        assert abs(worst["measured"] - worst["interpolated"]) > 1.2e-12
+
+
+def test_the_refinements_of_one_cell_name_their_decks_apart():
+    state, corner = inv_8_state()
+    kit, cell, headers = state.kit, state.cell, state.headers
+    grid = delay.Grid([20e-12, 80e-12], [1e-15, 4e-15], 1200.0, 1400.0)
+    names = set()
+    for kind in (None,) + refine.THREE_STATE:
+        other = refine.Refinement(kit, cell, [corner], headers, grid=grid, kind=kind)
+        other.arcs[corner.name] = state.arcs[corner.name]
+        names.add(other.deck_prefix)
+    assert len(names) == 3

@@ -23,12 +23,16 @@ LABELS = ["three_state_enable TE_B Z cell_rise", "three_state_enable TE_B Z rise
 # made-up library and committed grid
 # ------------------------------------------------------------------
 
-def folder_with(tmp_path, edit=None):
+def folder_with(tmp_path, edit=None, edit_merged=None):
+    """A run folder with the cell's own file and the merged library, each perhaps edited."""
     folder = tmp_path / "lib"
     (folder / "cells").mkdir(parents=True)
     shutil.copy(CASES / "run.json", folder / "run.json")
     text = (CASES / f"{CELL}.lib").read_text()
     (folder / "cells" / f"{CELL}.lib").write_text(edit(text) if edit else text)
+    (folder / "library.txt").write_text("instateleak_nokit__tt_025C_1v80\n")
+    merged = edit(text) if edit else text
+    (folder / "instateleak_nokit__tt_025C_1v80.lib").write_text(edit_merged(merged) if edit_merged else merged)
     return folder
 
 
@@ -40,7 +44,9 @@ def entry(label, slew=0.055e-9, load=0.0055e-12, measured=30e-12, interpolated=3
 def described(worst=None):
     grid = delay.Grid(list(SLEWS), list(LOADS), 3000.0, 8000.0)
     worst = [entry(label) for label in LABELS] if worst is None else worst
-    return {"three_state_grid": {}, "_committed": (grid, worst)}
+    committed = {kind: (grid, [item for item in worst if item["table"].startswith(name)])
+                 for kind, name in ((delay.ENABLE, "three_state_enable"), (delay.DISABLE, "three_state_disable"))}
+    return {"_committed": committed}
 
 
 def patched(monkeypatch, committed):
@@ -62,6 +68,11 @@ def run_check(monkeypatch, folder, simulate, worst=None):
     table = described(worst)
     patched(monkeypatch, table["_committed"])
     return three_state.check(folder, simulate, described=table)
+
+
+def run_check_with(monkeypatch, folder, committed):
+    patched(monkeypatch, committed)
+    return three_state.check(folder, simulated_as_written(), described={})
 
 
 # ------------------------------------------------------------------
@@ -185,19 +196,19 @@ def test_a_table_that_refine_found_past_the_bound_must_be_left_out(monkeypatch, 
 def test_a_table_without_its_committed_midpoint_fails(monkeypatch, tmp_path):
     worst = [entry(label) for label in LABELS[:-1]]
     failures = run_check(monkeypatch, folder_with(tmp_path), simulated_as_written(), worst)
-    assert failures and "0 committed worst points" in failures[0]
+    assert failures and "refine committed no worst point of it" in failures[0]
 
 
 def test_a_table_off_the_committed_grid_fails(monkeypatch, tmp_path):
     folder = folder_with(tmp_path, lambda text: text.replace('index_1 ("0.01, 0.1, 1")', 'index_1 ("0.01, 0.2, 1")', 1))
     failures = run_check(monkeypatch, folder, simulated_as_written())
-    assert failures and "not the committed three-state grid" in failures[0]
+    assert failures and "not the committed three_state_enable grid" in failures[0]
 
 
 def test_no_committed_grid_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(three_state.characterise, "three_state_grid_of", lambda table, name: None)
     failures = three_state.check(folder_with(tmp_path), simulated_as_written(), described={})
-    assert failures and "no three-state grid committed" in failures[0]
+    assert failures and "no enable or disable grid committed" in failures[0]
 
 
 @pytest.mark.parametrize("garble", [
@@ -231,3 +242,66 @@ def test_the_command_passes_and_fails(monkeypatch, tmp_path, capsys):
 
 def test_the_bound_is_the_accuracy_bound():
     assert (tables.BOUND_PERCENT, tables.BOUND_SECONDS) == (5.0, 2e-12)
+
+
+# ------------------------------------------------------------------
+# what the function gives, and where refine did not go
+# ------------------------------------------------------------------
+
+def without_enable_fall(text):
+    start = text.index("        cell_fall (delay_3x3)")
+    end = text.index("      }\n      timing () {", start)
+    return text[:start] + text[end:]
+
+
+def test_a_table_that_both_the_library_and_refine_lack_fails(monkeypatch, tmp_path):
+    worst = [entry(label) for label in LABELS if "enable TE_B Z cell_fall" not in label
+             and "enable TE_B Z fall_transition" not in label]
+    failures = run_check(monkeypatch, folder_with(tmp_path, without_enable_fall), simulated_as_written(), worst)
+    assert failures and "three_state_enable TE_B Z cell_fall" in failures[0]
+    assert "refine committed no worst point of it" in failures[0]
+
+
+@pytest.mark.parametrize("slew, load", [(0.1e-9, 0.01e-12), (0.01e-9, 0.001e-12), (2e-9, 0.0055e-12)])
+def test_a_committed_point_on_the_grid_or_outside_it_fails(monkeypatch, tmp_path, slew, load):
+    worst = [entry(label) for label in LABELS]
+    worst[0] = entry(LABELS[0], slew=slew, load=load)
+    failures = run_check(monkeypatch, folder_with(tmp_path), simulated_as_written(), worst)
+    assert failures and "does not lie between grid points" in failures[0]
+
+
+def test_a_point_between_on_one_axis_only_is_taken(monkeypatch, tmp_path):
+    worst = [entry(label) for label in LABELS]
+    worst[0] = entry(LABELS[0], slew=0.055e-9, load=0.01e-12)
+    assert run_check(monkeypatch, folder_with(tmp_path), simulated_as_written(), worst) == []
+
+
+def test_a_merged_library_that_differs_fails(monkeypatch, tmp_path):
+    folder = folder_with(tmp_path, edit_merged=lambda text: text.replace('"0.020, 0.040, 0.200"',
+                                                                         '"0.020, 0.041, 0.200"'))
+    failures = run_check(monkeypatch, folder, simulated_as_written())
+    assert failures and "differ from those of the per-cell files" in failures[0]
+
+
+def test_a_missing_merged_library_fails(monkeypatch, tmp_path):
+    folder = folder_with(tmp_path)
+    (folder / "instateleak_nokit__tt_025C_1v80.lib").unlink()
+    assert run_check(monkeypatch, folder, simulated_as_written())
+
+
+def test_a_corner_that_refine_did_not_visit_fails_with_its_name(monkeypatch, tmp_path):
+    worst = [entry(label, corner="tt_125C_1v80") for label in LABELS]
+    failures = run_check(monkeypatch, folder_with(tmp_path), simulated_as_written(), worst)
+    assert failures and "refine committed no worst point at tt_025C_1v80 (it visited tt_125C_1v80)" in failures[0]
+
+
+def test_a_table_against_the_grid_of_its_own_kind(monkeypatch, tmp_path):
+    grid = delay.Grid(list(SLEWS), list(LOADS), 3000.0, 8000.0)
+    other = delay.Grid([0.01e-9, 0.2e-9, 1e-9], list(LOADS), 3000.0, 8000.0)
+    worst = [entry(label) for label in LABELS]
+    enable = [item for item in worst if "enable" in item["table"]]
+    disable = [item for item in worst if "disable" in item["table"]]
+    failures = run_check_with(monkeypatch, folder_with(tmp_path), {delay.ENABLE: (grid, enable),
+                                                                   delay.DISABLE: (other, disable)})
+    assert failures and "not the committed three_state_disable grid" in failures[0]
+

@@ -19,7 +19,9 @@ def entry(table, measured, interpolated, corner=CORNER):
 
 
 def plan_with(worst):
-    return SimpleNamespace(three_state_grids={"nokit_ebufn_2": (THREE_STATE, worst)},
+    by_kind = {kind: (THREE_STATE, [item for item in worst if item["table"].startswith(kind + " ")])
+               for kind in (delay.ENABLE, delay.DISABLE)}
+    return SimpleNamespace(three_state_grids={"nokit_ebufn_2": by_kind},
                            grids={"nokit_ebufn_2": GRID}, corner=SimpleNamespace(name=CORNER))
 
 
@@ -59,22 +61,57 @@ def test_the_corner_of_the_run_decides_and_another_corner_takes_every_one():
     worst = [entry("three_state_disable TE_B Z cell_fall", 31e-12, 36e-12, corner="tt_125C_1v80"),
              entry("three_state_disable TE_B Z cell_fall", 31e-12, 31e-12)]
     assert characterise.missed_between_points(plan_with(worst), "nokit_ebufn_2") == {}
+    assert characterise.three_state_not_judged(plan_with(worst), "nokit_ebufn_2") == ""
     plan = plan_with(worst)
-    plan.corner.name = "ss_100C_1v60"
+    plan.corner.name = "tt_n40C_1v80"
     assert set(characterise.missed_between_points(plan, "nokit_ebufn_2")) == {
         ("three_state_disable", "TE_B", "Z", "fall")}
+    reason = characterise.three_state_not_judged(plan, "nokit_ebufn_2")
+    assert "not judged between grid points at tt_n40C_1v80" in reason
+    assert "tt_025C_1v80, tt_125C_1v80" in reason
 
 
-def test_a_garbled_committed_table_name_fails():
+def committed_block(worst_line, section="disable_grid"):
+    return {section: {"nokit_ebufn_2": {"slews_ns": [0.01, 0.1], "loads_pf": [0.001, 0.01], "drive_ohms": 3000.0,
+                                        "weakest_ohms": 8000.0, "worst": [worst_line]}}}
+
+
+def worst_line(table="three_state_disable TE_B Z cell_fall", measured=31.0):
+    return {"table": table, "corner": CORNER, "slew_ns": 0.02, "load_pf": 0.002, "measured_ps": measured,
+            "interpolated_ps": 33.0}
+
+
+CELL = SimpleNamespace(inputs=["A", "TE_B"], outputs=["Z"])
+
+
+def test_committed_grids_are_read_by_kind():
+    found = characterise.three_state_grid_of(committed_block(worst_line()), "nokit_ebufn_2", CELL)
+    assert set(found) == {delay.DISABLE}
+    grid, worst = found[delay.DISABLE]
+    assert grid.slews == pytest.approx([1e-11, 1e-10]) and worst[0]["measured"] == pytest.approx(31e-12)
+    assert characterise.three_state_grid_of({}, "nokit_ebufn_2", CELL) is None
+
+
+@pytest.mark.parametrize("block", [
+    committed_block(worst_line("three_state_disable TE_B")),
+    committed_block(worst_line("three_state_disable TE_B Z cell_rsie")),
+    committed_block(worst_line("three_state_disable TE_B Z rise_transition")),
+    committed_block(worst_line("three_state_enable TE_B Z cell_rise")),
+    committed_block(worst_line("three_state_disable TE_B Y cell_fall")),
+    committed_block(worst_line("three_state_disable B Z cell_fall")),
+    committed_block(worst_line(measured=float("nan"))),
+    committed_block({"table": "three_state_disable TE_B Z cell_fall"}),
+], ids=["short", "misspelt", "disable transition", "other kind", "other output", "other pin", "nan", "no values"])
+def test_a_garbled_committed_block_stops_before_simulation(block):
     with pytest.raises(characterise.InputError):
-        characterise.missed_between_points(plan_with([entry("three_state_disable TE_B", 31e-12, 36e-12)]),
-                                           "nokit_ebufn_2")
+        characterise.three_state_grid_of(block, "nokit_ebufn_2", CELL)
 
 
 def test_a_cell_without_a_three_state_grid_loses_nothing():
     plan = SimpleNamespace(three_state_grids={}, grids={"nokit_ebufn_2": GRID}, corner=SimpleNamespace(name=CORNER))
     assert characterise.missed_between_points(plan, "nokit_ebufn_2") == {}
-    assert characterise.three_state_grid(plan, "nokit_ebufn_2") is GRID
+    assert characterise.three_state_not_judged(plan, "nokit_ebufn_2") == ""
+    assert characterise.three_state_grid(plan, "nokit_ebufn_2", delay.ENABLE) is GRID
 
 
 # ------------------------------------------------------------------
@@ -87,13 +124,17 @@ def arcs():
     return delay.arcs(cell, bits) + delay.three_state_arcs(cell, bits)
 
 
-def test_three_state_arcs_take_their_own_grid():
+def test_three_state_arcs_take_the_grid_of_their_kind():
     plan = plan_with([])
+    disable_grid = delay.Grid([10e-12, 20e-12, 40e-12, 100e-12], [1e-15, 10e-15], 3000.0, 8000.0)
+    plan.three_state_grids["nokit_ebufn_2"][delay.DISABLE] = (disable_grid, [])
     points = characterise.points_of(plan, "nokit_ebufn_2", arcs())
     combinational = [point for point in points if point.arc.kind == delay.COMBINATIONAL]
-    three_state = [point for point in points if point.arc.kind != delay.COMBINATIONAL]
-    assert len(combinational) == 2 * 2 * 2 and len(three_state) == 4 * 3 * 3
-    assert {point.slew for point in three_state} == set(THREE_STATE.slews)
+    enable = [point for point in points if point.arc.kind == delay.ENABLE]
+    disable = [point for point in points if point.arc.kind == delay.DISABLE]
+    assert len(combinational) == 2 * 2 * 2 and len(enable) == 2 * 3 * 3 and len(disable) == 2 * 4 * 2
+    assert {point.slew for point in enable} == set(THREE_STATE.slews)
+    assert {point.slew for point in disable} == set(disable_grid.slews)
     assert {point.slew for point in combinational} == set(GRID.slews)
 
 
@@ -107,10 +148,12 @@ def test_a_group_left_with_one_edge_is_written_only_where_allowed():
             if not (key[0].kind == delay.DISABLE and key[1] == "fall")}
     with pytest.raises(ValueError):
         characterise.timing_groups(kept)
-    groups = characterise.timing_groups(kept, THREE_STATE, {("three_state_disable", "TE_B", "Z")})
+    groups = characterise.timing_groups(kept, {delay.ENABLE: GRID, delay.DISABLE: THREE_STATE},
+                                        {("three_state_disable", "TE_B", "Z")})
     disable, = [group for group in groups if group.kind == "three_state_disable"]
+    enable, = [group for group in groups if group.kind == "three_state_enable"]
     assert disable.rise is not None and disable.fall is None
-    assert disable.grid is THREE_STATE
+    assert disable.grid is THREE_STATE and enable.grid is GRID
     combinational = [group for group in groups if group.kind == "combinational"]
     assert combinational and all(group.grid is None for group in combinational)
 

@@ -7,6 +7,7 @@ import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+from types import SimpleNamespace
 
 from liberty.parser import parse_liberty
 
@@ -185,12 +186,22 @@ def read_cell(path):
 
 
 def read_library(library):
+    """The three-state cells of the per-cell files, which must equal those of the merged library."""
     paths = sorted((library.folder / "cells").glob("*.lib"))
     if not paths:
         raise CheckError(f"{library.folder / 'cells'} holds no cell library")
     found = [written for path in paths for written in read_cell(path)]
     if not found:
         raise CheckError(f"{library.folder}: no three-state enable or disable table to check")
+    named = library.folder / "library.txt"
+    if not named.is_file():
+        raise CheckError(f"{named} is missing, so the merged library cannot be found")
+    merged = library.folder / f"{named.read_text().strip()}.lib"
+    if not merged.is_file():
+        raise CheckError(f"{merged} is missing")
+    if {written.cell: written.tables for written in read_cell(merged)} != \
+            {written.cell: written.tables for written in found}:
+        raise CheckError(f"{merged}: its three-state tables differ from those of the per-cell files")
     return found
 
 
@@ -206,38 +217,77 @@ def edge_of(label):
     """(kind, pin, output, edge) of a committed table name such as 'three_state_enable TE_B Z cell_rise'."""
     parts = label.split()
     if len(parts) != 4 or parts[0] not in KINDS or parts[3] not in NAMES:
-        raise CheckError(f"committed worst midpoint of {label!r} does not name a three-state table")
+        raise CheckError(f"committed worst point of {label!r} does not name a three-state table")
     return (*parts[:3], NAMES[parts[3]][1])
+
+
+def expected_tables(written):
+    """Labels of every enable and disable table that the cell's function and three_state condition give."""
+    cell = SimpleNamespace(inputs=written.inputs, outputs=list(written.functions))
+    found = set()
+    for arc in delay.three_state_arcs(cell, bits_of(written)):
+        kind = next(name for name, value in KINDS.items() if value == arc.kind)
+        found.add(f"{kind} {arc.pin} {arc.output} cell_{arc.edge}")
+        if arc.kind == delay.ENABLE:
+            found.add(f"{kind} {arc.pin} {arc.output} {arc.edge}_transition")
+    return found
+
+
+def between(value, index):
+    """A value that lies strictly inside the index's range and on none of its points."""
+    return index[0] < value < index[-1] and not any(abs(value - point) <= 1e-6 * abs(point) for point in index)
 
 
 def points_of(written, committed, corner_name):
     """[(Table, where, slew, load)]: the worst refine point of every table at this corner and the centre of
-    its last interval on both axes. The tables must sit on the three-state grid that refine committed."""
-    if committed is None:
-        raise CheckError(f"{written.cell}: no three-state grid committed in the cell descriptions")
-    grid, worst = committed
+    its last interval on both axes. The tables must sit on the grid of their kind that refine committed, and
+    every table that the cell's function gives is either held or left out where refine found it missing."""
+    if not committed:
+        raise CheckError(f"{written.cell}: no enable or disable grid committed in the cell descriptions")
+    worst = [entry for kind in committed for entry in committed[kind][1]]
+    visited = sorted({entry["corner"] for entry in worst})
+    if corner_name not in visited:
+        raise CheckError(f"{written.cell}: refine committed no worst point at {corner_name} (it visited "
+                         f"{', '.join(visited) or 'no corner'}), so its tables cannot be judged between grid points "
+                         f"here")
     here = [entry for entry in worst if entry["corner"] == corner_name]
+    for entry in here:
+        edge_of(entry["table"])
     held = {item.label for item in written.tables}
+    expected = expected_tables(written)
+    for label in sorted(held - expected):
+        raise CheckError(f"{written.cell} {label}: the cell's function and three_state condition give no such table")
+    for label in sorted(expected - {entry["table"] for entry in here}):
+        raise CheckError(f"{written.cell} {label}: refine committed no worst point of it at {corner_name}")
 
     # run leaves out both tables of an edge whose delay or transition missed in refine
     missed = {edge_of(entry["table"]) for entry in here
               if tables.misses(entry["measured"], entry["interpolated"], tables.BOUND_PERCENT, tables.BOUND_SECONDS)}
-    for entry in here:
-        if edge_of(entry["table"]) in missed and entry["table"] in held:
-            raise CheckError(f"{written.cell} {entry['table']}: refine found its edge past {BOUND} at {corner_name}, "
-                             f"so run must leave it out, but the library holds it")
-        if edge_of(entry["table"]) not in missed and entry["table"] not in held:
-            raise CheckError(f"{written.cell} {entry['table']}: refine found it within {BOUND} at {corner_name}, "
-                             f"but the library does not hold it")
+    for label in sorted(expected):
+        if edge_of(label) in missed and label in held:
+            raise CheckError(f"{written.cell} {label}: refine found its edge past {BOUND} at {corner_name}, so run "
+                             f"must leave it out, but the library holds it")
+        if edge_of(label) not in missed and label not in held:
+            raise CheckError(f"{written.cell} {label}: refine found it within {BOUND} at {corner_name}, but the "
+                             f"library does not hold it")
     wanted = []
     for item in written.tables:
+        kind = KINDS[item.kind]
+        if kind not in committed:
+            raise CheckError(f"{item.cell} {item.label}: no {item.kind} grid committed in the cell descriptions")
+        grid = committed[kind][0]
         if not close(item.slews, grid.slews) or not close(item.loads, grid.loads):
-            raise CheckError(f"{item.cell} {item.label}: its indices are not the committed three-state grid")
-        midpoints = [entry for entry in worst if entry["table"] == item.label and entry["corner"] == corner_name]
-        if len(midpoints) != 1:
-            raise CheckError(f"{item.cell} {item.label}: {len(midpoints)} committed worst points at "
-                             f"{corner_name}, not one")
-        wanted.append((item, WORST, midpoints[0]["slew"], midpoints[0]["load"]))
+            raise CheckError(f"{item.cell} {item.label}: its indices are not the committed {item.kind} grid")
+        points = [entry for entry in here if entry["table"] == item.label]
+        if len(points) != 1:
+            raise CheckError(f"{item.cell} {item.label}: {len(points)} committed worst points at {corner_name}, "
+                             f"not one")
+        slew, load = points[0]["slew"], points[0]["load"]
+        if not (between(slew, grid.slews) or between(load, grid.loads)) or not \
+                (grid.slews[0] <= slew <= grid.slews[-1] and grid.loads[0] <= load <= grid.loads[-1]):
+            raise CheckError(f"{item.cell} {item.label}: its committed worst point ({slew * 1e12:.4g} ps, "
+                             f"{load * 1e15:.4g} fF) does not lie between grid points")
+        wanted.append((item, WORST, slew, load))
         wanted.append((item, LAST, *item.last_interval))
     return wanted
 

@@ -11,11 +11,11 @@ The commands below are built in this release.
 | `instateleak states CELL` | every static state of the cell at the kit's nominal corner, with its `when` string, output levels and the current on each pg_pin and input; a flip-flop's states cover the stored bit (Q in the `when` string), and a three-state output's floating states are held at the rail that draws more; its decks and their logs stay in `build/states/CELL` (`--work DIR`), and a failing state prints where they are |
 | `instateleak run --kit KIT --corner C --temp T --cells FILE --out DIR` | one complete Liberty file per cell in `DIR/cells`, the merged library `DIR/instateleak_KIT__CORNER.lib` and `DIR/run.json` |
 | `instateleak compare DIR --shipped` | every written leakage state against the kit's shipped state of the same corner, the leakage median (at most 50 %), and signoff's gated timing median of the same library (delays and slews) read from its report.json and checked against its reference CSV, with the constraint median, which signoff does not gate, beside it; a written state that the kit's table lacks (the floating states of sg13g2_einvn_2) is named, counted and left out of the leakage median, while a shipped state without a written one fails; histograms in `DIR/compare`; exit 3 where the kit ships no table at that corner or signoff's figures belong to another library |
-| `instateleak refine --kit KIT --cells FILE` | each cell's table indices, refined at the kit's refine corners until midpoints interpolate within 2.5 % or 1 ps, written to the generated part of `cells/KIT.toml`; a three-state cell's enable and disable tables get a grid of their own, refined from the cell's with up to 20 points an axis, and the worst point between grid points of each such table is committed beside it (`--three-state-only` refines that grid alone) |
+| `instateleak refine --kit KIT --cells FILE` | each cell's table indices, refined at the kit's refine corners until midpoints interpolate within 2.5 % or 1 ps, written to the generated part of `cells/KIT.toml`; a three-state cell's enable tables and its disable tables each get a grid of their own, refined from the cell's with up to 20 points an axis, and the worst point between grid points of each such table is committed beside it (`--three-state-only` refines those grids alone) |
 
 Each state of a cell is written as one `leakage_power` group whose `value` is the power drawn from every supply, bias and input source at its level, and one `leakage_current` group with the current of each pg_pin. Input sources count because an sg13g2 input held high carries gate leakage from the driving cell's supply, which the part's IDDQ includes.
 
-`run` also takes `--jobs N` (default: every core), `--no-cache`, `--vdd V`, `--descriptions FILE` (default `cells/KIT.toml`) and `--quiet`. It prints one line on standard error for every finished deck, with its CPU time and the count of decks done and expected, and one line for every step of a flip-flop's constraint searches (cell, corner, step, searches open, probes), and `--quiet` turns these lines off. Every option of every command is listed with its default by `--help`. A kit, cell or corner that the kit lacks, or a garbled cell list, stops the command with exit code 2 and a one-line message before any simulation. A failed deck stops it with exit code 1. SIGINT or SIGTERM stops `run`, `refine` or `states`: every ngspice process of the command is killed, no deck that was running is cached, and the command exits with 130 or 143 after one line on standard error. A cell whose kind is not built yet (latches), or whose settle check fails, is left out of the library, named on the terminal and recorded in `run.json`. An enable or disable table whose worst point between grid points, as refine committed it, misses 5 % or 2 ps is left out in the same way, with both tables of its edge (`tables_left_out` in `run.json`). The cells written are combinational, with non-unate, multi-output and three-state outputs (mux2_1, xor2_1, fa_1, ebufn_2), and edge-triggered flip-flops with scan and asynchronous clear (dfxtp_1, sdfxtp_1, dfrbp_1). A flip-flop has `rising_edge` and `clear` arcs and searched `setup_rising`, `hold_rising`, `recovery_rising`, `removal_rising` and `min_pulse_width` tables, and `--constraints pulse` or `none` limits its constraint tables to the pulse widths or to none (section 4).
+`run` also takes `--jobs N` (default: every core), `--no-cache`, `--vdd V`, `--descriptions FILE` (default `cells/KIT.toml`) and `--quiet`. It prints one line on standard error for every finished deck, with its CPU time and the count of decks done and expected, and one line for every step of a flip-flop's constraint searches (cell, corner, step, searches open, probes), and `--quiet` turns these lines off. Every option of every command is listed with its default by `--help`. A kit, cell or corner that the kit lacks, or a garbled cell list, stops the command with exit code 2 and a one-line message before any simulation. A failed deck stops it with exit code 1. SIGINT or SIGTERM stops `run`, `refine` or `states`: every ngspice process of the command is killed, no deck that was running is cached, and the command exits with 130 or 143 after one line on standard error. A cell whose kind is not built yet (latches), or whose settle check fails, is left out of the library, named on the terminal and recorded in `run.json`. An enable or disable table whose worst point between grid points, as refine committed it, misses 5 % or 2 ps is left out in the same way, with both tables of its edge (`tables_left_out` in `run.json`). Refine visits 25 C and 125 C only, so at any other corner a table that missed at either is left out, the others are written without a judgement between grid points (`three_state_not_judged` in `run.json`), and the three-state check of `make check` fails there. The cells written are combinational, with non-unate, multi-output and three-state outputs (mux2_1, xor2_1, fa_1, ebufn_2), and edge-triggered flip-flops with scan and asynchronous clear (dfxtp_1, sdfxtp_1, dfrbp_1). A flip-flop has `rising_edge` and `clear` arcs and searched `setup_rising`, `hold_rising`, `recovery_rising`, `removal_rising` and `min_pulse_width` tables, and `--constraints pulse` or `none` limits its constraint tables to the pulse widths or to none (section 4).
 
 The kits below are supported.
 
@@ -33,7 +33,7 @@ The cell descriptions `cells/KIT.toml` give what a netlist cannot show. Each cel
 | `storage` | every internal node that holds a flip-flop's bit, with the output it follows (`Q` or `!Q`) and, after `when`, the condition in which it holds it | `storage = { "net5" = "Q", "net4" = "Q when CLK&RESET_B" }` |
 | `latch` | marks a latch, which is left out because latches are not built yet | `latch = true` |
 | `[grid.CELL]` (generated) | the cell's table indices, `slews_ns` and `loads_pf`, with `drive_ohms` and `weakest_ohms`, the delay slopes of its strongest and weakest arcs | `slews_ns = [0.01, 0.035, 0.122]` |
-| `[three_state_grid.CELL]` (generated) | the same keys for a three-state cell's own tables, and `worst`, the worst midpoint of each table at each refine corner | `[three_state_grid.sky130_fd_sc_hd__ebufn_2]` |
+| `[enable_grid.CELL]`, `[disable_grid.CELL]` (generated) | the same keys for a three-state cell's enable tables and its disable tables, each on a grid of its own, and `worst`, the worst point between grid points of each table at each refine corner, from which `run` leaves a table out | `[disable_grid.sky130_fd_sc_hd__ebufn_2]` |
 | `[constraint_grid.CELL]` | a flip-flop's constraint indices, `clock_slews_ns` and `data_slews_ns` (without it, five geometric slews between the kit's least and greatest) | `clock_slews_ns = [0.01, 0.1, 1.5]` |
 
 ## 2 Set-up on a fresh machine
