@@ -506,7 +506,7 @@ These add about 7,200 s of CPU, an hour on two cores, to a CI run that already t
 7 Continuous integration
 ========================
 
-The wall time of each step of ``.ci/run`` in a clean clone with an empty HOME, on two cores (``taskset -c 2,3``) of the 8-core machine, is given below for three commits. Commit 0cf3dbf was the first with the six multi-output and three-state cells and with the four corners characterised at once, and ran while two other cores ran a second CI run. Commit c3712eb added the three-state grids, the own check of three-state tables and the energy shared between outputs, and ran while a review ran ngspice on up to two other cores. Its signoff verdicts were SIGNOFF OPEN on sky130 (only the two rows of sky130's flip-flops at 25 C open, arcs 781 of 781, faults 3 of 3) and SIGNOFF PASS on sg13g2 (arcs 538 of 538). The run before the six cells (commit a35be99, on ``taskset -c 0,1``) is given beside them.
+The wall time of each step of ``.ci/run`` in a clean clone with an empty HOME, on two cores (``taskset -c 2,3``) of the 8-core machine, is given below for four commits. Commit 0cf3dbf was the first with the six multi-output and three-state cells and with the four corners characterised at once, and ran while two other cores ran a second CI run. Commit c3712eb added the three-state grids, the own check of three-state tables and the energy shared between outputs, and ran while a review ran ngspice on up to two other cores. Commit c11d585 gave the enable and disable tables a grid each and ran with the other cores idle. Its signoff verdicts were SIGNOFF OPEN on sky130 (only the two rows of sky130's flip-flops at 25 C open, arcs 781 of 781, faults 3 of 3) and SIGNOFF PASS on sg13g2 (arcs 538 of 538), as for c3712eb. The run before the six cells (commit a35be99, on ``taskset -c 0,1``) is given beside them.
 
 .. list-table:: CI steps on two cores
    :header-rows: 1
@@ -515,33 +515,41 @@ The wall time of each step of ``.ci/run`` in a clean clone with an empty HOME, o
      - a35be99 (s)
      - 0cf3dbf (s)
      - c3712eb (s)
+     - c11d585 (s)
    * - install
      - 64
      - 56
      - 61
+     - 55
    * - characterise (four corners, empty cache)
      - 431
      - 1,951
      - 2,773
+     - 2,430
    * - tests (``make test``)
      - 122
      - 345
      - 421
+     - 409
    * - own checks (``make check``: replay, leakage in OpenSTA, whole paths, three-state tables)
      - 62
      - 59
      - 60
+     - 77
    * - signoff, hd and sg13, merged and per-cell files
      - 486
      - 546
      - 240
+     - 307
    * - compare, both 25 C libraries
      - 7
      - 8
      - 6
+     - 7
    * - total
      - 1,172
      - 2,965
      - 3,561
+     - 3,285
 
-The run of c3712eb took 59 minutes, within the hour and past the budget of 45 minutes. Its characterisation used 5,430 s of CPU over the four corners, of which fa_1's two delay decks took 1,048 s and 1,050 s, against 769 s and 758 s at the same corners in section 6.5, so the machine ran about a third slower than then. The three-state grids (twenty slews by fifteen loads on sky130 and twenty by twenty on sg13g2) took the ebufn_2 delay decks to 160 s and 164 s on sky130 and 357 s and 372 s on sg13g2, against 79 s to 84 s and 191 s to 201 s with the cells' own grids, which adds about 500 s of CPU, or four minutes on two cores. The same commit's characterisation on the idle machine has not been measured. The flip-flops' constraint tables, which the next change brings into CI, will not fit beside it without a smaller sample, which ``signoff/pending`` records (``instateleak:constraints``).
+The run of c11d585 took 55 minutes, within the hour and past the budget of 45 minutes. Its characterisation used 4,753 s of CPU over the four corners. fa_1's two delay decks took 899 s and 919 s, against 769 s and 758 s at the same corners in section 6.5, and the ebufn_2 delay decks took 227 s and 209 s on sky130 and 255 s and 250 s on sg13g2, against 79 s to 84 s and 191 s to 201 s with the cells' own grids in section 6.5. The enable and disable grids therefore add about 400 s of CPU, or three to four minutes on two cores. sky130's disable grid of twenty slews by twenty loads costs more than its size suggests, because most of its slews lie under 50 ps, where a disable point steps at 0.5 ps to 1 ps for 1 ns. The flip-flops' constraint tables, which the next change brings into CI, will not fit beside this sample without a smaller one, which ``signoff/pending`` records (``instateleak:constraints`` and ``instateleak:ci-budget``).
