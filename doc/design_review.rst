@@ -493,7 +493,7 @@ A review of commit 0498d60 ran ``.ci/run`` on a clean clone and checked three pe
      - Fifteen points are simulated inside each interval whose midpoint still misses and judged with the midpoints (widened in V2). The table is left out at 25 C (35.43 ps against 32.19 ps interpolated, at 32.5 ps and 88.0 fF) and listed in ``signoff/pending``. The definition of the release (design review M3) is unchanged.
      - ``tests/test_refine.py`` (a jump that the midpoint passes and a probe finds, a smooth table that probes nothing); ``tests/test_kit_disable.py`` (the left-out table listed as a miss); the row ``instateleak:left-out:*`` of ``signoff/pending``
    * - K3
-     - A centre that missed was counted for both axes, so the slew-axis jump of K2, which misses at every centre of its slew interval, refined sky130 ebufn_2's three-state loads from twelve to twenty without a load midpoint that missed, at about 40 % more CPU for those tables.
+     - A centre that missed was counted for both axes, so the slew-axis jump of K2, which misses at every centre of its slew interval, refined sky130 ebufn_2's three-state loads from twelve to twenty without a load midpoint that missed, a third more points for those tables.
      - low
      - A centre of a three-state table counts for the axis whose own midpoints miss in its interval, and for both only where neither does. The cells' own grids keep the rule with which they were made.
      - ``tests/test_refine.py`` (centres given to their axes, a slew jump that refines no load interval)
