@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------
 import os
 import subprocess
+import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -13,12 +15,12 @@ from instateleak.liberty.header import unit_scale
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-FOLDER = Path(os.environ.get("INSTATELEAK_HD_TT_025", ROOT / "build" / "hd_tt_025"))
+KIT = "sky130_fd_sc_hd"
 CELL = "sky130_fd_sc_hd__fa_1"
 WHEN = "!B&CIN"
 VDD = 1.8
 EDGE_START = 100e-12
-SLEW_INDEX, LOAD_INDEX = 4, 7
+SLEW_INDEX, LOAD_INDEX = 4, 7         # of the committed grid: 122.5 ps and 7.14 fF
 
 
 def unquoted(value):
@@ -30,6 +32,39 @@ def near(value, rel=0.05):
 
 
 # ------------------------------------------------------------------
+# one-point library
+# ------------------------------------------------------------------
+
+def committed_grid():
+    """fa_1's committed grid entry, from which the one point is taken."""
+    descriptions = tomllib.loads((ROOT / "cells" / f"{KIT}.toml").read_text())
+    entry = descriptions.get("grid", {}).get(CELL)
+    assert entry, f"cells/{KIT}.toml holds no grid of {CELL}"
+    return entry
+
+
+@pytest.fixture(scope="module")
+def library(tmp_path_factory):
+    """fa_1 characterised by instateleak run at tt 25 C on a grid of the committed grid's one point, the
+    cell's other output then loaded with the same load."""
+    entry = committed_grid()
+    folder = tmp_path_factory.mktemp("fa_1")
+    (folder / "cells.txt").write_text(f"{CELL}\n")
+    (folder / "cells.toml").write_text(
+        f"[grid.{CELL}]\n"
+        f"slews_ns     = [{entry['slews_ns'][SLEW_INDEX]!r}]\n"
+        f"loads_pf     = [{entry['loads_pf'][LOAD_INDEX]!r}]\n"
+        f"drive_ohms   = {entry['drive_ohms']!r}\n"
+        f"weakest_ohms = {entry['weakest_ohms']!r}\n")
+    command = [sys.executable, "-m", "instateleak.cli", "run", "--kit", KIT, "--corner", "tt", "--temp", "25",
+               "--cells", str(folder / "cells.txt"), "--descriptions", str(folder / "cells.toml"),
+               "--out", str(folder / "out"), "--jobs", "2", "--no-cache", "--quiet"]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return folder / "out"
+
+
+# ------------------------------------------------------------------
 # written shares
 # ------------------------------------------------------------------
 
@@ -38,7 +73,7 @@ class Written:
 
     def __init__(self, folder):
         path = folder / "cells" / f"{CELL}.lib"
-        assert path.is_file(), f"{path} is missing; build the library first"
+        assert path.is_file(), f"{path} is missing"
         self.top = parse_liberty(path.read_text())
         self.cell = self.top.get_groups("cell")[0]
         self.seconds = unit_scale(unquoted(self.top["time_unit"]))
@@ -77,11 +112,12 @@ class Written:
 def hand_edge(folder, ramp, carry_load, sum_load):
     """Internal energy of one A rise (COUT rising, SUM falling) from the supply and n-well charge of the
     window, less its leakage and COUT's C V^2."""
-    kit = kits.load("sky130_fd_sc_hd")
+    kit = kits.load(KIT)
     stop = EDGE_START + ramp + 5e-9
     text = (CASES / "fa_1_edge_hd.sp").read_text().replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
     for name, value in (("RAMP", ramp), ("COUT_LOAD", carry_load), ("SUM_LOAD", sum_load), ("STOP", stop)):
         text = text.replace(f"${name}", f"{value:.6g}")
+    assert "$" not in text, "the second deck holds a value that was not filled in"
     folder.mkdir(parents=True)
     (folder / "deck.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
@@ -103,43 +139,47 @@ def hand_edge(folder, ramp, carry_load, sum_load):
 # one edge, two outputs
 # ------------------------------------------------------------------
 
-def test_shares_of_an_a_rise_add_up_to_the_edge(tmp_path):
-    written = Written(FOLDER)
+def test_shares_of_an_a_rise_add_up_to_the_edge(library, tmp_path):
+    written = Written(library)
     for output, sense in (("COUT", "positive_unate"), ("SUM", "negative_unate")):
         assert unquoted(written.group(output, "timing")["timing_sense"]) == sense, f"A to {output} is not {sense}"
     slews, loads, carry_rise = written.energy("COUT", "rise_power")
     sum_slews, sum_loads, sum_fall = written.energy("SUM", "fall_power")
     assert (sum_slews, sum_loads) == (slews, loads), "COUT and SUM are written on different grids"
-    i, j = SLEW_INDEX, LOAD_INDEX
-    stated = carry_rise[i][j] + sum_fall[i][j]
+    entry = committed_grid()
+    assert slews == near([entry["slews_ns"][SLEW_INDEX] * 1e-9], 1e-6)
+    assert loads == near([entry["loads_pf"][LOAD_INDEX] * 1e-12], 1e-6)
+    stated = carry_rise[0][0] + sum_fall[0][0]
 
-    # COUT's table is measured with SUM at the grid's least load, as the characterisation loads it
-    measured = hand_edge(tmp_path / "hand", written.ramp(slews[i]), loads[j], loads[0])
+    # each output's table loads the other output with the grid's least load, here the one load
+    measured = hand_edge(tmp_path / "hand", written.ramp(slews[0]), loads[0], loads[0])
 
-    assert loads[j] * VDD ** 2 > abs(measured), "COUT's C V^2 must be large enough for its loss to show"
+    assert loads[0] * VDD ** 2 > abs(measured), "COUT's C V^2 must be large enough for its loss to show"
     # the whole edge written in both groups would add up to twice the edge
     assert stated == near(measured)
     # the A fall's shares (COUT falling, SUM rising) must miss the bound at this point
-    swapped = written.energy("COUT", "fall_power")[2][i][j] + written.energy("SUM", "rise_power")[2][i][j]
+    swapped = written.energy("COUT", "fall_power")[2][0][0] + written.energy("SUM", "rise_power")[2][0][0]
     assert swapped != near(measured), "the A fall's shares must miss the bound here"
 
 
 # ------------------------------------------------------------------
-# OpenSTA's figure of fa_1 with A toggling
+# OpenSTA's report_power of fa_1 with A toggling
 # ------------------------------------------------------------------
 
 def report_power(liberty):
     done = subprocess.run(["sta", "-no_init", "-exit", str(ROOT / "tcl" / "fa_power.tcl")], cwd=ROOT,
-                          capture_output=True, text=True,
+                          capture_output=True, text=True, timeout=300,
                           env=dict(os.environ, FA_POWER_LIBERTY=str(liberty),
                                    FA_POWER_VERILOG=str(CASES / "fa_1_toggle.v")))
     lines = [line.split() for line in done.stdout.splitlines() if line.startswith("POWER ")]
     return done.returncode, lines
 
 
-def test_report_power_splits_into_three_parts():
-    liberty = FOLDER / "cells" / f"{CELL}.lib"
-    assert liberty.is_file(), f"{liberty} is missing; build the library first"
+def test_report_power_splits_into_three_parts(library):
+    # The one-point library gives the form of the report only, because the figure in the characterisation
+    # report (section 5) needs the release build's full grid.
+    liberty = library / "cells" / f"{CELL}.lib"
+    assert liberty.is_file(), f"{liberty} is missing"
     code, lines = report_power(liberty)
     assert code == 0 and len(lines) == 1, f"fa_power.tcl exited with {code} and printed {lines}"
     fields = lines[0]

@@ -2,7 +2,16 @@
 * ------------------------------------------------------------------
 * fa_1_edge_hd.sp: second deck for the shared energy of one edge
 * ------------------------------------------------------------------
-.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
+
+* The tt section's FET parameters and models are included without its
+* bipolar, resistor, capacitor and legacy models, which the cell does not
+* use and which take most of the section's 12 s load.
+.param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice"
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 .temp 25
 .option gmin=1e-15 method=gear
