@@ -4,12 +4,18 @@
 VENV   ?= .venv
 PYTHON ?= $(VENV)/bin/python
 JOBS   ?= $(shell nproc)
-CONSTRAINTS ?= all
-RUN    := $(PYTHON) -m instateleak.cli run --jobs $(JOBS) --constraints $(CONSTRAINTS)
+RUN    := $(PYTHON) -m instateleak.cli run --jobs $(JOBS)
 
-LIBRARIES := build/hd_tt_025 build/hd_tt_125 build/sg13_typ_025 build/sg13_typ_125
-# the libraries that hold flip-flops; sky130's are left out at 25 C (cells/hd_025.txt)
+# CI sample: dfxtp_1 carries its constraint tables at tt_125C_1v80, sg13g2_dfrbp_1 none
+LIBRARIES      := build/hd_tt_025 build/hd_tt_125 build/sg13_typ_025 build/sg13_typ_125
 FLOP_LIBRARIES := build/hd_tt_125 build/sg13_typ_025 build/sg13_typ_125
+CONSTRAINED    := build/hd_tt_125
+CHAIN_FROM     := build/hd_tt_025
+
+# release build: the whole first lists, every constraint table
+RELEASE            := build/release/hd_tt_025 build/release/hd_tt_125 build/release/sg13_typ_025 build/release/sg13_typ_125
+RELEASE_FLOPS      := build/release/hd_tt_125 build/release/sg13_typ_025 build/release/sg13_typ_125
+RELEASE_JOBS       ?= 2
 
 all: libs
 
@@ -23,21 +29,21 @@ $(VENV)/bin/instateleak: pyproject.toml
 	$(VENV)/bin/pip install -q -e '.[test]'
 
 # ------------------------------------------------------------------
-# characterisation, one folder a corner
+# characterisation of the CI sample, one folder a corner
 # ------------------------------------------------------------------
 libs: $(LIBRARIES)
 
 build/hd_tt_025: FORCE
-	$(RUN) --kit sky130_fd_sc_hd --corner tt --temp 25 --cells cells/hd_025.txt --out $@
+	$(RUN) --kit sky130_fd_sc_hd --corner tt --temp 25 --cells cells/hd_ci.txt --constraints all --out $@
 
 build/hd_tt_125: FORCE
-	$(RUN) --kit sky130_fd_sc_hd --corner tt --temp 125 --cells cells/hd.txt --out $@
+	$(RUN) --kit sky130_fd_sc_hd --corner tt --temp 125 --cells cells/hd_ci.txt --constraints all --out $@
 
 build/sg13_typ_025: FORCE
-	$(RUN) --kit sg13g2_stdcell --corner typ --temp 25 --cells cells/sg13.txt --out $@
+	$(RUN) --kit sg13g2_stdcell --corner typ --temp 25 --cells cells/sg13_ci.txt --constraints none --out $@
 
 build/sg13_typ_125: FORCE
-	$(RUN) --kit sg13g2_stdcell --corner typ --temp 125 --cells cells/sg13.txt --out $@
+	$(RUN) --kit sg13g2_stdcell --corner typ --temp 125 --cells cells/sg13_ci.txt --constraints none --out $@
 
 # committed sample, kept equal to a fresh build by signoff's rebuilt check
 samples: build/hd_tt_125
@@ -52,20 +58,53 @@ test: libs
 check:
 	$(PYTHON) -m instateleak.checks.replay --jobs $(JOBS) $(LIBRARIES)
 	$(PYTHON) -m instateleak.checks.power $(LIBRARIES)
-	$(PYTHON) -m instateleak.checks.paths --chain-only build/hd_tt_025 $(FLOP_LIBRARIES)
+	$(PYTHON) -m instateleak.checks.paths --chain-only $(CHAIN_FROM) $(FLOP_LIBRARIES)
 	$(PYTHON) -m instateleak.checks.three_state $(LIBRARIES)
-ifneq ($(CONSTRAINTS),none)
-	$(PYTHON) -m instateleak.checks.constraints --jobs $(JOBS) $(FLOP_LIBRARIES)
-endif
+	$(PYTHON) -m instateleak.checks.constraints --jobs $(JOBS) $(CONSTRAINED)
 
-# CPU figures of a fresh characterisation, cache bypassed
+# ------------------------------------------------------------------
+# release build: the whole first lists at four corners, every
+# constraint table, then the own checks, compare and signoff
+# ------------------------------------------------------------------
+RELEASE_RUN := $(PYTHON) -m instateleak.cli run --jobs $(RELEASE_JOBS) --constraints all
+
+release-libs: $(RELEASE)
+
+build/release/hd_tt_025: FORCE
+	$(RELEASE_RUN) --kit sky130_fd_sc_hd --corner tt --temp 25 --cells cells/hd_release.txt --out $@
+
+build/release/hd_tt_125: FORCE
+	$(RELEASE_RUN) --kit sky130_fd_sc_hd --corner tt --temp 125 --cells cells/hd_release.txt --out $@
+
+build/release/sg13_typ_025: FORCE
+	$(RELEASE_RUN) --kit sg13g2_stdcell --corner typ --temp 25 --cells cells/sg13_release.txt --out $@
+
+build/release/sg13_typ_125: FORCE
+	$(RELEASE_RUN) --kit sg13g2_stdcell --corner typ --temp 125 --cells cells/sg13_release.txt --out $@
+
+release:
+	$(MAKE) -j4 release-libs
+	$(MAKE) check LIBRARIES="$(RELEASE)" FLOP_LIBRARIES="$(RELEASE_FLOPS)" CONSTRAINED="$(RELEASE_FLOPS)" \
+		CHAIN_FROM=build/release/hd_tt_025
+	signoff run signoff/hd-release.toml
+	signoff run signoff/sg13-release.toml
+	$(VENV)/bin/instateleak compare build/release/hd_tt_025 --shipped
+	$(VENV)/bin/instateleak compare build/release/sg13_typ_025 --shipped
+
+# CPU figures of a fresh characterisation of the CI sample, cache bypassed
+BENCH := $(PYTHON) -m instateleak.cli run --jobs $(JOBS) --no-cache
+
 bench:
 	rm -rf build/bench
-	$(PYTHON) -m instateleak.cli run --jobs $(JOBS) --no-cache --kit sky130_fd_sc_hd --corner tt --temp 25 --cells cells/hd_025.txt --out build/bench/hd_tt_025
-	$(PYTHON) -m instateleak.cli run --jobs $(JOBS) --no-cache --kit sky130_fd_sc_hd --corner tt --temp 125 --cells cells/hd.txt --out build/bench/hd_tt_125
-	$(PYTHON) -m instateleak.cli run --jobs $(JOBS) --no-cache --kit sg13g2_stdcell --corner typ --temp 25 --cells cells/sg13.txt --out build/bench/sg13_typ_025
-	$(PYTHON) -m instateleak.cli run --jobs $(JOBS) --no-cache --kit sg13g2_stdcell --corner typ --temp 125 --cells cells/sg13.txt --out build/bench/sg13_typ_125
+	$(BENCH) --kit sky130_fd_sc_hd --corner tt --temp 25 --cells cells/hd_ci.txt --constraints all --out build/bench/hd_tt_025
+	$(BENCH) --kit sky130_fd_sc_hd --corner tt --temp 125 --cells cells/hd_ci.txt --constraints all --out build/bench/hd_tt_125
+	$(BENCH) --kit sg13g2_stdcell --corner typ --temp 25 --cells cells/sg13_ci.txt --constraints none --out build/bench/sg13_typ_025
+	$(BENCH) --kit sg13g2_stdcell --corner typ --temp 125 --cells cells/sg13_ci.txt --constraints none --out build/bench/sg13_typ_125
 	$(PYTHON) -m instateleak.bench build/bench/hd_tt_025 build/bench/hd_tt_125 build/bench/sg13_typ_025 build/bench/sg13_typ_125
+
+# the same figures of the release build's folders, which make release left
+bench-release:
+	$(PYTHON) -m instateleak.bench $(RELEASE)
 
 signoff:
 	signoff run signoff/hd.toml
@@ -73,4 +112,4 @@ signoff:
 
 FORCE:
 
-.PHONY: all setup libs samples test check bench signoff FORCE
+.PHONY: all setup libs samples test check release release-libs bench bench-release signoff FORCE

@@ -30,6 +30,7 @@ class Plan:
     grids: dict                   # cell: delay.Grid
     shapes: list                  # table shapes of the kit's committed grids
     constraint_grids: dict = field(default_factory=dict)   # flip-flop: (clock slews, data slews)
+    constraint_worst: dict = field(default_factory=dict)   # flip-flop: refine's worst edge midpoints
     three_state_grids: dict = field(default_factory=dict)  # cell: {enable or disable: (delay.Grid, worst)}
     tables_left_out: dict = field(default_factory=dict)    # cell: {Liberty table: reason}
     not_judged: dict = field(default_factory=dict)         # cell: why its three-state tables are not judged here
@@ -58,7 +59,8 @@ def descriptions(kit, path=None):
 
     # keys of a cell entry and what each must hold
     known = {"three_state": (str, "a condition string"), "ff": (dict, "an inline table"),
-             "storage": (dict, "a table of node names"), "latch": (object, "")}
+             "storage": (dict, "a table of node names"), "latch": (object, ""),
+             "left_out": (dict, "a table of corner names and the reasons")}
     group_keys = ("clocked_on", "next_state", "clear", "preset")
     generated = ("grid", "enable_grid", "disable_grid", "constraint_grid")
 
@@ -82,6 +84,9 @@ def descriptions(kit, path=None):
                 raise InputError(f"{where}: unknown key {key} in ff; the keys read are {', '.join(group_keys)}")
             if not isinstance(value, str):
                 raise InputError(f"{where}: {key} of ff must be a pin or condition string, not {value!r}")
+        for corner, reason in entry.get("left_out", {}).items():
+            if not isinstance(reason, str) or not reason.strip():
+                raise InputError(f"{where}: left_out.{corner} must be the reason, a string, not {reason!r}")
         for node, text in entry.get("storage", {}).items():
             if not isinstance(text, str):
                 raise InputError(f"{where}: storage node {node} must map to a string such as \"Q\" or "
@@ -153,9 +158,62 @@ def constraint_grid_of(kit, table, name):
         slews = [low * (high / low) ** (number / (CONSTRAINT_POINTS - 1)) for number in range(CONSTRAINT_POINTS)]
         return slews, list(slews)
     try:
-        return [value * 1e-9 for value in entry["clock_slews_ns"]], [value * 1e-9 for value in entry["data_slews_ns"]]
-    except (KeyError, TypeError) as error:
+        clock = [float(value) * 1e-9 for value in entry["clock_slews_ns"]]
+        data = [float(value) * 1e-9 for value in entry["data_slews_ns"]]
+    except (KeyError, TypeError, ValueError) as error:
         raise InputError(f"constraint grid of {name} in the cell descriptions cannot be read: {error}")
+    for axis in (clock, data):
+        if len(axis) < 2 or any(later <= earlier for earlier, later in zip(axis, axis[1:])):
+            raise InputError(f"constraint grid of {name} in the cell descriptions: {axis} is not two or more "
+                             f"increasing slews")
+    return clock, data
+
+
+def constraint_worst_of(table, name):
+    """[{key, corner, clock, data, measured, interpolated}] of the worst edge midpoint of each constraint table at
+    each refine corner, as refine committed them; empty where nothing was committed."""
+    entry = table.get("constraint_grid", {}).get(name)
+    if entry is None:
+        return []
+    where = f"[constraint_grid.{name}] in the cell descriptions"
+    found = []
+    try:
+        for item in entry.get("worst", []):
+            parts = str(item["table"]).split()
+            if len(parts) not in (3, 4) or parts[0] not in (constraints.SETUP, constraints.HOLD, constraints.RECOVERY,
+                                                             constraints.REMOVAL) \
+                    or parts[2] not in ("rise", "fall") or (len(parts) == 4 and parts[3] not in ("bit0", "bit1")):
+                raise InputError(f"{where}: worst table {item['table']!r} is not 'KIND PIN EDGE' or 'KIND PIN EDGE "
+                                 f"bitN' with KIND setup, hold, recovery or removal")
+            key = (parts[0], parts[1], parts[2], int(parts[3][3]) if len(parts) == 4 else None)
+            found.append({"key": key, "table": str(item["table"]), "corner": str(item["corner"]),
+                          "clock": float(item["clock_ns"]) * 1e-9, "data": float(item["data_ns"]) * 1e-9,
+                          "measured": float(item["measured_ps"]) * 1e-12,
+                          "interpolated": float(item["interpolated_ps"]) * 1e-12})
+    except (KeyError, TypeError, ValueError) as error:
+        raise InputError(f"{where} cannot be read: {error}")
+    for item in found:
+        if not all(math.isfinite(item[field]) for field in ("clock", "data", "measured", "interpolated")):
+            raise InputError(f"{where}: worst table {item['table']!r} holds a value that is not finite")
+    return found
+
+
+def constraint_misses(plan, name):
+    """{table key: reason} of the constraint tables whose worst edge midpoint, as refine committed it at this
+    corner (at every refine corner where it did not visit this one), misses 5 % or 2 ps."""
+    worst = plan.constraint_worst.get(name, [])
+    here = [item for item in worst if item["corner"] == plan.corner.name] or worst
+    found = {}
+    for item in here:
+        if refine.accuracy_excess(item["measured"], item["interpolated"]) <= 1 + 1e-9:
+            continue
+        error = abs(item["measured"] - item["interpolated"])
+        found.setdefault(item["key"], (
+            f"left out: {item['table']} misses 5 % or 2 ps between grid points: {item['measured'] * 1e12:.2f} ps "
+            f"searched against {item['interpolated'] * 1e12:.2f} ps interpolated ({error * 1e12:.2f} ps, "
+            f"{100 * error / max(abs(item['measured']), 1e-15):.2f} %) at clock {item['clock'] * 1e12:.4g} ps and "
+            f"data {item['data'] * 1e12:.4g} ps, {item['corner']} (instateleak refine --constraints-only)"))
+    return found
 
 
 def shape_of(grid):
@@ -237,11 +295,11 @@ def plan(kit_name, process, temp, cell_list, out, vdd=None, described=None, cons
     corner = kit.corner(process, temp, vdd)
     names = kits.read_cell_list(cell_list)
     table = descriptions(kit, described)
-    cells, left_out, grids, constraint_grids, three_state_grids = [], {}, {}, {}, {}
+    cells, left_out, grids, constraint_grids, three_state_grids, constraint_worst = [], {}, {}, {}, {}, {}
     for name in names:
         cell = with_flop(with_three_state(netlist.read(kit, name), table.get(name, {})), table.get(name, {}))
         kits.area(kit, name)
-        reason = unbuilt_kind(cell, table.get(name, {}))
+        reason = unbuilt_kind(cell, table.get(name, {})) or table.get(name, {}).get("left_out", {}).get(corner.name)
         if reason:
             left_out[name] = reason
             continue
@@ -250,6 +308,7 @@ def plan(kit_name, process, temp, cell_list, out, vdd=None, described=None, cons
             three_state_grids[name] = three_state_grid_of(table, name, cell)
         if cell.flop:
             constraint_grids[name] = constraint_grid_of(kit, table, name)
+            constraint_worst[name] = constraint_worst_of(table, name)
         cells.append(cell)
     out = Path(out)
     record = out / "run.json"
@@ -261,7 +320,7 @@ def plan(kit_name, process, temp, cell_list, out, vdd=None, described=None, cons
             raise InputError(f"{out} holds {earlier.get('kit')} at {earlier.get('corner')}, "
                              f"not {kit.name} at {now['corner']}")
     return Plan(kit, corner, cells, left_out, header, out, grids, shapes_of(table), constraint_grids,
-                three_state_grids=three_state_grids,
+                constraint_worst=constraint_worst, three_state_grids=three_state_grids,
                 constraint_kinds=CONSTRAINT_KINDS["all"] if constraint_kinds is None else constraint_kinds)
 
 
@@ -354,7 +413,8 @@ def measure(plan, jobs=None, cache=None, progress=None):
     flops = [cell for cell in plan.cells if cell.name in static and cell.name in arcs_of
              and cell.name in plan.constraint_grids and plan.constraint_kinds]
     pool = ThreadPoolExecutor(max_workers=max(1, len(flops)))
-    futures = {cell.name: pool.submit(constraint_tables, plan, cell, work, cache, progress) for cell in flops}
+    futures = {cell.name: pool.submit(constraint_tables, plan, cell, work, cache, progress, jobs or 1)
+               for cell in flops}
     try:
         results = spice.run([made for _, made, _ in parted], work, cache, jobs, keep_going=True, progress=progress)
     finally:
@@ -511,18 +571,21 @@ def chosen_arcs(plan, static, work, cache, jobs, left_out):
     return chosen
 
 
-def constraint_tables(plan, cell, work, cache, progress=None):
-    """(values, failed) of a flip-flop's constraint tables, one deck a search step, and one progress line a
-    step."""
+def constraint_tables(plan, cell, work, cache, progress=None, jobs=1):
+    """(values, failed) of a flip-flop's constraint tables, a search step in up to `jobs` decks, and one progress
+    line a step."""
     clock_slews, data_slews = plan.constraint_grids[cell.name]
 
     def runner(decks):
-        results = spice.run(decks, work, cache, 1, keep_going=True)
+        results = spice.run(decks, work, cache, jobs, keep_going=True)
         account(plan, decks, results)
         return results
+    missed = constraint_misses(plan, cell.name)
     tables = {key: points for key, points in constraints.points_of(cell, clock_slews, data_slews).items()
-              if key[0] in plan.constraint_kinds}
-    values, failed = constraints.tabulate(plan.kit, cell, plan.corner, plan.header, tables, runner, progress)
+              if key[0] in plan.constraint_kinds and key not in missed}
+    values, failed = constraints.tabulate(plan.kit, cell, plan.corner, plan.header, tables, runner, progress,
+                                          jobs=jobs)
+    failed.update({key: reason for key, reason in missed.items() if key[0] in plan.constraint_kinds})
     pulses = constraints.refine_pulses(plan.kit, cell, plan.corner, plan.header, tables, values, failed, runner,
                                        progress=progress)
     return values, failed, pulses

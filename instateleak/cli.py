@@ -123,6 +123,9 @@ def refine_command(arguments):
         if reason:
             print(f"skipped {name}: {reason}")
             continue
+        if arguments.constraints_only and not getattr(cell, "flop", None):
+            print(f"skipped {name}: it has no ff group")
+            continue
         if arguments.three_state_only and not cell.three_state:
             print(f"skipped {name}: it has no three-state output")
             continue
@@ -141,6 +144,9 @@ def refine_command(arguments):
         return spice.run(decks, work, cache, jobs, progress=progress)
 
     generator = f"instateleak refine --kit {kit.name} --cells {arguments.cells}"
+    if arguments.constraints_only:
+        return refine_constraints(kit, table, path, [cell for cell, _ in cells], corners, header_of, work, cache,
+                                  progress, jobs, generator + " --constraints-only")
     grids = {}
     if not arguments.three_state_only:
         states = [refine.Refinement(kit, cell, corners, header_of) for cell, _ in cells]
@@ -178,6 +184,58 @@ def refine_command(arguments):
                   + (f", midpoints still miss, worst {refine.miss_text(state.worst)}" if state.worst else ""))
         if kind_grids:
             refine.write(path, kind_grids, section=refine.SECTIONS[kind])
+    return 0
+
+
+def refine_constraints(kit, table, path, cells, corners, header_of, work, cache, progress, jobs, generator):
+    """Each flip-flop's two-axis constraint tables refined on both axes at every refine corner, the cells side by
+    side, and each cell's grid and worst edge midpoints written to its constraint_grid block."""
+    import joblib
+    from . import characterise
+    from .measure import constraint_refine, constraints, refine
+
+    def runner(decks):
+        progress.expect(len(decks))
+        return spice.run(decks, work, cache, jobs, progress=progress)
+
+    class Searcher:
+        def __init__(self, cell, parts):
+            self.cell, self.parts, self.count = cell, parts, 0
+
+        def tables(self, corner, keys, clock, data):
+            every = constraints.points_of(self.cell, clock, data)
+            self.count += 1
+            return constraints.tabulate(kit, self.cell, corner, header_of[corner.name],
+                                        {key: every[key] for key in keys}, runner, progress, jobs=self.parts,
+                                        name=f"constraint-grid{self.count}")
+
+        def points(self, corner, wanted):
+            self.count += 1
+            return constraints.search_points(kit, self.cell, corner, header_of[corner.name], wanted, runner,
+                                             progress, jobs=self.parts, name=f"constraint-points{self.count}")
+
+    def refined(cell):
+        clock, data = characterise.constraint_grid_of(kit, table, cell.name)
+        # a flip-flop is refined only at the corners where it is built
+        built = [corner for corner in corners if corner.name not in table.get(cell.name, {}).get("left_out", {})]
+        state = constraint_refine.Refinement(cell, built, header_of, list(clock), list(data))
+        return constraint_refine.refine(state, Searcher(cell, max(1, jobs // max(len(cells), 1))))
+
+    states = joblib.Parallel(n_jobs=max(1, len(cells)), prefer="threads")(
+        joblib.delayed(refined)(cell) for cell in cells)
+    blocks = {}
+    for state in states:
+        notes = [f"made by: {generator}",
+                 "worst: the worst edge midpoint of each table at each refine corner, against 5 % or 2 ps"]
+        if state.misses:
+            notes.append(f"midpoints still miss the refine rule on the {' and '.join(state.misses)} axis at "
+                         f"{state.most} points")
+        for key, reason in state.failed.items():
+            notes.append(f"left out: {constraint_refine.table_name(key)}: {reason}")
+        blocks[state.cell.name] = constraint_refine.block_text(state.cell.name, state, notes)
+        print(f"{state.cell.name}: constraint tables on {len(state.clock)} clock by {len(state.data)} data slews, "
+              f"{state.rounds} rounds" + (f", {len(state.failed)} tables failed" if state.failed else ""))
+    refine.write(path, blocks, section="constraint_grid")
     return 0
 
 
@@ -240,6 +298,9 @@ def parser():
     refine.add_argument("--three-state-only", action="store_true",
                         help="refine only the grids of the enable and disable tables, from the committed grid of "
                              "each cell (default: off, every table)")
+    refine.add_argument("--constraints-only", action="store_true",
+                        help="refine only the grids of the flip-flops' setup, hold, recovery and removal tables, "
+                             "on both axes (default: off)")
     refine.add_argument("--jobs", type=int, help="ngspice processes at once (default: every core)")
     refine.add_argument("--no-cache", action="store_true", help=NO_CACHE)
     refine.add_argument("--quiet", action="store_true",

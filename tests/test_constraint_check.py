@@ -59,7 +59,7 @@ def answering(value):
     """A search that gives value(point, start) for every point, and keeps what it was asked."""
     asked = []
 
-    def search(library, name, wanted, work):
+    def search(library, name, wanted, work, parts=1):
         asked.extend(wanted)
         return {point: value(point, start) for point, start in wanted}
     search.asked = asked
@@ -88,17 +88,29 @@ def test_the_last_interval_midpoint_and_bilinear_against_a_hand_calculation():
     assert table.at(0.2 * NS, 0.65 * NS) != pytest.approx(table.at(0.65 * NS, 0.2 * NS), rel=1e-3)
 
 
-def test_the_written_table_is_searched_at_its_midpoint_from_its_interpolated_value(tmp_path, capsys):
+def test_the_written_table_is_searched_at_every_centre_from_its_interpolated_value(tmp_path, capsys):
     search = answering(lambda point, start: start)
     code, output = run(capsys, [write_library(tmp_path, [group()])], search)
     assert code == 0 and output.splitlines()[-1] == "constraints: PASS", output
-    assert sorted(point.edge for point, _ in search.asked) == ["fall", "rise"]
-    for point, start in search.asked:
-        assert (point.kind, point.pin) == ("setup", "D")
-        assert point.clock_slew == pytest.approx(0.3 * NS, rel=1e-9)
-        assert point.data_slew == pytest.approx(0.5 * NS, rel=1e-9)
-        assert start == pytest.approx(66.25 * PS, rel=1e-9)
+    assert sorted(point.edge for point, _ in search.asked) == ["fall"] * 4 + ["rise"] * 4
+    starts = {(round(point.clock_slew / NS, 6), round(point.data_slew / NS, 6)): start for point, start in search.asked}
+    assert set(starts) == {(0.055, 0.11), (0.055, 0.5), (0.3, 0.11), (0.3, 0.5)}
+    assert starts[0.3, 0.5] == pytest.approx((40 + 70 + 55 + 100) / 4 * PS, rel=1e-9)
+    assert starts[0.055, 0.11] == pytest.approx((10 + 20 + 15 + 40) / 4 * PS, rel=1e-9)
+    assert all((point.kind, point.pin) == ("setup", "D") for point, _ in search.asked)
     assert len(re.findall(r"(?m)^sky130_fd_sc_hd__dfxtp_1 +D +setup_rising +(rise|fall) .* PASS$", output)) == 2
+
+
+@pytest.mark.parametrize("centre", [(0.055, 0.11), (0.3, 0.5), (0.055, 0.5)])
+def test_a_miss_at_any_one_centre_fails_and_is_the_row_shown(tmp_path, capsys, centre):
+    def value(point, start):
+        here = (round(point.clock_slew / NS, 6), round(point.data_slew / NS, 6))
+        return start * 1.2 if here == centre else start * 1.01
+    code, output = run(capsys, [write_library(tmp_path, [group(fall=None)])], answering(value))
+    assert code == 1 and output.splitlines()[-1] == "constraints: FAIL", output
+    assert len(re.findall(r"(?m)^FAIL .* is past 5 % or 2 ps$", output)) == 1
+    shown = re.search(r"(?m)^sky130_fd_sc_hd__dfxtp_1 +D +setup_rising +rise +(\S+) +(\S+) .* FAIL$", output)
+    assert shown and (float(shown[1]), float(shown[2])) == pytest.approx((centre[0] * 1e3, centre[1] * 1e3))
 
 
 # ------------------------------------------------------------------
@@ -194,11 +206,11 @@ def test_a_check_that_cannot_run_fails(tmp_path, capsys, case, message):
     elif case == "search error":
         write_library(folder, [group()])
 
-        def search(library, name, wanted, work):
+        def search(library, name, wanted, work, parts=1):
             raise constraints.SearchError("no bracket within 5 ns")
     elif case == "no value":
         write_library(folder, [group()])
-        search = lambda library, name, wanted, work: {}
+        search = lambda library, name, wanted, work, parts=1: {}
     code, output = run(capsys, [folder], search)
     assert code == 1, output
     assert output.splitlines()[-1] == "constraints: FAIL"

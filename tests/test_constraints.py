@@ -1,6 +1,9 @@
 # ------------------------------------------------------------------
 # test_constraints.py: constraint searches and their probes
 # ------------------------------------------------------------------
+import math
+from types import SimpleNamespace
+
 import pytest
 
 from instateleak import spice
@@ -177,9 +180,9 @@ def fake_tables(pins=("D",), slews=(0.05e-9, 0.4e-9, 1.5e-9)):
 
 def tabulated(monkeypatch, fake, tables):
     monkeypatch.setattr(constraints, "stepper", lambda *arguments: fake.run_step)
-    monkeypatch.setattr(constraints, "first_search", lambda cell, corner, header, point, start: attached(
+    monkeypatch.setattr(constraints, "first_search", lambda cell, corner, header, point, start, **_: attached(
         Search(f"nokit {point.pin} {point.clock_slew}", RELAXED, start), point))
-    return constraints.tabulate(None, None, None, None, tables, None)
+    return constraints.tabulate(None, None, None, None, tables, None, method=constraints.BISECTION)
 
 
 def attached(search, point):
@@ -301,3 +304,153 @@ def test_a_pulse_width_is_refined_where_it_bends(monkeypatch):
         assert width(slew) + 1e-12 <= value < width(slew) + 1e-12 + 0.5e-12
     # an interval whose midpoint held is never searched again
     assert len(searched) == len(set(searched))
+
+
+# ------------------------------------------------------------------
+# search by interpolation
+# ------------------------------------------------------------------
+
+ALLOWED = constraints.PUSHOUT * RELAXED
+
+
+def pushed_out(root, rate=0.1e12, cliff=2e-12):
+    """A probe outcome whose pushout is the allowed one at root and grows by e every 1 / rate seconds toward
+    smaller offsets; past the cliff below the root the bit is lost."""
+    def probe(offset):
+        if offset < root - cliff:
+            return Probe(offset, False)
+        return Probe(offset, True, RELAXED + ALLOWED * math.exp(-(offset - root) * rate))
+
+    def run_step(pending):
+        return {search: [probe(offset) for offset in offsets] for search, offsets in pending.items()}
+    run_step.probe = probe
+    return run_step
+
+
+def rooted_search(start, opening=constraints.BRACKET, slope=None):
+    return constraints.RootSearch("nokit_dff D hold rise, 0.1 ns by 0.1 ns", RELAXED, start, opening=opening,
+                                  slope=slope)
+
+
+@pytest.mark.parametrize("root", [-34.06e-12, 12.7e-12, 180.3e-12])
+@pytest.mark.parametrize("start", [0.0, 30e-12])
+def test_a_root_search_ends_on_the_passing_side_within_the_resolution(root, start):
+    search = rooted_search(start)
+    value = constraints.advance([search], pushed_out(root))[search]
+    assert root <= value < root + constraints.RESOLUTION
+    assert search.high - search.low < constraints.RESOLUTION
+
+
+@pytest.mark.parametrize("root", [-34.06e-12, 12.7e-12, 180.3e-12])
+def test_a_root_search_agrees_with_bisection_within_the_resolution(root):
+    interpolated, bisected = rooted_search(0.0), Search("nokit_dff D hold rise", RELAXED, 0.0)
+    found = constraints.advance([interpolated, bisected], pushed_out(root))
+    assert abs(found[interpolated] - found[bisected]) < constraints.RESOLUTION
+    assert len(interpolated.probes) < len(bisected.probes)
+
+
+def test_a_prediction_with_its_neighbours_slope_opens_with_one_probe_and_ends_in_two_steps():
+    root, rate = 21.37e-12, 0.1e12
+    search = rooted_search(root + 1.5e-12, opening=constraints.OPENING, slope=-rate)
+    run_step = pushed_out(root, rate)
+    assert search.next_offsets() == [root + 1.5e-12]
+    value = constraints.advance([search], run_step)[search]
+    assert root <= value < root + constraints.RESOLUTION
+    assert search.steps == 2 and len(search.probes) == 3
+
+
+def test_the_log_pushout_of_a_probe():
+    search = rooted_search(0.0)
+    assert search.logged(Probe(0.0, True, RELAXED + ALLOWED)) == pytest.approx(0.0, abs=1e-12)
+    assert search.logged(Probe(0.0, True, RELAXED + ALLOWED * math.e)) == pytest.approx(1.0)
+    assert search.logged(Probe(0.0, False)) is None
+    assert search.logged(Probe(0.0, True, RELAXED + 0.04 * ALLOWED)) is None       # under FLAT of the allowed
+    assert search.logged(Probe(0.0, True, RELAXED + 0.06 * ALLOWED)) is not None
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_estimate_is_the_same_whichever_probe_came_first(order):
+    probes = [Probe(10e-12, True, RELAXED + ALLOWED * math.exp(0.5)), Probe(14e-12, True, RELAXED + ALLOWED * math.exp(-0.3))]
+    search = rooted_search(0.0)
+    search.probes = [probes[index] for index in order]
+    # log pushout falls linearly from 0.5 to -0.3 over 4 ps, so it is zero at 12.5 ps
+    assert search.estimate() == pytest.approx(12.5e-12, rel=1e-9)
+
+
+def test_an_estimate_outside_the_bracket_or_a_stalled_bracket_bisects():
+    search = rooted_search(0.0)
+    search.low, search.high = 10e-12, 20e-12
+    search.probes = [Probe(10e-12, False), Probe(20e-12, True, RELAXED + ALLOWED * math.exp(-0.1)),
+                     Probe(21e-12, True, RELAXED + ALLOWED * math.exp(-0.2))]
+    assert search.estimate() == pytest.approx(19e-12, rel=1e-9)
+    assert search.next_offsets() == pytest.approx([19e-12 - constraints.STRADDLE, 19e-12 + constraints.STRADDLE])
+    search.widths = [10e-12, 9e-12, 8e-12]
+    assert search.next_offsets() == pytest.approx([15e-12])
+
+
+def test_a_probe_that_does_not_capture_only_moves_the_bracket():
+    search = rooted_search(0.0, opening=5e-12)
+    search.take([Probe(-5e-12, False), Probe(5e-12, False)])
+    assert search.low == 5e-12 and search.high is None and search.estimate() is None
+    assert search.next_offsets() == [10e-12]
+
+
+# ------------------------------------------------------------------
+# predictions and shared relaxed probes
+# ------------------------------------------------------------------
+
+def described(name):
+    from instateleak import characterise, kit as kits, netlist
+    kit = kits.for_cell(name)
+    return kit, characterise.with_flop(netlist.read(kit, name), characterise.descriptions(kit)[name])
+
+
+class Solved:
+    def __init__(self, value):
+        self.value = value
+        self.done = True
+
+
+def test_a_point_is_predicted_from_the_plane_through_its_neighbours():
+    rows = fake_tables()["setup", "D", "rise"]
+    index = {point: (("setup", "D", "rise"), r, c) for r, row in enumerate(rows) for c, point in enumerate(row)}
+    values = {(0, 0): 10e-12, (0, 1): 25e-12, (1, 0): 18e-12}
+    solved = lambda key, r, c: Solved(values[r, c]) if (r, c) in values else None
+    start, slope, opening = constraints.predicted({("setup", "D", "rise"): rows}, index, rows[1][1], solved)
+    assert start == pytest.approx(33e-12) and slope is None
+    assert opening == pytest.approx((33e-12 - 18e-12) / 2)             # half the step from the point before it
+
+
+def test_a_point_past_two_on_one_axis_takes_the_mean_of_the_lines_in_slew_and_log_slew():
+    start, _, opening = constraints.extrapolated(40e-12, 20e-12, 1.6e-9, 0.4e-9, 0.1e-9, None)
+    in_slew = 40e-12 + 20e-12 * (1.2 / 0.3)
+    in_log = 40e-12 + 20e-12 * math.log(4) / math.log(4)
+    assert start == pytest.approx((in_slew + in_log) / 2)
+    assert opening == pytest.approx((in_slew - in_log) / 2)
+
+
+def test_a_hold_shares_the_relaxed_probe_of_the_setup_that_stores_the_same_bit():
+    kit, cell = described("sky130_fd_sc_hd__dfxtp_1")
+    hold = constraints.Point("hold", "D", "rise", 0.1e-9, 0.2e-9)
+    partner = constraints.relaxed_partner(cell, hold)
+    assert partner == constraints.Point("setup", "D", "fall", 0.1e-9, 0.2e-9)
+    assert constraints.relaxed_partner(cell, partner) == partner
+    assert constraints.relaxed_partner(cell, constraints.Point("hold", "D", "fall", 0.1e-9, 0.2e-9)).edge == "rise"
+
+
+def test_one_relaxed_probe_serves_each_setup_and_hold_pair():
+    kit, cell = described("sky130_fd_sc_hd__dfxtp_1")
+    slews = [0.05e-9, 0.4e-9]
+    points = [point for key, rows in constraints.points_of(cell, slews, slews).items() if key[0] in ("setup", "hold")
+              for row in rows for point in row]
+    asked = []
+
+    def run_step(pending):
+        asked.extend(pending)
+        return {holder: [Probe(offsets[0], True, RELAXED)] for holder, offsets in pending.items()}
+    header = SimpleNamespace(thresholds={f"{kind}_{edge}": value for kind, value in
+                                         (("slew_lower_threshold_pct", 20), ("slew_upper_threshold_pct", 80),
+                                          ("input_threshold_pct", 50)) for edge in ("rise", "fall")},
+                             slew_derate=1.0)
+    values, failed = constraints.relaxed_values(cell, SimpleNamespace(name="nokit_corner"), header, points, run_step)
+    assert not failed and len(values) == len(points) == 16 and len(asked) == 8

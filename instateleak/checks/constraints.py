@@ -64,16 +64,26 @@ class Table:
     data_slews: tuple             # seconds, index_2, or None for a pulse width's one axis
     values: tuple                 # [clock][data] seconds, or [[seconds]] of one axis
     chosen: int = -1              # lower end of the interval searched on a pulse width's axis
+    centre: tuple = (-2, -2)      # lower ends of the clock and data intervals whose centre is searched
 
     @property
     def slews(self):
-        """The clock and data slews of the midpoint of the last interval on both axes, or of a pulse width's
-        chosen interval (its own slew twice)."""
+        """The clock and data slews of the centre of the chosen intervals of both axes (the last by default), or
+        of a pulse width's chosen interval (its own slew twice)."""
         if self.data_slews is None:
             low, high = self.clock_slews[self.chosen - 1 if self.chosen < 0 else self.chosen], \
                 self.clock_slews[self.chosen if self.chosen < 0 else self.chosen + 1]
             return (low + high) / 2, (low + high) / 2
-        return ((self.clock_slews[-2] + self.clock_slews[-1]) / 2, (self.data_slews[-2] + self.data_slews[-1]) / 2)
+        row, column = self.centre
+        return ((self.clock_slews[row] + self.clock_slews[row + 1]) / 2,
+                (self.data_slews[column] + self.data_slews[column + 1]) / 2)
+
+    def centres(self):
+        """The table at the centre of every interval of both axes, the last included; a pulse width as it is."""
+        if self.data_slews is None:
+            return [self]
+        return [dataclasses.replace(self, centre=(row, column)) for row in range(len(self.clock_slews) - 1)
+                for column in range(len(self.data_slews) - 1)]
 
     def at(self, clock_slew, data_slew):
         if self.data_slews is None:
@@ -300,7 +310,7 @@ def running_in(folder):
     return lambda made: spice.run_one(made, folder / made.name, None)
 
 
-def ngspice_search(library, name, wanted, work):
+def ngspice_search(library, name, wanted, work, parts=1):
     """{Point: seconds} of one cell, each point searched from its own start, every search of the cell in one
     deck a step; wanted is [(Point, start)]."""
     kit, corner = library.kit, library.corner
@@ -314,17 +324,17 @@ def ngspice_search(library, name, wanted, work):
     # a pin that can store either bit is searched for each, and the table holds the larger
     expanded = {point: searches.variants(cell, point) for point, _ in wanted}
     starts = {variant: start for point, start in wanted for variant in expanded[point]}
-    found = searches.searched(kit, cell, corner, header, list(starts), running_in(work), starts=starts)
+    found = searches.searched(kit, cell, corner, header, list(starts), running_in(work), starts=starts, parts=parts)
     return {point: max(found[variant] for variant in variants) for point, variants in expanded.items()}
 
 
-def search_cell(library, name, cell_tables, search):
+def search_cell(library, name, cell_tables, search, parts=1):
     """Searched seconds of each table of one cell, in order, or the text of what went wrong."""
     work = library.folder / WORK / name
     try:
         work.mkdir(parents=True, exist_ok=True)
         wanted = list(dict.fromkeys((item.point, item.interpolated) for item in cell_tables))
-        found = search(library, name, wanted, work)
+        found = search(library, name, wanted, work, parts=parts)
     except Exception as error:
         text = str(error) if isinstance(error, CheckError) else f"{type(error).__name__}: {error}"
         return [f"search failed: {text}"] * len(cell_tables)
@@ -336,7 +346,8 @@ def searched(library, found, jobs, search):
     by_cell = {}
     for index, item in enumerate(found):
         by_cell.setdefault(item.cell, []).append(index)
-    tasks = [joblib.delayed(search_cell)(library, name, [found[index] for index in indices], search)
+    parts = max(1, jobs // max(len(by_cell), 1))
+    tasks = [joblib.delayed(search_cell)(library, name, [found[index] for index in indices], search, parts)
              for name, indices in by_cell.items()]
     results = [None] * len(found)
     parts = joblib.Parallel(n_jobs=max(1, min(jobs, len(tasks))), prefer="threads")(tasks)
@@ -376,26 +387,33 @@ def check(folder, jobs=1, search=ngspice_search):
         print(f"{folder}: FAIL {error}")
         return [str(error)]
 
+    found = [centre for item in found for centre in item.centres()]
     results = searched(library, found, jobs, search) if found else []
-    rows = []
+    rows, worst = [], {}
     for item, result in zip(found, results):
         clock, data = item.slews
         if isinstance(result, str) or not isinstance(result, (int, float)) or not math.isfinite(result):
-            failures.append(f"{item.name}: {result}")
-            rows.append([item.cell, item.pin, item.kind, item.edge, picoseconds(clock), picoseconds(data),
-                         picoseconds(item.interpolated), "-", "-", "-", "FAIL"])
+            failures.append(f"{item.name} at clock {picoseconds(clock)} ps, data {picoseconds(data)} ps: {result}")
+            worst[item.name] = (math.inf, [item.cell, item.pin, item.kind, item.edge, picoseconds(clock),
+                                           picoseconds(data), picoseconds(item.interpolated), "-", "-", "-", "FAIL"])
             continue
         compared = compare(item.interpolated, result)
         if not compared.passed:
             failures.append(f"{item.name} at clock {picoseconds(clock)} ps, data {picoseconds(data)} ps: the table "
                             f"gives {picoseconds(item.interpolated)} ps against {picoseconds(result)} ps searched, "
                             f"{picoseconds(compared.error)} ps ({compared.percent:.2f} %) is past {BOUND}")
-        rows.append([item.cell, item.pin, item.kind, item.edge, picoseconds(clock), picoseconds(data),
-                     picoseconds(item.interpolated), picoseconds(result), picoseconds(compared.error),
-                     f"{compared.percent:.2f}", "PASS" if compared.passed else "FAIL"])
+        excess = compared.error / max(SHARE_PERCENT / 100 * abs(result), FLOOR_SECONDS)
+        if item.name not in worst or excess > worst[item.name][0]:
+            worst[item.name] = (excess, [item.cell, item.pin, item.kind, item.edge, picoseconds(clock),
+                                         picoseconds(data), picoseconds(item.interpolated), picoseconds(result),
+                                         picoseconds(compared.error), f"{compared.percent:.2f}",
+                                         "PASS" if compared.passed else "FAIL"])
+    rows = [row for _, row in worst.values()]
 
-    print(f"{folder}: {library.kit.name} {library.corner.name}, {counted(len(found), 'table')} of "
-          f"{counted(len({item.cell for item in found}), 'cell')}, bound {BOUND}")
+    tables_found = len(worst)
+    print(f"{folder}: {library.kit.name} {library.corner.name}, {counted(tables_found, 'table')} of "
+          f"{counted(len({item.cell for item in found}), 'cell')} searched at {counted(len(found), 'point')} "
+          f"between grid points, the worst of each table below, bound {BOUND}")
     if rows:
         print(table(["cell", "pin", "kind", "edge", "clock (ps)", "data (ps)", "table (ps)", "searched (ps)",
                      "error (ps)", "error (%)", "result"], rows, left=4))

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 import dataclasses
 import itertools
+import math
 import sys
 from dataclasses import dataclass, field
 
@@ -17,6 +18,12 @@ MOST_STEPS = 24                   # deck steps a search may take before it fails
 RELAXED_OFFSET = 1e-9             # data this far from the clock edge gives the relaxed clock-to-Q
 FARTHEST   = 5e-9                 # a bracket is never widened past this offset either way
 SETTLED    = 0.10                 # Q within a tenth of the supply of its rail counts as captured
+OPENING    = 2e-12                # least half-width of a first bracket about a predicted value
+STRADDLE   = 0.24e-12             # half the spacing of the two probes placed about an estimated root
+FLAT       = 0.05                 # a pushout under this share of the allowed one gives no interpolation point
+NEAR       = 0.3                  # an estimate from a point this close in log pushout is probed either side
+FAR        = 1.5                  # points farther from the root in log pushout give no slope
+BASELINE   = 1e-12                # two points closer than this give no slope where a neighbour's is known
 
 SETUP, HOLD, RECOVERY, REMOVAL, PULSE = "setup", "hold", "recovery", "removal", "pulse"
 LIBERTY = {SETUP: "setup_rising", HOLD: "hold_rising", RECOVERY: "recovery_rising", REMOVAL: "removal_rising",
@@ -155,6 +162,146 @@ class Search:
         if self.low is not None and self.high is not None and self.low >= self.high:
             raise SearchError(f"{self.table}: a pass at {self.high * 1e12:.2f} ps and a failure at "
                               f"{self.low * 1e12:.2f} ps, so the pushout is not monotonic in the offset")
+
+
+@dataclass(eq=False)
+class RootSearch(Search):
+    """The least passing offset of one table point, found by interpolation within a bracket (Brent's method)
+    where Q crosses its 50 % level exactly (1 + PUSHOUT) times the relaxed clock-to-Q after the clock edge.
+
+    Q's level at that instant saturates at the rails within a few picoseconds of the bound (dfxtp_1's D hold at
+    100 ps slews reads 1.80 V 4 ps early and 0.88 V at the bound), so the quantity interpolated is the pushout
+    of each captured probe on a log scale, log(pushout / allowed pushout), which is near linear in the offset
+    over tens of picoseconds and zero exactly there. Probes that did not capture, or whose pushout is under
+    FLAT of the allowed one, only move the bracket. An estimate from two points is probed at two offsets
+    STRADDLE either side of it, so that one step can close the bracket. An estimate outside the bracket, or a
+    bracket that did not halve in two steps, gives a bisection instead. The result is the passing end of a
+    bracket narrower than RESOLUTION, so the pass rule decides as in bisection.
+
+    A search may start from a predicted value, with the slope of its neighbour's pushout (slope, per second),
+    and then opens with one probe there; without a slope it opens with two probes `opening` either side."""
+    opening: float = BRACKET      # half-width of the first bracket
+    slope: float = None           # d log(pushout) / d offset of a solved neighbour, per second
+    widths: list = field(default_factory=list)
+    expansions: int = 0
+
+    def logged(self, probe):
+        """log(pushout / allowed pushout) of a probe, or None where it did not capture or barely pushed out."""
+        if not probe.captured or probe.clock_to_q is None or not self.relaxed:
+            return None
+        allowed = PUSHOUT * self.relaxed
+        pushout = probe.clock_to_q - self.relaxed
+        if pushout <= FLAT * allowed:
+            return None
+        return math.log(pushout / allowed)
+
+    def points(self):
+        return sorted((probe.offset, value) for probe in self.probes if (value := self.logged(probe)) is not None)
+
+    def local_slope(self):
+        """d log(pushout) / d offset between the two interpolation points nearest the root, or None."""
+        found = sorted(self.points(), key=lambda point: abs(point[1]))[:2]
+        if len(found) < 2 or found[0][0] == found[1][0] or found[0][1] == found[1][1]:
+            return None
+        (x0, y0), (x1, y1) = found
+        slope = (y1 - y0) / (x1 - x0)
+        return slope if slope < 0 else None
+
+    def estimate(self):
+        """The offset at which the interpolated log pushout is zero: inverse quadratic through three points
+        about the root, a secant through two, or a step along a neighbour's slope from one; None without."""
+        found = self.points()
+        if not found:
+            return None
+        above = [point for point in found if point[1] > 0]          # pushed out past the bound
+        below = [point for point in found if point[1] <= 0]
+        if above and below:
+            chosen = [max(above), min(below)]
+            rest = sorted([point for point in found if point not in chosen], key=lambda point: abs(point[1]))
+            if rest:
+                chosen.append(rest[0])
+        else:
+            # the nearest point and the farthest one still near the root, for a slope over a useful baseline
+            nearest = min(found, key=lambda point: abs(point[1]))
+            others = [point for point in found if point != nearest and abs(point[1]) <= FAR]
+            partner = max(others, key=lambda point: abs(point[0] - nearest[0]), default=None)
+            chosen = [nearest] if partner is None else [nearest, partner]
+            if partner is not None and abs(partner[0] - nearest[0]) < BASELINE and self.slope:
+                chosen = [nearest]
+        values = [value for _, value in chosen]
+        if len(chosen) == 3 and len(set(values)) == 3:
+            (x0, y0), (x1, y1), (x2, y2) = chosen
+            return (x0 * y1 * y2 / ((y0 - y1) * (y0 - y2)) + x1 * y0 * y2 / ((y1 - y0) * (y1 - y2))
+                    + x2 * y0 * y1 / ((y2 - y0) * (y2 - y1)))
+        if len(chosen) >= 2 and chosen[0][1] != chosen[1][1]:
+            (x0, y0), (x1, y1) = chosen[:2]
+            if (y1 - y0) / (x1 - x0) < 0:
+                return x0 - y0 * (x1 - x0) / (y1 - y0)
+        if self.slope:
+            x0, y0 = chosen[0]
+            return x0 - y0 / self.slope
+        return None
+
+    def next_offsets(self):
+        if self.done:
+            return []
+        if self.steps >= MOST_STEPS:
+            raise SearchError(f"{self.table}: no value within {RESOLUTION * 1e12:.1f} ps after {MOST_STEPS} steps "
+                              f"(bracket {self.bracket_text()})")
+        if self.relaxed is None:
+            return Search.next_offsets(self)
+        if self.low is None and self.high is None and not self.probes:
+            if self.slope:
+                return [self.clamped(self.start)]
+            return sorted({self.clamped(self.start - self.opening), self.clamped(self.start + self.opening)})
+
+        guess = self.estimate()
+        if self.low is not None and self.high is not None:
+            width = self.high - self.low
+            stalled = len(self.widths) >= 3 and width > 0.5 * self.widths[-3]
+            if guess is None or not self.low < guess < self.high or stalled:
+                return [(self.low + self.high) / 2]
+            return self.placed(guess)
+        step = max(self.opening, OPENING) * 2 ** self.expansions
+        if self.low is None:
+            if guess is None or guess >= self.high:
+                self.expansions += 1
+                return self.bounded(self.clamped(self.high - step))
+            return self.placed(max(guess, self.high - 2 * step))
+        if guess is None or guess <= self.low:
+            self.expansions += 1
+            return self.bounded(self.low + step)
+        return self.placed(min(guess, self.low + 2 * step))
+
+    def placed(self, guess):
+        """Two probes about an estimate near the root, where one step can close the bracket, or one probe at an
+        estimate from points farther away."""
+        nearest = min(abs(value) for _, value in self.points())
+        if nearest <= NEAR or (self.low is not None and self.high is not None and
+                               self.high - self.low <= 4 * STRADDLE + RESOLUTION):
+            return self.straddled(guess)
+        offset = self.clamped(guess)
+        if (self.low is not None and offset <= self.low) or (self.high is not None and offset >= self.high):
+            return self.straddled(guess)
+        return self.bounded(offset)
+
+    def straddled(self, guess):
+        """Two probes about an estimated root, each kept strictly inside the bracket as far as it is known."""
+        offsets = []
+        for offset in (guess - STRADDLE, guess + STRADDLE):
+            offset = self.clamped(offset)
+            if (self.low is None or offset > self.low) and (self.high is None or offset < self.high):
+                offsets.append(offset)
+        if not offsets:
+            return [(self.low + self.high) / 2]
+        for offset in offsets:
+            self.bounded(offset)
+        return sorted(set(offsets))
+
+    def take(self, probes):
+        Search.take(self, probes)
+        if self.low is not None and self.high is not None:
+            self.widths.append(self.high - self.low)
 
 
 def advance(searches, run_step, started=None):
@@ -443,28 +590,43 @@ STEP       = 5e-12
 SLOW_SHARE = 0.01
 
 
-def decks(kit, cell, corner, header, probes, name="constraint"):
-    """[(deck, [(probe number, bit, rule)])] of probes [(Point, offset)], all in one deck."""
+def decks(kit, cell, corner, header, probes, name="constraint", parts=1):
+    """[(deck, [(probe number, bit, rule)])] of probes [(Point, offset)], in `parts` decks of about equal size
+    (one where parts is 1), the probes numbered across all of them."""
     rows = [probe_row(cell, corner, header, point, offset, index) for index, (point, offset) in enumerate(probes)]
-    text = spice.render(
-        "constraint.sp", cell=cell, corner=corner, kit=kit, netlist=kit.netlist, models=models.source(kit, corner),
-        supplies=supply_sources(kit, cell, corner), inputs=[spice.node(pin) for pin in cell.inputs],
-        outputs=[spice.node(pin) for pin in cell.outputs], ports=[spice.node(port) for port in cell.ports],
-        load=f"{LOAD:.6g}", probes=rows)
-    return [(spice.Deck(f"{cell.name}.{name}.{corner.name}", text, kit),
-             [(row["index"], row["bit"], row["rule"]) for row in rows])]
+    parts = max(1, min(parts, len(rows)))
+    size = -(-len(rows) // parts) if rows else 0
+    made = []
+    for part in range(parts):
+        chosen = rows[part * size:(part + 1) * size]
+        if not chosen and rows:
+            continue
+        text = spice.render(
+            "constraint.sp", cell=cell, corner=corner, kit=kit, netlist=kit.netlist,
+            models=models.source(kit, corner), supplies=supply_sources(kit, cell, corner),
+            inputs=[spice.node(pin) for pin in cell.inputs], outputs=[spice.node(pin) for pin in cell.outputs],
+            ports=[spice.node(port) for port in cell.ports], load=f"{LOAD:.6g}", probes=chosen)
+        suffix = f"-part{part + 1}" if parts > 1 else ""
+        made.append((spice.Deck(f"{cell.name}.{name}{suffix}.{corner.name}", text, kit),
+                     [(row["index"], row["bit"], row["rule"]) for row in chosen]))
+    return made
 
 
-def stepper(kit, cell, corner, header, runner, name="constraint", progress=None):
-    """run_step for advance: each step's probes in decks of their own, run by runner([deck]) -> [Results]. With
-    a spice.Progress each step prints one line, unless it is quiet."""
+PROBES_A_PART = 40                # probes of a deck step that make one deck of its own where jobs allow
+
+
+def stepper(kit, cell, corner, header, runner, name="constraint", progress=None, jobs=1):
+    """run_step for advance: each step's probes in decks of their own, run by runner([deck]) -> [Results], and
+    split into up to `jobs` decks of at least PROBES_A_PART probes. With a spice.Progress each step prints one
+    line, unless it is quiet."""
     counter = itertools.count(1)
 
     def run_step(pending):
         number = next(counter)
         probes = [(search, offset) for search, offsets in pending.items() for offset in offsets]
+        parts = max(1, min(jobs, len(probes) // PROBES_A_PART))
         made = decks(kit, cell, corner, header, [(search.point, offset) for search, offset in probes],
-                     name=f"{name}-step{number}")
+                     name=f"{name}-step{number}", parts=parts)
         results = runner([deck for deck, _ in made])
         if progress is not None:
             step_line(progress, f"{name} step {number} of {cell.name} at {corner.name}: {len(pending)} searches "
@@ -493,49 +655,170 @@ def step_line(progress, text):
             print(text, file=sys.stderr, flush=True)
 
 
-def first_search(cell, corner, header, point, start):
-    """A point's search. Its relaxed probe keeps both ramps RELAXED_OFFSET apart, because with 1.5 ns slews a
+BRENT, BISECTION = "brent", "bisection"
+
+
+def relaxed_offset(header, point):
+    """Offset of a point's relaxed probe. It keeps both ramps RELAXED_OFFSET apart, because with 1.5 ns slews a
     data edge 1 ns from the clock's threshold still overlaps the clock's 2.5 ns ramp, which pushed dfxtp_1's
     relaxed clock-to-Q out and moved its setup by 35 ps."""
+    if point.kind == PULSE:
+        return pulse_floor(header, point.clock_slew, point.edge) + RELAXED_OFFSET
+    return (ramp_time(point.clock_slew, header.thresholds, header.slew_derate, "rise")
+            + ramp_time(point.data_slew, header.thresholds, header.slew_derate, point.edge) + RELAXED_OFFSET)
+
+
+def rooted(cell, point, method=BRENT):
+    """Whether a point is searched by interpolation: setup, hold and recovery, whose Q moves continuously with
+    the offset near the bound. Removal and the pulses keep bisection, because the levels they are judged on
+    jump (Q's end level moves from 0 V to 1.8 V within 2 ps)."""
+    return method == BRENT and point.kind in (SETUP, HOLD, RECOVERY) and rule_for(cell, point) == PUSHOUT_RULE
+
+
+def first_search(cell, corner, header, point, start, relaxed=None, slope=None, opening=None, method=BRENT):
+    """A point's search, given its relaxed clock-to-Q where a shared probe measured it."""
     floor = pulse_floor(header, point.clock_slew, point.edge) if point.kind == PULSE else None
-    ramps = (ramp_time(point.clock_slew, header.thresholds, header.slew_derate, "rise")
-             + ramp_time(point.data_slew, header.thresholds, header.slew_derate, point.edge))
-    relaxed_at = floor + RELAXED_OFFSET if floor is not None else ramps + RELAXED_OFFSET
-    search = Search(point.table(cell, corner), None if rule_for(cell, point) == PUSHOUT_RULE else 0.0,
-                    start if floor is None else max(start, floor), floor, relaxed_at)
+    if rule_for(cell, point) != PUSHOUT_RULE:
+        relaxed = 0.0
+    table = point.table(cell, corner)
+    if rooted(cell, point, method):
+        search = RootSearch(table, relaxed, start, None, relaxed_offset(header, point),
+                            opening=opening or BRACKET, slope=slope)
+    else:
+        search = Search(table, relaxed, start if floor is None else max(start, floor), floor,
+                        relaxed_offset(header, point))
     search.point = point
     return search
 
 
-def searched(kit, cell, corner, header, points, runner, start=0.0, starts=None):
+# ------------------------------------------------------------------
+# shared relaxed probes
+# ------------------------------------------------------------------
+
+@dataclass(eq=False)
+class Relaxed:
+    point: Point
+    table: str
+
+
+def relaxed_partner(cell, point):
+    """The point whose relaxed probe serves this one: a hold shares the probe of the setup of the same pin, bit
+    and slews whose data edge leaves the level that the hold keeps, where both store that bit from the same
+    side state; any other point has its own."""
+    if point.kind != HOLD:
+        return point
+    partner = dataclasses.replace(point, kind=SETUP, edge="fall" if point.edge == "rise" else "rise")
+    try:
+        side = sensitizing(cell, point.pin, HOLD, point.edge, point.bit)
+        other = sensitizing(cell, partner.pin, SETUP, partner.edge, partner.bit)
+    except logic.ExpressionError:
+        return point
+    if side != other or captured_bit(cell, side, point.pin, HOLD, point.edge) != \
+            captured_bit(cell, other, partner.pin, SETUP, partner.edge):
+        return point
+    return partner
+
+
+def relaxed_values(cell, corner, header, points, run_step):
+    """({Point: relaxed clock-to-Q}, {Point: reason}) of every point searched by interpolation, one probe for
+    each partner, all in one deck step."""
+    partners = {}
+    for point in points:
+        partners.setdefault(relaxed_partner(cell, point), []).append(point)
+    holders = {Relaxed(partner, partner.table(cell, corner)): served for partner, served in partners.items()}
+    if not holders:
+        return {}, {}
+    pending = {holder: [relaxed_offset(header, holder.point)] for holder in holders}
+    found = run_step(pending)
+    values, failed = {}, {}
+    for holder, served in holders.items():
+        probes = found.get(holder)
+        if not probes or probes[0].offset != pending[holder][0]:
+            raise spice.DeckError(f"{holder.table}: the deck step returned no relaxed probe")
+        for point in served:
+            if probes[0].captured and probes[0].clock_to_q:
+                values[point] = probes[0].clock_to_q
+            else:
+                failed[point] = (f"{holder.table}: the bit was not captured with the data "
+                                 f"{RELAXED_OFFSET * 1e9:.1f} ns from the clock edge")
+    return values, failed
+
+
+def searched(kit, cell, corner, header, points, runner, start=0.0, starts=None, method=BRENT, parts=1):
     """{Point: least passing offset} of every point, each step of every search in one deck. runner(deck) ->
-    Results; starts: {Point: first guess} in place of the one start."""
+    Results; starts: {Point: first guess} in place of the one start. A point searched by interpolation opens
+    OPENING either side of its guess, after the shared relaxed probes."""
     starts = starts or {}
-    searches = [first_search(cell, corner, header, point, starts.get(point, start)) for point in points]
-    values = advance(searches, stepper(kit, cell, corner, header, lambda made: [runner(deck) for deck in made]))
+    run_step = stepper(kit, cell, corner, header, lambda made: spice_parallel(runner, made, parts), jobs=parts)
+    relaxed, failed = relaxed_values(cell, corner, header, [point for point in points if rooted(cell, point, method)],
+                                     run_step)
+    if failed:
+        raise SearchError(next(iter(failed.values())))
+    searches = [first_search(cell, corner, header, point, starts.get(point, start), relaxed.get(point),
+                             opening=OPENING if point in starts else None, method=method) for point in points]
+    values = advance(searches, run_step)
     return {search.point: value for search, value in values.items()}
+
+
+def spice_parallel(runner, made, parts):
+    """runner(deck) on every deck of a step, up to `parts` at once."""
+    if parts <= 1 or len(made) <= 1:
+        return [runner(deck) for deck in made]
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=parts) as pool:
+        return list(pool.map(runner, made))
 
 
 # ------------------------------------------------------------------
 # tables
 # ------------------------------------------------------------------
 
-def tabulate(kit, cell, corner, header, tables, runner, progress=None):
+def tabulate(kit, cell, corner, header, tables, runner, progress=None, method=BRENT, jobs=1, name="constraint"):
     """({table key: [[seconds]]}, {table key: reason}) of every table of points_of. The first point of each
-    table is searched from zero (a pulse from its floor), and every later point from the value of the point
-    before it in its row (the first of a row from the row above), so that each bracket starts near its value.
-    A table whose search fails is given with its reason and left out."""
+    table is searched from zero (a pulse from its floor). A point searched by interpolation begins once its
+    neighbours before it on both axes have ended and starts from their prediction (predicted); a bisected
+    point starts from the value of the point before it in its row (the first of a row from the row above), so
+    that each bracket starts near its value. A table whose search fails is given with its reason and left
+    out."""
     searches, failed = {}, {}
     index = {}
     for key, rows in tables.items():
         for row_number, row in enumerate(rows):
             for column, point in enumerate(row):
                 index[point] = (key, row_number, column)
+    run_step = stepper(kit, cell, corner, header, runner, name, progress, jobs)
+
+    relaxed = {}
+    if method == BRENT:
+        relaxed, lost = relaxed_values(cell, corner, header, [point for point in index if rooted(cell, point)],
+                                       run_step)
+        for point, reason in lost.items():
+            failed.setdefault(index[point][0], reason)
+
+    def solved(key, row_number, column):
+        rows = tables[key]
+        if row_number < 0 or column < 0 or row_number >= len(rows) or column >= len(rows[row_number]):
+            return None
+        search = searches.get(rows[row_number][column])
+        return search if search is not None and search.done else None
 
     def begin(point, start):
-        search = first_search(cell, corner, header, point, start)
+        if rooted(cell, point, method):
+            start, slope, opening = predicted(tables, index, point, solved)
+            search = first_search(cell, corner, header, point, start, relaxed.get(point), slope, opening, method)
+        else:
+            search = first_search(cell, corner, header, point, start, method=method)
         searches[point] = search
         return search
+
+    def ready(key, row_number, column):
+        rows = tables[key]
+        if row_number >= len(rows) or column >= len(rows[row_number]) or rows[row_number][column] in searches:
+            return False
+        if not rooted(cell, rows[row_number][column], method):
+            return True
+        return all(solved(key, row, col) is not None or row < 0 or col < 0
+                   for row, col in ((row_number - 1, column), (row_number, column - 1)))
 
     def following(search):
         key, row_number, column = index[search.point]
@@ -543,21 +826,84 @@ def tabulate(kit, cell, corner, header, tables, runner, progress=None):
             return []
         rows = tables[key]
         started = []
+        if rooted(cell, search.point, method):
+            for row, col in ((row_number, column + 1), (row_number + 1, column)):
+                if ready(key, row, col):
+                    started.append(begin(rows[row][col], search.value))
+            return started
         if column + 1 < len(rows[row_number]):
             started.append(begin(rows[row_number][column + 1], search.value))
         if column == 0 and row_number + 1 < len(rows):
             started.append(begin(rows[row_number + 1][0], search.value))
         return started
 
-    firsts = [begin(rows[0][0], 0.0) for rows in tables.values()]
-    values = advance_tables(firsts, stepper(kit, cell, corner, header, runner, "constraint", progress), following,
-                            index, failed)
+    firsts = [begin(rows[0][0], 0.0) for key, rows in tables.items() if key not in failed]
+    values = advance_tables(firsts, run_step, following, index, failed)
     found = {}
     for key, rows in tables.items():
         if key in failed:
             continue
         found[key] = [[values[searches[point]] for point in row] for row in rows]
     return found, failed
+
+
+def search_points(kit, cell, corner, header, wanted, runner, progress=None, jobs=1, name="constraint-points"):
+    """({Point: least passing offset}, {table key: reason}) of points [(Point, start)] searched each from its
+    own start, OPENING either side where it is searched by interpolation. A search that fails takes only its
+    own table (kind, pin, edge, bit) out."""
+    run_step = stepper(kit, cell, corner, header, runner, name, progress, jobs)
+    index = {point: ((point.kind, point.pin, point.edge, point.bit),) for point, _ in wanted}
+    failed = {}
+    relaxed, lost = relaxed_values(cell, corner, header, [point for point, _ in wanted if rooted(cell, point)],
+                                   run_step)
+    for point, reason in lost.items():
+        failed.setdefault(index[point][0], reason)
+    searches = [first_search(cell, corner, header, point, start, relaxed.get(point), opening=OPENING)
+                for point, start in wanted if index[point][0] not in failed]
+    values = advance_tables(searches, run_step, lambda search: [], index, failed)
+    return ({search.point: value for search, value in values.items() if index[search.point][0] not in failed},
+            failed)
+
+
+def predicted(tables, index, point, solved):
+    """(start, slope, opening) of a point from its solved neighbours: the plane through the three before it on
+    both axes, else the line through the two before it on one axis, else the value of the one before it; the
+    slope of the log pushout of the nearest, and an opening of half the step that the prediction makes."""
+    key, row_number, column = index[point]
+    rows = tables[key]
+    value = lambda search: search.value
+    left, farther_left = solved(key, row_number, column - 1), solved(key, row_number, column - 2)
+    up, farther_up = solved(key, row_number - 1, column), solved(key, row_number - 2, column)
+    diagonal = solved(key, row_number - 1, column - 1)
+    nearest = left or up
+    if nearest is None:
+        return 0.0, None, None
+    data = lambda col: rows[row_number][col].data_slew
+    clock = lambda row: rows[row][column].clock_slew
+    if left and up and diagonal:
+        start = value(left) + value(up) - value(diagonal)
+    elif left and farther_left:
+        return extrapolated(value(left), value(farther_left), data(column), data(column - 1), data(column - 2),
+                            slope_of(nearest))
+    elif up and farther_up:
+        return extrapolated(value(up), value(farther_up), clock(row_number), clock(row_number - 1),
+                            clock(row_number - 2), slope_of(nearest))
+    else:
+        return value(nearest), slope_of(nearest), None
+    return start, slope_of(nearest), max(OPENING, abs(start - value(nearest)) / 2)
+
+
+def extrapolated(near, far, slew, near_slew, far_slew, slope):
+    """(start, slope, opening) of a point past two solved ones on one axis: the mean of the straight line in slew
+    and in log slew, which bound a constraint that bends toward a line in slew at large slews, and an opening of
+    half their spread."""
+    in_slew = near + (near - far) * (slew - near_slew) / (near_slew - far_slew)
+    in_log = near + (near - far) * math.log(slew / near_slew) / math.log(near_slew / far_slew)
+    return (in_slew + in_log) / 2, slope, max(OPENING, abs(in_slew - in_log) / 2)
+
+
+def slope_of(search):
+    return search.local_slope() if isinstance(search, RootSearch) else None
 
 
 def advance_tables(firsts, run_step, following, index, failed):

@@ -490,13 +490,17 @@ def committed(path, section="grid"):
 def write(path, grids, section="grid"):
     """Replace the generated part of the cell descriptions, keeping every block not remade.
 
-    grids: {cell: (grid, notes)} or {cell: (grid, notes, worst)}, notes being the block's comment lines.
+    grids: {cell: (grid, notes)} or {cell: (grid, notes, worst)}, notes being the block's comment lines, or
+    {cell: block text}.
     """
     path = Path(path)
     text = path.read_text() if path.is_file() else ""
     kept = text.partition(MARKER)[0]
     blocks = every_block(path)
     for name, entry in grids.items():
+        if isinstance(entry, str):
+            blocks[section, name] = entry + "\n"
+            continue
         grid, notes, worst = (*entry, ())[:3]
         blocks[section, name] = grid_text(name, grid, notes, section, worst) + "\n"
     order = sorted(blocks, key=lambda key: (key[1], key[0] != "grid", key[0]))
