@@ -14,6 +14,8 @@ CACHE = ROOT / "build" / "cache"
 FLOPS = {
     "sky130_fd_sc_hd__dfxtp_1": (8, {"Q": "IQ"}),
     "sky130_fd_sc_hd__sdfxtp_1": (32, {"Q": "IQ"}),
+    # the clear forces Q, so the four input states with RESET_B low hold one bit each
+    "sky130_fd_sc_hd__dfrbp_1": (12, {"Q": "IQ", "Q_N": "IQN"}),
     "sg13g2_dfrbp_1": (12, {"Q": "IQ", "Q_N": "IQN"}),
 }
 

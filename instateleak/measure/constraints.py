@@ -395,7 +395,10 @@ def probe_row(cell, corner, header, point, offset, index):
             _, _, side = releasing(cell)
             released = 1 - flop.forced(dict(side, **{point.pin: before, flop.clock: 0}))
             expected = released if point.kind == RECOVERY else 1 - released
-            old = 1 - released
+            # A removal probe stores the released bit, which the reset then clears. With the forced bit stored,
+            # sky130_fd_sc_hd__dfrbp_1's master keeper stack kept 0.85 V through the reset, and the clock edge
+            # shared it into the master on the reset's side, which put the removal 58 ps early at 428.6 ps.
+            old = 1 - expected
         lead = offset if point.kind in (SETUP, RECOVERY) else -offset
         clock_at = START + max(lead, 0.0) + data_ramp + clock_ramp
         data_at = clock_at - lead
