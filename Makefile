@@ -90,6 +90,8 @@ release:
 	signoff run signoff/sg13-release.toml
 	$(VENV)/bin/instateleak compare build/release/hd_tt_025 --shipped
 	$(VENV)/bin/instateleak compare build/release/sg13_typ_025 --shipped
+	FA_POWER_LIBERTY=build/release/hd_tt_025/cells/sky130_fd_sc_hd__fa_1.lib FA_POWER_VERILOG=tests/cases/fa_1_toggle.v \
+		sta -no_init -exit tcl/fa_power.tcl
 
 # CPU figures of a fresh characterisation of the CI sample, cache bypassed
 BENCH := $(PYTHON) -m instateleak.cli run --jobs $(JOBS) --no-cache
@@ -102,6 +104,11 @@ bench:
 	$(BENCH) --kit sg13g2_stdcell --corner typ --temp 125 --cells cells/sg13_ci.txt --constraints none --out build/bench/sg13_typ_125
 	$(PYTHON) -m instateleak.bench build/bench/hd_tt_025 build/bench/hd_tt_125 build/bench/sg13_typ_025 build/bench/sg13_typ_125
 
+# setup and hold at five by five by interpolation and by bisection, side by side
+bench-search:
+	$(PYTHON) -m instateleak.bench_search --kit sky130_fd_sc_hd --corner tt --temp 125 --cell sky130_fd_sc_hd__dfxtp_1 --out build/bench-search/dfxtp_1
+	$(PYTHON) -m instateleak.bench_search --kit sg13g2_stdcell --corner typ --temp 25 --cell sg13g2_dfrbp_1 --out build/bench-search/dfrbp_1
+
 # the same figures of the release build's folders, which make release left
 bench-release:
 	$(PYTHON) -m instateleak.bench $(RELEASE)
@@ -112,4 +119,4 @@ signoff:
 
 FORCE:
 
-.PHONY: all setup libs samples test check release release-libs bench bench-release signoff FORCE
+.PHONY: all setup libs samples test check release release-libs bench bench-search bench-release signoff FORCE

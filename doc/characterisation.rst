@@ -85,9 +85,15 @@ Setup and hold of every data and scan pin (``setup_rising`` and ``hold_rising``,
 
 A probe stores the other bit with a first clock pulse, sets the inputs to their first levels 0.6 ns later, and places the measured edges from 1.8 ns on. With the first edge 0.2 ns after the first levels, a hold probe at 10 ps slews also tested the setup of those levels, and its hold moved by 5 ps to 20 ps when the edges came 1 ns later. A preset by ``.ic`` alone was tried and left, because it put dfxtp_1's D hold at 100 ps slews 5 ps earlier than a probe with a clocked history: a node between two off devices then starts from its leakage level instead of the charge that its last edge left, and the hand-written transient gave 13 % pushout at that value. The maximum step is 5 ps, and a hundredth of the faster ramp past 500 ps ramps. Near its bound clock-to-Q grows by 5 % a picosecond of hold, and 10 ps steps put dfxtp_1's D hold 1.3 ps from a transient of 1 ps steps (11 % pushout in it) where 5 ps put it 0.6 ps away. A setup or recovery probe stops once Q is within 5 % of the supply of the captured rail after the clock edge starts, because its data moved before the edge. Every other probe runs 1 ns past its last edge, because a late data edge or a short pulse can still turn Q back.
 
-Every search of a cell advances together, one deck a step, from a bracket of 20 ps either side of a start value, widened while it does not hold (never past 5 ns) and halved until it is narrower than 0.5 ps. A search that needs more than 24 steps fails and names its table. Constraint tables have five clock slews by five data slews, geometric over the kit's slew range. The first point of each table is searched from zero (a pulse from its floor), each later point of a row from the value of the point before it, and the first point of a row from the point above it, so a search begins as soon as its neighbour ends. A table whose search fails is left out of the library and named in run.json (``constraints_left_out``). A pulse width is then refined on its axis: the midpoint of every interval is searched afresh for every edge and bit of the pin and joins the index where the table misses it by more than 2.5 % or 1 ps, until nothing misses or the index holds twelve points. Five points missed dfxtp_1's high clock pulse by 15.7 % at 78.7 ps, where the width turns from about 100 ps onto the floor. Setup, hold, recovery and removal tables are not refined yet. A probe's clock-to-Q is measured only where Q ends at the captured bit, so a probe whose data came too late loses only that figure, and any other lost value fails the deck.
+Setup, hold and recovery are searched by interpolation. A probe passes when Q crosses its 50 % level no later than 1.1 times the relaxed clock-to-Q after the clock's threshold, so the search solves for the offset at which Q crosses exactly then, within a bracket whose failing and passing ends are the probes' own verdicts (Brent's method, after the scalar state-transition formulation of Srivastava and Roychowdhury, IEEE Transactions on Computer-Aided Design 27(5), 2008). The quantity interpolated is the logarithm of each captured probe's pushout over the allowed pushout, which is zero at the bound. Q's level at the bound instant, the quantity of the plan, saturates at the rails within a few picoseconds of the bound (dfxtp_1's D hold at 100 ps slews and tt_125C_1v80 read 1.80 V 4 ps early and 0.88 V at the bound), while the log pushout changes nearly linearly over tens of picoseconds on the passing side (by 0.50 to 0.57 every 2 ps from 2 ps to 12 ps past the bound there). A probe that loses the bit, or whose pushout is under a twentieth of the allowed one, only moves the bracket. An estimate is the inverse quadratic through three points about the bound, or a secant through two, or a step along a neighbour's slope from one, and near the bound it is probed 0.24 ps either side, so one step can close the bracket below 0.5 ps. An estimate outside the bracket, or a bracket that did not halve in two steps, gives a bisection. The offset returned is the passing end of the final bracket, as in bisection.
 
-The ``ff (IQ, IQN)`` group, ``clocked_on``, ``next_state`` and ``clear`` come from ``cells/KIT.toml``, the clock pin has ``clock : true``, and the constraint groups sit on the constrained pin, indexed by the related and the constrained pin's transition (a pulse width by its own pin's transition alone). ``tests/test_flops.py`` compares D's setup and hold at 100 ps on dfxtp_1 and dfrbp_1 with hand-written transients at the value and 30 % short of it, dfxtp_1's high clock pulse at 20 ps in the same way, and one clock-to-Q point of dfxtp_1 with a hand-written transient.
+A point begins once its neighbours before it on both axes have ended. It starts from the plane through the three of them, or from the mean of the straight lines in slew and in log slew through the two before it on one axis, and opens with one probe there, stepping along the slope of its nearest neighbour's log pushout. One relaxed probe serves the setup and the hold of the same pin, bit and slews whose data edge leaves the same level before the clock, where both store that bit from the same side state (dfxtp_1's relaxed clock-to-Q of the setup fall and the hold rise differ by 0.01 ps at 10 ps slews). The relaxed probe is not shared across data slews, because the relaxed clock-to-Q moves by up to 3.3 ps (1 %) with the data slew at 1.5 ns clock slews. Removal and the pulse widths keep bisection from a bracket of 20 ps either side of a start value, because the levels they are judged on jump. Every search of a cell advances together, and a step's probes are split into up to ``--jobs`` decks of at least 40 probes. A search that needs more than 24 steps fails and names its table, and its table is left out of the library and named in run.json (``constraints_left_out``).
+
+Setup, hold, recovery and removal tables share one grid a flip-flop, which ``instateleak refine --constraints-only`` refines on both axes from five by five at the refine corners where the cell is built. Each round searches the midpoint of every interval of one axis at every grid slew of the other, and a midpoint joins its axis where any table misses the interpolation between the interval's ends by more than 2.5 % or 1 ps, up to twelve points an axis. The centres of the cells, where both axes lie between grid points, are left to the off-grid check. Refine commits each table's worst edge midpoint against 5 % or 2 ps at each corner beside the grid, and ``run`` leaves out a table whose committed worst misses that bound. A pulse width is refined on its axis within ``run``: the midpoint of every interval is searched afresh for every edge and bit of the pin and joins the index where the table misses it by more than 2.5 % or 1 ps, until nothing misses or the index holds twelve points. Five points missed dfxtp_1's high clock pulse by 15.7 % at 78.7 ps, where the width turns from about 100 ps onto the floor. A probe's clock-to-Q is measured only where Q ends at the captured bit, so a probe whose data came too late loses only that figure, and any other lost value fails the deck.
+
+A removal probe stores the bit that a release too early would capture, so its first clock pulse stores that bit and the reset clears it 0.6 ns later. With the forced bit stored instead, sky130_fd_sc_hd__dfrbp_1's removal at 10 ps clock and 428.6 ps reset slews was 231.6 ps at tt_125C_1v80 and 257.8 ps at tt_025C_1v80, and signoff found the cell disturbed 5 % past both. That history left 0.85 V on the stack of the master's keeper (a_639_47# and a_805_47#), which the reset isolates and which still held 0.84 V after 900 ns, and the clock edge shares that charge into the master on the reset's side, so the reset flipped the master sooner. The removal is now 289.4 ps and 316.3 ps, and a hand-written transient is disturbed 5 % earlier at both (``tests/test_removal.py``). A long reset gives 277.9 ps and 304.7 ps, so the written removal is not shown to be the worst history for every reset flip-flop. A clear pulse steps at 1 ps at most, because its level turns within a picosecond of width: at 5 ps sg13g2_dfrbp_1's pulse at 20 ps with the clock high passed at 99.27 ps, which a hand-written transient at 1 ps does not clear.
+
+The ``ff (IQ, IQN)`` group, ``clocked_on``, ``next_state`` and ``clear`` come from ``cells/KIT.toml``, the clock pin has ``clock : true``, and the constraint groups sit on the constrained pin, indexed by the related and the constrained pin's transition (a pulse width by its own pin's transition alone). ``tests/test_flops.py`` compares D's setup and hold at 100 ps on dfxtp_1 and dfrbp_1 with hand-written transients at the value and 30 % short of it, dfxtp_1's high clock pulse at 20 ps in the same way, and one clock-to-Q point of dfxtp_1 with a hand-written transient. ``tests/test_constraint_points.py`` does the same for the kinds that only the release build tabulates: sdfxtp_1's SCE setup at 100 ps at both bits, the larger written, and sg13g2_dfrbp_1's recovery at 100 ps on CLK and 400 ps on RESET_B and its clear pulse at 20 ps at both clock levels. The recovery there is a listed miss: the searched 221.8 ps gives 10.6 % pushout in a transient that holds RESET_B low from the operating point on, whose bound lies 1.2 ps later, and 9.6 % when RESET_B is asserted 1.65 ns before its release as in the probe, so the recovery depends on how long the reset was asserted.
 
 5 Results
 =========

@@ -13,9 +13,9 @@ from .text import table
 KINDS = (constraints.SETUP, constraints.HOLD)
 
 
-def tables_of(kit, cell, description):
-    table = characterise.descriptions(kit)
-    clock_slews, data_slews = characterise.constraint_grid_of(kit, table, cell.name)
+def tables_of(kit, cell):
+    """The setup and hold tables of a flip-flop on the kit's starting grid of five by five, not its refined one."""
+    clock_slews, data_slews = characterise.constraint_grid_of(kit, {}, cell.name)
     found = constraints.points_of(cell, clock_slews, data_slews)
     return {key: rows for key, rows in found.items() if key[0] in KINDS}
 
@@ -54,7 +54,7 @@ def main(argv=None):
         return 2
     cell = characterise.with_flop(netlist.read(kit, arguments.cell), described[arguments.cell])
     header = headers.read(kit, corner)
-    tables = tables_of(kit, cell, described[arguments.cell])
+    tables = tables_of(kit, cell)
     points = sum(len(row) for rows in tables.values() for row in rows)
 
     found = {}

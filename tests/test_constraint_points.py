@@ -264,14 +264,7 @@ def test_clear_pulses_lie_clear_of_the_floor(dfrbp):
     assert min(short_of(width) for width in dfrbp.widths.values()) > 1.5 * dfrbp.floor
 
 
-@pytest.mark.parametrize("level", [
-    0,
-    pytest.param(1, marks=pytest.mark.xfail(
-        reason="listed miss: with the clock high and 20 ps ramps the product's 5 ps step clears Q with the searched "
-               "99.27 ps pulse, which the same product deck at a 1 ps step does not; the second deck, its pulse "
-               "1.88 ns after the clock rise, clears at 99.6 ps and not at 99.27 ps, and with the pulse 1.08 ns "
-               "after the clock rise its bound lies between 98.5 ps and 99.27 ps", strict=True)),
-])
+@pytest.mark.parametrize("level", [0, 1])
 def test_clear_pulse_works_at_the_searched_width(dfrbp, level):
     at_width = dfrbp.cleared[2 * level]
     assert at_width.before > 0.9 * dfrbp.vdd, "Q did not store 1 before the pulse"

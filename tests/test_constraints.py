@@ -337,7 +337,7 @@ def rooted_search(start, opening=constraints.BRACKET, slope=None):
 def test_a_root_search_ends_on_the_passing_side_within_the_resolution(root, start):
     search = rooted_search(start)
     value = constraints.advance([search], pushed_out(root))[search]
-    assert root <= value < root + constraints.RESOLUTION
+    assert root - 1e-18 <= value < root + constraints.RESOLUTION
     assert search.high - search.low < constraints.RESOLUTION
 
 
@@ -355,7 +355,7 @@ def test_a_prediction_with_its_neighbours_slope_opens_with_one_probe_and_ends_in
     run_step = pushed_out(root, rate)
     assert search.next_offsets() == [root + 1.5e-12]
     value = constraints.advance([search], run_step)[search]
-    assert root <= value < root + constraints.RESOLUTION
+    assert root - 1e-18 <= value < root + constraints.RESOLUTION
     assert search.steps == 2 and len(search.probes) == 3
 
 

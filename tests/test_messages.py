@@ -32,12 +32,13 @@ def test_the_committed_descriptions_are_read(name):
 
 
 @pytest.mark.parametrize("case, words", [
-    ("unknown_key_hd.toml", ["unknown key enable", "three_state, ff, storage, latch"]),
+    ("unknown_key_hd.toml", ["unknown key enable", "three_state, ff, storage, latch, left_out"]),
     ("unknown_ff_key_hd.toml", ["unknown key clr in ff", "clocked_on, next_state, clear, preset"]),
     ("no_cell_hd.toml", ["[nokit_cell] names no cell of kit sky130_fd_sc_hd"]),
     ("outside_entry_hd.toml", ["three_state = 'TE_B' stands outside a [cell] entry"]),
     ("garbled_hd.toml", ["garbled_hd.toml"]),
     ("three_state_number_hd.toml", ["three_state must be a condition string, not 1"]),
+    ("left_out_number_hd.toml", ["left_out.tt_025C_1v80 must be the reason, a string, not 1"]),
     ("storage_number_hd.toml", ["storage node a_891_413# must map to a string"]),
     ("ff_number_hd.toml", ["next_state of ff must be a pin or condition string, not 1"]),
     ("absent.toml", ["absent.toml are missing"]),
@@ -243,8 +244,8 @@ def searched_with_a_fake_ngspice(monkeypatch, progress, failing_step=None):
     made_decks, steps = {}, []
     real_decks = constraints.decks
 
-    def recorded(kit, cell, corner, header, probes, name="constraint"):
-        made = real_decks(kit, cell, corner, header, probes, name)
+    def recorded(kit, cell, corner, header, probes, name="constraint", parts=1):
+        made = real_decks(kit, cell, corner, header, probes, name, parts)
         for deck, rows in made:
             made_decks[deck.name] = (probes, rows)
         return made
@@ -269,7 +270,7 @@ def searched_with_a_fake_ngspice(monkeypatch, progress, failing_step=None):
     monkeypatch.setattr(spice, "run", fake_run)
     slews = [0.05e-9, 0.4e-9]
     plan = SimpleNamespace(kit=kit, corner=corner, header=headers.read(kit, corner), usage=[],
-                           constraint_grids={cell.name: (slews, slews)},
+                           constraint_grids={cell.name: (slews, slews)}, constraint_worst={},
                            constraint_kinds=(constraints.SETUP, constraints.PULSE))
     return characterise.constraint_tables, (plan, cell, Path("nokit_work"), None, progress), steps
 
@@ -303,3 +304,16 @@ def test_a_failed_step_prints_its_line_and_stops(monkeypatch, capsys):
         tables(*arguments)
     lines = capsys.readouterr().err.strip().splitlines()
     assert len(lines) == len(steps) == 3 and lines[-1].endswith(", failed")
+
+
+# ------------------------------------------------------------------
+# a cell left out at one corner
+# ------------------------------------------------------------------
+
+def test_a_cell_is_left_out_at_the_corners_its_description_names_with_the_reason():
+    hd_ci = ROOT / "cells" / "hd_ci.txt"
+    cool = characterise.plan("sky130_fd_sc_hd", "tt", 25, hd_ci, ROOT / "build" / "nokit_plan")
+    hot = characterise.plan("sky130_fd_sc_hd", "tt", 125, hd_ci, ROOT / "build" / "nokit_plan")
+    assert "leakage median past 50 %" in cool.left_out["sky130_fd_sc_hd__dfxtp_1"]
+    assert "sky130_fd_sc_hd__dfxtp_1" not in hot.left_out
+    assert "sky130_fd_sc_hd__dfxtp_1" in {cell.name for cell in hot.cells}

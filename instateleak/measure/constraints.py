@@ -22,6 +22,7 @@ OPENING    = 2e-12                # least half-width of a first bracket about a 
 STRADDLE   = 0.24e-12             # half the spacing of the two probes placed about an estimated root
 FLAT       = 0.05                 # a pushout under this share of the allowed one gives no interpolation point
 NEAR       = 0.3                  # an estimate from a point this close in log pushout is probed either side
+CLOSE      = 0.05                 # a point this close in log pushout gives an estimate that is not moved
 FAR        = 1.5                  # points farther from the root in log pushout give no slope
 BASELINE   = 1e-12                # two points closer than this give no slope where a neighbour's is known
 
@@ -275,8 +276,15 @@ class RootSearch(Search):
 
     def placed(self, guess):
         """Two probes about an estimate near the root, where one step can close the bracket, or one probe at an
-        estimate from points farther away."""
-        nearest = min(abs(value) for _, value in self.points())
+        estimate from points farther away. Where every point lies on one side of the root, the log pushout
+        flattens toward it from either side, so an estimate falls short and the two probes are moved by STRADDLE
+        toward the side not reached yet, unless a point lies within CLOSE of the root in log pushout."""
+        found = self.points()
+        nearest = min(abs(value) for _, value in found)
+        if nearest > CLOSE and all(value > 0 for _, value in found):
+            guess += STRADDLE
+        elif nearest > CLOSE and all(value <= 0 for _, value in found):
+            guess -= STRADDLE
         if nearest <= NEAR or (self.low is not None and self.high is not None and
                                self.high - self.low <= 4 * STRADDLE + RESOLUTION):
             return self.straddled(guess)
@@ -562,6 +570,8 @@ def probe_row(cell, corner, header, point, offset, index):
     rule = rule_for(cell, point)
     fastest = min(clock_ramp, ramp_time(point.data_slew, thresholds, header.slew_derate, point.edge))
     step = max(STEP, fastest * SLOW_SHARE)
+    if rule == END_RULE:
+        step = min(step, CLEAR_STEP)
     return {"index": index, "label": f"{point.table(cell, corner)}, offset {offset * 1e12:.4g} ps",
             "levels": [(spice.node(pin), waves[pin]) for pin in cell.inputs], "step": f"{step:.4g}",
             "stop": f"{stop:.6g}", "output": spice.node(flop.stored), "clock": spice.node(flop.clock),
@@ -591,6 +601,11 @@ def settled_condition(point, output, expected, vdd, after):
 # and 25 ps moved dfxtp_1's D hold fall at 1.5 ns slews by 5.3 ps (1.3 %, early).
 STEP       = 5e-12
 SLOW_SHARE = 0.01
+
+# A clear pulse is judged on the level it leaves, which turns within a picosecond of width: at 5 ps steps
+# sg13g2_dfrbp_1's pulse at 20 ps with the clock high passed at 99.27 ps, where steps of 2.5 ps to 0.5 ps and a
+# hand-written transient at 1 ps leave Q uncleared.
+CLEAR_STEP = 1e-12
 
 
 def decks(kit, cell, corner, header, probes, name="constraint", parts=1):

@@ -1,0 +1,161 @@
+# ------------------------------------------------------------------
+# test_constraint_refine.py: constraint indices refined on both axes
+# ------------------------------------------------------------------
+from types import SimpleNamespace
+
+import pytest
+
+from instateleak import characterise
+from instateleak.kit import InputError
+from instateleak.measure import constraint_refine
+from instateleak.measure.constraint_refine import CLOCK, DATA, Refinement
+
+PS, NS = 1e-12, 1e-9
+KEY = ("setup", "D", "rise", None)
+CORNER = SimpleNamespace(name="nokit_tt")
+
+
+class Flop:
+    """A flip-flop of one setup table, whose value is given by a function of both slews."""
+    def __init__(self, value):
+        self.value = value
+        self.asked = []
+
+    def tables(self, corner, keys, clock, data):
+        self.asked += [(c, d) for c in clock for d in data]
+        return {key: [[self.value(c, d) for d in data] for c in clock] for key in keys}, {}
+
+    def points(self, corner, wanted):
+        self.asked += [(point.clock_slew, point.data_slew) for point, _ in wanted]
+        return {point: self.value(point.clock_slew, point.data_slew) for point, _ in wanted}, {}
+
+
+def refinement(monkeypatch, clock=(0.01 * NS, 0.1 * NS, 1.0 * NS), data=(0.01 * NS, 0.1 * NS, 1.0 * NS)):
+    monkeypatch.setattr(Refinement, "keys", lambda self: [KEY])
+    return Refinement(SimpleNamespace(name="nokit_dff"), [CORNER], {}, list(clock), list(data))
+
+
+# ------------------------------------------------------------------
+# rounds
+# ------------------------------------------------------------------
+
+def test_a_plane_needs_no_point_and_every_edge_midpoint_is_searched_once(monkeypatch):
+    state = refinement(monkeypatch)
+    flop = Flop(lambda c, d: 10 * PS + 0.2 * c + 0.1 * d)
+    constraint_refine.refine(state, flop, log=lambda text: None)
+    assert state.clock == [0.01 * NS, 0.1 * NS, 1.0 * NS] and state.data == [0.01 * NS, 0.1 * NS, 1.0 * NS]
+    assert len(flop.asked) == len(set(flop.asked)) == 9 + 12
+    # the centres of the cells are left to the off-grid check
+    assert (0.055 * NS, 0.055 * NS) not in flop.asked
+
+
+@pytest.mark.parametrize("axis", [CLOCK, DATA])
+def test_a_bend_on_one_axis_adds_points_on_that_axis_only(monkeypatch, axis):
+    state = refinement(monkeypatch)
+    bent = lambda slew: 40 * PS * (slew / NS) ** 0.5
+    flop = Flop((lambda c, d: bent(c) + 0.01 * d) if axis == CLOCK else (lambda c, d: 0.01 * c + bent(d)))
+    constraint_refine.refine(state, flop, log=lambda text: None)
+    bent_axis, flat_axis = (state.clock, state.data) if axis == CLOCK else (state.data, state.clock)
+    assert len(bent_axis) > 3 and len(flat_axis) == 3
+
+
+def test_the_most_points_an_axis_holds_ends_the_rounds_and_keeps_the_miss(monkeypatch):
+    state = refinement(monkeypatch)
+    state.most = 4
+    flop = Flop(lambda c, d: 40 * PS * (c / NS) ** 0.5 + 40 * PS * (d / NS) ** 0.5)
+    constraint_refine.refine(state, flop, log=lambda text: None)
+    assert len(state.clock) == len(state.data) == 4
+    assert state.misses == [CLOCK, DATA]
+
+
+def test_the_rule_just_inside_and_just_past_at_one_midpoint(monkeypatch):
+    # the rule is 2.5 % of the searched value, so 2.564 ps over 100 ps; one midpoint moves alone
+    for offset, added in ((2.55 * PS, False), (2.58 * PS, True)):
+        state = refinement(monkeypatch, clock=(1 * NS, 3 * NS), data=(1 * NS, 3 * NS))
+        flop = Flop(lambda c, d: 100 * PS + (offset if abs(c - 2 * NS) < 1e-15 and d == 1 * NS else 0.0))
+        constraint_refine.refine(state, flop, log=lambda text: None)
+        assert any(abs(clock - 2 * NS) < 1e-15 for clock in state.clock) is added
+        assert state.data == [1 * NS, 3 * NS]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_worse_of_two_failing_intervals_is_added_first_in_either_order(order):
+    failing = {0: 1.5, 1: 3.0} if order == (0, 1) else {1: 3.0, 0: 1.5}
+    assert constraint_refine.inserted([1.0, 2.0, 4.0], failing, most=4) == [1.0, 2.0, 3.0, 4.0]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_worst_midpoint_against_the_bound_is_kept_in_either_order(monkeypatch, order):
+    state = refinement(monkeypatch, clock=(1 * NS, 3 * NS), data=(1 * NS, 3 * NS))
+    grid = {(c, d): 100 * PS for c in state.clock for d in state.data}
+    raised = [((2 * NS, 1 * NS), 101.5 * PS), ((1 * NS, 2 * NS), 104.0 * PS)]
+    edges = {(clock, data): 100 * PS for clock, data in constraint_refine.edge_points(state).values()}
+    for (clock, data), value in [raised[index] for index in order]:
+        key = min(edges, key=lambda point: abs(point[0] - clock) + abs(point[1] - data))
+        edges[key] = value
+    for (clock, data), value in list(grid.items()) + list(edges.items()):
+        state.values[CORNER.name, KEY, clock, data] = value
+    _, worst = constraint_refine.judged(state)
+    chosen = worst[KEY, CORNER.name]
+    assert chosen["measured"] == pytest.approx(104 * PS) and chosen["interpolated"] == pytest.approx(100 * PS)
+    assert chosen["clock"] == 1 * NS
+
+
+# ------------------------------------------------------------------
+# committed block, as run reads it
+# ------------------------------------------------------------------
+
+def plan_with(worst, corner="tt_125C_1v80"):
+    return SimpleNamespace(constraint_worst={"nokit_dff": worst}, corner=SimpleNamespace(name=corner))
+
+
+def item(measured, interpolated, corner="tt_125C_1v80", key=KEY):
+    return {"key": key, "table": "setup D rise", "corner": corner, "clock": 1 * NS, "data": 2 * NS,
+            "measured": measured * PS, "interpolated": interpolated * PS}
+
+
+@pytest.mark.parametrize("interpolated, left_out", [(104.9, False), (105.1, True), (21.9, False), (22.1, True)])
+def test_a_table_whose_worst_midpoint_misses_the_bound_is_left_out(interpolated, left_out):
+    measured = 100.0 if interpolated > 50 else 20.0
+    missed = characterise.constraint_misses(plan_with([item(measured, interpolated)]), "nokit_dff")
+    assert (KEY in missed) is left_out
+    if left_out:
+        assert "misses 5 % or 2 ps between grid points" in missed[KEY]
+
+
+def test_a_corner_that_refine_did_not_visit_takes_every_corner_s_worst():
+    worst = [item(100.0, 100.0, "tt_125C_1v80"), item(100.0, 120.0, "tt_025C_1v80")]
+    assert not characterise.constraint_misses(plan_with(worst, "tt_125C_1v80"), "nokit_dff")
+    assert KEY in characterise.constraint_misses(plan_with(worst, "ss_100C_1v60"), "nokit_dff")
+
+
+BLOCK = {"clock_slews_ns": [0.01, 0.1], "data_slews_ns": [0.01, 0.1],
+         "worst": [{"table": "hold D fall", "corner": "tt_125C_1v80", "clock_ns": 0.05, "data_ns": 0.01,
+                    "measured_ps": -20.0, "interpolated_ps": -19.0}]}
+
+
+def test_a_committed_block_is_read():
+    table = {"constraint_grid": {"nokit_dff": BLOCK}}
+    assert characterise.constraint_grid_of(None, table, "nokit_dff") == (pytest.approx([0.01 * NS, 0.1 * NS]),
+                                                                         pytest.approx([0.01 * NS, 0.1 * NS]))
+    found = characterise.constraint_worst_of(table, "nokit_dff")
+    assert found[0]["key"] == ("hold", "D", "fall", None) and found[0]["measured"] == pytest.approx(-20 * PS)
+
+
+@pytest.mark.parametrize("change", [
+    lambda block: block.pop("data_slews_ns"),
+    lambda block: block.update(clock_slews_ns=[0.1, 0.01]),
+    lambda block: block.update(clock_slews_ns=["fast"]),
+    lambda block: block["worst"][0].update(table="setup D"),
+    lambda block: block["worst"][0].update(table="slew D rise"),
+    lambda block: block["worst"][0].pop("measured_ps"),
+    lambda block: block["worst"][0].update(measured_ps=float("nan")),
+])
+def test_a_garbled_committed_block_fails(change):
+    import copy
+    block = copy.deepcopy(BLOCK)
+    change(block)
+    table = {"constraint_grid": {"nokit_dff": block}}
+    with pytest.raises(InputError):
+        characterise.constraint_grid_of(None, table, "nokit_dff")
+        characterise.constraint_worst_of(table, "nokit_dff")
