@@ -97,7 +97,7 @@ def test_the_worst_midpoint_against_the_bound_is_kept_in_either_order(monkeypatc
         state.values[CORNER.name, KEY, clock, data] = value
     _, worst = constraint_refine.judged(state)
     chosen = worst[KEY, CORNER.name]
-    assert chosen["measured"] == pytest.approx(104 * PS) and chosen["interpolated"] == pytest.approx(100 * PS)
+    assert chosen["measured"] == pytest.approx(104 * PS, rel=1e-9, abs=0) and chosen["interpolated"] == pytest.approx(100 * PS, rel=1e-9, abs=0)
     assert chosen["clock"] == 1 * NS
 
 
@@ -136,10 +136,10 @@ BLOCK = {"clock_slews_ns": [0.01, 0.1], "data_slews_ns": [0.01, 0.1],
 
 def test_a_committed_block_is_read():
     table = {"constraint_grid": {"nokit_dff": BLOCK}}
-    assert characterise.constraint_grid_of(None, table, "nokit_dff") == (pytest.approx([0.01 * NS, 0.1 * NS]),
-                                                                         pytest.approx([0.01 * NS, 0.1 * NS]))
+    assert characterise.constraint_grid_of(None, table, "nokit_dff") == (pytest.approx([0.01 * NS, 0.1 * NS], rel=1e-9, abs=0),
+                                                                         pytest.approx([0.01 * NS, 0.1 * NS], rel=1e-9, abs=0))
     found = characterise.constraint_worst_of(table, "nokit_dff")
-    assert found[0]["key"] == ("hold", "D", "fall", None) and found[0]["measured"] == pytest.approx(-20 * PS)
+    assert found[0]["key"] == ("hold", "D", "fall", None) and found[0]["measured"] == pytest.approx(-20 * PS, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("change", [

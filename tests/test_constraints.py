@@ -356,13 +356,14 @@ def test_a_prediction_with_its_neighbours_slope_opens_with_one_probe_and_ends_in
     assert search.next_offsets() == [root + 1.5e-12]
     value = constraints.advance([search], run_step)[search]
     assert root - 1e-18 <= value < root + constraints.RESOLUTION
+    # one probe at the prediction, then two about the root along the slope, the upper of which is the value
     assert search.steps == 2 and len(search.probes) == 3
 
 
 def test_the_log_pushout_of_a_probe():
     search = rooted_search(0.0)
     assert search.logged(Probe(0.0, True, RELAXED + ALLOWED)) == pytest.approx(0.0, abs=1e-12)
-    assert search.logged(Probe(0.0, True, RELAXED + ALLOWED * math.e)) == pytest.approx(1.0)
+    assert search.logged(Probe(0.0, True, RELAXED + ALLOWED * math.e)) == pytest.approx(1.0, abs=0)
     assert search.logged(Probe(0.0, False)) is None
     assert search.logged(Probe(0.0, True, RELAXED + 0.04 * ALLOWED)) is None       # under FLAT of the allowed
     assert search.logged(Probe(0.0, True, RELAXED + 0.06 * ALLOWED)) is not None
@@ -374,7 +375,7 @@ def test_the_estimate_is_the_same_whichever_probe_came_first(order):
     search = rooted_search(0.0)
     search.probes = [probes[index] for index in order]
     # log pushout falls linearly from 0.5 to -0.3 over 4 ps, so it is zero at 12.5 ps
-    assert search.estimate() == pytest.approx(12.5e-12, rel=1e-9)
+    assert search.estimate() == pytest.approx(12.5e-12, rel=1e-9, abs=0)
 
 
 def test_an_estimate_outside_the_bracket_or_a_stalled_bracket_bisects():
@@ -382,10 +383,13 @@ def test_an_estimate_outside_the_bracket_or_a_stalled_bracket_bisects():
     search.low, search.high = 10e-12, 20e-12
     search.probes = [Probe(10e-12, False), Probe(20e-12, True, RELAXED + ALLOWED * math.exp(-0.1)),
                      Probe(21e-12, True, RELAXED + ALLOWED * math.exp(-0.2))]
-    assert search.estimate() == pytest.approx(19e-12, rel=1e-9)
-    assert search.next_offsets() == pytest.approx([19e-12 - constraints.STRADDLE, 19e-12 + constraints.STRADDLE])
+    assert search.estimate() == pytest.approx(19e-12, rel=1e-9, abs=0)
+    assert search.next_offsets() == pytest.approx([19e-12 - constraints.STRADDLE, 19e-12 + constraints.STRADDLE], rel=1e-9, abs=0)
+    search.probes, search.widths, search.slope = search.probes[:2], [], -0.1e12
+    search.probes[1] = Probe(20e-12, True, RELAXED + ALLOWED * math.exp(-0.4))    # farther than NEAR: one probe
+    assert search.next_offsets() == pytest.approx([16e-12], rel=1e-9, abs=0)
     search.widths = [10e-12, 9e-12, 8e-12]
-    assert search.next_offsets() == pytest.approx([15e-12])
+    assert search.next_offsets() == pytest.approx([15e-12], rel=1e-9, abs=0)
 
 
 def test_a_probe_that_does_not_capture_only_moves_the_bracket():
@@ -417,16 +421,16 @@ def test_a_point_is_predicted_from_the_plane_through_its_neighbours():
     values = {(0, 0): 10e-12, (0, 1): 25e-12, (1, 0): 18e-12}
     solved = lambda key, r, c: Solved(values[r, c]) if (r, c) in values else None
     start, slope, opening = constraints.predicted({("setup", "D", "rise"): rows}, index, rows[1][1], solved)
-    assert start == pytest.approx(33e-12) and slope is None
-    assert opening == pytest.approx((33e-12 - 18e-12) / 2)             # half the step from the point before it
+    assert start == pytest.approx(33e-12, rel=1e-9, abs=0) and slope is None
+    assert opening == pytest.approx((33e-12 - 18e-12) / 2, rel=1e-9, abs=0)            # half the step from the point before it
 
 
 def test_a_point_past_two_on_one_axis_takes_the_mean_of_the_lines_in_slew_and_log_slew():
     start, _, opening = constraints.extrapolated(40e-12, 20e-12, 1.6e-9, 0.4e-9, 0.1e-9, None)
     in_slew = 40e-12 + 20e-12 * (1.2 / 0.3)
     in_log = 40e-12 + 20e-12 * math.log(4) / math.log(4)
-    assert start == pytest.approx((in_slew + in_log) / 2)
-    assert opening == pytest.approx((in_slew - in_log) / 2)
+    assert start == pytest.approx((in_slew + in_log) / 2, rel=1e-9, abs=0)
+    assert opening == pytest.approx((in_slew - in_log) / 2, rel=1e-9, abs=0)
 
 
 def test_a_hold_shares_the_relaxed_probe_of_the_setup_that_stores_the_same_bit():

@@ -324,7 +324,7 @@ def ngspice_search(library, name, wanted, work, parts=1):
     # a pin that can store either bit is searched for each, and the table holds the larger
     expanded = {point: searches.variants(cell, point) for point, _ in wanted}
     starts = {variant: start for point, start in wanted for variant in expanded[point]}
-    found = searches.searched(kit, cell, corner, header, list(starts), running_in(work), starts=starts, parts=parts)
+    found = searches.searched_grid(kit, cell, corner, header, starts, running_in(work), parts)
     return {point: max(found[variant] for variant in variants) for point, variants in expanded.items()}
 
 

@@ -22,7 +22,6 @@ OPENING    = 2e-12                # least half-width of a first bracket about a 
 STRADDLE   = 0.24e-12             # half the spacing of the two probes placed about an estimated root
 FLAT       = 0.05                 # a pushout under this share of the allowed one gives no interpolation point
 NEAR       = 0.3                  # an estimate from a point this close in log pushout is probed either side
-CLOSE      = 0.05                 # a point this close in log pushout gives an estimate that is not moved
 FAR        = 1.5                  # points farther from the root in log pushout give no slope
 BASELINE   = 1e-12                # two points closer than this give no slope where a neighbour's is known
 
@@ -265,26 +264,19 @@ class RootSearch(Search):
             return self.placed(guess)
         step = max(self.opening, OPENING) * 2 ** self.expansions
         if self.low is None:
-            if guess is None or guess >= self.high:
+            if guess is None or guess > self.high:
                 self.expansions += 1
                 return self.bounded(self.clamped(self.high - step))
             return self.placed(max(guess, self.high - 2 * step))
-        if guess is None or guess <= self.low:
+        if guess is None or guess < self.low:
             self.expansions += 1
             return self.bounded(self.low + step)
         return self.placed(min(guess, self.low + 2 * step))
 
     def placed(self, guess):
-        """Two probes about an estimate near the root, where one step can close the bracket, or one probe at an
-        estimate from points farther away. Where every point lies on one side of the root, the log pushout
-        flattens toward it from either side, so an estimate falls short and the two probes are moved by STRADDLE
-        toward the side not reached yet, unless a point lies within CLOSE of the root in log pushout."""
-        found = self.points()
-        nearest = min(abs(value) for _, value in found)
-        if nearest > CLOSE and all(value > 0 for _, value in found):
-            guess += STRADDLE
-        elif nearest > CLOSE and all(value <= 0 for _, value in found):
-            guess -= STRADDLE
+        """Two probes about an estimate from a point within NEAR of the root in log pushout, where one step can
+        close the bracket, or one probe at an estimate from points farther away."""
+        nearest = min(abs(value) for _, value in self.points())
         if nearest <= NEAR or (self.low is not None and self.high is not None and
                                self.high - self.low <= 4 * STRADDLE + RESOLUTION):
             return self.straddled(guess)
@@ -791,14 +783,17 @@ def spice_parallel(runner, made, parts):
 # tables
 # ------------------------------------------------------------------
 
-def tabulate(kit, cell, corner, header, tables, runner, progress=None, method=BRENT, jobs=1, name="constraint"):
+def tabulate(kit, cell, corner, header, tables, runner, progress=None, method=BRENT, jobs=1, name="constraint",
+             starts=None):
     """({table key: [[seconds]]}, {table key: reason}) of every table of points_of. The first point of each
     table is searched from zero (a pulse from its floor). A point searched by interpolation begins once its
     neighbours before it on both axes have ended and starts from their prediction (predicted); a bisected
     point starts from the value of the point before it in its row (the first of a row from the row above), so
     that each bracket starts near its value. A table whose search fails is given with its reason and left
-    out."""
+    out. starts: {Point: first guess} in place of the predictions, each probed there first where its nearest
+    solved neighbour gives a slope, else OPENING either side of it."""
     searches, failed = {}, {}
+    starts = starts or {}
     index = {}
     for key, rows in tables.items():
         for row_number, row in enumerate(rows):
@@ -823,9 +818,11 @@ def tabulate(kit, cell, corner, header, tables, runner, progress=None, method=BR
     def begin(point, start):
         if rooted(cell, point, method):
             start, slope, opening = predicted(tables, index, point, solved)
+            if point in starts:
+                start, opening = starts[point], OPENING
             search = first_search(cell, corner, header, point, start, relaxed.get(point), slope, opening, method)
         else:
-            search = first_search(cell, corner, header, point, start, method=method)
+            search = first_search(cell, corner, header, point, starts.get(point, start), method=method)
         searches[point] = search
         return search
 
@@ -863,6 +860,33 @@ def tabulate(kit, cell, corner, header, tables, runner, progress=None, method=BR
             continue
         found[key] = [[values[searches[point]] for point in row] for row in rows]
     return found, failed
+
+
+def searched_grid(kit, cell, corner, header, starts, runner, parts=1):
+    """{Point: least passing offset} of points given with their first guesses {Point: start}, searched as tables
+    (one for each kind, pin, edge and bit over the slews that its points hold), so that each point also has its
+    solved neighbours' slope. A search that fails raises SearchError."""
+    grids = {}
+    for point in starts:
+        grids.setdefault((point.kind, point.pin, point.edge, point.bit), []).append(point)
+    tables, missing = {}, []
+    for key, points in grids.items():
+        clocks = sorted({point.clock_slew for point in points})
+        datas = sorted({point.data_slew for point in points})
+        if key[0] == PULSE:
+            tables[key] = [sorted(points, key=lambda point: point.clock_slew)]
+            continue
+        rows = [[Point(key[0], key[1], key[2], clock, data, key[3]) for data in datas] for clock in clocks]
+        missing += [point for row in rows for point in row if point not in starts]
+        tables[key] = rows
+    if missing:
+        raise SearchError(f"{missing[0].table(cell, corner)}: the points asked for do not fill a grid")
+    values, failed = tabulate(kit, cell, corner, header, tables, lambda made: spice_parallel(runner, made, parts),
+                              jobs=parts, starts=starts)
+    if failed:
+        raise SearchError(next(iter(failed.values())))
+    return {point: values[key][row][column] for key, rows in tables.items() for row, points in enumerate(rows)
+            for column, point in enumerate(points)}
 
 
 def search_points(kit, cell, corner, header, wanted, runner, progress=None, jobs=1, name="constraint-points"):
