@@ -582,7 +582,12 @@ def constraint_tables(plan, cell, work, cache, progress=None, jobs=1):
         return results
     missed = constraint_misses(plan, cell.name)
     tables = {key: points for key, points in constraints.points_of(cell, clock_slews, data_slews).items()
-              if key[0] in plan.constraint_kinds and key not in missed}
+              if key[0] in plan.constraint_kinds and key[0] != constraints.PULSE and key not in missed}
+    # a pulse width starts from five slews of its own and is refined on its axis below, because the refined
+    # grid of setup and hold already holds twelve clock slews, which would leave no room for the pulse's bend
+    starting = constraint_grid_of(plan.kit, {}, cell.name)
+    tables.update({key: points for key, points in constraints.points_of(cell, *starting).items()
+                   if key[0] == constraints.PULSE and key[0] in plan.constraint_kinds})
     values, failed = constraints.tabulate(plan.kit, cell, plan.corner, plan.header, tables, runner, progress,
                                           jobs=jobs)
     failed.update({key: reason for key, reason in missed.items() if key[0] in plan.constraint_kinds})

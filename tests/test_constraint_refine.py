@@ -159,3 +159,29 @@ def test_a_garbled_committed_block_fails(change):
     with pytest.raises(InputError):
         characterise.constraint_grid_of(None, table, "nokit_dff")
         characterise.constraint_worst_of(table, "nokit_dff")
+
+
+# ------------------------------------------------------------------
+# pulse widths beside a refined grid
+# ------------------------------------------------------------------
+
+def test_a_pulse_width_starts_from_five_slews_of_its_own(monkeypatch):
+    from pathlib import Path
+    from instateleak import kit as kits, netlist
+    from instateleak.measure import constraints
+    name = "sky130_fd_sc_hd__dfxtp_1"
+    kit = kits.load("sky130_fd_sc_hd")
+    cell = characterise.with_flop(netlist.read(kit, name), characterise.descriptions(kit)[name])
+    slews = [0.01 * NS * 1.45 ** step for step in range(12)]
+    asked = {}
+
+    def tabulate(kit, cell, corner, header, tables, runner, progress=None, jobs=1):
+        asked.update(tables)
+        return {}, {}
+    monkeypatch.setattr(constraints, "tabulate", tabulate)
+    monkeypatch.setattr(constraints, "refine_pulses", lambda *arguments, **options: {})
+    plan = SimpleNamespace(kit=kit, corner=None, header=None, constraint_grids={name: (slews, slews)},
+                           constraint_worst={}, constraint_kinds=characterise.CONSTRAINT_KINDS["all"], usage=[])
+    characterise.constraint_tables(plan, cell, Path("nokit_work"), None)
+    assert len(asked["setup", "D", "rise", None]) == 12 and len(asked["setup", "D", "rise", None][0]) == 12
+    assert [len(rows[0]) for key, rows in asked.items() if key[0] == "pulse"] == [5] * 4
