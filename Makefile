@@ -4,6 +4,7 @@
 VENV   ?= .venv
 PYTHON ?= $(VENV)/bin/python
 JOBS   ?= $(shell nproc)
+FLOP_JOBS ?= $(JOBS)
 RUN    := $(PYTHON) -m instateleak.cli run --jobs $(JOBS)
 
 # CI sample: dfxtp_1 carries its constraint tables at tt_125C_1v80, sg13g2_dfrbp_1 none
@@ -36,8 +37,10 @@ libs: $(LIBRARIES)
 build/hd_tt_025: FORCE
 	$(RUN) --kit sky130_fd_sc_hd --corner tt --temp 25 --cells cells/hd_ci.txt --constraints all --out $@
 
+# dfxtp_1's constraint searches outlast the other three corners, so this corner takes two decks at once
+# and so the second core once they end
 build/hd_tt_125: FORCE
-	$(RUN) --kit sky130_fd_sc_hd --corner tt --temp 125 --cells cells/hd_ci.txt --constraints all --out $@
+	$(PYTHON) -m instateleak.cli run --jobs $(FLOP_JOBS) --kit sky130_fd_sc_hd --corner tt --temp 125 --cells cells/hd_ci.txt --constraints all --out $@
 
 build/sg13_typ_025: FORCE
 	$(RUN) --kit sg13g2_stdcell --corner typ --temp 25 --cells cells/sg13_ci.txt --constraints none --out $@
@@ -52,8 +55,18 @@ samples: build/hd_tt_125
 # ------------------------------------------------------------------
 # tests and own checks
 # ------------------------------------------------------------------
+# the test files in two fixed halves, alternate files by name, run side by side on two cores; the first
+# half's report is printed after the second's
+TEST_FILES := $(sort $(wildcard tests/test_*.py))
+TEST_FIRST := $(shell printf '%s\n' $(TEST_FILES) | awk 'NR % 2 == 1')
+TEST_OTHER := $(shell printf '%s\n' $(TEST_FILES) | awk 'NR % 2 == 0')
+
 test: libs
-	$(PYTHON) -m pytest -q
+	@$(PYTHON) -m pytest -q $(TEST_FIRST) > build/test-first.log 2>&1 & first=$$!; \
+	$(PYTHON) -m pytest -q $(TEST_OTHER); other=$$?; \
+	wait $$first; code=$$?; cat build/test-first.log; \
+	echo "test halves: exit $$code and $$other"; \
+	[ $$code -eq 0 ] && [ $$other -eq 0 ]
 
 check:
 	$(PYTHON) -m instateleak.checks.replay --jobs $(JOBS) $(LIBRARIES)
@@ -82,16 +95,20 @@ build/release/sg13_typ_025: FORCE
 build/release/sg13_typ_125: FORCE
 	$(RELEASE_RUN) --kit sg13g2_stdcell --corner typ --temp 125 --cells cells/sg13_release.txt --out $@
 
+# every step runs even when an earlier one fails, so that each verdict is recorded, and the target fails at
+# the end if any step did
 release:
-	$(MAKE) -j4 release-libs
+	status=0; \
+	$(MAKE) -j4 release-libs || status=1; \
 	$(MAKE) check LIBRARIES="$(RELEASE)" FLOP_LIBRARIES="$(RELEASE_FLOPS)" CONSTRAINED="$(RELEASE_FLOPS)" \
-		CHAIN_FROM=build/release/hd_tt_025
-	signoff run signoff/hd-release.toml
-	signoff run signoff/sg13-release.toml
-	$(VENV)/bin/instateleak compare build/release/hd_tt_025 --shipped
-	$(VENV)/bin/instateleak compare build/release/sg13_typ_025 --shipped
+		CHAIN_FROM=build/release/hd_tt_025 || status=1; \
+	signoff run signoff/hd-release.toml || status=1; \
+	signoff run signoff/sg13-release.toml || status=1; \
+	$(VENV)/bin/instateleak compare build/release/hd_tt_025 --shipped || status=1; \
+	$(VENV)/bin/instateleak compare build/release/sg13_typ_025 --shipped || status=1; \
 	FA_POWER_LIBERTY=build/release/hd_tt_025/cells/sky130_fd_sc_hd__fa_1.lib FA_POWER_VERILOG=tests/cases/fa_1_toggle.v \
-		sta -no_init -exit tcl/fa_power.tcl
+		sta -no_init -exit tcl/fa_power.tcl || status=1; \
+	exit $$status
 
 # CPU figures of a fresh characterisation of the CI sample, cache bypassed
 BENCH := $(PYTHON) -m instateleak.cli run --jobs $(JOBS) --no-cache

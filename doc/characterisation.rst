@@ -95,6 +95,32 @@ A removal probe stores the bit that a release too early would capture, so its fi
 
 The ``ff (IQ, IQN)`` group, ``clocked_on``, ``next_state`` and ``clear`` come from ``cells/KIT.toml``, the clock pin has ``clock : true``, and the constraint groups sit on the constrained pin, indexed by the related and the constrained pin's transition (a pulse width by its own pin's transition alone). ``tests/test_flops.py`` compares D's setup and hold at 100 ps on dfxtp_1 and dfrbp_1 with hand-written transients at the value and 30 % short of it, dfxtp_1's high clock pulse at 20 ps in the same way, and one clock-to-Q point of dfxtp_1 with a hand-written transient. ``tests/test_constraint_points.py`` does the same for the kinds that only the release build tabulates: sdfxtp_1's SCE setup at 100 ps at both bits, the larger written, and sg13g2_dfrbp_1's recovery at 100 ps on CLK and 400 ps on RESET_B and its clear pulse at 20 ps at both clock levels. The recovery there is a listed miss: the searched 221.8 ps gives 10.6 % pushout in a transient that holds RESET_B low from the operating point on, whose bound lies 1.2 ps later, and 9.6 % when RESET_B is asserted 1.65 ns before its release as in the probe, so the recovery depends on how long the reset was asserted.
 
+4.2 Probes of the constraint searches
+-------------------------------------
+
+The table below compares the search by interpolation with the bisection of the earlier commits on the setup and hold tables of two flip-flops at five by five, both run side by side in one run of ``make bench-search`` (commit 25d899e, every deck simulated afresh, on one core each of the 8-core machine while it ran other ngspice work). A point's probes include its share of the relaxed probes.
+
+.. list-table:: Setup and hold at five by five, by bisection and by interpolation
+   :header-rows: 1
+
+   * - Cell and corner
+     - Bisection (probes a point, CPU s)
+     - Interpolation (probes a point, CPU s)
+     - Deck steps (bisection, interpolation)
+     - Largest difference (ps)
+   * - sky130_fd_sc_hd__dfxtp_1, tt_125C_1v80
+     - 11.34, 356.2
+     - 4.70, 149.0
+     - 84, 46
+     - +0.34 (hold D fall, 122.5 ps by 428.6 ps)
+   * - sg13g2_dfrbp_1, typ_1p20V_25C
+     - 12.34, 1,322.5
+     - 5.15, 586.5
+     - 98, 44
+     - +0.68 (hold D rise, 63.3 ps by 2.5 ns)
+
+Over both cells the search takes 4.93 probes a point against 11.84, and 44 % of bisection's CPU. sg13g2_dfrbp_1 alone takes 5.15, past the target of five. The first point of each table opens 20 ps either side of zero and costs most, and the points of the first row and column start from a line through two neighbours, so a refined grid, whose neighbours lie closer, costs less a point: dfxtp_1's twelve by ten tables took 1,731 transients for 480 points (3.6 a point, the relaxed probes included) in the CI run of commit efb27fc. 198 of the 200 values lie within 0.5 ps of bisection's. The two others are dfrbp_1's hold at 2.5 ns data slews (+0.57 ps and +0.68 ps, later than bisection's). There the log pushout changes by about 0.011 a picosecond, so a difference of 0.05 ps between the relaxed clock-to-Q of the hold's own probe and that of its partner setup, which the search shares, moves the bound by about 0.2 ps, beside the 0.5 ps resolution of each method.
+
 5 Results
 =========
 

@@ -436,7 +436,7 @@ The flip-flops' arcs, constraint tables, CI budget and checks, as they stood bef
 8 Review of the plan change for constraint tables in CI
 =======================================================
 
-The change to the plan that brought a root finder for the constraint searches, a fixed CI sample with a release build, an own check of three-state tables and energy shared between outputs was reviewed by one reviewer who had no part in it, given the statement of work and the whole plan. The four faults below were shown, and the plan carries their fixes. P1 and P2 belong to the constraint searches, which are not built yet.
+The change to the plan that brought a root finder for the constraint searches, a fixed CI sample with a release build, an own check of three-state tables and energy shared between outputs was reviewed by one reviewer who had no part in it, given the statement of work and the whole plan. The four faults below were shown, and the plan carries their fixes. P1 and P2 were built with the constraint tables in CI (section 11).
 
 .. list-table:: Review of the plan change for constraint tables in CI
    :header-rows: 1
@@ -450,13 +450,13 @@ The change to the plan that brought a root finder for the constraint searches, a
    * - P1
      - The CI flip-flops were given 900 s of CPU, but dfxtp_1 at 125 C and dfrbp_1 at both corners take 710 s for leakage, capacitance and arcs alone, and 2,180 s with their pulse widths and 5 by 5 tables even at a third of bisection's cost, which puts the run at 54 minutes against 45.
      - high
-     - Only dfxtp_1 carries constraint tables in CI, at tt_125C_1v80, and dfrbp_1's come from the release build.
-     - Not built yet. Row ``instateleak:constraints``
+     - Only dfxtp_1 carries constraint tables in CI, at tt_125C_1v80, and dfrbp_1's come from the release build (``cells/hd_ci.txt``, ``cells/sg13_ci.txt``, ``make release``).
+     - ``.ci/run`` on two cores, step times in characterisation document section 7; ``make bench``
    * - P2
      - Brent's method on Q's voltage from the present opening of 20 ps either side took 7.2 probes a point against bisection's 9.7 on dfxtp_1's D hold, and the end levels of removal and the clear pulse jump, so interpolation gains nothing there.
      - medium
-     - Each point is predicted from its two nearest solved neighbours with a narrow opening, one relaxed probe serves setup and hold, and removal and the clear pulse keep bisection.
-     - Not built yet. Row ``instateleak:constraints``
+     - Each point is predicted from its solved neighbours and opens with one probe along its nearest neighbour's slope, one relaxed probe serves setup and hold, and removal and the pulses keep bisection. The quantity interpolated is the log pushout, not Q's voltage (L1).
+     - ``make bench-search`` (characterisation document section 4.2); ``tests/test_constraints.py`` (the search by interpolation against bisection on a made-up flip-flop, the estimate in either order, a stalled bracket, a prediction, the shared relaxed probe)
    * - P3
      - An own check of three-state tables fails on the committed grids, which already hold twelve points an axis: sky130 ebufn_2's disable missed by 4.19 ps (15.07 %) and sg13g2_ebufn_2's enable by 4.93 ps (96.25 %), and a check in ``make check`` would cut a library that the tests and signoff had already judged.
      - medium
@@ -583,3 +583,108 @@ The three-state grids, the own check and the energy split of section 9 (commit c
      - A three-state refinement names its decks after its kind. No cache entry was written by the failed run.
      - ``tests/test_refine.py`` (the refinements of one cell name their decks apart)
 
+
+11 Findings while building the constraint tables in CI
+======================================================
+
+The rows below were found while the search by interpolation, the refined constraint tables, the CI sample and the release build were built. L2 and L3 were found by an engineer who tested removal on sky130_fd_sc_hd__dfrbp_1 and the kinds that left the CI sample against hand-written transients. Their fixes are covered by the review of section 12 only where that section says so.
+
+.. list-table:: Findings while building the constraint tables in CI
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - L1
+     - Q's level at 1.1 times the relaxed clock-to-Q, which the plan names as the function to solve, saturates within a few picoseconds of the bound: on dfxtp_1's D hold at 100 ps slews (tt_125C_1v80) it reads 1.80 V at 4 ps before the bound, 0.88 V at it and 0.45 V 4 ps after, so an interpolation on it degenerates to bisection on the failing side.
+     - medium
+     - The search interpolates the log of each captured probe's pushout over the allowed pushout, which changes by 0.50 to 0.57 every 2 ps over 12 ps on the passing side there. The bracket is still set by the pass rule, and the value is its passing end.
+     - ``tests/test_constraints.py``; ``make bench-search`` (characterisation document section 4.2)
+   * - L2
+     - sky130_fd_sc_hd__dfrbp_1's removal at 10 ps clock and 428.6 ps reset slews was 231.6 ps (tt_125C_1v80) and 257.8 ps (tt_025C_1v80), and signoff found the cell disturbed at 243.1 ps and 270.7 ps. The probe's history stored the forced bit, which left 0.85 V on the master keeper's stack (a_639_47#, a_805_47#), and the clock edge shared that charge into the master on the reset's side.
+     - high
+     - A removal probe stores the bit that a release too early would capture, and the reset clears it. The removal is now 289.4 ps and 316.3 ps, and 177.2 ps to 506.9 ps along the 10 ps clock row at tt_125C_1v80 (128.1 ps to 431.6 ps before). sg13g2_dfrbp_1 moved by 5.6 ps at its slowest reset slew.
+     - ``tests/test_removal.py`` (both reset flip-flops at one point against hand-written transients at the value and 5 % earlier, the history of a removal and of a recovery, a missing and a garbled clear)
+   * - L3
+     - With the clock high and 20 ps ramps, sg13g2_dfrbp_1's clear pulse was searched at 99.27 ps at the 5 ps step, and a hand-written transient at 1 ps, and the product's own deck at 2.5 ps to 0.5 ps, do not clear Q with it.
+     - medium
+     - A clear-pulse probe steps at 1 ps at most.
+     - ``tests/test_constraint_points.py`` (the clear pulse at both clock levels, which passes since the fix)
+   * - L4
+     - sg13g2_dfrbp_1's recovery at 100 ps on CLK and 400 ps on RESET_B is searched at 221.8 ps, which gives 10.6 % pushout in a hand-written transient that holds RESET_B low from the operating point on (its bound 1.2 ps later) and 9.6 % when RESET_B is asserted 1.65 ns before its release, as in the probe. The recovery depends on how long the reset was asserted.
+     - low
+     - Not fixed. The probe asserts the reset at 0.6 ns, as every probe sets its first levels.
+     - ``tests/test_constraint_points.py`` (listed miss)
+   * - L5
+     - One relaxed probe for every data slew of a clock slew would cost 0.1 probes a point in place of 0.5, but the relaxed clock-to-Q moves with the data slew by up to 3.3 ps (1 %) at 1.5 ns clock slews on dfxtp_1, which moves the bound by more than the search's resolution where clock-to-Q grows slowly.
+     - low
+     - A relaxed probe is shared only between a hold and the setup of the same pin, bit and slews (0.01 ps apart on dfxtp_1, 0.058 ps at most over 50 pairs on sg13g2_dfrbp_1 in the review).
+     - ``tests/test_constraints.py`` (one relaxed probe for each setup and hold pair)
+   * - L6
+     - With the refined grid of setup and hold (twelve clock slews on dfxtp_1), the clock's pulse widths took that index and ``run`` could add no point to it, so dfxtp_1's high pulse missed the off-grid check by 13.75 ps (13.5 %) at 56.9 ps at tt_125C_1v80. Found by a run of the check and, at the same time, by the review (Q1).
+     - high
+     - A pulse width starts from five slews of its own and is refined on its axis in ``run``, and the check searches every interval of a pulse table that does not sit on its floor.
+     - ``tests/test_constraint_refine.py`` (a pulse width starts from five slews), ``tests/test_constraint_check.py`` (every interval, a miss in either interval fails)
+
+12 Review of the constraint tables in CI
+========================================
+
+The change of sections 11 and of characterisation document section 4.1 (commit b5abdcb) was given to a reviewer who had no part in it, with the requirements, the plan, the design review, the change and the issue. The reviewer ran the side-by-side bench on dfxtp_1 (4.87 probes a point against bisection's 11.34, values within 0.44 ps), probed pulse widths, Q's waveforms near the bound, shared relaxed probes on sg13g2_dfrbp_1 and the cost of the check, and found no case where the search moved a value past its resolution. Q1 to Q9 are its findings. The fixes have not been through a review of their own.
+
+.. list-table:: Review of the constraint tables in CI
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - Q1
+     - The pulse widths on twelve committed clock slews were never refined, and dfxtp_1's high pulse missed by 13.5 % at 56.9 ps (L6). The check searched only one interval of each pulse table, so a bend in an earlier interval would pass.
+     - high
+     - As L6. ``refine_pulses`` still adds no point to an index that already holds twelve.
+     - As L6; ``tests/test_review19_constraints.py`` (a bend between twelve slews, a listed miss)
+   * - Q2
+     - The CI budget, projected: 480 points of dfxtp_1 at about 4.9 probes and 0.28 s a probe, and 396 cell centres in the check at 5.7 probes a search, against a run that was already over 45 minutes.
+     - high
+     - The sample of architecture section 8.1, and the check's searches run as tables over the cell centres, each from its interpolated value along its neighbour's slope. Timed in characterisation document section 7.
+     - ``.ci/run`` on two cores (characterisation document section 7)
+   * - Q3
+     - sdfxtp_1, sky130 dfrbp_1 and sg13g2_dfrbp_1 had no committed constraint grid, and sky130 dfrbp_1 no delay grid, so the release would write five by five tables that miss between grid points (dfxtp_1's five by five setup fall misses by 4.12 times the bound at a cell centre) with no record.
+     - high
+     - Refined grids committed for every release flip-flop, and dfrbp_1's delay grid. A flip-flop whose constraint tables have no committed grid is recorded and printed as not judged (``constraints_not_judged`` in run.json).
+     - ``instateleak refine --constraints-only`` runs (characterisation document section 4.2); ``make release``
+   * - Q4
+     - ``make release`` stopped at its first failing step, so a failing check would leave signoff and ``compare`` unrun.
+     - medium
+     - Every step runs, and the target fails at the end if any did.
+     - ``make release`` (characterisation document section 8)
+   * - Q5
+     - A table whose search failed at an edge midpoint in refine was dropped and committed only as a comment, so ``run`` wrote it unjudged.
+     - medium
+     - The failed tables are committed in the block (``failed``), and ``run`` leaves them out with the reason.
+     - ``tests/test_review19_constraints.py`` (a table refine could not judge, which passes since the fix), ``tests/test_constraint_refine.py``
+   * - Q6
+     - sky130 dfrbp_1 is left out at tt_025C_1v80 without a row in ``signoff/pending`` and without a run of the kit's median with it, so its removal is judged at tt_125C_1v80 only.
+     - medium
+     - A pending row for the release configuration gives its leakage error. The median with it and the removal at 25 C are not run.
+     - ``signoff/pending``
+   * - Q7
+     - Each flip-flop's constraint thread takes up to ``jobs`` decks beside the delay decks' ``jobs`` workers, so one corner can run more ngspice processes than ``--jobs`` says.
+     - low
+     - Not changed. The README gives the count.
+     - README section 4
+   * - Q8
+     - The off-grid check uses the same search and shared relaxed probe as the tables, so a bias common to both would cancel. Only ``make bench-search`` compares with bisection, at five by five, outside CI.
+     - low
+     - Not changed.
+     - ``make bench-search``
+   * - Q9
+     - The records were missing: no side-by-side probe counts, no CI step times, no release run, and ``signoff/pending`` kept the ``instateleak:constraints`` row and section 6.6 the sentence that CI holds no constraint table.
+     - low
+     - Recorded in the characterisation document with the runs that made them, and the row removed.
+     - characterisation document sections 4.2, 6.6, 7 and 8

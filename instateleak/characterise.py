@@ -31,6 +31,7 @@ class Plan:
     shapes: list                  # table shapes of the kit's committed grids
     constraint_grids: dict = field(default_factory=dict)   # flip-flop: (clock slews, data slews)
     constraint_worst: dict = field(default_factory=dict)   # flip-flop: refine's worst edge midpoints
+    constraint_committed: set = field(default_factory=set)  # flip-flops with a committed constraint grid
     three_state_grids: dict = field(default_factory=dict)  # cell: {enable or disable: (delay.Grid, worst)}
     tables_left_out: dict = field(default_factory=dict)    # cell: {Liberty table: reason}
     not_judged: dict = field(default_factory=dict)         # cell: why its three-state tables are not judged here
@@ -143,6 +144,7 @@ def three_state_grid_of(table, name, cell=None):
 
 
 CONSTRAINT_POINTS = 5
+TWO_AXIS_KINDS    = (constraints.SETUP, constraints.HOLD, constraints.RECOVERY, constraints.REMOVAL)
 CONSTRAINT_KINDS  = {"all": (constraints.SETUP, constraints.HOLD, constraints.RECOVERY, constraints.REMOVAL,
                              constraints.PULSE),
                      "pulse": (constraints.PULSE,), "none": ()}
@@ -171,7 +173,8 @@ def constraint_grid_of(kit, table, name):
 
 def constraint_worst_of(table, name):
     """[{key, corner, clock, data, measured, interpolated}] of the worst edge midpoint of each constraint table at
-    each refine corner, as refine committed them; empty where nothing was committed."""
+    each refine corner, and [{key, table, reason}] of each table that refine could not search, as refine
+    committed them; empty where nothing was committed."""
     entry = table.get("constraint_grid", {}).get(name)
     if entry is None:
         return []
@@ -190,9 +193,18 @@ def constraint_worst_of(table, name):
                           "clock": float(item["clock_ns"]) * 1e-9, "data": float(item["data_ns"]) * 1e-9,
                           "measured": float(item["measured_ps"]) * 1e-12,
                           "interpolated": float(item["interpolated_ps"]) * 1e-12})
+        for item in entry.get("failed", []):
+            parts = str(item["table"]).split()
+            if len(parts) not in (3, 4) or parts[2] not in ("rise", "fall"):
+                raise InputError(f"{where}: failed table {item['table']!r} is not 'KIND PIN EDGE' or 'KIND PIN EDGE "
+                                 f"bitN'")
+            key = (parts[0], parts[1], parts[2], int(parts[3][3]) if len(parts) == 4 else None)
+            found.append({"key": key, "table": str(item["table"]), "reason": str(item["reason"])})
     except (KeyError, TypeError, ValueError) as error:
         raise InputError(f"{where} cannot be read: {error}")
     for item in found:
+        if "reason" in item:
+            continue
         if not all(math.isfinite(item[field]) for field in ("clock", "data", "measured", "interpolated")):
             raise InputError(f"{where}: worst table {item['table']!r} holds a value that is not finite")
     return found
@@ -201,9 +213,11 @@ def constraint_worst_of(table, name):
 def constraint_misses(plan, name):
     """{table key: reason} of the constraint tables whose worst edge midpoint, as refine committed it at this
     corner (at every refine corner where it did not visit this one), misses 5 % or 2 ps."""
-    worst = plan.constraint_worst.get(name, [])
+    worst = [item for item in plan.constraint_worst.get(name, []) if "reason" not in item]
     here = [item for item in worst if item["corner"] == plan.corner.name] or worst
-    found = {}
+    found = {item["key"]: f"left out: {item['table']} could not be judged between grid points by instateleak refine "
+                          f"--constraints-only: {item['reason']}"
+             for item in plan.constraint_worst.get(name, []) if "reason" in item}
     for item in here:
         if refine.accuracy_excess(item["measured"], item["interpolated"]) <= 1 + 1e-9:
             continue
@@ -296,6 +310,7 @@ def plan(kit_name, process, temp, cell_list, out, vdd=None, described=None, cons
     names = kits.read_cell_list(cell_list)
     table = descriptions(kit, described)
     cells, left_out, grids, constraint_grids, three_state_grids, constraint_worst = [], {}, {}, {}, {}, {}
+    constraint_committed = set()
     for name in names:
         cell = with_flop(with_three_state(netlist.read(kit, name), table.get(name, {})), table.get(name, {}))
         kits.area(kit, name)
@@ -309,6 +324,8 @@ def plan(kit_name, process, temp, cell_list, out, vdd=None, described=None, cons
         if cell.flop:
             constraint_grids[name] = constraint_grid_of(kit, table, name)
             constraint_worst[name] = constraint_worst_of(table, name)
+            if name in table.get("constraint_grid", {}):
+                constraint_committed.add(name)
         cells.append(cell)
     out = Path(out)
     record = out / "run.json"
@@ -320,7 +337,8 @@ def plan(kit_name, process, temp, cell_list, out, vdd=None, described=None, cons
             raise InputError(f"{out} holds {earlier.get('kit')} at {earlier.get('corner')}, "
                              f"not {kit.name} at {now['corner']}")
     return Plan(kit, corner, cells, left_out, header, out, grids, shapes_of(table), constraint_grids,
-                constraint_worst=constraint_worst, three_state_grids=three_state_grids,
+                constraint_worst=constraint_worst, constraint_committed=constraint_committed,
+                three_state_grids=three_state_grids,
                 constraint_kinds=CONSTRAINT_KINDS["all"] if constraint_kinds is None else constraint_kinds)
 
 
@@ -751,6 +769,11 @@ def record(plan, built, left_out):
             cells[name]["constraints_left_out"] = {" ".join(str(part) for part in key if part is not None): reason
                                                    for key, reason in sorted(failed.items(), key=str)}
             cells[name]["constraint_kinds"] = list(plan.constraint_kinds)
+            if name not in plan.constraint_committed and any(kind in TWO_AXIS_KINDS for kind in plan.constraint_kinds):
+                cells[name]["constraints_not_judged"] = (
+                    f"no [constraint_grid.{name}] block in the cell descriptions, so its setup, hold, recovery and "
+                    f"removal tables are on five by five with no judgement between grid points; run instateleak "
+                    f"refine --constraints-only")
     for name, reason in left_out.items():
         cells.pop(name, None)
         left[name] = reason

@@ -95,6 +95,11 @@ def run_command(arguments):
             print(f"left out {name} {table}: {reason}")
     for name, reason in sorted(plan.not_judged.items()):
         print(f"not judged {name}: {reason}")
+    for name, entry in sorted(data["cells"].items()):
+        for table, reason in sorted(entry.get("constraints_left_out", {}).items()):
+            print(f"left out {name} {table}: {reason}")
+        if entry.get("constraints_not_judged"):
+            print(f"not judged {name}: {entry['constraints_not_judged']}")
     return 0
 
 

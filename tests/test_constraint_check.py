@@ -217,16 +217,27 @@ def test_a_check_that_cannot_run_fails(tmp_path, capsys, case, message):
     assert message in output
 
 
-def test_a_pulse_width_is_searched_at_the_midpoint_of_its_last_interval(tmp_path, capsys):
-    # one axis, the clock's own slew: 300 ps lies halfway between 100 ps and 500 ps, so 52.5 ps
+def test_a_pulse_width_is_searched_at_the_midpoint_of_every_interval(tmp_path, capsys):
+    # one axis, the clock's own slew: 55 ps and 300 ps are the midpoints, where the rise table gives 27.5 ps and
+    # 52.5 ps and the fall table 29 ps and 56 ps
     pulse = writer.ConstraintGroup("CLK", "CLK", "min_pulse_width", CLOCK_SLEWS, None, [20 * PS, 35 * PS, 70 * PS],
                                    [21 * PS, 37 * PS, 75 * PS])
     search = answering(lambda point, start: start)
     code, output = run(capsys, [write_library(tmp_path / "hd_tt_025", [pulse])], search)
     assert code == 0, output
-    points = {point.edge: (point, start) for point, start in search.asked}
-    assert points["rise"][0].kind == "pulse" and points["rise"][0].clock_slew == pytest.approx(300 * PS)
-    assert points["rise"][1] == pytest.approx(52.5 * PS) and points["fall"][1] == pytest.approx(56 * PS)
+    asked = sorted((point.edge, round(point.clock_slew / PS, 6), round(start / PS, 6)) for point, start in search.asked)
+    assert asked == [("fall", 55.0, 29.0), ("fall", 300.0, 56.0), ("rise", 55.0, 27.5), ("rise", 300.0, 52.5)]
+    assert all(point.kind == "pulse" for point, _ in search.asked)
+
+
+@pytest.mark.parametrize("interval", [0, 1])
+def test_a_pulse_width_that_misses_in_any_interval_fails(tmp_path, capsys, interval):
+    pulse = writer.ConstraintGroup("CLK", "CLK", "min_pulse_width", CLOCK_SLEWS, None, [20 * PS, 35 * PS, 70 * PS],
+                                   None)
+    middle = (CLOCK_SLEWS[interval] + CLOCK_SLEWS[interval + 1]) / 2
+    search = answering(lambda point, start: 1.3 * start if abs(point.clock_slew - middle) < 1e-15 else start)
+    code, output = run(capsys, [write_library(tmp_path / "hd_tt_025", [pulse])], search)
+    assert code == 1 and len(re.findall(r"(?m)^FAIL .* is past 5 % or 2 ps$", output)) == 1, output
 
 
 def test_a_pulse_width_is_checked_off_its_floor(tmp_path, capsys):

@@ -185,3 +185,47 @@ def test_a_pulse_width_starts_from_five_slews_of_its_own(monkeypatch):
     characterise.constraint_tables(plan, cell, Path("nokit_work"), None)
     assert len(asked["setup", "D", "rise", None]) == 12 and len(asked["setup", "D", "rise", None][0]) == 12
     assert [len(rows[0]) for key, rows in asked.items() if key[0] == "pulse"] == [5] * 4
+
+
+# ------------------------------------------------------------------
+# the check's points searched as tables
+# ------------------------------------------------------------------
+
+def test_the_check_searches_its_centres_as_a_table_from_their_starts(monkeypatch):
+    from instateleak.measure import constraints
+    centres = [constraints.Point("hold", "D", "rise", clock, data) for clock in (0.02 * NS, 0.2 * NS)
+               for data in (0.03 * NS, 0.3 * NS, 0.9 * NS)]
+    starts = {point: (index + 1) * PS for index, point in enumerate(centres)}
+    asked = {}
+
+    def tabulate(kit, cell, corner, header, tables, runner, progress=None, jobs=1, starts=None, **options):
+        asked.update(tables=tables, starts=starts)
+        return {key: [[starts[point] * 2 for point in row] for row in rows] for key, rows in tables.items()}, {}
+    monkeypatch.setattr(constraints, "tabulate", tabulate)
+    found = constraints.searched_grid(None, None, None, None, starts, None)
+    assert found == {point: 2 * start for point, start in starts.items()}
+    (rows,) = asked["tables"].values()
+    assert [len(row) for row in rows] == [3, 3] and asked["starts"] == starts
+
+
+def test_points_that_do_not_fill_a_grid_fail(monkeypatch):
+    from instateleak.measure import constraints
+    cell = SimpleNamespace(name="nokit_dff")
+    starts = {constraints.Point("hold", "D", "rise", 0.02 * NS, 0.03 * NS): 0.0,
+              constraints.Point("hold", "D", "rise", 0.2 * NS, 0.3 * NS): 0.0}
+    with pytest.raises(constraints.SearchError, match="do not fill a grid"):
+        constraints.searched_grid(None, cell, CORNER, None, starts, None)
+
+
+def test_a_table_that_refine_could_not_search_is_left_out_by_run():
+    block = dict(BLOCK, failed=[{"table": "setup D rise", "reason": "no value within 0.5 ps after 24 steps"}])
+    worst = characterise.constraint_worst_of({"constraint_grid": {"nokit_dff": block}}, "nokit_dff")
+    missed = characterise.constraint_misses(plan_with(worst), "nokit_dff")
+    assert set(missed) == {KEY} and "no value within 0.5 ps" in missed[KEY]
+
+
+@pytest.mark.parametrize("failed", [[{"table": "setup D"}], [{"table": "setup D rise"}], [{"reason": "x"}]])
+def test_a_garbled_failed_table_fails(failed):
+    block = dict(BLOCK, failed=failed)
+    with pytest.raises(InputError):
+        characterise.constraint_worst_of({"constraint_grid": {"nokit_dff": block}}, "nokit_dff")

@@ -31,10 +31,12 @@ def attached(search, point):
 # pulse widths on a shared index that already holds twelve slews
 # ------------------------------------------------------------------
 
-@pytest.mark.xfail(strict=True, reason="listed miss: run refines a pulse width only while its index holds fewer "
-                   "than twelve points, and the clock pulses take the committed two-axis clock slews (twelve on "
-                   "dfxtp_1), so a bend between them is never searched; on dfxtp_1 at tt_125C_1v80 the high pulse "
-                   "at 56.9 ps is 101.65 ps searched against 115.40 ps interpolated (13.5 %)")
+@pytest.mark.xfail(strict=True, reason="listed miss: refine_pulses adds no point to an index that already holds "
+                   "twelve, so a bend between twelve slews is never searched; run now starts every pulse width at "
+                   "five slews of its own (characterise.constraint_tables), which removed the case found on "
+                   "dfxtp_1 at tt_125C_1v80 (the high pulse at 56.9 ps, 101.65 ps searched against 115.40 ps "
+                   "interpolated on the twelve committed clock slews), but a pulse that needs more than twelve "
+                   "points still stops there")
 def test_a_pulse_width_on_twelve_committed_slews_is_still_searched_between_them(monkeypatch):
     # a width that follows 100 ps until the floor of 1.667 times the slew takes over, as dfxtp_1's high pulse
     slews = [value * NS for value in COMMITTED]
@@ -89,10 +91,6 @@ class Flop:
         return found, failed
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a table whose search fails at an edge midpoint in refine is "
-                   "dropped from refine's tables and has no committed worst, and the failure stands only as a "
-                   "comment in the block, so run writes the table from its grid without any judgement between "
-                   "grid points")
 def test_a_table_that_refine_could_not_judge_is_not_written_unjudged(monkeypatch):
     monkeypatch.setattr(Refinement, "keys", lambda self: [key for key in (SETUP, HOLD) if key not in self.failed])
     clock, data = [0.01 * NS, 0.1 * NS, 1.0 * NS], [0.01 * NS, 0.1 * NS, 1.0 * NS]

@@ -365,14 +365,14 @@ FLOOR_SECONDS_NEAR = 0.5e-12     # a pulse width this close to its floor sits on
 
 
 def off_the_floor(table, header):
-    """A pulse width with the last interval whose two ends do not both sit on the width at which the pulse's
-    ramps meet: there the table is that floor, linear in slew, and a search there can never miss."""
+    """A pulse width at every interval whose two ends do not both sit on the width at which the pulse's ramps
+    meet: there the table is that floor, linear in slew, and a search there can never miss."""
     floors = [searches.pulse_floor(header, slew, table.edge) for slew in table.clock_slews]
-    for number in range(len(table.clock_slews) - 2, -1, -1):
-        ends = (number, number + 1)
-        if any(abs(table.values[0][end] - floors[end]) > FLOOR_SECONDS_NEAR for end in ends):
-            return dataclasses.replace(table, chosen=number)
-    raise CheckError(f"{table.name}: every point sits on its floor, so no interval can be checked")
+    found = [dataclasses.replace(table, chosen=number) for number in range(len(table.clock_slews) - 1)
+             if any(abs(table.values[0][end] - floors[end]) > FLOOR_SECONDS_NEAR for end in (number, number + 1))]
+    if not found:
+        raise CheckError(f"{table.name}: every point sits on its floor, so no interval can be checked")
+    return found
 
 
 def check(folder, jobs=1, search=ngspice_search):
@@ -382,7 +382,8 @@ def check(folder, jobs=1, search=ngspice_search):
         found, failures = read_library(library)
         if any(item.data_slews is None for item in found):
             header = headers.read(library.kit, library.corner)
-            found = [off_the_floor(item, header) if item.data_slews is None else item for item in found]
+            found = [interval for item in found
+                     for interval in (off_the_floor(item, header) if item.data_slews is None else [item])]
     except (CheckError, kits.InputError) as error:
         print(f"{folder}: FAIL {error}")
         return [str(error)]

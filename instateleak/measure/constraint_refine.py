@@ -1,7 +1,9 @@
 # ------------------------------------------------------------------
 # constraint_refine.py: constraint table indices refined on both axes
 # ------------------------------------------------------------------
+import json
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 from . import constraints, tables
@@ -180,8 +182,9 @@ def refine(state, search, log=print):
     """Rounds until no edge midpoint misses the refine rule or both axes hold `most` points; the worst midpoint
     of each table and corner against 5 % or 2 ps is kept for run, which leaves out a table that misses it."""
     while True:
-        for corner in state.corners:
-            search_round(state, corner, search)
+        # the corners are searched side by side, each on its own values
+        with ThreadPoolExecutor(max_workers=max(1, len(state.corners))) as pool:
+            list(pool.map(lambda corner: search_round(state, corner, search), state.corners))
         failing, worst = judged(state)
         state.rounds += 1
         clock = inserted(state.clock, failing[CLOCK], state.most) if failing[CLOCK] else state.clock
@@ -209,4 +212,9 @@ def block_text(name, state, notes):
               f"interpolated_ps = {item['interpolated'] * 1e12:.4f} }},"
               for _, item in sorted(state.worst.items(), key=lambda entry: (entry[0][1], entry[1]["table"]))]
     lines.append("]")
+    if state.failed:
+        lines.append("failed = [")
+        lines += [f"    {{ table = \"{table_name(key)}\", reason = {json.dumps(reason)} }},"
+                  for key, reason in sorted(state.failed.items(), key=lambda entry: table_name(entry[0]))]
+        lines.append("]")
     return "\n".join(lines + [""])

@@ -65,4 +65,4 @@ sky130's flip-flops are left out at tt_025C_1v80 (`left_out` in `cells/sky130_fd
 
 `.ci/run` installs what it uses (apt and pip), characterises the sample with an empty cache (`make -j4 libs JOBS=1`), runs `make test` and `make check`, runs signoff, runs `instateleak compare --shipped` on both 25 C libraries (whose leakage median gates it), prints `signoff/pending` and the wall time of each step. It passes with an empty HOME.
 
-`make release` builds the rest: the lists `cells/hd_release.txt` and `cells/sg13_release.txt` at all four corners with every constraint table in `build/release/`, then `make check` and `compare` on those folders and `signoff run` on `signoff/hd-release.toml` and `signoff/sg13-release.toml`, which include the same locked limits. It takes about an hour on eight cores (`RELEASE_JOBS=2` decks at once for each of the four corners). `make bench-release` prints the CPU of its decks.
+`make release` builds the rest: the lists `cells/hd_release.txt` and `cells/sg13_release.txt` at all four corners with every constraint table in `build/release/`, then `make check` and `compare` on those folders and `signoff run` on `signoff/hd-release.toml` and `signoff/sg13-release.toml`, which include the same locked limits. Each corner runs up to `RELEASE_JOBS` (2) delay decks at once and as many again for each flip-flop's constraint searches, so the four corners can run more ngspice processes than the machine has cores. Every step runs even where an earlier one fails, and the target fails at the end if any did. `make bench-release` prints the CPU of its decks.
