@@ -195,6 +195,8 @@ def refine_command(arguments):
 def refine_constraints(kit, table, path, cells, corners, header_of, work, cache, progress, jobs, generator):
     """Each flip-flop's two-axis constraint tables refined on both axes at every refine corner, the cells side by
     side, and each cell's grid and worst edge midpoints written to its constraint_grid block."""
+    import threading
+
     import joblib
     from . import characterise
     from .measure import constraint_refine, constraints, refine
@@ -219,28 +221,37 @@ def refine_constraints(kit, table, path, cells, corners, header_of, work, cache,
             return constraints.search_points(kit, self.cell, corner, header_of[corner.name], wanted, runner,
                                              progress, jobs=self.parts, name=f"constraint-points{self.count}")
 
+    lock = threading.Lock()
+
+    def block(state):
+        notes = [f"made by: {generator}",
+                 "worst: the worst edge midpoint of each table at each refine corner, against 5 % or 2 ps"]
+        if not state.complete:
+            notes.append(f"written after round {state.rounds}, whose midpoints still miss the refine rule on the "
+                         f"{' and '.join(state.misses)} axis; a later round that did not end is not in it")
+        elif state.misses:
+            notes.append(f"midpoints still miss the refine rule on the {' and '.join(state.misses)} axis at "
+                         f"{state.most} points")
+        return constraint_refine.block_text(state.cell.name, state, notes)
+
+    def written(state):
+        with lock:
+            refine.write(path, {state.cell.name: block(state)}, section="constraint_grid")
+
     def refined(cell):
         clock, data = characterise.constraint_grid_of(kit, table, cell.name)
         # a flip-flop is refined only at the corners where it is built
         built = [corner for corner in corners if corner.name not in table.get(cell.name, {}).get("left_out", {})]
         state = constraint_refine.Refinement(cell, built, header_of, list(clock), list(data))
-        return constraint_refine.refine(state, Searcher(cell, max(1, jobs // max(len(cells), 1))))
+        constraint_refine.refine(state, Searcher(cell, max(1, jobs // max(len(cells), 1))), judged_round=written)
+        written(state)
+        return state
 
     states = joblib.Parallel(n_jobs=max(1, len(cells)), prefer="threads")(
         joblib.delayed(refined)(cell) for cell in cells)
-    blocks = {}
     for state in states:
-        notes = [f"made by: {generator}",
-                 "worst: the worst edge midpoint of each table at each refine corner, against 5 % or 2 ps"]
-        if state.misses:
-            notes.append(f"midpoints still miss the refine rule on the {' and '.join(state.misses)} axis at "
-                         f"{state.most} points")
-        for key, reason in state.failed.items():
-            notes.append(f"left out: {constraint_refine.table_name(key)}: {reason}")
-        blocks[state.cell.name] = constraint_refine.block_text(state.cell.name, state, notes)
         print(f"{state.cell.name}: constraint tables on {len(state.clock)} clock by {len(state.data)} data slews, "
               f"{state.rounds} rounds" + (f", {len(state.failed)} tables failed" if state.failed else ""))
-    refine.write(path, blocks, section="constraint_grid")
     return 0
 
 

@@ -229,3 +229,14 @@ def test_a_garbled_failed_table_fails(failed):
     block = dict(BLOCK, failed=failed)
     with pytest.raises(InputError):
         characterise.constraint_worst_of({"constraint_grid": {"nokit_dff": block}}, "nokit_dff")
+
+
+def test_every_round_that_adds_points_is_handed_on_with_the_grid_it_judged(monkeypatch):
+    state = refinement(monkeypatch)
+    flop = Flop(lambda c, d: 40 * PS * (c / NS) ** 0.5 + 0.01 * d)
+    seen = []
+    constraint_refine.refine(state, flop, log=lambda text: None,
+                             judged_round=lambda judged: seen.append((len(judged.clock), judged.complete,
+                                                                      list(judged.misses))))
+    assert seen and seen[0] == (3, False, [CLOCK])
+    assert all(count < len(state.clock) for count, _, _ in seen) and state.complete

@@ -29,6 +29,7 @@ class Refinement:
     rounds: int = 0
     misses: list = field(default_factory=list)      # refine-rule misses left where an axis is full
     worst: dict = field(default_factory=dict)       # (table key, corner name): worst midpoint item
+    complete: bool = False        # no midpoint misses, or both axes are full
 
     def keys(self):
         found = constraints.points_of(self.cell, self.clock, self.data)
@@ -178,9 +179,11 @@ def inserted(index, failing, most):
     return sorted(list(index) + [(index[number] + index[number + 1]) / 2 for number in ranked])
 
 
-def refine(state, search, log=print):
+def refine(state, search, log=print, judged_round=None):
     """Rounds until no edge midpoint misses the refine rule or both axes hold `most` points; the worst midpoint
-    of each table and corner against 5 % or 2 ps is kept for run, which leaves out a table that misses it."""
+    of each table and corner against 5 % or 2 ps is kept for run, which leaves out a table that misses it.
+    judged_round(state) is called after every round that adds points, with the judged grid, its worst and
+    the axes that still miss, so that a refinement stopped later leaves that round's grid behind."""
     while True:
         # the corners are searched side by side, each on its own values
         with ThreadPoolExecutor(max_workers=max(1, len(state.corners))) as pool:
@@ -191,10 +194,13 @@ def refine(state, search, log=print):
         data = inserted(state.data, failing[DATA], state.most) if failing[DATA] else state.data
         log(f"{state.cell.name} constraint round {state.rounds}: {len(state.clock)} clock by {len(state.data)} data "
             f"slews, {sum(map(len, failing.values()))} intervals miss the refine rule")
+        state.worst = worst
+        state.misses = [axis for axis in (CLOCK, DATA) if failing[axis]]
         if clock == state.clock and data == state.data:
-            state.worst = worst
-            state.misses = [axis for axis in (CLOCK, DATA) if failing[axis]]
+            state.complete = True
             return state
+        if judged_round:
+            judged_round(state)
         state.clock, state.data = clock, data
 
 
