@@ -55,11 +55,12 @@ samples: build/hd_tt_125
 # ------------------------------------------------------------------
 # tests and own checks
 # ------------------------------------------------------------------
-# the test files in two fixed halves, alternate files by name, run side by side on two cores; the first
-# half's report is printed after the second's
+# the test files in two fixed halves, alternate files by name with three long ones moved to the first, run
+# side by side on two cores; the first half's report is printed after the second's
 TEST_FILES := $(sort $(wildcard tests/test_*.py))
-TEST_FIRST := $(shell printf '%s\n' $(TEST_FILES) | awk 'NR % 2 == 1')
-TEST_OTHER := $(shell printf '%s\n' $(TEST_FILES) | awk 'NR % 2 == 0')
+TEST_MOVED := tests/test_gidl.py tests/test_removal.py tests/test_three_state_check.py
+TEST_FIRST := $(shell printf '%s\n' $(TEST_FILES) | awk 'NR % 2 == 1') $(TEST_MOVED)
+TEST_OTHER := $(filter-out $(TEST_MOVED),$(shell printf '%s\n' $(TEST_FILES) | awk 'NR % 2 == 0'))
 
 test: libs
 	@$(PYTHON) -m pytest -q $(TEST_FIRST) > build/test-first.log 2>&1 & first=$$!; \

@@ -363,7 +363,7 @@ The after figure is 34 % of the before figure. The gain comes from the cut libra
 6.3 Projection for the whole sample
 -----------------------------------
 
-The projection below counts the transients of every cell of ``cells/hd.txt`` and ``cells/sg13.txt`` at both corners of its kit, with the arcs of the plan (mux2_1 6, fa_1 18, xor2_1 4, ebufn_2 3), 144 points a delay table, and for the flip-flops one clock-to-Q arc (three on dfrbp_1 with its clear), 4 constraint tables on each data or scan pin (setup and hold, each edge), recovery and removal on dfrbp_1, and nine probes a search. Each transient is given the mean CPU of the delay decks of the after run of 6.2 (68.6 ms on sky130 and 94.7 ms on sg13g2, both taken on the loaded machine).
+The projection below counts the transients of every cell of ``cells/hd.txt`` and ``cells/sg13.txt`` (now ``cells/hd_release.txt`` and ``cells/sg13_release.txt``) at both corners of its kit, with the arcs of the plan (mux2_1 6, fa_1 18, xor2_1 4, ebufn_2 3), 144 points a delay table, and for the flip-flops one clock-to-Q arc (three on dfrbp_1 with its clear), 4 constraint tables on each data or scan pin (setup and hold, each edge), recovery and removal on dfrbp_1, and nine probes a search. Each transient is given the mean CPU of the delay decks of the after run of 6.2 (68.6 ms on sky130 and 94.7 ms on sg13g2, both taken on the loaded machine).
 
 .. list-table:: Projected CPU of the whole CI sample
    :header-rows: 1
@@ -479,7 +479,7 @@ The whole sample of combinational cells took 3,651 s of CPU over the four corner
 6.6 Flip-flops
 --------------
 
-The flip-flops' grids were made by ``instateleak refine`` with ``cells/hd_flops.txt`` and ``cells/sg13_flops.txt``: seven slews by eight loads for both sky130 flip-flops and nine by nine for sg13g2_dfrbp_1, in two rounds each, with no midpoint missing the refine rule. The table below gives the CPU of each flip-flop and corner in libraries built with ``make libs CONSTRAINTS=pulse`` (``JOBS=1`` or ``2``, at the commit that added this section), by measurement family. The machine ran other ngspice work on its other cores, and fa_1 took 1,180 s at tt_125C_1v80 in the same run against 758 s in section 6.5, so the figures are likely high by a third.
+The flip-flops' grids were made by ``instateleak refine`` with ``cells/hd_flops.txt`` and ``cells/sg13_flops.txt``: seven slews by eight loads for both sky130 flip-flops and nine by nine for sg13g2_dfrbp_1, in two rounds each, with no midpoint missing the refine rule. sky130_fd_sc_hd__dfrbp_1, which the release build adds, came to eleven slews by eleven loads in three rounds (``cells/hd_dfrbp.txt``). The table below gives the CPU of each flip-flop and corner in libraries built with ``make libs CONSTRAINTS=pulse`` (``JOBS=1`` or ``2``, at the commit that added this section), by measurement family. The machine ran other ngspice work on its other cores, and fa_1 took 1,180 s at tt_125C_1v80 in the same run against 758 s in section 6.5, so the figures are likely high by a third.
 
 .. list-table:: CPU of the flip-flops in the CI libraries (s)
    :header-rows: 1
@@ -533,7 +533,7 @@ The full constraint tables (``instateleak run`` with ``cells/hd_flops.txt`` and 
      - 1,707, 2,008
      - 1,603, 1,982
 
-These add about 7,200 s of CPU, an hour on two cores, to a CI run that already takes most of its hour. A CI run with the pulse widths alone (commit 1293ad5) was still characterising after 36 minutes, so the CI libraries hold no constraint table (``CONSTRAINTS=none``) and ``signoff/pending`` holds them all (``instateleak:constraints``). On these full libraries signoff's arcs check passed every item, setup, hold, recovery, removal and pulse width included (103 items on sky130 at both corners, 84 on sg13g2), and the off-grid check (``python -m instateleak.checks.constraints`` on the four folders) missed on 5 tables of 58, every one a D hold table in its last interval, because the tables are not refined: dfxtp_1's hold rise at tt_125C_1v80 (5.76 % at 964 ps by 964 ps, none at tt_025C_1v80) and dfrbp_1's hold rise and fall at both corners (6.43 % and 7.93 % at typ_1p20V_25C, 5.67 % and 8.40 % at typ_1p20V_125C, at 1.62 ns by 1.62 ns). signoff's reference check, which does not judge constraints, put the sky130 flip-flops' clock-to-Q 28.7 % (sdfxtp_1) from the kit's tables at the median while its own simulations agree with the written ones, as with fa_1 in section 5.
+These took about 7,200 s of CPU by bisection, an hour on two cores. The tables are now searched by interpolation (section 4.2) and refined (section 4.1), only dfxtp_1 carries them in CI (at tt_125C_1v80), and the release build writes the others (section 8). On the full libraries of five by five tables by bisection signoff's arcs check passed every item, setup, hold, recovery, removal and pulse width included (103 items on sky130 at both corners, 84 on sg13g2), and the off-grid check (``python -m instateleak.checks.constraints`` on the four folders) missed on 5 tables of 58, every one a D hold table in its last interval, because the tables are not refined: dfxtp_1's hold rise at tt_125C_1v80 (5.76 % at 964 ps by 964 ps, none at tt_025C_1v80) and dfrbp_1's hold rise and fall at both corners (6.43 % and 7.93 % at typ_1p20V_25C, 5.67 % and 8.40 % at typ_1p20V_125C, at 1.62 ns by 1.62 ns). signoff's reference check, which does not judge constraints, put the sky130 flip-flops' clock-to-Q 28.7 % (sdfxtp_1) from the kit's tables at the median while its own simulations agree with the written ones, as with fa_1 in section 5.
 
 7 Continuous integration
 ========================
