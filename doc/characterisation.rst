@@ -538,50 +538,88 @@ These took about 7,200 s of CPU by bisection, an hour on two cores. The tables a
 7 Continuous integration
 ========================
 
-The wall time of each step of ``.ci/run`` in a clean clone with an empty HOME, on two cores (``taskset -c 2,3``) of the 8-core machine, is given below for four commits. Commit 0cf3dbf was the first with the six multi-output and three-state cells and with the four corners characterised at once, and ran while two other cores ran a second CI run. Commit c3712eb added the three-state grids, the own check of three-state tables and the energy shared between outputs, and ran while a review ran ngspice on up to two other cores. Commit c11d585 gave the enable and disable tables a grid each and ran with the other cores idle. Its signoff verdicts were SIGNOFF OPEN on sky130 (only the two rows of sky130's flip-flops at 25 C open, arcs 781 of 781, faults 3 of 3) and SIGNOFF PASS on sg13g2 (arcs 538 of 538), as for c3712eb. The run before the six cells (commit a35be99, on ``taskset -c 0,1``) is given beside them.
+CI characterises the fixed sample of ``cells/hd_ci.txt`` and ``cells/sg13_ci.txt`` (README section 4). The wall time of each step of ``.ci/run`` in a clean clone with an empty HOME, on two cores (``taskset -c 2,3``) of the 8-core machine, is given below for three commits of the full first lists (``CONSTRAINTS=none``) and two of the sample. Commit 0cf3dbf was the first with the six multi-output and three-state cells and with the four corners characterised at once, c3712eb added the three-state grids, and c11d585 gave the enable and disable tables a grid each. efb27fc was the first run of the sample, with dfxtp_1's constraint tables at tt_125C_1v80, and was stopped during signoff. 3ff6289 ran the tests in two halves side by side and the own checks beside signoff, so the two share the cores and their times overlap. Both sample runs had the machine's other six cores busy with refine and bench runs.
 
 .. list-table:: CI steps on two cores
    :header-rows: 1
 
    * - Step
-     - a35be99 (s)
      - 0cf3dbf (s)
      - c3712eb (s)
      - c11d585 (s)
+     - efb27fc, sample (s)
+     - 3ff6289, sample (s)
    * - install
-     - 64
      - 56
      - 61
      - 55
+     - 76
+     - 103
    * - characterise (four corners, empty cache)
-     - 431
      - 1,951
      - 2,773
      - 2,430
+     - 2,182
+     - 2,015
    * - tests (``make test``)
-     - 122
      - 345
      - 421
      - 409
-   * - own checks (``make check``: replay, leakage in OpenSTA, whole paths, three-state tables)
-     - 62
+     - 849
+     - 601
+   * - own checks (``make check``)
      - 59
      - 60
      - 77
+     - 462
+     - 751, beside signoff
    * - signoff, hd and sg13, merged and per-cell files
-     - 486
      - 546
      - 240
      - 307
+     - stopped
+     - 518
    * - compare, both 25 C libraries
-     - 7
      - 8
      - 6
      - 7
+     - not run
+     - 11
    * - total
-     - 1,172
      - 2,965
      - 3,561
      - 3,285
+     - not ended
+     - 3,481
 
-The run of c11d585 took 55 minutes, within the hour and past the budget of 45 minutes. Its characterisation used 4,753 s of CPU over the four corners. fa_1's two delay decks took 899 s and 919 s, against 769 s and 758 s at the same corners in section 6.5, and the ebufn_2 delay decks took 227 s and 209 s on sky130 and 255 s and 250 s on sg13g2, against 79 s to 84 s and 191 s to 201 s with the cells' own grids in section 6.5. The enable and disable grids therefore add about 400 s of CPU, or three to four minutes on two cores. sky130's disable grid of twenty slews by twenty loads costs more than its size suggests, because most of its slews lie under 50 ps, where a disable point steps at 0.5 ps to 1 ps for 1 ns. The flip-flops' constraint tables, which the next change brings into CI, will not fit beside this sample without a smaller one, which ``signoff/pending`` records (``instateleak:constraints`` and ``instateleak:ci-budget``).
+The run of 3ff6289 passed in 58 minutes, within the hour and past the budget of 45 minutes (``instateleak:ci-budget`` in ``signoff/pending``). Its signoff verdicts were SIGNOFF OPEN on sky130 (only dfxtp_1's row at tt_025C_1v80 open, arcs 418 of 418, faults 3 of 3) and SIGNOFF PASS on sg13g2 (arcs 395 of 395), and the own checks passed, dfxtp_1's constraint tables included (worst 1.46 ps, 2.50 %, hold rise at 237.3 ps by 1.23 ns). The characterisation used 3,912 s of CPU over the four corners (``python -m instateleak.bench`` on its folders): 569 s at tt_025C_1v80, 1,199 s at tt_125C_1v80, 1,074 s at typ_1p20V_25C and 1,070 s at typ_1p20V_125C. The table below gives the flip-flops' rows. dfxtp_1's setup and hold tables took 64 deck steps of 27 probes on average, and its pulse widths five rounds of refinement.
+
+.. list-table:: Flip-flops of the CI sample, commit 3ff6289
+   :header-rows: 1
+
+   * - Cell, corner and family
+     - CPU (s)
+     - Transients (probes)
+     - Decks
+   * - dfxtp_1, tt_125C_1v80, setup and hold (twelve by ten)
+     - 522.6
+     - 1,731
+     - 64
+   * - dfxtp_1, tt_125C_1v80, pulse widths
+     - 81.4
+     - 285
+     - 40
+   * - dfxtp_1, tt_125C_1v80, leakage, capacitance and clock arcs
+     - 19.8
+     - 128
+     - 7
+   * - sg13g2_dfrbp_1, typ_1p20V_25C, all (no constraint table)
+     - 306.8
+     - 724
+     - 11
+   * - sg13g2_dfrbp_1, typ_1p20V_125C, all (no constraint table)
+     - 299.8
+     - 724
+     - 11
+
+The tests took 601 s because the test files are split by name into two halves that run side by side, and the halves took 242 s and 579 s. The final commit moves three long files to the first half. ebufn_2 takes about a third of the characterisation (1,310 s of CPU over the four corners in the run of efb27fc, its enable and disable grids about 400 s of that), and the budget is not met without a smaller sample or cheaper three-state decks.

@@ -61,8 +61,8 @@ CI builds a fixed sample, listed in `cells/hd_ci.txt` and `cells/sg13_ci.txt`, a
 | sky130_fd_sc_hd | a21oi_1, inv_8, nand2_1, buf_1, mux2_1, ebufn_2, dfxtp_1 (its constraint tables at tt_125C_1v80) | fa_1, sdfxtp_1, dfrbp_1 |
 | sg13g2_stdcell | a21oi_1, inv_8, nand2_1, buf_1, xor2_1, ebufn_2, dfrbp_1 (no constraint table) | mux2_1, dfrbp_1's constraint tables |
 
-sky130's flip-flops are left out at tt_025C_1v80 (`left_out` in `cells/sky130_fd_sc_hd.toml`), because their leakage would take the kit's leakage median past 50 %. fa_1's shared energy, sdfxtp_1's SCE setup at both bits, and the recovery, removal and clear pulse of both reset flip-flops are tested in CI at one point each against hand-written transients (`tests/test_multi_energy.py`, `tests/test_constraint_points.py`, `tests/test_removal.py`).
+sky130's flip-flops are left out at tt_025C_1v80 (`left_out` in `cells/sky130_fd_sc_hd.toml`), because dfxtp_1's and sdfxtp_1's leakage took the kit's leakage median past 50 % and dfrbp_1's lies as far above the kit's figures (`signoff/pending`). fa_1's shared energy, sdfxtp_1's SCE setup at both bits, sg13g2_dfrbp_1's recovery and clear pulse, and the removal of both reset flip-flops are tested in CI at one point each against hand-written transients (`tests/test_multi_energy.py`, `tests/test_constraint_points.py`, `tests/test_removal.py`).
 
-`.ci/run` installs what it uses (apt and pip), characterises the sample with an empty cache (`make -j4 libs JOBS=1`), runs `make test` and `make check`, runs signoff, runs `instateleak compare --shipped` on both 25 C libraries (whose leakage median gates it), prints `signoff/pending` and the wall time of each step. It passes with an empty HOME.
+`.ci/run` installs what it uses (apt and pip), characterises the sample with an empty cache (`make -j4 libs JOBS=1 FLOP_JOBS=2`), runs `make test` (the test files in two fixed halves side by side), runs `make check` beside signoff, which both only read the libraries, runs `instateleak compare --shipped` on both 25 C libraries (whose leakage median gates it), prints `signoff/pending` and the wall time of each step. It passes with an empty HOME.
 
 `make release` builds the rest: the lists `cells/hd_release.txt` and `cells/sg13_release.txt` at all four corners with every constraint table in `build/release/`, then `make check` and `compare` on those folders and `signoff run` on `signoff/hd-release.toml` and `signoff/sg13-release.toml`, which include the same locked limits. Each corner runs up to `RELEASE_JOBS` (2) delay decks at once and as many again for each flip-flop's constraint searches, so the four corners can run more ngspice processes than the machine has cores. Every step runs even where an earlier one fails, and the target fails at the end if any did. `make bench-release` prints the CPU of its decks.
