@@ -623,3 +623,42 @@ The run of 3ff6289 passed in 58 minutes, within the hour and past the budget of 
      - 11
 
 The tests took 601 s because the test files are split by name into two halves that run side by side, and the halves took 242 s and 579 s. The final commit moves three long files to the first half. ebufn_2 takes about a third of the characterisation (1,310 s of CPU over the four corners in the run of efb27fc, its enable and disable grids about 400 s of that), and the budget is not met without a smaller sample or cheaper three-state decks.
+
+8 Release build
+===============
+
+The release build characterises ``cells/hd_release.txt`` and ``cells/sg13_release.txt`` at all four corners with every constraint table, then runs the own checks, signoff on ``signoff/hd-release.toml`` and ``signoff/sg13-release.toml`` and ``compare``. Its steps were run here as the commands of the ``make release`` recipe, by kit, so that each kit's checks and signoff could start as soon as its libraries were written: the libraries at commits 90d6c4f (sky130) and 99afa81 (sg13g2), whose product code is that of the final commit, ``make check`` with the recipe's variables on each kit's folders, both signoff runs, both ``compare`` runs and ``tcl/fa_power.tcl``. sky130's tt_025C_1v80 folder was written by the same ``run`` command from the cache of an earlier run at 07:33, before the constraint changes of that day, which touch no cell of that folder, because its flip-flops are left out there. The machine ran the CI run of section 7 on two other cores at the same time.
+
+The constraint grids of the release flip-flops were refined by ``instateleak refine --constraints-only`` to twelve clock slews by ten data slews for sdfxtp_1 (four rounds, no midpoint missing the refine rule) and for sky130's dfrbp_1 (four rounds, one interval still missing the rule at twelve points, inside 5 % or 2 ps). sg13g2_dfrbp_1's refine was stopped during its third round for time, and its committed grid is the second round's eight by eight, whose midpoints still missed the refine rule in seven intervals. ``run`` therefore left out the tables of sg13g2_dfrbp_1 whose committed worst midpoint misses 5 % or 2 ps: D's setup and hold at both edges and the recovery at typ_1p20V_25C, and the same but D's setup rise at typ_1p20V_125C, each listed in ``signoff/pending`` with its error. Its removal and pulse widths are written.
+
+The verdicts are given below.
+
+.. list-table:: Release build
+   :header-rows: 1
+
+   * - Step
+     - sky130_fd_sc_hd
+     - sg13g2_stdcell
+   * - cells written (25 C, 125 C)
+     - 7, 10 (the three flip-flops left out at tt_025C_1v80)
+     - 8, 8
+   * - replay of every leakage state (5 % or 0.5 pW)
+     - PASS, 124 states of 17 cells
+     - PASS, 88 states of 16 cells
+   * - OpenSTA ``report_power`` against the written leakage (1 %)
+     - PASS, worst 1.8e-05 %
+     - PASS, worst 1.1e-05 %
+   * - whole timed paths against ngspice (10 %)
+     - PASS, worst 3.79 %
+     - PASS, worst 4.96 %
+   * - enable and disable tables between grid points (5 % or 2 ps)
+     - PASS
+     - PASS
+   * - signoff
+     - SIGNOFF OPEN: arcs 843 of 843, logic 20 of 20, liberty 59 of 62 (the three flip-flops at tt_025C_1v80, in ``signoff/pending``)
+     - SIGNOFF PASS: arcs 547 of 547, logic 18 of 18, liberty 56 of 56
+   * - ``compare`` at 25 C: leakage median (50 %), signoff's gated timing median (25 %)
+     - 46.54 % of 36 states, 18.65 % of 21,388 entries
+     - 5.415 % of 44 states, 3.763 % of 11,140 entries
+
+OpenSTA's ``report_power`` of fa_1 with A toggling (``tcl/fa_power.tcl`` on the release build's tt_025C_1v80 fa_1) gives 1.632 µW of internal power, 1.620 µW of switching power and 9.4 pW of leakage.

@@ -656,7 +656,7 @@ The change of sections 11 and of characterisation document section 4.1 (commit b
    * - Q3
      - sdfxtp_1, sky130 dfrbp_1 and sg13g2_dfrbp_1 had no committed constraint grid, and sky130 dfrbp_1 no delay grid, so the release would write five by five tables that miss between grid points (dfxtp_1's five by five setup fall misses by 4.12 times the bound at a cell centre) with no record.
      - high
-     - Refined grids committed for every release flip-flop, and dfrbp_1's delay grid. A flip-flop whose constraint tables have no committed grid is recorded and printed as not judged (``constraints_not_judged`` in run.json).
+     - Refined grids committed for every release flip-flop, and dfrbp_1's delay grid. Refine writes each judged round, so a refinement stopped for time leaves its last round behind, as sg13g2_dfrbp_1's eight by eight did, from which ``run`` left out nine tables over its two corners (characterisation document section 8). A flip-flop whose constraint tables have no committed grid is recorded and printed as not judged (``constraints_not_judged`` in run.json).
      - ``instateleak refine --constraints-only`` runs (characterisation document section 4.2); ``make release``
    * - Q4
      - ``make release`` stopped at its first failing step, so a failing check would leave signoff and ``compare`` unrun.
