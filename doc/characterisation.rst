@@ -629,7 +629,7 @@ The tests took 601 s because the test files are split by name into two halves th
 
 The release build characterises ``cells/hd_release.txt`` and ``cells/sg13_release.txt`` at all four corners with every constraint table, then runs the own checks, signoff on ``signoff/hd-release.toml`` and ``signoff/sg13-release.toml`` and ``compare``. Its steps were run here as the commands of the ``make release`` recipe, by kit, so that each kit's checks and signoff could start as soon as its libraries were written: the libraries at commits 90d6c4f (sky130) and 99afa81 (sg13g2), whose product code is that of the final commit, ``make check`` with the recipe's variables on each kit's folders, both signoff runs, both ``compare`` runs and ``tcl/fa_power.tcl``. sky130's tt_025C_1v80 folder was written by the same ``run`` command from the cache of an earlier run at 07:33, before the constraint changes of that day, which touch no cell of that folder, because its flip-flops are left out there. The machine ran the CI run of section 7 on two other cores at the same time.
 
-The constraint grids of the release flip-flops were refined by ``instateleak refine --constraints-only`` to twelve clock slews by ten data slews for sdfxtp_1 (four rounds, no midpoint missing the refine rule) and for sky130's dfrbp_1 (four rounds, one interval still missing the rule at twelve points, inside 5 % or 2 ps). sg13g2_dfrbp_1's refine was stopped during its third round for time, and its committed grid is the second round's eight by eight, whose midpoints still missed the refine rule in seven intervals. ``run`` therefore left out the tables of sg13g2_dfrbp_1 whose committed worst midpoint misses 5 % or 2 ps: D's setup and hold at both edges and the recovery at typ_1p20V_25C, and the same but D's setup rise at typ_1p20V_125C, each listed in ``signoff/pending`` with its error. Its removal and pulse widths are written.
+The constraint grids of the release flip-flops were refined by ``instateleak refine --constraints-only`` to twelve clock slews by ten data slews for sdfxtp_1 (four rounds, no midpoint missing the refine rule) and for sky130's dfrbp_1 (four rounds, one interval still missing the rule at twelve points, inside 5 % or 2 ps). sg13g2_dfrbp_1's refine was stopped during its third round for time, and its committed grid is the second round's eight by eight, whose midpoints still missed the refine rule in seven intervals. ``run`` therefore left out the tables of sg13g2_dfrbp_1 whose committed worst midpoint misses 5 % or 2 ps: D's setup and hold at both edges and the recovery at typ_1p20V_25C, and the same but D's setup rise at typ_1p20V_125C, each listed in ``signoff/pending`` with its error. Its removal and pulse widths are written. D's setup rise at typ_1p20V_125C was kept, because its committed worst edge midpoint was 2.00 ps, exactly on the bound, and the off-grid check found it 2.13 ps off at a cell centre, which ``signoff/pending`` also lists. A table that misses only at a cell centre is not left out by ``run``, because refine does not search the centres.
 
 The verdicts are given below.
 
@@ -654,6 +654,9 @@ The verdicts are given below.
    * - enable and disable tables between grid points (5 % or 2 ps)
      - PASS
      - PASS
+   * - constraint tables at every cell centre and pulse interval (5 % or 2 ps)
+     - not ended when this document was written (sdfxtp_1's 20 tables at 99 centres each)
+     - FAIL: sg13g2_dfrbp_1's setup D rise at typ_1p20V_125C, 2.13 ps (5.51 %) at 1.18 ns by 41.0 ps; its removal and pulse widths pass at both corners (worst 4.96 %, removal at typ_1p20V_25C)
    * - signoff
      - SIGNOFF OPEN: arcs 843 of 843, logic 20 of 20, liberty 59 of 62 (the three flip-flops at tt_025C_1v80, in ``signoff/pending``)
      - SIGNOFF PASS: arcs 547 of 547, logic 18 of 18, liberty 56 of 56
