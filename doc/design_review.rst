@@ -629,6 +629,12 @@ The rows below were found while the search by interpolation, the refined constra
      - A pulse width starts from five slews of its own and is refined on its axis in ``run``, and the check searches every interval of a pulse table that does not sit on its floor.
      - ``tests/test_constraint_refine.py`` (a pulse width starts from five slews), ``tests/test_constraint_check.py`` (every interval, a miss in either interval fails)
 
+   * - L7
+     - The release build's check found sg13g2_dfrbp_1's setup D rise at typ_1p20V_125C 2.13 ps (5.51 %) off at the cell centre of 1.18 ns by 41.0 ps, while refine's worst edge midpoint of that table was 2.00 ps, exactly on the bound, so ``run`` kept it. Refine judges edge midpoints and the check cell centres, and a table can pass the first and miss the second, most readily on a grid whose refinement was stopped (eight by eight here).
+     - medium
+     - Not fixed. The table stands in ``signoff/pending`` with its error. Finishing sg13g2_dfrbp_1's refinement, or judging the cell centres in refine as well, would close it.
+     - ``make check`` on the release build (characterisation document section 8)
+
 12 Review of the constraint tables in CI
 ========================================
 
