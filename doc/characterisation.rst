@@ -622,7 +622,7 @@ The run of 3ff6289 passed in 58 minutes, within the hour and past the budget of 
      - 724
      - 11
 
-The tests took 601 s because the test files are split by name into two halves that run side by side, and the halves took 242 s and 579 s. Commit 8966444 moved three long files to the first half, and its run passed in 3,386 s (56 minutes): install 80 s, characterise 2,068 s, tests 596 s (the halves 577 s and 128 s, so the move overshot), signoff 441 s with the own checks (633 s) beside it, compare 9 s, with the same signoff verdicts (arcs 418 of 418 and 395 of 395, faults 3 of 3). Later commits change documents, ``signoff/pending`` and the constraint grids of flip-flops outside the sample only. ebufn_2 takes about a third of the characterisation (1,310 s of CPU over the four corners in the run of efb27fc, its enable and disable grids about 400 s of that), and the budget is not met without a smaller sample or cheaper three-state decks.
+The tests took 601 s because the test files are split by name into two halves that run side by side, and the halves took 242 s and 579 s. Commit 8966444 moved three long files to the first half, and its run passed in 3,386 s (56 minutes): install 80 s, characterise 2,068 s, tests 596 s (the halves 577 s and 128 s, so the move overshot), signoff 441 s with the own checks (633 s) beside it, compare 9 s, with the same signoff verdicts (arcs 418 of 418 and 395 of 395, faults 3 of 3). Later commits change the README, the documents and ``signoff/pending`` only. ebufn_2 takes about a third of the characterisation (1,310 s of CPU over the four corners in the run of efb27fc, its enable and disable grids about 400 s of that), and the budget is not met without a smaller sample or cheaper three-state decks.
 
 8 Release build
 ===============
