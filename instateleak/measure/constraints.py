@@ -107,13 +107,16 @@ class Search:
             raise SearchError(f"{self.table}: the search has not ended")
         return self.high
 
+    def within_steps(self):
+        if self.steps >= MOST_STEPS:
+            raise SearchError(f"{self.table}: no value within {RESOLUTION * 1e12:.1f} ps after {MOST_STEPS} steps "
+                              f"(bracket {self.bracket_text()})")
+
     def next_offsets(self):
         """The offsets of the next deck step: both ends of the first bracket, then one midpoint."""
         if self.done:
             return []
-        if self.steps >= MOST_STEPS:
-            raise SearchError(f"{self.table}: no value within {RESOLUTION * 1e12:.1f} ps after {MOST_STEPS} steps "
-                              f"(bracket {self.bracket_text()})")
+        self.within_steps()
         if self.low is None and self.high is None:
             first = sorted({self.clamped(self.start - BRACKET), self.clamped(self.start + BRACKET)})
             if self.relaxed is not None:
@@ -245,9 +248,7 @@ class RootSearch(Search):
     def next_offsets(self):
         if self.done:
             return []
-        if self.steps >= MOST_STEPS:
-            raise SearchError(f"{self.table}: no value within {RESOLUTION * 1e12:.1f} ps after {MOST_STEPS} steps "
-                              f"(bracket {self.bracket_text()})")
+        self.within_steps()
         if self.relaxed is None:
             return Search.next_offsets(self)
         if self.low is None and self.high is None and not self.probes:
