@@ -62,7 +62,7 @@ TEST_MOVED := tests/test_gidl.py tests/test_removal.py tests/test_three_state_ch
 TEST_FIRST := $(shell printf '%s\n' $(TEST_FILES) | awk 'NR % 2 == 1') $(TEST_MOVED)
 TEST_OTHER := $(filter-out $(TEST_MOVED),$(shell printf '%s\n' $(TEST_FILES) | awk 'NR % 2 == 0'))
 
-test: libs
+test: libs window-ci
 	@$(PYTHON) -m pytest -q $(TEST_FIRST) > build/test-first.log 2>&1 & first=$$!; \
 	$(PYTHON) -m pytest -q $(TEST_OTHER); other=$$?; \
 	wait $$first; code=$$?; cat build/test-first.log; \
@@ -75,6 +75,23 @@ check:
 	$(PYTHON) -m instateleak.checks.paths --chain-only $(CHAIN_FROM) $(FLOP_LIBRARIES)
 	$(PYTHON) -m instateleak.checks.three_state $(LIBRARIES)
 	$(PYTHON) -m instateleak.checks.constraints --jobs $(JOBS) $(CONSTRAINED)
+
+# ------------------------------------------------------------------
+# current-crossing window of the first reference document
+# ------------------------------------------------------------------
+WINDOW := $(PYTHON) -m instateleak.cli window --out build/window
+
+window: window-ci
+	$(WINDOW) sky130_fd_sc_hd__sdfxtp_1 --pin D --edge fall
+	$(WINDOW) sky130_fd_sc_hd__sdfxtp_1 --pin SCD --edge rise
+	$(WINDOW) sky130_fd_sc_hd__dfxtp_1 --pin D --edge rise
+	$(WINDOW) sky130_fd_sc_hd__dfxtp_1 --pin D --edge fall
+	$(WINDOW) sg13g2_dfrbp_1 --pin D --edge rise
+	$(WINDOW) sg13g2_dfrbp_1 --pin D --edge fall
+
+# the case that CI runs, whose report the second simulation of tests/test_window_second.py reads
+window-ci:
+	$(WINDOW) sky130_fd_sc_hd__sdfxtp_1 --pin D --edge rise
 
 # ------------------------------------------------------------------
 # release build: the whole first lists at four corners, every
@@ -137,4 +154,4 @@ signoff:
 
 FORCE:
 
-.PHONY: all setup libs samples test check release release-libs bench bench-search bench-release signoff FORCE
+.PHONY: all setup libs samples test check release release-libs bench bench-search bench-release signoff window window-ci FORCE

@@ -256,6 +256,27 @@ def refine_constraints(kit, table, path, cells, corners, header_of, work, cache,
 
 
 # ------------------------------------------------------------------
+# window
+# ------------------------------------------------------------------
+
+def window_command(arguments):
+    from .reports import window
+
+    slew = None if arguments.slew is None else arguments.slew * 1e-9
+    case = window.case_of(arguments.cell, arguments.pin, arguments.edge, arguments.corner, arguments.temp, slew,
+                          arguments.descriptions)
+    folder = Path(arguments.out) / case.name
+    cache = None if arguments.no_cache else CACHE
+    try:
+        report = window.window(case, folder / "decks", cache)
+    except (window.WindowError, window.constraints.SearchError) as error:
+        raise spice.DeckError(f"{case.name}: {error}")
+    print(window.write(report, folder))
+    print(f"written to {folder}")
+    return 0
+
+
+# ------------------------------------------------------------------
 # compare
 # ------------------------------------------------------------------
 
@@ -304,6 +325,19 @@ def parser():
     compare.add_argument("--shipped", action="store_true",
                          help="compare with the kit's shipped Liberty of the same corner (default: off, and required)")
     compare.set_defaults(handler=compare_command)
+
+    window = commands.add_parser("window", help="supply-current crossing window of a flip-flop's data pin")
+    window.add_argument("cell", help="full cell name of a flip-flop, whose prefix names the kit (required)")
+    window.add_argument("--pin", required=True, help="data pin (required)")
+    window.add_argument("--edge", required=True, choices=("rise", "fall"), help="the data pin's edge (required)")
+    window.add_argument("--corner", help="process corner (default: the kit's nominal one)")
+    window.add_argument("--temp", type=float, help="temperature in C (default: the kit's nominal one)")
+    window.add_argument("--slew", type=float,
+                        help="clock and data slew in ns (default: the smallest of each constraint table index)")
+    window.add_argument("--descriptions", help="cell descriptions (default: cells/KIT.toml)")
+    window.add_argument("--out", default="build/window", help="folder of the case folders (default: build/window)")
+    window.add_argument("--no-cache", action="store_true", help=NO_CACHE)
+    window.set_defaults(handler=window_command)
 
     refine = commands.add_parser("refine", help="table indices refined until midpoints interpolate")
     refine.add_argument("--kit", required=True, help=f"kit name ({', '.join(kits.names())}) or kit file (required)")

@@ -1,0 +1,219 @@
+# ------------------------------------------------------------------
+# test_window.py: crossings, sensing instant and window rules
+# ------------------------------------------------------------------
+import numpy
+import pytest
+
+from instateleak import cli, spice
+from instateleak.reports import window
+from instateleak.reports.window import Crossing, WindowError
+
+PS = 1e-12
+UA = 1e-6
+
+
+def grid_of(count):
+    return numpy.arange(count) * PS
+
+
+# ------------------------------------------------------------------
+# resampling and the running mean
+# ------------------------------------------------------------------
+
+def test_resampled_on_one_picosecond():
+    grid, values = window.resampled([0.0, 10 * PS], [0.0, 10.0], 2 * PS, 4 * PS)
+    assert list(numpy.round(grid / PS, 9)) == [2, 3, 4]
+    assert list(numpy.round(values, 9)) == [2.0, 3.0, 4.0]
+
+
+def test_resampled_past_the_waveform_fails():
+    with pytest.raises(WindowError, match="short of"):
+        window.resampled([0.0, 10 * PS], [0.0, 1.0], 0.0, 20 * PS)
+
+
+def test_resampled_garbled_times_fail():
+    with pytest.raises(WindowError, match="increasing"):
+        window.resampled([0.0, 5 * PS, 3 * PS], [0.0, 1.0, 2.0], 0.0, 3 * PS)
+
+
+def test_averaged_over_five_samples():
+    values = window.averaged([0, 0, 5, 0, 0, 0, 0])
+    assert values[2] == pytest.approx(1.0)
+    assert values[4] == pytest.approx(1.0)
+    assert values[5] == pytest.approx(0.0)
+    # three samples exist at the first point
+    assert values[0] == pytest.approx(5 / 3)
+
+
+# ------------------------------------------------------------------
+# crossings
+# ------------------------------------------------------------------
+
+def test_one_crossing_placed_between_samples():
+    grid = grid_of(5)
+    first = numpy.array([4.0, 3.0, 2.0, 1.0, 0.0]) * UA
+    second = numpy.array([0.0, 1.0, 2.5, 3.0, 4.0]) * UA
+    found = window.crossings(grid, first, second, 0.0, 4 * PS)
+    assert len(found) == 1
+    # first - second: 4, 2, -0.5 -> the sign turns between 1 ps and 2 ps, at 1.8 ps
+    assert found[0].time == pytest.approx(1.8 * PS)
+    assert found[0].current == pytest.approx(2.2 * UA)
+
+
+def test_crossing_outside_the_listed_span_is_left_out():
+    grid = grid_of(5)
+    first = numpy.array([4.0, 3.0, 2.0, 1.0, 0.0])
+    second = numpy.array([0.0, 1.0, 2.5, 3.0, 4.0])
+    assert window.crossings(grid, first, second, 2 * PS, 4 * PS) == []
+
+
+def test_no_crossing():
+    grid = grid_of(4)
+    assert window.crossings(grid, numpy.ones(4), numpy.zeros(4), 0.0, 3 * PS) == []
+
+
+def test_touch_without_turning_back_is_no_crossing():
+    grid = grid_of(5)
+    first = numpy.array([2.0, 1.0, 0.0, 1.0, 2.0])
+    assert window.crossings(grid, first, numpy.zeros(5), 0.0, 4 * PS) == []
+
+
+def test_unequal_lengths_fail():
+    with pytest.raises(WindowError, match="length"):
+        window.crossings(grid_of(4), numpy.ones(4), numpy.ones(3), 0.0, 3 * PS)
+
+
+# ------------------------------------------------------------------
+# sensing instant
+# ------------------------------------------------------------------
+
+LOW  = Crossing(-30 * PS, 20 * UA)
+HIGH = Crossing(-10 * PS, 30 * UA)
+
+
+@pytest.mark.parametrize("found", [[LOW, HIGH], [HIGH, LOW]])
+def test_sensing_takes_the_highest_crossing_in_either_order(found):
+    sensed, reason = window.sensing(found, quiescent=10e-9)
+    assert sensed == HIGH and reason is None
+
+
+def test_sensing_of_several_crossings_at_three_currents():
+    found = [Crossing(-40 * PS, 5 * UA), Crossing(-20 * PS, 40 * UA), Crossing(0.0, 10 * UA)]
+    assert window.sensing(found, 1e-9)[0].time == pytest.approx(-20 * PS)
+    assert window.sensing(list(reversed(found)), 1e-9)[0].time == pytest.approx(-20 * PS)
+
+
+def test_no_crossing_gives_no_sensing_instant():
+    sensed, reason = window.sensing([], quiescent=10e-9)
+    assert sensed is None and "do not cross" in reason
+
+
+def test_crossing_at_ten_quiescent_currents_gives_no_window():
+    sensed, reason = window.sensing([Crossing(0.0, 100e-9)], quiescent=10e-9)
+    assert sensed is None and "10 times" in reason
+
+
+def test_crossing_just_above_ten_quiescent_currents_is_taken():
+    sensed, _ = window.sensing([Crossing(0.0, 100.001e-9)], quiescent=10e-9)
+    assert sensed is not None
+
+
+# ------------------------------------------------------------------
+# sweep and window
+# ------------------------------------------------------------------
+
+def test_setup_plus_hold_of_zero_gives_no_sweep():
+    with pytest.raises(WindowError, match="not positive"):
+        window.sweep_offsets(40 * PS, -40 * PS)
+
+
+def test_setup_plus_hold_just_above_zero_sweeps_its_middle():
+    offsets = window.sweep_offsets(40 * PS, -39.9 * PS)
+    assert len(offsets) == 1 and offsets[0] == pytest.approx(-39.95 * PS)
+
+
+def test_sweep_spans_three_setup_to_hold_spans_in_two_picoseconds():
+    offsets = window.sweep_offsets(64 * PS, -44 * PS)
+    # span 20 ps, middle -54 ps, reach 30 ps either side
+    assert offsets[0] == pytest.approx(-84 * PS) and offsets[-1] == pytest.approx(-24 * PS)
+    assert len(offsets) == 31
+    assert numpy.allclose(numpy.diff(offsets), 2 * PS)
+
+
+def test_window_is_the_span_above_the_reference():
+    offsets = [-6 * PS, -4 * PS, -2 * PS, 0.0, 2 * PS]
+    found = window.window_of(offsets, [1.0, 3.0, 4.0, 3.0, 1.0], reference=2.0)
+    assert (found.first, found.last, found.pieces) == (-4 * PS, 0.0, 1)
+
+
+def test_window_at_the_reference_itself_is_not_above_it():
+    found = window.window_of([0.0, 2 * PS], [2.0, 2.0], reference=2.0)
+    assert found.first is None and "no offset" in found.reason
+
+
+def test_window_in_two_pieces_is_counted():
+    found = window.window_of([0.0, 2 * PS, 4 * PS, 6 * PS], [3.0, 1.0, 3.0, 1.0], reference=2.0)
+    assert found.pieces == 2 and found.last == 4 * PS
+    assert found.spans == [(0.0, 0.0), (4 * PS, 4 * PS)]
+    assert found.open_early and not found.open_late
+
+
+def test_window_inside_the_sweep_is_closed_at_both_ends():
+    found = window.window_of([0.0, 2 * PS, 4 * PS], [1.0, 3.0, 1.0], reference=2.0)
+    assert not found.open_early and not found.open_late
+
+
+def test_window_of_garbled_sweep_fails():
+    with pytest.raises(WindowError, match="increasing"):
+        window.window_of([2 * PS, 0.0], [1.0, 1.0], 0.5)
+    with pytest.raises(WindowError, match="one current"):
+        window.window_of([0.0], [], 0.5)
+
+
+# ------------------------------------------------------------------
+# refusals before any simulation
+# ------------------------------------------------------------------
+
+@pytest.fixture
+def no_simulation(monkeypatch):
+    def refused(*arguments, **options):
+        raise AssertionError("a deck was run")
+    monkeypatch.setattr(spice, "run_one", refused)
+    monkeypatch.setattr(spice, "run", refused)
+
+
+@pytest.mark.parametrize("arguments, says", [
+    (["sky130_fd_sc_hd__a21oi_1", "--pin", "A1", "--edge", "rise"], "no flip-flop description"),
+    (["sky130_fd_sc_hd__dfxtp_1", "--pin", "CLK", "--edge", "rise"], "not a data pin"),
+    (["sky130_fd_sc_hd__sdfxtp_1", "--pin", "SCE", "--edge", "rise"], "not a data pin"),
+    (["sg13g2_dfrbp_1", "--pin", "RESET_B", "--edge", "rise"], "not a data pin"),
+    (["sky130_fd_sc_hd__dfxtp_1", "--pin", "Q", "--edge", "rise"], "not an input"),
+    (["nokit_dfxtp_1", "--pin", "D", "--edge", "rise"], "nokit"),
+])
+def test_refused_before_any_deck(no_simulation, capsys, tmp_path, arguments, says):
+    code = cli.main(["window"] + arguments + ["--out", str(tmp_path)])
+    assert code == 2
+    assert says in capsys.readouterr().err
+
+
+def test_missing_descriptions_fail(no_simulation, capsys, tmp_path):
+    code = cli.main(["window", "sky130_fd_sc_hd__dfxtp_1", "--pin", "D", "--edge", "rise", "--descriptions",
+                     str(tmp_path / "none.toml"), "--out", str(tmp_path)])
+    assert code == 2 and "missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("setup, runs_allowed", [(266 * PS, True), (268 * PS, False)])
+def test_runs_of_one_deck_are_limited_by_count(monkeypatch, setup, runs_allowed):
+    # 266 ps of setup and no hold sweep 399 offsets, 401 runs with the two thresholds; 268 ps sweep 403
+    monkeypatch.setattr(window, "thresholds", lambda case, work, cache: (setup, 0.0))
+    simulated = []
+    monkeypatch.setattr(window, "timing", lambda case, offsets: simulated.append(len(offsets)) or None)
+    monkeypatch.setattr(window, "simulated", lambda case, offsets, moment, work: ([], {}))
+    monkeypatch.setattr(window, "judge", lambda report, moment: None)
+    if runs_allowed:
+        window.window(None, None, None)
+        assert simulated == [401]
+    else:
+        with pytest.raises(WindowError, match="past 401"):
+            window.window(None, None, None)
+        assert simulated == []
