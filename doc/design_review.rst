@@ -50,7 +50,7 @@ Findings R1 to R12 are those of the design review that came with the plan, held 
      - The window on sdfxtp_1 D rise takes its reference from a crossing at leakage level, the trapezoidal method gives seven crossings in 3 ps, and hold is negative.
      - high
      - Gear integration, 1 ps resampling with a 5 ps average, every crossing listed, the highest-current crossing taken, and no window below ten times the quiescent current.
-     - Not built yet. Row ``instateleak:window``
+     - ``tests/test_window.py`` (one crossing placed between samples, a crossing outside the listed span, no crossing, a touch that turns back, the highest of two and of three crossings in both orders, a crossing at exactly ten quiescent currents refused and one just above taken, setup plus hold of zero refused and just above swept, the run count just inside and just past its limit, refusals before any deck); ``tests/test_window_second.py`` (the reference current of sdfxtp_1 D rise from a hand-written deck, 0.013 % apart); the planted fault ``window_edges_swapped`` in ``signoff/hd.toml``; ``make window``, whose sdfxtp_1 D rise (negative hold, three crossings, the first at 9 nA left below the sensing one) runs in CI and whose sg13g2_dfrbp_1 D rise gives no window, its only crossing at 13 nA (window document)
    * - R7
      - Yosys refuses the first cell lists: ``dfflibmap`` cannot use a scan flip-flop as a plain one, and ABC needs a two-input NAND and a buffer.
      - high
@@ -115,7 +115,7 @@ The cases below were found by reading the plan and the requirements. Each held f
      - Minimum pulse width, three-state output capacitance, the window's reference current and the bridged supply current had no second measurement, so a halved figure would pass every listed check.
      - medium
      - One comparison each with a hand calculation or a separately written deck, tight enough to catch a factor of 2 or a swapped edge.
-     - Not built yet. Row ``instateleak:second-figures``
+     - Minimum pulse width: ``tests/test_flops.py`` against ``tests/cases/dfxtp_pulse_hd.sp``. Three-state output capacitance: ``tests/test_multi.py`` (``test_ebufn_z_capacitance``). The window's reference current: ``tests/test_window_second.py``, which cannot catch a wrong hold-threshold run, because a crossing's current lies on both waveforms, so the planted fault ``window_edges_swapped`` stands beside it. The bridged supply current: not built yet, row ``instateleak:second-figures``
 
 3 Findings during the build
 ===========================
