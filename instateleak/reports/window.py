@@ -176,11 +176,9 @@ class Case:
         return f"{self.cell.name}_{self.pin}_{self.edge}_{self.corner.name}"
 
 
-def case_of(cell_name, pin, edge, process=None, temp=None, slew=None, described=None):
-    """The case to simulate, refused before any simulation where the cell has no ff group or the pin is not a
-    data pin that stores one bit for its edge."""
-    if edge not in ("rise", "fall"):
-        raise InputError(f"edge {edge!r}: rise or fall")
+def data_pin(cell_name, pin, edge="rise", described=None):
+    """(kit, cell descriptions, cell, side levels) of a flip-flop's data pin, refused before any simulation
+    where the cell has no ff group or the pin is not a data pin that stores one bit for its edge."""
     kit = kits.for_cell(cell_name)
     kit.check_files()
     table = characterise.descriptions(kit, described)
@@ -202,7 +200,14 @@ def case_of(cell_name, pin, edge, process=None, temp=None, slew=None, described=
         side = constraints.sensitizing(cell, pin, SETUP, edge)
     except logic.ExpressionError as error:
         raise InputError(f"{pin} of {cell.name} is not a data pin: {error}")
+    return kit, table, cell, side
 
+
+def case_of(cell_name, pin, edge, process=None, temp=None, slew=None, described=None):
+    """The case to simulate, with the refusals of data_pin."""
+    if edge not in ("rise", "fall"):
+        raise InputError(f"edge {edge!r}: rise or fall")
+    kit, table, cell, side = data_pin(cell_name, pin, edge, described)
     nominal = kit.nominal
     corner = kit.corner(process or nominal["process"], nominal["temp"] if temp is None else temp)
     clock_slews, data_slews = characterise.constraint_grid_of(kit, table, cell.name)
