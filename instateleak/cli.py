@@ -262,9 +262,11 @@ def refine_constraints(kit, table, path, cells, corners, header_of, work, cache,
 def window_command(arguments):
     from .reports import window
 
-    slew = None if arguments.slew is None else arguments.slew * 1e-9
-    case = window.case_of(arguments.cell, arguments.pin, arguments.edge, arguments.corner, arguments.temp, slew,
-                          arguments.descriptions)
+    seconds = lambda value: None if value is None else value * 1e-9
+    clock_slew = seconds(arguments.clock_slew if arguments.clock_slew is not None else arguments.slew)
+    data_slew = seconds(arguments.data_slew if arguments.data_slew is not None else arguments.slew)
+    case = window.case_of(arguments.cell, arguments.pin, arguments.edge, arguments.corner, arguments.temp,
+                          clock_slew, arguments.descriptions, data_slew)
     folder = Path(arguments.out) / case.name
     cache = None if arguments.no_cache else CACHE
     try:
@@ -334,6 +336,8 @@ def parser():
     window.add_argument("--temp", type=float, help="temperature in C (default: the kit's nominal one)")
     window.add_argument("--slew", type=float,
                         help="clock and data slew in ns (default: the smallest of each constraint table index)")
+    window.add_argument("--clock-slew", type=float, help="clock slew in ns (default: --slew)")
+    window.add_argument("--data-slew", type=float, help="data slew in ns (default: --slew)")
     window.add_argument("--descriptions", help="cell descriptions (default: cells/KIT.toml)")
     window.add_argument("--out", default="build/window", help="folder of the case folders (default: build/window)")
     window.add_argument("--no-cache", action="store_true", help=NO_CACHE)

@@ -89,6 +89,7 @@ def test_unequal_lengths_fail():
 
 LOW  = Crossing(-30 * PS, 20 * UA)
 HIGH = Crossing(-10 * PS, 30 * UA)
+RISING_HIGHER = Crossing(-20 * PS, 40 * UA, falling=False)
 
 
 @pytest.mark.parametrize("found", [[LOW, HIGH], [HIGH, LOW]])
@@ -101,6 +102,24 @@ def test_sensing_of_several_crossings_at_three_currents():
     found = [Crossing(-40 * PS, 5 * UA), Crossing(-20 * PS, 40 * UA), Crossing(0.0, 10 * UA)]
     assert window.sensing(found, 1e-9)[0].time == pytest.approx(-20 * PS)
     assert window.sensing(list(reversed(found)), 1e-9)[0].time == pytest.approx(-20 * PS)
+
+
+@pytest.mark.parametrize("found", [[LOW, RISING_HIGHER, HIGH], [HIGH, RISING_HIGHER, LOW]])
+def test_sensing_passes_over_a_higher_crossing_of_the_other_sense(found):
+    sensed, _ = window.sensing(found, quiescent=10e-9)
+    assert sensed == HIGH
+
+
+def test_crossings_of_the_other_sense_alone_give_no_window():
+    sensed, reason = window.sensing([RISING_HIGHER], quiescent=10e-9)
+    assert sensed is None and "other sense" in reason
+
+
+def test_crossing_sense_from_the_waveforms():
+    grid = grid_of(7)
+    first = numpy.array([4.0, 2.0, 0.0, 0.0, 0.0, 2.0, 4.0])
+    found = window.crossings(grid, first, numpy.ones(7), 0.0, 6 * PS)
+    assert [crossing.falling for crossing in found] == [True, False]
 
 
 def test_no_crossing_gives_no_sensing_instant():
@@ -128,8 +147,9 @@ def test_setup_plus_hold_of_zero_gives_no_sweep():
 
 
 def test_setup_plus_hold_just_above_zero_sweeps_its_middle():
+    # three spans of 0.1 ps reach 0.15 ps either side of the middle, so one step each way
     offsets = window.sweep_offsets(40 * PS, -39.9 * PS)
-    assert len(offsets) == 1 and offsets[0] == pytest.approx(-39.95 * PS)
+    assert offsets == [pytest.approx(-41.95 * PS), pytest.approx(-39.95 * PS), pytest.approx(-37.95 * PS)]
 
 
 def test_sweep_spans_three_setup_to_hold_spans_in_two_picoseconds():
@@ -137,6 +157,9 @@ def test_sweep_spans_three_setup_to_hold_spans_in_two_picoseconds():
     # span 20 ps, middle -54 ps, reach 30 ps either side
     assert offsets[0] == pytest.approx(-84 * PS) and offsets[-1] == pytest.approx(-24 * PS)
     assert len(offsets) == 31
+    # a span of 20.5 ps reaches 30.75 ps, so the sweep takes one more step each way
+    longer = window.sweep_offsets(64.5 * PS, -44 * PS)
+    assert longer[-1] - longer[0] == pytest.approx(64 * PS) and len(longer) == 33
     assert numpy.allclose(numpy.diff(offsets), 2 * PS)
 
 
@@ -151,11 +174,25 @@ def test_window_at_the_reference_itself_is_not_above_it():
     assert found.first is None and "no offset" in found.reason
 
 
-def test_window_in_two_pieces_is_counted():
-    found = window.window_of([0.0, 2 * PS, 4 * PS, 6 * PS], [3.0, 1.0, 3.0, 1.0], reference=2.0)
-    assert found.pieces == 2 and found.last == 4 * PS
-    assert found.spans == [(0.0, 0.0), (4 * PS, 4 * PS)]
-    assert found.open_early and not found.open_late
+@pytest.mark.parametrize("currents, window_", [
+    ([3.0, 1.0, 3.0, 3.0, 1.0], (4 * PS, 6 * PS)),
+    ([1.0, 3.0, 3.0, 1.0, 3.0], (2 * PS, 4 * PS)),
+])
+def test_window_is_the_piece_that_holds_the_middle(currents, window_):
+    offsets = [0.0, 2 * PS, 4 * PS, 6 * PS, 8 * PS]
+    found = window.window_of(offsets, currents, reference=2.0)
+    assert found.pieces == 2 and (found.first, found.last) == window_
+    assert not found.open_early and not found.open_late
+
+
+def test_pieces_beside_the_middle_give_no_window():
+    found = window.window_of([0.0, 2 * PS, 4 * PS, 6 * PS, 8 * PS], [3.0, 1.0, 1.0, 1.0, 3.0], reference=2.0)
+    assert found.first is None and found.pieces == 2 and "middle" in found.reason
+
+
+def test_window_that_starts_at_the_sweep_is_open_early():
+    found = window.window_of([0.0, 2 * PS, 4 * PS], [3.0, 3.0, 1.0], reference=2.0)
+    assert (found.first, found.last) == (0.0, 2 * PS) and found.open_early and not found.open_late
 
 
 def test_window_inside_the_sweep_is_closed_at_both_ends():
@@ -202,9 +239,10 @@ def test_missing_descriptions_fail(no_simulation, capsys, tmp_path):
     assert code == 2 and "missing" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("setup, runs_allowed", [(266 * PS, True), (268 * PS, False)])
+@pytest.mark.parametrize("setup, runs_allowed", [(265 * PS, True), (266 * PS, False)])
 def test_runs_of_one_deck_are_limited_by_count(monkeypatch, setup, runs_allowed):
-    # 266 ps of setup and no hold sweep 399 offsets, 401 runs with the two thresholds; 268 ps sweep 403
+    # 265 ps of setup and no hold reach 198.75 steps either side, so 399 offsets and 401 runs with the two
+    # thresholds; 266 ps reach 199.5 steps, 403 runs
     monkeypatch.setattr(window, "thresholds", lambda case, work, cache: (setup, 0.0))
     simulated = []
     monkeypatch.setattr(window, "timing", lambda case, offsets: simulated.append(len(offsets)) or None)
@@ -217,3 +255,32 @@ def test_runs_of_one_deck_are_limited_by_count(monkeypatch, setup, runs_allowed)
         with pytest.raises(WindowError, match="past 401"):
             window.window(None, None, None)
         assert simulated == []
+
+
+# ------------------------------------------------------------------
+# the threshold runs must store and keep the bit
+# ------------------------------------------------------------------
+
+def judged_runs(setup_end, hold_end, clock_to_q=150 * PS):
+    from types import SimpleNamespace
+    grid = 0.5e-9 + PS * numpy.arange(1001)
+    drawn = numpy.full(len(grid), 1e-9)
+    runs = [window.Run(offset, grid, {}, drawn, end, clock_to_q if number == 0 else None)
+            for number, (offset, end) in enumerate([(-30 * PS, setup_end), (-10 * PS, hold_end)])]
+    report = window.Report(SimpleNamespace(corner=SimpleNamespace(vdd=1.8)), 30 * PS, -10 * PS, runs=runs)
+    window.judge(report, window.Timing(1e-9, 1e-9 - 8 * PS, 0.5e-9, 1.5e-9, (0.6e-9, 0.7e-9)))
+    return report
+
+
+def test_threshold_runs_that_store_and_keep_the_bit_are_judged():
+    assert judged_runs(1.8, 0.0).reason
+
+
+def test_a_hold_threshold_run_that_stored_the_new_bit_fails():
+    with pytest.raises(WindowError, match="hold threshold .* did not keep the old bit"):
+        judged_runs(1.8, 1.8)
+
+
+def test_a_setup_threshold_run_that_kept_the_old_bit_fails():
+    with pytest.raises(WindowError, match="setup threshold .* did not store the new bit"):
+        judged_runs(0.0, 0.0, clock_to_q=None)

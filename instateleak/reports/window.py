@@ -66,6 +66,7 @@ def averaged(values, points=AVERAGE):
 class Crossing:
     time: float                   # seconds
     current: float                # amperes, the same on both waveforms
+    falling: bool = True          # the first waveform (setup threshold) falls through the second (hold)
 
 
 def crossings(grid, first, second, start, stop):
@@ -88,45 +89,55 @@ def crossings(grid, first, second, start, stop):
             share = difference[low] / (difference[low] - difference[high])
             time = grid[low] + share * (grid[high] - grid[low])
             current = first[low] + share * (first[high] - first[low])
-            found.append(Crossing(float(time), float(current)))
+            found.append(Crossing(float(time), float(current), bool(previous[1] > 0)))
         previous = (number, sign)
     return found
 
 
 def sensing(found, quiescent, above=ABOVE):
-    """(the crossing of highest current, None), or (None, the reason that no window is given)."""
+    """(the sensing crossing, None), or (None, the reason that no window is given). The sensing crossing is
+    the one of highest current among those where the setup-threshold waveform falls through the
+    hold-threshold one, as the tail of the earlier pulse meets the rise of the later one in the first
+    reference document's Fig. 2. A crossing of the other sense lies where the earlier edge draws more
+    after the crossing, so edges between the thresholds would draw less than the reference there: sky130
+    dfxtp_1's D fall took one at -13.49 ps (22.847 uA) over one of this sense at -49.03 ps (21.308 uA), and
+    none of the 21 offsets between its thresholds exceeded the reference."""
     if not found:
         return None, "the two waveforms do not cross between the data edges and clock-to-Q"
-    best = found[0]
-    for crossing in found[1:]:
+    falling = [crossing for crossing in found if crossing.falling]
+    if not falling:
+        return None, ("no crossing has the setup-threshold waveform falling through the hold-threshold one, "
+                      f"so none bounds a window ({len(found)} of the other sense)")
+    best = falling[0]
+    for crossing in falling[1:]:
         if crossing.current > best.current:
             best = crossing
     if not best.current > above * abs(quiescent):
-        return None, (f"no crossing carries more than {above:g} times the quiescent current "
-                      f"({abs(quiescent) * 1e9:.4g} nA): the highest is {best.current * 1e9:.4g} nA at "
-                      f"{best.time * 1e12:.1f} ps")
+        return None, (f"no crossing of the setup-threshold waveform falling through the hold-threshold one "
+                      f"carries more than {above:g} times the quiescent current ({abs(quiescent) * 1e9:.4g} nA): "
+                      f"the highest is {best.current * 1e9:.4g} nA at {best.time * 1e12:.1f} ps")
     return best, None
 
 
 def sweep_offsets(setup, hold, step=SWEEP_STEP, span=SWEEP_SPAN):
-    """Data times from the clock edge (negative ahead of it) across `span` setup-to-hold spans about their
-    middle, in `step`, symmetric about the middle. Setup plus hold must be positive."""
+    """Data times from the clock edge (negative ahead of it) in `step`, symmetric about the middle of the two
+    thresholds and reaching at least `span` setup-to-hold spans. Setup plus hold must be positive."""
     width = setup + hold
     if not width > 0:
         raise WindowError(f"setup plus hold is {width * 1e12:.3g} ps, not positive, so the data edges at the two "
                           f"thresholds do not bound a window")
     middle = (hold - setup) / 2
-    reach = int(math.floor(span * width / 2 / step + 1e-9))
+    reach = int(math.ceil(span * width / 2 / step - 1e-9))
     return [middle + number * step for number in range(-reach, reach + 1)]
 
 
 @dataclass
 class Window:
-    first: float = None           # earliest data time whose current exceeds the reference
+    first: float = None           # earliest data time of the piece above the reference that holds the middle
     last: float = None            # latest such
-    spans: list = field(default_factory=list)   # (first, last) of each run of offsets that exceed it
-    open_early: bool = False      # the sweep's first offset exceeds it, so the window may reach further
-    open_late: bool = False       # the same at the sweep's last offset
+    spans: list = field(default_factory=list)   # (first, last) of every piece of offsets above the reference
+    open_early: bool = False      # the window starts at the sweep's first offset, so it may reach further
+    open_late: bool = False       # it ends at the sweep's last offset
     reason: str = ""              # why there is none
 
     @property
@@ -135,8 +146,8 @@ class Window:
 
 
 def window_of(offsets, currents, reference):
-    """The span of data offsets whose current at the sensing instant exceeds the reference, with each run of
-    consecutive offsets that exceed it."""
+    """The piece of consecutive data offsets above the reference current at the sensing instant that holds the
+    sweep's middle offset, with every such piece listed. A current at the reference itself is not above it."""
     if len(offsets) != len(currents) or not offsets:
         raise WindowError("the sweep holds no offsets, or not one current for each")
     if any(later <= earlier for earlier, later in zip(offsets, offsets[1:])):
@@ -144,15 +155,22 @@ def window_of(offsets, currents, reference):
     above = [current > reference for current in currents]
     if not any(above):
         return Window(reason="no offset of the sweep draws more than the reference current at the sensing instant")
-    spans = []
+    spans, pieces = [], []
     for number, over in enumerate(above):
         if not over:
             continue
         if number and above[number - 1]:
-            spans[-1] = (spans[-1][0], offsets[number])
+            pieces[-1][1] = number
         else:
-            spans.append((offsets[number], offsets[number]))
-    return Window(spans[0][0], spans[-1][1], spans, above[0], above[-1])
+            pieces.append([number, number])
+    spans = [(offsets[first], offsets[last]) for first, last in pieces]
+    middle = len(offsets) // 2
+    held = [piece for piece in pieces if piece[0] <= middle <= piece[1]]
+    if not held:
+        return Window(spans=spans, reason=f"the sweep's middle offset ({offsets[middle] * 1e12:.2f} ps) draws no "
+                                          f"more than the reference, so no piece above it holds the middle")
+    first, last = held[0]
+    return Window(offsets[first], offsets[last], spans, first == 0, last == len(offsets) - 1)
 
 
 # ------------------------------------------------------------------
@@ -203,17 +221,21 @@ def data_pin(cell_name, pin, edge="rise", described=None):
     return kit, table, cell, side
 
 
-def case_of(cell_name, pin, edge, process=None, temp=None, slew=None, described=None):
-    """The case to simulate, with the refusals of data_pin."""
+def case_of(cell_name, pin, edge, process=None, temp=None, slew=None, described=None, data_slew=None):
+    """The case to simulate, with the refusals of data_pin. `slew` is the clock's, and the data's too unless
+    `data_slew` is given; each defaults to the smallest of its constraint grid axis."""
     if edge not in ("rise", "fall"):
         raise InputError(f"edge {edge!r}: rise or fall")
     kit, table, cell, side = data_pin(cell_name, pin, edge, described)
+
     nominal = kit.nominal
     corner = kit.corner(process or nominal["process"], nominal["temp"] if temp is None else temp)
     clock_slews, data_slews = characterise.constraint_grid_of(kit, table, cell.name)
-    clock_slew, data_slew = (slew, slew) if slew is not None else (clock_slews[0], data_slews[0])
-    if not clock_slew > 0:
-        raise InputError(f"slew {clock_slew}: must be positive")
+    clock_slew = clock_slews[0] if slew is None else slew
+    data_slew = data_slew if data_slew is not None else slew if slew is not None else data_slews[0]
+    for name, value in (("clock", clock_slew), ("data", data_slew)):
+        if not value > 0:
+            raise InputError(f"{name} slew {value}: must be positive")
     return Case(kit, cell, corner, headers.read(kit, corner), pin, edge, clock_slew, data_slew, side)
 
 
@@ -393,6 +415,9 @@ def judge(report, moment):
         raise WindowError(f"the run with the data edge at the setup threshold ({report.setup * 1e12:.2f} ps) did "
                           f"not store the new bit")
     report.clock_to_q = setup_run.clock_to_q
+    if stored_bit(hold_run, case) != 1 - stored_bit(setup_run, case):
+        raise WindowError(f"the run with the data edge at the hold threshold ({report.hold * 1e12:.2f} ps) did not "
+                          f"keep the old bit (Q at {hold_run.end:.3f} V at the end)")
     grid = setup_run.grid - moment.clock_at
     quiet = (grid >= moment.quiet[0] - moment.clock_at) & (grid < moment.quiet[1] - moment.clock_at)
     report.quiescent = float(numpy.mean(numpy.concatenate([setup_run.drawn[quiet], hold_run.drawn[quiet]])))
@@ -434,10 +459,11 @@ def text_of(report):
         lines.append(f"quiescent supply current {report.quiescent * 1e9:.4g} nA, clock-to-Q at the setup threshold "
                      f"{ps(report.clock_to_q)} ps; times below are from the clock edge")
     if report.listed:
-        lines.append("crossings of the two waveforms (setup-threshold run and hold-threshold run):")
-        lines.append(table(["time (ps)", "current (uA)"],
-                           [[ps(crossing.time), f"{crossing.current * 1e6:.3f}"] for crossing in report.listed],
-                           left=0))
+        lines.append("crossings of the two waveforms (setup-threshold run and hold-threshold run), each with the "
+                     "sense of the setup-threshold waveform:")
+        lines.append(table(["time (ps)", "current (uA)", "setup run"],
+                           [[ps(crossing.time), f"{crossing.current * 1e6:.3f}",
+                             "falls" if crossing.falling else "rises"] for crossing in report.listed], left=0))
     if report.sensed is not None:
         lines.append(f"sensing instant {ps(report.sensed.time)} ps, reference current "
                      f"{report.sensed.current * 1e6:.3f} uA")
@@ -446,14 +472,16 @@ def text_of(report):
         lines.append(f"window: data from {ps(window_.first)} ps to {ps(window_.last)} ps about the clock edge "
                      f"({ps(window_.last - window_.first)} ps wide), that is setup {ps(-window_.first)} ps and hold "
                      f"{ps(window_.last)} ps, against {ps(report.setup)} ps and {ps(report.hold)} ps by search")
-        if window_.pieces > 1:
-            lines.append(f"the offsets above the reference lie in {window_.pieces} pieces: "
-                         + ", ".join(f"{ps(first)} ps to {ps(last)} ps" for first, last in window_.spans))
         for open_, end in ((window_.open_early, "first"), (window_.open_late, "last")):
             if open_:
-                lines.append(f"the sweep's {end} offset is above the reference, so the window may reach past it")
+                lines.append(f"the window reaches the sweep's {end} offset, so it may reach past it")
     else:
         lines.append(f"no window: {report.reason}")
+    if report.window is not None and (report.window.pieces > 1 or report.window.first is None and
+                                      report.window.spans):
+        lines.append(f"the offsets above the reference lie in {report.window.pieces} "
+                     f"piece{'s' if report.window.pieces > 1 else ''}: "
+                     + ", ".join(f"{ps(first)} ps to {ps(last)} ps" for first, last in report.window.spans))
     lines.append(f"the document's figures, 0.25 um CMOS at 2.5 V, for comparison only: reference current "
                  f"{DOCUMENT['reference_ua']} uA, sensing delay {DOCUMENT['sensing_ns']} ns, setup and hold "
                  f"{DOCUMENT['setup_hold_ns']} ns")
@@ -469,8 +497,8 @@ def data_of(report):
         "setup_ps": report.setup * 1e12, "hold_ps": report.hold * 1e12,
         "quiescent_na": None if report.quiescent is None else report.quiescent * 1e9,
         "clock_to_q_ps": None if report.clock_to_q is None else report.clock_to_q * 1e12,
-        "crossings": [{"time_ps": crossing.time * 1e12, "current_ua": crossing.current * 1e6}
-                      for crossing in report.listed],
+        "crossings": [{"time_ps": crossing.time * 1e12, "current_ua": crossing.current * 1e6,
+                       "setup_run_falls": crossing.falling} for crossing in report.listed],
         "sensing_ps": None if report.sensed is None else report.sensed.time * 1e12,
         "reference_ua": None if report.sensed is None else report.sensed.current * 1e6,
         "window_first_ps": None if window_ is None or window_.first is None else window_.first * 1e12,
