@@ -50,7 +50,7 @@ Findings R1 to R12 are those of the design review that came with the plan, held 
      - The window on sdfxtp_1 D rise takes its reference from a crossing at leakage level, the trapezoidal method gives seven crossings in 3 ps, and hold is negative.
      - high
      - Gear integration, 1 ps resampling with a 5 ps average, every crossing listed, the highest-current crossing taken, and no window below ten times the quiescent current.
-     - ``tests/test_window.py`` (one crossing placed between samples, a crossing outside the listed span, no crossing, a touch that turns back, the highest of two and of three crossings in both orders, a crossing at exactly ten quiescent currents refused and one just above taken, setup plus hold of zero refused and just above swept, the run count just inside and just past its limit, refusals before any deck); ``tests/test_window_second.py`` (the reference current of sdfxtp_1 D rise from a hand-written deck, 0.013 % apart); the planted fault ``window_edges_swapped`` in ``signoff/hd.toml``; ``make window``, whose sdfxtp_1 D rise (negative hold, three crossings, the first at 9 nA left below the sensing one) runs in CI and whose sg13g2_dfrbp_1 D rise gives no window, its only crossing at 13 nA (window document)
+     - ``tests/test_window.py`` (one crossing placed between samples, a crossing outside the listed span, no crossing, a touch that turns back, the highest of two and of three crossings in both orders, a higher crossing of the other sense passed over, a crossing at exactly ten quiescent currents refused and one just above taken, setup plus hold of zero refused and just above swept, the run count just inside and just past its limit, refusals before any deck); ``tests/test_window_second.py`` (the reference current of sdfxtp_1 D rise from a hand-written deck, 0.013 % apart); the planted fault ``window_edges_swapped`` in ``signoff/hd.toml``; ``tests/test_review11_window.py`` (section 13); ``make window``, whose sdfxtp_1 D rise (negative hold, three crossings, the first at 9 nA) runs in CI and whose sg13g2_dfrbp_1 D rise gives no window, its only crossing at 13 nA being of the rising sense (window document)
    * - R7
      - Yosys refuses the first cell lists: ``dfflibmap`` cannot use a scan flip-flop as a plain one, and ABC needs a two-input NAND and a buffer.
      - high
@@ -694,3 +694,63 @@ The change of sections 11 and of characterisation document section 4.1 (commit b
      - low
      - Recorded in the characterisation document with the runs that made them, and the row removed.
      - characterisation document sections 4.2, 6.6, 7 and 8
+
+13 Review of the window report
+==============================
+
+The window report of commit ec0126f (architecture section 7.3, finding R6) was given to a reviewer who had no part in it, with the plan, the issue, the first reference document and the results of ``make window``. The reviewer ran the window of sdfxtp_1 D rise with an empty cache, two mutants of ``instateleak/reports/window.py``, ``instateleak states`` on sdfxtp_1 and sg13g2_dfrbp_1, a 20 ns transient of the history alone, the hand-written deck at both thresholds, and a re-analysis of the runs of ``make window`` with the project's own functions. It read the command, the deck template, the planted fault, which it did not run through signoff, and the make targets. W1 to W9 are its findings. Its tests are in ``tests/test_review11_window.py``. The fixes of commit 01be3ee have not been through a review of their own.
+
+.. list-table:: Review of the window report
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - W1
+     - The sensing instant was the crossing of highest current whatever the sense of the two waveforms, as the issue words it. On dfxtp_1 D fall it took -13.49 ps (22.847 uA), where the setup-threshold waveform rises through the hold-threshold one, over -49.03 ps (21.308 uA), and none of the 21 offsets between the thresholds exceeded the reference while 37 of 40 outside did. sdfxtp_1 D fall was inverted in the same way, and sg13g2_dfrbp_1 D fall took a crossing in the clock's pulse.
+     - high
+     - The sensing crossing is the highest of those where the setup-threshold waveform falls through the hold-threshold one, the sense of the first reference document's Fig. 2. Where none has that sense there is no window. This narrows the issue's rule.
+     - ``tests/test_review11_window.py`` (two humps, every offset between the thresholds above the reference), ``tests/test_window.py`` (a higher crossing of the other sense passed over in both orders, crossings of the other sense alone, the sense read from the waveforms); ``make window`` (window document)
+   * - W2
+     - Nothing checked the hold-threshold run. With the sign of hold exchanged the report moved from -33.33 ps and 32.719 uA to +52.12 ps and 59.387 uA and passed every test, and ``judge`` did not ask whether the hold run kept the old bit.
+     - high
+     - The window stops when the hold-threshold run does not keep the old bit. The reviewer's test runs the hand-written deck at both thresholds and finds their crossing.
+     - ``tests/test_review11_window.py`` (crossing of both hand-written runs, -33.67 ps and 32.938 uA against the report's -33.33 ps and 32.719 uA, 0.665 %), ``tests/test_window.py`` (a hold run that stored the new bit fails)
+   * - W3
+     - The quiescent current is the settling tail of the history, not the static current. sdfxtp_1 D rise reads 9.897 nA against 9.384 pA at the operating point of its state, and the history alone still draws 0.40 nA after 19.9 ns. sg13g2_dfrbp_1 D rise reads 14.93 nA against 374.0 pA.
+     - medium
+     - Not changed. The window document says what the figure is, and the rule of ten quiescent currents is a floor against a crossing in that tail.
+     - ``tests/test_review11_window.py`` (a listed miss)
+   * - W4
+     - The window ran from the first to the last offset above the reference across pieces: dfxtp_1 D rise gave 47.61 ps of setup from a piece at the sweep's start, against 34.33 ps by search.
+     - medium
+     - The window is the piece that holds the sweep's middle offset, and every piece is listed. Where no piece holds the middle there is no window.
+     - ``tests/test_review11_window.py`` (the dfxtp_1 D rise sweep), ``tests/test_window.py`` (the middle piece in either position, pieces beside the middle, a window open at the sweep's start)
+   * - W5
+     - Every run starts from the bit that the pin's level before its edge stores, while the search's hold probe starts from the other one. With the search's history the hand-written hold run gave seven crossings, the highest at +164.31 ps and 74.636 uA.
+     - medium
+     - Kept as a design choice: one history for the two threshold runs and the sweep, as in a flip-flop whose data was steady for a cycle, with only the timing of the hold threshold taken from the search. The window document says so.
+     - The window document, section 1
+   * - W6
+     - ``tests/test_window_second.py`` reads build/window without asking which code wrote it, and passed on a report of an earlier writer.
+     - medium
+     - The reviewer's test asks that the report be newer than every module of the package and hold exactly the present writer's keys. ``make test`` runs ``make window-ci`` first.
+     - ``tests/test_review11_window.py`` (report written by the present code)
+   * - W7
+     - Nothing tested the clock-to-Q end of the listing span. A listing that stopped at the clock edge passed every test.
+     - low
+     - None needed.
+     - ``tests/test_review11_window.py`` (a crossing after the clock edge listed, one past clock-to-Q not listed)
+   * - W8
+     - The sweep stopped at whole steps inside three spans, 0.94 ps short at each end on sdfxtp_1 D rise.
+     - low
+     - The reach is rounded up to whole steps.
+     - ``tests/test_review11_window.py``, ``tests/test_window.py`` (a span that needs one more step)
+   * - W9
+     - One ``--slew`` set the clock and the data slew together.
+     - low
+     - ``--clock-slew`` and ``--data-slew``, each defaulting to ``--slew``.
+     - ``tests/test_review11_window.py``
