@@ -94,6 +94,18 @@ window-ci:
 	$(WINDOW) sky130_fd_sc_hd__sdfxtp_1 --pin D --edge rise
 
 # ------------------------------------------------------------------
+# two-point slew fit of the second reference document
+# ------------------------------------------------------------------
+SLEWFIT := $(PYTHON) -m instateleak.cli slewfit
+
+# fresh searches at the document's clock slews; the written tables are fitted with
+# instateleak slewfit DIR on a run folder that holds them
+slewfit:
+	$(SLEWFIT) --fresh sky130_fd_sc_hd__sdfxtp_1 --pin D
+	$(SLEWFIT) --fresh sg13g2_dfrbp_1 --pin D --corner typ --temp 25
+	$(SLEWFIT) --fresh sg13g2_dfrbp_1 --pin D --corner typ --temp 125
+
+# ------------------------------------------------------------------
 # release build: the whole first lists at four corners, every
 # constraint table, then the own checks, compare and signoff
 # ------------------------------------------------------------------
@@ -154,4 +166,4 @@ signoff:
 
 FORCE:
 
-.PHONY: all setup libs samples test check release release-libs bench bench-search bench-release signoff window window-ci FORCE
+.PHONY: all setup libs samples test check release release-libs bench bench-search bench-release signoff window window-ci slewfit FORCE

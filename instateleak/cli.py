@@ -279,6 +279,32 @@ def window_command(arguments):
 
 
 # ------------------------------------------------------------------
+# slewfit
+# ------------------------------------------------------------------
+
+def slewfit_command(arguments):
+    from .reports import slewfit
+
+    try:
+        if arguments.fresh:
+            if arguments.folders:
+                raise InputError("--fresh searches afresh and takes no run folder")
+            if not arguments.pin:
+                raise InputError("--fresh needs --pin")
+            slew = None if arguments.data_slew is None else arguments.data_slew * 1e-9
+            slewfit.fresh(arguments.fresh, arguments.pin, arguments.corner, arguments.temp, slew,
+                          cache=None if arguments.no_cache else CACHE, described=arguments.descriptions)
+            return 0
+        if not arguments.folders:
+            raise InputError("slewfit needs one or more run folders, or --fresh CELL")
+        for folder in arguments.folders:
+            slewfit.report(Path(folder))
+    except slewfit.SlewfitError as error:
+        raise InputError(str(error))
+    return 0
+
+
+# ------------------------------------------------------------------
 # compare
 # ------------------------------------------------------------------
 
@@ -342,6 +368,20 @@ def parser():
     window.add_argument("--out", default="build/window", help="folder of the case folders (default: build/window)")
     window.add_argument("--no-cache", action="store_true", help=NO_CACHE)
     window.set_defaults(handler=window_command)
+
+    slewfit = commands.add_parser("slewfit", help="setup and hold against clock slew, fitted through the end slews")
+    slewfit.add_argument("folders", nargs="*", help="run folders written by instateleak run")
+    slewfit.add_argument("--fresh", metavar="CELL",
+                         help="search a flip-flop's pin afresh at the second reference document's clock slews "
+                              "(0.2 ns to 3 ns) instead of reading run folders (default: off)")
+    slewfit.add_argument("--pin", help="data pin of --fresh (required with it)")
+    slewfit.add_argument("--corner", help="process corner of --fresh (default: the kit's nominal one)")
+    slewfit.add_argument("--temp", type=float, help="temperature in C of --fresh (default: the kit's nominal one)")
+    slewfit.add_argument("--data-slew", type=float,
+                         help="data slew in ns of --fresh (default: the smallest of the cell's constraint grid)")
+    slewfit.add_argument("--descriptions", help="cell descriptions of --fresh (default: cells/KIT.toml)")
+    slewfit.add_argument("--no-cache", action="store_true", help=NO_CACHE)
+    slewfit.set_defaults(handler=slewfit_command)
 
     refine = commands.add_parser("refine", help="table indices refined until midpoints interpolate")
     refine.add_argument("--kit", required=True, help=f"kit name ({', '.join(kits.names())}) or kit file (required)")
