@@ -19,7 +19,7 @@ The second reference document ("A Study on the Effect of Propagation Delay Time 
 2 Written tables
 ================
 
-The table below gives the fit of every written setup and hold table. The sky130 flip-flops sdfxtp_1 and dfrbp_1 and both sg13g2 corners were written by ``instateleak run --constraints all`` on commit ec0126f with the committed grids (folders ``build/flops``), and sky130 dfxtp_1 by ``.ci/run`` on commit c1599a4. Each row was made by ``instateleak slewfit`` on those folders.
+The table below gives the fit of every written setup and hold table. The sky130 flip-flops sdfxtp_1 and dfrbp_1 and both sg13g2 corners were written by ``instateleak run --constraints all`` on commit ec0126f with the committed grids (folders ``build/flops``), and sky130 dfxtp_1 by ``.ci/run`` on commit c1599a4. Each row was made by ``instateleak slewfit`` on those folders on commit a128a99, each flip-flop's figures taken apart from its library's.
 
 .. list-table:: Two-point fit of the written tables
    :header-rows: 1
@@ -80,7 +80,7 @@ The document's 14 %, 15 % and 2.5 % hold for no written library. Most of each ta
 3 Fresh fits at the document's slews
 ====================================
 
-The table below gives the fresh searches at the document's clock slews, at the smallest data slew of each cell's grid (10 ps on sky130 and 18.6 ps on sg13g2), made by ``instateleak slewfit --fresh CELL --pin D`` on the working tree of commit c1599a4 (its constraint code that of e9602c0). The values at 0.2 ns and 3 ns are the ends of the line, and the errors are those of the three interior points, "abs" marking one under 10 ps judged by its absolute error.
+The table below gives the fresh searches at the document's clock slews, at the smallest data slew of each cell's grid (10 ps on sky130 and 18.6 ps on sg13g2), made by ``make slewfit`` (``instateleak slewfit --fresh CELL --pin D``) on commit a128a99. The values at 0.2 ns and 3 ns are the ends of the line, and the errors are those of the three interior points, "abs" marking one under 10 ps judged by its absolute error.
 
 .. list-table:: Setup and hold of D at the document's clock slews (ps)
    :header-rows: 1
