@@ -34,8 +34,8 @@ Findings R1 to R12 are those of the design review that came with the plan, held 
    * - R3
      - In the bridging study, 1 kOhm across X2 of a21oi_1 in ``!A1&!A2&B1`` puts Y at 0.498 V (293 uA), and the function check rejects exactly the states in which a bridge shows.
      - medium
-     - The bridged copy keeps only the convergence and current-balance checks and records output levels.
-     - Not built yet. Row ``instateleak:iddq``
+     - The bridged copy keeps only the convergence and current-balance checks and records output levels. The study of ``instateleak iddq --bridge`` puts Y at 0.498 V in that state and draws 230.6 uA from VPWR and VPB, not 293 uA, and a hand-written deck gives the same within 1 %.
+     - ``tests/test_bridge.py`` (a rise just under and just over ten times, the smallest set with two equal candidates in both orders, a netlist without a transistor, an unknown transistor and a bridge of zero refused, the bridged current of X2 in ``!A1&!A2&B1`` against ``tests/cases/a21oi_bridge_hd.sp``, the bridged level against a hand divider, every bridge of sky130 a21oi_1 detected); ``tests/test_iddq.py``; the bridge step of ``.ci/run``
    * - R4
      - sdfxtp_1 has 180 constraint searches. One deck per step of one search is 720 sky130 model loads per corner (6,840 s).
      - high
@@ -115,7 +115,7 @@ The cases below were found by reading the plan and the requirements. Each held f
      - Minimum pulse width, three-state output capacitance, the window's reference current and the bridged supply current had no second measurement, so a halved figure would pass every listed check.
      - medium
      - One comparison each with a hand calculation or a separately written deck, tight enough to catch a factor of 2 or a swapped edge.
-     - Minimum pulse width: ``tests/test_flops.py`` against ``tests/cases/dfxtp_pulse_hd.sp``. Three-state output capacitance: ``tests/test_multi.py`` (``test_ebufn_z_capacitance``). The window's reference current: ``tests/test_window_second.py``, which cannot catch a wrong hold-threshold run, because a crossing's current lies on both waveforms, so the planted fault ``window_edges_swapped`` stands beside it. The bridged supply current: not built yet, row ``instateleak:second-figures``
+     - Minimum pulse width: ``tests/test_flops.py`` against ``tests/cases/dfxtp_pulse_hd.sp``. Three-state output capacitance: ``tests/test_multi.py`` (``test_ebufn_z_capacitance``). The window's reference current: ``tests/test_window_second.py``, which cannot catch a wrong hold-threshold run, because a crossing's current lies on both waveforms, so the planted fault ``window_edges_swapped`` stands beside it. The bridged supply current: ``tests/test_bridge.py`` against ``tests/cases/a21oi_bridge_hd.sp``, within 1 %
 
 3 Findings during the build
 ===========================

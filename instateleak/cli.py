@@ -305,6 +305,29 @@ def slewfit_command(arguments):
 
 
 # ------------------------------------------------------------------
+# iddq
+# ------------------------------------------------------------------
+
+def iddq_command(arguments):
+    from .reports import bridge, iddq
+
+    if arguments.bridge:
+        if arguments.folders:
+            raise InputError("--bridge simulates one cell and takes no run folder")
+        return bridge.command(arguments.bridge, arguments.corner, arguments.temp, arguments.ohms, Path(arguments.out),
+                              None if arguments.no_cache else CACHE, arguments.transistor)
+    if not arguments.folders:
+        raise InputError("iddq needs one or more run folders, or --bridge [CELL]")
+    for option in ("corner", "temp", "transistor"):
+        if getattr(arguments, option) is not None:
+            raise InputError(f"--{option} belongs to --bridge")
+    try:
+        return iddq.command([Path(folder) for folder in arguments.folders])
+    except iddq.IddqError as error:
+        raise InputError(str(error))
+
+
+# ------------------------------------------------------------------
 # compare
 # ------------------------------------------------------------------
 
@@ -382,6 +405,19 @@ def parser():
     slewfit.add_argument("--descriptions", help="cell descriptions of --fresh (default: cells/KIT.toml)")
     slewfit.add_argument("--no-cache", action="store_true", help=NO_CACHE)
     slewfit.set_defaults(handler=slewfit_command)
+
+    iddq = commands.add_parser("iddq", help="lowest and highest quiescent current states, and the bridging study")
+    iddq.add_argument("folders", nargs="*", help="run folders written by instateleak run")
+    iddq.add_argument("--bridge", metavar="CELL", nargs="?", const="sky130_fd_sc_hd__a21oi_1",
+                      help="bridge each transistor of a cell's netlist copy in turn instead of reading run folders "
+                           "(default cell with the option alone: sky130_fd_sc_hd__a21oi_1)")
+    iddq.add_argument("--corner", help="process corner of --bridge (default: the kit's nominal one)")
+    iddq.add_argument("--temp", type=float, help="temperature in C of --bridge (default: the kit's nominal one)")
+    iddq.add_argument("--ohms", type=float, default=1e3, help="bridging resistance (default: 1000)")
+    iddq.add_argument("--transistor", help="bridge this transistor alone (default: each in turn)")
+    iddq.add_argument("--out", default="build/iddq/bridge", help="folder of the study (default: build/iddq/bridge)")
+    iddq.add_argument("--no-cache", action="store_true", help=NO_CACHE)
+    iddq.set_defaults(handler=iddq_command)
 
     refine = commands.add_parser("refine", help="table indices refined until midpoints interpolate")
     refine.add_argument("--kit", required=True, help=f"kit name ({', '.join(kits.names())}) or kit file (required)")

@@ -13,6 +13,8 @@ The commands below are built in this release.
 | `instateleak compare DIR --shipped` | every written leakage state against the kit's shipped state of the same corner, the leakage median (at most 50 %), and signoff's gated timing median of the same library (delays and slews) read from its report.json and checked against its reference CSV, with the constraint median, which signoff does not gate, beside it; a written state that the kit's table lacks (the floating states of sg13g2_einvn_2) is named, counted and left out of the leakage median, while a shipped state without a written one fails; histograms in `DIR/compare`; exit 3 where the kit ships no table at that corner or signoff's figures belong to another library |
 | `instateleak window CELL --pin PIN --edge rise\|fall` | setup and hold of a flip-flop's data pin by the Liberty tables' own search, the supply current of a run with the data edge at each threshold (Gear, resampled on 1 ps, averaged over 5 ps), every crossing of the two, the sensing instant and reference current at the crossing of highest current, and the window, the span of data offsets (swept in 2 ps over three setup-to-hold spans) whose current at the sensing instant exceeds the reference; `--corner`, `--temp` (default: the kit's nominal corner) and `--slew NS` (default: the smallest clock and data slew of the cell's constraint grid); the report, `window.json`, `waves.csv`, `sweep.csv` and `window.png` in `build/window/CASE` (`--out DIR`); `make window` runs the seven cases of the window document and CI the first of them |
 | `instateleak slewfit DIR [DIR ...]` | every setup and hold table of every flip-flop refitted, for each pin, edge and data slew, as a line through the values at the smallest and largest clock slew; the error at each interior clock slew in % and ps (a value under 10 ps judged in ps alone), the largest and mean error of each library and the arc of the largest, beside the second reference document's 14 %, 15 % and 2.5 %; `DIR/slewfit/slewfit.csv` and a PNG per flip-flop; a table that run left out is named; `--fresh CELL --pin PIN` searches setup and hold afresh at the document's clock slews (0.2 ns to 3 ns) instead, into `build/slewfit-fresh`; `make slewfit` runs the fresh fits of the slew-fit document |
+| `instateleak iddq DIR [DIR ...]` | for every written cell the state of lowest and of highest quiescent current (the `pg_current` of the power-level pins, VPWR plus VPB or VDD, from the `leakage_current` groups), both in pA, their ratio, every pin's current and the pin that carries most; where a kit's 25 C and 125 C folders are both given, each state's current at 125 C over 25 C and whether the lowest and highest states stay; `DIR/iddq/iddq.csv` and `DIR/iddq/iddq.png` |
+| `instateleak iddq --bridge [CELL]` | the bridging study: a copy of the cell's subcircuit with 1 kOhm (`--ohms`) from drain to source of each transistor in turn (`--transistor` for one), each copy's leakage deck with every state, the states whose supply current rises more than ten times, the transistors that no state detects and the smallest set of states that detects every bridge; default sky130_fd_sc_hd__a21oi_1 at the kit's nominal corner (`--corner`, `--temp`); `bridge.csv` and `report.txt` in `build/iddq/bridge/CELL_CORNER` |
 | `instateleak refine --kit KIT --cells FILE` | each cell's table indices, refined at the kit's refine corners until midpoints interpolate within 2.5 % or 1 ps, written to the generated part of `cells/KIT.toml`; a three-state cell's enable tables and its disable tables each get a grid of their own, refined from the cell's with up to 20 points an axis, and the worst point between grid points of each such table is committed beside it (`--three-state-only` refines those grids alone); `--constraints-only` refines a flip-flop's setup, hold, recovery and removal tables on both axes, at the refine corners where the cell is built, and commits the worst midpoint of each table beside the grid |
 
 Each state of a cell is written as one `leakage_power` group whose `value` is the power drawn from every supply, bias and input source at its level, and one `leakage_current` group with the current of each pg_pin. Input sources count because an sg13g2 input held high carries gate leakage from the driving cell's supply, which the part's IDDQ includes.
@@ -65,6 +67,6 @@ CI builds a fixed sample, listed in `cells/hd_ci.txt` and `cells/sg13_ci.txt`, a
 
 sky130's flip-flops are left out at tt_025C_1v80 (`left_out` in `cells/sky130_fd_sc_hd.toml`), because dfxtp_1's and sdfxtp_1's leakage took the kit's leakage median past 50 % and dfrbp_1's lies as far above the kit's figures (`signoff/pending`). fa_1's shared energy, sdfxtp_1's SCE setup at both bits, sg13g2_dfrbp_1's recovery and clear pulse, and the removal of both reset flip-flops are tested in CI at one point each against hand-written transients (`tests/test_multi_energy.py`, `tests/test_constraint_points.py`, `tests/test_removal.py`).
 
-`.ci/run` installs what it uses (apt and pip), characterises the sample with an empty cache (`make -j4 libs JOBS=1 FLOP_JOBS=2`), runs `make test` (the window of sdfxtp_1 D rise first, `make window-ci`, whose report a test reads, then the test files in two fixed halves side by side), runs `make check` beside signoff, which both only read the libraries, runs `instateleak compare --shipped` on both 25 C libraries (whose leakage median gates it), runs `instateleak slewfit` on the tt_125C_1v80 library, whose dfxtp_1 holds the sample's constraint tables, prints `signoff/pending` and the wall time of each step. It passes with an empty HOME.
+`.ci/run` installs what it uses (apt and pip), characterises the sample with an empty cache (`make -j4 libs JOBS=1 FLOP_JOBS=2`), runs `make test` (the window of sdfxtp_1 D rise first, `make window-ci`, whose report a test reads, then the test files in two fixed halves side by side), runs `make check` beside signoff, which both only read the libraries, runs `instateleak compare --shipped` on both 25 C libraries (whose leakage median gates it), runs `instateleak slewfit` on the tt_125C_1v80 library, whose dfxtp_1 holds the sample's constraint tables, runs `instateleak iddq` on all four libraries and the bridging study on sky130 a21oi_1, prints `signoff/pending` and the wall time of each step. It passes with an empty HOME.
 
 `make release` builds the rest: the lists `cells/hd_release.txt` and `cells/sg13_release.txt` at all four corners with every constraint table in `build/release/`, then `make check` and `compare` on those folders and `signoff run` on `signoff/hd-release.toml` and `signoff/sg13-release.toml`, which include the same locked limits. Each corner runs up to `RELEASE_JOBS` (2) delay decks at once and as many again for each flip-flop's constraint searches, so the four corners can run more ngspice processes than the machine has cores. Every step runs even where an earlier one fails, and the target fails at the end if any did. `make bench-release` prints the CPU of its decks.
