@@ -624,6 +624,8 @@ The run of 3ff6289 passed in 58 minutes, within the hour and past the budget of 
 
 The tests took 601 s because the test files are split by name into two halves that run side by side, and the halves took 242 s and 579 s. Commit 8966444 moved three long files to the first half, and its run passed in 3,386 s (56 minutes): install 80 s, characterise 2,068 s, tests 596 s (the halves 577 s and 128 s, so the move overshot), signoff 441 s with the own checks (633 s) beside it, compare 9 s, with the same signoff verdicts (arcs 418 of 418 and 395 of 395, faults 3 of 3). Later commits change the README, the documents and ``signoff/pending`` only. ebufn_2 takes about a third of the characterisation (1,310 s of CPU over the four corners in the run of efb27fc, its enable and disable grids about 400 s of that), and the budget is not met without a smaller sample or cheaper three-state decks.
 
+The run of c1599a4, the first with the window report, passed in 2,390 s (40 minutes) on cores 2 and 3 while two other CI runs used four of the other cores: install 43 s, characterise 1,299 s, tests 450 s (``make window-ci`` first, then the halves in 111 s and 398 s), signoff 475 s with the own checks (591 s) beside it, compare 7 s. Its verdicts were SIGNOFF OPEN on sky130 (the same row open, arcs 418 of 418, faults 4 of 4 with the window's) and SIGNOFF PASS on sg13g2 (arcs 395 of 395). The characterisation took 1,299 s against 2,068 s in the run of 8966444 with the same cells, grids and decks. The cause of the difference was not measured; the earlier runs had the machine's other six cores busy with refine and bench runs.
+
 8 Release build
 ===============
 

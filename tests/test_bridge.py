@@ -143,7 +143,7 @@ def test_x2_bridge_against_a_plain_deck_and_the_divider(tmp_path):
     assert "Undetected: none" in report and "Smallest detecting set" in report
     assert row["detects"] == "1"
 
-    # second deck: the same bridge by hand, full model library, plain operating point
+    # second deck: the same bridge in a hand-written deck, full model library, plain operating point
     values = plain_run("a21oi_bridge_hd.sp", kit, tmp_path / "hand")
     by_hand = -(values["current_vpwr"] + values["current_vpb"])
     assert float(row["bridged_pa"]) * 1e-12 == pytest.approx(by_hand, rel=0.01, abs=0)
@@ -162,7 +162,7 @@ def test_x2_bridge_against_a_plain_deck_and_the_divider(tmp_path):
     assert nfet == pytest.approx(610, rel=0.01) and pfets == pytest.approx(733, rel=0.01)
     divider = 1.8 * nfet / (pfets + 1e3 + nfet)
     level = float(row["bridged_Y_v"])
-    assert divider / 1.5 <= level <= divider * 1.5, f"Y {level:.4f} V against {divider:.4f} V by hand"
+    assert divider / 1.5 <= level <= divider * 1.5, f"Y {level:.4f} V against {divider:.4f} V from the hand divider"
 
 
 # ------------------------------------------------------------------
