@@ -10,7 +10,7 @@ Quiescent current report
 1 Design
 ========
 
-A part screened by supply-current testing is tested in the input states that draw least, where a defect's current shows most, and the spread between a cell's states sets how far apart two good parts can lie. ``instateleak iddq DIR [DIR ...]`` reads the ``leakage_current`` groups of every written cell of each run folder and gives, for each cell, the state of lowest and of highest quiescent current, the two currents, their ratio, the current at every pg_pin and the power-level pin that carries most of it. The quiescent current of a state is the sum of the ``pg_current`` values of the pins whose ``pg_type`` is ``primary_power`` or ``nwell``, which is the current drawn from the supplies at the supply level: VPWR plus VPB on sky130 and VDD on sg13g2. A state whose sum is zero or below fails the command, as do a missing folder, a library without a ``leakage_current`` group and a value that cannot be read. Where two states draw the same current the first in the Liberty's order is taken, for both the lowest and the highest. Where a kit's 25 C and 125 C folders are both given, each state's current at 125 C is divided by that at 25 C, states being matched by their ``when`` text, and the report says whether the lowest and the highest state stay the same. ``DIR/iddq/iddq.csv`` holds every state and ``DIR/iddq/iddq.png`` draws the states of each cell as bars on a log axis.
+A part screened by supply-current testing is tested in the input states that draw least, where a defect's current shows most, and the spread between a cell's states sets how far apart two good parts can lie. ``instateleak iddq DIR [DIR ...]`` reads the ``leakage_current`` groups of every written cell of each run folder and gives, for each cell, the state of lowest and of highest quiescent current, the two currents, their ratio, the current at every pg_pin and the power-level pin that carries most of it. The quiescent current of a state is the sum of the ``pg_current`` values of the pins whose ``pg_type`` is ``primary_power`` or ``nwell``, which is the current drawn from the supplies at the supply level: VPWR plus VPB on sky130 and VDD on sg13g2. A state whose sum is zero or below fails the command, as do a missing folder, a library without a ``leakage_current`` group and a value that cannot be read. States whose currents lie within 0.1 % of the least (or of the greatest) are one tie, because the operating point does not resolve finer differences, and the first of them in the Liberty's order is taken, for both the lowest and the highest. The report names the states of a tie, and a state that stays within a tie at the other temperature is reported as staying. Where a kit's 25 C and 125 C folders are both given, each state's current at 125 C is divided by that at 25 C, states being matched by their ``when`` text, and the report says whether the lowest and the highest state stay the same. ``DIR/iddq/iddq.csv`` holds every state and ``DIR/iddq/iddq.png`` draws the states of each cell as bars on a log axis.
 
 The sum leaves out the current that enters through the inputs. On sg13g2 an input held high feeds gate leakage into the cell, so VSS returns more than VDD draws in some states (a21oi_1 in ``A1&A2&B1`` draws 18.51 pA from VDD and returns 80.21 pA at VSS at 25 C), while the written ``leakage_power`` counts the inputs' share as well.
 
@@ -141,12 +141,12 @@ The tables below were made by ``instateleak iddq`` on commit beef6fc from the fo
      - ``A&B`` 6041
      - 1.33
 
-At 25 C the n-well pin VPB carries 83 % to 99.7 % of most sky130 states, the gate-induced drain leakage that the characterisation document describes, and at 125 C VPWR carries 85 % to 100 %. Every sg13g2 state is drawn from VDD alone. sky130 buf_1's two states agree to four digits at both temperatures, because both of its stages use the same pair of devices, so its ratio is 1 and the tie rule names the states.
+At 25 C the n-well pin VPB carries 82.8 % to 99.7 % of the extreme states of the sky130 cells, the gate-induced drain leakage that the characterisation document describes, except inv_8's ``!A`` and nand2_1's ``!A&!B``, which VPWR carries, and at 125 C VPWR carries 85 % to 100 %. Every sg13g2 state is drawn from VDD alone. sky130 buf_1's two states differ by 0.002 % at 25 C (1.55044 pA and 1.55047 pA) and by less at 125 C, because both of its stages use the same pair of devices, so they tie, its ratio is 1 and the first state in the Liberty's order is named.
 
 3 Temperature
 =============
 
-The current of each state grows from 25 C to 125 C by the factors below, from the same run. The lowest or the highest state changes with temperature in four of the six sky130 cells written at both temperatures (a21oi_1, buf_1, ebufn_2 and mux2_1) and in five of the seven sg13g2 cells (a21oi_1's highest, dfrbp_1's lowest, ebufn_2's highest, nand2_1's lowest and both of xor2_1's), so a screen set at one temperature does not hold at the other.
+The current of each state grows from 25 C to 125 C by the factors below, from the same run. The lowest or the highest state changes with temperature in three of the six sky130 cells written at both temperatures (a21oi_1, ebufn_2 and mux2_1, while buf_1's states tie) and in five of the seven sg13g2 cells (a21oi_1's highest, dfrbp_1's lowest, ebufn_2's highest, nand2_1's lowest and both of xor2_1's), so a screen set at one temperature does not hold at the other.
 
 .. list-table:: Current at 125 C over 25 C, per state
    :header-rows: 1
@@ -260,4 +260,4 @@ Every bridge is detected on both cells. The smallest detecting set holds three s
 
 ``tests/test_iddq.py`` picks the lowest and the highest state with unequal currents in both orders and with two equal ones, refuses a state of zero or negative current, a library without ``leakage_current`` groups and a missing folder, and compares the report's ratio for a21oi_1 in ``lib/samples/sky130_fd_sc_hd__a21oi_1__tt_125C_1v80.lib`` with a hand calculation from that file's values (10.38 pA in ``A1&A2&B1``, 51.61 pA in ``A1&A2&!B1``, ratio 4.972).
 
-``tests/test_bridge.py`` holds a rise just under and just over ten times, the smallest set with two candidates of equal size in both orders, and the refusals of a netlist without a transistor, a transistor that is not in the cell and a bridge of zero. It runs the study for X2 of sky130 a21oi_1 and compares the bridged current of ``!A1&!A2&B1`` with a hand-written deck (``tests/cases/a21oi_bridge_hd.sp``, the kit's whole model library) within 1 %. It checks Y's level there against a hand calculation of the divider formed by the bridge, the on nfet X3 (610 ohm) and the on pfets X1 and X4 in parallel (733 ohm), each from the square law with its bin's base figures: 0.469 V against 0.498 V simulated, within its factor of 1.5. That hand figure holds only with the bins' base figures, and with the bins' length and width terms the hvt pfet's mobility falls to a fifth and the hand figure to 0.137 V, so the check catches a factor of 2 or a swapped rail and no finer error. No bridge of a21oi_1 fights a single on-transistor, as every path holds two devices in series. ``.ci/run`` runs the report on all four libraries and the sky130 study.
+``tests/test_bridge.py`` holds a rise just under and just over ten times, the smallest set with two candidates of equal size in both orders, and the refusals of a netlist without a transistor, a transistor that is not in the cell and a bridge of zero. It runs the study for X2 of sky130 a21oi_1 and compares the bridged current of ``!A1&!A2&B1`` with a hand-written deck (``tests/cases/a21oi_bridge_hd.sp``, the kit's whole model library) within 1 %. It checks Y's level there against a hand calculation of the divider formed by the bridge, the on nfet X3 (610 ohm) and the on pfets X1 and X4 in parallel (733 ohm), each from the square law with its bin's base figures: 0.469 V against 0.498 V simulated, within its factor of 1.5. The level agrees only because the errors of the two hand resistances cancel in their ratio: the hand divider draws 768 uA where the study and the hand-written deck draw 230.6 uA, since the pfets run saturated (1.07 V across them) rather than in the deep triode region of the square law. The level check therefore does not see the bridge's value, as Y lies at 0.567 V with a 1 ohm bridge and 0.445 V with 2 kohm, both inside its band. Both stand as listed misses in ``tests/test_review13_reports.py``, and the bridged current's check against the hand-written deck is the one that holds the figure. No bridge of a21oi_1 fights a single on-transistor, as every path holds two devices in series. ``.ci/run`` runs the report on all four libraries and the sky130 study.

@@ -10,9 +10,9 @@ Slew fit of setup and hold
 1 Design
 ========
 
-The second reference document ("A Study on the Effect of Propagation Delay Time on Critical Time in Storage Elements", section 3 and Table 1) finds that the setup and hold of its D flip-flops, at 0.8 um and 0.6 um, follow a straight line in the clock slew. A line through the values at 0.2 ns and 3 ns predicts those at 0.5 ns, 1 ns and 2 ns within 14 % (0.8 um) and 15 % (0.6 um), and within 2.5 % on average. Its setup and hold lie between 0.22 ns and 1.19 ns. Whether setup rises or falls with the clock slew depends on the ratio of the widths of the clock buffer's devices: at Wp/Wn of 1 and 1.33 setup rises and hold falls or stays, and at 2 and 4 setup falls and hold rises.
+The second reference document ("A Study on the Effect of Propagation Delay Time on Critical Time in Storage Elements", section 3 and Table 1) finds that the setup and hold of its D flip-flops, at 0.8 um and 0.6 um, follow a straight line in the clock slew. It reports that a line through the values at 0.2 ns and 3 ns predicts those at 1 ns and 2 ns within 14 % (0.8 um) and 15 % (0.6 um), and gives 2.5 % as the mean error in its conclusion. A refit of its Table 1 through 0.2 ns and 3 ns, every interior point of every row (its 0.6 um rows have no 0.5 ns value), gives 19.6 % at most and 6.2 % on average at 0.8 um (the 16/8 setup at 1 ns) and 14.7 % and 6.2 % at 0.6 um, so its own figures come from a selection or rounding that the text does not give. The document's figures are quoted below as it states them. Its setup and hold lie between 0.22 ns and 1.19 ns. Whether setup rises or falls with the clock slew depends on the ratio of the widths of the clock buffer's devices: at Wp/Wn of 1 and 1.33 setup rises and hold falls or stays, and at 2 and 4 setup falls and hold rises.
 
-``instateleak slewfit DIR [DIR ...]`` refits every setup and hold table of every flip-flop of a written library in the same way. For each constrained pin, edge and data slew, the line runs through the values at the smallest and the largest clock slew of the table, and each interior clock slew is judged by the absolute difference of fit and measured value over the absolute measured value, printed with the absolute error in picoseconds. A measured value under 10 ps in magnitude is judged by its absolute error alone and marked, because its relative error says nothing. Each library gets the largest and the mean relative error, the arc of the largest and the largest absolute error among the marked points, beside the document's figures. ``DIR/slewfit/slewfit.csv`` holds every interior point, and ``DIR/slewfit/CELL.png`` draws each table's points and lines against the clock slew. A flip-flop with no setup or no hold table fails the command, unless ``run.json`` records the table as left out, in which case it is named and not fitted.
+``instateleak slewfit DIR [DIR ...]`` refits every setup and hold table of every flip-flop of a written library in the same way. For each constrained pin, edge and data slew, the line runs through the values at the smallest and the largest clock slew of the table, and each interior clock slew is judged by the absolute difference of fit and measured value over the absolute measured value, printed with the absolute error in picoseconds. A measured value under 10 ps in magnitude is judged by its absolute error alone and marked, because its relative error says nothing. Each library gets the largest and the mean relative error, the arc of the largest and the largest absolute error among the marked points, beside the document's figures. ``DIR/slewfit/slewfit.csv`` holds every point, the two ends of each line marked as such, and ``DIR/slewfit/CELL.png`` draws each table's points and lines against the clock slew. Every constrained pin of a flip-flop must have setup and hold tables of both edges. A table that is missing fails the command, unless ``run.json`` records that very table as left out, in which case it is named and not fitted.
 
 ``instateleak slewfit --fresh CELL --pin PIN`` searches setup and hold of the pin afresh, both edges, by the Liberty tables' own search at the document's clock slews (0.2 ns, 0.5 ns, 1 ns, 2 ns and 3 ns) and one data slew (the smallest of the cell's constraint grid), and fits them in the same way, so that the comparison with Table 1 uses its end slews. Its files go to ``build/slewfit-fresh/CELL_PIN_CORNER``.
 

@@ -315,7 +315,7 @@ def iddq_command(arguments):
         if arguments.folders:
             raise InputError("--bridge simulates one cell and takes no run folder")
         return bridge.command(arguments.bridge, arguments.corner, arguments.temp, arguments.ohms, Path(arguments.out),
-                              None if arguments.no_cache else CACHE, arguments.transistor)
+                              None if arguments.no_cache else CACHE, arguments.transistor, jobs=arguments.jobs)
     if not arguments.folders:
         raise InputError("iddq needs one or more run folders, or --bridge [CELL]")
     for option in ("corner", "temp", "transistor"):
@@ -416,6 +416,7 @@ def parser():
     iddq.add_argument("--ohms", type=float, default=1e3, help="bridging resistance (default: 1000)")
     iddq.add_argument("--transistor", help="bridge this transistor alone (default: each in turn)")
     iddq.add_argument("--out", default="build/iddq/bridge", help="folder of the study (default: build/iddq/bridge)")
+    iddq.add_argument("--jobs", type=int, help="ngspice processes at once of --bridge (default: every core)")
     iddq.add_argument("--no-cache", action="store_true", help=NO_CACHE)
     iddq.set_defaults(handler=iddq_command)
 

@@ -135,7 +135,7 @@ def test_x2_bridge_against_a_plain_deck_and_the_divider(tmp_path):
     folder = STUDY / f"{CELL}_tt_025C_1v80"
     for name in ("bridge.csv", "report.txt"):
         (folder / name).unlink(missing_ok=True)
-    assert bridge.command(CELL, transistor="X2", out=STUDY) == 0
+    assert bridge.command(CELL, transistor="X2", out=STUDY, jobs=1) == 0
     assert kit.netlist.stat().st_mtime_ns == before.st_mtime_ns and kit.netlist.stat().st_size == before.st_size
 
     row = next(row for row in rows_of(folder / "bridge.csv") if row["transistor"] == "X2" and row["state"] == STATE)
@@ -170,9 +170,20 @@ def test_x2_bridge_against_a_plain_deck_and_the_divider(tmp_path):
 # ------------------------------------------------------------------
 
 def test_every_bridge_of_a21oi_is_detected_and_the_smallest_set_covers_them():
-    found = bridge.study(CELL, out=STUDY / "whole")
+    found = bridge.study(CELL, out=STUDY / "whole", jobs=1)
     assert [entry.transistor.name for entry in found.bridged] == ["X0", "X1", "X2", "X3", "X4", "X5"]
     assert found.undetected == [], f"no state detects {[part.name for part in found.undetected]}"
     for entry in found.bridged:
         assert set(entry.detecting) & set(found.smallest), f"{entry.transistor.name} is not covered"
     assert len(found.smallest) < len(found.states)
+
+
+def test_a_special_fet_is_a_transistor_and_an_unknown_device_is_refused(tmp_path):
+    kit = kits.load("sky130_fd_sc_hd")
+    lines = [line for line in (CASES / "bridge_devices.spice").read_text().splitlines() if not line.startswith("*")]
+    known = [line for line in lines if "unknown_device" not in line]
+    assert [(found.name, found.drain, found.source) for found in bridge.transistors(kit, known)] == [
+        ("X0", "a_199_47#", "VGND"), ("X1", "Y", "VGND")]
+    with pytest.raises(BridgeError, match="X2 of the subcircuit is a sky130_fd_pr__unknown_device"):
+        bridge.command(CELL, out=tmp_path, netlist_file=CASES / "bridge_devices.spice")
+    assert not any(tmp_path.iterdir())

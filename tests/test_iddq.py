@@ -115,6 +115,18 @@ def test_equal_currents_take_the_first_state_in_the_liberty_order(tmp_path, stat
         assert cell.ratio == 1.0
 
 
+@pytest.mark.parametrize("second, tied", [(20.018, True), (20.022, False)])
+def test_totals_within_a_tenth_of_a_percent_tie(tmp_path, second, tied):
+    # made-up figures: 20 pA and a second state 0.09 % or 0.11 % above it, in both orders
+    for states in ([("!A&!B", {"VPWR": second * PA}), ("!A&B", {"VPWR": 20 * PA}), ("A&B", {"VPWR": 60 * PA})],
+                   [("!A&B", {"VPWR": 20 * PA}), ("!A&!B", {"VPWR": second * PA}), ("A&B", {"VPWR": 60 * PA})]):
+        folder = write_run(tmp_path / f"{second}-{states[0][0]}", {NAND: states})
+        (cell,) = iddq.read_folder(folder).cells
+        lowest, _ = iddq.tied(cell.states)
+        assert (len(lowest) == 2) is tied
+        assert cell.lowest.when == (states[0][0] if tied else "!A&B")
+
+
 def test_the_a21oi_sample_against_a_hand_calculation(tmp_path, capsys):
     # Read from the sample in mA, total = VPWR + VPB:
     #   lowest  A1&A2&B1:  8.84927e-09 + 1.53081e-09 = 1.038008e-08 mA = 10.38008 pA

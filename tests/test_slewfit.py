@@ -34,7 +34,10 @@ def test_line_through_two_points_against_a_hand_calculation():
 
 
 def test_fitted_interior_points_of_a_table():
-    points = slewfit.fitted(NAME, "D", "setup", "rise", CLOCKS, DATAS, SETUP)
+    everything = slewfit.fitted(NAME, "D", "setup", "rise", CLOCKS, DATAS, SETUP)
+    assert [(point.clock_slew, point.fit) for point in everything if point.end] == [
+        (CLOCKS[0], SETUP[0][0]), (CLOCKS[-1], SETUP[-1][0]), (CLOCKS[0], SETUP[0][1]), (CLOCKS[-1], SETUP[-1][1])]
+    points = slewfit.interior(everything)
     assert [(point.data_slew, point.clock_slew) for point in points] == [
         (DATAS[0], CLOCKS[1]), (DATAS[0], CLOCKS[2]), (DATAS[1], CLOCKS[1]), (DATAS[1], CLOCKS[2])]
     at_half = points[1]
@@ -94,8 +97,8 @@ def test_a_written_library_is_fitted_and_reported(tmp_path, capsys):
     output = capsys.readouterr().out
     assert code == 0, output
     rows = list(csv.DictReader(open(folder / "slewfit" / "slewfit.csv")))
-    # two kinds, two edges, two data slews, two interior clock slews
-    assert len(rows) == 16
+    # two kinds, two edges, two data slews, four clock slews of which two are the ends
+    assert len(rows) == 32 and sum(row["judged_by"] == "end" for row in rows) == 16
     hold_small = [row for row in rows if row["kind"] == "hold" and row["judged_by"] == "absolute"]
     assert {row["measured_ps"] for row in hold_small} == {"-4.0000", "-2.0000", "9.9900"}
     assert (folder / "slewfit" / f"{NAME}.png").is_file()
@@ -107,7 +110,7 @@ def test_a_written_library_is_fitted_and_reported(tmp_path, capsys):
 def test_a_flip_flop_without_a_hold_table_fails(tmp_path, capsys):
     folder = write_library(tmp_path / "lib", groups()[:1])
     assert cli.main(["slewfit", str(folder)]) == 2
-    assert "no hold_rising table" in capsys.readouterr().err
+    assert "D has no hold rise table" in capsys.readouterr().err
 
 
 def test_a_garbled_value_fails(tmp_path, capsys):
@@ -136,14 +139,26 @@ def test_no_folder_and_no_fresh_cell_fails(capsys):
     assert "run folders" in capsys.readouterr().err
 
 
-def test_a_table_that_run_left_out_is_named_and_not_fitted(tmp_path, capsys):
+def left_out_run(folder, names):
     import json
-    folder = write_library(tmp_path / "lib", groups()[:1])
     run = json.loads((folder / "run.json").read_text())
-    run["cells"] = {NAME: {"constraints_left_out": {"hold D rise": "left out: misses 5 % or 2 ps between grid "
-                                                                   "points (made up for the test)"}}}
+    run["cells"] = {NAME: {"constraints_left_out": {name: "left out: misses 5 % or 2 ps between grid points (made up "
+                                                          "for the test)" for name in names}}}
     (folder / "run.json").write_text(json.dumps(run))
+
+
+def test_tables_that_run_left_out_are_named_and_not_fitted(tmp_path, capsys):
+    folder = write_library(tmp_path / "lib", groups()[:1])
+    left_out_run(folder, ["hold D rise", "hold D fall"])
     assert cli.main(["slewfit", str(folder)]) == 0
     output = capsys.readouterr().out
     assert f"not fitted, left out of the library by run: {NAME} hold D rise" in output
+    assert f"not fitted, left out of the library by run: {NAME} hold D fall" in output
     assert "8 interior points judged by relative error" in output
+
+
+def test_one_left_out_table_does_not_excuse_another(tmp_path, capsys):
+    folder = write_library(tmp_path / "lib", groups()[:1])
+    left_out_run(folder, ["hold D rise"])
+    assert cli.main(["slewfit", str(folder)]) == 2
+    assert "D has no hold fall table" in capsys.readouterr().err

@@ -23,7 +23,7 @@ RESISTOR    = "Rbridge"
 
 # instance models that are transistors, by kit
 MOS_MODELS = {
-    "sky130_fd_sc_hd": re.compile(r"sky130_fd_pr__[np]fet_\w+"),
+    "sky130_fd_sc_hd": re.compile(r"sky130_fd_pr__(?:special_)?[np]fet_\w+"),
     "sg13g2_stdcell":  re.compile(r"sg13_(?:lv|hv)_[np]mos"),
 }
 
@@ -114,8 +114,13 @@ def transistors(kit, lines):
         if not words or words[0][0].lower() not in "xm":
             continue
         part = netlist.device(words)
-        if len(part.nodes) == 4 and pattern.fullmatch(part.model):
-            found.append(Transistor(part.name, part.nodes[0], part.nodes[2], part.model))
+        if len(part.nodes) != 4:
+            continue
+        # a four-terminal device of a model the study does not know would be left unbridged without a word
+        if not pattern.fullmatch(part.model):
+            raise BridgeError(f"{part.name} of the subcircuit is a {part.model}, which the bridging study does not "
+                              f"know as a transistor of kit {kit.name}")
+        found.append(Transistor(part.name, part.nodes[0], part.nodes[2], part.model))
     return found
 
 
@@ -360,9 +365,10 @@ def write_csv(found, path):
                                 + [f"{row.outputs[pin]:.6g}" for pin in pins])
 
 
-def command(cell_name, process=None, temp=None, ohms=OHMS, out=FOLDER, cache=None, transistor=None, netlist_file=None):
+def command(cell_name, process=None, temp=None, ohms=OHMS, out=FOLDER, cache=None, transistor=None, netlist_file=None,
+            jobs=None):
     """Run the study, print its report and write bridge.csv and report.txt to OUT/CELL_CORNER."""
-    found = study(cell_name, process, temp, ohms, out, cache, transistor, netlist_file)
+    found = study(cell_name, process, temp, ohms, out, cache, transistor, netlist_file, jobs)
     folder = found.folder
     text = text_of(found)
     folder.mkdir(parents=True, exist_ok=True)

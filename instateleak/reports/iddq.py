@@ -14,6 +14,9 @@ from instateleak.liberty.header import unit_scale
 from instateleak.text import table
 
 POWER_TYPES = ("primary_power", "nwell")      # pg_pin types drawn from the supplies at the supply level
+# Totals this close are one tie: sky130 buf_1's two states differ by 0.002 % (1.55044 pA against 1.55047 pA at
+# 25 C), below what the operating point resolves, and their order turns between 25 C and 125 C.
+TIE         = 1e-3
 COLD, HOT   = 25.0, 125.0
 WITHIN_C    = 2.0
 FOLDER      = "iddq"
@@ -66,17 +69,22 @@ class Cell:
 
 
 def extremes(states):
-    """The states of lowest and of highest total current. Of states with equal totals the first in the
-    Liberty's order is taken, for the lowest and for the highest alike."""
+    """The states of lowest and of highest total current. States within TIE of the least (or the greatest) total
+    are one tie, and the first of them in the Liberty's order is taken, for the lowest and for the highest
+    alike."""
+    lowest, highest = tied(states)
+    return lowest[0], highest[0]
+
+
+def tied(states):
+    """([states within TIE of the least total], [states within TIE of the greatest]), each in the Liberty's
+    order."""
     if not states:
         raise IddqError("no state to pick the lowest and highest from")
-    lowest = highest = states[0]
-    for state in states[1:]:
-        if state.total < lowest.total:
-            lowest = state
-        if state.total > highest.total:
-            highest = state
-    return lowest, highest
+    least = min(state.total for state in states)
+    most = max(state.total for state in states)
+    return ([state for state in states if state.total <= least * (1 + TIE)],
+            [state for state in states if state.total >= most * (1 - TIE)])
 
 
 def state_of(when, currents, power_pins, where):
@@ -312,13 +320,22 @@ def print_library(library):
           "most of the total")
     print(table(["cell", "", "state", "total (pA)"] + [f"{pin} (pA)" for pin in pins] + ["carried by", "share (%)"],
                 split_rows(library, pins), left=3))
+    for cell in library.cells:
+        for label, group in zip(("lowest", "highest"), tied(cell.states)):
+            if len(group) > 1:
+                print(f"{cell.name}: the {label} state ties within {TIE * 100:g} % with "
+                      + ", ".join(state.when for state in group[1:]))
     for name, reason in sorted(library.left_out.items()):
         print(f"left out of the library by run: {name}: {reason}")
 
 
-def same_text(cold_state, hot_state, cold, hot):
+def same_text(cold_state, hot_state, cold, hot, cold_ties=(), hot_ties=()):
+    """Whether the lowest (or highest) state stays: the same state, or one tied with it within TIE at the other
+    temperature."""
     if cold_state.when == hot_state.when:
         return "same"
+    if cold_state.when in {state.when for state in hot_ties} or hot_state.when in {state.when for state in cold_ties}:
+        return f"same within {TIE * 100:g} % ({cold_state.when} at {cold.temp:g} C, {hot_state.when} at {hot.temp:g} C)"
     return f"moves ({cold_state.when} at {cold.temp:g} C, {hot_state.when} at {hot.temp:g} C)"
 
 
@@ -333,7 +350,8 @@ def print_comparison(comparison):
                  for cell, when, low, high in comparison.rows], left=2))
     print()
     print(table(["cell", "lowest state", "highest state"],
-                [[name, same_text(low.lowest, high.lowest, cold, hot), same_text(low.highest, high.highest, cold, hot)]
+                [[name, same_text(low.lowest, high.lowest, cold, hot, tied(low.states)[0], tied(high.states)[0]),
+                  same_text(low.highest, high.highest, cold, hot, tied(low.states)[1], tied(high.states)[1])]
                  for name, low, high in comparison.cells], left=3))
     for line in comparison.alone:
         print(f"not compared: {line}")

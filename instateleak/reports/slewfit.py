@@ -46,6 +46,7 @@ class Fitted:
     clock_slew: float
     measured: float
     fit: float
+    end: bool = False             # an end of the line, which the fit passes through
 
     @property
     def absolute(self):
@@ -66,8 +67,8 @@ class Fitted:
 
 
 def fitted(cell, pin, kind, edge, clock_slews, data_slews, values):
-    """Every interior clock slew of a [clock][data] table, for each data slew, against the line through the
-    values at the smallest and the largest clock slew."""
+    """Every point of a [clock][data] table against the line through the values at its smallest and its largest
+    clock slew, for each data slew: the two ends (marked, on the line) and every interior clock slew."""
     if len(clock_slews) < 3:
         raise SlewfitError(f"{cell} {pin} {kind} {edge}: {len(clock_slews)} clock slews leave no interior point "
                            f"to judge a two-point fit by; three or more are needed")
@@ -75,10 +76,15 @@ def fitted(cell, pin, kind, edge, clock_slews, data_slews, values):
     for column, data_slew in enumerate(data_slews):
         first = (clock_slews[0], values[0][column])
         last = (clock_slews[-1], values[-1][column])
-        for row in range(1, len(clock_slews) - 1):
-            found.append(Fitted(cell, pin, kind, edge, data_slew, clock_slews[row], values[row][column],
-                                line(first, last, clock_slews[row])))
+        for row, clock_slew in enumerate(clock_slews):
+            end = row in (0, len(clock_slews) - 1)
+            found.append(Fitted(cell, pin, kind, edge, data_slew, clock_slew, values[row][column],
+                                values[row][column] if end else line(first, last, clock_slew), end))
     return found
+
+
+def interior(points):
+    return [point for point in points if not point.end]
 
 
 @dataclass
@@ -94,6 +100,7 @@ def summary(points):
     """The largest and the mean relative error, and apart from them the largest absolute error of the points
     under SMALL. The first of equal errors is taken."""
     result = Summary()
+    points = interior(points)
     judged = [point for point in points if not point.small]
     for point in judged:
         if result.largest is None or point.relative > result.largest.relative:
@@ -149,10 +156,20 @@ def read(folder):
         cell = path.stem
         recorded = {name: reason for name, reason in left_out.get(cell, {}).items()
                     if name.split(" ")[0] in KINDS.values()}
-        for kind_name, kind in KINDS.items():
-            if not any(found.kind == kind_name for found in tables) and \
-                    not any(name.split(" ")[0] == kind for name in recorded):
-                raise SlewfitError(f"{path}: the flip-flop has no {kind_name} table, written or left out by run")
+        # every constrained pin has setup and hold of both edges, each written or left out by name
+        pins = {found.pin for found in tables if found.kind in KINDS} | {name.split(" ")[1] for name in recorded}
+        if not pins:
+            raise SlewfitError(f"{path}: the flip-flop has no setup_rising or hold_rising table, written or left "
+                               f"out by run")
+        for pin in sorted(pins):
+            for kind_name, kind in KINDS.items():
+                for edge in ("rise", "fall"):
+                    written = any((found.kind, found.pin, found.edge) == (kind_name, pin, edge) for found in tables)
+                    named = any(name.split(" ")[:3] == [kind, pin, edge] for name in recorded)
+                    if not written and not named:
+                        raise SlewfitError(f"{path}: {pin} has no {kind} {edge} table ({kind_name} "
+                                           f"{'rise' if edge == 'rise' else 'fall'}_constraint), written or left "
+                                           f"out by run")
         dropped += [(cell, name, reason) for name, reason in sorted(recorded.items())]
         for found in tables:
             if found.kind in KINDS:
@@ -172,13 +189,13 @@ def ps(seconds):
 
 
 def error_text(point):
-    return "" if point.relative is None else f"{point.relative * 100:.2f}"
+    return "" if point.end or point.relative is None else f"{point.relative * 100:.2f}"
 
 
 def point_rows(points):
     return [[point.cell, point.pin, point.kind, point.edge, ps(point.data_slew), ps(point.clock_slew),
              ps(point.measured), ps(point.fit), error_text(point), ps(point.absolute),
-             "abs" if point.small else ""] for point in points]
+             "end" if point.end else "abs" if point.small else ""] for point in points]
 
 
 HEADINGS = ["cell", "pin", "kind", "edge", "data (ps)", "clock (ps)", "measured (ps)", "fit (ps)", "error (%)",
@@ -209,8 +226,9 @@ def write_csv(path, points, corner):
         for point in points:
             writer.writerow([corner, point.cell, point.pin, point.kind, point.edge, ps(point.data_slew),
                              ps(point.clock_slew), f"{point.measured * 1e12:.4f}", f"{point.fit * 1e12:.4f}",
-                             "" if point.relative is None else f"{point.relative * 100:.4f}",
-                             f"{point.absolute * 1e12:.4f}", "absolute" if point.small else "relative"])
+                             "" if point.end or point.relative is None else f"{point.relative * 100:.4f}",
+                             f"{point.absolute * 1e12:.4f}",
+                             "end" if point.end else "absolute" if point.small else "relative"])
 
 
 def plotted(folder, cell, points, title):
