@@ -754,3 +754,88 @@ The window report of commit ec0126f (architecture section 7.3, finding R6) was g
      - low
      - ``--clock-slew`` and ``--data-slew``, each defaulting to ``--slew``.
      - ``tests/test_review11_window.py``
+
+14 Review of the slew fit, the iddq report and the bridging study
+=================================================================
+
+The slew fit of commit a128a99 and the iddq report and bridging study of commit beef6fc, with their documents, were given to a reviewer who had no part in them, with the plan, the issues, the second reference document and the written libraries. The reviewer ran the existing tests, ``slewfit`` on five libraries, ``iddq`` on the four libraries of the CI sample, both bridging studies without the cache and X2's bridge at 1 ohm, 500 ohm and 2 kohm, the hand-written bridge deck, and mutations of each part, all in a scratch copy. It read the fresh fits' files, the reference document and the plan, and did not run ``make test`` or CI. V1 to V14 are its findings. Its tests are in ``tests/test_review13_reports.py``. The fixes of commit 6df76dd have not been through a review of their own.
+
+.. list-table:: Review of the slew fit, the iddq report and the bridging study
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - V1
+     - slewfit required a setup and a hold table per flip-flop only, so a hold group without its fall table was fitted without a word (12 of 16 points), and one left-out table excused every missing table of its kind.
+     - medium
+     - Every constrained pin needs setup and hold of both edges, each written or named in run.json under its own name.
+     - ``tests/test_review13_reports.py`` (a missing fall table), ``tests/test_slewfit.py`` (one left-out table does not excuse another)
+   * - V2
+     - The ends of each line were in no output, so the 0.2 ns and 3 ns columns of the slew-fit document could not be read from the files.
+     - low
+     - slewfit.csv and the printed table hold the ends, marked, and the summary counts interior points only.
+     - ``tests/test_review13_reports.py`` (the ends in the CSV), ``tests/test_slewfit.py``
+   * - V3
+     - No test ran the fresh fit, so other clock slews or another data slew would pass.
+     - medium
+     - The reviewer's test with the search replaced.
+     - ``tests/test_review13_reports.py``
+   * - V4
+     - The 10 ps rule at exactly 10 ps was not tested.
+     - low
+     - None needed.
+     - ``tests/test_review13_reports.py``
+   * - V5
+     - The slew-fit document said that the reference document predicts 0.5 ns, 1 ns and 2 ns within 14 %. It names 1 ns and 2 ns, and a refit of its Table 1 through 0.2 ns and 3 ns gives 19.6 % at most and 6.2 % on average at 0.8 um, and 14.7 % and 6.2 % at 0.6 um.
+     - low
+     - The document quotes the reference as it states its figures and gives the refit beside them.
+     - The slew-fit document, section 1
+   * - V6
+     - iddq picked the lowest and highest states on differences below what the operating point resolves: buf_1's states 1.55044 pA and 1.55047 pA turned order between 25 C and 125 C and were reported as moving.
+     - medium
+     - Totals within 0.1 % are one tie, the first in the Liberty's order is taken, and a state that stays within a tie is reported as staying.
+     - ``tests/test_review13_reports.py`` (buf_1's figures), ``tests/test_iddq.py`` (0.09 % and 0.11 % in both orders)
+   * - V7
+     - Pairing by kit without the process, or with a wide temperature tolerance, passed the tests.
+     - low
+     - None needed.
+     - ``tests/test_review13_reports.py`` (two processes, 100 C against 25 C)
+   * - V8
+     - The iddq document gave a21oi_1's highest at 25 C as 1.516 pA against the printed 1.515 pA, and VPB's share as 83 % to 99.7 % where it is 82.8 % to 99.7 % with two states carried by VPWR.
+     - low
+     - Corrected, the tables made afresh on 6df76dd.
+     - The iddq document, section 2
+   * - V9
+     - A greedy cover passed every test of the smallest detecting set.
+     - medium
+     - None needed, the search is exact.
+     - ``tests/test_review13_reports.py`` (a case where greedy needs three states and the optimum two)
+   * - V10
+     - The limit of four inputs was not tested just past it.
+     - low
+     - None needed.
+     - ``tests/test_review13_reports.py`` (a22oi_1 accepted, a221oi_1 refused)
+   * - V11
+     - The hand divider of the bridge's level draws 768 uA where the study and the hand-written deck draw 230.6 uA, because the pfets run saturated, so the level agrees only by the ratio of two wrong resistances, and it does not see the bridge's value (Y 0.567 V at 1 ohm, 0.445 V at 2 kohm, inside the band).
+     - medium
+     - Not changed. The bridged current's check against the hand-written deck holds the figure, and the iddq document says what the level check can and cannot see.
+     - ``tests/test_review13_reports.py`` (two listed misses)
+   * - V12
+     - No test, target or CI step ran the sg13g2 study.
+     - low
+     - The reviewer's test runs it.
+     - ``tests/test_review13_reports.py``
+   * - V13
+     - The sky130 transistor pattern missed ``special_nfet_01v8`` and ``special_pfet_01v8_hvt`` (211 instances in the kit's netlist), which would be left unbridged without a word.
+     - low
+     - Both are transistors, and a four-terminal device of an unknown model refuses the study.
+     - ``tests/test_bridge.py`` (``tests/cases/bridge_devices.spice``)
+   * - V14
+     - The study started an ngspice process for every core and had no ``--jobs``.
+     - low
+     - ``--jobs`` is passed through, CI gives 2 and the tests 1.
+     - ``.ci/run`` bridge step, ``tests/test_bridge.py``

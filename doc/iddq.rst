@@ -17,7 +17,7 @@ The sum leaves out the current that enters through the inputs. On sg13g2 an inpu
 2 Lowest and highest states
 ===========================
 
-The tables below were made by ``instateleak iddq`` on commit beef6fc from the four libraries of the CI sample, which ``.ci/run`` wrote on commit c1599a4. sky130's flip-flop is left out at 25 C (``signoff/pending``), so it has one temperature.
+The tables below were made by ``instateleak iddq`` on commit 6df76dd from the four libraries of the CI sample, which ``.ci/run`` wrote on commit c1599a4. Where states tie within 0.1 % the first in the Liberty's order is given: sky130 a21oi_1's lowest and highest at 25 C, buf_1's at both temperatures and sg13g2 a21oi_1's lowest at 125 C. sky130's flip-flop is left out at 25 C (``signoff/pending``), so it has one temperature.
 
 .. list-table:: sky130_fd_sc_hd, tt, 1.8 V
    :header-rows: 1
@@ -31,24 +31,24 @@ The tables below were made by ``instateleak iddq`` on commit beef6fc from the fo
      - Highest at 125 C (pA)
      - Ratio
    * - a21oi_1
-     - ``A1&A2&!B1`` 0.1594
-     - ``!A1&!A2&B1`` 1.516
-     - 9.51
+     - ``!A1&!A2&!B1`` 0.1595
+     - ``!A1&!A2&B1`` 1.515
+     - 9.5
      - ``A1&A2&B1`` 10.38
      - ``A1&A2&!B1`` 51.61
      - 4.97
    * - buf_1
      - ``!A`` 1.55
-     - ``A`` 1.55
+     - ``!A`` 1.55
      - 1
-     - ``A`` 50.68
+     - ``!A`` 50.68
      - ``!A`` 50.68
      - 1
    * - dfxtp_1
      - left out
      - 
      - 
-     - ``!CLK&D&Q`` 146.8
+     - ``!CLK&D&Q`` 146.7
      - ``CLK&D&!Q`` 179
      - 1.22
    * - ebufn_2
@@ -95,7 +95,7 @@ The tables below were made by ``instateleak iddq`` on commit beef6fc from the fo
      - ``A1&A2&B1`` 18.51
      - ``!A1&!A2&B1`` 80.38
      - 4.34
-     - ``A1&A2&B1`` 1433
+     - ``!A1&!A2&!B1`` 1433
      - ``A1&A2&!B1`` 5151
      - 3.59
    * - sg13g2_buf_1
@@ -109,22 +109,22 @@ The tables below were made by ``instateleak iddq`` on commit beef6fc from the fo
      - ``CLK&D&!RESET_B&!Q`` 355.9
      - ``!CLK&!D&RESET_B&Q`` 480.9
      - 1.35
-     - ``CLK&!D&!RESET_B&!Q`` 12996
-     - ``!CLK&!D&RESET_B&Q`` 20882
+     - ``CLK&!D&!RESET_B&!Q`` 12995.5
+     - ``!CLK&!D&RESET_B&Q`` 20881.7
      - 1.61
    * - sg13g2_ebufn_2
      - ``!A&TE_B`` 136.6
      - ``!A&!TE_B`` 267.1
      - 1.96
      - ``!A&TE_B`` 5591
-     - ``A&TE_B`` 10713
+     - ``A&TE_B`` 10713.2
      - 1.92
    * - sg13g2_inv_8
      - ``!A`` 267.7
      - ``A`` 360.6
      - 1.35
      - ``!A`` 8962
-     - ``A`` 23153
+     - ``A`` 23152.8
      - 2.58
    * - sg13g2_nand2_1
      - ``A&!B`` 31.92
