@@ -299,3 +299,15 @@ def test_the_real_check_on_a_table_searched_at_its_corners(tmp_path, capsys):
     code, output = run(capsys, [written(tmp_path / "doubled", doubled)], check.ngspice_search)
     assert code == 1 and output.splitlines()[-1] == "constraints: FAIL", output
     assert "is past 5 % or 2 ps" in output
+
+
+def test_a_failed_search_at_one_centre_fails_that_centre_alone(tmp_path, capsys):
+    failing = (0.3, 0.5)
+
+    def value(point, start):
+        here = (round(point.clock_slew / NS, 6), round(point.data_slew / NS, 6))
+        return "search failed: no value within 0.5 ps (made up for the test)" if here == failing else start
+    code, output = run(capsys, [write_library(tmp_path, [group(fall=None)])], answering(value))
+    assert code == 1 and output.splitlines()[-1] == "constraints: FAIL", output
+    failures = [line for line in output.splitlines() if line.startswith("FAIL ")]
+    assert len(failures) == 1 and "clock 300.00 ps, data 500.00 ps: search failed" in failures[0], failures

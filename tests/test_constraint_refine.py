@@ -208,6 +208,24 @@ def test_the_check_searches_its_centres_as_a_table_from_their_starts(monkeypatch
     assert [len(row) for row in rows] == [3, 3] and asked["starts"] == starts
 
 
+def test_a_table_whose_search_fails_takes_only_its_own_points(monkeypatch):
+    from instateleak.measure import constraints
+    centres = {constraints.Point(kind, "D", "rise", clock, 0.03 * NS): PS for kind in ("setup", "hold")
+               for clock in (0.02 * NS, 0.2 * NS)}
+
+    def tabulate(kit, cell, corner, header, tables, runner, progress=None, jobs=1, starts=None, **options):
+        keys = sorted(tables)
+        return ({keys[1]: [[7 * PS] for _ in tables[keys[1]]]},
+                {keys[0]: "no value within 0.5 ps after 24 steps (made up for the test)"})
+    monkeypatch.setattr(constraints, "tabulate", tabulate)
+    found, lost = constraints.searched_tables(None, None, None, None, centres, None)
+    assert {point.kind for point in found} == {"setup"} and {point.kind for point in lost} == {"hold"}
+    assert len(found) == 2 and all(value == 7 * PS for value in found.values())
+    assert all("24 steps" in reason for reason in lost.values())
+    with pytest.raises(constraints.SearchError, match="24 steps"):
+        constraints.searched_grid(None, None, None, None, centres, None)
+
+
 def test_points_that_do_not_fill_a_grid_fail(monkeypatch):
     from instateleak.measure import constraints
     cell = SimpleNamespace(name="nokit_dff")

@@ -324,12 +324,20 @@ def ngspice_search(library, name, wanted, work, parts=1):
     # a pin that can store either bit is searched for each, and the table holds the larger
     expanded = {point: searches.variants(cell, point) for point, _ in wanted}
     starts = {variant: start for point, start in wanted for variant in expanded[point]}
-    found = searches.searched_grid(kit, cell, corner, header, starts, running_in(work), parts)
-    return {point: max(found[variant] for variant in variants) for point, variants in expanded.items()}
+    # A search that fails takes only its own table's points, so that one stuck search leaves the cell's
+    # other tables judged: sdfxtp_1's SCE setup at 1.10 ns by 1.23 ns found no value in 24 steps, and the
+    # whole cell's 1,197 centres failed with it.
+    found, lost = searches.searched_tables(kit, cell, corner, header, starts, running_in(work), parts)
+    values = {}
+    for point, variants in expanded.items():
+        reasons = [lost[variant] for variant in variants if variant in lost]
+        values[point] = f"search failed: {reasons[0]}" if reasons else max(found[variant] for variant in variants)
+    return values
 
 
 def search_cell(library, name, cell_tables, search, parts=1):
-    """Searched seconds of each table of one cell, in order, or the text of what went wrong."""
+    """Searched seconds of each table of one cell, in order, or the text of what went wrong, for the cell or
+    for a point."""
     work = library.folder / WORK / name
     try:
         work.mkdir(parents=True, exist_ok=True)

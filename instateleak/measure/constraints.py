@@ -867,6 +867,15 @@ def searched_grid(kit, cell, corner, header, starts, runner, parts=1):
     """{Point: least passing offset} of points given with their first guesses {Point: start}, searched as tables
     (one for each kind, pin, edge and bit over the slews that its points hold), so that each point also has its
     solved neighbours' slope. A search that fails raises SearchError."""
+    values, failed = searched_tables(kit, cell, corner, header, starts, runner, parts)
+    if failed:
+        raise SearchError(next(iter(failed.values())))
+    return values
+
+
+def searched_tables(kit, cell, corner, header, starts, runner, parts=1):
+    """({Point: least passing offset}, {Point: reason}) as searched_grid, a search that fails taking only the
+    points of its own table out, with the reason."""
     grids = {}
     for point in starts:
         grids.setdefault((point.kind, point.pin, point.edge, point.bit), []).append(point)
@@ -884,10 +893,15 @@ def searched_grid(kit, cell, corner, header, starts, runner, parts=1):
         raise SearchError(f"{missing[0].table(cell, corner)}: the points asked for do not fill a grid")
     values, failed = tabulate(kit, cell, corner, header, tables, lambda made: spice_parallel(runner, made, parts),
                               jobs=parts, starts=starts)
-    if failed:
-        raise SearchError(next(iter(failed.values())))
-    return {point: values[key][row][column] for key, rows in tables.items() for row, points in enumerate(rows)
-            for column, point in enumerate(points)}
+    found, lost = {}, {}
+    for key, rows in tables.items():
+        for row, points in enumerate(rows):
+            for column, point in enumerate(points):
+                if key in failed:
+                    lost[point] = failed[key]
+                else:
+                    found[point] = values[key][row][column]
+    return found, lost
 
 
 def search_points(kit, cell, corner, header, wanted, runner, progress=None, jobs=1, name="constraint-points"):
