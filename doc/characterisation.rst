@@ -626,6 +626,8 @@ The tests took 601 s because the test files are split by name into two halves th
 
 The run of c1599a4, the first with the window report, passed in 2,390 s (40 minutes) on cores 2 and 3 while two other CI runs used four of the other cores: install 43 s, characterise 1,299 s, tests 450 s (``make window-ci`` first, then the halves in 111 s and 398 s), signoff 475 s with the own checks (591 s) beside it, compare 7 s. Its verdicts were SIGNOFF OPEN on sky130 (the same row open, arcs 418 of 418, faults 4 of 4 with the window's) and SIGNOFF PASS on sg13g2 (arcs 395 of 395). The characterisation took 1,299 s against 2,068 s in the run of 8966444 with the same cells, grids and decks. The cause of the difference was not measured; the earlier runs had the machine's other six cores busy with refine and bench runs.
 
+The run of b06e378, with the slew fit, the iddq report and the bridging study, passed in 2,867 s (48 minutes) on cores 6 and 7 while two other CI runs and a constraint check used four more: install 56 s, characterise 1,642 s, tests 514 s, signoff 459 s with the own checks (622 s) beside it, compare 8 s, slewfit 4 s, iddq on the four libraries 14 s and the bridging study of sky130 a21oi_1 7 s. Its verdicts were those of c1599a4 (arcs 418 of 418 and 395 of 395, faults 4 of 4).
+
 8 Release build
 ===============
 

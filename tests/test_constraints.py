@@ -349,6 +349,33 @@ def test_a_root_search_agrees_with_bisection_within_the_resolution(root):
     assert len(interpolated.probes) < len(bisected.probes)
 
 
+def flattening(root, rate=0.2e12, share=0.3, slow=0.002e12):
+    """A probe outcome whose pushout is the allowed one at root, falling fast to `share` of it above the root
+    and slowly after, so that its log pushout is nearly flat far above the root and steep near it, as
+    sdfxtp_1's SCE setup at 1.10 ns by 1.23 ns was (7.06 ps of pushout at 224 ps, 6.88 ps at 228 ps)."""
+    def probe(offset):
+        if offset < root - 2e-12:
+            return Probe(offset, False)
+        above = offset - root
+        return Probe(offset, True, RELAXED + ALLOWED * (share * math.exp(-above * slow)
+                                                        + (1 - share) * math.exp(-above * rate)))
+
+    def run_step(pending):
+        return {search: [probe(offset) for offset in offsets] for search, offsets in pending.items()}
+    return run_step
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_a_search_started_far_from_its_root_doubles_its_capped_moves(side):
+    # started 96 ps above the root (where the pushout is a quarter of the allowed) or 96 ps below it (where the
+    # bit is lost), the search must end well inside its step limit
+    root = 129.85e-12
+    search = rooted_search(root + side * 96e-12, opening=constraints.OPENING)
+    value = constraints.advance([search], flattening(root))[search]
+    assert root - 1e-18 <= value < root + constraints.RESOLUTION
+    assert search.steps <= 14, search.steps
+
+
 def test_a_prediction_with_its_neighbours_slope_opens_with_one_probe_and_ends_in_two_steps():
     root, rate = 21.37e-12, 0.1e12
     search = rooted_search(root + 1.5e-12, opening=constraints.OPENING, slope=-rate)

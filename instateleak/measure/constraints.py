@@ -263,16 +263,26 @@ class RootSearch(Search):
             if guess is None or not self.low < guess < self.high or stalled:
                 return [(self.low + self.high) / 2]
             return self.placed(guess)
+        # A move toward an estimate is capped at twice the step, and a capped move doubles the step, because an
+        # estimate from points far from the root, where the log pushout is flat, lies far beyond it: sdfxtp_1's
+        # SCE setup at 1.10 ns by 1.23 ns, started 96 ps above its root, crept down 4 ps a step and ran out of
+        # steps with the bracket still open.
         step = max(self.opening, OPENING) * 2 ** self.expansions
         if self.low is None:
             if guess is None or guess > self.high:
                 self.expansions += 1
                 return self.bounded(self.clamped(self.high - step))
-            return self.placed(max(guess, self.high - 2 * step))
+            if guess < self.high - 2 * step:
+                self.expansions += 1
+                return self.placed(self.high - 2 * step)
+            return self.placed(guess)
         if guess is None or guess < self.low:
             self.expansions += 1
             return self.bounded(self.low + step)
-        return self.placed(min(guess, self.low + 2 * step))
+        if guess > self.low + 2 * step:
+            self.expansions += 1
+            return self.placed(self.low + 2 * step)
+        return self.placed(guess)
 
     def placed(self, guess):
         """Two probes about an estimate from a point within NEAR of the root in log pushout, where one step can
