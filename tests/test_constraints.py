@@ -485,3 +485,29 @@ def test_one_relaxed_probe_serves_each_setup_and_hold_pair():
                              slew_derate=1.0)
     values, failed = constraints.relaxed_values(cell, SimpleNamespace(name="nokit_corner"), header, points, run_step)
     assert not failed and len(values) == len(points) == 16 and len(asked) == 8
+
+
+def plateau(root=267e-12):
+    """A probe outcome like sky130_fd_sc_hd__dfxtp_1's D setup fall at 3 ns of clock slew and 10 ps of data slew
+    (tt_025C_1v80), whose clock-to-Q falls toward a level just above its bound from 50 ps of setup on and stays
+    there (265.17 ps to 266.99 ps against 264.92 ps from 70 ps to 250 ps), falling through it only near 267 ps."""
+    def probe(offset):
+        if offset < 40e-12:
+            return Probe(offset, False)
+        if offset < 250e-12:
+            share = 1.008 + 0.5 * math.exp(-(offset - 45e-12) / 6e-12)
+        else:
+            share = 1.008 - 0.008 * (offset - 250e-12) / (root - 250e-12)
+        return Probe(offset, True, RELAXED + ALLOWED * share)
+
+    def run_step(pending):
+        return {search: [probe(offset) for offset in offsets] for search, offsets in pending.items()}
+    return run_step
+
+
+def test_a_search_started_below_a_plateau_ends_within_its_steps():
+    # moved about 1 ps a step and ran out of its 24 steps at 82.65 ps before the bracket was widened after
+    # CREEP moves; dfxtp_1's D setup fall at 3 ns by 10 ps did the same from 58 ps to 74 ps
+    search = rooted_search(28e-12, opening=constraints.OPENING)
+    value = constraints.advance([search], plateau())[search]
+    assert 266e-12 <= value < 268e-12

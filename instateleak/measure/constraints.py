@@ -24,6 +24,7 @@ FLAT       = 0.05                 # a pushout under this share of the allowed on
 NEAR       = 0.3                  # an estimate from a point this close in log pushout is probed either side
 FAR        = 1.5                  # points farther from the root in log pushout give no slope
 BASELINE   = 1e-12                # two points closer than this give no slope where a neighbour's is known
+CREEP      = 2                    # moves toward estimates that leave a bracket open before it is widened instead
 
 SETUP, HOLD, RECOVERY, REMOVAL, PULSE = "setup", "hold", "recovery", "removal", "pulse"
 LIBERTY = {SETUP: "setup_rising", HOLD: "hold_rising", RECOVERY: "recovery_rising", REMOVAL: "removal_rising",
@@ -187,6 +188,7 @@ class RootSearch(Search):
     slope: float = None           # d log(pushout) / d offset of a solved neighbour, per second
     widths: list = field(default_factory=list)
     expansions: int = 0
+    creeping: int = 0             # moves toward estimates since the bracket was last widened
 
     def logged(self, probe):
         """log(pushout / allowed pushout) of a probe, or None where it did not capture or barely pushed out."""
@@ -267,22 +269,30 @@ class RootSearch(Search):
         # estimate from points far from the root, where the log pushout is flat, lies far beyond it: sdfxtp_1's
         # SCE setup at 1.10 ns by 1.23 ns, started 96 ps above its root, crept down 4 ps a step and ran out of
         # steps with the bracket still open.
+        # Where the pushout levels off just past its bound, every estimate lies a little ahead of the last probe,
+        # so CREEP moves toward estimates that leave the bracket open widen it instead: dfxtp_1's D setup fall at
+        # 3 ns by 10 ps moved about 1 ps a step from 58 ps to 74 ps, its clock-to-Q within 1 % of the bound.
         step = max(self.opening, OPENING) * 2 ** self.expansions
         if self.low is None:
-            if guess is None or guess > self.high:
-                self.expansions += 1
-                return self.bounded(self.clamped(self.high - step))
+            if guess is None or guess > self.high or self.creeping >= CREEP:
+                return self.widened(self.clamped(self.high - step))
             if guess < self.high - 2 * step:
                 self.expansions += 1
                 return self.placed(self.high - 2 * step)
+            self.creeping += 1
             return self.placed(guess)
-        if guess is None or guess < self.low:
-            self.expansions += 1
-            return self.bounded(self.low + step)
+        if guess is None or guess < self.low or self.creeping >= CREEP:
+            return self.widened(self.low + step)
         if guess > self.low + 2 * step:
             self.expansions += 1
             return self.placed(self.low + 2 * step)
+        self.creeping += 1
         return self.placed(guess)
+
+    def widened(self, offset):
+        self.expansions += 1
+        self.creeping = 0
+        return self.bounded(offset)
 
     def placed(self, guess):
         """Two probes about an estimate from a point within NEAR of the root in log pushout, where one step can
