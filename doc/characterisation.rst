@@ -121,7 +121,7 @@ The table below compares the search by interpolation with the bisection of the e
 
 Over both cells the search takes 4.93 probes a point against 11.84, and 44 % of bisection's CPU. sg13g2_dfrbp_1 alone takes 5.15, past the target of five. The first point of each table opens 20 ps either side of zero and costs most, and the points of the first row and column start from a line through two neighbours, so a refined grid, whose neighbours lie closer, costs less a point: dfxtp_1's twelve by ten tables took 1,731 transients for 480 points (3.6 a point, the relaxed probes included) in the CI run of commit efb27fc. 198 of the 200 values lie within 0.5 ps of bisection's. The two others are dfrbp_1's hold at 2.5 ns data slews (+0.57 ps and +0.68 ps, later than bisection's). There the log pushout changes by about 0.011 a picosecond, so a difference of 0.05 ps between the relaxed clock-to-Q of the hold's own probe and that of its partner setup, which the search shares, moves the bound by about 0.2 ps, beside the 0.5 ps resolution of each method.
 
-A search whose bracket is still open moves toward its estimate by at most twice its step, and from commit 7017a2a a move so capped doubles the step. Before, only a move without an estimate did. Far above its root a setup's log pushout is nearly flat, so a secant through two such probes lies far beyond the root, and sdfxtp_1's SCE setup at 1.10 ns by 1.23 ns (tt_125C_1v80), started at the table's interpolated 226 ps, 96 ps above its root, crept down 4 ps a step and ran out of its 24 steps with the bracket open (a run of that one search on 7017a2a's parent). ``tests/test_constraints.py`` holds a pushout of that shape started 96 ps either side of its root. ``make bench-search`` and ``make release`` have not been run since that change.
+A search whose bracket is still open moves toward its estimate by at most twice its step, and from commit 7017a2a a move so capped doubles the step. Before, only a move without an estimate did. Far above its root a setup's log pushout is nearly flat, so a secant through two such probes lies far beyond the root, and sdfxtp_1's SCE setup at 1.10 ns by 1.23 ns (tt_125C_1v80), started at the table's interpolated 226 ps, 96 ps above its root, crept down 4 ps a step and ran out of its 24 steps with the bracket open (a run of that one search on 7017a2a's parent). ``tests/test_constraints.py`` holds a pushout of that shape started 96 ps either side of its root. A pushout that levels off just past its bound leaves each estimate a little ahead of the last probe: dfxtp_1's D setup fall at 3 ns of clock slew and 10 ps of data slew (tt_025C_1v80), outside its table's range, moved about 1 ps a step from 58 ps to 74 ps with its clock-to-Q within 1 % of the bound and ran out of steps, so from commit 263aa8c two moves toward estimates that leave the bracket open widen it instead. ``make bench-search`` and ``make release`` have not been run since these changes.
 
 5 Results
 =========
