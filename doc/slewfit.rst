@@ -121,6 +121,34 @@ The table below gives the fresh searches at the document's clock slews, at the s
      - -24.1
      - -58.7
      - 108.0 %, abs 37.95 ps, 120.9 %
+   * - dfxtp_1 tt_025C_1v80 setup rise
+     - 11.7
+     - 8.8
+     - 21.5
+     - 69.1
+     - 130.1
+     - abs 15.61 ps, 111.8 %, 27.1 %
+   * - dfxtp_1 tt_025C_1v80 setup fall
+     - 39.3
+     - 14.5
+     - 1.4
+     - 16.3
+     - 267.1
+     - 338.9 %, abs 103.02 ps, 1039.5 %
+   * - dfxtp_1 tt_025C_1v80 hold rise
+     - -3.2
+     - -3.2
+     - -18.8
+     - -70.7
+     - -134.2
+     - abs 14.04 ps, 115.6 %, 23.7 %
+   * - dfxtp_1 tt_025C_1v80 hold fall
+     - -1.6
+     - 23.5
+     - 36.0
+     - 21.0
+     - -15.1
+     - 112.8 %, 115.1 %, 148.8 %
    * - sg13g2_dfrbp_1 typ_1p20V_25C setup rise
      - 74.7
      - 47.6
@@ -178,7 +206,7 @@ The table below gives the fresh searches at the document's clock slews, at the s
      - 192.0
      - 33.1 %, 29.0 %, 13.7 %
 
-On sdfxtp_1 the largest error is 120.9 % (29.16 ps) and the mean 55.8 % of 11 points. On sg13g2_dfrbp_1 they are 120.5 % (21.47 ps) and 47.8 % of 10 points at 25 C, and 223.0 % (25.40 ps) and 56.6 % at 125 C. The fresh search of sky130 dfxtp_1's D at tt_025C_1v80 did not end: its setup fall at 3 ns of clock slew found no value within 0.5 ps in 24 steps (bracket 247.5 ps to 297.1 ps), so dfxtp_1 has no fresh fit.
+On sdfxtp_1 the largest error is 120.9 % (29.16 ps) and the mean 55.8 % of 11 points. On sg13g2_dfrbp_1 they are 120.5 % (21.47 ps) and 47.8 % of 10 points at 25 C, and 223.0 % (25.40 ps) and 56.6 % at 125 C. The rows of dfxtp_1 were made by ``instateleak slewfit --fresh sky130_fd_sc_hd__dfxtp_1 --pin D`` on commit 8a4458d, after two changes to the search (characterisation document section 4.2), because on a128a99 its setup fall at 3 ns found no value within 0.5 ps in 24 steps. Their largest error is 1039.5 % (169.46 ps) and the mean 225.9 % of 9 points. That setup fall jumps from 16.3 ps at 2 ns to 267.1 ps at 3 ns, because at 3 ns its clock-to-Q stays 1 % to 9 % above the bound of 10 % pushout from 70 ps to 250 ps of setup, so the bound of the pushout rule lies at the end of a plateau there.
 
 4 The document's trend
 ======================
