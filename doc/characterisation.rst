@@ -661,7 +661,7 @@ The verdicts are given below.
      - PASS
      - PASS
    * - constraint tables at every cell centre and pulse interval (5 % or 2 ps)
-     - not ended when this document was written (sdfxtp_1's 20 tables at 99 centres each)
+     - PASS at tt_125C_1v80, 23 tables of sdfxtp_1 and dfrbp_1 at 1,801 points (worst 6.33 ps, 3.41 %, sdfxtp_1's SCE setup rise at 56.9 ps by 563 ps), on the same tables written again, see below
      - FAIL: sg13g2_dfrbp_1's setup D rise at typ_1p20V_125C, 2.13 ps (5.51 %) at 1.18 ns by 41.0 ps; its removal and pulse widths pass at both corners (worst 4.96 %, removal at typ_1p20V_25C)
    * - signoff
      - SIGNOFF OPEN: arcs 843 of 843, logic 20 of 20, liberty 59 of 62 (the three flip-flops at tt_025C_1v80, in ``signoff/pending``)
@@ -669,5 +669,7 @@ The verdicts are given below.
    * - ``compare`` at 25 C: leakage median (50 %), signoff's gated timing median (25 %)
      - 46.54 % of 36 states, 18.65 % of 21,388 entries
      - 5.415 % of 44 states, 3.763 % of 11,140 entries
+
+The sky130 constraint check did not end in the release run. The flip-flops' tables were written again at tt_125C_1v80 with the release's grids (``instateleak run --constraints all`` of sdfxtp_1 and dfrbp_1 on commit ec0126f, folder ``build/flops/hd_tt_125``) and checked there. The first check, on commit b06e378, failed every one of sdfxtp_1's 1,197 centres, because its search of SCE setup rise at 1.10 ns by 1.23 ns ran out of steps and a cell was then searched as one grid. The check now fails only a stuck table's points and the search doubles a capped move (section 4.2), and the check on commit 7017a2a passed every table in 44 minutes on two cores: dfrbp_1's worst is its recovery at 352 ps by 563 ps (1.90 ps, 9.67 %, inside 2 ps) and sdfxtp_1's its SCE setup rise (6.33 ps, 3.41 %). The sg13g2 flip-flop's tables written again in the same way at both corners were left out as in the release run (``signoff/pending``).
 
 OpenSTA's ``report_power`` of fa_1 with A toggling (``tcl/fa_power.tcl`` on the release build's tt_025C_1v80 fa_1) gives 1.632 µW of internal power, 1.620 µW of switching power and 9.4 pW of leakage.
