@@ -630,6 +630,8 @@ The run of c1599a4, the first with the window report, passed in 2,390 s (40 minu
 
 The run of b06e378, with the slew fit, the iddq report and the bridging study, passed in 2,867 s (48 minutes) on cores 6 and 7 while two other CI runs and a constraint check used four more: install 56 s, characterise 1,642 s, tests 514 s, signoff 459 s with the own checks (622 s) beside it, compare 8 s, slewfit 4 s, iddq on the four libraries 14 s and the bridging study of sky130 a21oi_1 7 s. Its verdicts were those of c1599a4 (arcs 418 of 418 and 395 of 395, faults 4 of 4).
 
+The run of 8a4458d, with the two changes to the search of section 4.2, passed in 2,467 s (41 minutes) on cores 2 and 3 while a constraint check used four of the others: install 56 s, characterise 1,419 s, tests 405 s (the halves in 359 s and 196 s), signoff 409 s with the own checks (560 s) beside it, compare 9 s, slewfit 3 s, iddq 9 s and the bridging study 6 s, with the same verdicts (arcs 418 of 418 and 395 of 395, faults 4 of 4). It and the run of c1599a4 are within the budget of 45 minutes, the crowded run of b06e378 past it by three minutes.
+
 8 Release build
 ===============
 
