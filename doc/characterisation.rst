@@ -594,7 +594,7 @@ CI characterises the fixed sample of ``cells/hd_ci.txt`` and ``cells/sg13_ci.txt
      - not ended
      - 3,481
 
-The run of 3ff6289 passed in 58 minutes, within the hour and past the budget of 45 minutes (``instateleak:ci-budget`` in ``signoff/pending``). Its signoff verdicts were SIGNOFF OPEN on sky130 (only dfxtp_1's row at tt_025C_1v80 open, arcs 418 of 418, faults 3 of 3) and SIGNOFF PASS on sg13g2 (arcs 395 of 395), and the own checks passed, dfxtp_1's constraint tables included (worst 1.46 ps, 2.50 %, hold rise at 237.3 ps by 1.23 ns). The characterisation used 3,912 s of CPU over the four corners (``python -m instateleak.bench`` on its folders): 569 s at tt_025C_1v80, 1,199 s at tt_125C_1v80, 1,074 s at typ_1p20V_25C and 1,070 s at typ_1p20V_125C. The table below gives the flip-flops' rows. dfxtp_1's setup and hold tables took 64 deck steps of 27 probes on average, and its pulse widths five rounds of refinement.
+The run of 3ff6289 passed in 58 minutes, within the hour and past the budget of 45 minutes (``instateleak:ci-budget`` in ``signoff/pending`` until the later runs below met it). Its signoff verdicts were SIGNOFF OPEN on sky130 (only dfxtp_1's row at tt_025C_1v80 open, arcs 418 of 418, faults 3 of 3) and SIGNOFF PASS on sg13g2 (arcs 395 of 395), and the own checks passed, dfxtp_1's constraint tables included (worst 1.46 ps, 2.50 %, hold rise at 237.3 ps by 1.23 ns). The characterisation used 3,912 s of CPU over the four corners (``python -m instateleak.bench`` on its folders): 569 s at tt_025C_1v80, 1,199 s at tt_125C_1v80, 1,074 s at typ_1p20V_25C and 1,070 s at typ_1p20V_125C. The table below gives the flip-flops' rows. dfxtp_1's setup and hold tables took 64 deck steps of 27 probes on average, and its pulse widths five rounds of refinement.
 
 .. list-table:: Flip-flops of the CI sample, commit 3ff6289
    :header-rows: 1

@@ -657,7 +657,7 @@ The change of sections 11 and of characterisation document section 4.1 (commit b
    * - Q2
      - The CI budget, projected: 480 points of dfxtp_1 at about 4.9 probes and 0.28 s a probe, and 396 cell centres in the check at 5.7 probes a search, against a run that was already over 45 minutes.
      - high
-     - The sample of architecture section 8.1, the check's searches run as tables over the cell centres, each from its interpolated value along its neighbour's slope, dfxtp_1's corner with two decks at once, the tests in two halves side by side and the own checks beside signoff. ``.ci/run`` of 3ff6289 still took 3,481 s, within the hour and past 45 minutes, which ``instateleak:ci-budget`` records.
+     - The sample of architecture section 8.1, the check's searches run as tables over the cell centres, each from its interpolated value along its neighbour's slope, dfxtp_1's corner with two decks at once, the tests in two halves side by side and the own checks beside signoff. ``.ci/run`` of 3ff6289 still took 3,481 s, within the hour and past 45 minutes, which ``instateleak:ci-budget`` recorded until the runs of c1599a4 (2,390 s) and 8a4458d (2,467 s) met the budget (characterisation document section 7).
      - ``.ci/run`` on two cores (characterisation document section 7)
    * - Q3
      - sdfxtp_1, sky130 dfrbp_1 and sg13g2_dfrbp_1 had no committed constraint grid, and sky130 dfrbp_1 no delay grid, so the release would write five by five tables that miss between grid points (dfxtp_1's five by five setup fall misses by 4.12 times the bound at a cell centre) with no record.
