@@ -10,7 +10,7 @@ Quiescent current report
 1 Design
 ========
 
-A part screened by supply-current testing is tested in the input states that draw least, where a defect's current shows most, and the spread between a cell's states sets how far apart two good parts can lie. ``instateleak iddq DIR [DIR ...]`` reads the ``leakage_current`` groups of every written cell of each run folder and gives, for each cell, the state of lowest and of highest quiescent current, the two currents, their ratio, the current at every pg_pin and the power-level pin that carries most of it. The quiescent current of a state is the sum of the ``pg_current`` values of the pins whose ``pg_type`` is ``primary_power`` or ``nwell``, which is the current drawn from the supplies at the supply level: VPWR plus VPB on sky130 and VDD on sg13g2. A state whose sum is zero or below fails the command, as do a missing folder, a library without a ``leakage_current`` group and a value that cannot be read. States whose currents lie within 0.1 % of the least (or of the greatest) are one tie, because the operating point does not resolve finer differences, and the first of them in the Liberty's order is taken, for both the lowest and the highest. The report names the states of a tie, and a state that stays within a tie at the other temperature is reported as staying. Where a kit's 25 C and 125 C folders are both given, each state's current at 125 C is divided by that at 25 C, states being matched by their ``when`` text, and the report says whether the lowest and the highest state stay the same. ``DIR/iddq/iddq.csv`` holds every state and ``DIR/iddq/iddq.png`` draws the states of each cell as bars on a log axis.
+A part screened by supply-current testing is tested in the input states that draw least, where a defect's current shows most, and the spread between a cell's states shows how much a good part's current depends on the state it is tested in. ``instateleak iddq DIR [DIR ...]`` reads the ``leakage_current`` groups of every written cell of each run folder and gives, for each cell, the state of lowest and of highest quiescent current, the two currents, their ratio, the current at every pg_pin and the power-level pin that carries most of it. The quiescent current of a state is the sum of the ``pg_current`` values of the pins whose ``pg_type`` is ``primary_power`` or ``nwell``, which is the current drawn from the supplies at the supply level: VPWR plus VPB on sky130 and VDD on sg13g2. A state whose sum is zero or below fails the command, as do a missing folder, a library without a ``leakage_current`` group and a value that cannot be read. States whose currents lie within 0.1 % of the least (or of the greatest) are one tie, because the operating point does not resolve finer differences, and the first of them in the Liberty's order is taken, for both the lowest and the highest. The report names the states of a tie, and a state that stays within a tie at the other temperature is reported as staying. Where a kit's 25 C and 125 C folders are both given, each state's current at 125 C is divided by that at 25 C, states being matched by their ``when`` text, and the report says whether the lowest and the highest state stay the same. ``DIR/iddq/iddq.csv`` holds every state and ``DIR/iddq/iddq.png`` draws the states of each cell as bars on a log axis.
 
 The sum leaves out the current that enters through the inputs. On sg13g2 an input held high feeds gate leakage into the cell, so VSS returns more than VDD draws in some states (a21oi_1 in ``A1&A2&B1`` draws 18.51 pA from VDD and returns 80.21 pA at VSS at 25 C), while the written ``leakage_power`` counts the inputs' share as well.
 

@@ -75,7 +75,7 @@ The table below gives the fit of every written setup and hold table. The sky130 
      -
      -
 
-The document's 14 %, 15 % and 2.5 % hold for no written library. Most of each table's values lie between -150 ps and 350 ps, while the clock slews run to 1.5 ns (sky130) and 2.5 ns (sg13g2), so a bend of a few tens of picoseconds, which a line through the ends cannot follow, is a large share of the value. The document's values, 0.22 ns to 1.19 ns at clock slews of 0.2 ns to 3 ns, change by at most 0.5 ns over the whole range.
+The document's 14 %, 15 % and 2.5 % hold for no written library. The tables' values are tens to a few hundred picoseconds of either sign, while the clock slews run to 1.5 ns (sky130) and 2.5 ns (sg13g2), so a bend of a few tens of picoseconds, which a line through the ends cannot follow, is a large share of the value. The document's values, 0.22 ns to 1.19 ns at clock slews of 0.2 ns to 3 ns, change by at most 0.5 ns over the whole range.
 
 3 Fresh fits at the document's slews
 ====================================

@@ -16,11 +16,11 @@ The first reference document ("Design of a Timing Error Detector Using a Built-i
 
 Every run starts from the same stored bit, the one that the pin's level before its edge stores, as in a flip-flop whose data was steady for a cycle. A clock pulse at 0.05 ns to 0.55 ns stores it, and the inputs take their levels at 0.6 ns, as in the constraint probes. The run at the setup threshold must therefore move Q and the run at the hold threshold must keep it, and the command stops where either does not. The search's hold probe starts from the other bit, so that its Q moves, and only the timing of the hold threshold is taken from it. With the search's history the hold run would draw its own output pulse (seven crossings on sdfxtp_1 D rise, finding W5).
 
-The supply current is the current drawn from every supply pin at the supply level: VPWR and VPB on sky130 and VDD on sg13g2. The current of each supply pin is written to ``waves.csv``. Each waveform is resampled on a 1 ps grid and averaged over five samples centred on each point, because Gear integration with a 1 ps maximum step still leaves steps of a few picoseconds at the edges. Every crossing of the two averaged waveforms is listed with its sense between the earlier data edge and the later of the second data edge and the clock edge plus the clock-to-Q of the setup-threshold run.
+The supply current is the current drawn from every supply pin at the supply level: VPWR and VPB on sky130 and VDD on sg13g2. The current of each supply pin is written to ``waves.csv``. Each waveform is resampled on a 1 ps grid and averaged over five samples centred on each point, as the plan set it after the trapezoidal method rang by 80 uA either way and crossed itself within 3 ps. The waveforms were not compared without the average. Every crossing of the two averaged waveforms is listed with its sense between the earlier data edge and the later of the second data edge and the clock edge plus the clock-to-Q of the setup-threshold run.
 
-The sensing instant is the crossing of highest current among those where the setup-threshold waveform falls through the hold-threshold one. That is the sense of the document's Fig. 2, where the tail of the earlier pulse meets the rise of the later one, so that a pulse moved between the two thresholds lies higher at the crossing. The issue asks for the crossing of highest current of any sense. At a crossing of the other sense the earlier edge draws more after the crossing, and the window comes out inverted: sky130 dfxtp_1's D fall took -13.49 ps (22.847 uA) over -49.03 ps (21.308 uA), and none of the 21 swept offsets between its thresholds exceeded the reference (finding W1 of the design review).
+The sensing instant is the crossing of highest current among those where the setup-threshold waveform falls through the hold-threshold one. That is the sense of the document's Fig. 2, where the tail of the earlier pulse meets the rise of the later one, so that a pulse moved between the two thresholds lies higher at the crossing. The rule as first built took the crossing of highest current of any sense. At a crossing of the other sense the earlier edge draws more after the crossing, and the window comes out inverted: sky130 dfxtp_1's D fall took -13.49 ps (22.847 uA) over -49.03 ps (21.308 uA), and none of the 21 swept offsets between its thresholds exceeded the reference (finding W1 of the design review).
 
-The quiescent current is the mean drawn current over the 100 ps before the first edge of any run, 1.2 ns after the inputs took their levels. It holds the decaying current of the history as well as leakage: sky130 sdfxtp_1 D rise draws 9.9 nA there against 9.4 pA at the operating point of its state. The rule of ten quiescent currents is therefore a floor against a crossing in that tail and no more (finding W3).
+The quiescent current is the mean drawn current over the 100 ps before the first edge of any run, about 1.1 ns after the inputs took their levels. It holds the decaying current of the history as well as leakage: sky130 sdfxtp_1 D rise draws 9.9 nA there against 9.4 pA at the operating point of its state. The rule of ten quiescent currents is therefore a floor against a crossing in that tail and no more (finding W3).
 
 The window is the piece of consecutive swept offsets whose current at the sensing instant exceeds the reference and that holds the sweep's middle, the middle of the two thresholds. Every piece is listed. Where no piece holds the middle there is no window.
 
