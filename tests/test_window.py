@@ -284,3 +284,60 @@ def test_a_hold_threshold_run_that_stored_the_new_bit_fails():
 def test_a_setup_threshold_run_that_kept_the_old_bit_fails():
     with pytest.raises(WindowError, match="setup threshold .* did not store the new bit"):
         judged_runs(0.0, 0.0, clock_to_q=None)
+
+
+# ------------------------------------------------------------------
+# the waveform file of a run
+# ------------------------------------------------------------------
+
+SUPPLIES = [{"pin": "VPWR", "level": "vdd"}, {"pin": "VGND", "level": "0"}, {"pin": "VPB", "level": "vdd"},
+            {"pin": "VNB", "level": "0"}]
+
+
+def waveform_case():
+    from types import SimpleNamespace
+    return SimpleNamespace(kit=SimpleNamespace(supplies=SUPPLIES))
+
+
+def write_waves(path, rows, header="time i(v_vpwr) i(v_vgnd) i(v_vpb) i(v_vnb) v(q)"):
+    path.write_text(header + "\n" + "\n".join(" ".join(str(value) for value in row) for row in rows) + "\n")
+    return path
+
+
+def moment_of():
+    return window.Timing(1e-9, 1e-9, 0.0, 40 * PS, (0.0, 10 * PS))
+
+
+def test_a_run_is_read_with_the_supplies_drawn_at_the_supply_level(tmp_path):
+    # made-up currents: the sources supply -2 uA at VPWR and -1 uA at VPB, so the cell draws 3 uA
+    rows = [(time * PS, -2e-6, 2.5e-6, -1e-6, 0.5e-6, 0.0) for time in range(0, 41)]
+    path = write_waves(tmp_path / "run0.txt", rows)
+    run = window.read_run(path, waveform_case(), -5 * PS, moment_of(), spice.Results("deck", {"w0_end": 1.8}), 0)
+    assert numpy.allclose(run.drawn, 3e-6) and numpy.allclose(run.currents["VGND"], -2.5e-6)
+    assert run.end == 1.8 and run.clock_to_q is None
+
+
+def test_a_missing_waveform_file_fails(tmp_path):
+    with pytest.raises(WindowError, match="no waveform file"):
+        window.read_run(tmp_path / "run3.txt", waveform_case(), 0.0, moment_of(), spice.Results("deck", {}), 3)
+
+
+def test_a_garbled_waveform_file_fails(tmp_path):
+    rows = [(time * PS, -2e-6, 2e-6, "x", 0.0, 0.0) for time in range(0, 41)]
+    with pytest.raises(WindowError, match="cannot be read"):
+        window.read_run(write_waves(tmp_path / "run0.txt", rows), waveform_case(), 0.0, moment_of(),
+                        spice.Results("deck", {"w0_end": 0.0}), 0)
+
+
+def test_a_waveform_file_short_of_a_supply_fails(tmp_path):
+    rows = [(time * PS, -2e-6, 2e-6, -1e-6, 0.0) for time in range(0, 41)]
+    with pytest.raises(WindowError, match="holds 5 columns, not 6"):
+        window.read_run(write_waves(tmp_path / "run0.txt", rows), waveform_case(), 0.0, moment_of(),
+                        spice.Results("deck", {"w0_end": 0.0}), 0)
+
+
+def test_a_run_that_lost_its_end_level_fails(tmp_path):
+    rows = [(time * PS, -2e-6, 2e-6, -1e-6, 1e-6, 0.0) for time in range(0, 41)]
+    with pytest.raises(spice.DeckError, match="w0_end"):
+        window.read_run(write_waves(tmp_path / "run0.txt", rows), waveform_case(), 0.0, moment_of(),
+                        spice.Results("deck", {}), 0)
