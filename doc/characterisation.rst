@@ -60,7 +60,7 @@ An arc is a related input, an output and a side state of the other inputs in whi
 
 A non-unate input (a mux select, an xor input, every input of fa_1 to SUM) is written as one ``positive_unate`` or ``negative_unate`` arc per side state, each with its ``when`` and ``sdf_cond``, and no arc without ``when``. A cell with several outputs (fa_1) has the arcs of every output. A point loads its own output with the load index and every other output with the grid's least load, and the energy of an edge is less the C V^2 of every output that rises in it. Where an edge switches several outputs (fa_1's A rise with B low and CIN high moves COUT and SUM), the ``internal_power`` group of each switching output carries the edge's energy divided by the number of outputs that switch, because OpenSTA adds the groups of every output. sg13g2_dfrbp_1's clock and clear edges move Q and Q_N together, so its groups carry half of each edge. An output that floats before or after an edge does not count as switching.
 
-A three-state output has ``three_state_enable`` and ``three_state_disable`` arcs from each input that moves it between high impedance and a level (TE_B), with the side state that drives each level (A), and a combinational arc from every other input in the states in which it drives. An enable point starts with the cell driving, disables it with a 50 ps edge, holds the output at the other rail through 1 ohm 0.2 ns later, and releases it as the enabling ramp starts 0.6 ns after the disable, so that the internal nodes carry the charge they hold in use. Its delay, slew and energy are taken as for a combinational arc. Holding the output at the other rail from a DC operating point instead gave sg13g2_ebufn_2's enable rise at 1 ns and 2 fF as 50.4 ps, against 37.5 ps in signoff's run, which reaches the state through a disable, and the history above gives 34.4 ps against its 37.1 ps (both on a trial grid of three by three at typ_1p20V_25C). The figure depends on how long the output floated before the edge: sg13g2_ebufn_2's enable rise at 1 ns and 2 fF takes 34.4 ps after 0.6 ns, 40.5 ps after 5 ns, 45.0 ps after 50 ns and 48.8 ps after 500 ns, while sky130's moves from 240.3 ps to 249.3 ps (runs of the review in design review M4). The 0.6 ns is kept because signoff's arcs check reaches the state in the same way. A disable point holds the output at half supply through 1 ohm, and its delay runs from the input's 50 % crossing to the time at which the holding current falls to a tenth of its value before the edge. At half of it the release of a high output came up to 427 ps ahead of both kits' tables at slow edges, because TE_B turns the pull-up off directly (design review M3). The output floats after a disable, so a disable arc has transition tables of 0 (as sky130's shipped tables have) and no energy, and its ``cell_rise`` is the release of a low output and ``cell_fall`` that of a high one, as OpenSTA reads them. signoff does not simulate disable arcs, so ``tests/test_multi.py`` compares one point with a hand-written deck and ``tests/test_kit_disable.py`` compares the written tables with the kits' at three slews.
+A three-state output has ``three_state_enable`` and ``three_state_disable`` arcs from each input that moves it between high impedance and a level (TE_B), with the side state that drives each level (A), and a combinational arc from every other input in the states in which it drives. An enable point starts from the operating point of the disabled cell, with its output held at the other rail through 1 ohm, and releases the output as the enabling ramp starts. This is a bus driver that has been off while another driver held the bus. It is also the slowest start, because the stack nodes between the enable and output devices have settled towards the held level, and the enable edge must recharge them first. Its delay, slew and energy are taken as for a combinational arc. A driver enabled soon after a disable is faster: sg13g2_ebufn_2's enable rise at 1 ns and 2 fF (typ_1p20V_25C) takes 34.4 ps after 0.6 ns of float, 40.5 ps after 5 ns, 45.0 ps after 50 ns and 48.8 ps after 500 ns, against 50.4 ps from the steady state, and sky130's moves by 9.0 ps (runs of design review M4). ``tests/test_enable_steady.py`` times sg13g2_ebufn_2's enable rise from the steady state at 0.585 ns and 1 fF (typ_1p20V_125C) in a hand-written deck against the written table. signoff's arcs check reaches the enabled state through a disable and a short float, and it read sg13g2_ebufn_2's steady-state enable rise 5.5 % slow at 1467 ps and 11.48 fF (typ_1p20V_25C) and 7.9 % slow at 397.9 ps and 2.741 fF (typ_1p20V_125C), where a hand-written run from the steady state agrees with the table within 0.01 ps (``signoff run signoff/sg13.toml`` on the CI libraries before the edge was left out). That edge's enable tables (``cell_rise`` and ``rise_transition``) are therefore left out at both corners (``tables_left_out`` in ``cells/sg13g2_stdcell.toml``) and stand in ``signoff/pending``, while sky130's pass the check. A disable point holds the output at half supply through 1 ohm, and its delay runs from the input's 50 % crossing to the time at which the holding current falls to a tenth of its value before the edge. At half of it the release of a high output came up to 427 ps ahead of both kits' tables at slow edges, because TE_B turns the pull-up off directly (design review M3). The output floats after a disable, so a disable arc has transition tables of 0 (as sky130's shipped tables have) and no energy, and its ``cell_rise`` is the release of a low output and ``cell_fall`` that of a high one, as OpenSTA reads them. signoff does not simulate disable arcs, so ``tests/test_multi.py`` compares one point with a hand-written deck and ``tests/test_kit_disable.py`` compares the written tables with the kits' at three slews.
 
 The enable tables of a cell and its disable tables each have a grid of their own (``[enable_grid.CELL]`` and ``[disable_grid.CELL]`` in ``cells/KIT.toml``), because a three-state delay bends or passes zero where the cell's other tables do not, and an enable and a release need their breakpoints in different places. ``instateleak refine`` starts each from the cell's grid and refines it on its own tables, with the rule below and up to twenty points an axis. A centre that misses is given to the axis whose own midpoints miss in its interval, and to both only where neither does. Once the grid stops growing, fifteen points are simulated inside every interval whose midpoint on one axis misses by more than half the refine rule, at the value of the other axis where it missed, because a midpoint alone cannot bound a jump or a kink. Beside each grid refine commits the worst point between grid points of each table at each refine corner (``worst``), and ``run`` leaves out, before the library is written, both tables of an edge whose worst point misses 5 % or 2 ps. Refine visits 25 C and 125 C, so at another corner an edge that missed at either is left out and the rest are written without a judgement between grid points, which ``run.json`` records (``three_state_not_judged``). ``python -m instateleak.checks.three_state``, in ``make check``, simulates every enable and disable table of a library afresh at its worst point and at the centre of its last interval on both axes, with the decks that wrote it, and fails where one misses 5 % or 2 ps, where the library and refine disagree on what was left out, where a table that the cell's function gives has no committed point, and at a corner that refine did not visit.
 
@@ -200,8 +200,8 @@ Both ebufn_2 grids were made when refine still judged the three-state tables on 
      - Worst table kept
      - Left out
    * - sky130_fd_sc_hd__ebufn_2, enable
-     - 16 by 15
-     - cell_rise, 0.87 ps (3.6 %) at 1391 ps and 1.77 fF, tt_125C_1v80
+     - 16 by 14
+     - cell_rise, 7.45 ps (2.5 %) at 1500 ps and 12.0 fF, tt_125C_1v80
      -
    * - sky130_fd_sc_hd__ebufn_2, disable
      - 20 by 20
@@ -209,14 +209,14 @@ Both ebufn_2 grids were made when refine still judged the three-state tables on 
      - cell_fall at tt_025C_1v80, 3.24 ps (9.2 %) at 32.5 ps and 88.0 fF
    * - sg13g2_ebufn_2, enable
      - 20 by 20
-     - cell_rise, 1.42 ps (3.6 %) at 2322 ps and 22.5 fF, typ_1p20V_125C
-     -
+     - rise_transition, 0.48 ps (1.2 %) at 90.1 ps and 5.37 fF, typ_1p20V_25C
+     - cell_rise and rise_transition at both corners, for signoff's start (section 4); cell_rise's worst point was 1.07 ps (15.1 %) at 2408 ps and 6.44 fF, typ_1p20V_25C
    * - sg13g2_ebufn_2, disable
      - 14 by 12
      - cell_fall, 1.30 ps (3.7 %) at 42.1 ps and 1 fF, typ_1p20V_125C
      -
 
-sky130's release of a high output is left out at 25 C, where it jumps by 4 ps within 0.2 ps of slew (section 4), and kept at 125 C. Its disable grid holds twenty slews and twenty loads, because the interval of the jump kept missing, and the position of the jump moves a little with load. sg13g2's enable grid holds twenty loads because its enable rise at a 2.5 ns ramp moves from -111 ps at 14.7 fF to -14 ps at 20.6 fF (typ_1p20V_125C). The refine rule of 2.5 % or 1 ps still misses on sg13g2's enable cell_rise at both corners and its disable cell_fall at 125 C, inside the bound. signoff's arcs check simulates an enable table at one grid point and one between, and no disable table.
+sky130's release of a high output is left out at 25 C, where it jumps by 4 ps within 0.2 ps of slew (section 4), and kept at 125 C. Its disable grid holds twenty slews and twenty loads, because the interval of the jump kept missing, and the position of the jump moves a little with load. sg13g2's enable grid holds twenty slews and twenty loads, the most that refine allows, because its enable rise passes near zero under slow ramps (-7.05 ps at 2408 ps and 6.44 fF, typ_1p20V_25C). The refine rule of 2.5 % or 1 ps still misses on sg13g2's enable cell_rise at both corners and its disable cell_fall at 125 C, inside the bound. signoff's arcs check simulates an enable table at one grid point and one between, and no disable table.
 
 The whole-path check (buf_1, inv_8, a21oi_1 entered at B1, nand2_1, at 50 ps with 10 fF and at 400 ps with 50 fF) agreed with ngspice within 3.79 % on sky130 (tt_125C_1v80, rising input, 50 ps) and 4.96 % on sg13g2 (typ_1p20V_25C, falling input, 50 ps), against a bound of 10 %. OpenSTA's ``report_power`` agreed with the written leakage of every state within 2e-5 %. The check also times a registered path: a launching flip-flop (dfxtp_1, or dfrbp_1 with RESET_B high) whose Q carries the point's load and drives the same chain into the D pin of a capturing flip-flop of the same kind, from the clock's 50 % crossing to D's, with the clock slew in place of the input slew and both Q edges. On the CI libraries of the commit that added the flip-flops it agreed within 2.03 % at tt_125C_1v80 (Q fall, 50 ps) and 2.11 % on sg13g2, and sky130's library at 25 C, written without flip-flops, times its chain alone (``--chain-only``).
 

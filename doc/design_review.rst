@@ -339,13 +339,18 @@ The change that added non-unate arcs, fa_1's two outputs, ebufn_2's held-rail le
    * - M4
      - The enable figure depends on how long the output floated before it. sg13g2_ebufn_2's enable rise at 1 ns and 2 fF takes 34.4 ps after 0.6 ns of float, 40.5 ps after 5 ns, 45.0 ps after 50 ns and 48.8 ps after 500 ns. sky130 moves from 240.3 ps to 249.3 ps.
      - medium
-     - The 0.6 ns history is kept, because it is the one that signoff's arcs check simulates, and the document gives the figures for longer floats.
-     - signoff's arcs check; characterisation document section 4
+     - Superseded by M6.
+     - characterisation document section 4
    * - M5
      - No test sat just past the release limits of a disable point or checked the early stop's level, R8's row named a removed test, and run.json gave a floating output's unheld level beside the held power.
      - low
      - Limit cases added, R8 updated, and run.json gives the held rail's level for a floating output.
      - ``tests/test_three_state.py``, ``tests/test_delay.py`` (early stop against full transients)
+   * - M6
+     - Enable points started 0.6 ns after a disable, so sg13g2_ebufn_2's cell_rise read -1.86 ps against 7.65 ps from the steady state (0.585 ns, 1 fF, typ_1p20V_125C).
+     - high
+     - Points start from the disabled operating point; sg13g2's rise left out for signoff.
+     - ``tests/test_enable_steady.py``
 
 
 6 Review of the flip-flop states and the constraint search

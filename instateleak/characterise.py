@@ -34,6 +34,7 @@ class Plan:
     constraint_committed: set = field(default_factory=set)  # flip-flops with a committed constraint grid
     three_state_grids: dict = field(default_factory=dict)  # cell: {enable or disable: (delay.Grid, worst)}
     tables_left_out: dict = field(default_factory=dict)    # cell: {Liberty table: reason}
+    described_left_out: dict = field(default_factory=dict)  # cell: {three-state edge: reason} from the descriptions
     not_judged: dict = field(default_factory=dict)         # cell: why its three-state tables are not judged here
     constraints: dict = field(default_factory=dict)        # flip-flop: (tables, failed tables)
     constraint_kinds: tuple = ()                           # kinds of constraint table to search
@@ -61,7 +62,8 @@ def descriptions(kit, path=None):
     # keys of a cell entry and what each must hold
     known = {"three_state": (str, "a condition string"), "ff": (dict, "an inline table"),
              "storage": (dict, "a table of node names"), "latch": (object, ""),
-             "left_out": (dict, "a table of corner names and the reasons")}
+             "left_out": (dict, "a table of corner names and the reasons"),
+             "tables_left_out": (dict, "a table of corner names, each a table of three-state edges and reasons")}
     group_keys = ("clocked_on", "next_state", "clear", "preset")
     generated = ("grid", "enable_grid", "disable_grid", "constraint_grid")
 
@@ -88,6 +90,18 @@ def descriptions(kit, path=None):
         for corner, reason in entry.get("left_out", {}).items():
             if not isinstance(reason, str) or not reason.strip():
                 raise InputError(f"{where}: left_out.{corner} must be the reason, a string, not {reason!r}")
+        for corner, edges in entry.get("tables_left_out", {}).items():
+            if not isinstance(edges, dict) or not edges:
+                raise InputError(f"{where}: tables_left_out.{corner} must be a table of edges and reasons, "
+                                 f"not {edges!r}")
+            for edge, reason in edges.items():
+                parts = edge.split()
+                if len(parts) != 4 or parts[0] not in THREE_STATE_TABLES or parts[3] not in ("rise", "fall"):
+                    raise InputError(f"{where}: tables_left_out.{corner} names {edge!r}, not an edge such as "
+                                     f"\"three_state_enable TE_B Z rise\"")
+                if not isinstance(reason, str) or not reason.strip():
+                    raise InputError(f"{where}: tables_left_out.{corner} must give the reason for {edge!r} as a "
+                                     f"string, not {reason!r}")
         for node, text in entry.get("storage", {}).items():
             if not isinstance(text, str):
                 raise InputError(f"{where}: storage node {node} must map to a string such as \"Q\" or "
@@ -310,6 +324,7 @@ def plan(kit_name, process, temp, cell_list, out, vdd=None, described=None, cons
     names = kits.read_cell_list(cell_list)
     table = descriptions(kit, described)
     cells, left_out, grids, constraint_grids, three_state_grids, constraint_worst = [], {}, {}, {}, {}, {}
+    left_edges = {}
     constraint_committed = set()
     for name in names:
         cell = with_flop(with_three_state(netlist.read(kit, name), table.get(name, {})), table.get(name, {}))
@@ -321,6 +336,11 @@ def plan(kit_name, process, temp, cell_list, out, vdd=None, described=None, cons
         grids[name] = grid_of(table, name)
         if cell.three_state and three_state_grid_of(table, name, cell):
             three_state_grids[name] = three_state_grid_of(table, name, cell)
+        left_edges[name] = described_left_out(table, name, corner.name)
+        for kind, pin, output, edge in left_edges[name]:
+            if pin not in cell.inputs or output not in cell.three_state:
+                raise InputError(f"[{name}] in the cell descriptions leaves out {kind} {pin} {output} {edge}, but "
+                                 f"{pin} is not an input or {output} not a three-state output of the cell")
         if cell.flop:
             constraint_grids[name] = constraint_grid_of(kit, table, name)
             constraint_worst[name] = constraint_worst_of(table, name)
@@ -338,7 +358,7 @@ def plan(kit_name, process, temp, cell_list, out, vdd=None, described=None, cons
                              f"not {kit.name} at {now['corner']}")
     return Plan(kit, corner, cells, left_out, header, out, grids, shapes_of(table), constraint_grids,
                 constraint_worst=constraint_worst, constraint_committed=constraint_committed,
-                three_state_grids=three_state_grids,
+                three_state_grids=three_state_grids, described_left_out=left_edges,
                 constraint_kinds=CONSTRAINT_KINDS["all"] if constraint_kinds is None else constraint_kinds)
 
 
@@ -457,6 +477,9 @@ def measure(plan, jobs=None, cache=None, progress=None):
         cell, found, pins = static[name]
         tables = tabulated(plan, name, measured[name], arcs_of[name])
         dropped = missed_between_points(plan, name)
+        for (kind, pin, output, edge), reason in plan.described_left_out.get(name, {}).items():
+            dropped.setdefault((kind, pin, output, edge), []).extend(
+                (f"{kind} {pin} to {output} {table}", reason) for table in edge_tables(kind, edge))
         plan.tables_left_out[name] = {table: reason for key, reasons in dropped.items() for table, reason in reasons}
         if three_state_not_judged(plan, name):
             plan.not_judged[name] = three_state_not_judged(plan, name)
@@ -516,6 +539,18 @@ def miss_reason(item):
             f"simulated against {item['interpolated'] * 1e12:.2f} ps interpolated ({error * 1e12:.2f} ps, "
             f"{100 * error / abs(item['measured']):.2f} %) at {item['slew'] * 1e12:.4g} ps and "
             f"{item['load'] * 1e15:.4g} fF, {item['corner']} (instateleak refine)")
+
+
+def described_left_out(table, name, corner_name):
+    """{(kind, pin, output, edge): reason} of the three-state edges that the cell descriptions leave out at this
+    corner."""
+    edges = table.get(name, {}).get("tables_left_out", {}).get(corner_name, {})
+    return {tuple(edge.split()): reason for edge, reason in edges.items()}
+
+
+def edge_tables(kind, edge):
+    """Liberty tables of one three-state edge."""
+    return [name for name in THREE_STATE_TABLES[kind] if name.startswith(("cell_" + edge, edge + "_"))]
 
 
 def missed_between_points(plan, name):
@@ -716,7 +751,8 @@ def model(plan, cell, found, pins, tables):
         primary_power=kit.primary_power, primary_ground=kit.primary_ground,
         inputs={pin: pins[pin] for pin in cell.inputs}, outputs=found.functions, states=states,
         timing=timing_groups(tables, {kind: three_state_grid(plan, cell.name, kind) for kind in THREE_STATE_KINDS},
-                             {tuple(key[:3]) for key in missed_between_points(plan, cell.name)}),
+                             {tuple(key[:3]) for key in [*missed_between_points(plan, cell.name),
+                                                         *plan.described_left_out.get(cell.name, {})]}),
         grid=plan.grids[cell.name], three_state=cell.three_state,
         floating={pin: pins[pin] for pin in cell.three_state}, flop=cell.flop,
         constraints=constraint_groups(plan, cell))

@@ -39,6 +39,8 @@ def test_the_committed_descriptions_are_read(name):
     ("garbled_hd.toml", ["garbled_hd.toml"]),
     ("three_state_number_hd.toml", ["three_state must be a condition string, not 1"]),
     ("left_out_number_hd.toml", ["left_out.tt_025C_1v80 must be the reason, a string, not 1"]),
+    ("tables_left_out_edge_hd.toml", ["names 'three_state_enable TE_B Z cell_rise', not an edge"]),
+    ("tables_left_out_number_hd.toml", ["reason for 'three_state_enable TE_B Z rise' as a string, not 1"]),
     ("storage_number_hd.toml", ["storage node a_891_413# must map to a string"]),
     ("ff_number_hd.toml", ["next_state of ff must be a pin or condition string, not 1"]),
     ("absent.toml", ["absent.toml are missing"]),
@@ -317,3 +319,21 @@ def test_a_cell_is_left_out_at_the_corners_its_description_names_with_the_reason
     assert "leakage median past 50 %" in cool.left_out["sky130_fd_sc_hd__dfxtp_1"]
     assert "sky130_fd_sc_hd__dfxtp_1" not in hot.left_out
     assert "sky130_fd_sc_hd__dfxtp_1" in {cell.name for cell in hot.cells}
+
+
+def test_an_edge_left_out_by_the_description_names_a_pin_of_the_cell(tmp_path):
+    cell_list = tmp_path / "cells.txt"
+    cell_list.write_text("sky130_fd_sc_hd__ebufn_2\n")
+    with pytest.raises(kits.InputError, match="leaves out three_state_enable OE Z rise, but OE is not an input"):
+        characterise.plan("sky130_fd_sc_hd", "tt", 25, cell_list, tmp_path / "out",
+                          described=CASES / "tables_left_out_pin_hd.toml")
+
+
+def test_the_description_leaves_an_edge_out_at_its_corners_alone():
+    sg13_ci = ROOT / "cells" / "sg13_ci.txt"
+    cool = characterise.plan("sg13g2_stdcell", "typ", 25, sg13_ci, ROOT / "build" / "nokit_plan_sg13")
+    left = cool.described_left_out["sg13g2_ebufn_2"]
+    assert set(left) == {("three_state_enable", "TE_B", "Z", "rise")}
+    assert all(reason.startswith("tool:") for reason in left.values())
+    other = characterise.plan("sg13g2_stdcell", "typ", 85, sg13_ci, ROOT / "build" / "nokit_plan_sg13")
+    assert other.described_left_out["sg13g2_ebufn_2"] == {}

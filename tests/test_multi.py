@@ -215,7 +215,7 @@ def test_ebufn_enable_of_a_high_output(library, tmp_path):
     slew, load = slews[1], loads[0]
     ramp = written.ramp(slew)
     hand = simulate("sky130_fd_sc_hd", "ebufn_enable_hd.sp", tmp_path / "hand", ramp=ramp, load=load,
-                    stop=700e-12 + ramp + 1e-9)
+                    stop=EDGE_START + ramp + 1e-9)
 
     assert abs(hand["low_before"]) < 0.01, "Z must sit at the other rail before the enabling edge"
     assert rise[1][0] == near(hand["enable_delay"])

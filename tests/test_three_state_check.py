@@ -70,6 +70,14 @@ def run_check(monkeypatch, folder, simulate, worst=None):
     return three_state.check(folder, simulate, described=table)
 
 
+def run_check_leaving(monkeypatch, folder, edges):
+    """The check with the cell descriptions leaving the given edges out at CORNER."""
+    table = described()
+    table[CELL] = {"tables_left_out": {CORNER: {edge: "tool: a reason" for edge in edges}}}
+    patched(monkeypatch, table["_committed"])
+    return three_state.check(folder, simulated_as_written(), described=table)
+
+
 def run_check_with(monkeypatch, folder, committed):
     patched(monkeypatch, committed)
     return three_state.check(folder, simulated_as_written(), described={})
@@ -191,6 +199,24 @@ def test_a_table_that_refine_found_past_the_bound_must_be_left_out(monkeypatch, 
     worst[-1] = entry(LABELS[-1], measured=31e-12, interpolated=35e-12)
     failures = run_check(monkeypatch, folder_with(tmp_path), simulated_as_written(), worst)
     assert failures and "must leave it out" in failures[0]
+
+
+def without_enable_rise(text):
+    start = text.index("        cell_rise (delay_3x3)", text.index("three_state_enable"))
+    end = text.index("        cell_fall (delay_3x3)", start)
+    return text[:start] + text[end:]
+
+
+def test_an_edge_that_the_descriptions_leave_out_passes_when_it_is_absent(monkeypatch, tmp_path):
+    assert "rise_transition" in (CASES / f"{CELL}.lib").read_text().split("three_state_disable")[0]
+    folder = folder_with(tmp_path, lambda text: without_enable_rise(text))
+    assert run_check_leaving(monkeypatch, folder, ["three_state_enable TE_B Z rise"]) == []
+    assert run_check(monkeypatch, folder_with(tmp_path / "kept", without_enable_rise), simulated_as_written())
+
+
+def test_an_edge_that_the_descriptions_leave_out_fails_when_it_is_held(monkeypatch, tmp_path):
+    failures = run_check_leaving(monkeypatch, folder_with(tmp_path), ["three_state_enable TE_B Z rise"])
+    assert failures and "the cell descriptions leave its edge out" in failures[0]
 
 
 def test_a_table_without_its_committed_midpoint_fails(monkeypatch, tmp_path):

@@ -180,3 +180,24 @@ def test_a_disable_point_takes_its_time_scale_from_its_ramp_alone():
     assert small[2] == pytest.approx(delay.EDGE_START + ramp + delay.DISABLE_TAIL)
     assert delay.disable_timing(10e-12)[1] == 0.5e-12
     assert delay.disable_timing(2.5e-9)[1] == 5e-12
+
+
+# ------------------------------------------------------------------
+# edges left out by the cell descriptions
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("kind, edge, names", [
+    (delay.ENABLE, "rise", ["cell_rise", "rise_transition"]),
+    (delay.ENABLE, "fall", ["cell_fall", "fall_transition"]),
+    (delay.DISABLE, "fall", ["cell_fall"]),
+])
+def test_an_edge_left_out_takes_its_delay_and_transition_tables(kind, edge, names):
+    assert characterise.edge_tables(kind, edge) == names
+
+
+def test_the_descriptions_leave_an_edge_out_at_the_named_corner_only():
+    table = {"nokit_ebufn_2": {"tables_left_out": {CORNER: {"three_state_enable TE_B Z rise": "tool: a reason"}}}}
+    assert characterise.described_left_out(table, "nokit_ebufn_2", CORNER) == {
+        ("three_state_enable", "TE_B", "Z", "rise"): "tool: a reason"}
+    assert characterise.described_left_out(table, "nokit_ebufn_2", "tt_125C_1v80") == {}
+    assert characterise.described_left_out(table, "nokit_inv_1", CORNER) == {}

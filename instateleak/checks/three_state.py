@@ -238,10 +238,11 @@ def between(value, index):
     return index[0] < value < index[-1] and not any(abs(value - point) <= 1e-6 * abs(point) for point in index)
 
 
-def points_of(written, committed, corner_name):
+def points_of(written, committed, corner_name, described=None):
     """[(Table, where, slew, load)]: the worst refine point of every table at this corner and the centre of
     its last interval on both axes. The tables must sit on the grid of their kind that refine committed, and
-    every table that the cell's function gives is either held or left out where refine found it missing."""
+    every table that the cell's function gives is either held or left out where refine found it missing or
+    the cell descriptions leave its edge out (described: {(kind, pin, output, edge): reason})."""
     if not committed:
         raise CheckError(f"{written.cell}: no enable or disable grid committed in the cell descriptions")
     worst = [entry for kind in committed for entry in committed[kind][1]]
@@ -264,6 +265,11 @@ def points_of(written, committed, corner_name):
     missed = {edge_of(entry["table"]) for entry in here
               if tables.misses(entry["measured"], entry["interpolated"], tables.BOUND_PERCENT, tables.BOUND_SECONDS)}
     for label in sorted(expected):
+        if edge_of(label) in (described or {}) and label in held:
+            raise CheckError(f"{written.cell} {label}: the cell descriptions leave its edge out at {corner_name}, "
+                             f"but the library holds it")
+        if edge_of(label) in (described or {}):
+            continue
         if edge_of(label) in missed and label in held:
             raise CheckError(f"{written.cell} {label}: refine found its edge past {BOUND} at {corner_name}, so run "
                              f"must leave it out, but the library holds it")
@@ -358,7 +364,9 @@ def check(folder, simulate=ngspice_simulate, described=None):
         found = read_library(library)
         described = characterise.descriptions(library.kit) if described is None else described
         plans = [(written, points_of(written, characterise.three_state_grid_of(described, written.cell),
-                                     library.corner.name)) for written in found]
+                                     library.corner.name,
+                                     characterise.described_left_out(described, written.cell, library.corner.name)))
+                 for written in found]
     except (CheckError, kits.InputError) as error:
         print(f"{folder}: FAIL {error}")
         return [str(error)]

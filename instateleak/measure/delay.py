@@ -286,9 +286,6 @@ def settle_condition(output, edge, vdd):
 
 
 HOLD_RELEASE = 1e-12
-DISABLE_RAMP = 50e-12             # disable edge that precedes an enable edge
-HOLD_AFTER   = 0.2e-9             # from the disable edge to the hold at the other rail
-HISTORY      = 0.6e-9             # from the disable edge to the enable edge
 FLOOR_AMPS   = 1e-6               # least current of a driver held at half supply before it is disabled
 # A disable ends when the holding current has fallen to a tenth. At half of it the release of a high output
 # came 24 to 427 ps ahead of both kits' tables for ebufn_2 at 25 C, because TE_B turns the pull-up off directly.
@@ -307,18 +304,16 @@ def disable_timing(ramp):
 
 
 def holds(cell, arc, edge, vdd, start, stop):
-    """(output, volts, switch control) of every three-state output of a point. Before an enable edge the
-    output, driven and then disabled, is held at the other rail and released as the input ramp starts; a
-    disable edge holds the output at half supply throughout and is timed by the holding current; every other
-    point leaves the switch open."""
+    """(output, volts, switch control) of every three-state output of a point. An enable edge's output is held
+    at the other rail from the operating point on and released as the input ramp starts; a disable edge holds
+    the output at half supply throughout and is timed by the holding current; every other point leaves the
+    switch open."""
     found = []
     for pin in cell.three_state:
         volts, close = 0.0, f"0 0 {stop:.6g} 0"
         if pin == arc.output and arc.kind == ENABLE:
             volts = 0.0 if edge == "rise" else vdd
-            hold = EDGE_START + DISABLE_RAMP + HOLD_AFTER
-            close = (f"0 0 {hold:.6g} 0 {hold + HOLD_RELEASE:.6g} 1 {start:.6g} 1 {start + HOLD_RELEASE:.6g} 0 "
-                     f"{stop:.6g} 0")
+            close = f"0 1 {start:.6g} 1 {start + HOLD_RELEASE:.6g} 0 {stop:.6g} 0"
         elif pin == arc.output and arc.kind == DISABLE:
             volts, close = vdd / 2, f"0 1 {stop:.6g} 1"
         found.append((spice.node(pin), f"{volts:.6g}", close))
@@ -343,17 +338,13 @@ def point_rows(cell, corner, header, points, grid, early=False):
             step = max(step, FLOP_STEP)
         if arc.kind == DISABLE:
             stop, step = disable_timing(ramp)
-        start = EDGE_START + (HISTORY if arc.kind == ENABLE else 0.0)
-        stop += start - EDGE_START
+        start = EDGE_START
         start_level, end_level = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
         if arc.kind in (CLOCK, CLEAR):
             levels = stored_levels(cell, arc, vdd, start, ramp)
-        elif arc.kind == ENABLE:
-            # driven, then disabled, so that the internal nodes carry the charge they hold in use
-            levels = [(spice.node(arc.pin), f"0 {end_level} {EDGE_START:.6g} {end_level} "
-                                            f"{EDGE_START + DISABLE_RAMP:.6g} {start_level} {start:.6g} {start_level} "
-                                            f"{start + ramp:.6g} {end_level}")]
         else:
+            # An enable edge starts from the disabled cell's operating point with its output held, as a bus
+            # driver long off. This is its slowest start, as the stack nodes have settled towards the held level.
             levels = [(spice.node(arc.pin), f"0 {start_level} {start:.6g} {start_level} {start + ramp:.6g} {end_level}")]
         if arc.kind not in (CLOCK, CLEAR):
             levels += [(spice.node(pin), f"0 {bit * vdd} {start:.6g} {bit * vdd} {start + ramp:.6g} {bit * vdd}")
@@ -375,7 +366,7 @@ def point_rows(cell, corner, header, points, grid, early=False):
             "output_mid": f"{thresholds[f'output_threshold_pct_{edge}'] / 100 * vdd:.6g}",
             "slew_from": f"{(lower if edge == 'rise' else upper):.6g}",
             "slew_to": f"{(upper if edge == 'rise' else lower):.6g}",
-            # an enable edge's output starts at its final level before the disable, and a disabled one is held
+            # an enable edge's output is held until its edge, and a disabled one throughout
             "settle": settle_condition(spice.node(arc.output), edge, vdd) if early and arc.kind == COMBINATIONAL else "",
             "holds": holds(cell, arc, edge, vdd, start, stop), "release": "",
             "after": f" td={start:.6g}" if arc.kind in (CLOCK, CLEAR) else "",
