@@ -349,7 +349,7 @@ The change that added non-unate arcs, fa_1's two outputs, ebufn_2's held-rail le
    * - M6
      - Enable points started 0.6 ns after a disable, so sg13g2_ebufn_2's cell_rise read -1.86 ps against 7.65 ps from the steady state (0.585 ns, 1 fF, typ_1p20V_125C).
      - high
-     - Points start from the disabled operating point; sg13g2's rise left out for signoff.
+     - Points start from the disabled operating point; sg13g2's rise left out.
      - ``tests/test_enable_steady.py``
 
 
@@ -437,6 +437,11 @@ The flip-flops' arcs, constraint tables, CI budget and checks, as they stood bef
      - low
      - The figure is given beside the step rule. It lies inside the bound.
      - the step rule's comment in ``instateleak/measure/constraints.py``
+   * - G8
+     - Input edges moving no output (clock fall, same-bit clock rise, data, clear, ebufn_2's A while disabled) had no internal_power; a clocked sg13g2_dfrbp_1 read 0.023 uW against 2.00 uW.
+     - high
+     - Written on their own pin by state.
+     - ``tests/test_flop_power.py``, ``tests/test_input_power.py``
 
 8 Review of the plan change for constraint tables in CI
 =======================================================

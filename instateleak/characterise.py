@@ -14,7 +14,7 @@ from pathlib import Path
 from . import kit as kits, netlist, spice, states as logic
 from .kit import InputError
 from .liberty import header as headers, writer
-from .measure import capacitance, constraints, delay, leakage, refine
+from .measure import capacitance, constraints, delay, input_power, leakage, refine
 
 MERGE = Path(__file__).resolve().parent.parent / "make" / "merge.mk"
 
@@ -35,6 +35,7 @@ class Plan:
     three_state_grids: dict = field(default_factory=dict)  # cell: {enable or disable: (delay.Grid, worst)}
     tables_left_out: dict = field(default_factory=dict)    # cell: {Liberty table: reason}
     described_left_out: dict = field(default_factory=dict)  # cell: {three-state edge: reason} from the descriptions
+    input_power: dict = field(default_factory=dict)        # cell: [input_power.InputPower]
     not_judged: dict = field(default_factory=dict)         # cell: why its three-state tables are not judged here
     constraints: dict = field(default_factory=dict)        # flip-flop: (tables, failed tables)
     constraint_kinds: tuple = ()                           # kinds of constraint table to search
@@ -443,6 +444,17 @@ def measure(plan, jobs=None, cache=None, progress=None):
         _, keys = delay.point_rows(cell, corner, plan.header, points, plan.grids[name])
         timed.append((name, points, keys))
     parted = delay_decks(plan, timed, jobs)
+
+    # input edges that move no output, whose energy goes on the input pin itself
+    quiet = {}
+    for name, (cell, found, pins) in static.items():
+        if name in arcs_of:
+            edges = input_power.quiet_edges(cell, outputs_of(cell, found))
+            points = input_power.points_of(edges, plan.grids[name])
+            quiet[name] = edges
+            parted += [(name, made, keys) for made, keys in
+                       input_power.decks(kit, cell, corner, plan.header, points, plan.grids[name],
+                                         outputs_of(cell, found))]
     if progress:
         progress.expect(len(parted) - sum(1 for cell in plan.cells if plan.grids[cell.name] is not None))
 
@@ -459,10 +471,15 @@ def measure(plan, jobs=None, cache=None, progress=None):
         pool.shutdown(wait=True)
     account(plan, [made for _, made, _ in parted], results)
 
-    measured, failed = {}, {}
-    for (name, _, keys), result in zip(parted, results):
+    measured, energies, failed = {}, {}, {}
+    for (name, made, keys), result in zip(parted, results):
         cell, found, pins = static[name]
         try:
+            if keys and isinstance(keys[0][0], input_power.Point):
+                energies.setdefault(name, {}).update(input_power.reduce(
+                    kit, cell, corner, plan.header, spice.raised(result), keys, power_of(plan, cell, found),
+                    outputs_of(cell, found)))
+                continue
             measured.setdefault(name, {}).update(delay.reduce(kit, cell, corner, plan.header, spice.raised(result),
                                                               keys, power_of(plan, cell, found),
                                                               outputs_of(cell, found), plan.grids[name].loads[0]))
@@ -485,6 +502,7 @@ def measure(plan, jobs=None, cache=None, progress=None):
             plan.not_judged[name] = three_state_not_judged(plan, name)
         tables = {(arc, edge): table for (arc, edge), table in tables.items()
                   if (arc.kind, arc.pin, arc.output, edge) not in dropped}
+        plan.input_power[name] = input_power.groups(energies.get(name, {}), quiet.get(name, []), plan.grids[name])
         built[name] = (found, pins, tables)
 
     for name, future in futures.items():
@@ -755,7 +773,7 @@ def model(plan, cell, found, pins, tables):
                                                          *plan.described_left_out.get(cell.name, {})]}),
         grid=plan.grids[cell.name], three_state=cell.three_state,
         floating={pin: pins[pin] for pin in cell.three_state}, flop=cell.flop,
-        constraints=constraint_groups(plan, cell))
+        constraints=constraint_groups(plan, cell), input_power=plan.input_power.get(cell.name, []))
 
 
 # ------------------------------------------------------------------
@@ -797,6 +815,8 @@ def record(plan, built, left_out):
                if cell.three_state else {}),
             **({"three_state_not_judged": plan.not_judged[name]} if name in plan.not_judged else {}),
             "tables_left_out": plan.tables_left_out.get(name, {}),
+            "input_power_groups": len(plan.input_power.get(name, [])),
+            **({"input_power_length": len(plan.grids[name].slews)} if plan.input_power.get(name) else {}),
         }
         if name in plan.constraints:
             values, failed, pulses = plan.constraints[name]
@@ -832,7 +852,9 @@ def write(plan, built, left_out):
     # a refined pulse width has a one-axis template of its own length
     constraint_shapes |= {(len(index), len(index)) for entry in data["cells"].values()
                           for index in entry.get("pulse_slews_ns", {}).values()}
-    head = writer.header_text(plan.header, plan.kit, plan.corner, sorted(shapes), sorted(constraint_shapes))
+    lengths = {entry["input_power_length"] for entry in data["cells"].values() if entry.get("input_power_length")}
+    head = writer.header_text(plan.header, plan.kit, plan.corner, sorted(shapes), sorted(constraint_shapes),
+                              sorted(lengths))
     for name, (found, pins, tables) in built.items():
         cell = next(cell for cell in plan.cells if cell.name == name)
         text = writer.cell_text(model(plan, cell, found, pins, tables), plan.header)

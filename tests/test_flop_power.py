@@ -108,8 +108,6 @@ def test_switching_is_the_loads_c_v2_f(case, opensta, transient):
     assert within(stated, measured, SWITCHING_BOUND), f"OpenSTA {stated:.6e} W, loads {measured:.6e} W"
 
 
-@pytest.mark.xfail(reason="listed miss: no internal_power on the flip-flop's input pins; OpenSTA's total is 0.023 uW "
-                          "against 2.00 uW held and 3.36 uW against 5.62 uW toggling", strict=True)
 @pytest.mark.parametrize("case", sorted(ACTIVITY))
 def test_total_power_within_ten_percent(case, opensta, transient):
     report, found = opensta[case], transient[case]

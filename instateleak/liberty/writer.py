@@ -56,6 +56,7 @@ class CellModel:
     floating: dict = None         # three-state output: PinCapacitance with the driver off
     flop: object = None           # states.Flop, written as an ff (IQ, IQN) group
     constraints: list = ()        # ConstraintGroup
+    input_power: list = ()        # input_power.InputPower of the input edges that move no output
 
     @property
     def mean_power(self):
@@ -108,7 +109,18 @@ def templates_text(shapes):
     return lines
 
 
-def header_text(header, kit, corner, shapes=(), constraint_shapes=()):
+def passive_templates_text(lengths):
+    """One-axis energy templates of the input pins' own internal_power."""
+    lines = []
+    for length in sorted(set(lengths)):
+        lines += [f"{INDENT}power_lut_template (passive_energy_{length}) {{",
+                  f"{INDENT * 2}variable_1 : input_transition_time;",
+                  f"{INDENT * 2}index_1 (\"{', '.join(str(number) for number in range(1, length + 1))}\");",
+                  f"{INDENT}}}"]
+    return lines
+
+
+def header_text(header, kit, corner, shapes=(), constraint_shapes=(), passive_lengths=()):
     name = library_name(kit, corner)
     load_value, load_unit = header.capacitive_load_unit
     lines = [
@@ -136,6 +148,7 @@ def header_text(header, kit, corner, shapes=(), constraint_shapes=()):
     for supply, volts in header.voltage_map:
         lines.append(f"{INDENT}voltage_map ({supply}, {number(corner.vdd if volts > 0 else 0.0)});")
     lines += templates_text(shapes) + constraint_templates_text(constraint_shapes)
+    lines += passive_templates_text(passive_lengths)
     return "\n".join(lines) + "\n"
 
 
@@ -198,6 +211,8 @@ def cell_text(model, header):
             lines.append(f"{two}max_transition : {number(model.grid.slews[-1] / header.scale('time_unit'))};")
         for group in [group for group in model.constraints if group.pin == pin]:
             lines += constraint_lines(group, header.scale("time_unit"), two, three)
+        for group in [group for group in model.input_power if group.pin == pin]:
+            lines += input_power_lines(group, header, two, three)
         lines.append(f"{one}}}")
     seconds, farads = header.scale("time_unit"), header.capacitance_scale
     joules = farads * header.scale("voltage_unit") ** 2
@@ -248,6 +263,20 @@ def cell_text(model, header):
 
     lines += [f"{INDENT}}}", INDENT + CELL_END.format(name=model.name)]
     return "\n".join(lines) + "\n"
+
+
+def input_power_lines(group, header, outer, inner):
+    """An input pin's own internal_power in one state: the energy of each edge that moves no output."""
+    joules = header.capacitance_scale * header.scale("voltage_unit") ** 2
+    slews = ", ".join(number(value / header.scale("time_unit")) for value in group.slews)
+    lines = [f"{outer}internal_power () {{", f"{inner}when : \"{group.when}\";"]
+    for kind, values in (("rise_power", group.rise), ("fall_power", group.fall)):
+        if values is None:
+            continue
+        lines += [f"{inner}{kind} (passive_energy_{len(group.slews)}) {{", f"{inner}{INDENT}index_1 (\"{slews}\");",
+                  f"{inner}{INDENT}values (\"{', '.join(number(value / joules) for value in values)}\");",
+                  f"{inner}}}"]
+    return lines + [f"{outer}}}"]
 
 
 def indices(grid, seconds, farads):
