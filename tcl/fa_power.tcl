@@ -2,12 +2,7 @@
 # fa_power.tcl: report_power of one fa_1 with A toggling
 # ------------------------------------------------------------------
 
-proc required {name} {
-  if {![info exists ::env($name)] || $::env($name) eq ""} {
-    error "environment variable $name is not set"
-  }
-  return $::env($name)
-}
+source [file join [file dirname [info script]] power_row.tcl]
 
 # A toggles every 10 ns with 100 ps ramps (60 ps from 20 % to 80 %)
 set period 20.0
@@ -50,29 +45,4 @@ foreach {pin density duty} [list A $expected 0.5 B 0 0 CIN 0 1 COUT $expected 0.
 # report
 # ------------------------------------------------------------------
 
-# report_power prints through the STA report, not through stdout, so
-# its table is captured with the redirect to a string.
-sta::redirect_string_begin
-set code [catch {report_power -instances [get_cells adder] -digits 6} message]
-set text [sta::redirect_string_end]
-if {$code} {
-  error $message
-}
-
-set parts {}
-foreach line [split $text "\n"] {
-  set fields [regexp -all -inline {\S+} $line]
-  if {[llength $fields] == 5 && [lindex $fields 4] eq "adder"} {
-    set parts [lrange $fields 0 3]
-  }
-}
-if {[llength $parts] != 4} {
-  error "report_power printed no row for adder"
-}
-foreach value $parts {
-  if {![string is double -strict $value]} {
-    error "cannot read report_power's row '$parts'"
-  }
-}
-lassign $parts internal switching leakage total
-puts [format "POWER internal %.6e switching %.6e leakage %.6e total %.6e" $internal $switching $leakage $total]
+print_power adder

@@ -2,12 +2,7 @@
 # flop_power.tcl: report_power of one clocked sg13g2_dfrbp_1
 # ------------------------------------------------------------------
 
-proc required {name} {
-  if {![info exists ::env($name)] || $::env($name) eq ""} {
-    error "environment variable $name is not set"
-  }
-  return $::env($name)
-}
+source [file join [file dirname [info script]] power_row.tcl]
 
 proc header_value {text name} {
   if {![regexp "\\m$name\\s*:\\s*(\[^;\\s\]+)\\s*;" $text -> value] || ![string is double -strict $value]} {
@@ -95,29 +90,4 @@ foreach {pin activity duty} [concat CLK 2 0.5 $activities] {
 # report
 # ------------------------------------------------------------------
 
-# report_power prints through the STA report, not through stdout, so
-# its table is captured with the redirect to a string.
-sta::redirect_string_begin
-set code [catch {report_power -instances [get_cells u] -digits 6} message]
-set text [sta::redirect_string_end]
-if {$code} {
-  error $message
-}
-
-set parts {}
-foreach line [split $text "\n"] {
-  set fields [regexp -all -inline {\S+} $line]
-  if {[llength $fields] == 5 && [lindex $fields 4] eq "u"} {
-    set parts [lrange $fields 0 3]
-  }
-}
-if {[llength $parts] != 4} {
-  error "report_power printed no row for u"
-}
-foreach value $parts {
-  if {![string is double -strict $value]} {
-    error "cannot read report_power's row '$parts'"
-  }
-}
-lassign $parts internal switching leakage total
-puts [format "POWER internal %.6e switching %.6e leakage %.6e total %.6e" $internal $switching $leakage $total]
+print_power u

@@ -2,31 +2,7 @@
 # leakage.tcl: per-state leakage of one instance in OpenSTA
 # ------------------------------------------------------------------
 
-proc required {name} {
-  if {![info exists ::env($name)] || $::env($name) eq ""} {
-    error "environment variable $name is not set"
-  }
-  return $::env($name)
-}
-
-# report_power prints its table through the STA report, not through
-# stdout, so the table is captured with the redirect to a string.
-proc instance_leakage {instance} {
-  sta::redirect_string_begin
-  set code [catch {report_power -instances [get_cells $instance] -digits 6} message]
-  set text [sta::redirect_string_end]
-  if {$code} {
-    error $message
-  }
-
-  foreach line [split $text "\n"] {
-    set fields [regexp -all -inline {\S+} $line]
-    if {[llength $fields] == 5 && [lindex $fields 4] eq $instance} {
-      return [lindex $fields 2]
-    }
-  }
-  error "report_power printed no row for $instance"
-}
+source [file join [file dirname [info script]] power_row.tcl]
 
 # ------------------------------------------------------------------
 # design
@@ -65,7 +41,7 @@ foreach line $cases {
     lappend pins $pin
   }
 
-  puts "LEAKAGE $instance $label [instance_leakage $instance]"
+  puts "LEAKAGE $instance $label [lindex [power_row $instance] 2]"
 
   foreach pin $pins {
     unset_case_analysis [get_pins $instance/$pin]
