@@ -56,7 +56,7 @@ The capacitance of a three-state output is measured in the same way with the dri
 4 Delay, slew and internal energy
 =================================
 
-An arc is a related input, an output and a side state of the other inputs in which the output follows the input. Where an input and output have one such state, the arc is written without ``when``. Where they have several, each is written with its ``when`` and ``sdf_cond``, and one more arc without ``when`` holds, point by point, the delay of the slowest state with that state's slew and energy.
+An arc is a related input, an output and a side state of the other inputs in which the output follows the input. Where an input and output have one such state, the arc is written without ``when``. Where they have several, each is written with its ``when`` and ``sdf_cond``, and one more arc without ``when`` holds, point by point, the largest delay, slew and energy of its side states.
 
 A non-unate input (a mux select, an xor input, every input of fa_1 to SUM) is written as one ``positive_unate`` or ``negative_unate`` arc per side state, each with its ``when`` and ``sdf_cond``, and no arc without ``when``. A cell with several outputs (fa_1) has the arcs of every output. A point loads its own output with the load index and every other output with the grid's least load, and the energy of an edge is less the C V^2 of every output that rises in it. Where an edge switches several outputs (fa_1's A rise with B low and CIN high moves COUT and SUM), the ``internal_power`` group of each switching output carries the edge's energy divided by the number of outputs that switch, because OpenSTA adds the groups of every output. sg13g2_dfrbp_1's clock and clear edges move Q and Q_N together, so its groups carry half of each edge. An output that floats before or after an edge does not count as switching.
 
@@ -79,7 +79,7 @@ The table indices of each cell are committed in the generated part of ``cells/KI
 4.1 Flip-flop timing
 --------------------
 
-A flip-flop has a ``rising_edge`` arc from the clock to each output and, where it has a clear, an arc from the clear pin to each output: a ``clear`` group to Q, which falls (``positive_unate``), and a ``preset`` group to Q_N, which rises (``negative_unate``), as the kits write it, because OpenSTA builds only the falling arc of a clear group. A clock arc exists for every side state of the other inputs that stores each new bit with the clear inactive, and a clear arc for every side state of the clock and data inputs. None of them has a ``when``, so each table must be that of the slowest side state, point by point. The side states of an arc are first measured at the four corners and the centre of the cell's grid, and only the states that are slowest at one of those points at least are measured over the whole grid. The written table is their largest delay at each point, with that state's slew and energy. A single state will not do: sg13g2_dfrbp_1's clear to Q_N is slowest with CLK high at the corners and with CLK low at 48.8 ps and 10.9 fF (268.9 ps against 252.9 ps at typ_1p20V_125C), where signoff found the table of the first 5.7 % fast.
+A flip-flop has a ``rising_edge`` arc from the clock to each output and, where it has a clear, an arc from the clear pin to each output: a ``clear`` group to Q, which falls (``positive_unate``), and a ``preset`` group to Q_N, which rises (``negative_unate``), as the kits write it, because OpenSTA builds only the falling arc of a clear group. A clock arc exists for every side state of the other inputs that stores each new bit with the clear inactive, and a clear arc for every side state of the clock and data inputs. None of them has a ``when``, so each table must be that of the slowest side state, point by point. The side states of an arc are first measured at the four corners and the centre of the cell's grid, and only the states that are slowest at one of those points at least are measured over the whole grid. Each written table holds, point by point, the largest delay, the largest slew and the largest energy of these states, each taken on its own. A single state will not do: sg13g2_dfrbp_1's clear to Q_N is slowest with CLK high at the corners and with CLK low at 48.8 ps and 10.9 fF (268.9 ps against 252.9 ps at typ_1p20V_125C), where signoff found the table of the first 5.7 % fast.
 
 A clock or clear point starts from the old bit preset with ``.ic`` on the storage nodes that hold it (``cells/KIT.toml``), every other input at its side level from the start, and measures the edge as a combinational point does. The clock-to-Q of sky130_fd_sc_hd__dfxtp_1 at 400 ps and 20 fF agrees within 1 % with a hand-written transient that stores the old bit with a clock pulse (``tests/test_flops.py``). The points of one preset share a deck, because ``.ic`` holds for a whole deck. The other outputs of a multi-output cell (Q_N, or fa_1's other output) are loaded with the grid's least load, because each table is indexed by its own output's load alone. Loading both of dfrbp_1's outputs with 200 fF made its Q_N fall 10 % faster than signoff's run, which loads the other output with 1 fF.
 
