@@ -849,3 +849,53 @@ The slew fit of commit a128a99 and the iddq report and bridging study of commit 
      - low
      - ``--jobs`` is passed through, CI gives 2 and the tests 1.
      - ``.ci/run`` bridge step, ``tests/test_bridge.py``
+
+15 Review of the steady enable start and the input pins' energy
+===============================================================
+
+The steady start of enable points and the input pins' own internal_power (commits 5c4fdcd to 1a6bddf) were given to a reviewer who had no part in them, with the issues, the diffs and the CI libraries. The reviewer timed every enable point from the steady state and after 0.6 ns to 500 ns of float on both kits (the steady start was the slowest in all eight cases), compared the committed worst points, enable energies and dfrbp_1's D and RESET_B groups with hand-written decks, probed OpenSTA with edited libraries and ran mutants of both changes in a copy. It read signoff's figures without running signoff, and did not run ``make test``, ``make check`` or ``make release``. Its tests are in ``tests/test_review26_27.py``. The fixes were made after the review and have not been through one of their own.
+
+.. list-table:: Review of the steady enable start and the input pins' energy
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - E1
+     - Leaving sg13g2_ebufn_2's enable rise out dropped its energy too, 17.50 fJ at 18.6 ps and 1 fF (typ_1p20V_125C, 17.51 fJ in a hand-written deck), and the documents named only its delay and transition tables.
+     - medium
+     - An edge that the cell descriptions leave out keeps its ``rise_power``; only ``cell_rise`` and ``rise_transition`` are left out.
+     - ``tests/test_review26_27.py``, ``tests/test_three_state_grid.py``
+   * - E2
+     - A release of the held output 100 ps late wrote 95.37 ps against 30.35 ps at 18.6 ps and 1 fF, and no test failed.
+     - low
+     - None needed. The reviewer's test of the least slew fails that mutant.
+     - ``tests/test_review26_27.py``
+   * - E3
+     - A disabled ebufn_2's Z floated during its A points and swung 0.2 V to 1.0 V, so sg13g2's A fall was written 6.32 fJ against 8.62 fJ (Z held at 0 V) and 9.44 fJ (at 1.2 V).
+     - medium
+     - A floating output is held at each rail in turn through 1 ohm, and the larger energy is written. The fall agrees with the reviewer's held decks (9.06 fJ), and the rise is 0.561 fJ against 0.625 fJ in their 3 ns window.
+     - ``tests/test_review26_27.py`` (the rise a listed miss), ``tests/test_input_power.py``
+   * - E4
+     - A gate's edges that move no output were left out on the reading that they draw about 0.01 fJ, but sky130 mux2_1's S falling with A0 equal to A1 draws 5.81 fJ to 6.59 fJ, and nand2_1's A with B low -3.48 fJ rising and 4.03 fJ falling.
+     - medium
+     - Every input edge that moves no output is written, in gates as in flip-flops.
+     - ``tests/test_review26_27.py``, ``tests/test_input_power.py``
+   * - E5
+     - The 10 % bench of ``tests/test_flop_power.py`` passes a library without D's groups (5.405 uW against 5.62 uW) and one with Q inverted in every input group's ``when``, because OpenSTA weights the groups by independent duties and the held case pins only CLK's sum.
+     - medium
+     - Not changed. The groups are held to transients at the states the bench meets and by pin in the reviewer's tests, and the bench's weakness stands as a listed miss.
+     - ``tests/test_review26_27.py`` (two listed misses)
+   * - E6
+     - The static energy of an input-pin point was tested with no leakage, so dropping it survived every test (at most 2e-4 fJ on dfxtp_1 at 125 C).
+     - low
+     - A test with unequal leakage before and after the crossing, in both orders.
+     - ``tests/test_input_power.py``
+   * - E7
+     - RESET_B's rise when ``CLK&D&!Q`` at 397.9 ps is written -1.026 fJ against -0.966 fJ after a clear held 3 ns, and -1.024 fJ after one held 100 ns.
+     - low
+     - None. The figure depends on how long the clear was held, and the written one is that of a long clear.
+     - ``tests/test_review26_27.py`` (a listed miss)

@@ -450,7 +450,7 @@ def measure(plan, jobs=None, cache=None, progress=None):
     for name, (cell, found, pins) in static.items():
         if name in arcs_of:
             edges = input_power.quiet_edges(cell, outputs_of(cell, found))
-            points = input_power.points_of(edges, plan.grids[name])
+            points = input_power.points_of(edges, plan.grids[name], outputs_of(cell, found))
             quiet[name] = edges
             parted += [(name, made, keys) for made, keys in
                        input_power.decks(kit, cell, corner, plan.header, points, plan.grids[name],
@@ -494,10 +494,12 @@ def measure(plan, jobs=None, cache=None, progress=None):
         cell, found, pins = static[name]
         tables = tabulated(plan, name, measured[name], arcs_of[name])
         dropped = missed_between_points(plan, name)
-        for (kind, pin, output, edge), reason in plan.described_left_out.get(name, {}).items():
-            dropped.setdefault((kind, pin, output, edge), []).extend(
-                (f"{kind} {pin} to {output} {table}", reason) for table in edge_tables(kind, edge))
-        plan.tables_left_out[name] = {table: reason for key, reasons in dropped.items() for table, reason in reasons}
+        # an edge that the descriptions leave out keeps its energy, which is not in dispute
+        untimed = {(kind, pin, output, edge): [(f"{kind} {pin} to {output} {table}", reason)
+                                               for table in edge_tables(kind, edge)]
+                   for (kind, pin, output, edge), reason in plan.described_left_out.get(name, {}).items()}
+        plan.tables_left_out[name] = {table: reason for reasons in [*dropped.values(), *untimed.values()]
+                                      for table, reason in reasons}
         if three_state_not_judged(plan, name):
             plan.not_judged[name] = three_state_not_judged(plan, name)
         tables = {(arc, edge): table for (arc, edge), table in tables.items()
@@ -714,12 +716,13 @@ def outputs_of(cell, found):
     return levels_of
 
 
-def timing_groups(tables, three_state_grids=None, partial=()):
+def timing_groups(tables, three_state_grids=None, partial=(), untimed=()):
     """Combinational groups per side state, with the slowest as an unconditional group where a unate pin has
     several; a non-unate pin keeps only its conditional groups, one sense each. Enable and disable arcs take
     their rise and fall tables from the side states that drive each level, on the grid of their kind where
     three_state_grids ({kind: grid}) gives one; partial names the (kind, pin, output) of those whose other edge
-    was left out."""
+    was left out, and untimed the (kind, pin, output, edge) whose delay and transition are left out and whose
+    energy is kept."""
     combinational = {key: table for key, table in tables.items() if key[0].kind == delay.COMBINATIONAL}
     grouped = delay.grouped(combinational)
     arcs_of = {}
@@ -755,7 +758,9 @@ def timing_groups(tables, three_state_grids=None, partial=()):
             groups.append(writer.TimingGroup(pin, output, sense, "", "",
                                              delay.slowest(edges["rise"]) if "rise" in edges else None,
                                              delay.slowest(edges["fall"]) if "fall" in edges else None, timing_type,
-                                             (three_state_grids or {}).get(kind)))
+                                             (three_state_grids or {}).get(kind),
+                                             tuple(edge for edge in ("rise", "fall")
+                                                   if (kind, pin, output, edge) in untimed)))
     return groups
 
 
@@ -769,8 +774,8 @@ def model(plan, cell, found, pins, tables):
         primary_power=kit.primary_power, primary_ground=kit.primary_ground,
         inputs={pin: pins[pin] for pin in cell.inputs}, outputs=found.functions, states=states,
         timing=timing_groups(tables, {kind: three_state_grid(plan, cell.name, kind) for kind in THREE_STATE_KINDS},
-                             {tuple(key[:3]) for key in [*missed_between_points(plan, cell.name),
-                                                         *plan.described_left_out.get(cell.name, {})]}),
+                             {tuple(key[:3]) for key in missed_between_points(plan, cell.name)},
+                             plan.described_left_out.get(cell.name, {})),
         grid=plan.grids[cell.name], three_state=cell.three_state,
         floating={pin: pins[pin] for pin in cell.three_state}, flop=cell.flop,
         constraints=constraint_groups(plan, cell), input_power=plan.input_power.get(cell.name, []))

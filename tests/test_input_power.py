@@ -58,10 +58,34 @@ def test_a_three_state_gate_has_the_edges_of_its_floating_states_alone():
     assert input_power.quiet_edges(cell, outputs) == [("A", "rise", (("TE_B", 1),)), ("A", "fall", (("TE_B", 1),))]
 
 
-def test_a_gate_without_a_floating_output_has_none():
+def test_a_gate_has_the_edges_that_leave_its_output():
     cell = described("sg13g2_stdcell", "sg13g2_nand2_1")
     outputs = lambda levels: {"Y": 1 - (levels["A"] & levels["B"])}
-    assert input_power.quiet_edges(cell, outputs) == []
+    assert input_power.quiet_edges(cell, outputs) == [("A", "rise", (("B", 0),)), ("A", "fall", (("B", 0),)),
+                                                      ("B", "rise", (("A", 0),)), ("B", "fall", (("A", 0),))]
+    inverter = described("sg13g2_stdcell", "sg13g2_inv_8")
+    assert input_power.quiet_edges(inverter, lambda levels: {"Y": 1 - levels["A"]}) == []
+
+
+def test_a_mux_select_between_equal_data_moves_no_output():
+    cell = described("sky130_fd_sc_hd", "sky130_fd_sc_hd__mux2_1")
+    outputs = lambda levels: {"X": levels["A1"] if levels["S"] else levels["A0"]}
+    select = [(edge, state) for pin, edge, state in input_power.quiet_edges(cell, outputs) if pin == "S"]
+    assert select == [("rise", (("A0", 0), ("A1", 0))), ("fall", (("A0", 0), ("A1", 0))),
+                      ("rise", (("A0", 1), ("A1", 1))), ("fall", (("A0", 1), ("A1", 1)))]
+
+
+def test_a_floating_output_is_held_at_each_rail_and_the_larger_energy_is_written():
+    outputs = lambda levels: {"Z": None if levels["TE_B"] else levels["A"]}
+    edges = [("A", "fall", (("TE_B", 1),))]
+    grid = SimpleNamespace(slews=[20e-12, 200e-12])
+    points = input_power.points_of(edges, grid, outputs)
+    assert [point.held for point in points] == [(("Z", 0),), (("Z", 1),)] * 2
+    for low, high in ((6e-15, 9e-15), (9e-15, 6e-15)):
+        measured = {point: (low if point.held == (("Z", 0),) else high) * (2 if point.slew > 1e-10 else 1)
+                    for point in points}
+        group, = input_power.groups(measured, edges, grid)
+        assert group.fall == pytest.approx([9e-15, 18e-15], rel=1e-12, abs=0) and group.rise is None
 
 
 @pytest.mark.parametrize("before, after, bit", [
@@ -103,7 +127,20 @@ def reduced(found):
 
 
 def test_the_energy_is_the_supply_charge_less_the_static_energy():
-    assert reduced(results())[POINT] == pytest.approx(10e-15, rel=1e-9)
+    assert reduced(results())[POINT] == pytest.approx(10e-15, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("first, second", [(1e-6, 3e-6), (3e-6, 1e-6)])
+def test_each_state_leaks_on_its_side_of_the_crossing(first, second):
+    """CLK falls, so the state before has CLK high; each order of unequal leakage gives its own figure."""
+    found = input_power.reduce(KIT, None, CORNER, HEADER, results(), [(POINT, 50e-12, 1e-9, 5e-12)],
+                               lambda levels: first if levels["CLK"] else second,
+                               lambda levels: {"Q": levels["Q"], "Q_N": 1 - levels["Q"]})[POINT]
+    crossing = 50e-12 + POINT.slew / 0.6 / 2
+    static = first * (crossing - 50e-12) + second * (1e-9 - crossing)
+    assert found == pytest.approx(10e-15 - static, rel=1e-9, abs=0)
+    swapped = second * (crossing - 50e-12) + first * (1e-9 - crossing)
+    assert found != pytest.approx(10e-15 - swapped, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("name, volts, moved", [("p0_high_q_n", 0.59, False), ("p0_high_q_n", 0.61, True),

@@ -158,6 +158,14 @@ def test_a_group_left_with_one_edge_is_written_only_where_allowed():
     assert combinational and all(group.grid is None for group in combinational)
 
 
+def test_an_edge_left_out_by_the_descriptions_keeps_its_energy():
+    groups = characterise.timing_groups(tables_of(arcs()), {delay.ENABLE: GRID, delay.DISABLE: THREE_STATE}, (),
+                                        {("three_state_enable", "TE_B", "Z", "rise"): "tool: a reason"})
+    enable, = [group for group in groups if group.kind == "three_state_enable"]
+    assert enable.untimed == ("rise",) and enable.rise is not None and enable.fall is not None
+    assert all(not group.untimed for group in groups if group is not enable)
+
+
 THRESHOLDS = {f"{name}_{edge}": value for edge in ("rise", "fall") for name, value in
               (("slew_lower_threshold_pct", 20.0), ("slew_upper_threshold_pct", 80.0), ("input_threshold_pct", 50.0),
                ("output_threshold_pct", 50.0))}

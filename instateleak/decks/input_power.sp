@@ -21,6 +21,17 @@ v_{{ pin }} {{ pin }} 0 dc 0 pwl(0 0 1n 0)
 c_{{ pin }} {{ pin }} 0 {{ farads }}
 {% endfor %}
 
+{% if holds %}
+* three-state outputs: a source behind a switch, closed to hold a floating
+* output at a rail as another driver on the bus would
+.model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+{% for pin in holds %}
+v_hold_{{ pin }} hold_{{ pin }} 0 dc 0 pwl(0 0 1n 0)
+v_close_{{ pin }} close_{{ pin }} 0 dc 0 pwl(0 0 1n 0)
+s_hold_{{ pin }} hold_{{ pin }} {{ pin }} close_{{ pin }} 0 hold_switch
+{% endfor %}
+
+{% endif %}
 xdut {{ ports | join(" ") }} {{ cell.name }}
 {% if preset %}
 
@@ -38,6 +49,10 @@ set numdgt=10
 * {{ point.label }}
 {% for pin, wave in point.levels %}
 alter @v_{{ pin }}[pwl] = [ {{ wave }} ]
+{% endfor %}
+{% for pin, volts, close in point.holds %}
+alter @v_hold_{{ pin }}[pwl] = [ 0 {{ volts }} {{ point.stop }} {{ volts }} ]
+alter @v_close_{{ pin }}[pwl] = [ 0 {{ close }} {{ point.stop }} {{ close }} ]
 {% endfor %}
 tran {{ point.step }} {{ point.stop }} 0 {{ point.max_step }}
 let p{{ point.index }}_points = length(time)

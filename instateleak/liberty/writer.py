@@ -27,6 +27,7 @@ class TimingGroup:
     fall: object
     kind: str = "combinational"   # timing_type
     grid: object = None           # delay.Grid of its tables where it is not the cell's (three-state tables)
+    untimed: tuple = ()           # output edges whose delay and transition are left out and whose energy is kept
 
 
 @dataclass
@@ -237,7 +238,7 @@ def cell_text(model, header):
                     lines += [f"{three}when : \"{group.when}\";", f"{three}sdf_cond : \"{group.sdf_cond}\";"]
                 for kind, tables, field in (("cell_rise", group.rise, "delay"), ("rise_transition", group.rise, "slew"),
                                             ("cell_fall", group.fall, "delay"), ("fall_transition", group.fall, "slew")):
-                    if tables is None:
+                    if tables is None or tables.edge in group.untimed:
                         continue
                     if group.kind == "three_state_disable" and field == "slew":
                         # the output floats after a disable, so it has no transition of its own

@@ -17,6 +17,7 @@ class Point:
     edge: str                     # the pin's own edge
     state: tuple                  # (pin, bit) of the other inputs and a flip-flop's stored bit
     slew: float
+    held: tuple = ()              # (output, bit) of each floating output, held at that rail through 1 ohm
 
     @property
     def when(self):
@@ -60,9 +61,7 @@ def next_bit(flop, before, after):
 
 
 def quiet_edges(cell, outputs_of):
-    """(pin, edge, state) of every input edge that moves no output. A flip-flop has them in every state that it
-    can hold; a gate only where an output floats before and after the edge, because elsewhere they draw next
-    to nothing (about 0.01 fJ)."""
+    """(pin, edge, state) of every input edge that moves no output, in every state that the cell can hold."""
     named = cell.inputs + ([cell.flop.stored] if cell.flop else [])
     found = []
     for pin in cell.inputs:
@@ -78,16 +77,22 @@ def quiet_edges(cell, outputs_of):
                         continue
                     if next_bit(cell.flop, before, after) != before[cell.flop.stored]:
                         continue
-                else:
-                    old, new = outputs_of(before), outputs_of(after)
-                    if old != new or not any(old[output] is None for output in old):
-                        continue
+                elif outputs_of(before) != outputs_of(after):
+                    continue
                 found.append((pin, edge, state))
     return found
 
 
-def points_of(edges, grid):
-    return [Point(pin, edge, state, slew) for pin, edge, state in edges for slew in grid.slews]
+def points_of(edges, grid, outputs_of):
+    """Every edge at every slew; an edge whose output floats is taken with the output held at each rail in
+    turn, as another driver on the bus would hold it."""
+    found = []
+    for pin, edge, state in edges:
+        floating = [output for output, level in outputs_of(Point(pin, edge, state, 0.0).before).items()
+                    if level is None]
+        rails = [tuple((output, bit) for output in floating) for bit in (0, 1)] if floating else [()]
+        found += [Point(pin, edge, state, slew, held) for slew in grid.slews for held in rails]
+    return found
 
 
 # ------------------------------------------------------------------
@@ -102,6 +107,10 @@ def preset(cell, point, vdd):
     bit = before[cell.flop.stored]
     return tuple((node, f"{(bit if polarity else 1 - bit) * vdd:.6g}")
                  for node, polarity in cell.flop.holding(before))
+
+
+def held_text(point):
+    return "".join(f", {output} held at {bit}" for output, bit in point.held)
 
 
 def point_rows(cell, corner, header, points, grid, outputs_of):
@@ -119,10 +128,13 @@ def point_rows(cell, corner, header, points, grid, outputs_of):
         levels += [(spice.node(pin), f"0 {bit * vdd} {stop:.6g} {bit * vdd}") for pin, bit in point.state
                    if pin in cell.inputs]
         driven = [pin for pin, level in outputs_of(point.before).items() if level is not None]
+        held = dict(point.held)
+        holds = [(spice.node(pin), f"{held.get(pin, 0) * vdd:.6g}", 1 if pin in held else 0)
+                 for pin in cell.three_state]
         rows.append({
             "index": len(rows), "label": f"{point.pin} {point.edge} when {point.when}, slew "
-                                         f"{point.slew * 1e12:.4g} ps",
-            "levels": levels, "watched": [spice.node(pin) for pin in driven],
+                                         f"{point.slew * 1e12:.4g} ps{held_text(point)}",
+            "levels": levels, "watched": [spice.node(pin) for pin in driven], "holds": holds,
             "start": f"{start:.6g}", "stop": f"{stop:.6g}", "step": f"{step:.4g}", "max_step": f"{step:.4g}",
         })
         keys.append((point, start, stop, step))
@@ -142,7 +154,8 @@ def decks(kit, cell, corner, header, points, grid, outputs_of, netlist=None):
             models=models.source(kit, corner, netlist), supplies=supply_sources(kit, cell, corner),
             inputs=[spice.node(pin) for pin in cell.inputs],
             loads=[(spice.node(pin), f"{grid.loads[0]:.6g}") for pin in cell.outputs],
-            ports=[spice.node(port) for port in cell.ports], points=rows, preset=stored)
+            ports=[spice.node(port) for port in cell.ports], points=rows, preset=stored,
+            holds=[spice.node(pin) for pin in cell.three_state])
         name = "input-power" if len(groups) == 1 else f"input-power-ic{number}"
         found.append((spice.Deck(f"{cell.name}.{name}.{corner.name}", text, kit), keys))
     return found
@@ -158,7 +171,7 @@ def reduce(kit, cell, corner, header, results, keys, leakage_of, outputs_of):
     limit = kit.bench["max_points"]
     found = {}
     for number, (point, start, stop, _) in enumerate(keys):
-        where = f"{point.pin} {point.edge} when {point.when}, slew {point.slew * 1e12:.4g} ps"
+        where = f"{point.pin} {point.edge} when {point.when}, slew {point.slew * 1e12:.4g} ps{held_text(point)}"
         prefix = f"p{number}_"
         points = results.need(prefix + "points")
         if points > limit:
@@ -180,15 +193,17 @@ def reduce(kit, cell, corner, header, results, keys, leakage_of, outputs_of):
 
 
 def groups(measured, edges, grid):
-    """InputPower groups, one for each pin and state in which one of its edges moves no output."""
+    """InputPower groups, one for each pin and state in which one of its edges moves no output; an edge whose
+    output floats takes the larger energy of the two held rails."""
     found = {}
     for pin, edge, state in edges:
         group = found.setdefault((pin, state), InputPower(pin, logic.State(state).when, list(grid.slews)))
         values = []
         for slew in grid.slews:
-            point = Point(pin, edge, state, slew)
-            if point not in measured:
+            held = [value for point, value in measured.items()
+                    if (point.pin, point.edge, point.state, point.slew) == (pin, edge, state, slew)]
+            if not held:
                 raise KeyError(f"{pin} {edge} when {group.when}, slew {slew * 1e12:.4g} ps was not measured")
-            values.append(measured[point])
+            values.append(max(held))
         setattr(group, edge, values)
     return list(found.values())

@@ -37,7 +37,7 @@ The cell descriptions `cells/KIT.toml` give what a netlist cannot show. Each cel
 | `storage` | every internal node that holds a flip-flop's bit, with the output it follows (`Q` or `!Q`) and, after `when`, the condition in which it holds it | `storage = { "net5" = "Q", "net4" = "Q when CLK&RESET_B" }` |
 | `latch` | marks a latch, which is left out because latches are not built yet | `latch = true` |
 | `left_out` | corners at which the cell is left out, each with its reason, which `run.json` records | `left_out = { tt_025C_1v80 = "..." }` |
-| `tables_left_out` | corners at which a three-state edge's tables (an enable's delay and transition, or a disable's delay) are left out, each edge as kind, pin, output and output edge with its reason, which `run.json` records | `tables_left_out.typ_1p20V_25C = { "three_state_enable TE_B Z rise" = "tool: ..." }` |
+| `tables_left_out` | corners at which a three-state edge's timing tables (an enable's delay and transition, or a disable's delay) are left out while its energy is kept, each edge as kind, pin, output and output edge with its reason, which `run.json` records | `tables_left_out.typ_1p20V_25C = { "three_state_enable TE_B Z rise" = "tool: ..." }` |
 | `[grid.CELL]` (generated) | the cell's table indices, `slews_ns` and `loads_pf`, with `drive_ohms` and `weakest_ohms`, the delay slopes of its strongest and weakest arcs | `slews_ns = [0.01, 0.035, 0.122]` |
 | `[enable_grid.CELL]`, `[disable_grid.CELL]` (generated) | the same keys for a three-state cell's enable tables and its disable tables, each on a grid of its own, and `worst`, the worst point between grid points of each table at each refine corner, from which `run` leaves a table out | `[disable_grid.sky130_fd_sc_hd__ebufn_2]` |
 | `[constraint_grid.CELL]` (generated) | a flip-flop's constraint indices, `clock_slews_ns` and `data_slews_ns` (without it, five geometric slews between the kit's least and greatest), and `worst`, the worst midpoint of each table at each refine corner, from which `run` leaves a table out | `clock_slews_ns = [0.01, 0.1, 1.5]` |
