@@ -100,7 +100,7 @@ The ``ff (IQ, IQN)`` group, ``clocked_on``, ``next_state`` and ``clear`` come fr
 4.2 Probes of the constraint searches
 -------------------------------------
 
-The table below compares the search by interpolation with the bisection of the earlier commits on the setup and hold tables of two flip-flops at five by five, both run side by side in one run of ``make bench-search`` (commit 25d899e, every deck simulated afresh, on one core each of the 8-core machine while it ran other ngspice work). A point's probes include its share of the relaxed probes.
+The table below compares the search by interpolation with the bisection of the earlier commits on the setup and hold tables of two flip-flops at five by five, both run side by side in one run of ``make bench-search`` (commit 1a6bddf, every deck simulated afresh, on four cores of the 8-core machine, ``taskset -c 4-7``, while it ran other ngspice work). A point's probes include its share of the relaxed probes.
 
 .. list-table:: Setup and hold at five by five, by bisection and by interpolation
    :header-rows: 1
@@ -111,19 +111,19 @@ The table below compares the search by interpolation with the bisection of the e
      - Deck steps (bisection, interpolation)
      - Largest difference (ps)
    * - sky130_fd_sc_hd__dfxtp_1, tt_125C_1v80
-     - 11.34, 356.2
-     - 4.70, 149.0
-     - 84, 46
+     - 11.34, 206.6
+     - 4.74, 91.0
+     - 84, 47
      - +0.34 (hold D fall, 122.5 ps by 428.6 ps)
    * - sg13g2_dfrbp_1, typ_1p20V_25C
-     - 12.34, 1,322.5
-     - 5.15, 586.5
+     - 12.34, 748.4
+     - 5.20, 314.7
      - 98, 44
      - +0.68 (hold D rise, 63.3 ps by 2.5 ns)
 
-Over both cells the search takes 4.93 probes a point against 11.84, and 44 % of bisection's CPU. sg13g2_dfrbp_1 alone takes 5.15, past the target of five. The first point of each table opens 20 ps either side of zero and costs most, and the points of the first row and column start from a line through two neighbours, so a refined grid, whose neighbours lie closer, costs less a point: dfxtp_1's twelve by ten tables took 1,731 transients for 480 points (3.6 a point, the relaxed probes included) in the CI run of commit efb27fc. 198 of the 200 values lie within 0.5 ps of bisection's. The two others are dfrbp_1's hold at 2.5 ns data slews (+0.57 ps and +0.68 ps, later than bisection's). There the log pushout changes by about 0.011 a picosecond, so a difference of 0.05 ps between the relaxed clock-to-Q of the hold's own probe and that of its partner setup, which the search shares, moves the bound by about 0.2 ps, beside the 0.5 ps resolution of each method.
+Over both cells the search takes 4.97 probes a point against 11.84, and 42 % of bisection's CPU. sg13g2_dfrbp_1 alone takes 5.20, past the target of five. The first point of each table opens 20 ps either side of zero and costs most, and the points of the first row and column start from a line through two neighbours, so a refined grid, whose neighbours lie closer, costs less a point: dfxtp_1's twelve by ten tables took 1,731 transients for 480 points (3.6 a point, the relaxed probes included) in the CI run of commit efb27fc. 197 of the 200 values lie within 0.5 ps of bisection's. The three others are dfrbp_1's hold at 2.5 ns data slews (+0.50 ps, +0.57 ps and +0.68 ps, later than bisection's). There the log pushout changes by about 0.011 a picosecond, so a difference of 0.05 ps between the relaxed clock-to-Q of the hold's own probe and that of its partner setup, which the search shares, moves the bound by about 0.2 ps, beside the 0.5 ps resolution of each method.
 
-A search whose bracket is still open moves toward its estimate by at most twice its step, and from commit 7017a2a a move so capped doubles the step. Before, only a move without an estimate did. Far above its root a setup's log pushout is nearly flat, so a secant through two such probes lies far beyond the root, and sdfxtp_1's SCE setup at 1.10 ns by 1.23 ns (tt_125C_1v80), started at the table's interpolated 226 ps, 96 ps above its root, crept down 4 ps a step and ran out of its 24 steps with the bracket open (a run of that one search on 7017a2a's parent). ``tests/test_constraints.py`` holds a pushout of that shape started 96 ps either side of its root. A pushout that levels off just past its bound leaves each estimate a little ahead of the last probe: dfxtp_1's D setup fall at 3 ns of clock slew and 10 ps of data slew (tt_025C_1v80), outside its table's range, moved about 1 ps a step from 58 ps to 74 ps with its clock-to-Q within 1 % of the bound and ran out of steps, so from commit 263aa8c two moves toward estimates that leave the bracket open widen it instead. ``make bench-search`` and ``make release`` have not been run since these changes.
+A search whose bracket is still open moves toward its estimate by at most twice its step, and from commit 7017a2a a move so capped doubles the step. Before, only a move without an estimate did. Far above its root a setup's log pushout is nearly flat, so a secant through two such probes lies far beyond the root, and sdfxtp_1's SCE setup at 1.10 ns by 1.23 ns (tt_125C_1v80), started at the table's interpolated 226 ps, 96 ps above its root, crept down 4 ps a step and ran out of its 24 steps with the bracket open (a run of that one search on 7017a2a's parent). ``tests/test_constraints.py`` holds a pushout of that shape started 96 ps either side of its root. A pushout that levels off just past its bound leaves each estimate a little ahead of the last probe: dfxtp_1's D setup fall at 3 ns of clock slew and 10 ps of data slew (tt_025C_1v80), outside its table's range, moved about 1 ps a step from 58 ps to 74 ps with its clock-to-Q within 1 % of the bound and ran out of steps, so from commit 263aa8c two moves toward estimates that leave the bracket open widen it instead. The figures above and those of section 8 come from runs after these changes.
 
 5 Results
 =========
@@ -637,7 +637,7 @@ The run of 8a4458d, with the two changes to the search of section 4.2, passed in
 8 Release build
 ===============
 
-The release build characterises ``cells/hd_release.txt`` and ``cells/sg13_release.txt`` at all four corners with every constraint table, then runs the own checks, signoff on ``signoff/hd-release.toml`` and ``signoff/sg13-release.toml`` and ``compare``. Its steps were run here as the commands of the ``make release`` recipe, by kit, so that each kit's checks and signoff could start as soon as its libraries were written: the libraries at commits 90d6c4f (sky130) and 99afa81 (sg13g2), whose product code is that of the final commit, ``make check`` with the recipe's variables on each kit's folders, both signoff runs, both ``compare`` runs and ``tcl/fa_power.tcl``. sky130's tt_025C_1v80 folder was written by the same ``run`` command from the cache of an earlier run at 07:33, before the constraint changes of that day, which touch no cell of that folder, because its flip-flops are left out there. The machine ran the CI run of section 7 on two other cores at the same time.
+The release build characterises ``cells/hd_release.txt`` and ``cells/sg13_release.txt`` at all four corners with every constraint table, then runs the own checks, signoff on ``signoff/hd-release.toml`` and ``signoff/sg13-release.toml``, ``compare`` and ``tcl/fa_power.tcl``. The figures below are those of one run of ``make release`` on commit 7786268, on four cores of the 8-core machine (``taskset -c 0-3``), whose decks came from the cache of a run of the same target on commit 1a6bddf and were simulated afresh where that commit's review changed them (the input pins' energy). Both runs gave the same verdicts.
 
 The constraint grids of the release flip-flops were refined by ``instateleak refine --constraints-only`` to twelve clock slews by ten data slews for sdfxtp_1 (four rounds, no midpoint missing the refine rule) and for sky130's dfrbp_1 (four rounds, one interval still missing the rule at twelve points, inside 5 % or 2 ps). sg13g2_dfrbp_1's refine was stopped during its third round for time, and its committed grid is the second round's eight by eight, whose midpoints still missed the refine rule in seven intervals. ``run`` therefore left out the tables of sg13g2_dfrbp_1 whose committed worst midpoint misses 5 % or 2 ps: D's setup and hold at both edges and the recovery at typ_1p20V_25C, and the same but D's setup rise at typ_1p20V_125C, each listed in ``signoff/pending`` with its error. Its removal and pulse widths are written. D's setup rise at typ_1p20V_125C was kept, because its committed worst edge midpoint was 2.00 ps, exactly on the bound, and the off-grid check found it 2.13 ps off at a cell centre, which ``signoff/pending`` also lists. A table that misses only at a cell centre is not left out by ``run``, because refine does not search the centres.
 
@@ -665,15 +665,13 @@ The verdicts are given below.
      - PASS
      - PASS
    * - constraint tables at every cell centre and pulse interval (5 % or 2 ps)
-     - PASS at tt_125C_1v80, 23 tables of sdfxtp_1 and dfrbp_1 at 1,801 points (worst 6.33 ps, 3.41 %, sdfxtp_1's SCE setup rise at 56.9 ps by 563 ps), on the same tables written again, see below
-     - FAIL: sg13g2_dfrbp_1's setup D rise at typ_1p20V_125C, 2.13 ps (5.51 %) at 1.18 ns by 41.0 ps; its removal and pulse widths pass at both corners (worst 4.96 %, removal at typ_1p20V_25C)
+     - PASS at tt_125C_1v80, 29 tables of dfxtp_1, sdfxtp_1 and dfrbp_1 at 2,206 points (worst 6.33 ps, 3.41 %, sdfxtp_1's SCE setup rise at 56.9 ps by 563 ps; nearest the bound dfrbp_1's recovery at 352 ps by 563 ps, 1.90 ps, 9.67 %)
+     - FAIL: sg13g2_dfrbp_1's setup D rise at typ_1p20V_125C, 2.13 ps (5.51 %) at 1.18 ns by 41.0 ps; its removal and pulse widths pass at both corners (worst 1.87 ps, 4.96 %, removal at typ_1p20V_25C)
    * - signoff
-     - SIGNOFF OPEN: arcs 843 of 843, logic 20 of 20, liberty 59 of 62 (the three flip-flops at tt_025C_1v80, in ``signoff/pending``)
-     - SIGNOFF PASS: arcs 547 of 547, logic 18 of 18, liberty 56 of 56
+     - SIGNOFF OPEN: arcs 870 of 870, logic 20 of 20, liberty 59 of 62 (the three flip-flops at tt_025C_1v80, in ``signoff/pending``)
+     - SIGNOFF PASS: arcs 563 of 563, logic 18 of 18, liberty 56 of 56
    * - ``compare`` at 25 C: leakage median (50 %), signoff's gated timing median (25 %)
-     - 46.54 % of 36 states, 18.65 % of 21,388 entries
-     - 5.415 % of 44 states, 3.763 % of 11,140 entries
-
-The sky130 constraint check did not end in the release run. The flip-flops' tables were written again at tt_125C_1v80 with the release's grids (``instateleak run --constraints all`` of sdfxtp_1 and dfrbp_1 on commit ec0126f, folder ``build/flops/hd_tt_125``) and checked there. The first check, on commit b06e378, failed every one of sdfxtp_1's 1,197 centres, because its search of SCE setup rise at 1.10 ns by 1.23 ns ran out of steps and a cell was then searched as one grid. The check now fails only a stuck table's points and the search doubles a capped move (section 4.2), and the check on commit 7017a2a passed every table in 44 minutes on two cores: dfrbp_1's worst is its recovery at 352 ps by 563 ps (1.90 ps, 9.67 %, inside 2 ps) and sdfxtp_1's its SCE setup rise (6.33 ps, 3.41 %). The sg13g2 flip-flop's tables written again in the same way at both corners were left out as in the release run (``signoff/pending``).
+     - 46.54 % of 36 states, 18.68 % of 21,324 entries
+     - 5.415 % of 44 states, 3.509 % of 10,540 entries (91 constraint entries reported apart, 6.58 %)
 
 OpenSTA's ``report_power`` of fa_1 with A toggling (``tcl/fa_power.tcl`` on the release build's tt_025C_1v80 fa_1) gives 1.632 µW of internal power, 1.620 µW of switching power and 9.4 pW of leakage.
