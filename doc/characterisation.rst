@@ -60,7 +60,7 @@ An arc is a related input, an output and a side state of the other inputs in whi
 
 A non-unate input (a mux select, an xor input, every input of fa_1 to SUM) is written as one ``positive_unate`` or ``negative_unate`` arc per side state, each with its ``when`` and ``sdf_cond``, and no arc without ``when``. A cell with several outputs (fa_1) has the arcs of every output. A point loads its own output with the load index and every other output with the grid's least load, and the energy of an edge is less the C V^2 of every output that rises in it. Where an edge switches several outputs (fa_1's A rise with B low and CIN high moves COUT and SUM), the ``internal_power`` group of each switching output carries the edge's energy divided by the number of outputs that switch, because OpenSTA adds the groups of every output. sg13g2_dfrbp_1's clock and clear edges move Q and Q_N together, so its groups carry half of each edge. An output that floats before or after an edge does not count as switching.
 
-An input edge that moves no output has its energy written as ``internal_power`` on the input pin itself. These are a flip-flop's clock fall, a clock rise that stores the bit already held, every data and scan edge, a clear edge that meets a stored 0 and the release of the clear, and a gate's edge that leaves every output where it was (a mux select between equal data, a nand input while the other is low, a three-state cell's data edge while its output floats). The pin has one group for each state of the other inputs and the stored bit, with its ``when``, indexed by the pin's own slew on the cell grid's slews (template ``passive_energy_N``). Where one of the pin's edges moves an output in that state, the group holds the other edge alone, because the moving edge's energy is in the output's groups. A point starts from the stored bit preset as for a clock arc, with every output at the grid's least load. A floating output is held at each rail in turn through 1 ohm, as another driver on the bus would hold it, and the larger energy is written: sg13g2_ebufn_2's A fall left floating drew 6.32 fJ, where Z swung by up to 1 V, against 8.62 fJ and 9.44 fJ held (design review E3). Its energy is the supply energy of the window less the static energy of the states before and after the input's 50 % crossing, and an output that moves past half the supply fails the cell. On sg13g2_dfrbp_1 at typ_1p20V_125C and 18.6 ps (the CI library of the commit that added these groups), a clock rise that keeps the bit takes 7.6 fJ to 7.8 fJ, a clock fall 12.6 fJ to 12.7 fJ where D equals Q and 20.5 fJ to 21.1 fJ where it does not, and a D edge 8.2 fJ to 10.7 fJ with the clock low and 0.3 fJ to 2.8 fJ with it high. sg13g2_ebufn_2's A draws 0.56 fJ rising and 9.06 fJ falling while disabled, and sky130 mux2_1's S 5.82 fJ falling between equal data at 10 ps (tt_125C_1v80). ``tests/test_input_power.py`` compares sky130_fd_sc_hd__dfxtp_1's clock fall in state ``D&Q`` at 10 ps (tt_125C_1v80) with a hand-written transient that stores the 1 by a clock pulse, 11.58 fJ written against 11.75 fJ. ``tests/test_flop_power.py`` compares OpenSTA's ``report_power`` of one clocked sg13g2_dfrbp_1 (100 MHz, 50 ps edges, RESET_B high, 5 fF on Q and Q_N, typ_1p20V_125C) with a transient of the same activity, within 10 %. On the CI library of the commit that added these groups it gives 2.05 uW against 2.00 uW with D and Q held, and 5.95 uW against 5.62 uW with D = !Q every cycle, where the library without them gave 0.023 uW and 3.36 uW.
+An input edge that moves no output has its energy written as ``internal_power`` on the input pin itself. These are a flip-flop's clock fall, a clock rise that stores the bit already held, every data and scan edge, a clear edge that meets a stored 0 and the release of the clear, and a gate's edge that leaves every output where it was (a mux select between equal data, a nand input while the other is low, a three-state cell's data edge while its output floats). The pin has one group for each state of the other inputs and the stored bit, with its ``when``, indexed by the pin's own slew on the cell grid's slews (template ``passive_energy_N``). Where one of the pin's edges moves an output in that state, the group holds the other edge alone, because the moving edge's energy is in the output's groups. A point starts from the stored bit preset as for a clock arc, with every output at the grid's least load. A floating output is held at each rail in turn through 1 ohm, as another driver on the bus would hold it, and the larger energy is written: sg13g2_ebufn_2's A fall left floating drew 6.32 fJ, with Z moving between 0.2 V and 1.0 V, against 8.62 fJ and 9.44 fJ held (design review E3). Its energy is the supply energy of the window less the static energy of the states before and after the input's 50 % crossing, and an output that moves past half the supply fails the cell. On sg13g2_dfrbp_1 at typ_1p20V_125C and 18.6 ps (the CI library of the commit that added these groups), a clock rise that keeps the bit takes 7.6 fJ to 7.8 fJ, a clock fall 12.6 fJ to 12.7 fJ where D equals Q and 20.5 fJ to 21.1 fJ where it does not, and a D edge 8.2 fJ to 10.7 fJ with the clock low and 0.3 fJ to 2.8 fJ with it high. sg13g2_ebufn_2's A draws 0.56 fJ rising and 9.06 fJ falling while disabled, and sky130 mux2_1's S 5.82 fJ falling between equal data at 10 ps (tt_125C_1v80). ``tests/test_input_power.py`` compares sky130_fd_sc_hd__dfxtp_1's clock fall in state ``D&Q`` at 10 ps (tt_125C_1v80) with a hand-written transient that stores the 1 by a clock pulse, 11.58 fJ written against 11.75 fJ. ``tests/test_flop_power.py`` compares OpenSTA's ``report_power`` of one clocked sg13g2_dfrbp_1 (100 MHz, 50 ps edges, RESET_B high, 5 fF on Q and Q_N, typ_1p20V_125C) with a transient of the same activity, within 10 %. On the CI library of the commit that added these groups it gives 2.05 uW against 2.00 uW with D and Q held, and 5.95 uW against 5.62 uW with D = !Q every cycle, where the library without them gave 0.023 uW and 3.36 uW.
 
 A three-state output has ``three_state_enable`` and ``three_state_disable`` arcs from each input that moves it between high impedance and a level (TE_B), with the side state that drives each level (A), and a combinational arc from every other input in the states in which it drives. An enable point starts from the operating point of the disabled cell, with its output held at the other rail through 1 ohm, and releases the output as the enabling ramp starts. This is a bus driver that has been off while another driver held the bus. It is also the slowest start, because the stack nodes between the enable and output devices have settled towards the held level, and the enable edge must recharge them first. Its delay, slew and energy are taken as for a combinational arc. A driver enabled soon after a disable is faster: sg13g2_ebufn_2's enable rise at 1 ns and 2 fF (typ_1p20V_25C) takes 34.4 ps after 0.6 ns of float, 40.5 ps after 5 ns, 45.0 ps after 50 ns and 48.8 ps after 500 ns, against 50.4 ps from the steady state, and sky130's moves by 9.0 ps (runs of design review M4). ``tests/test_enable_steady.py`` times sg13g2_ebufn_2's enable rise from the steady state at 0.585 ns and 1 fF (typ_1p20V_125C) in a hand-written deck against the written table. signoff's arcs check reaches the enabled state through a disable and a short float, and it read sg13g2_ebufn_2's steady-state enable rise 5.5 % slow at 1467 ps and 11.48 fF (typ_1p20V_25C) and 7.9 % slow at 397.9 ps and 2.741 fF (typ_1p20V_125C), where a hand-written run from the steady state agrees with the table within 0.01 ps (``signoff run signoff/sg13.toml`` on the CI libraries before the edge was left out). That edge's enable tables (``cell_rise`` and ``rise_transition``) are therefore left out at both corners, with its energy kept, (``tables_left_out`` in ``cells/sg13g2_stdcell.toml``) and stand in ``signoff/pending``, while sky130's pass the check. A disable point holds the output at half supply through 1 ohm, and its delay runs from the input's 50 % crossing to the time at which the holding current falls to a tenth of its value before the edge. At half of it the release of a high output came up to 427 ps ahead of both kits' tables at slow edges, because TE_B turns the pull-up off directly (design review M3). The output floats after a disable, so a disable arc has transition tables of 0 (as sky130's shipped tables have) and no energy, and its ``cell_rise`` is the release of a low output and ``cell_fall`` that of a high one, as OpenSTA reads them. signoff does not simulate disable arcs, so ``tests/test_multi.py`` compares one point with a hand-written deck and ``tests/test_kit_disable.py`` compares the written tables with the kits' at three slews.
 

@@ -853,7 +853,7 @@ The slew fit of commit a128a99 and the iddq report and bridging study of commit 
 15 Review of the steady enable start and the input pins' energy
 ===============================================================
 
-The steady start of enable points and the input pins' own internal_power (commits 5c4fdcd to 1a6bddf) were given to a reviewer who had no part in them, with the issues, the diffs and the CI libraries. The reviewer timed every enable point from the steady state and after 0.6 ns to 500 ns of float on both kits (the steady start was the slowest in all eight cases), compared the committed worst points, enable energies and dfrbp_1's D and RESET_B groups with hand-written decks, probed OpenSTA with edited libraries and ran mutants of both changes in a copy. It read signoff's figures without running signoff, and did not run ``make test``, ``make check`` or ``make release``. Its tests are in ``tests/test_review26_27.py``. The fixes were made after the review and have not been through one of their own.
+The steady start of enable points and the input pins' own internal_power (commits 5c4fdcd to 1a6bddf) were given to a reviewer who had no part in them, with the issues, the diffs and the CI libraries. The reviewer timed both kits' ebufn_2 enable rise and fall at 585 ps and 1 fF and at the least slew and 5 fF from the steady state and after 0.6 ns to 500 ns of float (the steady start was the slowest in all eight cases), compared the committed worst points, enable energies and dfrbp_1's D and RESET_B groups with hand-written decks, probed OpenSTA with edited libraries and ran mutants of both changes in a copy. It read signoff's figures without running signoff, and did not run ``make test``, ``make check`` or ``make release``. Its tests are in ``tests/test_review26_27.py``. The fixes were made after the review and have not been through one of their own.
 
 .. list-table:: Review of the steady enable start and the input pins' energy
    :header-rows: 1
@@ -870,7 +870,7 @@ The steady start of enable points and the input pins' own internal_power (commit
      - An edge that the cell descriptions leave out keeps its ``rise_power``; only ``cell_rise`` and ``rise_transition`` are left out.
      - ``tests/test_review26_27.py``, ``tests/test_three_state_grid.py``
    * - E2
-     - A release of the held output 100 ps late wrote 95.37 ps against 30.35 ps at 18.6 ps and 1 fF, and no test failed.
+     - A release of the held output 100 ps late wrote 95.37 ps against 30.35 ps at 18.6 ps and 1 fF, and the change's own tests that the reviewer ran (``tests/test_enable_steady.py``, ``tests/test_multi.py``, ``tests/test_three_state*.py``, ``tests/test_delay.py``, 78 tests) all passed.
      - low
      - None needed. The reviewer's test of the least slew fails that mutant.
      - ``tests/test_review26_27.py``
